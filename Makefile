@@ -1,0 +1,61 @@
+# Hundel build, benches and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+LEAVES := scpd cp lf dcell rbias vwin ckin pbuf div4
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists loop tuning div4 loop-behavioural plots pytest signoff cpu-times pending test clean
+
+# the transistor loop at tt, with its figures
+all: loop
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 now and then when many start together; the undo setting avoids it
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/netlist $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
+
+# one bench at the typical corner
+loop tuning div4: netlists
+	signoff sim signoff/hundel.toml $@ --corner tt
+
+loop-behavioural:
+	$(PYTHON) tb/loop.py --behavioural
+
+# plots for the datasheet, from the last tt runs of signoff sim
+plots:
+	$(PYTHON) tb/plot_lock.py build/signoff/hundel.sim.loop/spec/loop/tt doc/lock_transient.png
+	cp build/signoff/hundel.sim.tuning/spec/tuning/tt/tuning.png doc/tuning.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+cpu-times:
+	@echo "== ngspice CPU seconds by bench and corner"
+	@for log in build/signoff/*/spec/*/*/command.log; do \
+	  [ -f "$$log" ] || continue; \
+	  run=$${log#build/signoff/}; run=$${run%/command.log}; \
+	  cpu=$$(grep -h '^cpu_s = ' $$log | tail -n 1); \
+	  echo "$$run: $${cpu:-no cpu_s printed}"; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: netlists pytest signoff cpu-times pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+"""Shared plumbing for the command benches run by signoff."""
+
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run under signoff: " + ", ".join(missing) + " unset")
+    env = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+    env["vdd"] = float(env["vdd"])
+    env["temp"] = float(env["temp"])
+    env["dir"] = Path(env["dir"])
+    env["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    return env
+
+
+def deck_head(env, title, *levels):
+    """Title, corner header, leaf netlist and the SPICE levels above them."""
+    lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / level}" for level in levels]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck_text, folder, name):
+    """Write and run one batch deck; return its log. Any ngspice error fails the bench."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    deck = folder / f"{name}.cir"
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): " + "; ".join(bad[:3]))
+    return log, seconds
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main_guard(function):
+    """Run a bench body; a failure prints its reason and exits non-zero."""
+    try:
+        function()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
