@@ -1,0 +1,81 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=VCP}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=VCTRL}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=PRE}
+C {iopin.sym} -400 -210 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}
+T {loop filter} 0 -420 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1
+model=cap_cmim
+w=31u
+l=31u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 -330 0 1 {name=l6 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 0 -270 0 1 {name=l7 sig_type=std_logic lab=VSS}
+T {C1 31u square, about 1.45 pF: sets beta with C2} 40 -310 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=R2
+w=2u
+l=2.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 -330 0 1 {name=l8 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 400 -270 0 1 {name=l9 sig_type=std_logic lab=VCTRL}
+T {R2 about 350 ohm: R2 (C2 + line) near 0.2 ns} 440 -310 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=C2
+model=cap_cmim
+w=13u
+l=13u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 800 -330 0 1 {name=l10 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 800 -270 0 1 {name=l11 sig_type=std_logic lab=VSS}
+T {C2 13u square, about 0.25 pF} 840 -310 0 0 0.25 0.25 {}
+T {precharge} 0 -120 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 0 0 0 {name=l12 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 40 0 0 1 {name=l13 sig_type=std_logic lab=preb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 420 30 0 1 {name=l16 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 420 0 0 1 {name=l17 sig_type=std_logic lab=VDD}
+T {small: little kick and leakage once released} 460 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -30 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 0 0 0 {name=l19 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 820 30 0 1 {name=l20 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 820 0 0 1 {name=l21 sig_type=std_logic lab=VDD}
+T {same as MP1} 860 -50 0 0 0.25 0.25 {}
+T {wire loads} 1200 -420 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 -300 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 -330 0 1 {name=l22 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1200 -270 0 1 {name=l23 sig_type=std_logic lab=VSS}
+T {pump to C1} 1240 -310 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1500 -330 0 1 {name=l24 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 1500 -270 0 1 {name=l25 sig_type=std_logic lab=VSS}
+T {line entry} 1540 -310 0 0 0.25 0.25 {}
