@@ -17,8 +17,8 @@ C {iopin.sym} -400 -330 0 0 {name=p10 lab=VSS}
 T {input diode and band legs} 0 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPD
 l=1u
-w=48u
-ng=24
+w=96u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -630 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l12 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 -570 0 1 {name=l13 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 -600 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {24 fingers of 2u: Icp0 = 12/24 IB, change w with ng} 60 -650 0 0 0.25 0.25 {}
+T {48 fingers of 2u: Icp0 = 12/48 IB, beta near 0.22 at tt} 60 -650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MLA
 l=1u
 w=12u

@@ -16,12 +16,14 @@ xbuf5 t5 PH5 VDD VSS pbuf
 xbuf6 t6 PH6 VDD VSS pbuf
 xbuf7 t7 PH7 VDD VSS pbuf
 xbuf8 t8 fb VDD VSS pbuf
+xbuf9 t9 tap9 VDD VSS pbuf
 
-* FB dummy lane load, 200 fF of MIM to match the lanes on PH0
-xcfb fb VSS cap_cmim w=11.2u l=11.2u m=1
+* dummy lane loads, 200 fF of MIM, so FB matches PH0 and tap 9 matches the taps
+xcfb fb VSS cap_cmim w=11.5u l=11.5u m=1
+xctap9 tap9 VSS cap_cmim w=11.5u l=11.5u m=1
 
 * detector, pump, filter, bias and window
-xpd PH0 fb PH7 t9 EN up upb dn dnb LONG SHORT VDD VSS scpd
+xpd PH0 fb PH7 tap9 EN up upb dn dnb LONG SHORT VDD VSS scpd
 xcp up upb dn dnb B0 B1 ib vcp VDD VSS cp
 xlf vcp vctrl PRE VDD VSS lf
 xbias vctrl vbn vbp ib VDD VSS rbias

@@ -1,0 +1,313 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=INN}
+C {devices/opin.sym} -400 -360 0 0 {name=p3 lab=OUTP}
+C {devices/opin.sym} -400 -340 0 0 {name=p4 lab=OUTN}
+C {devices/ipin.sym} -400 -320 0 0 {name=p5 lab=VBN}
+C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=VBP}
+C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=B0}
+C {devices/ipin.sym} -400 -260 0 0 {name=p8 lab=B1}
+C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=VSS}
+T {Pseudo-differential current-starved inverter pair, OUTP follows INP} -400 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MSPa
+l=0.5u
+w=18u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 -170 2 0 {name=l2 sig_type=std_logic lab=spa}
+C {devices/lab_pin.sym} 20 -230 2 0 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -200 2 0 {name=l4 sig_type=std_logic lab=VDD}
+T {L 0.5u: matching and flicker, 18u keeps VBP clear of VSS at the window top} 60 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPa
+l=0.13u
+w=12u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l5 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 20 -70 2 0 {name=l6 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 20 -130 2 0 {name=l7 sig_type=std_logic lab=spa}
+C {devices/lab_pin.sym} 20 -100 2 0 {name=l8 sig_type=std_logic lab=VDD}
+T {about 3x the starver in W/L so the starver sets the current, ng=4 for low drain cap} 60 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNa
+l=0.13u
+w=6u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l9 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 20 70 2 0 {name=l10 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 20 130 2 0 {name=l11 sig_type=std_logic lab=sna}
+C {devices/lab_pin.sym} 20 100 2 0 {name=l12 sig_type=std_logic lab=VSS}
+T {about 3x the starver in W/L so the starver sets the current, ng=4 for low drain cap} 60 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MSNa
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l13 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 170 2 0 {name=l14 sig_type=std_logic lab=sna}
+C {devices/lab_pin.sym} 20 230 2 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 200 2 0 {name=l16 sig_type=std_logic lab=VSS}
+T {L 0.5u: matching and flicker, 8u keeps band 00 above 600 MHz at ss_hot} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MSPb
+l=0.5u
+w=18u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l17 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 420 -170 2 0 {name=l18 sig_type=std_logic lab=spb}
+C {devices/lab_pin.sym} 420 -230 2 0 {name=l19 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -200 2 0 {name=l20 sig_type=std_logic lab=VDD}
+T {L 0.5u: matching and flicker, 18u keeps VBP clear of VSS at the window top} 460 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MPb
+l=0.13u
+w=12u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l21 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 420 -70 2 0 {name=l22 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 420 -130 2 0 {name=l23 sig_type=std_logic lab=spb}
+C {devices/lab_pin.sym} 420 -100 2 0 {name=l24 sig_type=std_logic lab=VDD}
+T {about 3x the starver in W/L so the starver sets the current, ng=4 for low drain cap} 460 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MNb
+l=0.13u
+w=6u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l25 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 420 70 2 0 {name=l26 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 420 130 2 0 {name=l27 sig_type=std_logic lab=snb}
+C {devices/lab_pin.sym} 420 100 2 0 {name=l28 sig_type=std_logic lab=VSS}
+T {about 3x the starver in W/L so the starver sets the current, ng=4 for low drain cap} 460 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MSNb
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l29 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 420 170 2 0 {name=l30 sig_type=std_logic lab=snb}
+C {devices/lab_pin.sym} 420 230 2 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 200 2 0 {name=l32 sig_type=std_logic lab=VSS}
+T {L 0.5u: matching and flicker, 8u keeps band 00 above 600 MHz at ss_hot} 460 190 0 0 0.2 0.2 {}
+T {keepers: weak inverters across the outputs} 800 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MKPa
+l=0.5u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 -150 0 0 {name=l33 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 820 -120 2 0 {name=l34 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 820 -180 2 0 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 -150 2 0 {name=l36 sig_type=std_logic lab=VDD}
+T {couples the two halves, still well below the starved current at the window bottom} 860 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 150 0 0 {name=MKNa
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l37 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 820 120 2 0 {name=l38 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 820 180 2 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 150 2 0 {name=l40 sig_type=std_logic lab=VSS}
+T {couples the two halves, still well below the starved current at the window bottom} 860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MKPb
+l=0.5u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=l41 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1220 -120 2 0 {name=l42 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1220 -180 2 0 {name=l43 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 -150 2 0 {name=l44 sig_type=std_logic lab=VDD}
+T {couples the two halves, still well below the starved current at the window bottom} 1260 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MKNb
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 150 0 0 {name=l45 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1220 120 2 0 {name=l46 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1220 180 2 0 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 150 2 0 {name=l48 sig_type=std_logic lab=VSS}
+T {couples the two halves, still well below the starved current at the window bottom} 1260 140 0 0 0.2 0.2 {}
+T {band loads: B0 one unit, B1 two units on each output} -400 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 500 0 0 {name=MBp0
+l=0.13u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -420 500 0 0 {name=l49 sig_type=std_logic lab=B0}
+C {devices/lab_pin.sym} -380 470 2 0 {name=l50 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} -380 530 2 0 {name=l51 sig_type=std_logic lab=cp0}
+C {devices/lab_pin.sym} -380 500 2 0 {name=l52 sig_type=std_logic lab=VSS}
+T {low on-resistance at mid-rail so the unit loads fully} -340 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -380 600 0 0 {name=Cp0
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -380 570 2 0 {name=l53 sig_type=std_logic lab=cp0}
+C {devices/lab_pin.sym} -380 630 2 0 {name=l54 sig_type=std_logic lab=VSS}
+T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} -320 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 500 0 0 {name=MBp1
+l=0.13u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -120 500 0 0 {name=l55 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} -80 470 2 0 {name=l56 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} -80 530 2 0 {name=l57 sig_type=std_logic lab=cp1}
+C {devices/lab_pin.sym} -80 500 2 0 {name=l58 sig_type=std_logic lab=VSS}
+T {low on-resistance at mid-rail so the unit loads fully} -40 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -80 600 0 0 {name=Cp1
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 570 2 0 {name=l59 sig_type=std_logic lab=cp1}
+C {devices/lab_pin.sym} -80 630 2 0 {name=l60 sig_type=std_logic lab=VSS}
+T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} -20 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MBp2
+l=0.13u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 500 0 0 {name=l61 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 220 470 2 0 {name=l62 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 220 530 2 0 {name=l63 sig_type=std_logic lab=cp2}
+C {devices/lab_pin.sym} 220 500 2 0 {name=l64 sig_type=std_logic lab=VSS}
+T {low on-resistance at mid-rail so the unit loads fully} 260 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 220 600 0 0 {name=Cp2
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 570 2 0 {name=l65 sig_type=std_logic lab=cp2}
+C {devices/lab_pin.sym} 220 630 2 0 {name=l66 sig_type=std_logic lab=VSS}
+T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} 280 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=MBn0
+l=0.13u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 500 0 0 {name=l67 sig_type=std_logic lab=B0}
+C {devices/lab_pin.sym} 520 470 2 0 {name=l68 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 520 530 2 0 {name=l69 sig_type=std_logic lab=cn0}
+C {devices/lab_pin.sym} 520 500 2 0 {name=l70 sig_type=std_logic lab=VSS}
+T {low on-resistance at mid-rail so the unit loads fully} 560 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 600 0 0 {name=Cn0
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 570 2 0 {name=l71 sig_type=std_logic lab=cn0}
+C {devices/lab_pin.sym} 520 630 2 0 {name=l72 sig_type=std_logic lab=VSS}
+T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} 580 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MBn1
+l=0.13u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l73 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 820 470 2 0 {name=l74 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 820 530 2 0 {name=l75 sig_type=std_logic lab=cn1}
+C {devices/lab_pin.sym} 820 500 2 0 {name=l76 sig_type=std_logic lab=VSS}
+T {low on-resistance at mid-rail so the unit loads fully} 860 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 820 600 0 0 {name=Cn1
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 570 2 0 {name=l77 sig_type=std_logic lab=cn1}
+C {devices/lab_pin.sym} 820 630 2 0 {name=l78 sig_type=std_logic lab=VSS}
+T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} 880 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MBn2
+l=0.13u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 500 0 0 {name=l79 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 1120 470 2 0 {name=l80 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1120 530 2 0 {name=l81 sig_type=std_logic lab=cn2}
+C {devices/lab_pin.sym} 1120 500 2 0 {name=l82 sig_type=std_logic lab=VSS}
+T {low on-resistance at mid-rail so the unit loads fully} 1160 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 600 0 0 {name=Cn2
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 570 2 0 {name=l83 sig_type=std_logic lab=cn2}
+C {devices/lab_pin.sym} 1120 630 2 0 {name=l84 sig_type=std_logic lab=VSS}
+T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} 1180 590 0 0 0.2 0.2 {}
