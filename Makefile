@@ -33,7 +33,7 @@ loop-behavioural:
 
 # plots for the datasheet, from the last tt runs of signoff sim
 plots:
-	$(PYTHON) tb/plot_lock.py build/signoff/hundel.sim.loop/spec/loop/tt doc/lock_transient.png
+	$(PYTHON) tb/plot_lock.py doc/lock_transient.png --dir build/signoff/hundel.sim.loop/spec/loop/tt
 	cp build/signoff/hundel.sim.tuning/spec/tuning/tt/tuning.png doc/tuning.png
 
 pytest:

@@ -1,6 +1,7 @@
 """Shared plumbing for the command benches run by signoff."""
 
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -8,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(RuntimeError):
@@ -27,9 +31,42 @@ def environment():
     return env
 
 
+def defined_subcircuits(path):
+    """Subcircuit names in a netlist and in the files it includes."""
+    text = Path(path).read_text()
+    names = {name.lower() for name in SUBCKT.findall(text)}
+    for included in INCLUDE.findall(text):
+        included = Path(included.strip("'\""))
+        if included.exists():
+            names |= {name.lower() for name in SUBCKT.findall(included.read_text())}
+    return names
+
+
+def kit_cells(env):
+    """The kit's standard cells that the leaf netlist does not already hold.
+
+    signoff adds only the kit cells that the listed leaves use, while dline.spice and the
+    benches use a few more, so the rest are written to the run folder.
+    """
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
+    if not library.exists():
+        raise BenchError(f"{library} is missing")
+    defined = defined_subcircuits(env["netlist"])
+    blocks = list(re.finditer(r"^\s*\.subckt\s+(\S+)[^\n]*\n.*?^\s*\.ends\b[^\n]*\n", library.read_text(),
+                              re.IGNORECASE | re.MULTILINE | re.DOTALL))
+    if not blocks:
+        raise BenchError(f"no subcircuit read from {library}")
+    kept = [block.group(0) for block in blocks if block.group(1).lower() not in defined]
+    path = Path(env["dir"]) / "kitcells.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("* kit standard cells not in the leaf netlist\n" + "".join(kept))
+    return path
+
+
 def deck_head(env, title, *levels):
-    """Title, corner header, leaf netlist and the SPICE levels above them."""
-    lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}"]
+    """Title, corner header, leaf netlist, missing kit cells and the SPICE levels above them."""
+    lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}",
+             f".include {kit_cells(env)}"]
     lines += [f".include {ROOT / level}" for level in levels]
     return "\n".join(lines) + "\n"
 

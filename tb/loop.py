@@ -13,6 +13,10 @@ import measure
 PDK_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TAPS = 8
+
+# Band the search settles in at 600 MHz. At ff_cold band 00 holds 600 MHz only near 0.50 V,
+# under vwin's VLO trip (0.515 V), so the search moves on to band 01 there.
+SEARCH_BAND = {"tt": "00", "ss_hot": "00", "ff_cold": "01"}
 LANE_LOAD = "200f"
 EDGE = 50e-12
 
@@ -21,7 +25,8 @@ def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", action="store_true",
                         help="run the leaf cells of tb/behavioural.spice in place of SIGNOFF_NETLIST")
-    parser.add_argument("--band", default="01", choices=["00", "01", "10", "11"], help="preset band, B1 B0")
+    parser.add_argument("--band", choices=["00", "01", "10", "11"],
+                        help="preset band, B1 B0 (default: the band the search picks at the corner)")
     parser.add_argument("--frequency", type=float, default=600e6, help="reference frequency in Hz")
     parser.add_argument("--settle", type=int, default=60, help="reference cycles after release before the held ones")
     parser.add_argument("--held", type=int, default=64, help="held cycles that are measured")
@@ -85,10 +90,18 @@ SAVED = (["ph%d" % k for k in range(TAPS)] + ["x1.fb"] + ["x1.t%d" % k for k in 
          + ["x1.vctrl", "long", "short", "vlo", "vhi", "vdd"])
 
 
+def preset_band(options, env):
+    if options.band:
+        return options.band
+    if env["corner"] not in SEARCH_BAND:
+        raise bench.BenchError(f"no preset band for corner {env['corner']}; give --band")
+    return SEARCH_BAND[env["corner"]]
+
+
 def deck(env, options, times):
     vdd = env["vdd"]
     period, release = times["period"], times["release"]
-    high_b1, high_b0 = (vdd * int(bit) for bit in options.band)
+    high_b1, high_b0 = (vdd * int(bit) for bit in preset_band(options, env))
     loads = "\n".join(f"cload{k} ph{k} 0 {LANE_LOAD}" for k in range(TAPS))
     phases = " ".join(f"ph{k}" for k in range(TAPS))
     vectors = " ".join(f"v({name})" for name in SAVED) + " i(vsup)"
@@ -213,7 +226,9 @@ def main():
     for name, level in flags.items():
         bench.emit(name, level)
     bench.emit("vctrl_v", figures.time_average(time, vctrl, start, stop))
-    bench.emit("cycles_to_lock", figures.settle_cycle(error[:options.settle + options.held], period))
+    bench.emit("cycles_to_lock", figures.settle_cycle(error[:options.settle + options.held], period,
+                                                      final=np.mean(held_error)))
+    bench.emit("start_delay_ps", (error[0] + period) * 1e12)
     bench.emit("cpu_s", seconds)
 
 

@@ -102,12 +102,14 @@ def lock_decision(error, periods, vlo, vhi, vctrl, period, window, spread=0.01, 
     return int(bool(settled and centred and inside and one_period))
 
 
-def settle_cycle(error, period, tolerance=0.01):
-    """First cycle from which |e| stays within tolerance of the period, or -1."""
+def settle_cycle(error, period, tolerance=0.01, final=0.0):
+    """First cycle from which e stays within tolerance of the period around final, or -1."""
     error = _vector(error, "error")
     if error.size == 0:
         raise ValueError("no cycles")
-    outside = np.nonzero(np.abs(error) > tolerance * _positive(period, "period"))[0]
+    if not np.isfinite(final):
+        raise ValueError("final error is not finite")
+    outside = np.nonzero(np.abs(error - final) > tolerance * _positive(period, "period"))[0]
     if outside.size == 0:
         return 0
     if outside[-1] == error.size - 1:

@@ -2,11 +2,13 @@
 """Tuning bench: line delay against VCTRL in every band, from ckin through dline to the phase buffers."""
 
 import re
+import resource
 
 import numpy as np
 
 from bench import BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import crossings, read_table
+from vwin_trips import measure_trips
 
 BANDS = (0, 1, 2, 3)
 BASE_PERIOD = 6e-9
@@ -17,6 +19,7 @@ VCTRL_STEP = 0.05
 VCTRL_BEYOND = 0.025
 MAX_STEP = 100e-12
 POWER_FREQUENCY = 600e6
+VWIN_OFFSET = 0.015
 
 # Ramp the supply up from zero, because the operating point of the whole bench at full supply
 # does not always converge. The keepers make every cell a weak latch.
@@ -66,6 +69,20 @@ def window_bounds(vth):
     if not np.isfinite(vth):
         raise ValueError("threshold is not a number")
     return vth + 0.2, vth + 0.4
+
+
+def comparator_window(vlo_trip, vhi_trip, offset=VWIN_OFFSET):
+    """Window between vwin's measured trips, each moved inward by its worst offset.
+
+    A band is only kept by the search while neither flag is set, and either trip can sit
+    one offset inside its measured place on another die, so the range is judged there.
+    """
+    if not (np.isfinite(vlo_trip) and np.isfinite(vhi_trip) and np.isfinite(offset)):
+        raise ValueError("trip voltage or offset is not a number")
+    low, high = vlo_trip + offset, vhi_trip - offset
+    if not low < high:
+        raise ValueError(f"no window left between {vlo_trip:.3f} V and {vhi_trip:.3f} V")
+    return low, high
 
 
 def interpolate(vctrl, delay, voltage):
@@ -309,9 +326,14 @@ def main():
         width, length = starving_device(handle.read())
 
     vth, cpu = measure_threshold(env, width, length)
-    window = window_bounds(vth)
+    sweep = window_bounds(vth)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    vlo_trip, vhi_trip = measure_trips(env, env["dir"] / "vwin")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    window = comparator_window(vlo_trip, vhi_trip)
 
-    steps, stop = schedule(window, env["vdd"])
+    steps, stop = schedule(sweep, env["vdd"])
     _, seconds = run_ngspice(transient_deck(env, steps, stop), env["dir"], "tuning")
     cpu += seconds
     results = step_results(env, steps, read_table(env["dir"] / "tuning.txt"))
@@ -345,10 +367,12 @@ def main():
         for name in ("fmin_mhz", "fmax_mhz", "kdl_ns_per_v"):
             emit(f"band{band}_{name}", figures[f"band{band}_{name}"])
         precharge = [result["delay"] for result in results if result["band"] == band and result["precharge"]]
-        emit(f"band{band}_pre_delay_ns", precharge[0] * 1e9)
+        emit(f"band{band}_vdd_delay_ns", precharge[0] * 1e9)
     emit("window_lo_v", low)
     emit("window_hi_v", high)
     emit("vth_v", vth)
+    emit("vlo_trip_v", vlo_trip)
+    emit("vhi_trip_v", vhi_trip)
     emit("ib_mid_ua", ib_middle * 1e6)
     emit("line_power_mw", nearest["energy"] * POWER_FREQUENCY * 1e3)
     emit("cpu_s", cpu)

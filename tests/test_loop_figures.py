@@ -183,6 +183,11 @@ def test_settle_cycle():
     error[-1] = -0.02 * T
     assert figures.settle_cycle(error, T) == -1
     assert figures.settle_cycle(np.zeros(5), T) == 0
+    offset = -0.012 * T
+    settling = offset - 0.5 * T * 0.8 ** np.arange(100)
+    assert figures.settle_cycle(settling, T) == -1
+    assert figures.settle_cycle(settling, T, final=offset) == 18
+    assert figures.settle_cycle(settling, T, final=-offset) == -1
     with pytest.raises(ValueError):
         figures.settle_cycle([], T)
 

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from tuning import edge_delays, starving_device, tuning_figures, window_bounds  # noqa: E402
+from tuning import comparator_window, edge_delays, starving_device, tuning_figures, window_bounds  # noqa: E402
 
 VCTRL = np.arange(0.45, 0.7501, 0.05)
 WINDOW = (0.5, 0.7)
@@ -155,3 +155,14 @@ XMSNa sna VBN VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 m=1
     assert starving_device(netlist) == ("6u", "0.5u")
     with pytest.raises(BenchError):
         starving_device(netlist.replace("VBN VSS VSS", "VBP VSS VSS"))
+
+
+def test_comparator_window():
+    assert comparator_window(0.497, 0.701) == pytest.approx((0.512, 0.686))
+    assert comparator_window(0.50, 0.70, offset=0.03) == pytest.approx((0.53, 0.67))
+    with pytest.raises(ValueError):
+        comparator_window(0.701, 0.497)
+    with pytest.raises(ValueError):
+        comparator_window(0.60, 0.62)
+    with pytest.raises(ValueError):
+        comparator_window(math.nan, 0.7)

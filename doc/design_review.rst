@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was given with the specification and the table of limits to reviewers who had no
+part in it. They worked concrete cases by hand, with flip-flop timing from the kit's Liberty
+and mismatch coefficients from its model files. A second reading of the plan against the
+specification added four cases (S1 to S4). Nothing in either reading was simulated. The
+table below keeps each fault, how bad it was, what was changed, and the test or run that
+covers it. Where the covering part is not built yet, the run is named as it will exist and
+the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Window flags taken from UP and DN sampled at PH1 read the detector's own reset pulse.
+       At 300 MHz PH1 falls inside the pulse, so both flags are set at zero error and LOCK
+       never asserts.
+     - serious
+     - LONG and SHORT come from tap levels (PH7 and tap 9) sampled at REF by matched kit
+       flops, so their thresholds (8T/7 and 8T/9) depend on line delay alone.
+     - Loop run at tt prints ``long_release``, ``short_release``, ``long_lock`` and
+       ``short_lock``. The pdcp variant with FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450
+       and 600 MHz is not built yet.
+   * - 2
+     - Nothing holds VCTRL inside the control window. At tt and 300 MHz the fastest band
+       locks near 0.3 V, outside the pump's matched range, and at 250 MHz FAIL is never
+       raised.
+     - serious
+     - vwin flags VCTRL below or above the window. The search moves on VLO and fails with
+       no band left. LOCK needs VCTRL inside the window.
+     - Loop run requires VLO and VHI low for ``locked``. The model and logic bench cases
+       at 1.02, 1.07 and 1.13 times each band's lowest frequency, at 250 and 700 MHz, and
+       the transistor run from PRE at 300 MHz are not built yet.
+   * - 3
+     - A reference step while locked can leave the band at its rail with LOCK still high,
+       with a static error three to five times the limit.
+     - serious
+     - VLO or VHI while locked drops LOCK and restarts the search (see S2).
+     - Logic bench sweep 300 to 600 to 300 MHz in 2% steps, not built yet.
+   * - 4
+     - The ends of the line are unlike the middle. PH0 buffered a sharp clock edge and
+       dcell8 drove no next cell, so PH1 or PH7 was 22 to 65 ps off.
+     - serious
+     - dcell0 ahead of tap 0 and dcell9 after tap 8, so every tap is a cell output with
+       the same load. div4 is clocked from ckin.
+     - Loop run at tt prints the eight spacings, ``tap_sys_err_ps`` and the nine buffer
+       input slews. The taps bench over bands and corners is not built yet.
+   * - 5
+     - A self-biased pump could not hold beta between 0.15 and 0.45, because the band
+       load and gm/I spread it about 8:1.
+     - serious
+     - The pump fraction is set by the band bits inversely to the band load, and the
+       control window is narrowed to a 2:1 change of gm/I.
+     - Tuning bench prints the line gain per band. The model's beta grid is not built yet.
+   * - 6
+     - The loop equation left out C2 and the correction lag, so the step response departs
+       from the first-order one by 30% and the bandwidth reaches 0.15 f.
+     - serious
+     - The model tracks VCTRL in time. beta uses C1 + C2, with its upper bound at 0.33.
+     - Charge-kick bench and ``model_agreement``, not built yet.
+   * - 7
+     - A cell delay sigma of 1.5 ps did not fit the line's power budget with short
+       starving devices.
+     - serious
+     - Starving devices at L of 0.5 um or more, cell sigma budget 1.9 ps, buffer 1.5 ps,
+       line budget 3.0 mW.
+     - Single-cell and single-buffer mismatch benches and the taps row, not built yet.
+   * - 8
+     - The planned 80 to 150 ps reset pulse cannot be built from kit flip-flops.
+     - serious
+     - The reset pulse is what the kit flops give (about 0.3 to 0.5 ns), under T/3 at
+       ss_hot, and the pump mismatch budget falls to 1.5%.
+     - pdcp bench with reset width and pump mismatch per corner, not built yet.
+   * - 9
+     - CI would take about twice its 30-minute aim because of searches inside mismatch
+       samples.
+     - minor
+     - One transient per sample, with steps inside the run.
+     - CI prints each bench's ngspice CPU seconds (``make cpu-times``).
+   * - S1
+     - Precharged to VDD, the fastest band at tt is about 0.5 ns long, shorter than the
+       detector's reset plus recovery. The second FB edge after EN is lost, the next
+       reference edge reads as "line long", the pump holds VCTRL at the rail, and the search
+       reports FAIL where the loop should lock.
+     - serious
+     - The case held. The scpd bench measured a blind time of 781 ps at tt, 1100 ps at
+       ss_hot and 569 ps at ff_cold, and the behavioural loop stuck at minimum delay in band
+       00. lf now precharges VCTRL to a starving-device replica a little above the window's
+       top (about 0.75 V at tt), not to VDD.
+     - Loop run from the fastest band at tt and ss_hot (band 01 at ff_cold, where the search
+       leaves band 00 on VLO) prints ``start_delay_ps``. A bench row for the starting delay
+       of every band and corner and the blind time in the model are not built yet.
+   * - S2
+     - Locked at 300 MHz in the slowest band, the reference moves to 600 MHz. The line is then
+       two periods long, no neighbouring band is defined by the flags, and a search that only
+       steps slower never reaches the right band.
+     - serious
+     - The case holds for the plan's sequence. After any loss of lock the logic asserts PRE,
+       clears EN and restarts from the fastest band (doc/sequence.rst).
+     - Logic bench steps from 300 to 600 MHz and back, not built yet.
+   * - S3
+     - At ss_hot a 700 MHz reference, above the fastest band's 620 MHz, settles at one period
+       with VCTRL above the window. VHI is set, VLO and LONG are clear and the tap code is
+       valid, so the search neither locks nor fails.
+     - serious
+     - The case holds for the plan's sequence. VHI in the fastest band sets FAIL, and any band
+       that ends without LOCK or a defined next step sets FAIL (doc/sequence.rst).
+     - Logic and model bench just above the measured fmax, not built yet.
+   * - S4
+     - With vwin's thresholds 15 mV inside their nominal places and bands that overlap by
+       10%, some in-range frequencies are rejected by both neighbouring bands, while the
+       tuning rows taken on the nominal window still pass.
+     - serious
+     - The tuning bench now measures vwin's trip voltages at the corner and takes fmin, fmax
+       and the overlap between them, each moved inward by the 15 mV offset budget.
+     - Tuning bench, every corner (``vlo_trip_v``, ``vhi_trip_v``, ``fmin_mhz``,
+       ``fmax_mhz``, ``overlap_pct``).

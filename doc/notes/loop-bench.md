@@ -30,7 +30,8 @@ e near +T and a period count of 2, instead of looking locked.
 | long_release, short_release | LONG and SHORT half a cycle after the third REF edge after EN |
 | long_lock, short_lock | the same after the last held cycle |
 | vctrl_v | mean VCTRL over the held cycles |
-| cycles_to_lock | first cycle after release from which abs(e) stays within 1% of T, or -1 when it never does |
+| cycles_to_lock | first cycle after release from which e stays within 1% of T of its mean over the held cycles, or -1 when it never does |
+| start_delay_ps | line delay FB - PH0 of the first cycle after release, the starting delay that must clear the detector's blind time |
 | cpu_s | ngspice CPU seconds |
 
 Any failed simulation or unreadable result makes the script exit non-zero. loop_cycles.txt
