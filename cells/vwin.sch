@@ -78,30 +78,7 @@ prefix=sg13g2_}
 C {lab_pin.sym} -740 -180 0 0 {name=p21 sig_type=std_logic lab=CK}
 C {lab_pin.sym} -660 -180 0 1 {name=p22 sig_type=std_logic lab=cki}
 T {local clock buffer, one small load on CK4} -760 -135 0 0 0.2 0.2 {}
-T {lo preamplifier} -410 -290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -310 -200 0 0 {name=Mlolpn
-w=1u
-l=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} -290 -170 0 1 {name=p23 sig_type=std_logic lab=lopn}
-C {lab_pin.sym} -330 -200 0 0 {name=p24 sig_type=std_logic lab=lopn}
-C {lab_pin.sym} -290 -230 0 1 {name=p25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -290 -200 0 1 {name=p26 sig_type=std_logic lab=VDD}
-T {long diode loads: gain near 3, low offset} -370 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -170 -200 0 0 {name=Mlolpp
-w=1u
-l=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} -150 -170 0 1 {name=p27 sig_type=std_logic lab=lopp}
-C {lab_pin.sym} -190 -200 0 0 {name=p28 sig_type=std_logic lab=lopp}
-C {lab_pin.sym} -150 -230 0 1 {name=p29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -150 -200 0 1 {name=p30 sig_type=std_logic lab=VDD}
+T {lo preamplifier} -410 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -310 -100 0 0 {name=Mloppi
 w=4u
 l=0.5u
@@ -109,7 +86,7 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -290 -130 0 1 {name=p31 sig_type=std_logic lab=lopn}
+C {lab_pin.sym} -290 -130 0 1 {name=p31 sig_type=std_logic lab=locn}
 C {lab_pin.sym} -330 -100 0 0 {name=p32 sig_type=std_logic lab=reflo}
 C {lab_pin.sym} -290 -70 0 1 {name=p33 sig_type=std_logic lab=lopt}
 C {lab_pin.sym} -290 -100 0 1 {name=p34 sig_type=std_logic lab=VSS}
@@ -121,7 +98,7 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -150 -130 0 1 {name=p35 sig_type=std_logic lab=lopp}
+C {lab_pin.sym} -150 -130 0 1 {name=p35 sig_type=std_logic lab=locp}
 C {lab_pin.sym} -190 -100 0 0 {name=p36 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} -150 -70 0 1 {name=p37 sig_type=std_logic lab=lopt}
 C {lab_pin.sym} -150 -100 0 1 {name=p38 sig_type=std_logic lab=VSS}
@@ -228,8 +205,8 @@ C {lab_pin.sym} 260 -180 0 0 {name=p72 sig_type=std_logic lab=loon}
 C {lab_pin.sym} 300 -150 0 1 {name=p73 sig_type=std_logic lab=lox2}
 C {lab_pin.sym} 300 -180 0 1 {name=p74 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=Mloinp
-w=4u
-l=0.5u
+w=2u
+l=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -238,10 +215,10 @@ C {lab_pin.sym} 160 -90 0 1 {name=p75 sig_type=std_logic lab=lox1}
 C {lab_pin.sym} 120 -60 0 0 {name=p76 sig_type=std_logic lab=lopp}
 C {lab_pin.sym} 160 -30 0 1 {name=p77 sig_type=std_logic lab=lotail}
 C {lab_pin.sym} 160 -60 0 1 {name=p78 sig_type=std_logic lab=VSS}
-T {latch offset is divided by the preamplifier gain} 80 -15 0 0 0.2 0.2 {}
+T {2u x 0.25u: small gate charge, offset divided by the preamplifier gain} 80 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -60 0 0 {name=Mloinn
-w=4u
-l=0.5u
+w=2u
+l=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -261,51 +238,28 @@ C {lab_pin.sym} 240 30 0 1 {name=p83 sig_type=std_logic lab=lotail}
 C {lab_pin.sym} 200 60 0 0 {name=p84 sig_type=std_logic lab=cki}
 C {lab_pin.sym} 240 90 0 1 {name=p85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 60 0 1 {name=p86 sig_type=std_logic lab=VSS}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 660 -260 0 0 {name=xlos
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 660 -260 0 0 {name=xlos
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 600 -280 0 0 {name=p87 sig_type=std_logic lab=loon}
-C {lab_pin.sym} 600 -240 0 0 {name=p88 sig_type=std_logic lab=loqb}
-C {lab_pin.sym} 720 -260 0 1 {name=p89 sig_type=std_logic lab=loq}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 660 -140 0 0 {name=xlor
+C {lab_pin.sym} 600 -280 0 0 {name=p87 sig_type=std_logic lab=loonb}
+C {lab_pin.sym} 600 -240 0 0 {name=p88 sig_type=std_logic lab=loq}
+C {lab_pin.sym} 720 -260 0 1 {name=p89 sig_type=std_logic lab=loqb}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 660 -140 0 0 {name=xlor
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 600 -160 0 0 {name=p90 sig_type=std_logic lab=loop}
-C {lab_pin.sym} 600 -120 0 0 {name=p91 sig_type=std_logic lab=loq}
-C {lab_pin.sym} 720 -140 0 1 {name=p92 sig_type=std_logic lab=loqb}
-T {SR latch holds the decision through reset} 600 -95 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 -160 0 0 {name=p90 sig_type=std_logic lab=loopb}
+C {lab_pin.sym} 600 -120 0 0 {name=p91 sig_type=std_logic lab=loqb}
+C {lab_pin.sym} 720 -140 0 1 {name=p92 sig_type=std_logic lab=loq}
+T {NOR latch holds the decision through reset} 600 -95 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 820 -260 0 0 {name=xloo
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
 C {lab_pin.sym} 780 -260 0 0 {name=p93 sig_type=std_logic lab=loq}
 C {lab_pin.sym} 860 -260 0 1 {name=p94 sig_type=std_logic lab=VLO}
-T {hi preamplifier} -410 270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -310 360 0 0 {name=Mhilpn
-w=1u
-l=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} -290 390 0 1 {name=p95 sig_type=std_logic lab=hipn}
-C {lab_pin.sym} -330 360 0 0 {name=p96 sig_type=std_logic lab=hipn}
-C {lab_pin.sym} -290 330 0 1 {name=p97 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -290 360 0 1 {name=p98 sig_type=std_logic lab=VDD}
-T {long diode loads: gain near 3, low offset} -370 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -170 360 0 0 {name=Mhilpp
-w=1u
-l=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} -150 390 0 1 {name=p99 sig_type=std_logic lab=hipp}
-C {lab_pin.sym} -190 360 0 0 {name=p100 sig_type=std_logic lab=hipp}
-C {lab_pin.sym} -150 330 0 1 {name=p101 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -150 360 0 1 {name=p102 sig_type=std_logic lab=VDD}
+T {hi preamplifier} -410 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -310 460 0 0 {name=Mhippi
 w=4u
 l=0.5u
@@ -313,7 +267,7 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -290 430 0 1 {name=p103 sig_type=std_logic lab=hipn}
+C {lab_pin.sym} -290 430 0 1 {name=p103 sig_type=std_logic lab=hicn}
 C {lab_pin.sym} -330 460 0 0 {name=p104 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} -290 490 0 1 {name=p105 sig_type=std_logic lab=hipt}
 C {lab_pin.sym} -290 460 0 1 {name=p106 sig_type=std_logic lab=VSS}
@@ -325,7 +279,7 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -150 430 0 1 {name=p107 sig_type=std_logic lab=hipp}
+C {lab_pin.sym} -150 430 0 1 {name=p107 sig_type=std_logic lab=hicp}
 C {lab_pin.sym} -190 460 0 0 {name=p108 sig_type=std_logic lab=refhi}
 C {lab_pin.sym} -150 490 0 1 {name=p109 sig_type=std_logic lab=hipt}
 C {lab_pin.sym} -150 460 0 1 {name=p110 sig_type=std_logic lab=VSS}
@@ -432,8 +386,8 @@ C {lab_pin.sym} 260 380 0 0 {name=p144 sig_type=std_logic lab=hion}
 C {lab_pin.sym} 300 410 0 1 {name=p145 sig_type=std_logic lab=hix2}
 C {lab_pin.sym} 300 380 0 1 {name=p146 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 500 0 0 {name=Mhiinp
-w=4u
-l=0.5u
+w=2u
+l=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -442,10 +396,10 @@ C {lab_pin.sym} 160 470 0 1 {name=p147 sig_type=std_logic lab=hix1}
 C {lab_pin.sym} 120 500 0 0 {name=p148 sig_type=std_logic lab=hipp}
 C {lab_pin.sym} 160 530 0 1 {name=p149 sig_type=std_logic lab=hitail}
 C {lab_pin.sym} 160 500 0 1 {name=p150 sig_type=std_logic lab=VSS}
-T {latch offset is divided by the preamplifier gain} 80 545 0 0 0.2 0.2 {}
+T {2u x 0.25u: small gate charge, offset divided by the preamplifier gain} 80 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 500 0 0 {name=Mhiinn
-w=4u
-l=0.5u
+w=2u
+l=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -465,26 +419,170 @@ C {lab_pin.sym} 240 590 0 1 {name=p155 sig_type=std_logic lab=hitail}
 C {lab_pin.sym} 200 620 0 0 {name=p156 sig_type=std_logic lab=cki}
 C {lab_pin.sym} 240 650 0 1 {name=p157 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 620 0 1 {name=p158 sig_type=std_logic lab=VSS}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 660 300 0 0 {name=xhis
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 660 300 0 0 {name=xhis
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 600 280 0 0 {name=p159 sig_type=std_logic lab=hion}
-C {lab_pin.sym} 600 320 0 0 {name=p160 sig_type=std_logic lab=hiqb}
-C {lab_pin.sym} 720 300 0 1 {name=p161 sig_type=std_logic lab=hiq}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 660 420 0 0 {name=xhir
+C {lab_pin.sym} 600 280 0 0 {name=p159 sig_type=std_logic lab=hionb}
+C {lab_pin.sym} 600 320 0 0 {name=p160 sig_type=std_logic lab=hiq}
+C {lab_pin.sym} 720 300 0 1 {name=p161 sig_type=std_logic lab=hiqb}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 660 420 0 0 {name=xhir
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 600 400 0 0 {name=p162 sig_type=std_logic lab=hiop}
-C {lab_pin.sym} 600 440 0 0 {name=p163 sig_type=std_logic lab=hiq}
-C {lab_pin.sym} 720 420 0 1 {name=p164 sig_type=std_logic lab=hiqb}
-T {SR latch holds the decision through reset} 600 465 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 400 0 0 {name=p162 sig_type=std_logic lab=hiopb}
+C {lab_pin.sym} 600 440 0 0 {name=p163 sig_type=std_logic lab=hiqb}
+C {lab_pin.sym} 720 420 0 1 {name=p164 sig_type=std_logic lab=hiq}
+T {NOR latch holds the decision through reset} 600 465 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 820 300 0 0 {name=xhio
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
 C {lab_pin.sym} 780 300 0 0 {name=p165 sig_type=std_logic lab=hiq}
 C {lab_pin.sym} 860 300 0 1 {name=p166 sig_type=std_logic lab=VHI}
-T {The preamplifiers keep latch kickback off VCTRL and the reference taps.} -400 740 0 0 0.2 0.2 {}
+T {The cascoded preamplifiers keep latch kickback off VCTRL and the reference taps.} -400 740 0 0 0.2 0.2 {}
 T {VLO is set when reflo is above VCTRL, VHI when VCTRL is above refhi} -400 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -310 -300 0 0 {name=Rlon
+w=1e-6
+l=117u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0}
+C {lab_pin.sym} -310 -330 0 0 {name=p167 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -310 -270 0 0 {name=p168 sig_type=std_logic lab=lopn}
+C {sg13g2_pr/rppd.sym} -170 -300 0 0 {name=Rlop
+w=1e-6
+l=117u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0}
+C {lab_pin.sym} -170 -330 0 0 {name=p169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -170 -270 0 0 {name=p170 sig_type=std_logic lab=lopp}
+T {rppd loads, 117 squares: gain about 2.8 and no load that turns off when the latch kicks} -400 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -310 -200 0 0 {name=Mlocn
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -290 -230 0 1 {name=p171 sig_type=std_logic lab=lopn}
+C {lab_pin.sym} -330 -200 0 0 {name=p172 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -290 -170 0 1 {name=p173 sig_type=std_logic lab=locn}
+C {lab_pin.sym} -290 -200 0 1 {name=p174 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -170 -200 0 0 {name=Mlocp
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -150 -230 0 1 {name=p175 sig_type=std_logic lab=lopp}
+C {lab_pin.sym} -190 -200 0 0 {name=p176 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -150 -170 0 1 {name=p177 sig_type=std_logic lab=locp}
+C {lab_pin.sym} -150 -200 0 1 {name=p178 sig_type=std_logic lab=VSS}
+T {cascodes hold the input drains still, so the output swing never reaches VCTRL} -400 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -560 -40 0 0 {name=Clon
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} -560 -70 0 0 {name=p179 sig_type=std_logic lab=lopn}
+C {lab_pin.sym} -560 -10 0 0 {name=p180 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -480 -40 0 0 {name=Clop
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} -480 -70 0 0 {name=p181 sig_type=std_logic lab=lopp}
+C {lab_pin.sym} -480 -10 0 0 {name=p182 sig_type=std_logic lab=VSS}
+T {5u x 5u MIM soaks up the latch kick on the outputs} -620 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -310 260 0 0 {name=Rhin
+w=1e-6
+l=117u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0}
+C {lab_pin.sym} -310 230 0 0 {name=p183 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -310 290 0 0 {name=p184 sig_type=std_logic lab=hipn}
+C {sg13g2_pr/rppd.sym} -170 260 0 0 {name=Rhip
+w=1e-6
+l=117u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0}
+C {lab_pin.sym} -170 230 0 0 {name=p185 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -170 290 0 0 {name=p186 sig_type=std_logic lab=hipp}
+T {rppd loads, 117 squares: gain about 2.8 and no load that turns off when the latch kicks} -400 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -310 360 0 0 {name=Mhicn
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -290 330 0 1 {name=p187 sig_type=std_logic lab=hipn}
+C {lab_pin.sym} -330 360 0 0 {name=p188 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -290 390 0 1 {name=p189 sig_type=std_logic lab=hicn}
+C {lab_pin.sym} -290 360 0 1 {name=p190 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -170 360 0 0 {name=Mhicp
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -150 330 0 1 {name=p191 sig_type=std_logic lab=hipp}
+C {lab_pin.sym} -190 360 0 0 {name=p192 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -150 390 0 1 {name=p193 sig_type=std_logic lab=hicp}
+C {lab_pin.sym} -150 360 0 1 {name=p194 sig_type=std_logic lab=VSS}
+T {cascodes hold the input drains still, so the output swing never reaches VCTRL} -400 395 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -560 520 0 0 {name=Chin
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} -560 490 0 0 {name=p195 sig_type=std_logic lab=hipn}
+C {lab_pin.sym} -560 550 0 0 {name=p196 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -480 520 0 0 {name=Chip
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} -480 490 0 0 {name=p197 sig_type=std_logic lab=hipp}
+C {lab_pin.sym} -480 550 0 0 {name=p198 sig_type=std_logic lab=VSS}
+T {5u x 5u MIM soaks up the latch kick on the outputs} -620 575 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 560 -420 0 0 {name=xilon
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_pin.sym} 520 -420 0 0 {name=p199 sig_type=std_logic lab=loon}
+C {lab_pin.sym} 600 -420 0 1 {name=p200 sig_type=std_logic lab=loonb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 560 -380 0 0 {name=xilop
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_pin.sym} 520 -380 0 0 {name=p201 sig_type=std_logic lab=loop}
+C {lab_pin.sym} 600 -380 0 1 {name=p202 sig_type=std_logic lab=loopb}
+T {equal inverter loads on both latch outputs, so the held flag cannot bias the next decision} 480 -470 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 560 140 0 0 {name=xihin
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_pin.sym} 520 140 0 0 {name=p203 sig_type=std_logic lab=hion}
+C {lab_pin.sym} 600 140 0 1 {name=p204 sig_type=std_logic lab=hionb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 560 180 0 0 {name=xihip
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_pin.sym} 520 180 0 0 {name=p205 sig_type=std_logic lab=hiop}
+C {lab_pin.sym} 600 180 0 1 {name=p206 sig_type=std_logic lab=hiopb}
+T {equal inverter loads on both latch outputs, so the held flag cannot bias the next decision} 480 90 0 0 0.2 0.2 {}

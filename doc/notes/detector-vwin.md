@@ -25,12 +25,16 @@ starving device. A 10u x 10u MIM capacitor on each tap keeps supply and clock no
 
 ## Comparators
 
-Each comparator is a static preamplifier followed by a StrongARM latch and an SR latch of two
-nand2 cells. The preamplifier has an NMOS pair (W 4u, L 0.5u), PMOS diode loads (W 1u, L 1u) and a
-tail that mirrors the replica current. Its gain is about 2.8 at tt. It keeps the latch kickback off
-VCTRL and off the resistor taps, which gave up to 53 mV of ripple and 20 mV of hysteresis without
-it. The StrongARM input pair is also W 4u, L 0.5u, and a buf_2 gives both latches a local clock.
-The low comparator compares reflo with VCTRL and the high one VCTRL with refhi.
+Each comparator is a static preamplifier followed by a StrongARM latch, two inverters and an SR
+latch of two nor2 cells. The preamplifier has an NMOS pair (W 4u, L 0.5u), an NMOS cascode above
+each input device (W 2u, L 0.13u, gate at VDD), rppd loads (w 1u, l 117u) and a tail that mirrors
+the replica current. Its gain is about 2.8 at tt and its outputs sit near 1.06 V. A 5u x 5u MIM
+capacitor on each output absorbs the latch kick. The cascodes keep the output swing off the drains
+of the VCTRL devices, so VCTRL and the resistor taps see almost none of the latch switching. The
+StrongARM input pair is W 2u, L 0.25u, and a buf_2 gives both latches a local clock. The inverters
+give the two latch outputs the same load whatever the held flag is. Without them the nand2 inputs
+loaded the two sides differently, and with the fast latch this held the previous decision for up to
+13 mV of input. The low comparator compares reflo with VCTRL and the high one VCTRL with refhi.
 
 ## Offset estimate
 
@@ -40,12 +44,12 @@ for each device. Referred to the input, with the preamplifier gain of 2.8:
 | source | sigma |
 |---|---|
 | preamplifier pair, 2 um2 each | 3.9 mV |
-| PMOS loads, 1 um2 each, divided by the gain | 1.1 mV |
-| StrongARM pair, divided by the gain | 1.4 mV |
-| total | 4.3 mV |
+| StrongARM pair, 0.5 um2 each, divided by the gain | 2.0 mV |
+| total | 4.4 mV |
 
-So 3 sigma is about 13 mV, inside the 15 mV budget. Mismatch of the replica and the resistors
-moves both window edges together and is not included. No mismatch run has been made.
+So 3 sigma is about 13 mV, inside the 15 mV budget. The rppd loads and the cascodes are not
+included. Mismatch of the replica and the divider resistors moves both window edges together and
+is not included either. No mismatch run has been made.
 
 ## Results
 
@@ -57,16 +61,16 @@ square root of Id at Vds 0.6 V.
 
 | corner | VLO trip | VHI trip | Vth, linear | Vth, saturation | window over linear Vth | window over saturation Vth |
 |---|---|---|---|---|---|---|
-| tt | 0.497 V | 0.701 V | 0.330 V | 0.273 V | +0.167 to +0.371 V | +0.224 to +0.428 V |
-| ss_hot | 0.461 V | 0.657 V | 0.308 V | 0.241 V | +0.153 to +0.349 V | +0.220 to +0.416 V |
-| ff_cold | 0.515 V | 0.731 V | 0.324 V | 0.272 V | +0.191 to +0.407 V | +0.243 to +0.459 V |
+| tt | 0.497 V | 0.699 V | 0.330 V | 0.273 V | +0.167 to +0.369 V | +0.224 to +0.426 V |
+| ss_hot | 0.461 V | 0.655 V | 0.308 V | 0.241 V | +0.153 to +0.347 V | +0.220 to +0.414 V |
+| ff_cold | 0.516 V | 0.730 V | 0.324 V | 0.272 V | +0.192 to +0.406 V | +0.244 to +0.458 V |
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| supply power at 150 MHz, VCTRL 0.6 V | 59 uW | 49 uW | 73 uW |
-| VCTRL input capacitance (1 MHz, CK low) | 22 fF | 25 fF | 22 fF |
-| hysteresis, VLO / VHI | 5.5 / 5.5 mV | 5.5 / 9.5 mV | 5.4 / 5.5 mV |
-| VCTRL glitch at CK edges (1 kohm, 1 pF) | 4 to 7 mV p-p | 3 to 5 mV p-p | 5 to 9 mV p-p |
+| supply power at 150 MHz, VCTRL 0.6 V | 56 uW | 48 uW | 68 uW |
+| VCTRL input capacitance (1 MHz, CK low) | 18 fF | 17 fF | 18 fF |
+| hysteresis, VLO / VHI | 1.4 / 1.4 mV | 1.5 / 1.5 mV | below 1 mV |
+| VCTRL glitch on the loop filter, VCTRL 0.45 to 0.75 V | 0.04 to 0.09 mV p-p | 0.04 to 0.08 mV p-p | 0.04 to 0.12 mV p-p |
 
 VCTRL draws no DC current, since it only reaches the preamplifier gates. The ramp moves 2 mV a
 cycle, so each trip is resolved to about 1 mV.
@@ -74,6 +78,5 @@ cycle, so each trip is resolved to about 1 mV.
 ## Open points
 
 The window is about 12 mV wider at ff_cold than at tt, and about 8 mV narrower at ss_hot, because
-the replica current follows VDD and the rppd sheet resistance. The glitch on VCTRL is about 2 fC per
-CK edge. On the loop filter it will show as ripple at 75 to 150 MHz, and its effect on the line has
-not been checked.
+the replica current follows VDD and the rppd sheet resistance. The closed loop has not yet been run
+with the cascoded preamplifiers.
