@@ -188,14 +188,14 @@ C {devices/lab_pin.sym} -380 500 2 0 {name=l52 sig_type=std_logic lab=VSS}
 T {low on-resistance at mid-rail so the unit loads fully} -340 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -380 600 0 0 {name=Cp0
 model=cap_cmim
-w=8u
-l=8u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -380 570 2 0 {name=l53 sig_type=std_logic lab=cp0}
 C {devices/lab_pin.sym} -380 630 2 0 {name=l54 sig_type=std_logic lab=VSS}
-T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} -320 590 0 0 0.2 0.2 {}
+T {7u x 7u, a little under the band-00 node cap, so bands 00 and 01 still overlap at ss_hot between the window trips} -320 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 500 0 0 {name=MBp1
 l=0.13u
 w=4u
@@ -211,14 +211,14 @@ C {devices/lab_pin.sym} -80 500 2 0 {name=l58 sig_type=std_logic lab=VSS}
 T {low on-resistance at mid-rail so the unit loads fully} -40 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -80 600 0 0 {name=Cp1
 model=cap_cmim
-w=8u
-l=8u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -80 570 2 0 {name=l59 sig_type=std_logic lab=cp1}
 C {devices/lab_pin.sym} -80 630 2 0 {name=l60 sig_type=std_logic lab=VSS}
-T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} -20 590 0 0 0.2 0.2 {}
+T {7u x 7u, a little under the band-00 node cap, so bands 00 and 01 still overlap at ss_hot between the window trips} -20 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MBp2
 l=0.13u
 w=4u
@@ -234,14 +234,14 @@ C {devices/lab_pin.sym} 220 500 2 0 {name=l64 sig_type=std_logic lab=VSS}
 T {low on-resistance at mid-rail so the unit loads fully} 260 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 220 600 0 0 {name=Cp2
 model=cap_cmim
-w=8u
-l=8u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 570 2 0 {name=l65 sig_type=std_logic lab=cp2}
 C {devices/lab_pin.sym} 220 630 2 0 {name=l66 sig_type=std_logic lab=VSS}
-T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} 280 590 0 0 0.2 0.2 {}
+T {7u x 7u, a little under the band-00 node cap, so bands 00 and 01 still overlap at ss_hot between the window trips} 280 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=MBn0
 l=0.13u
 w=4u
@@ -257,14 +257,14 @@ C {devices/lab_pin.sym} 520 500 2 0 {name=l70 sig_type=std_logic lab=VSS}
 T {low on-resistance at mid-rail so the unit loads fully} 560 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 600 0 0 {name=Cn0
 model=cap_cmim
-w=8u
-l=8u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 570 2 0 {name=l71 sig_type=std_logic lab=cn0}
 C {devices/lab_pin.sym} 520 630 2 0 {name=l72 sig_type=std_logic lab=VSS}
-T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} 580 590 0 0 0.2 0.2 {}
+T {7u x 7u, a little under the band-00 node cap, so bands 00 and 01 still overlap at ss_hot between the window trips} 580 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MBn1
 l=0.13u
 w=4u
@@ -280,14 +280,14 @@ C {devices/lab_pin.sym} 820 500 2 0 {name=l76 sig_type=std_logic lab=VSS}
 T {low on-resistance at mid-rail so the unit loads fully} 860 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 600 0 0 {name=Cn1
 model=cap_cmim
-w=8u
-l=8u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 570 2 0 {name=l77 sig_type=std_logic lab=cn1}
 C {devices/lab_pin.sym} 820 630 2 0 {name=l78 sig_type=std_logic lab=VSS}
-T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} 880 590 0 0 0.2 0.2 {}
+T {7u x 7u, a little under the band-00 node cap, so bands 00 and 01 still overlap at ss_hot between the window trips} 880 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MBn2
 l=0.13u
 w=4u
@@ -303,11 +303,11 @@ C {devices/lab_pin.sym} 1120 500 2 0 {name=l82 sig_type=std_logic lab=VSS}
 T {low on-resistance at mid-rail so the unit loads fully} 1160 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 600 0 0 {name=Cn2
 model=cap_cmim
-w=8u
-l=8u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 570 2 0 {name=l83 sig_type=std_logic lab=cn2}
 C {devices/lab_pin.sym} 1120 630 2 0 {name=l84 sig_type=std_logic lab=VSS}
-T {8u x 8u, about the band-00 node cap, so delays go near 1:2:3:4} 1180 590 0 0 0.2 0.2 {}
+T {7u x 7u, a little under the band-00 node cap, so bands 00 and 01 still overlap at ss_hot between the window trips} 1180 590 0 0 0.2 0.2 {}

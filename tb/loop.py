@@ -14,8 +14,8 @@ PDK_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TAPS = 8
 
-# Band the search settles in at 600 MHz. At ff_cold band 00 holds 600 MHz only near 0.50 V,
-# under vwin's VLO trip (0.515 V), so the search moves on to band 01 there.
+# Band the search settles in at 600 MHz, from the tuning bench. At ff_cold band 00 reaches down
+# to only 753 MHz between vwin's trips, so 600 MHz sets VLO there and the search takes band 01.
 SEARCH_BAND = {"tt": "00", "ss_hot": "00", "ff_cold": "01"}
 LANE_LOAD = "200f"
 EDGE = 50e-12

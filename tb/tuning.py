@@ -333,6 +333,8 @@ def main():
     cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     window = comparator_window(vlo_trip, vhi_trip)
 
+    # sweep both windows, since vwin's trips need not lie inside the threshold-based one
+    sweep = (min(sweep[0], window[0]), max(sweep[1], window[1]))
     steps, stop = schedule(sweep, env["vdd"])
     _, seconds = run_ngspice(transient_deck(env, steps, stop), env["dir"], "tuning")
     cpu += seconds

@@ -15,7 +15,7 @@ The line delay we talk about below is FB - PH0, the eight cells from tap 0 to ta
 | MKNa, MKNb (keeper) | 0.3 / 0.5 | 1 | ties the two interleaved chains together (see the note on alternating tap spacing) |
 | MKPa, MKPb (keeper) | 0.6 / 0.5 | 1 | as above |
 | MBp0..2, MBn0..2 (band switch) | 4 / 0.13 | 4 | low enough resistance near mid-rail to load the unit fully |
-| Cp0..2, Cn0..2 (cap_cmim) | 8 x 8 | | Cu, about 97 fF, close to the band 00 node capacitance |
+| Cp0..2, Cn0..2 (cap_cmim) | 7 x 7 | | Cu, about 75 fF, a little under the band 00 node capacitance |
 
 The switches must stay stronger than the starving devices, otherwise the delay stops following the starved current near the top of the window and the band overlap is lost (see the note on the switch-limited cell). The band switches are NMOS only, so a unit charges to about VDD - Vth. This is fine because the cell is timed at mid-rail.
 
@@ -104,3 +104,10 @@ The estimate of the cell sigma is led by the NMOS starving device on the OUTN si
 - Band 00 at VCTRL = VDD is short of 0.7 ns at ff_cold.
 - The dcell input is a 6 um NMOS and 12 um PMOS switch (four fingers each), which ckin must drive on INP and INN.
 - The tap edges are slower than the planned 150 to 250 ps. In a starved cell the output ramp is about twice the cell delay, so this follows from the delay and does not change with sizing.
+
+## Later change
+
+The switched unit is now 7u x 7u (about 75 fF) instead of 8u x 8u, and the tuning window is taken
+between vwin's measured trips moved inward by their offset budget. The tables above are from the
+8u x 8u cell on the threshold-based window. The current figures are in the note on band overlap
+between the comparator trips.
