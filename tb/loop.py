@@ -17,8 +17,13 @@ TAPS = 8
 # Band the search settles in at 600 MHz, from the tuning bench. At ff_cold band 00 reaches down
 # to only 753 MHz between vwin's trips, so 600 MHz sets VLO there and the search takes band 01.
 SEARCH_BAND = {"tt": "00", "ss_hot": "00", "ff_cold": "01"}
+
+# vwin's VLO and VHI trips from tb/vwin_trips.py (schematic); VCTRL must lie between them as
+# well as both flags being low
+WINDOW = {"tt": (0.497, 0.699), "ss_hot": (0.461, 0.655), "ff_cold": (0.516, 0.730)}
 LANE_LOAD = "200f"
 EDGE = 50e-12
+SUPPLY_RAMP = 1e-9
 
 
 def arguments():
@@ -31,8 +36,8 @@ def arguments():
     parser.add_argument("--settle", type=int, default=60, help="reference cycles after release before the held ones")
     parser.add_argument("--held", type=int, default=64, help="held cycles that are measured")
     parser.add_argument("--steps", type=int, default=200, help="time steps per reference cycle, 200 or more")
-    parser.add_argument("--window", type=float, nargs=2, default=(0.50, 0.70), metavar=("LOW", "HIGH"),
-                        help="control window for VCTRL in volts")
+    parser.add_argument("--window", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                        help="control window for VCTRL in volts (default: vwin's trips at the corner)")
     parser.add_argument("--line", default="spice/dline.spice", help="SPICE level that holds dline")
     parser.add_argument("--dir", help="run folder, in place of SIGNOFF_DIR or build/loop-behavioural")
     return parser.parse_args()
@@ -90,6 +95,14 @@ SAVED = (["ph%d" % k for k in range(TAPS)] + ["x1.fb"] + ["x1.t%d" % k for k in 
          + ["x1.vctrl", "long", "short", "vlo", "vhi", "vdd"])
 
 
+def control_window(options, env):
+    if options.window:
+        return tuple(options.window)
+    if env["corner"] not in WINDOW:
+        raise bench.BenchError(f"no control window for corner {env['corner']}; give --window")
+    return WINDOW[env["corner"]]
+
+
 def preset_band(options, env):
     if options.band:
         return options.band
@@ -112,8 +125,8 @@ def deck(env, options, times):
         raise bench.BenchError(f"{line} is missing")
     head = bench.deck_head(env, "loop", line, "spice/hundel.spice")
     return f"""{head}
-* supply through 1 ohm
-vsup supply 0 {{vdd}}
+* supply through 1 ohm, ramped up because the operating point at full supply can fail to converge
+vsup supply 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
 rsup supply vdd 1
 
 * reference through 50 ohm
@@ -184,7 +197,8 @@ def main():
     vhi = figures.levels_at(time, column(table, "vhi"), held_edges, mid)
     vctrl = column(table, "x1.vctrl")
     inside = (time >= start) & (time <= stop)
-    locked = figures.lock_decision(held_error, held_periods, vlo, vhi, vctrl[inside], period, options.window)
+    window = control_window(options, env)
+    locked = figures.lock_decision(held_error, held_periods, vlo, vhi, vctrl[inside], period, window)
 
     # taps at lock
     taps = [held_edges]
@@ -211,7 +225,7 @@ def main():
     rows = np.column_stack([np.arange(error.size), launched[:error.size] * 1e12, error * 1e12, cycle_vctrl])
     np.savetxt(folder / "loop_cycles.txt", rows, fmt=["%d", "%.3f", "%.3f", "%.5f"],
                header=(f"cycle time_ps error_ps vctrl_v  period_ps={period * 1e12:.3f} settle={options.settle} "
-                       f"held={options.held} window_low={options.window[0]:g} window_high={options.window[1]:g}"),
+                       f"held={options.held} window_low={window[0]:g} window_high={window[1]:g}"),
                comments="")
 
     bench.emit("locked", locked)

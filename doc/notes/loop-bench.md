@@ -1,8 +1,10 @@
 # Closed-loop bench
 
 tb/loop.py runs the whole IP (subckt hundel, instance x1) at 600 MHz from a preset band and
-lets it acquire from minimum delay. CKIN comes from a pulse source through 50 ohm with 50 ps
-edges, VDD from the corner supply through 1 ohm, and each of PH0 to PH7 carries 200 fF. RSTB
+lets it acquire from minimum delay. The preset band is the one the search settles in at the
+corner (band 00 at tt and ss_hot, band 01 at ff_cold), and `--band` overrides it. CKIN comes
+from a pulse source through 50 ohm with 50 ps edges, VDD from the corner supply through 1 ohm
+(ramped up over the first nanosecond), and each of PH0 to PH7 carries 200 fF. RSTB
 is held low for the first four cycles. PRE and EN are both switched half a cycle after the
 eighth CKIN edge, so the line starts at minimum delay with a large phase error. After release
 we let the loop settle for 60 reference cycles (`--settle`) and then measure 64 held cycles
@@ -21,7 +23,7 @@ e near +T and a period count of 2, instead of looking locked.
 
 | figure | meaning |
 |---|---|
-| locked | 1 when, over the held cycles, e spreads by under 1% of T, its mean is within T/8, VLO and VHI are low at every held REF edge, VCTRL stays inside `--window` (0.50 to 0.70 V), and the line holds exactly one period |
+| locked | 1 when, over the held cycles, e spreads by under 1% of T, its mean is within T/8, VLO and VHI are low at every held REF edge, VCTRL stays between vwin's trips at the corner (`--window` overrides them), and the line holds exactly one period |
 | spe_ps, dj_pp_ps | mean and peak-to-peak of e over the held cycles |
 | power_mw | mean of V(VDD pin) times the supply current over the held cycles |
 | spacing0_ps to spacing7_ps | PH1 - PH0 up to FB - PH7, means over the held cycles |
