@@ -25,6 +25,10 @@ LANE_LOAD = "200f"
 EDGE = 50e-12
 SUPPLY_RAMP = 1e-9
 
+# PRE is held for 36.5 cycles after the first edge because C1 + C2 charge from 0 V after the
+# supply ramp through the precharge replica, with a time constant of about 13 ns
+PRECHARGE_CYCLES = 36.5
+
 
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -85,7 +89,7 @@ def timing(options):
     period = 1.0 / options.frequency
     first_edge = period / 4
     reset_end = first_edge + 4 * period
-    release = first_edge + 8.5 * period
+    release = first_edge + PRECHARGE_CYCLES * period
     stop = release + (options.settle + options.held + 4) * period
     return {"period": period, "first_edge": first_edge, "reset_end": reset_end,
             "release": release, "stop": stop, "step": period / options.steps}
