@@ -25,9 +25,11 @@ the item stands in signoff/pending.
      - serious
      - LONG and SHORT come from tap levels (PH7 and tap 9) sampled at REF by matched kit
        flops, so their thresholds (8T/7 and 8T/9) depend on line delay alone.
-     - Loop run at tt prints ``long_release``, ``short_release``, ``long_lock`` and
-       ``short_lock``. The pdcp variant with FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450
-       and 600 MHz is not built yet.
+     - Loop run at every corner prints ``long_release``, ``short_release``, ``long_lock`` and
+       ``short_lock``. At tt SHORT is set just after release and both flags are clear in lock.
+       The scpd block bench put the thresholds at 1.12 to 1.14 T and 0.86 to 0.88 T at 300 and
+       600 MHz. The pdcp variant with FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450 and 600 MHz
+       is not built yet.
    * - 2
      - Nothing holds VCTRL inside the control window. At tt and 300 MHz the fastest band
        locks near 0.3 V, outside the pump's matched range, and at 250 MHz FAIL is never
@@ -50,8 +52,10 @@ the item stands in signoff/pending.
      - serious
      - dcell0 ahead of tap 0 and dcell9 after tap 8, so every tap is a cell output with
        the same load. div4 is clocked from ckin.
-     - Loop run at tt prints the eight spacings, ``tap_sys_err_ps`` and the nine buffer
-       input slews. The taps bench over bands and corners is not built yet.
+     - Loop run at every corner prints the eight spacings, ``tap_sys_err_ps`` and the nine
+       buffer input slews. The systematic error is 7.5 ps at tt, 8.6 ps at ss_hot and 30.5 ps
+       at ff_cold, over the 3 ps target, and stands in signoff/pending. The taps bench over
+       bands and corners is not built yet.
    * - 5
      - A self-biased pump could not hold beta between 0.15 and 0.45, because the band
        load and gm/I spread it about 8:1.
@@ -83,7 +87,9 @@ the item stands in signoff/pending.
        samples.
      - minor
      - One transient per sample, with steps inside the run.
-     - CI prints each bench's ngspice CPU seconds (``make cpu-times``).
+     - CI prints each bench's ngspice CPU seconds (``make cpu-times``). In the CI run on 8
+       cores the loop took 460 to 500 CPU-s a corner, tuning 210 to 250 and div4 about 50,
+       and the whole ``make test`` 528 s of wall time.
    * - S1
      - Precharged to VDD, the fastest band at tt is about 0.5 ns long, shorter than the
        detector's reset plus recovery. The second FB edge after EN is lost, the next
