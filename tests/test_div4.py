@@ -92,20 +92,16 @@ def test_output_stops():
 
 # first miscount ends the search
 
-def test_first_miscount_rising_order():
-    ck, windows = stepped_clock([600, 900, 1400, 2000])
+@pytest.mark.parametrize("steps_mhz, dropped_step, wanted_mhz", [
+    ([600, 900, 1400, 2000], 1, 600),
+    ([2000, 1400, 900, 600], 2, 2000),
+])
+def test_first_miscount_in_either_order(steps_mhz, dropped_step, wanted_mhz):
+    ck, windows = stepped_clock(steps_mhz)
     ck4 = divided(ck)
-    ck4 = np.delete(ck4, np.searchsorted(ck4, windows[1][1] + 2e-9))
+    ck4 = np.delete(ck4, np.searchsorted(ck4, windows[dropped_step][1] + 2e-9))
     fmax, _ = divider_fmax(ck, ck4, windows)
-    assert fmax == 600
-
-
-def test_first_miscount_falling_order():
-    ck, windows = stepped_clock([2000, 1400, 900, 600])
-    ck4 = divided(ck)
-    ck4 = np.delete(ck4, np.searchsorted(ck4, windows[2][1] + 2e-9))
-    fmax, _ = divider_fmax(ck, ck4, windows)
-    assert fmax == 2000
+    assert fmax == wanted_mhz
 
 
 def test_later_step_cannot_recover():
