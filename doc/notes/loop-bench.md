@@ -54,7 +54,7 @@ at another dline level.
 | dcell | node currents follow (VBN - 0.30)^1.5 for pull-down and (VDD - VBP - 0.30)^1.5 for pull-up, divided by 1, 2, 3, 4 with the band. 125 ps a cell in band 00 at VCTRL = 0.70 V |
 | rbias | VBN = VCTRL, VBP = VDD - VCTRL, IB sinks 50 uA at VBN = 0.60 V with the same law |
 | cp | IB into 1 kohm from VDD, pump current IB times 1, 1/2, 1/3, 1/4 |
-| lf | C1 = 1.5 pF, R2 = 2 kohm, C2 = 0.5 pF. PRE pulls both nodes to VDD through 1 kohm |
+| lf | C1 = 1.5 pF, R2 = 2 kohm, C2 = 0.5 pF. PRE pulls both nodes to 0.75 V through 1 kohm |
 | scpd | XSPICE flops, clock-to-Q and reset 100 ps, 200 ps in the reset AND, start control as in the transistor cell |
 | vwin, div4 | XSPICE flops on CK and CK4, window 0.50 V and 0.70 V |
 | ckin, pbuf | current-limited drivers, about 40 ps edges from ckin and 50 ps into 200 fF from pbuf |
@@ -77,3 +77,8 @@ At 600 MHz band 01 the loop acquires cleanly but settles above the window, and b
 leaves minimum delay. Both are explained in loop-band01-window.md and loop-blind-zone.md. The
 behavioural power only counts the charging currents of the stand-ins and says nothing about
 the transistor budget.
+
+The behavioural lf now precharges VCP and VCTRL to 0.75 V, as the transistor lf does, instead of
+VDD. With that, `make loop-behavioural` (band 00, 600 MHz, tt header) locks: locked 1, spe_ps
+-0.96, dj_pp_ps 0.58, VCTRL 0.628 V, settled in 13 cycles from a starting delay of 1075 ps, in
+72 CPU-s.
