@@ -27,7 +27,8 @@ the item stands in signoff/pending.
        flops, so their thresholds (8T/7 and 8T/9) depend on line delay alone.
      - Loop run at every corner prints ``long_release``, ``short_release``, ``long_lock`` and
        ``short_lock``. At tt SHORT is set just after release and both flags are clear in lock.
-       The scpd block bench put the thresholds at 1.12 to 1.14 T and 0.86 to 0.88 T at 300 and
+       The scpd block testbench (schematic, a scratch deck not kept in the repository) put the
+       thresholds at 1.12 to 1.14 T and 0.86 to 0.88 T at 300 and
        600 MHz. The pdcp variant with FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450 and 600 MHz
        is not built yet.
    * - 2
@@ -87,16 +88,16 @@ the item stands in signoff/pending.
        samples.
      - minor
      - One transient per sample, with steps inside the run.
-     - CI prints each bench's ngspice CPU seconds (``make cpu-times``). In the CI run on 8
-       cores the loop took 460 to 500 CPU-s a corner, tuning 210 to 250 and div4 about 50,
-       and the whole ``make test`` 528 s of wall time.
+     - CI prints each bench's ngspice CPU seconds (``make cpu-times``). In the clean-clone CI
+       runs on 8 cores the loop took 460 to 510 CPU-s a corner, tuning 210 to 250 and div4
+       about 50, and the whole ``make test`` 508 to 528 s of wall time.
    * - S1
      - Precharged to VDD, the fastest band at tt is about 0.5 ns long, shorter than the
        detector's reset plus recovery. The second FB edge after EN is lost, the next
        reference edge reads as "line long", the pump holds VCTRL at the rail, and the search
        reports FAIL where the loop should lock.
      - serious
-     - The case held. The scpd bench measured a blind time of 781 ps at tt, 1100 ps at
+     - The case held. The scpd block testbench (schematic) measured a blind time of 781 ps at tt, 1100 ps at
        ss_hot and 569 ps at ff_cold, and the behavioural loop stuck at minimum delay in band
        00. lf now precharges VCTRL to a starving-device replica a little above the window's
        top (about 0.75 V at tt), not to VDD.

@@ -11,7 +11,6 @@ import loop_figures as figures
 import measure
 
 PDK_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
-STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TAPS = 8
 
 # Band the search settles in at 600 MHz, from the tuning bench. At ff_cold band 00 reaches down
@@ -62,7 +61,7 @@ def tt_header(folder):
 
 def behavioural_cells(folder):
     """Behavioural leaf cells plus the kit standard cells, as SIGNOFF_NETLIST would hold them."""
-    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / bench.STANDARD_CELLS
     path = folder / "cells.spice"
     path.write_text(f".include {bench.ROOT / 'tb/behavioural.spice'}\n.include {cells}\n")
     return path

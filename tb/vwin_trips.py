@@ -42,16 +42,6 @@ def trip_voltage(vctrl, flag, level):
     return 0.5 * (np.mean(trips[1.0]) + np.mean(trips[-1.0]))
 
 
-def _stdcell_include(env):
-    """The kit's standard cells, unless the header or netlist already brings them."""
-    for name in ("header", "netlist"):
-        text = Path(env[name]).read_text().lower()
-        if "sg13g2_stdcell" in text or ".subckt sg13g2_" in text:
-            return ""
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return f".include {pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
-
-
 def build_deck(env):
     vdd = env["vdd"]
     period = 1 / CLOCK_HZ
@@ -64,7 +54,6 @@ def build_deck(env):
     edge = 50e-12
 
     text = deck_head(env, "vwin trip voltages, VCTRL ramped up and down at 150 MHz")
-    text += _stdcell_include(env)
     text += f"""
 vdd vdd 0 {vdd}
 

@@ -85,7 +85,9 @@ The loop runs also print the figures that the design review asked for:
 The remaining rows (static phase error and tap error under mismatch, supply and random
 jitter, the model's rows, the logic and its flow) have no bench yet and stand in
 signoff/pending. The lock transient at tt and the tuning curves at tt are in
-doc/lock_transient.png and doc/tuning.png.
+doc/lock_transient.png and doc/tuning.png. Both are generated files, drawn by tb/plot_lock.py
+and tb/tuning.py from the CI run's loop and tuning benches at tt (`make plots` draws them again
+from the last `make loop` and `make tuning`).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
