@@ -1,0 +1,1033 @@
+#!/usr/bin/env python3
+"""Model bench: block benches at the corner, fitted real-number model, closed-loop model runs."""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import bench
+import loop_figures
+from measure import crossings, read_table
+from tuning import column, edge_delays, pwl
+import vwin_trips
+
+ROOT = bench.ROOT
+BANDS = (0, 1, 2, 3)
+PLACEHOLDER = re.compile(r"@(\w+)@")
+
+# line bench
+LINE_BASE_PERIOD = 6e-9
+LINE_CYCLES = 1
+LINE_SETTLE = 3e-9
+LINE_QUIET = 0.6
+LINE_EDGE = 50e-12
+LINE_POWER_UP = 2e-9
+LINE_TOP = (0.85,)
+LINE_FROM = 0.75
+LINE_STEP = 0.05
+LINE_BELOW_VLO = 0.05
+
+# pump bench
+PUMP_START = 0.3
+PUMP_STEP = 0.025
+PUMP_PERIOD = 1 / 600e6
+PUMP_WIDTH = 0.4e-9
+PUMP_CYCLES = 8
+
+# detector trials
+TAP_EDGE = 200e-12
+PULSE_WIDTH = 0.35e-9
+LOCK_PERIOD = 1 / 600e6
+LOCK_CYCLES = 8
+BLIND_TRIALS = np.arange(0.45e-9, 1.45e-9 + 1e-13, 50e-12)
+ARM_TRIALS = np.arange(0.15e-9, 0.85e-9 + 1e-13, 50e-12)
+FLAG_TRIALS = np.arange(-0.10e-9, 0.30e-9 + 1e-13, 20e-12)
+
+# filter bench
+FILTER_FREQUENCY = 50e6
+FILTER_INSIDE = 0.01
+PRECHARGE_STOP = 150e-9
+PRECHARGE_BELOW = 0.05
+PRECHARGE_START = 1.05e-9
+
+# model runs
+FREQUENCIES_MHZ = (300.0, 375.0, 450.0, 525.0, 600.0)
+PHASES = range(8)
+RUN_CYCLES = 128
+HELD_CYCLES = 32
+SETTLE_TOLERANCE = 0.01
+STEP_SHARE = 0.02
+STEP_CYCLE = 48
+STEP_RESPONSE = 32
+BANDWIDTH_POINTS = 5
+OUT_OF_RANGE_EXTRA_MHZ = (250.0, 700.0)
+
+# vwin trips on a shorter ramp than the trips bench, 4 mV a CK4 cycle from 0.3 to 0.9 V
+VWIN_RAMP = (0.3, 0.9)
+VWIN_STEP = 4e-3
+
+
+# deck templates
+
+def fill(template, values):
+    """Replace every @name@ of a deck template; an unfilled or unused name is an error."""
+    names = set(PLACEHOLDER.findall(template))
+    missing = names - set(values)
+    unused = set(values) - names
+    if missing:
+        raise ValueError("deck placeholders left unfilled: " + ", ".join(sorted(missing)))
+    if unused:
+        raise ValueError("values with no placeholder in the deck: " + ", ".join(sorted(unused)))
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), template)
+
+
+def deck(name, env, **values):
+    template = (ROOT / "tb" / f"model_{name}.cir").read_text()
+    common = {"header": env["header"], "netlist": env["netlist"], "kitcells": bench.kit_cells(env),
+              "temp": env["temp"], "vdd": env["vdd"]}
+    if "@dline@" in template:
+        common["dline"] = ROOT / "spice/dline.spice"
+    return fill(template, {**common, **values})
+
+
+def pulses(rises, width, edge, vdd):
+    """PWL points of rectangular pulses with ramps, from a list of rise starts."""
+    points = [(0.0, 0.0)]
+    for rise in sorted(rises):
+        if rise <= points[-1][0]:
+            raise ValueError("pulses overlap")
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + width, vdd), (rise + width + edge, 0.0)]
+    return points
+
+
+def steps_pwl(changes, slew=0.1e-9):
+    """PWL of a level held until each change time, then ramped to the next level."""
+    points = [(0.0, changes[0][1])]
+    for moment, level in changes[1:]:
+        points += [(moment, points[-1][1]), (moment + slew, level)]
+    return points
+
+
+# line, bias, buffers and divider
+
+def line_schedule(vdd, vlo_trip, bands=BANDS):
+    bottom = vlo_trip - LINE_BELOW_VLO
+    levels = [vdd] + [level for level in LINE_TOP if level < vdd]
+    level = LINE_FROM
+    while level > bottom - 1e-9:
+        levels.append(round(level, 4))
+        level -= LINE_STEP
+    steps, change = [], LINE_POWER_UP
+    for band in bands:
+        period = LINE_BASE_PERIOD * (band + 1)
+        if steps:
+            change += LINE_QUIET * steps[-1]["period"]
+        for vctrl in levels:
+            steps.append(dict(band=band, vctrl=vctrl, period=period, change=change,
+                              start=change + LINE_SETTLE))
+            change = steps[-1]["start"] + LINE_CYCLES * period
+    return steps, change + LINE_QUIET * steps[-1]["period"]
+
+
+def measure_line(env, vlo_trip, bands=BANDS, name="line"):
+    vdd = env["vdd"]
+    steps, stop = line_schedule(vdd, vlo_trip, bands)
+    clock = [(0.0, 0.0)]
+    for step in steps:
+        for k in range(LINE_CYCLES):
+            rise = step["start"] + k * step["period"]
+            clock += [(rise, 0), (rise + LINE_EDGE, vdd), (rise + step["period"] / 2, vdd),
+                      (rise + step["period"] / 2 + LINE_EDGE, 0)]
+    vctrl = steps_pwl([(0.0, steps[0]["vctrl"])] + [(s["change"], s["vctrl"]) for s in steps[1:]])
+    bit0 = steps_pwl([(0.0, vdd * (steps[0]["band"] & 1))] + [(s["change"], vdd * (s["band"] & 1)) for s in steps[1:]])
+    bit1 = steps_pwl([(0.0, vdd * (steps[0]["band"] >> 1))] + [(s["change"], vdd * (s["band"] >> 1)) for s in steps[1:]])
+    text = deck("line", env, power_up=f"{LINE_POWER_UP / 2:.6g}", reset_end=f"{LINE_POWER_UP:.6g}",
+                clock=pwl(clock), vctrl=pwl(vctrl), b0=pwl(bit0), b1=pwl(bit1),
+                max_step="100p", stop=f"{stop:.6g}")
+    _, seconds = bench.run_ngspice(text, env["dir"] / name, "model_line")
+    table = read_table(env["dir"] / name / "line.txt")
+    return line_results(table, steps, vdd), seconds
+
+
+def line_results(table, steps, vdd):
+    """Line delay PH0 to FB, and input, buffer and divider delays, step by step."""
+    time_axis = column(table, "time")
+    level = vdd / 2
+    ckin = crossings(time_axis, column(table, "v(ckin)"), level, "rise")
+    starts, ends = edge_delays(time_axis, column(table, "v(ph0)"), column(table, "v(fb)"), level)
+    t8 = crossings(time_axis, column(table, "v(t8)"), level, "rise")
+    ck4 = crossings(time_axis, column(table, "v(ck4)"), level, "rise")
+    rows = []
+    for step in steps:
+        finish = step["start"] + LINE_CYCLES * step["period"]
+        chosen = (starts >= step["start"]) & (starts < finish)
+        if not np.any(chosen):
+            raise bench.BenchError(f"band {step['band']} at {step['vctrl']} V: no settled edge in the step")
+        delay = float(np.mean(ends[chosen] - starts[chosen]))
+        if delay >= step["period"]:
+            raise bench.BenchError(f"band {step['band']} at {step['vctrl']} V: line delay over one period")
+        launch = np.array([ckin[ckin < start][-1] for start in starts[chosen]])
+        buffered = np.array([ends_time - t8[t8 < ends_time][-1] for ends_time in ends[chosen]])
+        rows.append(dict(band=step["band"], vctrl=step["vctrl"], delay=delay,
+                         entry=float(np.mean(starts[chosen] - launch)), buffer=float(np.mean(buffered))))
+    divider = [edge - ckin[ckin < edge][-1] for edge in ck4 if np.any(ckin < edge)]
+    if not divider:
+        raise bench.BenchError("no CK4 edge in the line bench")
+    return rows, float(np.median(divider))
+
+
+def line_tables(rows):
+    """VCTRL points and the delay of each band on them, from the line bench rows."""
+    tables = {}
+    for band in BANDS:
+        chosen = sorted((row["vctrl"], row["delay"]) for row in rows if row["band"] == band)
+        if len(chosen) < 2:
+            raise ValueError(f"band {band}: fewer than two line points")
+        tables[band] = (np.array([c[0] for c in chosen]), np.array([c[1] for c in chosen]))
+    grid = tables[BANDS[0]][0]
+    for band in BANDS:
+        if not np.array_equal(tables[band][0], grid):
+            raise ValueError(f"band {band}: VCTRL points differ from band {BANDS[0]}")
+        if np.any(np.diff(tables[band][1]) > 0):
+            raise ValueError(f"band {band}: delay does not fall as VCTRL rises")
+    return grid, {band: tables[band][1] for band in BANDS}
+
+
+# pump
+
+def measure_pump(env, vmid):
+    vdd = env["vdd"]
+    stop = PUMP_CYCLES * PUMP_PERIOD
+    text = deck("pump", env, vmid=f"{vmid:.4f}", vstart=PUMP_START, vstop=f"{vdd:.4f}",
+                vstep=PUMP_STEP, pulse_start=f"{PUMP_PERIOD / 4:.6g}", pulse_width=f"{PUMP_WIDTH - 50e-12:.6g}",
+                period=f"{PUMP_PERIOD:.6g}", tran_step="5p", tran_stop=f"{stop:.6g}")
+    folder = env["dir"] / "pump"
+    _, seconds = bench.run_ngspice(text, folder, "model_pump")
+    tables = {}
+    for band in BANDS:
+        source = read_table(folder / f"source_{band}")
+        sink = read_table(folder / f"sink_{band}")
+        vcp = source[list(source)[0]]
+        if not np.allclose(vcp, sink[list(sink)[0]]):
+            raise bench.BenchError("pump sweeps do not share their VCP points")
+        charge = read_table(folder / f"charge_{band}")
+        tables[band] = dict(vcp=vcp, source=-column(source, "i(vcp)", "vcp#branch"),
+                            sink=column(sink, "i(vcp)", "vcp#branch"),
+                            charge=net_charge(column(charge, "time"), -column(charge, "i(vcp)", "vcp#branch"),
+                                              PUMP_PERIOD, PUMP_CYCLES // 2))
+    return tables, seconds
+
+
+def net_charge(time_axis, current, period, cycles):
+    """Mean charge per cycle over the last whole cycles of a run."""
+    stop = time_axis[-1]
+    start = stop - cycles * period
+    if start < time_axis[0]:
+        raise ValueError("run shorter than the cycles asked for")
+    return loop_figures.time_average(time_axis, current, start, stop) * period
+
+
+# detector
+
+def detector_plan(vdd):
+    """Edge times of every trial: locked pairs, blind-time trials, ARM trials and flag trials."""
+    plan = dict(ref=[], fb=[], ph7=[], tap9=[], en=[(0.0, 0.0)], lock=[], blind=[], arm=[], flags=[])
+
+    def enable(moment, level):
+        plan["en"].append((moment, plan["en"][-1][1]))
+        plan["en"].append((moment + 50e-12, level))
+
+    now = 1e-9
+    enable(now, vdd)
+    now += 1e-9
+    for k in range(LOCK_CYCLES):
+        edge = now + k * LOCK_PERIOD
+        plan["ref"].append(edge)
+        plan["fb"].append(edge)
+        plan["lock"].append(edge)
+    now += LOCK_CYCLES * LOCK_PERIOD + 1e-9
+
+    # FB arms and sets DN, REF completes the pair, then FB again after the trial gap
+    for gap in BLIND_TRIALS:
+        enable(now, 0.0)
+        enable(now + 1.5e-9, vdd)
+        first = now + 2.5e-9
+        reference = first + 1.2e-9
+        plan["fb"] += [first, reference + gap]
+        plan["ref"].append(reference)
+        plan["blind"].append((gap, reference + gap + 0.8e-9))
+        now = reference + gap + 1.5e-9
+
+    # FB arms and sets DN, REF after the trial gap ends the pair if the REF flop is released
+    for gap in ARM_TRIALS:
+        enable(now, 0.0)
+        enable(now + 1.5e-9, vdd)
+        first = now + 2.5e-9
+        plan["fb"].append(first)
+        plan["ref"].append(first + gap)
+        plan["arm"].append((gap, first + gap + 1.0e-9))
+        now = first + gap + 1.6e-9
+
+    # PH7 and tap 9 moved across REF, flags read before the next REF
+    enable(now, 0.0)
+    now += 1e-9
+    for k, lead in enumerate(FLAG_TRIALS):
+        edge = now + k * LOCK_PERIOD
+        plan["ref"].append(edge)
+        plan["ph7"].append(edge - lead)
+        plan["tap9"].append(edge - lead)
+        plan["flags"].append((edge, edge + 0.8 * LOCK_PERIOD))
+    now += (len(FLAG_TRIALS) + 1) * LOCK_PERIOD
+    plan["stop"] = now
+    return plan
+
+
+def measure_detector(env, vmid):
+    vdd = env["vdd"]
+    plan = detector_plan(vdd)
+    flag_width = LOCK_PERIOD / 2
+    text = deck("detector", env, vmid=f"{vmid:.4f}",
+                ref=pwl(pulses(plan["ref"], PULSE_WIDTH, TAP_EDGE, vdd)),
+                fb=pwl(pulses(plan["fb"], PULSE_WIDTH, TAP_EDGE, vdd)),
+                ph7=pwl(pulses(plan["ph7"], flag_width, TAP_EDGE, vdd)),
+                tap9=pwl(pulses(plan["tap9"], flag_width, TAP_EDGE, vdd)),
+                en=pwl(plan["en"]), max_step="25p", stop=f"{plan['stop']:.6g}")
+    folder = env["dir"] / "detector"
+    _, seconds = bench.run_ngspice(text, folder, "model_detector")
+    return detector_results(read_table(folder / "detector.txt"), plan, vdd), seconds
+
+
+def threshold(values, seen):
+    """Value at which a trial outcome changes once from unseen to seen, the mean of its neighbours."""
+    values = np.asarray(values, dtype=float)
+    seen = np.asarray(seen, dtype=bool)
+    if values.ndim != 1 or values.shape != seen.shape or values.size < 2:
+        raise ValueError("trials need two or more values with one outcome each")
+    order = np.argsort(values)
+    values, seen = values[order], seen[order]
+    changes = np.nonzero(seen[1:] != seen[:-1])[0]
+    if changes.size != 1 or seen[0] or not seen[-1]:
+        raise ValueError(f"trial outcome does not change exactly once from unseen to seen: {seen.astype(int)}")
+    return 0.5 * (values[changes[0]] + values[changes[0] + 1])
+
+
+def detector_results(table, plan, vdd):
+    time_axis = column(table, "time")
+    level = vdd / 2
+    ref = crossings(time_axis, column(table, "v(ref)"), level, "rise")
+    fb = crossings(time_axis, column(table, "v(fb)"), level, "rise")
+    up_rise = crossings(time_axis, column(table, "v(up)"), level, "rise")
+    up_fall = crossings(time_axis, column(table, "v(up)"), level, "fall")
+
+    def pin(edges, source_time):
+        later = edges[edges > source_time]
+        if later.size == 0:
+            raise bench.BenchError(f"no buffered edge after {source_time:.4g} s")
+        return later[0]
+
+    def level_at(name, moment):
+        return float(np.interp(moment, time_axis, column(table, f"v({name})"))) > level
+
+    # locked pairs: clock-to-UP and UP width over the last cycles
+    clocks, widths = [], []
+    for source in plan["lock"][LOCK_CYCLES // 2:]:
+        edge = pin(ref, source)
+        rise = pin(up_rise, edge)
+        clocks.append(rise - edge)
+        widths.append(pin(up_fall, rise) - rise)
+
+    # blind time: the gap from the REF pin to the FB pin from which DN is set again
+    blind_gaps, blind_seen = [], []
+    for (gap, moment), source in zip(plan["blind"], plan["ref"][LOCK_CYCLES:]):
+        edge = pin(ref, source)
+        blind_gaps.append(pin(fb, edge) - edge)
+        blind_seen.append(level_at("dn", moment))
+
+    # ARM latency: the gap from the arming FB pin to the REF pin from which UP is set
+    arm_sources = plan["ref"][LOCK_CYCLES + len(plan["blind"]):LOCK_CYCLES + len(plan["blind"]) + len(plan["arm"])]
+    arm_gaps, arm_seen = [], []
+    for (gap, moment), source in zip(plan["arm"], arm_sources):
+        edge = pin(ref, source)
+        arm_gaps.append(edge - fb[fb < edge][-1])
+        arm_seen.append(not level_at("dn", moment))
+
+    # flags: lead of PH7 and tap 9 over REF at the pins from which each is seen high
+    long_leads, long_seen, short_leads, short_seen = [], [], [], []
+    ph7 = crossings(time_axis, column(table, "v(ph7)"), level, "rise")
+    tap9 = crossings(time_axis, column(table, "v(tap9)"), level, "rise")
+    for (source, moment), source_ph7, source_tap9 in zip(plan["flags"], plan["ph7"], plan["tap9"]):
+        edge = pin(ref, source)
+        long_leads.append(edge - pin(ph7, source_ph7))
+        long_seen.append(not level_at("long", moment))
+        short_leads.append(edge - pin(tap9, source_tap9))
+        short_seen.append(level_at("short", moment))
+
+    return dict(detector_clock_ps=1e12 * float(np.mean(clocks)),
+                detector_overlap_ps=1e12 * float(np.mean(widths)),
+                detector_blind_ps=1e12 * threshold(blind_gaps, blind_seen),
+                detector_arm_ps=1e12 * threshold(arm_gaps, arm_seen),
+                long_setup_ps=1e12 * threshold(long_leads, long_seen),
+                short_setup_ps=1e12 * threshold(short_leads, short_seen))
+
+
+# filter, bias pole and precharge
+
+def filter_fit(vcp, vctrl, frequency):
+    """C1, C2 and R2 of the filter from V(VCP) and V(VCTRL) for 1 A into VCP at one frequency.
+
+    With the line's load on VCTRL taken as a capacitance, VCP / VCTRL = 1 + jw R2 C2 and the
+    test current is jw (C1 VCP + C2 VCTRL), which gives all three from one run.
+    """
+    vcp, vctrl = complex(vcp), complex(vctrl)
+    if not (np.isfinite(vcp) and np.isfinite(vctrl)) or vctrl == 0:
+        raise ValueError("filter response holds a non-finite or zero value")
+    omega = 2 * np.pi * frequency
+    matrix = np.array([[vcp.real, vctrl.real], [vcp.imag, vctrl.imag]])
+    # 1 = jw (C1 vcp + C2 vctrl): real part gives -w Im(.) = 1, imaginary part w Re(.) = 0
+    c1, c2 = np.linalg.solve(matrix * omega, [0.0, -1.0])
+    time_constant = (vcp / vctrl - 1).imag / omega
+    r2 = time_constant / c2 if c2 > 0 else -1.0
+    if not (r2 > 0 and c1 > 0 and c2 > 0):
+        raise ValueError(f"filter fit gave R2 = {r2:.4g}, C1 = {c1:.4g}, C2 = {c2:.4g}")
+    return float(c1), float(c2), float(r2)
+
+
+def pole_frequency(frequency, gain):
+    """-3 dB frequency of a low-pass response against its value at the lowest frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.abs(np.asarray(gain))
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
+        raise ValueError("response needs three or more points")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(gain)) or gain[0] <= 0:
+        raise ValueError("response is not a clean sweep")
+    ratio = gain / gain[0]
+    below = np.nonzero(ratio < 1 / np.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("response never falls 3 dB inside the sweep")
+    k = below[0]
+    # interpolate in log frequency
+    share = (ratio[k - 1] - 1 / np.sqrt(2)) / (ratio[k - 1] - ratio[k])
+    return float(np.exp(np.log(frequency[k - 1]) + share * (np.log(frequency[k]) - np.log(frequency[k - 1]))))
+
+
+def precharge_fit(time_axis, voltage):
+    """Final level and time constant of a settling voltage, the time to 63.2% of its step."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time_axis.shape != voltage.shape or time_axis.size < 3 or not np.all(np.isfinite(voltage)):
+        raise ValueError("precharge run needs three or more finite points")
+    tail = time_axis >= time_axis[-1] - 0.05 * (time_axis[-1] - time_axis[0])
+    level = float(np.mean(voltage[tail]))
+    if np.ptp(voltage[tail]) > 0.01 * abs(level - voltage[0]):
+        raise ValueError("precharge has not settled by the end of the run")
+    target = voltage[0] + (1 - np.exp(-1)) * (level - voltage[0])
+    direction = "rise" if level > voltage[0] else "fall"
+    moments = crossings(time_axis, voltage, target, direction)
+    if moments.size == 0:
+        raise ValueError("precharge never reaches 63% of its step")
+    return level, float(moments[0] - time_axis[0])
+
+
+def read_complex(path):
+    """An ngspice AC wrdata table: the frequency, then a real and an imaginary column per vector."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if len(header) < 3 or len(header) % 2 == 0 or not rows:
+        raise ValueError(f"{path}: not a complex table")
+    names = header[1::2]
+    if header[2::2] != names:
+        raise ValueError(f"{path}: real and imaginary columns do not pair up")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: unparsed value ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: ragged or non-finite table")
+    table = {"frequency": data[:, 0]}
+    for k, name in enumerate(names):
+        table[name] = data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
+    return table
+
+
+def measure_filter(env, vlo_trip, vhi_trip):
+    vdd = env["vdd"]
+    points = np.linspace(vlo_trip + FILTER_INSIDE, vhi_trip - FILTER_INSIDE, 3)
+    runs = []
+    for k, vctrl in enumerate(points):
+        runs += [f"alter vbias dc = {vctrl:.4f}", "ac dec 40 1e6 1e10", f"wrdata response_{k}.txt v(vbp) v(vctrl) v(vcp)"]
+    start = vlo_trip - PRECHARGE_BELOW
+    text = deck("filter", env, vmid=f"{0.5 * (vlo_trip + vhi_trip):.4f}", ac_runs="\n".join(runs),
+                pre_step="20p", pre_stop=f"{PRECHARGE_STOP:.6g}", vstart=f"{start:.4f}")
+    folder = env["dir"] / "filter"
+    _, seconds = bench.run_ngspice(text, folder, "model_filter")
+
+    poles = []
+    for k in range(len(points)):
+        table = read_complex(folder / f"response_{k}.txt")
+        frequency, vctrl = table["frequency"], table["v(vctrl)"]
+        poles.append(pole_frequency(frequency, table["v(vbp)"] / vctrl))
+        if k == len(points) // 2:
+            nearest = int(np.argmin(np.abs(np.log(frequency / FILTER_FREQUENCY))))
+            c1, c2, r2 = filter_fit(table["v(vcp)"][nearest], vctrl[nearest], frequency[nearest])
+    table = read_table(folder / "precharge.txt")
+    after = column(table, "time") >= PRECHARGE_START
+    level, tau = precharge_fit(column(table, "time")[after], column(table, "v(vctrl)")[after])
+    return dict(c1=c1, c2=c2, r2=r2, bias_vctrl=points, bias_pole=np.array(poles),
+                pre_level=level, pre_tau=tau), seconds
+
+
+# parameter file
+
+def lock_range(grid, delays, vlo_trip, vhi_trip):
+    """Band by band range between vwin's trips, in MHz, and the corner's whole range."""
+    ranges = {}
+    for band, delay in delays.items():
+        slow = np.interp(vlo_trip, grid, delay)
+        fast = np.interp(vhi_trip, grid, delay)
+        ranges[band] = (1e-6 / slow, 1e-6 / fast)
+    return ranges, min(low for low, _ in ranges.values()), max(high for _, high in ranges.values())
+
+
+def parameter_text(values, source):
+    lines = [f"# generated by tb/model.py from {source}; do not edit"]
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"parameter {name} is not finite")
+        lines.append(f"{name} {value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def read_parameters(path):
+    """Parameters of a model file; a line that is not a name and a number fails."""
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if len(words) != 2:
+                raise ValueError(f"{path}:{number}: expected a name and a number")
+            try:
+                value = float(words[1])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {words[1]!r} is not a number") from None
+            if not np.isfinite(value):
+                raise ValueError(f"{path}:{number}: value is not finite")
+            values[words[0]] = value
+    if not values:
+        raise ValueError(f"{path}: no parameters")
+    return values
+
+
+def model_parameters(env, trips, line, pump, detector, lf):
+    vlo_trip, vhi_trip = trips
+    rows, divider = line
+    grid, delays = line_tables(rows)
+    _, fmin, fmax = lock_range(grid, delays, vlo_trip, vhi_trip)
+    buffer = float(np.mean([row["buffer"] for row in rows]))
+    entry = float(np.mean([row["entry"] - row["delay"] / 8 - row["buffer"] for row in rows]))
+    values = {"vdd_v": env["vdd"], "fmin_mhz": fmin, "fmax_mhz": fmax, "line_points": grid.size}
+    for k, vctrl in enumerate(grid):
+        values[f"line_vctrl_v_{k:02d}"] = vctrl
+        for band in BANDS:
+            values[f"line_delay_ps_b{band}_{k:02d}"] = 1e12 * delays[band][k]
+    vcp = pump[BANDS[0]]["vcp"]
+    values["pump_points"] = vcp.size
+    for k, level in enumerate(vcp):
+        values[f"pump_vcp_v_{k:02d}"] = level
+        for band in BANDS:
+            values[f"pump_source_ua_b{band}_{k:02d}"] = 1e6 * max(pump[band]["source"][k], 0.0)
+            values[f"pump_sink_ua_b{band}_{k:02d}"] = 1e6 * max(pump[band]["sink"][k], 0.0)
+    vmid = 0.5 * (vlo_trip + vhi_trip)
+    for band in BANDS:
+        mismatch = np.interp(vmid, vcp, pump[band]["source"] - pump[band]["sink"])
+        values[f"stray_charge_fc_b{band}"] = 1e15 * (pump[band]["charge"] - mismatch * PUMP_WIDTH)
+    values["bias_points"] = len(lf["bias_vctrl"])
+    for k, (vctrl, pole) in enumerate(zip(lf["bias_vctrl"], lf["bias_pole"])):
+        values[f"bias_vctrl_v_{k:02d}"] = vctrl
+        values[f"bias_pole_mhz_{k:02d}"] = 1e-6 * pole
+    values.update(c1_pf=1e12 * lf["c1"], c2_pf=1e12 * lf["c2"], r2_ohm=lf["r2"],
+                  pre_level_v=lf["pre_level"], pre_tau_ns=1e9 * lf["pre_tau"],
+                  vlo_trip_v=vlo_trip, vhi_trip_v=vhi_trip, vwin_delay_ps=300.0,
+                  input_delay_ps=1e12 * entry, buffer_delay_ps=1e12 * buffer, div4_delay_ps=1e12 * divider)
+    values.update(detector)
+    return values
+
+
+def vwin_delay(folder, vdd):
+    """Median delay from a CK rising edge to the flag change that it clocks, from the trips run."""
+    table = read_table(Path(folder) / "trips.txt")
+    time_axis = table["time"]
+    clock = crossings(time_axis, table["v(ck)"], vdd / 2, "rise")
+    delays = []
+    for name in ("v(vlo)", "v(vhi)"):
+        for direction in ("rise", "fall"):
+            for change in crossings(time_axis, table[name], vdd / 2, direction):
+                earlier = clock[clock < change]
+                if earlier.size:
+                    delays.append(change - earlier[-1])
+    if not delays:
+        raise bench.BenchError("vwin flags never change in the trips run")
+    return float(np.median(delays))
+
+
+# model runs
+
+class Model:
+    """The model and its open-band testbench built once under Verilator in a run folder."""
+
+    def __init__(self, folder, params):
+        self.folder = Path(folder)
+        self.params = Path(params)
+        self.binary = self.folder / "obj" / "hundel_model_tb"
+        self.seconds = 0.0
+        self.runs = 0
+
+    def build(self):
+        verilator = shutil.which("verilator") or "/usr/local/bin/verilator"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        command = [verilator, "--binary", "--timing", "-O2", "--top-module", "hundel_model_tb",
+                   "-Mdir", str(self.folder / "obj"), "-o", self.binary.name,
+                   str(ROOT / "model/hundel_model.sv"), str(ROOT / "model/hundel_model_tb.sv")]
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(command, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        (self.folder / "verilator.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not self.binary.exists():
+            raise bench.BenchError(f"Verilator build failed, see {self.folder / 'verilator.log'}")
+
+    def run(self, **options):
+        arguments = [str(self.binary), f"+params={self.params}"]
+        for name, value in options.items():
+            arguments.append(f"+{name}" if value is True else f"+{name}={value}")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(arguments, capture_output=True, text=True, cwd=self.folder)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.runs += 1
+        if result.returncode != 0:
+            raise bench.BenchError(f"model run {' '.join(arguments[1:])} failed: "
+                                   + (result.stdout + result.stderr).strip()[-400:])
+        return parse_run(result.stdout)
+
+
+def parse_run(text):
+    """Edge times (s) and per-cycle records of one testbench run."""
+    record = dict(ph0=[], fb=[], cycles=[])
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] in ("-", "%Warning"):
+            continue
+        if words[0] in ("ph0", "fb") and len(words) == 2:
+            record[words[0]].append(1e-12 * float(words[1]))
+        elif words[0] in ("period", "release") and len(words) == 2:
+            record[words[0]] = 1e-12 * float(words[1])
+        elif words[0] == "cycle" and len(words) == 8:
+            record["cycles"].append([float(word) for word in words[1:]])
+        elif words[0].startswith("- ") or "$finish" in line:
+            continue
+        else:
+            raise ValueError(f"unparsed model output line: {line!r}")
+    for name in ("period", "release"):
+        if name not in record:
+            raise ValueError(f"model output has no {name}")
+    if not record["ph0"] or not record["fb"]:
+        raise ValueError("model output has no PH0 or FB edges")
+    record["ph0"], record["fb"] = np.array(record["ph0"]), np.array(record["fb"])
+    record["cycles"] = np.array(record["cycles"])
+    return record
+
+
+def run_errors(record):
+    """Phase error e[n] = t(FB, n) - t(PH0, n + 1) and whole periods held, from release on.
+
+    Every rising CKIN edge of the model launches exactly one PH0 and one FB edge, so the
+    edges are paired by their index from time zero. A line that starts or settles longer
+    than one period is therefore counted as such and never looks locked.
+    """
+    if record["cycles"].size == 0:
+        raise ValueError("model run has no cycle after release")
+    first = int(record["cycles"][0, 0])
+    ph0, fb = record["ph0"], record["fb"]
+    count = min(ph0.size - 1, fb.size)
+    if count - first < 2:
+        raise ValueError("fewer than two launched edges after release")
+    index = np.arange(first, count)
+    delay = fb[index] - ph0[index]
+    if np.any(delay <= 0):
+        raise ValueError("an FB edge comes before the PH0 edge that launched it")
+    return fb[index] - ph0[index + 1], np.rint(delay / record["period"]).astype(int)
+
+
+def first_cycle(record):
+    return int(record["cycles"][0, 0])
+
+
+def settling(error, periods, period, held=HELD_CYCLES, tolerance=SETTLE_TOLERANCE):
+    """Cycles to settle within the tolerance of the period and the whole periods held at the end.
+
+    A run that has not settled by its end, or holds other than one period, gives the number
+    of cycles run, so that it can never pass as a quick lock.
+    """
+    error = np.asarray(error, dtype=float)
+    if error.size < 2 * held:
+        raise ValueError(f"only {error.size} cycles, {2 * held} needed")
+    final = float(np.mean(error[-held:]))
+    cycles = loop_figures.settle_cycle(error, period, tolerance, final)
+    whole = int(np.round(np.median(periods[-held:])))
+    settled = cycles >= 0 and cycles <= error.size - held
+    if not settled or whole != 1:
+        return error.size, whole, settled
+    return cycles, whole, settled
+
+
+def worst(results, key):
+    """The result with the largest value of key, over a list of result dicts."""
+    if not results:
+        raise ValueError("no results to pick the worst of")
+    return max(results, key=lambda result: result[key])
+
+
+def chosen_band(frequency_mhz, ranges):
+    """The band the search keeps: the fastest whose window holds the frequency, else None."""
+    for band in sorted(ranges):
+        low, high = ranges[band]
+        if low <= frequency_mhz <= high:
+            return band
+    return None
+
+
+def table_from_parameters(values):
+    count = int(values["line_points"])
+    grid = np.array([values[f"line_vctrl_v_{k:02d}"] for k in range(count)])
+    delays = {band: 1e-12 * np.array([values[f"line_delay_ps_b{band}_{k:02d}"] for k in range(count)])
+              for band in BANDS}
+    return grid, delays
+
+
+def beta(values, band, vctrl):
+    """Icp |dtau/dV| / (C1 + C2) from the model's own tables."""
+    grid, delays = table_from_parameters(values)
+    count = int(values["pump_points"])
+    vcp = np.array([values[f"pump_vcp_v_{k:02d}"] for k in range(count)])
+    source = np.array([values[f"pump_source_ua_b{band}_{k:02d}"] for k in range(count)])
+    sink = np.array([values[f"pump_sink_ua_b{band}_{k:02d}"] for k in range(count)])
+    current = 1e-6 * 0.5 * (np.interp(vctrl, vcp, source) + np.interp(vctrl, vcp, sink))
+    span = 0.02
+    slope = (np.interp(vctrl - span, grid, delays[band]) - np.interp(vctrl + span, grid, delays[band])) / (2 * span)
+    return current * slope / (1e-12 * (values["c1_pf"] + values["c2_pf"]))
+
+
+def step_model(beta_value, lag, spread, shift, cycles):
+    """Error e[n] after a reference step for the loop equation with a spread correction.
+
+    The delay moves by d[n+1] = d[n] - beta (a e[n] + g[n]), where a is the share of a
+    correction that reaches the next edge and g carries the rest to later edges, falling by
+    the ratio r from one edge to the next (filter and VBP pole). e[0] = -shift is the cycle
+    whose reference edge came late. The three parameters may be arrays of one shape.
+    """
+    beta_value, lag, spread = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (beta_value, lag, spread)))
+    error = np.zeros(beta_value.shape + (cycles + 1,))
+    delay = np.zeros(beta_value.shape)
+    later = np.zeros(beta_value.shape)
+    for n in range(cycles + 1):
+        error[..., n] = delay - (shift if n == 0 else 0.0)
+        correction = beta_value * (lag * error[..., n] + later)
+        later = spread * later + (1 - lag) * (1 - spread) * error[..., n]
+        delay = delay - correction
+    return error
+
+
+def fit_step(error, shift):
+    """beta, next-edge share a and spread ratio r fitted to a step response, least squares on a grid."""
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or error.size < 4 or not np.all(np.isfinite(error)) or shift == 0:
+        raise ValueError("step response needs four or more finite cycles and a non-zero step")
+    best = None
+    for spread in np.arange(0.0, 0.901, 0.05):
+        betas, lags = np.meshgrid(np.arange(0.005, 1.2001, 0.005), np.arange(0.0, 1.0001, 0.02), indexing="ij")
+        residual = np.sum((step_model(betas, lags, spread, shift, error.size - 1) - error) ** 2, axis=-1)
+        index = np.unravel_index(np.argmin(residual), residual.shape)
+        if best is None or residual[index] < best[0]:
+            best = (residual[index], float(betas[index]), float(lags[index]), float(spread))
+    return best[1:]
+
+
+def bandwidth_ratio(beta_value, lag, spread=0.0):
+    """-3 dB frequency of the closed loop over the reference, from the fitted loop equation."""
+    omega = np.linspace(1e-4, np.pi, 20000)
+    inverse = np.exp(-1j * omega)
+    weights = lag + (1 - lag) * (1 - spread) * inverse / (1 - spread * inverse)
+    loop = beta_value * weights * inverse / (1 - inverse)
+    closed = np.abs(loop / (1 + loop))
+    below = np.nonzero(closed < 1 / np.sqrt(2))[0]
+    if below.size == 0:
+        return 0.5
+    return float(omega[below[0]] / (2 * np.pi))
+
+
+def phase_step(model, frequency_mhz, band, vctrl, step_ps, cycles=STEP_RESPONSE, step_cycle=STEP_CYCLE):
+    """Phase error (s) of the model for a reference step from a locked state.
+
+    The model starts with VCTRL at vctrl, EN high and the detector armed, settles for
+    step_cycle cycles, and then every reference edge is moved later by step_ps. The result
+    is e[n] from the cycle before the step for cycles + 1 cycles, with the settled error
+    taken off.
+    """
+    record = model.run(freq_mhz=f"{frequency_mhz:.6f}", band=band, vctrl_init=f"{vctrl:.6f}", armed=True,
+                       cycles=step_cycle + cycles + 4, step_ps=f"{step_ps:.4f}", step_cycle=step_cycle)
+    error, periods = run_errors(record)
+    if error.size < step_cycle + cycles:
+        raise ValueError("step run too short")
+    if np.any(periods[:step_cycle + cycles] != 1):
+        raise ValueError("step run does not hold one period")
+    base = float(np.mean(error[step_cycle - 9:step_cycle - 1]))
+    return error[step_cycle - 1:step_cycle + cycles] - base
+
+
+# figures
+
+def lock_runs(model, values, ranges, precharge_ns):
+    results = []
+    for frequency in FREQUENCIES_MHZ:
+        band = chosen_band(frequency, ranges)
+        if band is None:
+            raise bench.BenchError(f"{frequency:g} MHz lies in no band's window at this corner")
+        for phase in PHASES:
+            record = model.run(freq_mhz=frequency, band=band, phase=phase, cycles=RUN_CYCLES,
+                               precharge_ns=f"{precharge_ns:.3f}")
+            error, periods = run_errors(record)
+            cycles, whole, _ = settling(error, periods, record["period"])
+            results.append(dict(frequency=frequency, band=band, phase=phase, cycles=cycles, periods=whole,
+                                start_delay_ps=1e12 * (record["fb"][first_cycle(record)] - record["ph0"][first_cycle(record)])))
+    return results
+
+
+def harmonic_runs(model, values, precharge_ns):
+    """Runs from the shortest start (VCTRL at VDD) and the precharge start in every band under one period."""
+    grid, delays = table_from_parameters(values)
+    results = []
+    for frequency in FREQUENCIES_MHZ:
+        period = 1e-6 / frequency
+        for band in BANDS:
+            if np.interp(values["vdd_v"], grid, delays[band]) >= period:
+                continue
+            for start in ("vdd", "precharge"):
+                for phase in PHASES:
+                    options = dict(freq_mhz=frequency, band=band, phase=phase, cycles=RUN_CYCLES)
+                    if start == "vdd":
+                        options.update(vctrl_init=f"{values['vdd_v']:.4f}", precharge_ns=0)
+                    else:
+                        options.update(precharge_ns=f"{precharge_ns:.3f}")
+                    record = model.run(**options)
+                    error, periods = run_errors(record)
+                    _, whole, settled = settling(error, periods, record["period"])
+                    results.append(dict(frequency=frequency, band=band, start=start, phase=phase,
+                                        periods=whole, settled=settled,
+                                        harmonic=int(not (settled and whole == 1))))
+    return results
+
+
+def bandwidth_points(values, ranges):
+    """(band, VCTRL, frequency) lock points over the window and the bench frequencies."""
+    grid, delays = table_from_parameters(values)
+    low, high = values["vlo_trip_v"], values["vhi_trip_v"]
+    points = []
+    for band in BANDS:
+        for vctrl in np.linspace(low, high, BANDWIDTH_POINTS):
+            frequency = 1e-6 / np.interp(vctrl, grid, delays[band])
+            if FREQUENCIES_MHZ[0] <= frequency <= FREQUENCIES_MHZ[-1]:
+                points.append((band, float(vctrl), float(frequency)))
+        for frequency in FREQUENCIES_MHZ:
+            if ranges[band][0] <= frequency <= ranges[band][1]:
+                # delay falls as VCTRL rises, so interpolate on the reversed table
+                vctrl = float(np.interp(1e-6 / frequency, delays[band][::-1], grid[::-1]))
+                points.append((band, vctrl, frequency))
+    if not points:
+        raise bench.BenchError("no lock point of any band lies between 300 and 600 MHz")
+    return points
+
+
+def bandwidth_runs(model, values, ranges):
+    results = []
+    for band, vctrl, frequency in bandwidth_points(values, ranges):
+        period = 1e-6 / frequency
+        shift = STEP_SHARE * period
+        error = phase_step(model, frequency, band, vctrl, 1e12 * shift)
+        fitted, lag, spread = fit_step(error, shift)
+        results.append(dict(band=band, vctrl=vctrl, frequency=frequency, beta=beta(values, band, vctrl),
+                            beta_fit=fitted, lag=lag, spread=spread, bw_ratio=bandwidth_ratio(fitted, lag, spread)))
+    return results
+
+
+def out_of_range_runs(folder, params, values):
+    """Band searches by the logic with the reference outside the corner's range."""
+    logic = ROOT / "rtl/hundel_ctrl.sv"
+    testbench = ROOT / "model/hundel_search_tb.sv"
+    for path in (logic, testbench):
+        if not path.exists():
+            raise bench.BenchError(f"{path.relative_to(ROOT)} is missing, so the out-of-range searches cannot run")
+    frequencies = [0.95 * values["fmin_mhz"], 1.05 * values["fmax_mhz"]]
+    frequencies += [f for f in OUT_OF_RANGE_EXTRA_MHZ if f < values["fmin_mhz"] or f > values["fmax_mhz"]]
+    search = Search(folder, params)
+    search.build()
+    results = [dict(frequency=f, **search.run(f)) for f in frequencies]
+    return results, search.seconds
+
+
+class Search(Model):
+    """The logic and the model under the search testbench."""
+
+    def __init__(self, folder, params):
+        super().__init__(folder, params)
+        self.binary = self.folder / "obj" / "hundel_search_tb"
+
+    def build(self):
+        verilator = shutil.which("verilator") or "/usr/local/bin/verilator"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        command = [verilator, "--binary", "--timing", "-O2", "--top-module", "hundel_search_tb",
+                   "-Mdir", str(self.folder / "obj"), "-o", self.binary.name,
+                   str(ROOT / "rtl/hundel_ctrl.sv"), str(ROOT / "model/hundel_model.sv"),
+                   str(ROOT / "model/hundel_search_tb.sv")]
+        result = subprocess.run(command, capture_output=True, text=True)
+        (self.folder / "verilator.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not self.binary.exists():
+            raise bench.BenchError(f"Verilator build of the search failed, see {self.folder / 'verilator.log'}")
+
+    def run(self, frequency):
+        arguments = [str(self.binary), f"+params={self.params}", f"+freq_mhz={frequency:.4f}"]
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(arguments, capture_output=True, text=True, cwd=self.folder)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        if result.returncode != 0:
+            raise bench.BenchError(f"search at {frequency:g} MHz failed: " + result.stdout[-400:] + result.stderr[-400:])
+        outcome = [line.split() for line in result.stdout.splitlines() if line.startswith("search ")]
+        if len(outcome) != 1 or len(outcome[0]) != 4:
+            raise ValueError(f"search at {frequency:g} MHz printed no single outcome line")
+        _, fail, lock, band = outcome[0]
+        return dict(fail=int(fail), lock=int(lock), band=int(band))
+
+
+def measure_blocks(env):
+    """Every block bench at the corner, two ngspice runs at a time."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    seconds = 0.0
+    vwin_trips.RAMP_LOW, vwin_trips.RAMP_HIGH = VWIN_RAMP
+    vwin_trips.STEP_PER_CYCLE = VWIN_STEP
+    before = os.times()
+    vlo_trip, vhi_trip = vwin_trips.measure_trips(env, env["dir"] / "vwin")
+    after = os.times()
+    seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    flag_delay = vwin_delay(env["dir"] / "vwin", env["vdd"])
+    vmid = 0.5 * (vlo_trip + vhi_trip)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        line = pool.submit(measure_line, env, vlo_trip)
+        pump = pool.submit(measure_pump, env, vmid)
+        detector = pool.submit(measure_detector, env, vmid)
+        lf = pool.submit(measure_filter, env, vlo_trip, vhi_trip)
+        results = {name: job.result() for name, job in
+                   (("line", line), ("pump", pump), ("detector", detector), ("lf", lf))}
+    seconds += sum(result[1] for result in results.values())
+    values = model_parameters(env, (vlo_trip, vhi_trip), results["line"][0], results["pump"][0],
+                              results["detector"][0], results["lf"][0])
+    values["vwin_delay_ps"] = 1e12 * flag_delay
+    return values, seconds
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write-case", metavar="PATH", help="also write the fitted parameters to PATH")
+    parser.add_argument("--params", metavar="PATH", help="run the model on this parameter file, no block benches")
+    parser.add_argument("--fit-only", action="store_true", help="stop after writing the parameter file")
+    parser.add_argument("--dir", help="run folder when not run under signoff")
+    return parser.parse_args()
+
+
+def main():
+    options = arguments()
+    started = time.process_time()
+    if options.params:
+        folder = Path(options.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/model")
+        folder.mkdir(parents=True, exist_ok=True)
+        params = folder / "model_params.txt"
+        values = read_parameters(options.params)
+        shutil.copy(options.params, params)
+        cpu = 0.0
+    else:
+        env = bench.environment()
+        if options.dir:
+            env["dir"] = Path(options.dir)
+        env["dir"].mkdir(parents=True, exist_ok=True)
+        folder = env["dir"]
+        values, cpu = measure_blocks(env)
+        params = folder / "model_params.txt"
+        source = f"a model bench run at corner {env['corner']} ({env['vdd']:g} V, {env['temp']:g} C, schematic)"
+        params.write_text(parameter_text(values, source))
+        if options.write_case:
+            Path(options.write_case).write_text(parameter_text(values, source))
+    for name in ("fmin_mhz", "fmax_mhz", "c1_pf", "c2_pf", "r2_ohm", "pre_level_v", "pre_tau_ns",
+                 "detector_overlap_ps", "detector_blind_ps", "detector_arm_ps", "long_setup_ps", "short_setup_ps"):
+        bench.emit(name, values[name])
+    if options.fit_only:
+        bench.emit("cpu_s", cpu + time.process_time() - started)
+        return
+
+    model = Model(folder / "verilator", params)
+    model.build()
+    grid, delays = table_from_parameters(values)
+    ranges, _, _ = lock_range(grid, delays, values["vlo_trip_v"], values["vhi_trip_v"])
+    precharge_ns = 6 * values["pre_tau_ns"]
+
+    locks = lock_runs(model, values, ranges, precharge_ns)
+    slowest = worst(locks, "cycles")
+    harmonics = harmonic_runs(model, values, precharge_ns)
+    loops = bandwidth_runs(model, values, ranges)
+    widest = worst(loops, "bw_ratio")
+    write_runs(folder / "model_runs.txt", locks, harmonics, loops)
+
+    bench.emit("lock_cycles", slowest["cycles"])
+    bench.emit("lock_worst_mhz", slowest["frequency"])
+    bench.emit("lock_worst_phase", slowest["phase"])
+    bench.emit("harmonic_locks", sum(run["harmonic"] for run in harmonics))
+    bench.emit("harmonic_runs", len(harmonics))
+    bench.emit("bw_ratio", widest["bw_ratio"])
+    bench.emit("beta_min", min(run["beta"] for run in loops))
+    bench.emit("beta_max", max(run["beta"] for run in loops))
+    bench.emit("beta_fit_min", min(run["beta_fit"] for run in loops))
+    bench.emit("beta_fit_max", max(run["beta_fit"] for run in loops))
+    bench.emit("lag_min", min(run["lag"] for run in loops))
+    bench.emit("start_delay_min_ps", min(run["start_delay_ps"] for run in locks))
+    bench.emit("model_runs", model.runs)
+
+    searches, seconds = out_of_range_runs(folder / "search", params, values)
+    bench.emit("unflagged_out_of_range", sum(1 for run in searches if not run["fail"]))
+    bench.emit("cpu_s", cpu + model.seconds + seconds + time.process_time() - started)
+
+
+def write_runs(path, locks, harmonics, loops):
+    lines = ["# lock runs: frequency_mhz band phase cycles periods start_delay_ps"]
+    lines += [f"lock {r['frequency']:g} {r['band']} {r['phase']} {r['cycles']} {r['periods']} {r['start_delay_ps']:.1f}"
+              for r in locks]
+    lines += ["# harmonic runs: frequency_mhz band start phase periods settled harmonic"]
+    lines += [f"harmonic {r['frequency']:g} {r['band']} {r['start']} {r['phase']} {r['periods']} {int(r['settled'])} {r['harmonic']}"
+              for r in harmonics]
+    lines += ["# loop points: band vctrl_v frequency_mhz beta beta_fit lag spread bw_ratio"]
+    lines += [f"loop {r['band']} {r['vctrl']:.4f} {r['frequency']:.2f} {r['beta']:.4f} {r['beta_fit']:.4f} "
+              f"{r['lag']:.3f} {r['spread']:.2f} {r['bw_ratio']:.4f}" for r in loops]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    bench.main_guard(main)

@@ -1,0 +1,216 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+
+import model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# fitting: known values fitted back
+
+def filter_response(c1, c2, r2, frequency):
+    """V(VCP) and V(VCTRL) for 1 A into VCP of C1 || (R2 + C2)."""
+    s = 2j * np.pi * frequency
+    branch = r2 + 1 / (s * c2)
+    vcp = 1 / (s * c1 + 1 / branch)
+    return vcp, vcp / (1 + s * r2 * c2)
+
+
+@pytest.mark.parametrize("frequency", [10e6, 50e6, 300e6])
+def test_filter_fit_known_values(frequency):
+    vcp, vctrl = filter_response(1.45e-12, 0.26e-12, 345.0, frequency)
+    c1, c2, r2 = model.filter_fit(vcp, vctrl, frequency)
+    assert c1 == pytest.approx(1.45e-12, rel=1e-6)
+    assert c2 == pytest.approx(0.26e-12, rel=1e-6)
+    assert r2 == pytest.approx(345.0, rel=1e-6)
+
+
+def test_filter_fit_swapped_nodes_fails():
+    vcp, vctrl = filter_response(1.45e-12, 0.26e-12, 345.0, 50e6)
+    with pytest.raises(ValueError):
+        model.filter_fit(vctrl, vcp, 50e6)
+
+
+def test_pole_of_first_order_response():
+    frequency = np.logspace(6, 10, 161)
+    response = -0.8 / (1 + 1j * frequency / 80e6)
+    assert model.pole_frequency(frequency, response) == pytest.approx(80e6, rel=0.01)
+
+
+def test_pole_outside_sweep_fails():
+    frequency = np.logspace(6, 7, 41)
+    with pytest.raises(ValueError):
+        model.pole_frequency(frequency, 1 / (1 + 1j * frequency / 80e6))
+
+
+def test_precharge_level_and_time_constant():
+    time_axis = np.linspace(0, 150e-9, 3001)
+    voltage = 0.75 - (0.75 - 0.45) * np.exp(-time_axis / 13e-9)
+    level, tau = model.precharge_fit(time_axis, voltage)
+    assert level == pytest.approx(0.75, abs=1e-4)
+    assert tau == pytest.approx(13e-9, rel=0.01)
+
+
+def test_precharge_not_settled_fails():
+    time_axis = np.linspace(0, 20e-9, 401)
+    with pytest.raises(ValueError):
+        model.precharge_fit(time_axis, 0.75 - 0.3 * np.exp(-time_axis / 13e-9))
+
+
+@pytest.mark.parametrize("beta, lag, spread", [(0.25, 0.7, 0.0), (0.15, 0.3, 0.5), (0.4, 1.0, 0.0), (0.2, 0.04, 0.7)])
+def test_step_fit_known_loop(beta, lag, spread):
+    error = model.step_model(beta, lag, spread, 20e-12, 32)
+    fitted, fitted_lag, fitted_spread = model.fit_step(error, 20e-12)
+    assert fitted == pytest.approx(beta, abs=0.006)
+    assert fitted_lag == pytest.approx(lag, abs=0.021)
+    assert fitted_spread == pytest.approx(spread, abs=0.026)
+
+
+def test_step_response_first_cycles():
+    # the late reference edge reads as a short line, and a share a of beta of it reaches the next edge
+    error = model.step_model(0.2, 0.5, 0.0, 10e-12, 3)
+    assert error[0] == pytest.approx(-10e-12)
+    assert error[1] == pytest.approx(0.2 * 0.5 * 10e-12)
+    assert error[2] == pytest.approx(error[1] - 0.2 * (0.5 * error[1] + 0.5 * -10e-12))
+
+
+def test_bandwidth_without_lag():
+    # beta = 0.456 with no lag puts the -3 dB point at a tenth of the reference
+    assert model.bandwidth_ratio(0.456, 1.0) == pytest.approx(0.1, abs=0.002)
+    assert model.bandwidth_ratio(0.2, 1.0) < model.bandwidth_ratio(0.4, 1.0)
+    assert model.bandwidth_ratio(0.2, 0.1, 0.5) > model.bandwidth_ratio(0.2, 1.0, 0.0)
+
+
+def test_bandwidth_with_a_third_on_the_next_edge():
+    # with a third of each correction on the next edge, beta = 0.45 reaches 0.15 of the
+    # reference and the tenth is reached near beta = 0.33
+    assert model.bandwidth_ratio(0.45, 1 / 3) == pytest.approx(0.15, abs=0.003)
+    assert model.bandwidth_ratio(0.33, 1 / 3) == pytest.approx(0.093, abs=0.003)
+
+
+def test_threshold_in_either_order():
+    gaps = [0.5, 0.6, 0.7, 0.8, 0.9]
+    seen = [False, False, True, True, True]
+    assert model.threshold(gaps, seen) == pytest.approx(0.65)
+    assert model.threshold(gaps[::-1], seen[::-1]) == pytest.approx(0.65)
+
+
+@pytest.mark.parametrize("seen", [[True, True, False], [False, True, False], [False, False, False]])
+def test_threshold_without_one_change_fails(seen):
+    with pytest.raises(ValueError):
+        model.threshold([1.0, 2.0, 3.0], seen)
+
+
+# figures
+
+def test_settling_counts_known_sequence():
+    period = 1e-9
+    error = np.zeros(100)
+    error[:12] = np.linspace(-0.5e-9, -0.02e-9, 12)
+    cycles, whole, settled = model.settling(error, np.ones(100, dtype=int), period)
+    assert cycles == 12
+    assert whole == 1 and settled
+
+
+def test_settling_never_passes_a_harmonic_or_a_ringing_run():
+    period = 1e-9
+    error = np.zeros(100)
+    cycles, whole, _ = model.settling(error, np.full(100, 2), period)
+    assert cycles == 100 and whole == 2
+    ringing = 0.05e-9 * (-1.0) ** np.arange(100)
+    cycles, _, settled = model.settling(ringing, np.ones(100, dtype=int), period)
+    assert cycles == 100 and not settled
+
+
+def test_worst_in_either_order():
+    runs = [dict(name="a", cycles=12), dict(name="b", cycles=31), dict(name="c", cycles=7)]
+    assert model.worst(runs, "cycles")["name"] == "b"
+    assert model.worst(runs[::-1], "cycles")["name"] == "b"
+    with pytest.raises(ValueError):
+        model.worst([], "cycles")
+
+
+def test_chosen_band_is_the_fastest_holding_the_frequency():
+    ranges = {0: (450.0, 900.0), 1: (300.0, 500.0), 2: (200.0, 330.0), 3: (150.0, 250.0)}
+    assert model.chosen_band(600.0, ranges) == 0
+    assert model.chosen_band(460.0, ranges) == 0
+    assert model.chosen_band(320.0, ranges) == 1
+    assert model.chosen_band(100.0, ranges) is None
+
+
+def test_lock_range_between_trips():
+    grid = np.array([0.4, 0.5, 0.6, 0.7, 0.8])
+    delays = {band: (band + 1) * np.array([4e-9, 3e-9, 2e-9, 1.5e-9, 1e-9]) for band in range(4)}
+    ranges, low, high = model.lock_range(grid, delays, 0.5, 0.7)
+    assert ranges[0] == pytest.approx((1000 / 3, 1000 / 1.5))
+    assert low == pytest.approx(1000 / 12)
+    assert high == pytest.approx(1000 / 1.5)
+
+
+# parameter files and tables
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(model.parameter_text({"c1_pf": 1.446, "line_points": 9}, "a test"))
+    assert path.read_text().startswith("# generated by tb/model.py")
+    assert model.read_parameters(path) == {"c1_pf": 1.446, "line_points": 9}
+
+
+@pytest.mark.parametrize("text", ["c1_pf one\n", "c1_pf 1.4 2.0\n", "c1_pf\n", "c1_pf nan\n", "# only a comment\n"])
+def test_garbled_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model.read_parameters(path)
+
+
+def test_committed_parameter_files_are_generated_and_complete():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        path = CASES / f"model_params_{corner}.txt"
+        assert path.read_text().splitlines()[0].startswith("# generated by tb/model.py")
+        values = model.read_parameters(path)
+        for name in ("fmin_mhz", "fmax_mhz", "pre_tau_ns", "c1_pf", "detector_blind_ps"):
+            assert name in values
+        assert values["fmin_mhz"] < values["fmax_mhz"]
+
+
+def test_garbled_complex_table_fails(tmp_path):
+    path = tmp_path / "response.txt"
+    path.write_text(" frequency v(a) v(a) v(b)\n 1e6 1 0 1\n")
+    with pytest.raises(ValueError):
+        model.read_complex(path)
+    path.write_text(" frequency v(a) v(a)\n 1e6 1 x\n")
+    with pytest.raises(ValueError):
+        model.read_complex(path)
+
+
+def test_complex_table_pairs_columns(tmp_path):
+    path = tmp_path / "response.txt"
+    path.write_text(" frequency v(a) v(a) v(b) v(b)\n 1e6 1 2 3 -4\n 2e6 5 6 7 8\n")
+    table = model.read_complex(path)
+    assert table["v(a)"][0] == 1 + 2j
+    assert table["v(b)"][1] == 7 + 8j
+
+
+def test_deck_fill():
+    assert model.fill("r1 a b @value@", {"value": "1k"}) == "r1 a b 1k"
+    with pytest.raises(ValueError):
+        model.fill("r1 a b @value@", {})
+    with pytest.raises(ValueError):
+        model.fill("r1 a b 1k", {"value": "1k"})
+
+
+def test_model_output_parsed_and_garbled_fails():
+    text = "period 1666.6667\nrelease 1000.0\nph0 1500.0\nfb 2400.0\ncycle 0 1200.0 0.6 0 0 0 0\n"
+    record = model.parse_run(text)
+    assert record["period"] == pytest.approx(1.6666667e-9)
+    assert record["fb"][0] == pytest.approx(2.4e-9)
+    with pytest.raises(ValueError):
+        model.parse_run(text + "cycle 1 garbled\n")
+    with pytest.raises(ValueError):
+        model.parse_run("release 1000.0\nph0 1500.0\nfb 2400.0\n")
