@@ -1,0 +1,311 @@
+`timescale 1ps/1fs
+
+// Self-checking bench of hundel_ctrl with its loop closed around the real-number model.
+// One run is one case, chosen by +kind= (lock, range, step, sweep, harmonic). The monitors
+// below judge every case in the same way, and the case code adds its own expectations.
+module logic_tb;
+
+  // loop
+  logic       ckin = 1'b0, rstb = 1'bx;
+  logic [1:0] band;
+  logic       en, pre, lock, fail;
+  logic [7:0] ph;
+  logic       fb, long_flag, short_flag, vlo, vhi, ck4;
+  logic [1:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic       reg_write = 1'b0;
+  logic [7:0] reg_rdata;
+
+  hundel_model model (.*);
+  hundel_ctrl  ctrl (.*);
+
+  // case settings
+  localparam real ERROR_LIMIT_PS    = 40.0;
+  localparam int  SETTLE_CYCLES     = 32;    // reference cycles allowed after a step or a release
+  localparam int  ACQUIRE_CYCLES    = 1200;  // reference cycles from reset or step to LOCK or FAIL
+  localparam int  HOLD_CYCLES       = 256;
+  localparam int  SWEEP_STEP_CYCLES = 64;
+  localparam real SWEEP_RATIO       = 1.02;
+  localparam real PRE_SETTLED_V     = 0.02;
+
+  string case_name = "unnamed", kind = "lock";
+  real   f1_mhz = 0.0, f2_mhz = 0.0;
+  int    forced_band = 0;
+  real   pre_tau_ns = 0.0, pre_level_v = 0.0, vlo_trip_v = 0.0, vhi_trip_v = 0.0;
+
+  // reference
+  real period_ps = 0.0;
+  int  cycle = 0;
+
+  initial begin
+    wait (period_ps > 0.0);
+    forever begin
+      ckin = 1'b1;
+      #(period_ps / 2.0);
+      ckin = 1'b0;
+      #(period_ps / 2.0);
+    end
+  end
+
+  always @(posedge ckin) cycle++;
+
+  // check record
+  int    checks_failed = 0;
+  string first_reason = "";
+
+  function automatic void miss(string reason);
+    checks_failed++;
+    if (checks_failed == 1) first_reason = reason;
+    if (checks_failed <= 5)
+      $display("logic_tb: check failed at cycle %0d (%0.1f ns): %s", cycle, $realtime / 1e3, reason);
+  endfunction
+
+  // Steps and releases open a settling allowance, during which LOCK may be high while the
+  // error is still above the limit. LOCK itself only says that the flags are clear.
+  int  step_cycle = -1_000_000, release_cycle = -1_000_000;
+  bit  hold = 1'b0;
+  real worst_error_ps = 0.0;
+  int  settle_cycles_seen = 0;
+  bit  settling = 1'b0;
+
+  function automatic bit settled();
+    return lock && cycle - step_cycle >= SETTLE_CYCLES && cycle - release_cycle >= SETTLE_CYCLES;
+  endfunction
+
+  function automatic void set_frequency(real frequency_mhz);
+    period_ps  = 1e6 / frequency_mhz;
+    step_cycle = cycle;
+    settling   = lock === 1'b1;
+  endfunction
+
+  // precharge: long enough, and VCTRL at its level when PRE falls
+  realtime pre_rise = 0;
+
+  always @(posedge pre) pre_rise = $realtime;
+
+  always @(negedge pre) begin
+    release_cycle = cycle;
+    if ($realtime - pre_rise < 4.0e3 * pre_tau_ns)
+      miss($sformatf("PRE held %0.1f ns, under four time constants (%0.1f ns)",
+                     ($realtime - pre_rise) / 1e3, 4.0 * pre_tau_ns));
+    if (model.vctrl - pre_level_v > PRE_SETTLED_V || pre_level_v - model.vctrl > PRE_SETTLED_V)
+      miss($sformatf("VCTRL %0.3f V at release, precharge level %0.3f V", model.vctrl, pre_level_v));
+  end
+
+  // phase error, FB against the PH0 edge nearest to it
+  realtime ph0_rise = 0, fb_rise = 0;
+  bit      fb_waiting = 1'b0;
+
+  task automatic judge_error(real error_ps);
+    real size = error_ps < 0.0 ? -error_ps : error_ps;
+    if (settling && size <= ERROR_LIMIT_PS) begin
+      settling = 1'b0;
+      if (cycle - step_cycle > settle_cycles_seen) settle_cycles_seen = cycle - step_cycle;
+    end
+    if (!settled()) return;
+    if (size > worst_error_ps) worst_error_ps = size;
+    if (size > ERROR_LIMIT_PS)
+      miss($sformatf("error %0.1f ps with LOCK high at %0.1f MHz", error_ps, 1e6 / period_ps));
+  endtask
+
+  always @(posedge ph[0]) begin
+    ph0_rise = $realtime;
+    if (fb_waiting) begin
+      fb_waiting = 1'b0;
+      judge_error(fb_rise - ph0_rise);
+    end
+    if (settled() && (model.vctrl < vlo_trip_v || model.vctrl > vhi_trip_v))
+      miss($sformatf("VCTRL %0.3f V outside the window with LOCK high", model.vctrl));
+  end
+
+  always @(posedge fb) begin
+    fb_rise = $realtime;
+    if (fb_rise - ph0_rise < period_ps / 2.0) judge_error(fb_rise - ph0_rise);
+    else fb_waiting = 1'b1;
+  end
+
+  // tap spacing, T/8 when locked on one period and T/4 on a harmonic
+  real spacing_ps = 0.0;
+
+  always @(posedge ph[1]) begin
+    spacing_ps = $realtime - ph0_rise;
+    if (settled() && (spacing_ps < period_ps / 16.0 || spacing_ps > 3.0 * period_ps / 16.0))
+      miss($sformatf("PH0 to PH1 %0.1f ps with LOCK high, T/8 is %0.1f ps", spacing_ps, period_ps / 8.0));
+  end
+
+  // status
+  bit ever_locked = 1'b0, ever_failed = 1'b0;
+
+  int lock_rise_cycle = 0;
+
+  always @(posedge lock) begin
+    ever_locked     = 1'b1;
+    lock_rise_cycle = cycle;
+  end
+  always @(posedge fail) ever_failed = 1'b1;
+
+  always @(band or pre or lock or fail)
+    if (rstb === 1'b1)
+      $display("logic_tb: cycle %0d band %0d pre %b en %b lock %b fail %b vctrl %0.3f",
+               cycle, band, pre, en, lock, fail, model.vctrl);
+
+  always @(negedge lock)
+    if (hold) miss("LOCK dropped with the reference steady");
+
+  always @(posedge ckin)
+    if (lock === 1'b1 && fail === 1'b1) miss("LOCK and FAIL both high");
+
+  // case steps
+  task automatic run_cycles(int count);
+    repeat (count) @(posedge ckin);
+  endtask
+
+  task automatic reset_loop();
+    rstb = 1'b0;
+    run_cycles(8);
+    rstb = 1'b1;
+  endtask
+
+  // register write on the falling CK4 edge, away from the edge that takes it
+  task automatic write_control(logic [7:0] value);
+    @(negedge ck4);
+    reg_addr  = 2'd0;
+    reg_wdata = value;
+    reg_write = 1'b1;
+    @(negedge ck4);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic wait_outcome(int max_cycles, output bit locked, output bit failed);
+    int start = cycle;
+    while (lock !== 1'b1 && fail !== 1'b1 && cycle - start < max_cycles) @(posedge ckin);
+    locked = lock === 1'b1;
+    failed = fail === 1'b1;
+  endtask
+
+  task automatic expect_lock(string where);
+    bit locked, failed;
+    wait_outcome(ACQUIRE_CYCLES, locked, failed);
+    if (failed) miss($sformatf("FAIL %s in band %0d", where, band));
+    else if (!locked) miss($sformatf("no LOCK %s within %0d cycles", where, ACQUIRE_CYCLES));
+  endtask
+
+  // After a step the old lock may still stand until the flags catch up, so we judge the
+  // outcome at the end of the acquisition time rather than at the first LOCK.
+  task automatic expect_relock(string where);
+    int start = cycle;
+    while (fail !== 1'b1 && cycle - start < ACQUIRE_CYCLES) @(posedge ckin);
+    if (fail === 1'b1) miss($sformatf("FAIL %s in band %0d", where, band));
+    else if (lock !== 1'b1) miss($sformatf("no LOCK %s within %0d cycles", where, ACQUIRE_CYCLES));
+    else $display("logic_tb: LOCK %s after %0d cycles", where, lock_rise_cycle - start);
+  endtask
+
+  task automatic hold_lock(int count);
+    if (lock !== 1'b1) return;
+    hold = 1'b1;
+    run_cycles(count);
+    hold = 1'b0;
+  endtask
+
+  // cases
+  task automatic lock_case();
+    set_frequency(f1_mhz);
+    reset_loop();
+    expect_lock($sformatf("at %0.1f MHz", f1_mhz));
+    hold_lock(HOLD_CYCLES);
+  endtask
+
+  task automatic range_case();
+    bit locked, failed;
+    set_frequency(f1_mhz);
+    reset_loop();
+    wait_outcome(ACQUIRE_CYCLES, locked, failed);
+    run_cycles(HOLD_CYCLES);
+    if (!ever_failed) miss($sformatf("no FAIL at %0.1f MHz, outside the range", f1_mhz));
+    if (ever_locked) miss($sformatf("LOCK at %0.1f MHz, outside the range", f1_mhz));
+  endtask
+
+  task automatic step_case();
+    set_frequency(f1_mhz);
+    reset_loop();
+    expect_lock($sformatf("at %0.1f MHz", f1_mhz));
+    hold_lock(HOLD_CYCLES);
+    set_frequency(f2_mhz);
+    expect_relock($sformatf("after the step to %0.1f MHz", f2_mhz));
+    hold_lock(HOLD_CYCLES);
+  endtask
+
+  task automatic sweep_case();
+    real frequency = f1_mhz;
+    int  steps = 0;
+    set_frequency(f1_mhz);
+    reset_loop();
+    expect_lock($sformatf("at %0.1f MHz", f1_mhz));
+    while (frequency < f2_mhz) begin
+      frequency = frequency * SWEEP_RATIO > f2_mhz ? f2_mhz : frequency * SWEEP_RATIO;
+      set_frequency(frequency);
+      run_cycles(SWEEP_STEP_CYCLES);
+      steps++;
+    end
+    while (frequency > f1_mhz) begin
+      frequency = frequency / SWEEP_RATIO < f1_mhz ? f1_mhz : frequency / SWEEP_RATIO;
+      set_frequency(frequency);
+      run_cycles(SWEEP_STEP_CYCLES);
+      steps++;
+    end
+    $display("logic_tb: sweep steps = %0d", steps);
+    expect_relock($sformatf("at %0.1f MHz after the sweep", f1_mhz));
+    hold_lock(HOLD_CYCLES);
+  endtask
+
+  // The forced band must neither lock nor fail on a harmonic. Clearing the force and
+  // restarting must then find the right band.
+  task automatic harmonic_case();
+    bit saw_harmonic = 1'b0;
+    set_frequency(f1_mhz);
+    reset_loop();
+    run_cycles(16);
+    write_control({1'b1, 3'd0, 2'(forced_band), 1'b1, 1'b1});
+    step_cycle = cycle;
+    repeat (ACQUIRE_CYCLES) begin
+      @(posedge ckin);
+      if (en === 1'b1 && spacing_ps > 3.0 * period_ps / 16.0) saw_harmonic = 1'b1;
+    end
+    if (ever_locked) miss($sformatf("LOCK in forced band %0d on a harmonic", forced_band));
+    if (ever_failed) miss("FAIL with the band forced");
+    if (!saw_harmonic) $display("logic_tb: note: the forced start did not reach a harmonic");
+    write_control({1'b1, 3'd0, 2'd0, 1'b0, 1'b1});
+    step_cycle = cycle;
+    expect_lock("after the force is cleared");
+    hold_lock(HOLD_CYCLES);
+  endtask
+
+  // settings and run
+  initial begin
+    void'($value$plusargs("name=%s", case_name));
+    void'($value$plusargs("kind=%s", kind));
+    void'($value$plusargs("f1=%f", f1_mhz));
+    void'($value$plusargs("f2=%f", f2_mhz));
+    void'($value$plusargs("band=%d", forced_band));
+    if (!$value$plusargs("pre_tau_ns=%f", pre_tau_ns) || !$value$plusargs("pre_level_v=%f", pre_level_v)
+        || !$value$plusargs("vlo_trip_v=%f", vlo_trip_v) || !$value$plusargs("vhi_trip_v=%f", vhi_trip_v))
+      $fatal(1, "logic_tb: pre_tau_ns, pre_level_v, vlo_trip_v and vhi_trip_v are needed");
+    if (f1_mhz <= 0.0) $fatal(1, "logic_tb: no +f1= given");
+
+    case (kind)
+      "lock":     lock_case();
+      "range":    range_case();
+      "step":     step_case();
+      "sweep":    sweep_case();
+      "harmonic": harmonic_case();
+      default:    $fatal(1, "logic_tb: unknown kind %s", kind);
+    endcase
+
+    $display("logic_tb: worst locked error = %0.1f ps", worst_error_ps);
+    $display("logic_tb: longest settling = %0d cycles", settle_cycles_seen);
+    if (checks_failed == 0) $display("logic_tb: case %s passed", case_name);
+    else $display("logic_tb: case %s failed: %s (%0d checks)", case_name, first_reason, checks_failed);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,119 @@
+"""Case list and log reading of the logic bench."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+
+import logic  # noqa: E402
+from bench import BenchError  # noqa: E402
+
+# a two-point line: band b is 2000 ps at 0.4 V and 1000 ps at 0.8 V, times (1 + b/2)
+PARAMS = """# test parameters
+line_points 2
+line_vctrl_v_00 0.4
+line_vctrl_v_01 0.8
+line_delay_ps_b0_00 2000
+line_delay_ps_b0_01 1000
+line_delay_ps_b1_00 3000
+line_delay_ps_b1_01 1500
+line_delay_ps_b2_00 4000
+line_delay_ps_b2_01 2000
+line_delay_ps_b3_00 5000
+line_delay_ps_b3_01 2500
+vlo_trip_v 0.5
+vhi_trip_v 0.7
+pre_level_v 0.75
+pre_tau_ns 13
+fmin_mhz 228.6
+fmax_mhz 833.3
+"""
+
+
+@pytest.fixture
+def params(tmp_path):
+    path = tmp_path / "model_params_tt.txt"
+    path.write_text(PARAMS)
+    return logic.read_params(path)
+
+
+def test_band_fmin_reads_the_bottom_of_the_window(params):
+    # band 0 at 0.5 V: 1750 ps, so 571.4 MHz; band 3: 4375 ps, 228.6 MHz
+    assert logic.band_fmin_mhz(params, 0) == pytest.approx(571.43, abs=0.01)
+    assert logic.band_fmin_mhz(params, 3) == pytest.approx(228.57, abs=0.01)
+
+
+def test_interpolation_holds_at_the_ends():
+    assert logic.interpolate([0.0, 1.0], [10.0, 20.0], -1.0) == 10.0
+    assert logic.interpolate([0.0, 1.0], [10.0, 20.0], 2.0) == 20.0
+    assert logic.interpolate([0.0, 1.0], [10.0, 20.0], 0.25) == 12.5
+
+
+def test_case_list(params):
+    cases = {name: (kind, f1, f2, band) for name, kind, f1, f2, band in logic.corner_cases(params)}
+    assert cases["band1_x1.07"][1] == pytest.approx(1.07 * 1e6 / 2625.0)
+    assert cases["below_range"] == ("range", pytest.approx(0.95 * 228.6), 0.0, 0)
+    assert cases["above_range"] == ("range", pytest.approx(1.05 * 833.3), 0.0, 0)
+    # 700 MHz is inside this range and 250 MHz too, so neither is an out-of-range case
+    assert "outside_250" not in cases and "outside_700" not in cases
+    assert cases["step_300_600"] == ("step", 300.0, 600.0, 0)
+    assert cases["step_600_300"] == ("step", 600.0, 300.0, 0)
+    assert len(cases) == 3 + 12 + 2 + 3 + 1
+
+
+def test_fixed_points_outside_the_range_are_added(params):
+    params = dict(params, fmin_mhz=260.0, fmax_mhz=650.0)
+    names = [case[0] for case in logic.corner_cases(params)]
+    assert "outside_250" in names and "outside_700" in names
+
+
+def test_harmonic_start_is_the_slowest_band_inside_the_range(params):
+    # band 3 at 0.6 V is 3750 ps, read as two periods 533.3 MHz
+    assert logic.harmonic_start(params) == (3, pytest.approx(533.33, abs=0.01))
+
+
+@pytest.mark.parametrize("text", ["line_points\n", "vlo_trip_v 0.5 extra\n", "vlo_trip_v half\n"])
+def test_garbled_parameter_line_fails(tmp_path, text):
+    path = tmp_path / "params.txt"
+    path.write_text(PARAMS + text)
+    with pytest.raises(ValueError):
+        logic.read_params(path)
+
+
+def test_missing_parameter_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(PARAMS.replace("pre_tau_ns 13\n", ""))
+    with pytest.raises(ValueError, match="pre_tau_ns"):
+        logic.read_params(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        logic.read_params(tmp_path / "none.txt")
+
+
+def test_verdicts():
+    assert logic.parse_case_log("logic_tb: case start_300 passed\n", "start_300") == (True, "")
+    text = "logic_tb: case above_range failed: no FAIL at 672.0 MHz, outside the range (1 checks)\n"
+    assert logic.parse_case_log(text, "above_range") == (
+        False, "no FAIL at 672.0 MHz, outside the range (1 checks)")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "logic_tb: worst locked error = 0.8 ps\n",
+    "logic_tb: case start_300 passed\nlogic_tb: case start_300 passed\n",
+    "logic_tb: case start_450 passed\n",
+    "logic_tb: case start_300 passed quickly\n",
+])
+def test_missing_or_garbled_verdict_fails(text):
+    with pytest.raises(ValueError):
+        logic.parse_case_log(text, "start_300")
+
+
+def test_missing_verilator_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic.shutil, "which", lambda name: None)
+    with pytest.raises(BenchError):
+        logic.build(tmp_path)
