@@ -1,0 +1,53 @@
+# Logic in ngspice through d_cosim
+
+The logic enters an ngspice deck as one d_cosim instance of hundel_ctrl_cosim, a wrapper
+with one 25-bit input vector and one 14-bit output vector, because vlnggen reorders the
+ports of a module with many. d_cosim gives the first node of each vector to its most
+significant bit, so the instance lists its nodes from reg_write down to ck4, and from
+reg_rdata[7] down to band[0].
+
+| Bits | Input vector | Bits | Output vector |
+|---|---|---|---|
+| 24 | reg_write | 13:6 | reg_rdata[7:0] |
+| 23:16 | reg_wdata[7:0] | 5 | fail |
+| 15:14 | reg_addr[1:0] | 4 | lock |
+| 13:6 | ph[7:0] | 3 | pre |
+| 5 | short_flag | 2 | en |
+| 4 | long_flag | 1:0 | band[1:0] |
+| 3 | vhi | | |
+| 2 | vlo | | |
+| 1 | rstb | | |
+| 0 | ck4 | | |
+
+The library is built in the run folder by ngspice's own vlnggen script, which calls
+Verilator twice and links the result with g++ into a shared library:
+
+    mkdir -p build/cosim && cd build/cosim
+    ln -sf ../../rtl/hundel_ctrl_cosim.sv hundel_ctrl_cosim.v
+    ngspice vlnggen -- --top-module hundel_ctrl_cosim hundel_ctrl_cosim.v ../../rtl/hundel_ctrl.sv \
+      ../../rtl/hundel_sync.sv ../../rtl/hundel_reset_sync.sv ../../rtl/hundel_tap_code.sv
+    ngspice -b ../../tb/cosim.cir
+
+vlnggen names the library after the first argument that ends in `.v`. With only `.sv` files
+it writes a hidden file called `.so` and a folder `_obj_dir`, which is why the wrapper is
+linked under a `.v` name. Verilator reads that file as SystemVerilog all the same. The deck
+loads the library with `.model logic d_cosim simulation="./hundel_ctrl_cosim.so"`, a path
+relative to the folder that ngspice runs in. The RTL has no delays, so no `--timing` is
+passed. The build takes about 14 s.
+
+The smoke deck tb/cosim.cir drives CK4 at 150 MHz, releases RSTB at 20 ns, holds VLO and
+LONG high until 380 ns and pulses VHI for five cycles at 560 ns. The adc and dac bridges
+have 10 ps and 50 ps delays set in their models. Its run (ngspice 45, 0.3 s) gives:
+
+| Time | BAND | PRE | EN | LOCK | Step |
+|---|---|---|---|---|---|
+| 15 ns | 0 | 1 | 0 | 0 | reset |
+| 150 ns | 0 | 0 | 1 | 0 | band 0 |
+| 260 ns | 1 | 1 | 0 | 0 | VLO with LONG read, precharge for band 1 |
+| 330 ns | 1 | 0 | 1 | 0 | band 1 |
+| 520 ns | 1 | 0 | 1 | 1 | locked at 441 ns |
+| 610 ns | 0 | 1 | 0 | 0 | VHI dropped LOCK at 581 ns, precharge |
+| 700 ns | 0 | 0 | 1 | 0 | search again from band 0 |
+
+PRE first falls at 107.7 ns, two CK4 cycles of reset synchroniser and twelve of precharge
+after the release.
