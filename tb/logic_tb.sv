@@ -133,6 +133,26 @@ module logic_tb;
       miss($sformatf("PH0 to PH1 %0.1f ps with LOCK high, T/8 is %0.1f ps", spacing_ps, period_ps / 8.0));
   end
 
+  // Lock rule, judged from the model's outputs as CK4 samples them. The logic reads each
+  // sample two edges late, so at a LOCK rise after edge n it has used edges n-9 to n-2.
+  localparam int LOCK_CYCLES = 8;
+  logic [15:0] clean_samples = '0;
+
+  function automatic bit one_period_code(logic [7:0] code);
+    int ones = $countones(code);
+    int edges = 0;
+    for (int i = 0; i < 8; i++) edges += int'(code[i] != code[(i + 1) % 8]);
+    return edges == 2 && ones >= 3 && ones <= 5;
+  endfunction
+
+  always @(posedge ck4)
+    clean_samples = {clean_samples[14:0],
+                     !vlo && !vhi && !long_flag && !short_flag && one_period_code(ph)};
+
+  always @(posedge lock)
+    if (clean_samples[LOCK_CYCLES+1:2] != '1)
+      miss($sformatf("LOCK rose without %0d clean CK4 samples (%b)", LOCK_CYCLES, clean_samples));
+
   // status
   bit ever_locked = 1'b0, ever_failed = 1'b0;
 
