@@ -6,7 +6,7 @@
 module logic_tb;
 
   // loop
-  logic       ckin = 1'b0, rstb = 1'bx;
+  logic       ckin = 1'b0, rstb = 1'b1;
   logic [1:0] band;
   logic       en, pre, lock, fail;
   logic [7:0] ph;
@@ -165,8 +165,7 @@ module logic_tb;
   always @(posedge fail) ever_failed = 1'b1;
 
   always @(band or pre or lock or fail)
-    if (rstb === 1'b1)
-      $display("logic_tb: cycle %0d band %0d pre %b en %b lock %b fail %b vctrl %0.3f",
+    $display("logic_tb: cycle %0d band %0d pre %b en %b lock %b fail %b vctrl %0.3f",
                cycle, band, pre, en, lock, fail, model.vctrl);
 
   always @(negedge lock)
@@ -180,9 +179,15 @@ module logic_tb;
     repeat (count) @(posedge ckin);
   endtask
 
+  // Every flop starts at zero in this simulator, so the synchronised reset would already be
+  // low and no edge of it would reach the other flops. We run a few cycles first so that
+  // the reset is a real edge, as RSTB falling from a running state is.
   task automatic reset_loop();
+    run_cycles(32);
     rstb = 1'b0;
     run_cycles(8);
+    if (pre !== 1'b1 || en !== 1'b0 || lock !== 1'b0 || fail !== 1'b0 || band !== 2'd0)
+      miss("outputs not at their reset values during reset");
     rstb = 1'b1;
   endtask
 
