@@ -1,0 +1,57 @@
+# Logic bench
+
+The logic bench closes the loop of hundel_ctrl around the real-number model in Verilator
+(`verilator --binary --timing`). tb/logic.py builds tb/logic_tb.sv with the model and the
+RTL once into the run folder, then runs one simulation for each case with the parameter
+file of the corner (`+params=tests/cases/model_params_CORNER.txt`). The frequencies of the
+cases come from that file. The lowest frequency of band b is the line's delay at the
+bottom of the window (`vlo_trip_v`) read as one period, and `fmin_mhz`, `fmax_mhz` and
+`pre_tau_ns` are used as they stand.
+
+## Cases
+
+Every case below runs at the tt, ss_hot and ff_cold parameters.
+
+| Case | Reference | Expected |
+|---|---|---|
+| start_300, start_450, start_600 | fixed | LOCK, then 256 cycles held |
+| bandB_x1.02, x1.07, x1.13 | 1.02, 1.07 and 1.13 times the lowest frequency of band B | LOCK, then 256 cycles held |
+| below_range, above_range | 0.95 fmin, 1.05 fmax | FAIL, and LOCK never |
+| outside_250, outside_700 | only where 250 or 700 MHz is outside fmin to fmax | FAIL, and LOCK never |
+| step_300_600, step_600_300 | a step while locked | LOCK again 1200 cycles after the step, then held |
+| sweep_300_600 | 300 to 600 to 300 MHz in 2% steps of 64 cycles | LOCK at 300 MHz at the end |
+| harmonic_bandB | two periods of band B at mid-window, with the band forced | no LOCK and no FAIL while forced, LOCK once the force is cleared |
+
+The step from 300 to 600 MHz at the ss_hot parameters is the restart after a loss of lock
+with the slowest precharge path. The 300 MHz start at the ff_cold parameters is the case of
+a band 0 line that stays under 4T/7 and sets LONG with VLO.
+
+## Checks
+
+Each case is judged by the same monitors:
+
+- PRE is held at least four times `pre_tau_ns` and VCTRL is within 20 mV of `pre_level_v`
+  when PRE falls.
+- LOCK rises only after eight CK4 samples in a row with VLO, VHI, LONG and SHORT clear and a
+  one-period tap code, taken from the model's outputs at each CK4 edge and two edges late.
+- While LOCK is high and at least 32 reference cycles have passed since the last step or
+  release, the error from FB to the nearest PH0 edge is within 40 ps, VCTRL is inside the
+  window and PH0 to PH1 is T/8 within T/16.
+- LOCK never drops while the reference is steady, and LOCK and FAIL are never both high.
+- During reset the outputs hold their reset values.
+
+A case that breaks any check is one failure, named with its first reason.
+
+## Bench problems met
+
+Verilator starts every flop at zero. The synchronised reset was therefore already low when
+RSTB fell at time zero, no edge of it reached the other flops, and PRE stayed low through
+the first reset. The testbench now runs 32 cycles before it asserts RSTB. The Icarus reset
+test, which starts from X, is where reset itself is judged.
+
+A comment line that begins with the word Verilator is read by Verilator as a pragma and
+stops the build. The comments in tb/logic_tb.sv avoid it.
+
+A step case first waited for LOCK right after the step, found the old lock still standing
+and then judged its loss as a drop with a steady reference. After a step the bench now
+waits out the whole acquisition time and judges LOCK at its end.
