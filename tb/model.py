@@ -7,7 +7,6 @@ import re
 import resource
 import shutil
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -306,17 +305,21 @@ def measure_detector(env, vmid):
 
 
 def threshold(values, seen):
-    """Value at which a trial outcome changes once from unseen to seen, the mean of its neighbours."""
+    """Value above which every trial is seen, the mean of the last unseen and the next seen value.
+
+    A trial seen below an unseen one is allowed (at ss_hot an FB edge that comes before the
+    reset starts is caught), but the largest value must be seen and one value unseen.
+    """
     values = np.asarray(values, dtype=float)
     seen = np.asarray(seen, dtype=bool)
     if values.ndim != 1 or values.shape != seen.shape or values.size < 2:
         raise ValueError("trials need two or more values with one outcome each")
     order = np.argsort(values)
     values, seen = values[order], seen[order]
-    changes = np.nonzero(seen[1:] != seen[:-1])[0]
-    if changes.size != 1 or seen[0] or not seen[-1]:
-        raise ValueError(f"trial outcome does not change exactly once from unseen to seen: {seen.astype(int)}")
-    return 0.5 * (values[changes[0]] + values[changes[0] + 1])
+    if not seen[-1] or np.all(seen):
+        raise ValueError(f"trial outcomes do not end in a seen run after an unseen trial: {seen.astype(int)}")
+    last = np.nonzero(~seen)[0][-1]
+    return 0.5 * (values[last] + values[last + 1])
 
 
 def detector_results(table, plan, vdd):
@@ -795,6 +798,14 @@ def phase_step(model, frequency_mhz, band, vctrl, step_ps, cycles=STEP_RESPONSE,
     return error[step_cycle - 1:step_cycle + cycles] - base
 
 
+def step_response(params, folder, frequency_mhz, band, vctrl, step_ps, cycles=STEP_RESPONSE):
+    """The model's phase step from a locked state, built in folder, for the loop bench."""
+    model = Model(folder, params)
+    if not model.binary.exists():
+        model.build()
+    return phase_step(model, frequency_mhz, band, vctrl, step_ps, cycles)
+
+
 # figures
 
 def lock_runs(model, values, ranges, precharge_ns):
@@ -809,6 +820,7 @@ def lock_runs(model, values, ranges, precharge_ns):
             error, periods = run_errors(record)
             cycles, whole, _ = settling(error, periods, record["period"])
             results.append(dict(frequency=frequency, band=band, phase=phase, cycles=cycles, periods=whole,
+                                vctrl=float(record["cycles"][-1, 2]),
                                 start_delay_ps=1e12 * (record["fb"][first_cycle(record)] - record["ph0"][first_cycle(record)])))
     return results
 
@@ -896,7 +908,7 @@ class Search(Model):
         verilator = shutil.which("verilator") or "/usr/local/bin/verilator"
         self.folder.mkdir(parents=True, exist_ok=True)
         command = [verilator, "--binary", "--timing", "-O2", "--top-module", "hundel_search_tb",
-                   "-Mdir", str(self.folder / "obj"), "-o", self.binary.name,
+                   "-Mdir", str(self.folder / "obj"), "-o", self.binary.name, "-y", str(ROOT / "rtl"),
                    str(ROOT / "rtl/hundel_ctrl.sv"), str(ROOT / "model/hundel_model.sv"),
                    str(ROOT / "model/hundel_search_tb.sv")]
         result = subprocess.run(command, capture_output=True, text=True)
@@ -1002,6 +1014,7 @@ def main():
     bench.emit("lock_worst_phase", slowest["phase"])
     bench.emit("harmonic_locks", sum(run["harmonic"] for run in harmonics))
     bench.emit("harmonic_runs", len(harmonics))
+    bench.emit("harmonic_short_runs", sum(1 for run in harmonics if run["harmonic"] and run["periods"] == 0))
     bench.emit("bw_ratio", widest["bw_ratio"])
     bench.emit("beta_min", min(run["beta"] for run in loops))
     bench.emit("beta_max", max(run["beta"] for run in loops))
@@ -1009,6 +1022,11 @@ def main():
     bench.emit("beta_fit_max", max(run["beta_fit"] for run in loops))
     bench.emit("lag_min", min(run["lag"] for run in loops))
     bench.emit("start_delay_min_ps", min(run["start_delay_ps"] for run in locks))
+    top = [run for run in locks if run["frequency"] == FREQUENCIES_MHZ[-1]]
+    bench.emit("lock600_cycles", worst(top, "cycles")["cycles"])
+    bench.emit("lock600_band", top[0]["band"])
+    bench.emit("lock600_start_delay_ps", top[0]["start_delay_ps"])
+    bench.emit("lock600_vctrl_v", top[0]["vctrl"])
     bench.emit("model_runs", model.runs)
 
     searches, seconds = out_of_range_runs(folder / "search", params, values)

@@ -100,8 +100,12 @@ def test_threshold_in_either_order():
     assert model.threshold(gaps[::-1], seen[::-1]) == pytest.approx(0.65)
 
 
-@pytest.mark.parametrize("seen", [[True, True, False], [False, True, False], [False, False, False]])
-def test_threshold_without_one_change_fails(seen):
+def test_threshold_ignores_a_seen_trial_below_the_unseen_ones():
+    assert model.threshold([0.4, 0.5, 0.6, 0.7], [True, False, True, True]) == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("seen", [[True, True, False], [False, True, False], [False, False, False], [True, True, True]])
+def test_threshold_without_a_seen_end_fails(seen):
     with pytest.raises(ValueError):
         model.threshold([1.0, 2.0, 3.0], seen)
 
