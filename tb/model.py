@@ -272,8 +272,8 @@ def detector_plan(vdd):
         first = now + 2.5e-9
         plan["fb"].append(first)
         plan["ref"].append(first + gap)
-        plan["arm"].append((gap, first + gap + 1.0e-9))
-        now = first + gap + 1.6e-9
+        plan["arm"].append((gap, first + gap + 1.4e-9))
+        now = first + gap + 1.8e-9
 
     # PH7 and tap 9 moved across REF, flags read before the next REF
     enable(now, 0.0)
@@ -1015,6 +1015,7 @@ def main():
     bench.emit("harmonic_locks", sum(run["harmonic"] for run in harmonics))
     bench.emit("harmonic_runs", len(harmonics))
     bench.emit("harmonic_short_runs", sum(1 for run in harmonics if run["harmonic"] and run["periods"] == 0))
+    bench.emit("harmonic_locks_from_precharge", sum(run["harmonic"] for run in harmonics if run["start"] == "precharge"))
     bench.emit("bw_ratio", widest["bw_ratio"])
     bench.emit("beta_min", min(run["beta"] for run in loops))
     bench.emit("beta_max", max(run["beta"] for run in loops))
