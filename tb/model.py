@@ -7,7 +7,6 @@ import re
 import resource
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
@@ -592,7 +591,6 @@ class Model:
         self.folder = Path(folder)
         self.params = Path(params)
         self.binary = self.folder / "obj" / "hundel_model_tb"
-        self.seconds = 0.0
         self.runs = 0
 
     def build(self):
@@ -601,10 +599,7 @@ class Model:
         command = [verilator, "--binary", "--timing", "-O2", "--top-module", "hundel_model_tb",
                    "-Mdir", str(self.folder / "obj"), "-o", self.binary.name,
                    str(ROOT / "model/hundel_model.sv"), str(ROOT / "model/hundel_model_tb.sv")]
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(command, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         (self.folder / "verilator.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or not self.binary.exists():
             raise bench.BenchError(f"Verilator build failed, see {self.folder / 'verilator.log'}")
@@ -613,10 +608,7 @@ class Model:
         arguments = [str(self.binary), f"+params={self.params}"]
         for name, value in options.items():
             arguments.append(f"+{name}" if value is True else f"+{name}={value}")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(arguments, capture_output=True, text=True, cwd=self.folder)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         self.runs += 1
         if result.returncode != 0:
             raise bench.BenchError(f"model run {' '.join(arguments[1:])} failed: "
@@ -893,8 +885,7 @@ def out_of_range_runs(folder, params, values):
     frequencies += [f for f in OUT_OF_RANGE_EXTRA_MHZ if f < values["fmin_mhz"] or f > values["fmax_mhz"]]
     search = Search(folder, params)
     search.build()
-    results = [dict(frequency=f, **search.run(f)) for f in frequencies]
-    return results, search.seconds
+    return [dict(frequency=f, **search.run(f)) for f in frequencies]
 
 
 class Search(Model):
@@ -918,10 +909,7 @@ class Search(Model):
 
     def run(self, frequency):
         arguments = [str(self.binary), f"+params={self.params}", f"+freq_mhz={frequency:.4f}"]
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(arguments, capture_output=True, text=True, cwd=self.folder)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         if result.returncode != 0:
             raise bench.BenchError(f"search at {frequency:g} MHz failed: " + result.stdout[-400:] + result.stderr[-400:])
         outcome = [line.split() for line in result.stdout.splitlines() if line.startswith("search ")]
@@ -935,13 +923,9 @@ def measure_blocks(env):
     """Every block bench at the corner, two ngspice runs at a time."""
     from concurrent.futures import ThreadPoolExecutor
 
-    seconds = 0.0
     vwin_trips.RAMP_LOW, vwin_trips.RAMP_HIGH = VWIN_RAMP
     vwin_trips.STEP_PER_CYCLE = VWIN_STEP
-    before = os.times()
     vlo_trip, vhi_trip = vwin_trips.measure_trips(env, env["dir"] / "vwin")
-    after = os.times()
-    seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
     flag_delay = vwin_delay(env["dir"] / "vwin", env["vdd"])
     vmid = 0.5 * (vlo_trip + vhi_trip)
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -951,11 +935,10 @@ def measure_blocks(env):
         lf = pool.submit(measure_filter, env, vlo_trip, vhi_trip)
         results = {name: job.result() for name, job in
                    (("line", line), ("pump", pump), ("detector", detector), ("lf", lf))}
-    seconds += sum(result[1] for result in results.values())
     values = model_parameters(env, (vlo_trip, vhi_trip), results["line"][0], results["pump"][0],
                               results["detector"][0], results["lf"][0])
     values["vwin_delay_ps"] = 1e12 * flag_delay
-    return values, seconds
+    return values
 
 
 def arguments():
@@ -967,23 +950,28 @@ def arguments():
     return parser.parse_args()
 
 
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for (ngspice, Verilator, runs)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     options = arguments()
-    started = time.process_time()
     if options.params:
         folder = Path(options.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/model")
         folder.mkdir(parents=True, exist_ok=True)
         params = folder / "model_params.txt"
         values = read_parameters(options.params)
         shutil.copy(options.params, params)
-        cpu = 0.0
     else:
         env = bench.environment()
         if options.dir:
             env["dir"] = Path(options.dir)
         env["dir"].mkdir(parents=True, exist_ok=True)
         folder = env["dir"]
-        values, cpu = measure_blocks(env)
+        values = measure_blocks(env)
         params = folder / "model_params.txt"
         source = f"a model bench run at corner {env['corner']} ({env['vdd']:g} V, {env['temp']:g} C, schematic)"
         params.write_text(parameter_text(values, source))
@@ -993,7 +981,7 @@ def main():
                  "detector_overlap_ps", "detector_blind_ps", "detector_arm_ps", "long_setup_ps", "short_setup_ps"):
         bench.emit(name, values[name])
     if options.fit_only:
-        bench.emit("cpu_s", cpu + time.process_time() - started)
+        bench.emit("cpu_s", cpu_seconds())
         return
 
     model = Model(folder / "verilator", params)
@@ -1030,9 +1018,9 @@ def main():
     bench.emit("lock600_vctrl_v", top[0]["vctrl"])
     bench.emit("model_runs", model.runs)
 
-    searches, seconds = out_of_range_runs(folder / "search", params, values)
+    searches = out_of_range_runs(folder / "search", params, values)
     bench.emit("unflagged_out_of_range", sum(1 for run in searches if not run["fail"]))
-    bench.emit("cpu_s", cpu + model.seconds + seconds + time.process_time() - started)
+    bench.emit("cpu_s", cpu_seconds())
 
 
 def write_runs(path, locks, harmonics, loops):

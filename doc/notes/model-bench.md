@@ -66,3 +66,50 @@ VCTRL = vctrl with EN high and the detector armed, lets it settle for 48 cycles,
 later reference edge by step_ps, and returns e[n] = t(FB, n) - t(PH0, n + 1) from the cycle of
 the late edge on, with the settled error taken off. `model` is a `model.Model(folder, params)`
 after `build()`.
+
+## Results
+
+Each column is one `signoff sim signoff/hundel.toml model --corner CORNER` run on the
+schematic blocks, the model fitted from that run. The tt column is from the run that wrote
+tests/cases/model_params_tt.txt.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock range between vwin's trips (MHz) | 133.6 to 1054.6 | 77.1 to 664.5 | 213.2 to 1531.0 |
+| C1, C2 (pF), R2 (ohm) | 1.165, 1.707, 285 | 1.345, 1.628, 319 | 0.982, 1.785, 255 |
+| precharge level (V), time constant (ns) | 0.752, 17.1 | 0.771, 25.5 | 0.733, 10.1 |
+| reset overlap, blind time, ARM latency (ps) | 415, 825, 375 | 538, 1180, 570 | 270, 572, 278 |
+| lock_cycles (worst frequency) | 29 (375 MHz) | 40 (600 MHz) | 24 (375 MHz) |
+| 600 MHz: cycles, band, start delay, VCTRL | 20, 00, 889 ps, 0.541 V | 40, 00, 1253 ps, 0.611 V | 22, 01, 1057 ps, 0.576 V |
+| harmonic_locks (of runs), from precharge | 40 of 288, 0 | 16 of 176, 0 | 48 of 320, 8 |
+| bw_ratio | 0.085 | 0.048 | 0.062 |
+| beta_min, beta_max | 0.068, 0.222 | 0.067, 0.150 | 0.059, 0.201 |
+| unflagged_out_of_range | 0 | 0 | 0 |
+| cpu_s (ngspice, Verilator and runs) | 711 | 915 (see below) | 1102 (see below) |
+
+The ss_hot and ff_cold runs summed each deck's child CPU time while two decks ran at once, so
+their cpu_s counts the overlap twice. From the file times of those runs the decks take about
+560 s and the model runs about 160 s (the --params run at ss_hot printed 162 s for its part).
+The bench is therefore near 12 CPU-minutes a corner, above the 10 that we aim at.
+
+The first transistor loop at 600 MHz settles in 22, 34 and 26 cycles from starting delays of
+928, 1342 and 1048 ps, with VCTRL at 0.542, 0.617 and 0.572 V in bands 00, 00 and 01. The
+model starts from the precharge level itself after six time constants, while the transistor
+bench released PRE after 61 ns, which at ss_hot is 2.4 time constants and leaves VCTRL near
+0.72 V. The longer crawl above the window is most of the difference at ss_hot.
+
+Every run counted in harmonic_locks holds less than one period at its end, none two or more.
+The VDD starts in band 00 sit in the detector's blind zone (the line's delay at VDD is under
+the blind time), so the loop stays at minimum delay. The eight precharge starts at ff_cold
+are band 00 at 300 MHz, whose longest delay (1452 ps at VLO) is under 4T/7, so VCTRL runs to
+the bottom rail. In operation the logic moves on to band 01 there.
+
+## Loop gain below the plan
+
+beta from the model's tables runs from 0.06 to 0.22 against the 0.15 to 0.33 of the plan.
+The filter bench puts C2 at 1.6 to 1.8 pF, not the 0.26 pF of the MIM alone, because VCTRL
+drives the gates of every starving NMOS through R1 of rbias, and at 50 MHz that load is part
+of C2. The pump was sized for C1 + C2 of 1.92 pF and sees 2.87 pF at tt. The low end sits at
+the top of the window in bands 01 to 11, where the line's gain is lowest. The bandwidth row
+holds (0.05 to 0.085 of the reference), but lock time grows where beta is low. The fix
+belongs to the pump's band fractions or C1, and is not made here.
