@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import math
 import os
 import re
 import resource
@@ -39,6 +40,8 @@ def read_params(path):
         if len(fields) != 2:
             raise ValueError(f"{path}:{number}: expected a name and a value")
         params[fields[0]] = float(fields[1])
+        if not math.isfinite(params[fields[0]]):
+            raise ValueError(f"{path}:{number}: value is not finite")
     missing = [name for name in NEEDED if name not in params]
     if missing:
         raise ValueError(f"{path}: missing " + ", ".join(missing))

@@ -74,7 +74,7 @@ def test_harmonic_start_is_the_slowest_band_inside_the_range(params):
     assert logic.harmonic_start(params) == (3, pytest.approx(533.33, abs=0.01))
 
 
-@pytest.mark.parametrize("text", ["line_points\n", "vlo_trip_v 0.5 extra\n", "vlo_trip_v half\n"])
+@pytest.mark.parametrize("text", ["line_points\n", "vlo_trip_v 0.5 extra\n", "vlo_trip_v half\n", "vlo_trip_v nan\n"])
 def test_garbled_parameter_line_fails(tmp_path, text):
     path = tmp_path / "params.txt"
     path.write_text(PARAMS + text)
