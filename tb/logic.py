@@ -149,6 +149,7 @@ def run_case(binary, folder, corner, params_path, params, case):
     name, kind, f1, f2, band = case
     arguments = [str(binary), f"+params={params_path}", f"+name={name}", f"+kind={kind}",
                  f"+f1={f1:.4f}", f"+f2={f2:.4f}", f"+band={band}",
+                 f"+harmonic_vctrl_v={(params['vlo_trip_v'] + params['vhi_trip_v']) / 2.0}",
                  f"+pre_tau_ns={params['pre_tau_ns']}", f"+pre_level_v={params['pre_level_v']}",
                  f"+vlo_trip_v={params['vlo_trip_v']}", f"+vhi_trip_v={params['vhi_trip_v']}"]
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)

@@ -31,6 +31,7 @@ module logic_tb;
   string case_name = "unnamed", kind = "lock";
   real   f1_mhz = 0.0, f2_mhz = 0.0;
   int    forced_band = 0;
+  real   harmonic_vctrl_v = 0.0;
   real   pre_tau_ns = 0.0, pre_level_v = 0.0, vlo_trip_v = 0.0, vhi_trip_v = 0.0;
 
   // reference
@@ -80,16 +81,26 @@ module logic_tb;
 
   // precharge: long enough, and VCTRL at its level when PRE falls
   realtime pre_rise = 0;
+  bit      pre_note_given = 1'b0;
 
   always @(posedge pre) pre_rise = $realtime;
 
+  // The precharge time is set for the fastest CK4 of the specification, 150 MHz. Above a
+  // 600 MHz reference (out-of-range cases only) it shrinks with the clock and is not judged.
+  localparam real FASTEST_PERIOD_PS = 1e6 / 600.0;
+
   always @(negedge pre) begin
     release_cycle = cycle;
-    if ($realtime - pre_rise < 4.0e3 * pre_tau_ns)
-      miss($sformatf("PRE held %0.1f ns, under four time constants (%0.1f ns)",
-                     ($realtime - pre_rise) / 1e3, 4.0 * pre_tau_ns));
-    if (model.vctrl - pre_level_v > PRE_SETTLED_V || pre_level_v - model.vctrl > PRE_SETTLED_V)
-      miss($sformatf("VCTRL %0.3f V at release, precharge level %0.3f V", model.vctrl, pre_level_v));
+    if (period_ps < FASTEST_PERIOD_PS * 0.999) begin
+      if (!pre_note_given) $display("logic_tb: note: precharge not judged above 600 MHz");
+      pre_note_given = 1'b1;
+    end else begin
+      if ($realtime - pre_rise < 4.0e3 * pre_tau_ns)
+        miss($sformatf("PRE held %0.1f ns, under four time constants (%0.1f ns)",
+                       ($realtime - pre_rise) / 1e3, 4.0 * pre_tau_ns));
+      if (model.vctrl - pre_level_v > PRE_SETTLED_V || pre_level_v - model.vctrl > PRE_SETTLED_V)
+        miss($sformatf("VCTRL %0.3f V at release, precharge level %0.3f V", model.vctrl, pre_level_v));
+    end
   end
 
   // phase error, FB against the PH0 edge nearest to it
@@ -222,6 +233,7 @@ module logic_tb;
     while (fail !== 1'b1 && cycle - start < ACQUIRE_CYCLES) @(posedge ckin);
     if (fail === 1'b1) miss($sformatf("FAIL %s in band %0d", where, band));
     else if (lock !== 1'b1) miss($sformatf("no LOCK %s within %0d cycles", where, ACQUIRE_CYCLES));
+    else if (lock_rise_cycle < start) $display("logic_tb: LOCK held %s", where);
     else $display("logic_tb: LOCK %s after %0d cycles", where, lock_rise_cycle - start);
   endtask
 
@@ -283,8 +295,9 @@ module logic_tb;
     hold_lock(HOLD_CYCLES);
   endtask
 
-  // The forced band must neither lock nor fail on a harmonic. Clearing the force and
-  // restarting must then find the right band.
+  // The start control never leads the line from its precharge level to two periods, so we
+  // put the filter there by hand once EN is high in the forced band. The logic must then
+  // neither lock nor fail. Clearing the force and restarting must find the right band.
   task automatic harmonic_case();
     bit saw_harmonic = 1'b0;
     set_frequency(f1_mhz);
@@ -292,13 +305,18 @@ module logic_tb;
     run_cycles(16);
     write_control({1'b1, 3'd0, 2'(forced_band), 1'b1, 1'b1});
     step_cycle = cycle;
+    wait (en === 1'b1);
+    @(posedge ckin);
+    model.vcp   = harmonic_vctrl_v;
+    model.vctrl = harmonic_vctrl_v;
+    model.vline = harmonic_vctrl_v;
     repeat (ACQUIRE_CYCLES) begin
       @(posedge ckin);
       if (en === 1'b1 && spacing_ps > 3.0 * period_ps / 16.0) saw_harmonic = 1'b1;
     end
     if (ever_locked) miss($sformatf("LOCK in forced band %0d on a harmonic", forced_band));
     if (ever_failed) miss("FAIL with the band forced");
-    if (!saw_harmonic) $display("logic_tb: note: the forced start did not reach a harmonic");
+    if (!saw_harmonic) miss("the forced start did not reach a harmonic");
     write_control({1'b1, 3'd0, 2'd0, 1'b0, 1'b1});
     step_cycle = cycle;
     expect_lock("after the force is cleared");
@@ -312,6 +330,7 @@ module logic_tb;
     void'($value$plusargs("f1=%f", f1_mhz));
     void'($value$plusargs("f2=%f", f2_mhz));
     void'($value$plusargs("band=%d", forced_band));
+    void'($value$plusargs("harmonic_vctrl_v=%f", harmonic_vctrl_v));
     if (!$value$plusargs("pre_tau_ns=%f", pre_tau_ns) || !$value$plusargs("pre_level_v=%f", pre_level_v)
         || !$value$plusargs("vlo_trip_v=%f", vlo_trip_v) || !$value$plusargs("vhi_trip_v=%f", vhi_trip_v))
       $fatal(1, "logic_tb: pre_tau_ns, pre_level_v, vlo_trip_v and vhi_trip_v are needed");
