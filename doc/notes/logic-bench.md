@@ -22,6 +22,10 @@ Every case below runs at the tt, ss_hot and ff_cold parameters.
 | sweep_300_600 | 300 to 600 to 300 MHz in 2% steps of 64 cycles | LOCK at 300 MHz at the end |
 | harmonic_bandB | two periods of band B at mid-window, with the band forced | no LOCK and no FAIL while forced, LOCK once the force is cleared |
 
+The start control never leads the line from its precharge level to two periods. The
+harmonic case therefore sets the model's filter to mid-window by hand one cycle after EN
+rises in the forced band, and checks that PH0 to PH1 then reads about T/4.
+
 The step from 300 to 600 MHz at the ss_hot parameters is the restart after a loss of lock
 with the slowest precharge path. The 300 MHz start at the ff_cold parameters is the case of
 a band 0 line that stays under 4T/7 and sets LONG with VLO.
@@ -31,7 +35,8 @@ a band 0 line that stays under 4T/7 and sets LONG with VLO.
 Each case is judged by the same monitors:
 
 - PRE is held at least four times `pre_tau_ns` and VCTRL is within 20 mV of `pre_level_v`
-  when PRE falls.
+  when PRE falls. The precharge count is set for CK4 at 150 MHz, so these two checks are
+  not made when the reference is above 600 MHz, which happens only in out-of-range cases.
 - LOCK rises only after eight CK4 samples in a row with VLO, VHI, LONG and SHORT clear and a
   one-period tap code, taken from the model's outputs at each CK4 edge and two edges late.
 - While LOCK is high and at least 32 reference cycles have passed since the last step or
