@@ -170,14 +170,14 @@ def main():
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    binary = build(folder)
-
     jobs = []
     for corner in arguments.corner or CORNERS:
         params_path = (arguments.params_dir / f"model_params_{corner}.txt").resolve()
         params = read_params(params_path)
         jobs += [(corner, params_path, params, case) for case in corner_cases(params)]
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    binary = build(folder)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(run_case, binary, folder, *job) for job in jobs]
