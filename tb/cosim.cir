@@ -60,7 +60,7 @@ tran 50p 800n
 
 * state at the middle of each step: reset, band 0, band 1 precharge, band 1, locked,
 * restart precharge, band 0 after the restart
-foreach t 15n 150n 260n 330n 520n 610n 700n
+foreach t 15n 200n 330n 430n 520n 650n 760n
   meas tran b1 find v(band1) at=$t
   meas tran b0 find v(band0) at=$t
   meas tran p find v(pre) at=$t

@@ -42,12 +42,12 @@ have 10 ps and 50 ps delays set in their models. Its run (ngspice 45, 0.3 s) giv
 | Time | BAND | PRE | EN | LOCK | Step |
 |---|---|---|---|---|---|
 | 15 ns | 0 | 1 | 0 | 0 | reset |
-| 150 ns | 0 | 0 | 1 | 0 | band 0 |
-| 260 ns | 1 | 1 | 0 | 0 | VLO with LONG read, precharge for band 1 |
-| 330 ns | 1 | 0 | 1 | 0 | band 1 |
-| 520 ns | 1 | 0 | 1 | 1 | locked at 441 ns |
-| 610 ns | 0 | 1 | 0 | 0 | VHI dropped LOCK at 581 ns, precharge |
-| 700 ns | 0 | 0 | 1 | 0 | search again from band 0 |
+| 200 ns | 0 | 0 | 1 | 0 | band 0 |
+| 330 ns | 1 | 1 | 0 | 0 | VLO with LONG read at 268 ns, precharge for band 1 |
+| 430 ns | 1 | 0 | 1 | 0 | band 1 |
+| 520 ns | 1 | 0 | 1 | 1 | locked at 454 ns |
+| 650 ns | 0 | 1 | 0 | 0 | VHI dropped LOCK at 581 ns, precharge |
+| 760 ns | 0 | 0 | 1 | 0 | search again from band 0 |
 
-PRE first falls at 107.7 ns, two CK4 cycles of reset synchroniser and twelve of precharge
+PRE first falls at 161 ns, two CK4 cycles of reset synchroniser and twenty of precharge
 after the release.

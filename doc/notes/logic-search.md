@@ -7,8 +7,8 @@ two flops before the state machine reads it, so what it sees is two CK4 cycles o
 
 ## Normal start
 
-After reset the block precharges for PRE_CYCLES = 12 CK4 cycles, which is 80 ns at 150 MHz,
-six time constants of the 13 ns precharge path at ss_hot. It then releases PRE, sets EN in
+After reset the block precharges for PRE_CYCLES = 20 CK4 cycles, which is 133 ns at 150 MHz,
+5.2 time constants of the 25.5 ns precharge path at ss_hot. It then releases PRE, sets EN in
 band 0 and counts CK4 cycles. LOCK rises after 8 cycles in a row with VLO, VHI, LONG and
 SHORT clear and a valid tap code. The code is valid when the eight synchronised phases form
 one cyclic run of three to five ones. A line at two periods shows two runs.
@@ -30,8 +30,8 @@ FAIL is held, with PRE asserted and EN low, until a restart or reset.
 ## Locked
 
 Once locked, LOCK drops after 2 bad CK4 cycles in a row. A single bad sample from a flag
-that flickers at the edge of the window keeps the lock, and a real loss drops LOCK at most 4 CK4
-cycles after the flag changes (two for the synchroniser, two to confirm). The block then asserts
+that flickers at the edge of the window keeps the lock, and a real loss drops LOCK at
+most 4 CK4 cycles after the flag changes (two for the synchroniser, two to confirm). The block then asserts
 PRE, clears EN and starts again from band 0, since after a large reference step the flags
 give no hint of the right band. Each search started since reset is counted in ATTEMPTS.
 
@@ -52,3 +52,12 @@ reg_addr. ENABLE acts at once. FORCE and FORCED_BAND take effect at the next sta
 the same write can ask for with RESTART. With FORCE set the band is held, there is no time limit and no FAIL, LOCK
 follows the same rule, and a loss of lock precharges and starts again in the forced band.
 This is how the transistor loop is run in a preset band.
+
+## Precharge time at ss_hot
+
+The precharge count was first 12 CK4 cycles (80 ns at 150 MHz), set for a precharge time
+constant of 13 ns. The model parameters fitted at ss_hot give `pre_tau_ns` = 25.5 ns, so
+four time constants are 102 ns. The logic bench at the ss_hot parameters then failed
+step_300_600: after the loss of lock at 600 MHz PRE was held 80.0 ns. PRE_CYCLES is now 20
+(133 ns), and the same run passes all 22 ss_hot cases (model, `python3 tb/logic.py
+--corner ss_hot`). A stronger precharge path would let the count come down again.
