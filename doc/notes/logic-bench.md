@@ -60,3 +60,20 @@ stops the build. The comments in tb/logic_tb.sv avoid it.
 A step case first waited for LOCK right after the step, found the old lock still standing
 and then judged its loss as a drop with a steady reference. After a step the bench now
 waits out the whole acquisition time and judges LOCK at its end.
+
+## Results
+
+Run: `signoff sim signoff/hundel.toml logic --corner tt`, model parameters fitted from the
+schematic at each corner, PRE_CYCLES = 20. The bench printed cases = 64, failures = 0 and
+cpu_s = 300.5.
+
+| Parameters | Cases | Failed | Worst error with LOCK high | Relock after 300 to 600 / 600 to 300 MHz |
+|---|---|---|---|---|
+| tt | 21 | 0 | 7.2 ps | 144 / 292 cycles |
+| ss_hot | 22 (with outside_700) | 0 | 15.0 ps | 152 / 148 cycles |
+| ff_cold | 21 | 0 | 6.2 ps | 288 / 432 cycles |
+
+The model's bands are wide (fmin 77 to 213 MHz, fmax 664 to 1531 MHz over the three
+parameter sets), so the 300 to 600 MHz sweep stays locked in one band at every corner and
+does not exercise a restart. The steps do. At the ff_cold parameters a 300 MHz start steps
+on VLO from band 0 to band 1 and locks in band 2.

@@ -30,10 +30,10 @@ FAIL is held, with PRE asserted and EN low, until a restart or reset.
 ## Locked
 
 Once locked, LOCK drops after 2 bad CK4 cycles in a row. A single bad sample from a flag
-that flickers at the edge of the window keeps the lock, and a real loss drops LOCK at
-most 4 CK4 cycles after the flag changes (two for the synchroniser, two to confirm). The block then asserts
-PRE, clears EN and starts again from band 0, since after a large reference step the flags
-give no hint of the right band. Each search started since reset is counted in ATTEMPTS.
+that flickers at the edge of the window keeps the lock, and a real loss drops LOCK at most
+4 CK4 cycles after the flag changes (two for the synchroniser, two to confirm). The block
+then asserts PRE, clears EN and starts again from band 0, since after a large reference
+step the flags give no hint of the right band. Each search started since reset is counted in ATTEMPTS.
 
 ## Registers
 
