@@ -77,3 +77,7 @@ The model's bands are wide (fmin 77 to 213 MHz, fmax 664 to 1531 MHz over the th
 parameter sets), so the 300 to 600 MHz sweep stays locked in one band at every corner and
 does not exercise a restart. The steps do. At the ff_cold parameters a 300 MHz start steps
 on VLO from band 0 to band 1 and locks in band 2.
+
+The logic fault (LOCK one CK4 cycle early, tests/faults/logic_lock_count.patch) was run with
+`signoff run signoff/hundel.toml --only faults`. On the patched copy the bench printed
+cases = 64 and failures = 57, every case that reaches LOCK, and the faults check passed.
