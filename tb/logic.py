@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import math
 import os
 import re
 import resource
@@ -39,6 +40,8 @@ def read_params(path):
         if len(fields) != 2:
             raise ValueError(f"{path}:{number}: expected a name and a value")
         params[fields[0]] = float(fields[1])
+        if not math.isfinite(params[fields[0]]):
+            raise ValueError(f"{path}:{number}: value is not finite")
     missing = [name for name in NEEDED if name not in params]
     if missing:
         raise ValueError(f"{path}: missing " + ", ".join(missing))
@@ -146,6 +149,7 @@ def run_case(binary, folder, corner, params_path, params, case):
     name, kind, f1, f2, band = case
     arguments = [str(binary), f"+params={params_path}", f"+name={name}", f"+kind={kind}",
                  f"+f1={f1:.4f}", f"+f2={f2:.4f}", f"+band={band}",
+                 f"+harmonic_vctrl_v={(params['vlo_trip_v'] + params['vhi_trip_v']) / 2.0}",
                  f"+pre_tau_ns={params['pre_tau_ns']}", f"+pre_level_v={params['pre_level_v']}",
                  f"+vlo_trip_v={params['vlo_trip_v']}", f"+vhi_trip_v={params['vhi_trip_v']}"]
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
@@ -166,14 +170,14 @@ def main():
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    binary = build(folder)
-
     jobs = []
     for corner in arguments.corner or CORNERS:
         params_path = (arguments.params_dir / f"model_params_{corner}.txt").resolve()
         params = read_params(params_path)
         jobs += [(corner, params_path, params, case) for case in corner_cases(params)]
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    binary = build(folder)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(run_case, binary, folder, *job) for job in jobs]

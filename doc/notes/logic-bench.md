@@ -22,6 +22,10 @@ Every case below runs at the tt, ss_hot and ff_cold parameters.
 | sweep_300_600 | 300 to 600 to 300 MHz in 2% steps of 64 cycles | LOCK at 300 MHz at the end |
 | harmonic_bandB | two periods of band B at mid-window, with the band forced | no LOCK and no FAIL while forced, LOCK once the force is cleared |
 
+The start control never leads the line from its precharge level to two periods. The
+harmonic case therefore sets the model's filter to mid-window by hand one cycle after EN
+rises in the forced band, and checks that PH0 to PH1 then reads about T/4.
+
 The step from 300 to 600 MHz at the ss_hot parameters is the restart after a loss of lock
 with the slowest precharge path. The 300 MHz start at the ff_cold parameters is the case of
 a band 0 line that stays under 4T/7 and sets LONG with VLO.
@@ -31,7 +35,8 @@ a band 0 line that stays under 4T/7 and sets LONG with VLO.
 Each case is judged by the same monitors:
 
 - PRE is held at least four times `pre_tau_ns` and VCTRL is within 20 mV of `pre_level_v`
-  when PRE falls.
+  when PRE falls. The precharge count is set for CK4 at 150 MHz, so these two checks are
+  not made when the reference is above 600 MHz, which happens only in out-of-range cases.
 - LOCK rises only after eight CK4 samples in a row with VLO, VHI, LONG and SHORT clear and a
   one-period tap code, taken from the model's outputs at each CK4 edge and two edges late.
 - While LOCK is high and at least 32 reference cycles have passed since the last step or
@@ -55,3 +60,24 @@ stops the build. The comments in tb/logic_tb.sv avoid it.
 A step case first waited for LOCK right after the step, found the old lock still standing
 and then judged its loss as a drop with a steady reference. After a step the bench now
 waits out the whole acquisition time and judges LOCK at its end.
+
+## Results
+
+Run: `signoff sim signoff/hundel.toml logic --corner tt`, model parameters fitted from the
+schematic at each corner, PRE_CYCLES = 20. The bench printed cases = 64, failures = 0 and
+cpu_s = 300.5.
+
+| Parameters | Cases | Failed | Worst error with LOCK high | Relock after 300 to 600 / 600 to 300 MHz |
+|---|---|---|---|---|
+| tt | 21 | 0 | 7.2 ps | 144 / 292 cycles |
+| ss_hot | 22 (with outside_700) | 0 | 15.0 ps | 152 / 148 cycles |
+| ff_cold | 21 | 0 | 6.2 ps | 288 / 432 cycles |
+
+The model's bands are wide (fmin 77 to 213 MHz, fmax 664 to 1531 MHz over the three
+parameter sets), so the 300 to 600 MHz sweep stays locked in one band at every corner and
+does not exercise a restart. The steps do. At the ff_cold parameters a 300 MHz start steps
+on VLO from band 0 to band 1 and locks in band 2.
+
+The logic fault (LOCK one CK4 cycle early, tests/faults/logic_lock_count.patch) was run with
+`signoff run signoff/hundel.toml --only faults`. On the patched copy the bench printed
+cases = 64 and failures = 57, every case that reaches LOCK, and the faults check passed.
