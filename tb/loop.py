@@ -24,9 +24,9 @@ LANE_LOAD = "200f"
 EDGE = 50e-12
 SUPPLY_RAMP = 1e-9
 
-# PRE is held for 36.5 cycles after the first edge because C1 + C2 charge from 0 V after the
-# supply ramp through the precharge replica, with a time constant of about 13 ns
-PRECHARGE_CYCLES = 36.5
+# PRE is held for 16.5 cycles after the first edge. C1 and C2 charge from 0 V after the supply
+# ramp through lf's ladder copy, whose time constant is 2 to 3 ns, so this leaves over five.
+PRECHARGE_CYCLES = 16.5
 
 
 def arguments():
