@@ -12,13 +12,13 @@ C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}
 T {loop filter} 0 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1
 model=cap_cmim
-w=22u
-l=22u
+w=31u
+l=31u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l6 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 0 -270 0 1 {name=l7 sig_type=std_logic lab=VSS}
-T {C1 22u square, about 0.73 pF: with C2 and the line's gates sets beta} 40 -310 0 0 0.25 0.25 {}
+T {C1 31u square, about 1.45 pF: sets beta with C2} 40 -310 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=R2
 w=2u
 l=2.4u
@@ -45,7 +45,7 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg1
 C {lab_pin.sym} -40 0 0 0 {name=l12 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 40 0 0 1 {name=l13 sig_type=std_logic lab=preb}
 T {drives 56u of switch gates} 0 40 0 0 0.25 0.25 {}
-T {copy of vwin's ladder at 40 times its current, tapped 0 to 10 mV above its VHI reference} 0 -60 0 0 0.25 0.25 {}
+T {copy of vwin's ladder at 40 times its current, tapped 8 to 15 mV above its VHI reference} 0 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPS
 l=0.13u
 w=40u
@@ -61,7 +61,7 @@ C {lab_pin.sym} 420 0 0 1 {name=l17 sig_type=std_logic lab=VDD}
 T {ladder off once released; its drop is taken into the tap} 460 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RU
 w=20u
-l=92u
+l=91u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -70,10 +70,10 @@ m=1
 }
 C {lab_pin.sym} 600 -30 0 1 {name=l18 sig_type=std_logic lab=prefeed}
 C {lab_pin.sym} 600 30 0 1 {name=l19 sig_type=std_logic lab=vpre}
-T {Rtop at 40 times the width, 5u moved below the tap} 640 -10 0 0 0.25 0.25 {}
+T {Rtop at 40 times the width, 6u moved below the tap} 640 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD
 w=20u
-l=87u
+l=88u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -13,7 +13,7 @@ BANDS = ("00", "01", "10", "11")
 PERIOD = 1 / 300e6
 EDGE = 50e-12
 RAMP = 1e-9
-STEP = 10e-12
+STEP = 20e-12
 
 # Each band is released once: the clock stops for GAP while the band changes, runs
 # PRECHARGE cycles with PRE high, and runs on for the cycles after release.
@@ -26,7 +26,7 @@ AFTER = 4
 # trial's delay after each of the first two. The period keeps the gap from FB to REF above
 # the ARM latency (581 ps at ss_hot) for the longest delay.
 TRIAL_PERIOD = 2.2e-9
-TRIAL_DELAYS = np.arange(0.40e-9, 1.5001e-9, 20e-12)
+TRIAL_DELAYS = np.arange(0.45e-9, 1.4501e-9, 25e-12)
 TRIAL_LEAD = 0.3e-9
 TRIAL_TAIL = 0.8e-9
 TRIAL_REST = 0.5e-9

@@ -6,7 +6,8 @@ corner (band 00 at tt and ss_hot, band 01 at ff_cold), and `--band` overrides it
 from a pulse source through 50 ohm with 50 ps edges, VDD from the corner supply through 1 ohm
 (ramped up over the first nanosecond), and each of PH0 to PH7 carries 200 fF. RSTB
 is held low for the first four cycles. PRE and EN are both switched half a cycle after the
-37th CKIN edge, once C1 and C2 have charged to the precharge level after the supply ramp, so the line starts at minimum delay with a large phase error. After release
+17th CKIN edge, once C1 and C2 have charged to the precharge level after the supply ramp, so the
+line starts at minimum delay with a large phase error. After release
 we let the loop settle for 60 reference cycles (`--settle`) and then measure 64 held cycles
 (`--held`). The run uses trap with a step of at most T/200 throughout (`--steps` raises it)
 and writes the saved nodes to loop.txt in the run folder.
