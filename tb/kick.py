@@ -15,15 +15,17 @@ FREQUENCY = 600e6
 PERIOD = 1 / FREQUENCY
 EDGE = 50e-12
 STEP = PERIOD / 200
+RAMP = 1e-9
 
 # Band and VCTRL of the loop bench at lock, 600 MHz
 LOCK = {"tt": ("00", 0.542), "ss_hot": ("00", 0.617), "ff_cold": ("01", 0.572)}
 
 # One comparison as the detector gives it for FB KICK_WIDTH ahead of REF: DN rises KICK_WIDTH before
-# UP, UP rises KICK_AFTER the clock edge of cycle KICKED (about PH0 plus clock-to-Q at tt), and both
-# fall after the reset overlap. The charge lands while that cycle's edge is in the line, as at lock.
+# UP, UP rises KICK_AFTER the clock edge of cycle KICKED, and both fall after the reset overlap.
+# KICK_AFTER is the source-to-PH0 latency plus clock-to-Q at the corner, so that the charge lands
+# just after PH0 while that cycle's edge is in the line, as at lock.
 KICKED = 16
-KICK_AFTER = 0.7e-9
+KICK_AFTER = {"tt": 0.7e-9, "ss_hot": 0.855e-9, "ff_cold": 0.7e-9}
 KICK_WIDTH = 200e-12
 OVERLAP = 0.4e-9
 FOLLOW = 30
@@ -49,9 +51,11 @@ def complement(points, vdd):
     return [(time, vdd - level) for time, level in points]
 
 
-def timing():
+def timing(corner):
+    if corner not in KICK_AFTER:
+        raise bench.BenchError(f"no kick time for corner {corner}")
     first = PERIOD / 4
-    kick = first + KICKED * PERIOD + KICK_AFTER
+    kick = first + KICKED * PERIOD + KICK_AFTER[corner]
     pre = first + (KICKED + FOLLOW) * PERIOD
     pull = pre + WINDOW
     push = pull + WINDOW
@@ -73,13 +77,15 @@ def deck(env, times):
                 PRE=pwl(steps([(times["pre"], vdd)], 0.0)),
                 PULL=pwl(pulses([times["pull"]], DISTURB_WIDTH, DISTURB_CURRENT)),
                 PUSH=pwl(pulses([times["push"]], DISTURB_WIDTH, DISTURB_CURRENT)),
-                VLOCK=f"{vlock:.4g}", STEP=f"{STEP:.4e}", STOP=f"{times['stop']:.6e}")
+                VLOCK=f"{vlock:.4g}", RAMP=f"{RAMP:.3e}", STEP=f"{STEP:.4e}", STOP=f"{times['stop']:.6e}")
 
 
 def main():
     env = bench.environment()
-    times = timing()
-    _, seconds = bench.run_ngspice(deck(env, times), env["dir"], "kick")
+    times = timing(env["corner"])
+    log, seconds = bench.run_ngspice(deck(env, times), env["dir"], "kick")
+    if "source stepping failed" in log.lower():
+        raise bench.BenchError("no operating point")
     table = measure.read_table(env["dir"] / "kick.txt")
     time = table["time"]
     mid = env["vdd"] / 2
@@ -88,6 +94,8 @@ def main():
     ph0 = measure.crossings(time, table["v(ph0)"], mid)
     fb = measure.crossings(time, table["v(fb)"], mid)
     ph0 = ph0[ph0 < times["pre"] - 2 * PERIOD]
+    if ph0.size < KICKED + FOLLOW // 2:
+        raise bench.BenchError(f"only {ph0.size} PH0 edges before PRE")
     fb = fb[fb > ph0[0]][:ph0.size]
     delays = fb - ph0[:fb.size]
     kicked = int(np.searchsorted(ph0, times["kick"])) - 1
