@@ -39,7 +39,7 @@ loop --corner C`, and the off-nominal rows from tb/loop.py with `--frequency` an
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| VCTRL held by PRE | 0.711 V | 0.663 V | @FF_V@ |
+| VCTRL held by PRE | 0.711 V | 0.663 V | 0.739 V (start-up bench, at release) |
 | vwin VHI trip | 0.699 V | 0.655 V | 0.730 V |
 | cycles_to_lock, 600 MHz, band as preset | 21 | 9 | 27 |
 | start_delay_ps, 600 MHz | 965 | 1486 | 1028 |
@@ -77,11 +77,11 @@ millivolts of clock ripple on it.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tau_pre_ns (from the lock point) | 4.12 | 5.82 | @FF_TP@ |
-| tau_below_ns | 4.08 | 5.55 | @FF_TB@ |
-| tau_above_ns | 3.62 | 4.72 | @FF_TA@ |
-| settle_pre_ns (2%) | 14.9 | 20.0 | @FF_SP@ |
-| pre_hold_ck4 | 3 | 4 | @FF_H@ |
+| tau_pre_ns (from the lock point) | 4.12 | 5.82 | not measured |
+| tau_below_ns | 4.08 | 5.55 | not measured |
+| tau_above_ns | 3.62 | 4.72 | not measured |
+| settle_pre_ns (2%) | 14.9 | 20.0 | not measured |
+| pre_hold_ck4 | 3 | 4 | not measured |
 
 By hand, the ladder's tap and the switch give about 1.3 kohm, and with the line's gate load on
 VCTRL the filter node holds about 3 pF, which fits these figures.

@@ -38,21 +38,23 @@ cycle 46, and 0.5 pC is taken out of C1 and later put back, each followed by 50 
 
 From `signoff sim signoff/hundel.toml kick --corner C`, schematic, lf with C1 at 1.45 pF. The tt
 and ss_hot runs held VDD at its full value from the start. At ff_cold that operating point
-fails, so the supply is now ramped up over the first nanosecond, and ff_cold was run that way.
+fails and VCTRL started at 0.21 V, so the supply is now ramped up over the first nanosecond. The
+ff_cold run with the ramp then read a line delay of 3230 ps before the kick, about two periods,
+and the script stopped there. ff_cold has no figures yet.
 The first ss_hot run put the charge 104 ps before PH0, so the kick time is set per corner.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| delay_ps | 1596 | 1608 | @FF_DELAY@ |
-| kick_charge_fc | 10.3 | 10.1 | @FF_Q@ |
-| kick_after_ref_ps | 51 | 54 | @FF_AFTER@ |
-| delay_change_ps | 27.6 | 13.8 | @FF_CHANGE@ |
-| beta | 0.138 | 0.069 | @FF_BETA@ |
-| lag1 | 0.44 | 0.38 | @FF_L1@ |
-| lag2 | 0.83 | 0.82 | @FF_L2@ |
-| lag3 | 0.92 | 0.91 | @FF_L3@ |
-| lag4 | 0.96 | 0.96 | @FF_L4@ |
-| cpu_s | 330 | 342 | @FF_CPU@ |
+| delay_ps | 1596 | 1608 | not measured |
+| kick_charge_fc | 10.3 | 10.1 | not measured |
+| kick_after_ref_ps | 51 | 54 | not measured |
+| delay_change_ps | 27.6 | 13.8 | not measured |
+| beta | 0.138 | 0.069 | not measured |
+| lag1 | 0.44 | 0.38 | not measured |
+| lag2 | 0.83 | 0.82 | not measured |
+| lag3 | 0.92 | 0.91 | not measured |
+| lag4 | 0.96 | 0.96 | not measured |
+| cpu_s | 330 | 342 | not measured |
 
 The edge in the line when the charge lands sees 38 to 44% of the correction, and the fourth
 edge still misses 4%.

@@ -42,14 +42,20 @@ few picoseconds longer than the present lf gives.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| start_delay_b00_ps | 959 | @SS00@ | 651 |
-| start_delay_b01_ps | 1663 | @SS01@ | 1024 |
-| start_delay_b10_ps | 2283 | @SS10@ | 1524 |
-| start_delay_b11_ps | 2956 | @SS11@ | 1936 |
-| start_vctrl_b00_v | 0.700 | @SSV@ | 0.739 |
-| blind_ps | 780 | @SSB@ | 597 |
-| margin_ps (row start_margin, at least 100) | 179 | @SSM@ | 54 |
-| cpu_s | 1624 | @SSCPU@ | 906 |
+| start_delay_b00_ps | 959 | 1564 | 651 |
+| start_delay_b01_ps | 1663 | 2520 | 1024 |
+| start_delay_b10_ps | 2283 | 3582 | 1524 |
+| start_delay_b11_ps | 2956 | not measured | 1936 |
+| start_vctrl_b00_v | 0.700 | 0.660 | 0.739 |
+| blind_ps | 780 | 1107 | 597 |
+| margin_ps (row start_margin, at least 100) | 179 | 457 (three bands) | 54 |
+| cpu_s | 1624 | failed | 906 |
+
+At ss_hot the bench failed: in band 11 the first FB edge after the pause came 14.5 ns after the
+first PH0 edge, longer than the 8 ns pause, so the edges could not be paired and the script
+exited non-zero. The ss_hot column was then read from the same run's table with the same
+functions for the other three bands and the blind time. The pause has to grow for band 11 at
+ss_hot, or the clock there has to run slower, before the row can be judged at that corner.
 
 The blind times agree with the detector's own bench (781 ps and 569 ps at tt and ff_cold) to
 within the 25 ps trial step plus the phase buffers that this bench puts in front of scpd.
