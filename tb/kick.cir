@@ -1,7 +1,6 @@
 * Hundel charge kick: line delay after one pump pulse at the lock point, then precharge recovery
 @HEAD@
-* supply ramped up, because the operating point at full supply fails at ff_cold
-vsup vdd 0 pwl(0 0 @RAMP@ {vdd})
+vsup vdd 0 {vdd}
 
 * reference through 50 ohm
 vclock clock_source 0 pulse(0 {vdd} @FIRST@ @EDGE@ @EDGE@ @WIDTH@ @PERIOD@)

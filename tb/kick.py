@@ -15,7 +15,6 @@ FREQUENCY = 600e6
 PERIOD = 1 / FREQUENCY
 EDGE = 50e-12
 STEP = PERIOD / 200
-RAMP = 1e-9
 
 # Band and VCTRL of the loop bench at lock, 600 MHz
 LOCK = {"tt": ("00", 0.542), "ss_hot": ("00", 0.617), "ff_cold": ("01", 0.572)}
@@ -77,7 +76,7 @@ def deck(env, times):
                 PRE=pwl(steps([(times["pre"], vdd)], 0.0)),
                 PULL=pwl(pulses([times["pull"]], DISTURB_WIDTH, DISTURB_CURRENT)),
                 PUSH=pwl(pulses([times["push"]], DISTURB_WIDTH, DISTURB_CURRENT)),
-                VLOCK=f"{vlock:.4g}", RAMP=f"{RAMP:.3e}", STEP=f"{STEP:.4e}", STOP=f"{times['stop']:.6e}")
+                VLOCK=f"{vlock:.4g}", STEP=f"{STEP:.4e}", STOP=f"{times['stop']:.6e}")
 
 
 def main():

@@ -36,11 +36,11 @@ cycle 46, and 0.5 pC is taken out of C1 and later put back, each followed by 50 
 
 ## Results
 
-From `signoff sim signoff/hundel.toml kick --corner C`, schematic, lf with C1 at 1.45 pF. The tt
-and ss_hot runs held VDD at its full value from the start. At ff_cold that operating point
-fails and VCTRL started at 0.21 V, so the supply is now ramped up over the first nanosecond. The
-ff_cold run with the ramp then read a line delay of 3230 ps before the kick, about two periods,
-and the script stopped there. ff_cold has no figures yet.
+From `signoff sim signoff/hundel.toml kick --corner C`, schematic, lf with C1 at 1.45 pF. VDD is at its
+full value from the start. At ff_cold that operating point fails and VCTRL started at 0.21 V, so
+the script now stops when source stepping fails. A run with the supply ramped up over the first
+nanosecond read a line delay of 3230 ps before the kick, about two periods, and stopped there
+too. ff_cold has no figures yet.
 The first ss_hot run put the charge 104 ps before PH0, so the kick time is set per corner.
 
 | figure | tt | ss_hot | ff_cold |
