@@ -33,10 +33,10 @@ VSS=VSS
 prefix=sg13g2_}
 C {lab_pin.sym} -540 -900 0 0 {name=p16 sig_type=std_logic lab=FB}
 C {lab_pin.sym} -540 -880 0 0 {name=p17 sig_type=std_logic lab=hi}
-C {lab_pin.sym} -540 -860 0 0 {name=p18 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -540 -860 0 0 {name=p18 sig_type=std_logic lab=rarm}
 C {lab_pin.sym} -360 -900 0 1 {name=p19 sig_type=std_logic lab=arm}
 C {lab_pin.sym} -360 -880 0 1 {name=p20 sig_type=std_logic lab=armn}
-T {ARM: first FB edge after EN} -510 -835 0 0 0.2 0.2 {}
+T {ARM: first FB edge after ENS} -510 -835 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -450 -720 0 0 {name=xup
 VDD=VDD
 VSS=VSS
@@ -56,7 +56,7 @@ C {lab_pin.sym} -540 -560 0 0 {name=p27 sig_type=std_logic lab=hi}
 C {lab_pin.sym} -540 -540 0 0 {name=p28 sig_type=std_logic lab=rdn}
 C {lab_pin.sym} -360 -580 0 1 {name=p29 sig_type=std_logic lab=dnq}
 C {lab_pin.sym} -360 -560 0 1 {name=p30 sig_type=std_logic lab=dnqn}
-T {FB flop, reset while EN low} -510 -515 0 0 0.2 0.2 {}
+T {FB flop, reset until ENS} -510 -515 0 0 0.2 0.2 {}
 T {input load matching} -560 -460 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -450 -380 0 0 {name=xdref
 VDD=VDD
@@ -84,7 +84,7 @@ C {lab_pin.sym} -540 -220 0 0 {name=p40 sig_type=std_logic lab=hi}
 C {lab_pin.sym} -360 -260 0 1 {name=p41 sig_type=std_logic lab=dfbq}
 C {lab_pin.sym} -360 -240 0 1 {name=p42 sig_type=std_logic lab=dfbqn}
 T {dummy of the flag clock buffer on REF} -510 -195 0 0 0.2 0.2 {}
-T {REF and FB each see two flop clocks and one buf_1} -800 -170 0 0 0.2 0.2 {}
+T {REF and FB each see two flop clocks, one latch gate and one buf_1} -800 -170 0 0 0.2 0.2 {}
 T {reset path} -50 -1000 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 -920 0 0 {name=xboth
 VDD=VDD
@@ -105,7 +105,7 @@ VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
 C {lab_pin.sym} 140 -880 0 0 {name=p49 sig_type=std_logic lab=both}
-C {lab_pin.sym} 140 -840 0 0 {name=p50 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 140 -840 0 0 {name=p50 sig_type=std_logic lab=ens}
 C {lab_pin.sym} 260 -860 0 1 {name=p51 sig_type=std_logic lab=rdn}
 T {no added delay: gates and flop reset-to-Q give the overlap} 140 -815 0 0 0.2 0.2 {}
 T {An inverter pair here made the ss_hot reset pulse 573 ps, over T/3 at 600 MHz, so the} -60 -790 0 0 0.18 0.18 {}
@@ -281,3 +281,31 @@ spiceprefix=X}
 C {lab_pin.sym} 860 -930 0 0 {name=p108 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 860 -870 0 0 {name=p109 sig_type=std_logic lab=VSS}
 T {equal wire loads on REF and FB, and on the four pump lines} 500 -840 0 0 0.2 0.2 {}
+T {start control release} 500 -760 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_dlhrq_1.sym} 620 -680 0 0 {name=xens
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_pin.sym} 530 -700 0 0 {name=p110 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 530 -680 0 0 {name=p111 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 530 -660 0 0 {name=p112 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 710 -700 0 1 {name=p113 sig_type=std_logic lab=ens}
+T {EN passes only while FB is high, so ARM and the FB flop} 500 -630 0 0 0.18 0.18 {}
+T {leave reset after an FB rising edge and never in front of one} 500 -610 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 820 -560 0 0 {name=xrarm
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_pin.sym} 760 -580 0 0 {name=p114 sig_type=std_logic lab=hi}
+C {lab_pin.sym} 760 -540 0 0 {name=p115 sig_type=std_logic lab=ens}
+C {lab_pin.sym} 880 -560 0 1 {name=p116 sig_type=std_logic lab=rarm}
+T {same gate and pin as xrdn, so ARM and the FB flop are released together} 500 -510 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_dlhrq_1.sym} 620 -420 0 0 {name=xdens
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_pin.sym} 530 -440 0 0 {name=p117 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 530 -420 0 0 {name=p118 sig_type=std_logic lab=hi}
+C {lab_pin.sym} 530 -400 0 0 {name=p119 sig_type=std_logic lab=hi}
+C {lab_pin.sym} 710 -440 0 1 {name=p120 sig_type=std_logic lab=densq}
+T {dummy latch gate on REF} 500 -370 0 0 0.2 0.2 {}

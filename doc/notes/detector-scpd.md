@@ -22,11 +22,16 @@ no xschem symbol for sg13g2_tiehi, so an inv_1 with its input at VSS serves as t
 
 ## Start control
 
-An ARM flop is clocked by FB and held reset while EN is low. The REF flop's reset is the and2 of
-the PFD reset and ARM, and the FB flop's reset is the and2 of the PFD reset and EN. After EN rises
-the first FB edge sets both ARM and DN, and the REF flop is released about 0.3 to 0.6 ns later. The
-next REF edge then sets UP and ends the first comparison, so DN is wider than UP by T - tau, where
-tau is the line delay from REF to FB. No REF edge before that first FB edge reaches UP.
+An ARM flop is clocked by FB. The REF flop's reset is the and2 of the PFD reset and ARM, and the
+FB flop's reset is the and2 of the PFD reset and ENS. ENS is EN passed through a latch that is
+transparent while FB is high (sg13g2_dlhrq_1, reset by EN itself), and ARM's reset is ENS through
+an and2 of the same kind and pin as the FB flop's. ARM and the FB flop therefore leave reset
+together, and only during FB's high phase or just after its falling edge, never in front of an FB
+rising edge. The first FB edge after that sets both ARM and DN, and the REF flop is released about
+0.3 to 0.6 ns later. The next REF edge then sets UP and ends the first comparison, so DN is wider
+than UP by T - tau, where tau is the line delay from REF to FB. No REF edge before that first FB
+edge reaches UP. REF carries a dummy latch gate to match the load that the ENS latch puts on FB.
+The note on the EN race gives the failure this replaced.
 
 ## Reset and outputs
 
@@ -49,8 +54,9 @@ centres SHORT between 0.84 T and 0.91 T.
 
 ## Input matching
 
-REF drives the REF flop, a dummy flop clock (the partner of ARM on FB) and the flag clock buf_1.
-FB drives the FB flop, ARM and a dummy buf_1. The buffer input capacitance does not depend on its
+REF drives the REF flop, a dummy flop clock (the partner of ARM on FB), a dummy latch gate (the
+partner of the ENS latch) and the flag clock buf_1. FB drives the FB flop, ARM, the ENS latch and a
+dummy buf_1. The buffer input capacitance does not depend on its
 output load, so PH0 and FB see the same load. REF and FB also carry equal 2 fF wire loads, and the
 four pump lines 3 fF each.
 

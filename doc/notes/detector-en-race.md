@@ -1,0 +1,32 @@
+# EN released ARM ahead of the FB flop
+
+In the first scpd, EN went straight to ARM's reset, while the FB flop's reset was the and2 of the
+PFD reset and EN, one gate later. An FB edge that arrived in the 60 to 110 ps between the two
+releases set ARM but not DN. The REF flop was then released with DN low, so the next REF edge set
+UP and the FB edge after it closed the comparison. From then on every REF edge was paired with
+the FB edge that it launched, UP led by the line delay in every cycle and VCTRL ran to the rail.
+EN comes from the logic on CK4, so its phase against FB is fixed for a given frequency and corner,
+and a start that hits the gap hits it again on every restart.
+
+## Fix
+
+EN now passes through a latch that is transparent while FB is high (sg13g2_dlhrq_1, reset by EN).
+Its output ENS releases ARM through an and2 of the same kind and input pin as the FB flop's reset
+gate, so both flops leave reset within a few picoseconds of each other, and only while FB is high
+or just after it falls. The next FB rising edge is then at least about half a period away, so no
+FB edge can fall between the two releases. REF carries a dummy latch gate to keep the loads of
+REF and FB equal. The reset path of the comparison (nand2 and the two and2 gates) is unchanged.
+
+## Start bench
+
+tb/start.py drives taps 0, 7, 8 and 9 from 470 ps ramps through 100 ohm into their own pbufs, with
+200 fF on PH0 and PH7 and the 11.5 um MIM dummies on FB and tap 9, as in the hundel level. scpd is
+loaded by the pump (unbiased, which keeps its switch gates as a load and makes the run about five
+times faster) and the filter. EN comes from a kit buf_1. At 600 MHz the FB delay is the corner's
+starting delay, and EN is released 167 times in one transient, each time two periods high and
+about half a period low, with its phase against REF moved by T/167 (9.98 ps) each time. A start is
+bad when the first pump pulse after EN is UP or when no pulse comes.
+
+| cell | corner | bad starts of 167 | EN phase after REF (at the source) | run |
+|---|---|---|---|---|
+| first scpd | tt | 8 | 918 to 988 ps | tb/start.py --race-only, schematic |
