@@ -15,12 +15,14 @@ DECK = Path(__file__).with_name("flags.cir")
 
 FREQUENCIES = (300e6, 450e6, 600e6)
 RAMP = 470e-12
-STEP_CYCLES = 3
+# a check step takes three cycles because its first tap pulses can be dropped where the line
+# delay jumps; a sweep step moves the delay by 0.01 T and needs two
+STEP_CYCLES = {"check": 3, "long": 2, "short": 2}
 
 # FB skew in units of T/8, with the flags each must give (LONG, SHORT)
 CHECKS = {-1.3: (0, 1), -0.7: (0, 0), 0.0: (0, 0), 0.7: (0, 0), 1.3: (1, 0)}
-LONG_SWEEP = np.arange(1.090, 1.1701, 0.005)
-SHORT_SWEEP = np.arange(0.830, 0.9201, 0.005)
+LONG_SWEEP = np.arange(1.09, 1.1701, 0.01)
+SHORT_SWEEP = np.arange(0.83, 0.9201, 0.01)
 LONG_BOUNDS = (1.0875, 1.1625)
 SHORT_BOUNDS = (0.8375, 0.9125)
 
@@ -41,7 +43,7 @@ def stimulus(vdd):
     for frequency in FREQUENCIES:
         period = 1 / frequency
         for delay, purpose in steps():
-            for cycle in range(STEP_CYCLES):
+            for cycle in range(STEP_CYCLES[purpose[0]]):
                 ref_edges.append((time, period))
                 delays.append(delay * period)
                 time += period

@@ -22,13 +22,15 @@ WINDOW = {"tt": (0.497, 0.699), "ss_hot": (0.461, 0.655), "ff_cold": (0.516, 0.7
 WINDOW_MARGIN = 0.015
 
 # FB early by 700 ps for the first comparison, so that the REF edge closing it is never
-# inside the ARM latency; then the measured skews, ordered to keep VCTRL near its start.
-# The last three give the source and sink currents from long UP and DN pulses; -40 ps sits
+# inside the ARM latency; then the skews that place the zero, ordered to keep VCTRL near its
+# start, and last the long UP and DN pulses that give the source and sink currents. Those
+# upset the pump's trim loop for some cycles, so no zero is read after them; -40 ps sits
 # between +250 and -250 because the tap pulses of those two would overlap.
 START_SKEW = -700e-12
 START_CYCLES = 2
 WARM_CYCLES = 6
 SKEWS = np.array([-20, -60, 20, -100, 60, 250, -40, -250]) * 1e-12
+ZERO_STEPS = 5
 STEP_CYCLES = 3
 
 
@@ -197,7 +199,7 @@ def measure_point(table, name, steps, period, vdd):
         result["down"].append(np.mean(pulse_widths(time, table[f"v(dn_{name})"], mid, edges, period)))
         result["charge"].append(np.mean(cycle_charge(time, current, edges, period)))
         result["vcp"].append(np.interp(edges[-1], time, table[f"v(vcp_{name})"]))
-    spe = zero_crossing(result["skew"], result["charge"])
+    spe = zero_crossing(result["skew"][:ZERO_STEPS], result["charge"][:ZERO_STEPS])
     figures = split(result["up"], result["down"], result["charge"], result["skew"], spe)
     figures["spe_ps"] = spe * 1e12
     figures["vcp_v"] = float(np.mean(result["vcp"]))
