@@ -26,9 +26,12 @@ EN_STEP = 10e-12
 DELAY_STEP = 10e-12
 
 # EN high for two periods in the EN sweep, enough for the first pulse at every phase, and for
-# five in the delay sweep, which needs a second comparison; low for half a period between
+# five in the delay sweep, which needs a second comparison. EN stays low for at least one and a
+# half periods, because at ss_hot ARM's reset takes about 0.6 ns to arrive after EN falls and a
+# REF edge inside that time sets the REF flop, so a shorter low time leaves an UP pulse that
+# the logic's restart, with EN low for whole CK4 cycles, never gives.
 HIGH_CYCLES = {"race": 2.0, "blind": 5.0}
-LOW_CYCLES = 0.5
+LOW_CYCLES = 1.5
 
 # 20 to 80% tap edge of about 280 ps, as the loop run shows at the pbuf inputs
 RAMP = 470e-12
@@ -40,7 +43,7 @@ def restarts(period, delay, delays, en_step=EN_STEP):
 
     The FB delay sweep comes first, rising in 10 ps steps, with EN released a quarter period
     after an FB edge. In the EN sweep that follows, at the corner's starting delay, every
-    restart lasts two periods plus a/N of one, with N steps a period and a = (N + 1) / 2, so
+    restart lasts three periods plus a/N of one, with N steps a period and a = (N + 1) / 2, so
     EN's phase walks over all N steps of the period once.
     """
     records = []
@@ -55,7 +58,7 @@ def restarts(period, delay, delays, en_step=EN_STEP):
     advance = (steps + 1) // 2
     first = period * math.ceil(earliest / period)
     for index in range(steps):
-        rise = first + index * (HIGH_CYCLES["race"] * period + advance * period / steps)
+        rise = first + index * ((HIGH_CYCLES["race"] + 1) * period + advance * period / steps)
         records.append({"rise": rise, "fall": rise + HIGH_CYCLES["race"] * period, "delay": delay,
                         "kind": "race", "phase": (index * advance % steps) * period / steps})
     return records, records[-1]["fall"] + period

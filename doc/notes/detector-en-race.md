@@ -24,9 +24,24 @@ tb/start.py drives taps 0, 7, 8 and 9 from 470 ps ramps through 100 ohm into the
 loaded by the pump (unbiased, which keeps its switch gates as a load and makes the run about five
 times faster) and the filter. EN comes from a kit buf_1. At 600 MHz the FB delay is the corner's
 starting delay, and EN is released 167 times in one transient, each time two periods high and
-about half a period low, with its phase against REF moved by T/167 (9.98 ps) each time. A start is
-bad when the first pump pulse after EN is UP or when no pulse comes.
+about one and a half periods low, with its phase against REF moved by T/167 (9.98 ps) each time.
+A start is bad when the first pump pulse after EN is UP or when no pulse comes. A second sweep in
+the same transient steps the FB delay in 10 ps over 100 ps either side of the blind time and
+gives `blind_time_ps`, the shortest delay from which the FB edge after the first comparison is
+always caught.
 
-| cell | corner | bad starts of 167 | EN phase after REF (at the source) | run |
-|---|---|---|---|---|
-| first scpd | tt | 8 | 918 to 988 ps | tb/start.py --race-only, schematic |
+| cell | corner | EN low | bad starts of 167 | EN phase after REF (at the source) | blind time | run |
+|---|---|---|---|---|---|---|
+| first scpd | tt | half a period | 8 | 918 to 988 ps | not run | tb/start.py --race-only |
+| latched ENS | tt | half a period | 0 | | 791 ps | signoff sim start, tt |
+| latched ENS | ss_hot | half a period | 3 | 609 to 629 ps | 1100 ps | signoff sim start, ss_hot |
+
+All runs are schematic, nominal devices. The first scpd fails at tt exactly where EN reaches the
+pins 20 to 90 ps before FB, which is the gap between the two releases.
+
+The three ss_hot failures with the latched ENS are not the race. In each, the restart before had
+left DN set and a comparison open when EN fell. ARM's reset then takes about 0.6 ns at ss_hot to
+arrive (latch reset, and2, flop reset-to-Q), and a REF edge 0.46 ns after EN fell set the REF
+flop, so an UP pulse of about 140 ps came out just after EN rose again. The logic holds EN low for
+whole CK4 cycles on a restart, so this needs EN low for under a period, which only the bench gave.
+The bench now holds EN low for one and a half periods.
