@@ -46,8 +46,9 @@ def restarts(period, delay, delays, en_step=EN_STEP):
     restart lasts three periods plus a/N of one, with N steps a period and a = (N + 1) / 2, so
     EN's phase walks over all N steps of the period once.
     """
+    # the first restart waits until FB has pulsed twice, as it has in every later one
     records = []
-    earliest = period
+    earliest = 3 * period + delay
     for tau in delays:
         rise = tau + period / 4 + period * math.ceil((earliest - tau - period / 4) / period)
         fall = rise + HIGH_CYCLES["blind"] * period

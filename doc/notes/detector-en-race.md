@@ -35,6 +35,8 @@ always caught.
 | first scpd | tt | half a period | 8 | 918 to 988 ps | not run | tb/start.py --race-only |
 | latched ENS | tt | half a period | 0 | | 791 ps | signoff sim start, tt |
 | latched ENS | ss_hot | half a period | 3 | 609 to 629 ps | 1100 ps | signoff sim start, ss_hot |
+| latched ENS | ss_hot | one and a half periods | 1 | 0 ps | not run | tb/start.py --race-only |
+| latched ENS | ff_cold | half a period | 0 | | 579 ps | signoff sim start, ff_cold |
 
 All runs are schematic, nominal devices. The first scpd fails at tt exactly where EN reaches the
 pins 20 to 90 ps before FB, which is the gap between the two releases.
@@ -45,3 +47,11 @@ arrive (latch reset, and2, flop reset-to-Q), and a REF edge 0.46 ns after EN fel
 flop, so an UP pulse of about 140 ps came out just after EN rose again. The logic holds EN low for
 whole CK4 cycles on a restart, so this needs EN low for under a period, which only the bench gave.
 The bench now holds EN low for one and a half periods.
+
+In the ss_hot run with the longer low time, the one bad start was the first restart of the
+transient, released before FB had pulsed at all. Its first DN came 3.65 ns after EN, after EN
+had fallen again, because the first FB pulse only opened the latch. In every later restart the
+first DN comes within half a period plus one period plus the flop delay (2.9 ns at ss_hot), under
+the two periods that EN stays high. The bench now lets FB pulse twice before the first restart.
+Neither bench change has been rerun at the three corners.
+

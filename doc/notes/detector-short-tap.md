@@ -27,3 +27,21 @@ and set points, and `flag_errors` counts wrong readings at the check points.
 
 Note that PH7 sampled at REF is also low for lines under 4T/7, so LONG is set there too. The
 logic handles that case, and the bench does not reach it.
+
+## Results
+
+Schematic, nominal devices, `signoff sim signoff/hundel.toml flags` with TAP9 on t9.
+
+| corner | LONG at 300 / 450 / 600 MHz | SHORT at 300 / 450 / 600 MHz | wrong readings of 15 | CPU |
+|---|---|---|---|---|
+| tt | 1.145 / 1.145 / 1.145 T | 0.895 / 0.895 / 0.895 T | 0 | 347 s |
+| ss_hot | 1.145 / 1.135 / 1.135 T | 0.895 / 0.895 / 0.895 T | 1 | 337 s |
+| ff_cold | not run | not run | not run | |
+
+The thresholds are resolved to 0.005 T. At ss_hot the check at -0.7 T/8 and 600 MHz (line at
+0.9125 T) read SHORT set in all three cycles of its step, although the sweep at the same
+frequency read SHORT clear at 0.90 and 0.92 T. The check step follows the -1.3 T/8 step, while
+the sweep comes down from 0.92 T, so the reading seems to depend on the delay before it. The
+cause is not known yet. The flags bench saves only REF, LONG and SHORT, and a run with the
+SHORT path's inner nodes has not been made. The old wiring (buffered tap9, `--tap9 tap9`) has not
+been run through this bench.

@@ -31,6 +31,13 @@ charge that grows with neither width.
 | detector path skew | 0.0 ps | +0.3 ps | +0.2 ps |
 | reset overlap | 367 ps | 367 ps | 367 ps |
 
+At ss_hot the only run so far is an earlier version of the bench, whose EN buffer was wired
+output to input (EN sat near 0.66 V, which the flops took as high) and whose steps were -40 to
++40 ps. It gave -34.4 ps at the lock point (VCP 0.604 V), -46.3 ps at the window bottom and
+-34.0 ps at the window top, with a reset overlap of 510 ps and a path skew of -2.1 to -1.8 ps.
+The loop run gives -32.6 ps at ss_hot. ff_cold has not been run, and no mismatch sample has been
+run at any corner.
+
 The detector path skew, which includes the MIM dummy on FB against the 200 fF lane load, is under
 1 ps at every point. Almost all of the error is charge that the pump delivers with UP and DN of
 equal width, about 0.7 fC a cycle at the tt lock point. The long-pulse currents put part of it
