@@ -45,3 +45,8 @@ the sweep comes down from 0.92 T, so the reading seems to depend on the delay be
 cause is not known yet. The flags bench saves only REF, LONG and SHORT, and a run with the
 SHORT path's inner nodes has not been made. The old wiring (buffered tap9, `--tap9 tap9`) has not
 been run through this bench.
+
+In the closed loop with the latched ENS and TAP9 on t9 (`signoff sim signoff/hundel.toml loop`,
+schematic, 600 MHz), SHORT is set just after release and clear in lock at tt, ss_hot and ff_cold,
+with starting delays of 918, 1342 and 1037 ps. With the buffered tap9, SHORT stayed clear at
+release at ss_hot.
