@@ -1,8 +1,14 @@
-* Hundel ten-cell delay line with its dummy loads and wire loads
+* Hundel delay line: ten tapped cells between a lead-in and an end cell, with dummy and wire loads
 .subckt dline INP INN VBN VBP B0 B1 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 VDD VSS
 
-* cells
-xdcell0 INP INN T0 tn0 VBN VBP B0 B1 VDD VSS dcell
+* lead-in cell: tap 0 gets an input edge shaped like every later tap's, and ckin's INP/INN skew
+* is worked off before tap 0
+xdcellin INP INN a0 an0 VBN VBP B0 B1 VDD VSS dcell
+xdummyin0 dan0 a0 VDD VSS sg13g2_inv_2
+xdummyin1 dan1 an0 VDD VSS sg13g2_inv_2
+
+* tapped cells
+xdcell0 a0 an0 T0 tn0 VBN VBP B0 B1 VDD VSS dcell
 xdcell1 T0 tn0 T1 tn1 VBN VBP B0 B1 VDD VSS dcell
 xdcell2 T1 tn1 T2 tn2 VBN VBP B0 B1 VDD VSS dcell
 xdcell3 T2 tn2 T3 tn3 VBN VBP B0 B1 VDD VSS dcell
@@ -12,6 +18,11 @@ xdcell6 T5 tn5 T6 tn6 VBN VBP B0 B1 VDD VSS dcell
 xdcell7 T6 tn6 T7 tn7 VBN VBP B0 B1 VDD VSS dcell
 xdcell8 T7 tn7 T8 tn8 VBN VBP B0 B1 VDD VSS dcell
 xdcell9 T8 tn8 T9 tn9 VBN VBP B0 B1 VDD VSS dcell
+
+* end cell: tap 9 sees a next stage like every other tap, so cell 8 is loaded as the rest
+xdcellend T9 tn9 e0 en0 VBN VBP B0 B1 VDD VSS dcell
+xdummyend0 den0 e0 VDD VSS sg13g2_inv_2
+xdummyend1 den1 en0 VDD VSS sg13g2_inv_2
 
 * OUTN dummies, a kit inverter input in place of the pbuf input on each tap
 xdummy0 dn0 tn0 VDD VSS sg13g2_inv_2

@@ -256,10 +256,11 @@ def column(table, *names):
     raise BenchError(f"none of {names} in the waveform table")
 
 
-def edge_delays(time, ph0, fb, level):
-    """Pair the k-th FB rising edge with the k-th PH0 rising edge."""
+def edge_delays(time, ph0, fb, level, after=0.0):
+    """Pair the k-th FB rising edge with the k-th PH0 rising edge, both later than after."""
     starts = crossings(time, ph0, level, "rise")
     ends = crossings(time, fb, level, "rise")
+    starts, ends = starts[starts > after], ends[ends > after]
     if ends.size not in (starts.size, starts.size - 1) or starts.size == 0:
         raise BenchError(f"{starts.size} PH0 edges but {ends.size} FB edges: an edge was lost")
     following = np.append(starts[1:], np.inf)[:ends.size]
@@ -274,7 +275,8 @@ def step_results(env, steps, table):
     ph0, fb = column(table, "v(ph0)", "ph0"), column(table, "v(fb)", "fb")
     line_current = column(table, "i(vline)", "vline#branch")
     bias_current = column(table, "i(vib)", "vib#branch")
-    starts, ends = edge_delays(time, ph0, fb, env["vdd"] / 2)
+    # a tap can cross mid-rail while the supply ramps, before the first clock edge
+    starts, ends = edge_delays(time, ph0, fb, env["vdd"] / 2, after=POWER_UP)
     results = []
     for step in steps:
         finish = step["start"] + CYCLES * step["period"]
