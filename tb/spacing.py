@@ -15,7 +15,7 @@ from vwin_trips import measure_trips
 BANDS = (0, 1, 2, 3)
 FREQUENCIES_MHZ = (600, 450, 300)
 VCTRL_STEP = 0.05
-VCTRL_BEYOND = 0.025
+SEGMENT = 3
 EDGE = 50e-12
 POWER_UP = 2e-9
 STEPS_PER_CYCLE = 50
@@ -24,19 +24,20 @@ STEPS_PER_CYCLE = 50
 TAIL = 10e-9
 
 # VBP follows VCTRL through a pole of 58 to 120 MHz, and while it lags the PMOS and NMOS halves
-# of each cell are out of balance, which shows up as alternating spacings. Each step therefore
-# runs the clock for this long before the cycle that is measured.
+# of each cell are out of balance, which shows up as alternating spacings. Each VCTRL step
+# therefore runs the clock for this long before its first measured cycle. VCTRL only falls, so the
+# line only slows down and no pulse in flight is overtaken.
 SETTLE = 8e-9
 
-# Before VCTRL jumps back up the clock stays low for two periods, so the slow falling edge
-# still in the line is not overtaken by the next, faster rising edge.
-QUIET_PERIODS = 2
 
 
 def sweep(window):
+    """Both ends of the window and the 50 mV steps between them, fast to slow."""
     low, high = window
-    count = int(round((high - low + 2 * VCTRL_BEYOND) / VCTRL_STEP))
-    return [round(high + VCTRL_BEYOND - k * VCTRL_STEP, 4) for k in range(count + 1)]
+    voltages = [high]
+    while voltages[-1] - VCTRL_STEP > low + 0.01:
+        voltages.append(voltages[-1] - VCTRL_STEP)
+    return [round(voltage, 4) for voltage in voltages + [low]]
 
 
 def cycles(period):
@@ -45,32 +46,42 @@ def cycles(period):
 
 
 def schedule(window, frequencies_mhz=FREQUENCIES_MHZ):
-    """One step a VCTRL value and frequency: the step's start time, period and measured edge."""
-    steps, time = [], POWER_UP
-    for frequency in frequencies_mhz:
-        period = 1e-6 / frequency
-        for vctrl in sweep(window):
-            count = cycles(period)
-            steps.append(dict(frequency=frequency, vctrl=vctrl, period=period, start=time, cycles=count,
-                              measured=time + (count - 2) * period))
-            time += count * period
-        time += QUIET_PERIODS * period
-    return steps, time + TAIL
+    """Clock segments of one band's run: VCTRL steps, each settled once, then every frequency.
+
+    Each segment runs three cycles and its second cycle is measured, so the edges that share the
+    line with the measured one come from the same frequency.
+    """
+    steps, segments, time = [], [], POWER_UP
+    for vctrl in sweep(window):
+        first = 1e-6 / frequencies_mhz[0]
+        settle = math.ceil(SETTLE / first)
+        segments.append((time, first, settle))
+        change = time
+        time += settle * first
+        for frequency in frequencies_mhz:
+            period = 1e-6 / frequency
+            steps.append(dict(frequency=frequency, vctrl=vctrl, period=period, start=time, cycles=SEGMENT,
+                              measured=time + period, change=change))
+            segments.append((time, period, SEGMENT))
+            time += SEGMENT * period
+    return steps, segments, time + TAIL
 
 
-def sources(steps, vdd, band):
+def sources(steps, segments, vdd, band):
     clock = [(0.0, 0.0)]
+    for start, period, count in segments:
+        clock += clock_points([start], period, count, vdd, EDGE)
     control = [(0.0, steps[0]["vctrl"])]
     for step in steps:
-        clock += clock_points([step["start"]], step["period"], step["cycles"], vdd, EDGE)
-        change = step["start"] - 0.2e-9
-        control += [(change, control[-1][1]), (change + 0.1e-9, step["vctrl"])]
+        if step["vctrl"] != control[-1][1]:
+            change = step["change"] - 0.2e-9
+            control += [(change, control[-1][1]), (change + 0.1e-9, step["vctrl"])]
     bits = [(0.0, vdd * (band & 1))], [(0.0, vdd * (band >> 1))]
     return pwl(clock), pwl(control), pwl(bits[0]), pwl(bits[1])
 
 
-def band_deck(env, steps, stop, band, table):
-    clock, control, bit0, bit1 = sources(steps, env["vdd"], band)
+def band_deck(env, steps, segments, stop, band, table):
+    clock, control, bit0, bit1 = sources(steps, segments, env["vdd"], band)
     step = min(item["period"] for item in steps) / STEPS_PER_CYCLE
     return fill(ROOT / "tb/line.cir", head=deck_head(env, "Hundel spacing bench", "spice/dline.spice"),
                 temp=env["temp"], supply=f"pwl(0 0 1n {env['vdd']})", clock=clock, control=control,
@@ -131,9 +142,9 @@ def main():
 
     worst, found, lines = 0.0, set(), ["band frequency_mhz vctrl_v err_ps spacings_ps"]
     for band in BANDS:
-        steps, stop = schedule(window)
+        steps, segments, stop = schedule(window)
         name = f"band{band}"
-        _, seconds = run_ngspice(band_deck(env, steps, stop, band, env["dir"] / f"{name}.txt"), env["dir"], name)
+        _, seconds = run_ngspice(band_deck(env, steps, segments, stop, band, env["dir"] / f"{name}.txt"), env["dir"], name)
         cpu += seconds
         table = read_table(env["dir"] / f"{name}.txt")
         delays, rows = step_rows(steps, rising_edges(table, env["vdd"] / 2))

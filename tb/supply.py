@@ -61,7 +61,12 @@ def one_period_point(env, window, cpu):
     edges = rising_edges(read_table(env["dir"] / "search.txt"), env["vdd"] / 2)
     delays = []
     for step in steps:
-        chain = edge_chain(edges, step["measured"])
+        try:
+            chain = edge_chain(edges, step["measured"])
+        except ValueError:
+            # the pulse died in a step far slower than one period
+            delays.append(np.nan)
+            continue
         late = chain[-1] > step["start"] + step["cycles"] * step["period"]
         delays.append(np.nan if late else float(np.sum(spacings(chain))))
     delays = np.array(delays)

@@ -5,12 +5,16 @@ import numpy as np
 
 from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import crossings, read_table
-from spacing import EDGE, POWER_UP, QUIET_PERIODS, STEPS_PER_CYCLE, TAIL, cycles, sweep
+from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE, TAIL, cycles, sweep
 from tap_edges import TAP_WAVES, at_period, clock_points, edge_chain, fill, pwl, rising_edges, spacing_error, spacings
 from tuning import measure_threshold, starving_device, window_bounds
 
 FREQUENCY = 600e6
 BANDS = (0, 1)
+
+# Before VCTRL jumps back up for the next band the clock stays low for two periods, so the slow
+# falling edge still in the line is not overtaken by the next, faster rising edge.
+QUIET_PERIODS = 2
 
 # cell and buffer under test, in the middle of the line
 CELL = 4
@@ -72,6 +76,17 @@ def cell_delays(time, waves, chain, vdd):
     return cell, chain[CELL] - rise_out
 
 
+def rise_time(time, wave, vdd, near):
+    """20 to 80% rise time of the edge whose mid-rail crossing is nearest the given time."""
+    middle = nearest(crossings(time, wave, 0.5 * vdd, "rise"), near)
+    low = last_before(crossings(time, wave, 0.2 * vdd, "rise"), middle)
+    high = crossings(time, wave, 0.8 * vdd, "rise")
+    high = high[high > middle]
+    if high.size == 0:
+        raise BenchError("tap edge never reaches 80%")
+    return float(high[0]) - low
+
+
 def band_steps(steps, band, delays=None):
     """Steps of one band, leaving out those marked NaN."""
     return [index for index, step in enumerate(steps)
@@ -118,34 +133,40 @@ def main():
 
     table = read_table(env["dir"] / "taps.txt")
     edges = rising_edges(table, env["vdd"] / 2)
-    delays, rows, cells, buffers = [], [], [], []
+    delays, rows, cells, buffers, ramps = [], [], [], [], []
     for step in steps:
-        chain = edge_chain(edges, step["measured"])
-        if chain[-1] > step["start"] + step["cycles"] * step["period"]:
-            # far slower than one period: kept out of the choice
+        try:
+            chain = edge_chain(edges, step["measured"])
+        except ValueError:
+            chain = None
+        if chain is None or chain[-1] > step["start"] + step["cycles"] * step["period"]:
+            # far slower than one period, or the pulse died: kept out of the choice
             delays.append(np.nan)
             rows.append(np.full(8, np.nan))
             cells.append(np.nan)
             buffers.append(np.nan)
+            ramps.append(np.nan)
             continue
         rows.append(spacings(chain))
         delays.append(chain[-1] - chain[0])
         cell, buffer = cell_delays(table["time"], [table[name] for name in CELL_WAVES], chain, env["vdd"])
         cells.append(cell)
         buffers.append(buffer)
+        ramps.append(rise_time(table["time"], table[CELL_WAVES[2]], env["vdd"], chain[CELL] - buffer))
     delays, rows = np.array(delays), np.array(rows)
 
     band = chosen_band(steps, delays, window)
     error, closest = tap_error(steps, delays, rows, band)
     chosen = band_steps(steps, band, delays)
-    cell, buffer = at_period(delays[chosen], np.column_stack([np.array(cells)[chosen], np.array(buffers)[chosen]]),
-                             1 / FREQUENCY)
+    measured = np.column_stack([np.array(cells)[chosen], np.array(buffers)[chosen], np.array(ramps)[chosen]])
+    cell, buffer, ramp = at_period(delays[chosen], measured, 1 / FREQUENCY)
 
     emit("tap_error_ps", error * 1e12)
     emit("band", band)
     emit("vctrl_v", steps[closest]["vctrl"])
     emit("cell_delay_ps", cell * 1e12)
     emit("pbuf_delay_ps", buffer * 1e12)
+    emit("tap_rise_ps", ramp * 1e12)
     emit("cpu_s", cpu)
 
 

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from taps import CELL, cell_delays, chosen_band, schedule, tap_error  # noqa: E402
+from taps import CELL, cell_delays, chosen_band, rise_time, schedule, tap_error  # noqa: E402
 
 PERIOD = 1 / 600e6
 WINDOW = (0.5, 0.7)
@@ -86,3 +86,12 @@ def test_cell_delays_missing_edge_fails():
     flat = np.zeros_like(time)
     with pytest.raises(BenchError):
         cell_delays(time, [flat] * 5, chain, 1.0)
+
+
+def test_rise_time_known():
+    time = np.linspace(0, 2e-9, 20001)
+    wave = ramp(time, 1.0e-9, width=200e-12)
+    # a linear ramp over 200 ps spends 120 ps between 20% and 80%
+    assert rise_time(time, wave, 1.0, 1.0e-9) == pytest.approx(120e-12, abs=0.2e-12)
+    with pytest.raises(BenchError):
+        rise_time(time, np.clip(wave, 0, 0.7), 1.0, 1.0e-9)

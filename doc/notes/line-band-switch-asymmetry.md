@@ -38,6 +38,37 @@ in band 00 vanished (245 243 243 245 ps), but band 00 ran 14% slower at the top 
 (1697 ps against 1487 ps at 0.655 V, ss_hot, 600 MHz, scratch deck), which would cost range_high
 at ss_hot. The keepers stay at 0.3u and 0.6u.
 
-The remaining error is set by the balance of the PMOS and NMOS starved currents, which the replica
-in rbias holds only at DC. The spacing bench (tb/spacing.py) gives the figures in every band and at
-every corner.
+## Spacing bench
+
+tb/spacing.py runs one transient a band at nominal devices. VCTRL steps down from the top of the
+window between vwin's trips (moved inward by 15 mV) in 50 mV steps, and each step runs the clock for
+8 ns before three cycles each at 600, 450 and 300 MHz. One edge of each segment is chained from PH0
+to FB, and the spacings at a line delay of one period are interpolated between the two steps that
+bracket it. The row tap_spacing_systematic takes the worst point.
+
+The settling time matters. In a first version with three cycles a step, VBP was still following
+the last VCTRL step (its pole is 58 to 120 MHz), the PMOS and NMOS halves were out of balance, and
+the spacings alternated by up to 18 ps at points that are flat once settled.
+
+| point (spacing bench, tt, schematic) | VCTRL (V) | spacings PH0 to FB (ps) | error (ps) |
+|---|---|---|---|
+| band 00, 600 MHz | 0.541 | 204.7 211.3 206.4 211.4 207.8 208.8 207.2 209.1 | 3.7 |
+| band 01, 600 MHz | 0.650 | 209.5 207.8 208.6 209.1 207.6 208.5 208.2 207.4 | 1.1 |
+| band 01, 450 MHz | 0.577 | 279.7 283.1 280.7 277.0 276.7 276.6 275.6 272.9 | 5.3 |
+| band 10, 450 MHz | 0.671 | 282.7 274.7 283.5 273.4 279.1 275.5 279.1 274.2 | 5.7 |
+| band 10, 300 MHz | 0.567 | 425.6 420.4 419.2 413.1 414.4 410.6 417.1 412.9 | 8.9 |
+| band 11, 300 MHz | 0.627 | 424.9 416.0 420.6 413.1 417.2 411.1 415.4 415.1 | 8.2 |
+
+The alternation from the band switches is gone, and the 5 ps target is met at 600 MHz. At 300 MHz
+in the slow bands the spacings fall along the line instead (425 ps at the start, 413 ps at the
+end). There the falling edge of the half cycle before leaves the line while the measured rising
+edge is halfway down it, so the load that the moving edges put on VBN and VBP changes during the
+flight. We have not confirmed this with a run. Decoupling on VBN inside dline, and a look at the
+VBP pole if VBP needs it too, are the next things to try. The remaining alternation of about 4 ps at
+450 MHz follows the balance of the PMOS and NMOS starved currents, which the replica in rbias holds
+only at DC.
+
+In the loop (loop bench, tt, band 00) the first spacing is 201 ps against 205 to 207 ps for the
+others, and 199 ps against 202 to 205 ps at ss_hot. The spacing bench at the same point gives 205
+ps for the first spacing. PH0 carries the detector's REF input on top of its 200 fF lane in the top
+level, so its edge is later than those of the other phases.

@@ -1,6 +1,6 @@
 # Delay line (dcell, rbias, dline)
 
-The line is ten identical pseudo-differential cells. Each cell is two current-starved inverters, INP driving OUTN and INN driving OUTP, so OUTP follows INP and the cells chain OUTP to INP and OUTN to INN. The NMOS starving devices have their gates at VBN, which is VCTRL through about 100 ohm in rbias, and the PMOS starving devices sit at VBP from a replica. A weak inverter pair across OUTP and OUTN keeps the two halves together. Each output also carries three switched MIM units, one on B0 and two on B1, so the loads in bands 00, 01, 10 and 11 are 0, 1, 2 and 3 units.
+The line is ten tapped pseudo-differential cells between a lead-in cell and an end cell, all identical. Each cell is two current-starved inverters, INP driving OUTN and INN driving OUTP, so OUTP follows INP and the cells chain OUTP to INP and OUTN to INN. The NMOS starving devices have their gates at VBN, which is VCTRL through about 100 ohm in rbias, and the PMOS starving devices sit at VBP from a replica. A weak inverter pair across OUTP and OUTN keeps the two halves together. Each output also carries three MIM units behind transmission gates, one on B0 and two on B1, so the loads in bands 00, 01, 10 and 11 are 0, 1, 2 and 3 units.
 
 The line delay we talk about below is FB - PH0, the eight cells from tap 0 to tap 8 with the phase buffers on both ends. All figures here are from the schematic.
 
@@ -14,10 +14,12 @@ The line delay we talk about below is FB - PH0, the eight cells from tap 0 to ta
 | MPa, MPb (PMOS switch) | 12 / 0.13 | 4 | as above |
 | MKNa, MKNb (keeper) | 0.3 / 0.5 | 1 | ties the two interleaved chains together (see the note on alternating tap spacing) |
 | MKPa, MKPb (keeper) | 0.6 / 0.5 | 1 | as above |
-| MBp0..2, MBn0..2 (band switch) | 4 / 0.13 | 4 | low enough resistance near mid-rail to load the unit fully |
-| Cp0..2, Cn0..2 (cap_cmim) | 7 x 7 | | Cu, about 75 fF, a little under the band 00 node capacitance |
+| MBp0..2, MBn0..2 (band gate, NMOS) | 2 / 0.13 | 2 | NMOS half of the transmission gate |
+| MBPp0..2, MBPn0..2 (band gate, PMOS) | 2 / 0.13 | 2 | PMOS half, so the unit swings rail to rail and both edges see the same load |
+| MI0P/N, MI1P/N (band inverters) | 0.6 and 0.3 / 0.13 | 1 | PMOS gate drive from B0 and B1 |
+| Cp0..2, Cn0..2 (cap_cmim) | 5 x 5 | | Cu, about 40 fF |
 
-The switches must stay stronger than the starving devices, otherwise the delay stops following the starved current near the top of the window and the band overlap is lost (see the note on the switch-limited cell). The band switches are NMOS only, so a unit charges to about VDD - Vth. This is fine because the cell is timed at mid-rail.
+The switches must stay stronger than the starving devices, otherwise the delay stops following the starved current near the top of the window and the band overlap is lost (see the note on the switch-limited cell). The band switches were NMOS only at first, so a unit charged only to about VDD - Vth and the rising edge saw far more load than the falling one. The tap spacings then alternated (see the note on band switch asymmetry).
 
 ## rbias
 
@@ -40,7 +42,7 @@ Note that the NMOS starving devices follow a change of VCTRL at once, while the 
 
 ## dline
 
-spice/dline.spice holds dcell0 to dcell9. Each OUTN carries a kit sg13g2_inv_2 input as a dummy for the pbuf input on the matching tap. Its gate area is about 85% of the pbuf input (MP1 1.4/0.13 um, MN1 1.2/0.32 um), which we accepted for now. Each of B0, B1, VBN and VBP has ten 4 fF cap_cpara segments along the line. T9 has no pbuf, so its dummy on OUTN9 is only a stand-in for the scpd flop input.
+spice/dline.spice holds the lead-in cell, dcell0 to dcell9 and the end cell. The lead-in cell gives tap 0 an input edge like every other tap's and works off ckin's INP/INN skew, and the end cell loads T9 and tn9 as every other tap is loaded. Both outputs of the lead-in and end cells carry a kit inverter as dummy. Each OUTN carries a kit sg13g2_inv_2 input as a dummy for the pbuf input on the matching tap. Its gate area is about 85% of the pbuf input (MP1 1.4/0.13 um, MN1 1.2/0.32 um), which we accepted for now. Each of B0, B1, VBN and VBP has ten 4 fF cap_cpara segments along the line. T9 has no pbuf, so its dummy on OUTN9 is only a stand-in for the scpd flop input.
 
 ## Tuning bench
 
@@ -105,9 +107,25 @@ The estimate of the cell sigma is led by the NMOS starving device on the OUTN si
 - The dcell input is a 6 um NMOS and 12 um PMOS switch (four fingers each), which ckin must drive on INP and INN.
 - The tap edges are slower than the planned 150 to 250 ps. In a starved cell the output ramp is about twice the cell delay, so this follows from the delay and does not change with sizing.
 
-## Later change
+## Current figures
 
-The switched unit is now 7u x 7u (about 75 fF) instead of 8u x 8u, and the tuning window is taken
-between vwin's measured trips moved inward by their offset budget. The tables above are from the
-8u x 8u cell on the threshold-based window. The current figures are in the note on band overlap
-between the comparator trips.
+The tables above are from the first cell (NMOS band switches, 8u x 8u unit, no lead-in or end
+cell) on the threshold-based window. The current cell gives these figures on the tuning bench
+(schematic, window between vwin's trips moved inward by 15 mV, one run per corner):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fmin_mhz | 158.6 | 93.5 | 263.5 |
+| fmax_mhz | 1002.8 | 631.9 | 1464.0 |
+| overlap_pct | 34.2 | 25.7 | 32.4 |
+| band 00 range (MHz) | 486 to 1003 | 313 to 632 | 744 to 1464 |
+| band 01 range (MHz) | 293 to 652 | 181 to 393 | 471 to 985 |
+| kdl, bands 00 / 01 / 10 / 11 (ns/V) | 4.81 / 9.18 / 12.97 / 16.40 | 9.18 / 16.62 / 24.28 / 32.21 | 2.97 / 5.00 / 7.17 / 9.12 |
+| delay at mid-window relative to band 00 | 1 / 1.60 / 2.25 / 2.94 | 1 / 1.66 / 2.40 / 3.17 | 1 / 1.52 / 2.11 / 2.71 |
+| line_power_mw | 1.53 | 1.30 | 2.80 |
+| cpu_s | 703 | 647 | 646 |
+
+600 MHz still falls in band 00 at tt and ss_hot and in band 01 at ff_cold. With the pump's band
+fractions of 1, 1/2, 1/3 and 1/4, the loop gain relative to band 00 is 0.95, 0.90 and 0.85 in bands
+01 to 11 at tt, 0.90, 0.88 and 0.88 at ss_hot and 0.84, 0.81 and 0.77 at ff_cold. The smaller unit
+loads less than one band-00 node, so the gain steps are less than proportional to the band.
