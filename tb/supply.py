@@ -3,6 +3,8 @@
 
 import math
 
+import resource
+
 import numpy as np
 
 from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
@@ -10,7 +12,8 @@ from measure import read_table
 from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE
 from tap_edges import TAP_WAVES, at_period, clock_points, edge_chain, fill, pwl, rising_edges, spacings
 from taps import FREQUENCY, band_steps, chosen_band, schedule, sources
-from tuning import measure_threshold, starving_device, window_bounds
+from tuning import comparator_window
+from vwin_trips import measure_trips
 
 RIPPLE_PP = 10e-3
 RIPPLE_FREQUENCY = 50e6
@@ -79,10 +82,12 @@ def one_period_point(env, window, cpu):
 def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    with open(env["netlist"]) as handle:
-        width, length = starving_device(handle.read())
-    vth, cpu = measure_threshold(env, width, length)
-    band, vctrl, cpu = one_period_point(env, window_bounds(vth), cpu)
+    # the band search keeps VCTRL between vwin's trips, so the band is chosen inside them
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    window = comparator_window(*measure_trips(env, env["dir"] / "vwin"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    band, vctrl, cpu = one_period_point(env, window, cpu)
 
     vdd, period = env["vdd"], 1 / FREQUENCY
     start = POWER_UP + SETTLE
