@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
 """Taps bench: tap spacing, one cell's delay and one buffer's delay at 600 MHz, one mismatch sample a run."""
 
-import resource
-
 import numpy as np
 
 from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import crossings, read_table
 from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE, TAIL, cycles, sweep
 from tap_edges import TAP_WAVES, at_period, clock_points, edge_chain, fill, pwl, rising_edges, spacing_error, spacings
-from tuning import comparator_window
-from vwin_trips import measure_trips
+from tuning import measure_threshold, starving_device, window_bounds
 
 FREQUENCY = 600e6
 BANDS = (0, 1)
@@ -120,11 +117,10 @@ def tap_error(steps, delays, rows, band, period=1 / FREQUENCY):
 def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    # the band search keeps VCTRL between vwin's trips, so the band is chosen inside them
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    window = comparator_window(*measure_trips(env, env["dir"] / "vwin"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(env["netlist"]) as handle:
+        width, length = starving_device(handle.read())
+    vth, cpu = measure_threshold(env, width, length)
+    window = window_bounds(vth)
 
     steps, stop = schedule(window)
     clock, control, bit0, bit1 = sources(steps, env["vdd"])

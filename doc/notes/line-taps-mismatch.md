@@ -1,12 +1,13 @@
 # Tap error, cell and buffer sigma under mismatch
 
 tb/taps.py runs ckin, the line and the phase buffers at 600 MHz with the kit's mismatch sections
-loaded by the signoff header, one transient a sample. VCTRL steps down the window between vwin's trips
-in bands 00 and 01, each step settled for 8 ns, and the bench keeps the fastest band that reaches
-one period there, as the band search does. The tt and ss_hot runs below stepped the
-threshold-based window instead (threshold plus 0.2 to 0.4 V). Both corners chose band 00 inside
-vwin's window as well, so only the VCTRL grid differs. At ff_cold that window let band 00 reach
-600 MHz at 0.50 V, below VLO, which the search would never keep. The tap error is the worst spacing from T/8 at the step nearest one period, with the
+loaded by the signoff header, one transient a sample. VCTRL steps down the threshold-based window
+(threshold plus 0.2 to 0.4 V) in bands 00 and 01, each step settled for 8 ns, and the bench keeps
+the fastest band that reaches one period. At tt and ss_hot this is band 00, as in the band search.
+At ff_cold the threshold window lets band 00 reach 600 MHz at about 0.50 V, below VLO, which the
+search would never keep. Taking the window from vwin's trips, as the spacing and supply benches do,
+failed at ff_cold under mismatch, because vwin's own trip deck stopped with a time step too small
+in sample 1, so the taps bench keeps the threshold window for now. The tap error is the worst spacing from T/8 at the step nearest one period, with the
 spacings scaled to a line delay of one period. The same run gives the delay of cell 4 (crossing of
 T3 and tn3 to crossing of T4 and tn4), the delay of its buffer (T4 to PH4) and the 20 to 80% rise
 time of T4, each interpolated to one period.
