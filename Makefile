@@ -9,8 +9,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAVES := scpd cp lf dcell rbias vwin ckin pbuf div4
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+BENCHES := tuning div4 loop model logic reset startup kick start flags spacing supply
+SWEEPS := pdcp taps
+LOGIC := rtl/hundel_ctrl.sv rtl/hundel_sync.sv rtl/hundel_reset_sync.sv rtl/hundel_tap_code.sv
 
-.PHONY: all netlists loop tuning div4 loop-behavioural plots pytest signoff cpu-times pending test clean
+.PHONY: all netlists $(BENCHES) $(SWEEPS) sweeps cosim loop-behavioural plots pytest signoff cpu-times pending test clean
 
 # the transistor loop at tt, with its figures
 all: loop
@@ -25,8 +28,23 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
 
 # one bench at the typical corner
-loop tuning div4: netlists
+$(BENCHES): netlists
 	signoff sim signoff/hundel.toml $@ --corner tt
+
+# mismatch benches outside CI: two samples at tt, or every sample at every corner
+$(SWEEPS): netlists
+	signoff sim tb/sweeps.toml $@ --corner tt --samples 2
+
+sweeps: netlists
+	signoff sim tb/sweeps.toml $(SWEEPS)
+
+# the logic as an ngspice d_cosim library, for tb/cosim.cir; vlnggen names the library after
+# its first .v argument, hence the link
+cosim: $(LOGIC) rtl/hundel_ctrl_cosim.sv
+	@mkdir -p build/cosim
+	ln -sf ../../rtl/hundel_ctrl_cosim.sv build/cosim/hundel_ctrl_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module hundel_ctrl_cosim hundel_ctrl_cosim.v $(LOGIC:%=../../%)
+	cd build/cosim && ngspice -b ../../tb/cosim.cir
 
 loop-behavioural:
 	$(PYTHON) tb/loop.py --behavioural

@@ -30,7 +30,8 @@ the item stands in signoff/pending.
        The scpd block testbench (schematic, a scratch deck not kept in the repository) put the
        thresholds at 1.12 to 1.14 T and 0.86 to 0.88 T at 300 and
        600 MHz. The pdcp variant with FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450 and 600 MHz
-       is not built yet.
+       is now the flags bench (row window_flags): no wrong reading at tt, one wrong SHORT reading
+       at ss_hot, which stands in signoff/pending.
    * - 2
      - Nothing holds VCTRL inside the control window. At tt and 300 MHz the fastest band
        locks near 0.3 V, outside the pump's matched range, and at 250 MHz FAIL is never
@@ -39,14 +40,16 @@ the item stands in signoff/pending.
      - vwin flags VCTRL below or above the window. The search moves on VLO and fails with
        no band left. LOCK needs VCTRL inside the window.
      - Loop run requires VLO and VHI low for ``locked``. The model and logic bench cases
-       at 1.02, 1.07 and 1.13 times each band's lowest frequency, at 250 and 700 MHz, and
-       the transistor run from PRE at 300 MHz are not built yet.
+       at 1.02, 1.07 and 1.13 times each band's lowest frequency and out of range run in the
+       logic bench (model, 64 cases, 0 failures) and in the model bench's out-of-range searches.
+       The transistor run from PRE at 300 MHz is not built yet.
    * - 3
      - A reference step while locked can leave the band at its rail with LOCK still high,
        with a static error three to five times the limit.
      - serious
      - VLO or VHI while locked drops LOCK and restarts the search (see S2).
-     - Logic bench sweep 300 to 600 to 300 MHz in 2% steps, not built yet.
+     - Logic bench sweep 300 to 600 to 300 MHz in 2% steps (model, every corner's parameters,
+       no failure).
    * - 4
      - The ends of the line are unlike the middle. PH0 buffered a sharp clock edge and
        dcell8 drove no next cell, so PH1 or PH7 was 22 to 65 ps off.
@@ -55,34 +58,40 @@ the item stands in signoff/pending.
        the same load. div4 is clocked from ckin.
      - Loop run at every corner prints the eight spacings, ``tap_sys_err_ps`` and the nine
        buffer input slews. The systematic error is 7.5 ps at tt, 8.6 ps at ss_hot and 30.5 ps
-       at ff_cold, over the 3 ps target, and stands in signoff/pending. The taps bench over
-       bands and corners is not built yet.
+       at ff_cold in the first loop. After the band-switch repair (R3 below) the loop gives
+       7.8, 10.1 and 3.2 ps, and the spacing bench (row tap_spacing_systematic) covers every
+       band at 300, 450 and 600 MHz.
    * - 5
      - A self-biased pump could not hold beta between 0.15 and 0.45, because the band
        load and gm/I spread it about 8:1.
      - serious
      - The pump fraction is set by the band bits inversely to the band load, and the
        control window is narrowed to a 2:1 change of gm/I.
-     - Tuning bench prints the line gain per band. The model's beta grid is not built yet.
+     - Tuning bench prints the line gain per band. The model bench prints ``beta_min`` and
+       ``beta_max`` over band, frequency and VCTRL (0.06 to 0.22 in the model, below plan, in
+       signoff/pending as beta_spread).
    * - 6
      - The loop equation left out C2 and the correction lag, so the step response departs
        from the first-order one by 30% and the bandwidth reaches 0.15 f.
      - serious
      - The model tracks VCTRL in time. beta uses C1 + C2, with its upper bound at 0.33.
-     - Charge-kick bench and ``model_agreement``, not built yet.
+     - Charge-kick bench (tb/kick.py, tt and ss_hot; its ff_cold operating point fails).
+       ``model_agreement`` is not built yet.
    * - 7
      - A cell delay sigma of 1.5 ps did not fit the line's power budget with short
        starving devices.
      - serious
      - Starving devices at L of 0.5 um or more, cell sigma budget 1.9 ps, buffer 1.5 ps,
        line budget 3.0 mW.
-     - Single-cell and single-buffer mismatch benches and the taps row, not built yet.
+     - The taps bench measures the cell and buffer sigma and the tap error under mismatch. It
+       runs outside CI (``make sweeps``) and has had two samples a corner so far.
    * - 8
      - The planned 80 to 150 ps reset pulse cannot be built from kit flip-flops.
      - serious
      - The reset pulse is what the kit flops give (about 0.3 to 0.5 ns), under T/3 at
        ss_hot, and the pump mismatch budget falls to 1.5%.
-     - pdcp bench with reset width and pump mismatch per corner, not built yet.
+     - pdcp bench prints ``reset_ps`` and ``mismatch_pct`` beside the static phase error (367 ps
+       of reset at tt). It runs outside CI (``make sweeps``).
    * - 9
      - CI would take about twice its 30-minute aim because of searches inside mismatch
        samples.
@@ -111,7 +120,8 @@ the item stands in signoff/pending.
      - serious
      - The case holds for the plan's sequence. After any loss of lock the logic asserts PRE,
        clears EN and restarts from the fastest band (doc/sequence.rst).
-     - Logic bench steps from 300 to 600 MHz and back, not built yet.
+     - Logic bench steps from 300 to 600 MHz and back (model, relocks at every corner's
+       parameters).
    * - S3
      - At ss_hot a 700 MHz reference, above the fastest band's 620 MHz, settles at one period
        with VCTRL above the window. VHI is set, VLO and LONG are clear and the tap code is
@@ -119,7 +129,8 @@ the item stands in signoff/pending.
      - serious
      - The case holds for the plan's sequence. VHI in the fastest band sets FAIL, and any band
        that ends without LOCK or a defined next step sets FAIL (doc/sequence.rst).
-     - Logic and model bench just above the measured fmax, not built yet.
+     - Logic bench and the model bench's searches at 1.05 times the measured fmax (FAIL at
+       every corner).
    * - S4
      - With vwin's thresholds 15 mV inside their nominal places and bands that overlap by
        10%, some in-range frequencies are rejected by both neighbouring bands, while the
@@ -129,3 +140,93 @@ the item stands in signoff/pending.
        and the overlap between them, each moved inward by the 15 mV offset budget.
      - Tuning bench, every corner (``vlo_trip_v``, ``vhi_trip_v``, ``fmin_mhz``,
        ``fmax_mhz``, ``overlap_pct``).
+
+Second round: the first loop
+----------------------------
+
+The first all-transistor loop was read as a designer would, with its benches and its CI run
+at the three corners, and the logic's rules were read against those figures. Nothing in this
+round eases a limit. Figures named "start", "flags", "spacing", "startup", "loop", "tuning",
+"supply", "model" and "logic" are from those benches run by ``signoff sim`` at the corner
+named, on the schematic (or the model, where it says so).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Lock took 34 cycles at ss_hot against 32, because VCTRL was released at 0.72 V, above
+       the window's top (0.655 V), where the line's gain is small.
+     - serious
+     - lf precharges from a copy of vwin's VHI ladder, so the starting level tracks the
+       window's top (0.663 V at ss_hot).
+     - Loop at 600 MHz: 23 / 9 / 29 cycles (tt / ss_hot / ff_cold); 31 cycles at 450 MHz at tt.
+       The 24-cycle target is missed at ff_cold and at 450 MHz and stands in signoff/pending
+       (acquisition_24). Model ``lock_cycles`` for the lock_time row.
+   * - R2
+     - Static phase error of -22.6 / -32.6 / -18.2 ps before mismatch left 7 ps for mismatch at
+       ss_hot.
+     - serious
+     - Split in the pdcp bench: detector path skew is under 1 ps, and nearly all of the error is
+       charge that the pump delivers with UP and DN of equal width. Not cut yet.
+     - pdcp bench, -24.4 ps at tt (window bottom); signoff/pending (static_error_10ps).
+   * - R3
+     - Tap spacings alternated (30.5 ps at ff_cold, 64 to 88 ps at 300 MHz with band units).
+     - serious
+     - The NMOS band switches charged a unit only to VDD - Vth, so a rising edge carried about
+       four times the charge of a falling one. The switches are now transmission gates, the unit
+       is 5u square, and dline has a lead-in and an end cell.
+     - spacing bench (row tap_spacing_systematic): 8.9 ps at tt (band 10, 300 MHz), a ramp along
+       the line and no longer an alternation; in signoff/pending.
+   * - R4
+     - An FB edge between ARM's release and the FB flop's release armed the detector without DN,
+       so every later REF edge paired with its own FB edge and the search failed.
+     - serious
+     - EN passes a kit latch that is open while FB is high, and its output releases ARM and the
+       FB flop through identical gates.
+     - start bench (row start_race): 8 bad starts of 167 on the old cell at tt, none on the new
+       one at tt and ff_cold.
+   * - R5
+     - The detector's blind time (781 / 1100 / 569 ps) left little margin under the starting
+       delay, and band 00 at ff_cold was near the blind time.
+     - serious
+     - The start level now sits at the window's top. A faster detector reset is still open.
+     - startup bench (row start_margin): 179 ps at tt, 54 ps at ff_cold; in signoff/pending.
+   * - R6
+     - PRE held one CK4 cycle left VCTRL far from its level after a loss of lock.
+     - serious
+     - The ladder copy drives the precharge with a 4.1 / 5.8 ns time constant (tt / ss_hot,
+       kick bench), and the logic holds PRE for 20 CK4 cycles.
+     - Logic bench checks PRE against four ``pre_tau_ns`` of the parameter set in every case,
+       including the 300 to 600 MHz step at ss_hot.
+   * - R7
+     - scpd's SHORT path expected the unbuffered tap 9 but was fed the buffered one, so SHORT
+       never set at ss_hot.
+     - serious
+     - TAP9 now comes from dcell9's output, as the cell was designed.
+     - flags bench (row window_flags); loop at ss_hot now shows SHORT at release.
+   * - R8
+     - Band 00 reached only 641 MHz at ss_hot, little margin for an extracted line.
+     - serious
+     - Not attempted yet; the band-switch repair moved it to 632 MHz.
+     - tuning bench; signoff/pending (range_margin).
+   * - R9
+     - The logic's rules: out of range defined by fixed frequencies, a coarse LOCK, unsynchronised
+       flags, no hysteresis, and CK4 stopped in reset.
+     - serious
+     - Out of range is judged against the range measured at the corner; checks allow the
+       settling after a step; two flops on every asynchronous input; LOCK drops after two bad
+       cycles and is kept through one; asynchronous assert and synchronous release of reset.
+     - logic bench (64 cases, 0 failures, model) and the reset test (0 unknown outputs, Icarus).
+   * - R10
+     - PH7 sampled at REF is also low for lines under 4T/7, so LONG set at release in a band far
+       too fast would read as a reference above the range.
+     - serious
+     - VLO is read first: a band that ends with VLO and LONG steps on VLO, and only LONG with VLO
+       clear in the fastest band sets FAIL.
+     - logic bench at 300 MHz with the ff_cold parameters (steps from band 00 and locks).

@@ -2,9 +2,9 @@ Start-up and band search
 ========================
 
 The logic (hundel_ctrl, clocked by CK4) brings the loop up from reset and keeps watch on it
-while it is locked. This page is the rule set that the logic and its model bench are built
-to. The logic itself is not built yet, so in the transistor loop run the band, EN and PRE
-come from bench sources.
+while it is locked. This page is the rule set that the logic (rtl/hundel_ctrl.sv) and its
+bench are built to. In the transistor loop run the band, EN and PRE still come from bench
+sources, because the logic is not yet in that run.
 
 Normal start
 ------------
@@ -22,18 +22,22 @@ After 16 CK4 cycles (64 reference cycles) the logic reads the flags:
 
    * - Flags after 16 CK4 cycles
      - Action
-   * - VLO (line too long at the bottom of the window)
+   * - VLO (line too long at the bottom of the window), with or without LONG
      - next slower band, from PRE; in the slowest band, FAIL
    * - VHI in the fastest band (line too short at the top of the window)
      - FAIL, because the reference is above the range
    * - VHI in any slower band
      - FAIL, because the faster neighbour was already rejected on VLO
-   * - LONG, or a harmonic tap code, in the fastest band
+   * - LONG with VLO clear, or a harmonic tap code, in the fastest band
      - FAIL
    * - VCTRL inside the window, LONG and SHORT clear, valid tap code, for 8 CK4 cycles
      - LOCK
    * - anything else once the band's time is up
      - FAIL
+
+VLO is read before LONG because PH7 sampled at REF is also low for lines under 4T/7, so LONG
+is set at release whenever a band is far too fast (300 MHz in band 00 at ff_cold, for example).
+That band must step on VLO and not report the reference as above the range.
 
 The last row exists so that no band can end in a state with no next step. For example a
 reference a little above the range at ss_hot (700 MHz against a fastest band that reaches
@@ -58,17 +62,21 @@ At VCTRL = VDD the line is at its shortest. After a comparison the FB flop is st
 in reset for its clock-to-Q plus the reset pulse, and an FB edge that arrives in that time
 is lost. The next reference edge then reads as "line long" and the pump holds VCTRL at the
 rail. So the starting delay of every band at every corner must exceed the detector's blind
-time. PRE therefore precharges VCTRL to a replica level a little above the window's top and
-not to VDD. The loop bench prints the starting delay of its run (``start_delay_ps``), and the
+time. PRE therefore precharges VCTRL from a copy of vwin's VHI ladder to a level a little above
+the window's top, and not to VDD. The loop bench prints the starting delay of its run (``start_delay_ps``), and the
 tuning bench the delay of each band with VCTRL at VDD (``bandN_vdd_delay_ns``), the shortest
 the line can ever be.
 
 Checks that the logic bench must hold
 -------------------------------------
 
-- References at 1.02, 1.07 and 1.13 times each band's lowest frequency, at 250 MHz and at
-  700 MHz, and just above the measured fmax of the fastest band: in range it locks, out of
-  range it reports FAIL.
+- References at 1.02, 1.07 and 1.13 times each band's lowest frequency lock. The IP has no
+  absolute frequency reference, so out of range means outside the range measured at the
+  corner: 0.95 times fmin and 1.05 times fmax, plus 250 and 700 MHz where they fall outside,
+  must report FAIL.
 - Reference steps from 300 to 600 MHz and from 600 to 300 MHz while locked, and a sweep of
   300 to 600 to 300 MHz in 2% steps of 64 cycles: whenever LOCK is high the error is within
-  40 ps and VCTRL is inside the window, and the loop relocks after each large step.
+  40 ps and VCTRL is inside the window, once the settling after each step has passed (LONG
+  and SHORT trip near 0.87 and 1.13 T, so LOCK is a coarse flag), and the loop relocks after
+  each large step.
+- PRE is held for at least four time constants of the precharge path at the fastest CK4.

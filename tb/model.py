@@ -160,7 +160,8 @@ def line_results(table, steps, vdd):
     time_axis = column(table, "time")
     level = vdd / 2
     ckin = crossings(time_axis, column(table, "v(ckin)"), level, "rise")
-    starts, ends = edge_delays(time_axis, column(table, "v(ph0)"), column(table, "v(fb)"), level)
+    starts, ends = edge_delays(time_axis, column(table, "v(ph0)"), column(table, "v(fb)"), level,
+                               after=LINE_POWER_UP)
     t8 = crossings(time_axis, column(table, "v(t8)"), level, "rise")
     ck4 = crossings(time_axis, column(table, "v(ck4)"), level, "rise")
     rows = []

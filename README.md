@@ -17,87 +17,159 @@ harmonic.
 ```
  CKIN -->[ckin]--+--> CK -->[div4]--> CK4 (logic clock, vwin clock)
                  |
-                 +-->[dcell0]-t0->[dcell1]-t1-> ... ->[dcell8]-t8->[dcell9]-t9
-                              |             |                  |             |
-                           [pbuf]        [pbuf]     ...     [pbuf]        [pbuf]
-                              |             |                  |             |
-                             PH0           PH1        ...     FB           TAP9
-                       (lane 200 fF)  (lane 200 fF)     (dummy 200 fF) (dummy 200 fF)
+                 +-->[lead-in]->[dcell0]-t0->[dcell1]-t1-> ... ->[dcell8]-t8->[dcell9]-t9->[end cell]
+                                         |             |                  |            |   |
+                                      [pbuf]        [pbuf]     ...     [pbuf]       [pbuf] +--> scpd TAP9
+                                         |             |                  |            |
+                                        PH0           PH1        ...     FB          tap9
+                                  (lane 200 fF)  (lane 200 fF)     (dummy 200 fF) (dummy 200 fF)
 
- PH0 (REF), FB, PH7, TAP9 -->[scpd]--UP/DN-->[cp]--VCP-->[lf]--VCTRL-->[rbias]--VBN/VBP--> dcell0..9
-                               |              ^ IB                   |      |
-                          LONG, SHORT         +----------------------+    [vwin]--> VLO, VHI
+ PH0 (REF), FB, PH7, t9 -->[scpd]--UP/DN-->[cp]--VCP-->[lf]--VCTRL-->[rbias]--VBN/VBP--> dcell0..9
+                             |  ^ EN         ^ IB        ^ PRE  |      |
+                        LONG, SHORT          +-----------------------+    [vwin]--> VLO, VHI
+                             |                                                       |
+                             +--> [hundel_ctrl, on CK4] <-- PH[7:0], VLO, VHI <------+
+                                    BAND[1:0], EN, PRE, LOCK, FAIL, register bus
 ```
 
-Every tap from 0 to 8 is the output of an identical cell that drives an identical next cell
-and an identical buffer, so PH0 and FB see the same edge, buffer and load and the loop holds
-FB - PH0 = T at the lane side. The band bits switch MIM units onto every cell output and set
-the pump current in inverse proportion, which keeps the loop gain flat across bands.
+Every tap from 0 to 8 is the output of an identical cell that is driven by an identical cell
+and drives an identical next cell and an identical buffer, so PH0 and FB see the same edge,
+buffer and load and the loop holds FB - PH0 = T at the lane side. The band bits switch MIM
+units onto every cell output through transmission gates and set the pump current in inverse
+proportion, which keeps the loop gain close across bands.
 
 | block | file | what it is |
 |---|---|---|
-| scpd | cells/scpd.sch | PFD of kit flip-flops with start control, LONG and SHORT flags sampled at REF |
+| scpd | cells/scpd.sch | PFD of kit flip-flops with start control (EN latched while FB is high releases ARM and the FB flop together), LONG and SHORT flags sampled at REF |
 | cp | cells/cp.sch | current-steering pump, idle branch held at VCP by a buffer, current = IB times 1, 1/2, 1/3, 1/4 by band |
-| lf | cells/lf.sch | C1 (cap_cmim), R2 (rppd), C2 (cap_cmim), precharge to a replica level just above the window |
-| dcell | cells/dcell.sch | pseudo-differential current-starved cell with keepers and two-bit switched MIM load |
+| lf | cells/lf.sch | C1 (cap_cmim), R2 (rppd), C2 (cap_cmim), precharge from a copy of vwin's ladder to just above the window's top |
+| dcell | cells/dcell.sch | pseudo-differential current-starved cell with keepers and a two-bit MIM load behind transmission gates |
 | rbias | cells/rbias.sch | replica bias: VBN follows VCTRL, VBP from a replica, IB copy for the pump |
 | vwin | cells/vwin.sch | two clocked comparators flagging VCTRL below or above the control window |
 | ckin | cells/ckin.sch | single-ended clock to the pseudo-differential pair, and CK for div4 |
 | pbuf | cells/pbuf.sch | four-stage tapered buffer for 200 fF |
 | div4 | cells/div4.sch | Johnson divide-by-4 of kit flip-flops |
-| dline | spice/dline.spice | dcell0 to dcell9 with dummy and wire loads |
+| dline | spice/dline.spice | a lead-in cell, dcell0 to dcell9 and an end cell, with dummy and wire loads |
 | hundel | spice/hundel.spice | the analog IP, with BAND, EN and PRE brought out for the logic |
+| hundel_ctrl | rtl/hundel_ctrl.sv | the logic: sequencer, band search, lock watch, tap-code check and registers |
+| hundel_model | model/hundel_model.sv | real-number model of the analog IP, with parameters fitted by the model bench |
+
+## Logic
+
+hundel_ctrl runs on CK4 and brings the loop up from reset. It precharges for 20 CK4 cycles,
+searches the bands from the fastest one as doc/sequence.rst describes, and raises LOCK after
+8 good CK4 cycles in a row (VLO, VHI, LONG and SHORT clear, and the eight synchronised phases
+forming one cyclic run of three to five ones). Two bad cycles in a row drop LOCK and restart
+the search from the fastest band. Every flag and tap sample passes two flops. Reset asserts
+at once and releases on the second CK4 edge after RSTB rises. doc/notes/logic-search.md gives
+the details.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| ck4 | in | 1 | logic clock, a quarter of the reference |
+| rstb | in | 1 | reset, asserted at once, released on the second CK4 edge |
+| vlo, vhi | in | 1 each | vwin flags |
+| long_flag, short_flag | in | 1 each | scpd flags |
+| ph | in | 8 | PH7 to PH0 |
+| reg_addr, reg_wdata, reg_write | in | 2, 8, 1 | register bus, written on a CK4 edge |
+| reg_rdata | out | 8 | register read, combinational from reg_addr |
+| band | out | 2 | B1 B0, 0 is the fastest band |
+| en, pre, lock, fail | out | 1 each | registered |
+
+| address | register | bits | access | reset |
+|---|---|---|---|---|
+| 0 | CONTROL | 0 ENABLE (0 holds the loop in precharge), 1 FORCE (no search, use FORCED_BAND), 3:2 FORCED_BAND, 7 RESTART (write 1, reads 0) | rw | ENABLE 1, others 0 |
+| 1 | STATUS | 0 LOCK, 1 FAIL, 3:2 BAND, 4 PRE, 5 EN | r | PRE 1, others 0 |
+| 2 | ATTEMPTS | searches started since reset, held at 255 | r | 1 |
+| 3 | FLAGS | 0 VLO, 1 VHI, 2 LONG, 3 SHORT, 4 tap code valid, 5 tap code harmonic, all synchronised | r | 0 |
+
+FORCE and FORCED_BAND take effect at the next start, which the same write can ask for with
+RESTART. rtl/hundel_ctrl_cosim.sv wraps the block with one input and one output vector for
+ngspice's d_cosim (`make cosim` builds it with vlnggen and runs tb/cosim.cir).
 
 ## Results
 
-Every figure below is from the schematic, because no layout exists yet. Each comes from the
-bench named in its row, at the corner of its column, in `signoff run signoff/hundel.toml` as CI
-runs it on a clean clone. Rows that are not met or not built yet are listed in signoff/pending
-with their reason.
+Every figure below is from the schematic (or from the model, where it says so), because no
+layout exists yet. Each comes from the bench named in its row at the corner of its column, as
+`signoff run signoff/hundel.toml` runs it in CI on a clean clone. Rows that are not met or not
+built yet are listed in signoff/pending with their reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners: the loop starts off lock, locks and holds at 600 MHz | locked = 1 | 1 (band 00) | 1 (band 00) | 1 (band 01) | loop |
-| static_phase_error_loop (nominal devices) | within 40 ps | -22.6 ps | -32.6 ps | -18.2 ps | loop |
-| ripple_jitter, peak-to-peak over 64 held cycles | at most 8 ps | 0.05 ps | 1.59 ps | 0.07 ps | loop |
-| power with 200 fF on every phase | at most 8 mW | 5.27 mW | (4.71 mW) | (7.21 mW) | loop |
-| range_low (fmin_mhz) | at most 300 MHz | 144.1 MHz | 85.3 MHz | 236.0 MHz | tuning |
-| range_high (fmax_mhz) | at least 600 MHz | 1009.3 MHz | 641.2 MHz | 1481.2 MHz | tuning |
-| band_overlap (overlap_pct) | at least 10% | 25.9% | 17.7% | 24.6% | tuning |
+| static_phase_error_loop (nominal devices) | within 40 ps | -23.0 ps | -32.1 ps | -18.3 ps | loop |
+| ripple_jitter, peak-to-peak over 64 held cycles | at most 8 ps | 0.07 ps | 0.18 ps | 0.12 ps | loop |
+| power with 200 fF on every phase | at most 8 mW | 5.57 mW | (4.98 mW) | (7.60 mW) | loop |
+| range_low (fmin_mhz) | at most 300 MHz | 158.6 MHz | 93.5 MHz | 263.5 MHz | tuning |
+| range_high (fmax_mhz) | at least 600 MHz | 1002.8 MHz | 631.9 MHz | 1464.0 MHz | tuning |
+| band_overlap (overlap_pct) | at least 10% | 34.2% | 25.7% | 32.4% | tuning |
 | divider_speed (fmax_mhz) | at least 720 MHz | 3200 MHz | 2000 MHz | 4000 MHz | div4 |
+| supply_jitter, 10 mV at 50 MHz on VDD | at most 20 ps | 9.6 ps | 18.4 ps | 9.7 ps | supply |
+@MODEL_ROWS@
+| logic_bench (model, every corner's parameters) | 0 failures | 0 of 64 cases | | | logic |
+| logic_reset (Icarus) | 0 unknown outputs | 0 | | | reset |
+@PROJECT_ROWS@
 
 Power is judged at tt only, so the other corners are given in parentheses. The tuning figures
 are taken between vwin's trip voltages measured at the corner, each moved inward by the
 comparator's 15 mV offset budget. In the loop runs the band is preset by bench sources to the
-band that the search would pick, because the logic is not built yet.
+band that the search picks, because the logic does not act in the transistor loop yet. The
+model rows come from the model bench, which measures the blocks at the corner, fits the model
+and runs it under Verilator (doc/notes/model-bench.md).
 
 The loop runs also print the figures that the design review asked for:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cycles from release to settling within 1% of T | 22 | 34 | 26 |
-| starting delay after release (``start_delay_ps``) | 928 ps | 1342 ps | 1048 ps |
-| largest tap spacing error from T/8 (target 3 ps) | 7.5 ps | 8.6 ps | 30.5 ps |
+| cycles from release to settling within 1% of T | 23 | 9 | 29 |
+| starting delay after release (``start_delay_ps``) | 964 ps | 1506 ps | 978 ps |
+| largest tap spacing error from T/8 | 7.8 ps | 10.1 ps | 3.2 ps |
 | LONG, SHORT just after release | 0, 1 | 0, 0 | 0, 1 |
 | LONG, SHORT in lock | 0, 0 | 0, 0 | 0, 0 |
-| VCTRL in lock | 0.542 V | 0.617 V | 0.572 V |
+| VCTRL in lock | 0.543 V | 0.621 V | 0.567 V |
 
-The remaining rows (static phase error and tap error under mismatch, supply and random
-jitter, the model's rows, the logic and its flow) have no bench yet and stand in
-signoff/pending. The lock transient at tt and the tuning curves at tt are in
-doc/lock_transient.png and doc/tuning.png. Both are generated files, drawn by tb/plot_lock.py
-and tb/tuning.py from the CI run's loop and tuning benches at tt (`make plots` draws them again
-from the last `make loop` and `make tuning`).
+The mismatch rows (static_phase_error with the pdcp bench and tap_error with the taps bench,
+20 samples a corner) run outside CI as `make sweeps`, because their samples take far longer
+than the CI run allows. Random jitter, the model's agreement with the transistors, the flow
+and the layout are not built yet. All of these stand in signoff/pending.
+
+The lock transient at tt and the tuning curves at tt are in doc/lock_transient.png and
+doc/tuning.png. Both are generated files, drawn by tb/plot_lock.py and tb/tuning.py from the
+loop and tuning benches at tt (`make plots` draws them again from the last `make loop` and
+`make tuning`).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 ![Tuning curves at tt](doc/tuning.png)
 
+## Benches
+
+| bench | what it runs | rows |
+|---|---|---|
+| tuning | ckin, line, rbias, buffers and vwin: delay against VCTRL in every band between vwin's trips | range_low, range_high, band_overlap |
+| div4 | the divider from 600 MHz up until it miscounts | divider_speed |
+| loop | the whole IP at 600 MHz from release in the preset band | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power |
+| supply | line and buffers at one period of 600 MHz with 10 mV of 50 MHz ripple on VDD | supply_jitter |
+| spacing | line and buffers with nominal devices, every band at 300, 450 and 600 MHz | tap_spacing_systematic |
+| start | scpd through its pbufs, EN stepped over one period in 10 ps steps | start_race |
+| flags | scpd through the real tap paths, FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450 and 600 MHz | window_flags |
+| startup | the IP released from PRE in every band, and the detector's blind time | start_margin |
+| model | block benches at the corner, fitted model, lock, harmonic, bandwidth and out-of-range runs under Verilator | lock_time, harmonic_lock, loop_bandwidth, out_of_range |
+| logic | hundel_ctrl around the model at each corner's committed parameters (tests/cases/model_params_*.txt) | logic_bench |
+| reset | hundel_ctrl in Icarus with unknown inputs during reset | logic_reset |
+| kick | one known charge on C1 and the next four edges (beta and correction lag), run by hand | none |
+| pdcp, taps | static phase error and tap error under mismatch, 20 samples a corner, in tb/sweeps.toml | static_phase_error, tap_error, cell_delay_sigma, pbuf_delay_sigma |
+
+Two planted faults are [[fault]] entries of signoff/hundel.toml. tests/faults/logic_lock_count.patch
+raises LOCK one cycle early and is caught by logic_bench. tests/faults/div4_feedback.patch takes the
+first Johnson stage's D from its own Q_N, so the divider halves instead of quartering, and is
+caught by divider_speed.
+
 ## Set-up and use
 
 The project needs these tools on the machine: ngspice 45, xschem, the IHP SG13G2 kit under
-`$PDK_ROOT` (ihp-sg13g2), Python 3 with the packages in requirements.txt, and `signoff`, the
-sign-off command. `signoff` judges every figure against the locked table of limits. Its last
+`$PDK_ROOT` (ihp-sg13g2), Verilator 5 and Icarus Verilog, g++ and patch, Python 3 with the
+packages in requirements.txt, and `signoff`, the sign-off command. `signoff` judges every figure against the locked table of limits. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in
 signoff/pending the verdict is `SIGNOFF OPEN`.
 
@@ -105,12 +177,15 @@ signoff/pending the verdict is `SIGNOFF OPEN`.
 |---|---|
 | `make` | netlists the leaf cells and runs the loop bench at tt, printing its figures |
 | `make test` | what CI runs: netlists, the pytest suite, `signoff run` on every configuration in signoff/, the CPU time of every bench run, and signoff/pending |
-| `make tuning`, `make div4` | one bench at tt |
+| `make tuning`, `make loop`, `make model`, `make logic` and the other benches above | one bench at tt |
+| `make pdcp`, `make taps` | a mismatch bench at tt with two samples |
+| `make sweeps` | the mismatch benches with 20 samples at every corner, outside CI |
+| `make cosim` | builds the logic for d_cosim and runs tb/cosim.cir |
 | `make loop-behavioural` | the loop bench on behavioural stand-ins of the nine cells |
 | `make plots` | doc/lock_transient.png and doc/tuning.png from the last tt runs |
 
 The leaf netlists in build/netlist are made from the xschem sources by the Makefile and are
-never edited. `.ci/run` installs the Python packages and calls `make test`.
+never edited. `.ci/run` installs the system and Python packages that are missing and calls `make test`.
 
 ## Layout of the repository
 
@@ -118,7 +193,9 @@ never edited. `.ci/run` installs the Python packages and calls `make test`.
 |---|---|
 | cells/ | xschem leaf schematics and symbols |
 | spice/ | hand-written SPICE levels above the leaves |
-| tb/ | bench scripts (signoff command benches), their measurement code, the behavioural cells |
-| tests/ | pytest tests of the measurement code |
+| rtl/ | the logic, hundel_ctrl, and its d_cosim wrapper |
+| model/ | the real-number model and its testbenches |
+| tb/ | bench decks and scripts (signoff command benches), their measurement code, the behavioural cells |
+| tests/ | pytest tests of the measurement code; cases/ (model parameter sets), faults/ (planted bugs) |
 | signoff/ | the locked table, the sign-off configuration and the pending list |
 | doc/ | design review, start-up sequence, design notes and plots |

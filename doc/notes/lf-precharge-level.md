@@ -14,3 +14,6 @@ replica sits at about 0.75 V at tt, 0.77 V at ss_hot and 0.73 V at ff_cold (DC o
 point, schematic), a little above the window's top, so the line starts at the shortest delay
 the window allows plus a margin, and no longer at the rail. The replica draws no current once
 PRE is low.
+
+The replica described here was later replaced by a copy of vwin's VHI ladder, which tracks the
+window's top across corners and drives the filter faster (lf-start-level.md).
