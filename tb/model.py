@@ -254,13 +254,15 @@ def detector_plan(vdd):
         plan["lock"].append(edge)
     now += LOCK_CYCLES * LOCK_PERIOD + 1e-9
 
+    # scpd passes EN on while FB is high, so one FB pulse releases the flops before the trial
+
     # FB arms and sets DN, REF completes the pair, then FB again after the trial gap
     for gap in BLIND_TRIALS:
         enable(now, 0.0)
         enable(now + 1.5e-9, vdd)
-        first = now + 2.5e-9
+        first = now + 3.5e-9
         reference = first + 1.2e-9
-        plan["fb"] += [first, reference + gap]
+        plan["fb"] += [now + 2.5e-9, first, reference + gap]
         plan["ref"].append(reference)
         plan["blind"].append((gap, reference + gap + 0.8e-9))
         now = reference + gap + 1.5e-9
@@ -269,8 +271,8 @@ def detector_plan(vdd):
     for gap in ARM_TRIALS:
         enable(now, 0.0)
         enable(now + 1.5e-9, vdd)
-        first = now + 2.5e-9
-        plan["fb"].append(first)
+        first = now + 3.5e-9
+        plan["fb"] += [now + 2.5e-9, first]
         plan["ref"].append(first + gap)
         plan["arm"].append((gap, first + gap + 1.4e-9))
         now = first + gap + 1.8e-9

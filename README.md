@@ -105,10 +105,16 @@ built yet are listed in signoff/pending with their reason.
 | band_overlap (overlap_pct) | at least 10% | 34.2% | 25.7% | 32.4% | tuning |
 | divider_speed (fmax_mhz) | at least 720 MHz | 3200 MHz | 2000 MHz | 4000 MHz | div4 |
 | supply_jitter, 10 mV at 50 MHz on VDD | at most 20 ps | 9.6 ps | 18.4 ps | 9.7 ps | supply |
-@MODEL_ROWS@
+| lock_time (model): cycles to 1% of T, worst of 5 frequencies and 8 start phases | at most 32 | 26 | 26 | 28 | model |
+| harmonic_lock (model): runs ending at other than one period | 0 | 40 of 288 | 24 of 208 | 44 of 320 | model |
+| loop_bandwidth (model): closed-loop bandwidth over reference | at most 0.1 | 0.076 | 0.048 | 0.053 | model |
+| out_of_range (model and logic): searches out of range without FAIL | 0 | 0 | 0 | 0 | model |
 | logic_bench (model, every corner's parameters) | 0 failures | 0 of 64 cases | | | logic |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | reset |
-@PROJECT_ROWS@
+| start_race (project row): restarts whose first pump pulse is not DN | 0 | 0 of 167 | 0 of 167 | 0 of 167 | start |
+| window_flags (project row): wrong LONG or SHORT readings | 0 | 0 | 1 | 0 | flags |
+| tap_spacing_systematic (project row), nominal devices | at most 5 ps | 8.9 ps | see CI | see CI | spacing |
+| start_margin (project row): starting delay less blind time | at least 100 ps | 179 ps | bench stops | 54 ps | startup |
 
 Power is judged at tt only, so the other corners are given in parentheses. The tuning figures
 are taken between vwin's trip voltages measured at the corner, each moved inward by the
@@ -127,6 +133,11 @@ The loop runs also print the figures that the design review asked for:
 | LONG, SHORT just after release | 0, 1 | 0, 0 | 0, 1 |
 | LONG, SHORT in lock | 0, 0 | 0, 0 | 0, 0 |
 | VCTRL in lock | 0.543 V | 0.621 V | 0.567 V |
+
+harmonic_lock is not met: none of the model's runs settles at two periods or more, but runs
+started at VCTRL = VDD in band 00 stay at minimum delay, because the line is shorter there than
+the detector's blind time, and band 00 at 300 MHz never reaches 4T/7 (the search leaves it on
+VLO). The stretch row for lock within 12 cycles is missed (26 to 28 cycles).
 
 The mismatch rows (static_phase_error with the pdcp bench and tap_error with the taps bench,
 20 samples a corner) run outside CI as `make sweeps`, because their samples take far longer

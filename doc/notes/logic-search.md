@@ -61,3 +61,7 @@ four time constants are 102 ns. The logic bench at the ss_hot parameters then fa
 step_300_600: after the loss of lock at 600 MHz PRE was held 80.0 ns. PRE_CYCLES is now 20
 (133 ns), and the same run passes all 22 ss_hot cases (model, `python3 tb/logic.py
 --corner ss_hot`). A stronger precharge path would let the count come down again.
+
+The precharge path has since been made stronger (a copy of vwin's ladder), and the parameter
+sets fitted on it give `pre_tau_ns` of 4.7, 6.1 and 3.6 ns at tt, ss_hot and ff_cold (model
+bench). The count stays at 20 for now, well over four time constants at every corner.
