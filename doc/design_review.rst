@@ -99,7 +99,12 @@ the item stands in signoff/pending.
      - One transient per sample, with steps inside the run.
      - CI prints each bench's ngspice CPU seconds (``make cpu-times``). In the clean-clone CI
        runs on 8 cores the loop took 460 to 510 CPU-s a corner, tuning 210 to 250 and div4
-       about 50, and the whole ``make test`` 508 to 528 s of wall time.
+       about 50, and the whole ``make test`` 508 to 528 s of wall time. With the new benches, a
+       clean-clone CI run on 8 cores with every bench running at once printed 1425 to 1519
+       CPU-s a corner for the loop, 1126 to 1216 for the model, 693 to 839 for tuning, 681 to 783
+       for supply, about 135 for div4 and 407 for the logic bench, well over the 30-minute aim in
+       all. The 20-sample pdcp and taps benches (about 180 CPU-s a sample for pdcp) run outside
+       CI as ``make sweeps`` until each sample is cut under a CPU-minute.
    * - S1
      - Precharged to VDD, the fastest band at tt is about 0.5 ns long, shorter than the
        detector's reset plus recovery. The second FB edge after EN is lost, the next
