@@ -114,10 +114,12 @@ built yet are listed in signoff/pending with their reason.
 | start_race (project row): restarts whose first pump pulse is not DN | 0 | 0 of 167 | 0 of 167 | 0 of 167 | start |
 | window_flags (project row): wrong LONG or SHORT readings | 0 | 0 | 1 | 0 | flags |
 | tap_spacing_systematic (project row), nominal devices | at most 5 ps | 8.9 ps | (1) | (1) | spacing |
-| start_margin (project row): starting delay less blind time | at least 100 ps | 179 ps | bench stops | 54 ps | startup |
+| start_margin (project row): starting delay less blind time | at least 100 ps | bench stops (2) | bench stops (2) | bench stops (2) | startup |
 
 (1) The spacing bench had been run at tt only when this table was written; CI prints its
-figures at every corner.
+figures at every corner. (2) The startup bench's blind-time trials do not yet prime the new
+start control, so it stops at every corner; with the old scpd it gave 179 ps at tt and 54 ps
+at ff_cold.
 
 Power is judged at tt only, so the other corners are given in parentheses. The tuning figures
 are taken between vwin's trip voltages measured at the corner, each moved inward by the
