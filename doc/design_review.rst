@@ -201,7 +201,9 @@ named, on the schematic (or the model, where it says so).
        delay, and band 00 at ff_cold was near the blind time.
      - serious
      - The start level now sits at the window's top. A faster detector reset is still open.
-     - startup bench (row start_margin): 179 ps at tt, 54 ps at ff_cold; in signoff/pending.
+     - startup bench (row start_margin): 179 ps at tt, 54 ps at ff_cold before the scpd change;
+       the bench now stops because its trials do not prime the new start control. In
+       signoff/pending.
    * - R6
      - PRE held one CK4 cycle left VCTRL far from its level after a loss of lock.
      - serious
