@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """pdcp bench: static phase error of detector and pump, with its split into causes."""
 
+import re
 from pathlib import Path
 from string import Template
 
@@ -8,93 +9,153 @@ import numpy as np
 
 import bench
 from measure import crossings, read_table
-from start import pwl_points, pwl_source
 
 DECK = Path(__file__).with_name("pdcp.cir")
+OP_DECK = Path(__file__).with_name("pdcp_op.cir")
 
 FREQUENCY = 600e6
+# tap edges of 470 ps from rail to rail, about the 260 to 280 ps (20 to 80%) of the line's taps
 RAMP = 470e-12
-EN_EDGE = 50e-12
 
-# VCTRL where the line runs 600 MHz in the loop, and vwin's trips moved 15 mV inward
-LOCK = {"tt": (0.542, "00"), "ss_hot": (0.617, "00"), "ff_cold": (0.572, "01")}
-WINDOW = {"tt": (0.497, 0.699), "ss_hot": (0.461, 0.655), "ff_cold": (0.516, 0.730)}
+# VCTRL and band where the loop locks at 600 MHz (loop bench, nominal devices). Finding it here
+# would need the line at 600 MHz in every sample, which costs more than this whole bench.
+LOCK = {"tt": (0.543, "00"), "ss_hot": (0.621, "00"), "ff_cold": (0.567, "01")}
+
+# vwin's offset budget: its trips are taken this far inside the reference levels
 WINDOW_MARGIN = 0.015
 
-# FB early by 700 ps for the first comparison, so that the REF edge closing it is never
-# inside the ARM latency; then the skews that place the zero, ordered to keep VCTRL near its
-# start, and last the long UP and DN pulses that give the source and sink currents. Those
-# upset the pump's trim loop for some cycles, so no zero is read after them; -40 ps sits
-# between +250 and -250 because the tap pulses of those two would overlap.
-START_SKEW = -700e-12
-START_CYCLES = 2
-WARM_CYCLES = 6
-SKEWS = np.array([-20, -60, 20, -100, 60, 250, -40, -250]) * 1e-12
-ZERO_STEPS = 5
-STEP_CYCLES = 3
+# The detector starts armed: the operating point holds ARM and the start latch high with EN
+# high, as they stay in lock. Arming it by an FB edge would take a DN pulse as long as the ARM
+# latency, which upsets the pump's trim loop for 20 ns and more. Each skew then runs one cycle,
+# with DN the wider pulse, where the zero lies. The first cycle is not measured.
+SKEWS = np.array([-50, -20, -80]) * 1e-12
+WARM_CYCLES = 1
+LEAD = 0.5e-9
+
+# A step of one fiftieth of a period put the detector path skew 4 ps off, so a hundredth is used.
+TMAX = 1 / FREQUENCY / 100
+
+
+def pwl_points(pulses, ramp, high):
+    """PWL corners of a pulse train; a pulse that rises at or before 0 starts high, and pulses that overlap fail."""
+    pulses = sorted(pulses)
+    points = [(0.0, high if pulses and pulses[0][0] <= 0 else 0.0)]
+    last = 0.0
+    for rise, fall in pulses:
+        if rise > 0:
+            if rise - ramp / 2 <= last or fall - rise < ramp:
+                raise ValueError(f"pulse at {rise * 1e9:.3f} ns overlaps the one before or is too short")
+            points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, high)]
+        elif fall < ramp / 2:
+            raise ValueError("a pulse high at the start must fall after half a ramp")
+        points += [(fall - ramp / 2, high), (fall + ramp / 2, 0.0)]
+        last = fall + ramp / 2
+    return points
+
+
+def pwl_source(name, node, points):
+    lines = [f"{name} {node} 0 pwl("]
+    lines += [f"+ {time:.6e} {value:.4g}" for time, value in points]
+    lines.append("+ )")
+    return "\n".join(lines)
 
 
 def bias_points(corner):
+    """Band of each bias point and the lock level; the window's ends come from the operating point."""
     if corner not in LOCK:
-        raise bench.BenchError(f"no bias points for corner {corner}")
+        raise bench.BenchError(f"no lock point for corner {corner}")
     lock, band = LOCK[corner]
-    low, high = WINDOW[corner]
-    return {"lock": (lock, band), "bottom": (low + WINDOW_MARGIN, "11"), "top": (high - WINDOW_MARGIN, "00")}
+    return {"bottom": "11", "lock": band, "top": "00"}, lock
 
 
 def schedule(period):
-    """Line delay of every REF edge and the REF edge indices that each skew step measures."""
-    delays = [period + START_SKEW] * START_CYCLES + [period + SKEWS[0]] * WARM_CYCLES
-    steps = []
-    for skew in SKEWS:
-        first = len(delays)
-        delays += [period + skew] * STEP_CYCLES
-        # a comparison closes on the REF edge after the FB edge it pairs with; the first
-        # one after a change is dropped
-        steps.append(list(range(first + 2, first + STEP_CYCLES + 1)))
-    return delays, steps
+    """REF and FB rising edges, and the indices of the measured comparisons."""
+    ref = LEAD + np.arange(SKEWS.size) * period
+    return ref, ref + SKEWS, list(range(WARM_CYCLES, SKEWS.size))
 
 
 def stimulus(period, vdd):
-    delays, steps = schedule(period)
-    origin = period
-    ref_edges = [origin + n * period for n in range(len(delays) + 2)]
-    taps = {"vt0": ("t0_source", 0.0), "vt7": ("t7_source", 7 / 8),
-            "vt8": ("t8_source", 1.0), "vt9": ("t9_source", 9 / 8)}
-    text = ["* tap and EN sources for the pdcp bench, written by tb/pdcp.py"]
-    for name, (node, fraction) in taps.items():
-        if fraction == 0.0:
-            pulses = [(edge, edge + period / 2) for edge in ref_edges]
-        else:
-            pulses = [(edge + fraction * delay, edge + fraction * delay + period / 2)
-                      for edge, delay in zip(ref_edges, delays)]
-        text.append(pwl_source(name, node, pwl_points(pulses, RAMP, vdd)))
-    release = ref_edges[0] + period / 4
-    stop = ref_edges[len(delays)] + period
-    text.append(pwl_source("ven", "en_source", pwl_points([(release, stop + period)], EN_EDGE, vdd)))
-    return "\n".join(text) + "\n", steps, stop
+    """PH0 and FB tap sources, and the time at which the last cycle's charge is in."""
+    ref, fb, measured = schedule(period)
+    text = ["* tap sources for the pdcp bench, written by tb/pdcp.py",
+            pwl_source("vt0", "t0_source", pwl_points([(edge, edge + period / 2) for edge in ref], RAMP, vdd)),
+            pwl_source("vt8", "t8_source", pwl_points([(edge, edge + period / 2) for edge in fb], RAMP, vdd))]
+    return "\n".join(text) + "\n", measured, ref[-1] + period
 
 
-def point_cards(points, vdd):
+def band_cards(name, band, vdd):
+    b1, b0 = (vdd * int(bit) for bit in band)
+    return [f"vb0_{name} b0_{name} 0 {b0:.4g}", f"vb1_{name} b1_{name} 0 {b1:.4g}"]
+
+
+def point_cards(bands, levels, vdd):
+    """One detector and pump at each bias point. The storage nodes of the kit's flop and latch
+    behind ARM and the start latch are held high at the operating point; the bench checks that
+    ARM stays high, so a renamed node fails the run."""
     cards = []
-    for name, (vctrl, band) in points.items():
-        b1, b0 = (vdd * int(bit) for bit in band)
-        cards += [f"vb0_{name} b0_{name} 0 {b0:.4g}",
-                  f"vb1_{name} b1_{name} 0 {b1:.4g}",
-                  f"x{name} t0_source t7_source t8_source t9_source en b0_{name} b1_{name} pump_{name} "
-                  f"vcp_{name} vctrl_{name} ref_{name} fb_{name} up_{name} dn_{name} vdd 0 pdcp_point",
+    for name, band in bands.items():
+        cards += band_cards(name, band, vdd)
+        cards += [f"x{name} t0_source t8_source en b0_{name} b1_{name} pump_{name} vcp_{name} vctrl_{name} "
+                  f"t0_{name} t8_{name} ref_{name} fb_{name} up_{name} dn_{name} vdd 0 pdcp_point",
                   f"vmeter_{name} pump_{name} vcp_{name} 0",
-                  f".ic v(vcp_{name})={vctrl:.4f} v(vctrl_{name})={vctrl:.4f}",
+                  f".ic v(vcp_{name})={levels[name]:.4f} v(vctrl_{name})={levels[name]:.4f}",
+                  f".ic v(x{name}.xpd.xarm.net5)={vdd:.4g} v(x{name}.xpd.xens.qint)={vdd:.4g}",
                   ""]
     return "\n".join(cards)
+
+
+def probe_cards(bands, lock, vdd):
+    """Two pumps at each bias point, with their own rbias, and the control lines that set and read them."""
+    cards, alters, prints = [], [], []
+    for name, band in bands.items():
+        cards += band_cards(name, band, vdd)
+        for probe, inputs in (("both", "up_on up_off up_on up_off"), ("sink", "up_off up_on up_on up_off")):
+            cards += [f"vctl_{probe}_{name} ctl_{probe}_{name} 0 {lock:.4f}",
+                      f"xbias_{probe}_{name} ctl_{probe}_{name} vbn_{probe}_{name} vbp_{probe}_{name} "
+                      f"ib_{probe}_{name} vdd 0 rbias",
+                      f"x{probe}_{name} {inputs} b0_{name} b1_{name} ib_{probe}_{name} cp_{probe}_{name} vdd 0 cp",
+                      f"v{probe}_{name} cp_{probe}_{name} 0 {lock:.4f}"]
+            if name != "lock":
+                alters += [f"alter {source} dc = ${name}" for source in (f"vctl_{probe}_{name}", f"v{probe}_{name}")]
+        cards.append("")
+        prints += [f"let both_{name} = i(vboth_{name})", f"let sink_{name} = -i(vsink_{name})",
+                   f'echo "pdcp_pump {name} $&both_{name} $&sink_{name}"']
+    return "\n".join(cards), "\n".join(alters), "\n".join(prints)
 
 
 def vectors(points):
     names = []
     for name in points:
-        names += [f"v(ref_{name})", f"v(fb_{name})", f"v(up_{name})", f"v(dn_{name})",
-                  f"v(vcp_{name})", f"i(vmeter_{name})"]
+        names += [f"v(t0_{name})", f"v(t8_{name})", f"v(ref_{name})", f"v(fb_{name})", f"v(up_{name})",
+                  f"v(dn_{name})", f"v(vcp_{name})", f"i(vmeter_{name})", f"v(x{name}.xpd.arm)"]
     return names
+
+
+def window(log):
+    """Window bottom and top that the operating point set from vwin's references."""
+    found = re.findall(r"^pdcp_window\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} window lines in the ngspice log")
+    low, high = (float(value) for value in found[0])
+    if not (0 < low < high):
+        raise ValueError(f"window {low:.3f} V to {high:.3f} V is empty")
+    return low, high
+
+
+def pump_currents(log, names):
+    """Net current with UP and DN both on, and the sink current, at each bias point."""
+    found = {}
+    for name, both, sink in re.findall(r"^pdcp_pump\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE):
+        if name in found:
+            raise ValueError(f"two pump lines for {name}")
+        found[name] = (float(both), float(sink))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError("no pump currents for " + ", ".join(missing))
+    for name, (both, sink) in found.items():
+        if not (np.isfinite(both) and np.isfinite(sink) and sink > 0 and abs(both) < sink):
+            raise ValueError(f"pump currents at {name} are not plausible: {both:g} A net, {sink:g} A sink")
+    return {name: found[name] for name in names}
 
 
 def pulse_widths(time, value, level, edges, period):
@@ -118,7 +179,9 @@ def cycle_charge(time, current, edges, period):
     charge = []
     for edge in edges:
         start, stop = edge - period / 4, edge + 3 * period / 4
-        inside = (time >= start) & (time <= stop)
+        if start < time[0] or stop > time[-1]:
+            raise ValueError(f"the cycle at {edge * 1e9:.3f} ns is not all in the run")
+        inside = (time > start) & (time < stop)
         if np.count_nonzero(inside) < 10:
             raise ValueError(f"too few samples in the cycle at {edge * 1e9:.3f} ns")
         grid = np.concatenate([[start], time[inside], [stop]])
@@ -126,83 +189,80 @@ def cycle_charge(time, current, edges, period):
     return np.array(charge)
 
 
-def zero_crossing(skews, charges):
-    """Skew at which the net charge per cycle crosses zero, between the bracketing steps."""
-    order = np.argsort(skews)
-    skews, charges = np.asarray(skews)[order], np.asarray(charges)[order]
-    if np.any(np.diff(skews) <= 0):
-        raise ValueError("two steps with the same skew")
-    sign = np.sign(charges)
-    change = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
-    if change.size != 1:
-        raise ValueError(f"net charge crosses zero {change.size} times over the skew steps")
-    k = change[0]
-    if charges[k + 1] <= charges[k]:
-        raise ValueError("net charge falls as FB gets later")
-    return skews[k] - charges[k] * (skews[k + 1] - skews[k]) / (charges[k + 1] - charges[k])
+def nearest_edges(edges, targets, period, name):
+    """The edge within a quarter period of each target."""
+    found = []
+    for target in targets:
+        near = edges[np.abs(edges - target) < period / 4]
+        if near.size != 1:
+            raise ValueError(f"{near.size} {name} edges near {target * 1e9:.3f} ns")
+        found.append(near[0])
+    return np.array(found)
 
 
-def split(up_widths, down_widths, charges, skews, spe):
-    """Name the causes of the static error.
+def static_error(up_widths, down_widths, charges, skews, mismatch, sink_dc):
+    """Static error and its causes from a few cycles with DN the wider pulse.
 
-    The source current is the slope of charge against UP width between the two latest steps,
-    and the sink current that against DN width between the two earliest. The detector path
-    skew is where the UP and DN widths would be equal, and the pump term is the skew that the
-    current mismatch on the reset overlap costs at the slope of the side the zero lies on. What
-    is left is charge that does not scale with either width: charge sharing at the switches,
-    the idle node's offset and coupling.
+    On that side the charge per cycle is a straight line in UP minus DN width, whose slope is
+    the sink current and whose value at equal widths is the charge that the pump delivers with
+    UP and DN of equal width. The zero of the line, moved into skew through the fitted width
+    difference against skew, is the static error; where the zero lies on the UP side the source
+    current, the sink's scaled by the DC ratio, is used. The detector path skew is the skew of
+    equal widths. Of the charge at equal widths, the DC source minus sink current (mismatch) on
+    the reset overlap is the pump term, and what is left is stray charge: injection and charge
+    sharing at the switches, the idle node and coupling.
     """
-    up_widths, down_widths = np.asarray(up_widths), np.asarray(down_widths)
-    charges, skews = np.asarray(charges), np.asarray(skews)
-    if skews.size < 4:
-        raise ValueError("the split needs four or more steps")
-    order = np.argsort(skews)
-    late, later = order[-2], order[-1]
-    early, earlier = order[1], order[0]
-    source = (charges[later] - charges[late]) / (up_widths[later] - up_widths[late])
-    sink = (charges[early] - charges[earlier]) / (down_widths[earlier] - down_widths[early])
-    if not (np.isfinite(source) and np.isfinite(sink)) or source <= 0 or sink <= 0:
-        raise ValueError("pump currents from the long pulses are not positive")
+    up_widths, down_widths = np.asarray(up_widths, float), np.asarray(down_widths, float)
+    charges, skews = np.asarray(charges, float), np.asarray(skews, float)
+    if not up_widths.size == down_widths.size == charges.size == skews.size:
+        raise ValueError("widths, charges and skews differ in length")
+    if not (np.isfinite(mismatch) and np.isfinite(sink_dc) and sink_dc > abs(mismatch)):
+        raise ValueError("DC pump currents are not plausible")
     difference = up_widths - down_widths
-    slope, offset = np.polyfit(skews, difference, 1)
-    if slope <= 0:
+    sink_side = difference < 0
+    if np.count_nonzero(sink_side) < 2 or np.ptp(difference[sink_side]) <= 0:
+        raise ValueError("the fit needs two cycles of different width with DN the wider pulse")
+    sink, equal = np.polyfit(difference[sink_side], charges[sink_side], 1)
+    if not np.isfinite(sink) or sink <= 0:
+        raise ValueError("sink current from the skew steps is not positive")
+    gain, offset = np.polyfit(skews, difference, 1)
+    if gain <= 0:
         raise ValueError("UP minus DN width falls as FB gets later")
-    path = -offset / slope
+    path = -offset / gain
+    side = sink if equal > 0 else sink * (sink_dc + mismatch) / sink_dc
     overlap = float(np.mean(np.minimum(up_widths, down_widths)))
-    side = sink if spe < path else source
-    pump = -(source - sink) * overlap / side
-    return {"source_ua": source * 1e6, "sink_ua": sink * 1e6,
-            "mismatch_pct": 100 * (source - sink) / ((source + sink) / 2), "reset_ps": overlap * 1e12,
-            "path_ps": path * 1e12, "pump_ps": pump * 1e12, "stray_ps": (spe - path - pump) * 1e12,
-            "stray_fc": (spe - path - pump) * side * -1e15}
+    spe = path - equal / side / gain
+    pump = -mismatch * overlap / side / gain
+    stray = spe - path - pump
+    return {"spe_ps": spe * 1e12, "sink_ua": sink * 1e6, "reset_ps": overlap * 1e12, "path_ps": path * 1e12,
+            "equal_fc": equal * 1e15, "pump_ps": pump * 1e12, "stray_ps": stray * 1e12,
+            "stray_fc": (equal - mismatch * overlap) * 1e15}
 
 
-def measure_point(table, name, steps, period, vdd):
+def measure_point(table, name, measured, period, vdd, currents):
     time = table["time"]
     mid = vdd / 2
+    if np.min(table[f"v(x{name}.xpd.arm)"]) < 0.9 * vdd:
+        raise ValueError(f"{name}: the detector was not armed throughout the run")
     ref = crossings(time, table[f"v(ref_{name})"], mid)
-    fb = crossings(time, table[f"v(fb_{name})"], mid)
-    current = table[f"i(vmeter_{name})"]
-    result = {"skew": [], "up": [], "down": [], "charge": [], "vcp": []}
-    for indices in steps:
-        if indices[-1] >= ref.size:
-            raise ValueError(f"{name}: {ref.size} REF edges, step needs edge {indices[-1]}")
-        edges = ref[indices]
-        skews = []
-        for edge in edges:
-            near = fb[np.abs(fb - edge) < period / 4]
-            if near.size != 1:
-                raise ValueError(f"{name}: {near.size} FB edges near REF at {edge * 1e9:.3f} ns")
-            skews.append(near[0] - edge)
-        result["skew"].append(np.mean(skews))
-        result["up"].append(np.mean(pulse_widths(time, table[f"v(up_{name})"], mid, edges, period)))
-        result["down"].append(np.mean(pulse_widths(time, table[f"v(dn_{name})"], mid, edges, period)))
-        result["charge"].append(np.mean(cycle_charge(time, current, edges, period)))
-        result["vcp"].append(np.interp(edges[-1], time, table[f"v(vcp_{name})"]))
-    spe = zero_crossing(result["skew"][:ZERO_STEPS], result["charge"][:ZERO_STEPS])
-    figures = split(result["up"], result["down"], result["charge"], result["skew"], spe)
-    figures["spe_ps"] = spe * 1e12
-    figures["vcp_v"] = float(np.mean(result["vcp"]))
+    if ref.size <= measured[-1]:
+        raise ValueError(f"{name}: {ref.size} REF edges, the last comparison needs edge {measured[-1]}")
+    edges = ref[measured]
+    fb = nearest_edges(crossings(time, table[f"v(fb_{name})"], mid), edges, period, f"{name} FB")
+    taps = {node: nearest_edges(crossings(time, table[f"v({node}_{name})"], mid), edges - period / 8,
+                                period, f"{name} {node}")
+            for node in ("t0", "t8")}
+    skews = fb - edges
+    up = pulse_widths(time, table[f"v(up_{name})"], mid, edges, period)
+    down = pulse_widths(time, table[f"v(dn_{name})"], mid, edges, period)
+    charges = cycle_charge(time, table[f"i(vmeter_{name})"], edges, period)
+    net, sink = currents
+    figures = static_error(up, down, charges, skews, net, sink)
+    figures["mismatch_pct"] = 100 * net / (sink + net / 2)
+    # FB's buffer with its MIM dummy against PH0's with the lane load: a lane buffer at tap 8
+    # would put its edge this much earlier than FB
+    figures["dummy_ps"] = float(np.mean((fb - taps["t8"]) - (edges - taps["t0"]))) * 1e12
+    figures["vcp_v"] = float(np.mean(np.interp(edges, time, table[f"v(vcp_{name})"])))
     return figures
 
 
@@ -213,26 +273,43 @@ def worst(figures):
     return max(figures, key=lambda name: abs(figures[name]["spe_ps"]))
 
 
+def operating_point(env, bands, lock):
+    """Window ends and the pumps' DC currents at each bias point, from one small deck."""
+    probes, alters, prints = probe_cards(bands, lock, env["vdd"])
+    deck = Template(OP_DECK.read_text()).substitute(
+        head=bench.deck_head(env, "pdcp operating point").split("\n", 1)[1], probes=probes,
+        margin=f"{WINDOW_MARGIN:g}", alters=alters, prints=prints)
+    log, seconds = bench.run_ngspice(deck, env["dir"], "pdcp_op")
+    low, high = window(log)
+    return (low, high), pump_currents(log, bands), seconds
+
+
 def main():
     env = bench.environment()
     period = 1 / FREQUENCY
-    points = bias_points(env["corner"])
+    bands, lock = bias_points(env["corner"])
     folder = env["dir"]
     folder.mkdir(parents=True, exist_ok=True)
-    text, steps, stop = stimulus(period, env["vdd"])
+    (low, high), currents, cpu = operating_point(env, bands, lock)
+    levels = {"bottom": low, "lock": lock, "top": high}
+
+    text, measured, stop = stimulus(period, env["vdd"])
     (folder / "stimulus.spice").write_text(text)
-    names = vectors(points)
+    names = vectors(bands)
     deck = Template(DECK.read_text()).substitute(
         head=bench.deck_head(env, "pdcp").split("\n", 1)[1], stimulus=folder / "stimulus.spice",
-        points=point_cards(points, env["vdd"]), vectors=" ".join(names),
-        step=f"{period / 50:.4e}", stop=f"{stop:.6e}")
+        points=point_cards(bands, levels, env["vdd"]), vectors=" ".join(names),
+        step=f"{period / 50:.4e}", tmax=f"{TMAX:.4e}", stop=f"{stop:.6e}")
     _, seconds = bench.run_ngspice(deck, folder, "pdcp")
+    cpu += seconds
 
     table = read_table(folder / "pdcp.txt")
     missing = [name for name in names if name not in table]
     if missing:
         raise bench.BenchError("pdcp.txt lacks " + ", ".join(missing))
-    figures = {name: measure_point(table, name, steps, period, env["vdd"]) for name in points}
+    figures = {name: measure_point(table, name, measured, period, env["vdd"], currents[name]) for name in bands}
+    bench.emit("window_low_v", low)
+    bench.emit("window_high_v", high)
     for name, values in figures.items():
         for key, value in values.items():
             stem, unit = key.rsplit("_", 1)
@@ -241,7 +318,7 @@ def main():
     bench.emit("spe_ps", kept["spe_ps"])
     bench.emit("reset_ps", kept["reset_ps"])
     bench.emit("mismatch_pct", kept["mismatch_pct"])
-    bench.emit("cpu_s", seconds)
+    bench.emit("cpu_s", cpu)
 
 
 if __name__ == "__main__":

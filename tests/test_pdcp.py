@@ -5,78 +5,129 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
-from pdcp import cycle_charge, pulse_widths, split, worst, zero_crossing  # noqa: E402
+from pdcp import (SKEWS, measure_point, cycle_charge, nearest_edges, pulse_widths, pwl_points, schedule,  # noqa: E402
+                  pump_currents, static_error, stimulus, window, worst)
 
 PS = 1e-12
 UA = 1e-6
+PERIOD = 1 / 600e6
 
 
-def steps(source=66 * UA, sink=64 * UA, overlap=400 * PS, stray=0.1e-15, path=-5 * PS,
-          skews=np.array([-20, -60, 20, -100, 60, 250, -40, -250]) * PS):
-    """UP and DN widths and net charge of an ideal PFD and pump at each skew."""
+def steps(source=66 * UA, sink=64 * UA, overlap=400 * PS, stray=0.1e-15, path=-5 * PS, skews=SKEWS):
+    """UP and DN widths, net charge and skew of an ideal PFD and pump at each step, and the
+    pump's DC mismatch and sink currents."""
     up = overlap + np.maximum(skews - path, 0)
     down = overlap + np.maximum(path - skews, 0)
-    return skews, up, down, source * up - sink * down + stray
+    return up, down, source * up - sink * down + stray, skews, source - sink, sink
 
 
-def test_zero_crossing_known_answer():
-    skews = np.array([-40, -80, 0]) * PS
-    assert zero_crossing(skews, 1e-6 * (skews + 25 * PS)) == pytest.approx(-25 * PS)
-
-
-def test_zero_crossing_step_order_does_not_matter():
-    skews = np.array([0, -80, -40, 40]) * PS
-    charges = 1e-6 * (skews + 25 * PS)
-    assert zero_crossing(skews[::-1], charges[::-1]) == pytest.approx(-25 * PS)
-
-
-def test_zero_crossing_outside_the_steps_fails():
-    skews = np.array([-40, -80, 0]) * PS
-    with pytest.raises(ValueError):
-        zero_crossing(skews, 1e-6 * (skews + 200 * PS))
-
-
-def test_zero_crossing_with_wrong_slope_fails():
-    skews = np.array([-40, -80, 0]) * PS
-    with pytest.raises(ValueError):
-        zero_crossing(skews, -1e-6 * (skews + 25 * PS))
-
-
-def test_split_recovers_the_pump_and_the_causes():
-    skews, up, down, charges = steps()
-    spe = zero_crossing(skews, charges)
-    figures = split(up, down, charges, skews, spe)
-    assert figures["source_ua"] == pytest.approx(66, rel=1e-6)
+def test_static_error_recovers_the_pump_and_the_causes():
+    figures = static_error(*steps())
     assert figures["sink_ua"] == pytest.approx(64, rel=1e-6)
-    assert figures["mismatch_pct"] == pytest.approx(100 * 2 / 65, rel=1e-6)
     assert figures["reset_ps"] == pytest.approx(400, rel=1e-6)
     assert figures["path_ps"] == pytest.approx(-5, abs=1e-6)
-    # 2 uA over 400 ps is 0.8 fC, 12.5 ps of the 64 uA sink, and 0.1 fC is 1.56 ps. The steps
-    # at -20 and +20 ps straddle the kink at the path skew, so interpolation is 0.1 ps off.
-    assert spe / PS == pytest.approx(-5 - 12.5 - 1.5625, abs=0.2)
+    # 2 uA over 400 ps is 0.8 fC, 12.5 ps of the 64 uA sink, and 0.1 fC is 1.56 ps
+    assert figures["equal_fc"] == pytest.approx(0.9, rel=1e-6)
+    assert figures["spe_ps"] == pytest.approx(-5 - 12.5 - 1.5625, abs=1e-6)
     assert figures["pump_ps"] == pytest.approx(-12.5, rel=1e-6)
-    assert figures["stray_ps"] == pytest.approx(-1.5625, abs=0.2)
-    assert figures["stray_fc"] == pytest.approx(0.1, abs=0.015)
+    assert figures["stray_ps"] == pytest.approx(-1.5625, rel=1e-6)
+    assert figures["stray_fc"] == pytest.approx(0.1, rel=1e-6)
 
 
-def test_split_swapped_currents_flip_the_pump_term():
-    skews, up, down, charges = steps(source=64 * UA, sink=66 * UA, stray=0.0)
-    figures = split(up, down, charges, skews, zero_crossing(skews, charges))
-    assert figures["mismatch_pct"] < 0
-    assert figures["pump_ps"] == pytest.approx(2 * 400 / 64, rel=1e-6)
-    assert figures["stray_ps"] == pytest.approx(0, abs=0.2)
+def test_static_error_in_any_step_order():
+    up, down, charges, skews, mismatch, sink = steps()
+    order = [2, 0, 1]
+    figures = static_error(up[order], down[order], charges[order], skews[order], mismatch, sink)
+    assert figures["spe_ps"] == pytest.approx(-19.0625, abs=1e-6)
 
 
-def test_split_with_negative_current_fails():
-    skews, up, down, charges = steps()
+def test_static_error_with_swapped_currents():
+    figures = static_error(*steps(source=64 * UA, sink=66 * UA, stray=1.5e-15))
+    assert figures["pump_ps"] == pytest.approx(2 * 400 / 66, rel=1e-6)
+    assert figures["stray_fc"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_static_error_on_the_up_side():
+    # -1.2 fC at equal widths puts the zero where UP is the wider pulse, at the 66 uA source
+    figures = static_error(*steps(stray=-2e-15))
+    assert figures["spe_ps"] == pytest.approx(-5 + 1.2e-15 / 66e-6 * 1e12, abs=1e-6)
+    assert figures["pump_ps"] == pytest.approx(-2 * 400 / 66, rel=1e-6)
+    assert figures["stray_fc"] == pytest.approx(-2, rel=1e-6)
+
+
+def test_static_error_with_detector_gain():
+    # UP minus DN growing 1.04 ps a ps of skew scales every term in skew
+    up, down, charges, skews, mismatch, sink = steps()
+    figures = static_error(up, down, charges, skews / 1.04, mismatch, sink)
+    assert figures["path_ps"] == pytest.approx(-5 / 1.04, abs=1e-6)
+    assert figures["spe_ps"] == pytest.approx(-19.0625 / 1.04, abs=1e-6)
+
+
+def test_static_error_with_bad_dc_currents_fails():
+    up, down, charges, skews, mismatch, sink = steps()
+    for bad in ((float("nan"), sink), (mismatch, float("nan")), (mismatch, 0.0), (-2 * sink, sink)):
+        with pytest.raises(ValueError):
+            static_error(up, down, charges, skews, *bad)
+
+
+def test_static_error_with_negative_current_fails():
+    up, down, charges, skews, mismatch, sink = steps()
     with pytest.raises(ValueError):
-        split(up, down, -charges, skews, -20 * PS)
+        static_error(up, down, -charges, skews, mismatch, sink)
 
 
-def test_split_needs_four_steps():
-    skews, up, down, charges = steps(skews=np.array([-20, 20, 60]) * PS)
+def test_static_error_needs_two_dn_side_cycles():
     with pytest.raises(ValueError):
-        split(up, down, charges, skews, -20 * PS)
+        static_error(*steps(skews=np.array([-60, 20, 60]) * PS))
+    up, down, charges, skews, mismatch, sink = steps()
+    with pytest.raises(ValueError):
+        static_error(up, down, charges[:2], skews, mismatch, sink)
+    with pytest.raises(ValueError):
+        static_error(*steps(skews=np.array([-60, -60, 60]) * PS))
+
+
+def waveform(time, rises, falls, edge=20 * PS, high=1.2):
+    """Pulses with linear edges, crossing high/2 at the given times."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        value = np.maximum(value, high * np.clip(np.minimum((time - rise) / edge, (fall - time) / edge) + 0.5, 0, 1))
+    return value
+
+
+def point_table(stray=1e-15, fb_buffer=83 * PS, armed=True):
+    """An ideal detector and pump at the bench's skews: equal currents, 300 ps of reset overlap."""
+    time = np.arange(0, 5.5e-9, 1 * PS)
+    ref = 0.5e-9 + np.arange(SKEWS.size) * PERIOD + 80 * PS
+    fb = ref + SKEWS
+    up_rise, dn_rise = ref + 100 * PS, fb + 100 * PS
+    reset = np.maximum(up_rise, dn_rise) + 300 * PS
+    current = 50 * UA * (waveform(time, up_rise, reset, high=1) - waveform(time, dn_rise, reset, high=1))
+    for edge in reset:
+        current += stray / (50 * PS) * ((time > edge) & (time < edge + 50 * PS))
+    table = {"time": time, "v(ref_lock)": waveform(time, ref, ref + PERIOD / 2),
+             "v(fb_lock)": waveform(time, fb, fb + PERIOD / 2),
+             "v(t0_lock)": waveform(time, ref - 80 * PS, ref + PERIOD / 2, edge=200 * PS),
+             "v(t8_lock)": waveform(time, fb - fb_buffer, fb + PERIOD / 2, edge=200 * PS),
+             "v(up_lock)": waveform(time, up_rise, reset), "v(dn_lock)": waveform(time, dn_rise, reset),
+             "v(vcp_lock)": np.full_like(time, 0.55), "i(vmeter_lock)": current,
+             "v(xlock.xpd.arm)": np.full_like(time, 1.2 if armed else 0.0)}
+    return table
+
+
+def test_measure_point_known_answer():
+    figures = measure_point(point_table(), "lock", [1, 2], PERIOD, 1.2, (0.0, 50 * UA))
+    # 1 fC at equal widths on a 50 uA sink is 20 ps with FB early
+    assert figures["spe_ps"] == pytest.approx(-20, abs=0.3)
+    assert figures["path_ps"] == pytest.approx(0, abs=0.3)
+    assert figures["reset_ps"] == pytest.approx(300, abs=0.5)
+    assert figures["sink_ua"] == pytest.approx(50, rel=0.01)
+    assert figures["dummy_ps"] == pytest.approx(3, abs=0.3)
+    assert figures["mismatch_pct"] == 0
+
+
+def test_measure_point_needs_an_armed_detector():
+    with pytest.raises(ValueError):
+        measure_point(point_table(armed=False), "lock", [1, 2], PERIOD, 1.2, (0.0, 50 * UA))
 
 
 def test_worst_point_in_either_order():
@@ -91,8 +142,7 @@ def test_worst_point_in_either_order():
 def test_cycle_charge_of_a_constant_current():
     time = np.linspace(0, 10e-9, 10001)
     current = np.full_like(time, 2 * UA)
-    period = 1e-9
-    charge = cycle_charge(time, current, [3e-9, 5e-9], period)
+    charge = cycle_charge(time, current, [3e-9, 5e-9], 1e-9)
     assert charge == pytest.approx([2e-15, 2e-15], rel=1e-6)
 
 
@@ -100,6 +150,12 @@ def test_cycle_charge_keeps_the_sign():
     time = np.linspace(0, 10e-9, 10001)
     current = np.where((time > 3e-9) & (time < 3.4e-9), -10 * UA, 0.0)
     assert cycle_charge(time, current, [3e-9], 1e-9)[0] == pytest.approx(-4e-15, rel=1e-2)
+
+
+def test_cycle_past_the_end_of_the_run_fails():
+    time = np.linspace(0, 10e-9, 10001)
+    with pytest.raises(ValueError):
+        cycle_charge(time, np.zeros_like(time), [9.5e-9], 1e-9)
 
 
 def test_pulse_widths_known_answer():
@@ -114,3 +170,58 @@ def test_pulse_missing_near_an_edge_fails():
     value = np.where((time > 2e-9) & (time < 2.4e-9), 1.2, 0.0)
     with pytest.raises(ValueError):
         pulse_widths(time, value, 0.6, [6e-9], 1e-9)
+
+
+def test_nearest_edges_pairs_and_fails_when_missing():
+    edges = np.array([1.0e-9, 2.7e-9, 4.3e-9])
+    assert nearest_edges(edges, [2.6e-9, 4.4e-9], 1e-9, "FB") == pytest.approx([2.7e-9, 4.3e-9])
+    with pytest.raises(ValueError):
+        nearest_edges(edges, [6e-9], 1e-9, "FB")
+
+
+def test_schedule_places_fb_at_each_skew():
+    ref, fb, measured = schedule(PERIOD)
+    assert np.diff(ref) == pytest.approx(np.full(ref.size - 1, PERIOD))
+    assert fb - ref == pytest.approx(SKEWS)
+    assert measured == list(range(1, SKEWS.size))
+
+
+def test_stimulus_keeps_every_pulse():
+    text, measured, stop = stimulus(PERIOD, 1.2)
+    ref, fb, _ = schedule(PERIOD)
+    tap8 = text.split("vt8")[1]
+    assert tap8.count("+ ") == 1 + 4 * fb.size + 1
+    assert stop > ref[measured[-1]] + 0.75 * PERIOD
+
+
+def test_charge_comes_in_on_the_dn_side():
+    # every measured skew must leave DN the wider pulse, where the zero lies, and two differ
+    _, _, measured = schedule(PERIOD)
+    assert np.all(SKEWS[measured] < -10 * PS)
+    assert np.ptp(SKEWS[measured]) > 40 * PS
+
+
+def test_pwl_points_known_answer_and_overlap():
+    points = pwl_points([(1e-9, 2e-9)], 0.2e-9, 1.2)
+    assert np.array(points) == pytest.approx(np.array([(0, 0), (0.9e-9, 0), (1.1e-9, 1.2), (1.9e-9, 1.2), (2.1e-9, 0)]))
+    with pytest.raises(ValueError):
+        pwl_points([(1e-9, 2e-9), (2.05e-9, 3e-9)], 0.2e-9, 1.2)
+
+
+def test_pump_currents_from_the_log():
+    log = "pdcp_pump lock 1.5e-07 4.9e-05\npdcp_pump top -2e-07 9.5e-05\n"
+    currents = pump_currents(log, ["top", "lock"])
+    assert currents == {"top": (-2e-07, 9.5e-05), "lock": (1.5e-07, 4.9e-05)}
+    for bad in ("pdcp_pump lock 1.5e-07 4.9e-05\n", log + "pdcp_pump lock 1e-07 4e-05\n",
+                log.replace("9.5e-05", "-9.5e-05"), log.replace("-2e-07", "2e-04")):
+        with pytest.raises(ValueError):
+            pump_currents(bad, ["top", "lock"])
+
+
+def test_window_from_the_log():
+    log = "Circuit: pdcp\npdcp_window 0.5123 0.6841\nNo. of Data Rows : 10\n"
+    assert window(log) == pytest.approx((0.5123, 0.6841))
+    for bad in ("no window here\n", "pdcp_window 0.68 0.51\n", "pdcp_window 0.51 nan?\n",
+                "pdcp_window 0.5 0.6\npdcp_window 0.5 0.6\n"):
+        with pytest.raises(ValueError):
+            window(bad)
