@@ -37,18 +37,13 @@ TMAX = 1 / FREQUENCY / 100
 
 
 def pwl_points(pulses, ramp, high):
-    """PWL corners of a pulse train; a pulse that rises at or before 0 starts high, and pulses that overlap fail."""
-    pulses = sorted(pulses)
-    points = [(0.0, high if pulses and pulses[0][0] <= 0 else 0.0)]
+    """PWL corners of a pulse train; pulses that overlap fail."""
+    points = [(0.0, 0.0)]
     last = 0.0
-    for rise, fall in pulses:
-        if rise > 0:
-            if rise - ramp / 2 <= last or fall - rise < ramp:
-                raise ValueError(f"pulse at {rise * 1e9:.3f} ns overlaps the one before or is too short")
-            points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, high)]
-        elif fall < ramp / 2:
-            raise ValueError("a pulse high at the start must fall after half a ramp")
-        points += [(fall - ramp / 2, high), (fall + ramp / 2, 0.0)]
+    for rise, fall in sorted(pulses):
+        if rise - ramp / 2 <= last or fall - rise < ramp:
+            raise ValueError(f"pulse at {rise * 1e9:.3f} ns overlaps the one before or is too short")
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, high), (fall - ramp / 2, high), (fall + ramp / 2, 0.0)]
         last = fall + ramp / 2
     return points
 
@@ -89,9 +84,13 @@ def band_cards(name, band, vdd):
 
 
 def point_cards(bands, levels, vdd):
-    """One detector and pump at each bias point. The storage nodes of the kit's flop and latch
-    behind ARM and the start latch are held high at the operating point; the bench checks that
-    ARM stays high, so a renamed node fails the run."""
+    """One detector and pump at each bias point.
+
+    The storage nodes of the kit's flop and latch behind ARM and the start latch are held high
+    at the operating point, and those of the UP and DN flops low: left alone, a sample under
+    mismatch can start with UP or DN set. The bench checks ARM, UP and DN, so a renamed node
+    fails the run.
+    """
     cards = []
     for name, band in bands.items():
         cards += band_cards(name, band, vdd)
@@ -100,12 +99,17 @@ def point_cards(bands, levels, vdd):
                   f"vmeter_{name} pump_{name} vcp_{name} 0",
                   f".ic v(vcp_{name})={levels[name]:.4f} v(vctrl_{name})={levels[name]:.4f}",
                   f".ic v(x{name}.xpd.xarm.net5)={vdd:.4g} v(x{name}.xpd.xens.qint)={vdd:.4g}",
+                  f".ic v(x{name}.xpd.xup.net5)=0 v(x{name}.xpd.xdn.net5)=0",
                   ""]
     return "\n".join(cards)
 
 
 def probe_cards(bands, lock, vdd):
-    """Two pumps at each bias point, with their own rbias, and the control lines that set and read them."""
+    """Two pumps at each bias point, with their own rbias, and the control lines that set and read them.
+
+    Every pump starts at the lock level; the deck then moves the bottom and top ones to the
+    window's ends, which it holds in ngspice variables named after those points.
+    """
     cards, alters, prints = [], [], []
     for name, band in bands.items():
         cards += band_cards(name, band, vdd)
@@ -244,6 +248,8 @@ def measure_point(table, name, measured, period, vdd, currents):
     mid = vdd / 2
     if np.min(table[f"v(x{name}.xpd.arm)"]) < 0.9 * vdd:
         raise ValueError(f"{name}: the detector was not armed throughout the run")
+    if max(table[f"v(up_{name})"][0], table[f"v(dn_{name})"][0]) > 0.1 * vdd:
+        raise ValueError(f"{name}: UP or DN is set at the start of the run")
     ref = crossings(time, table[f"v(ref_{name})"], mid)
     if ref.size <= measured[-1]:
         raise ValueError(f"{name}: {ref.size} REF edges, the last comparison needs edge {measured[-1]}")

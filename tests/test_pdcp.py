@@ -94,7 +94,7 @@ def waveform(time, rises, falls, edge=20 * PS, high=1.2):
     return value
 
 
-def point_table(stray=1e-15, fb_buffer=83 * PS, armed=True):
+def point_table(stray=1e-15, fb_buffer=83 * PS, armed=True, dn_at_start=False):
     """An ideal detector and pump at the bench's skews: equal currents, 300 ps of reset overlap."""
     time = np.arange(0, 5.5e-9, 1 * PS)
     ref = 0.5e-9 + np.arange(SKEWS.size) * PERIOD + 80 * PS
@@ -108,7 +108,8 @@ def point_table(stray=1e-15, fb_buffer=83 * PS, armed=True):
              "v(fb_lock)": waveform(time, fb, fb + PERIOD / 2),
              "v(t0_lock)": waveform(time, ref - 80 * PS, ref + PERIOD / 2, edge=200 * PS),
              "v(t8_lock)": waveform(time, fb - fb_buffer, fb + PERIOD / 2, edge=200 * PS),
-             "v(up_lock)": waveform(time, up_rise, reset), "v(dn_lock)": waveform(time, dn_rise, reset),
+             "v(up_lock)": waveform(time, up_rise, reset),
+             "v(dn_lock)": waveform(time, np.append(dn_rise, -1e-9), np.append(reset, 0.2e-9 if dn_at_start else -1e-9)),
              "v(vcp_lock)": np.full_like(time, 0.55), "i(vmeter_lock)": current,
              "v(xlock.xpd.arm)": np.full_like(time, 1.2 if armed else 0.0)}
     return table
@@ -128,6 +129,11 @@ def test_measure_point_known_answer():
 def test_measure_point_needs_an_armed_detector():
     with pytest.raises(ValueError):
         measure_point(point_table(armed=False), "lock", [1, 2], PERIOD, 1.2, (0.0, 50 * UA))
+
+
+def test_measure_point_fails_with_dn_set_at_the_start():
+    with pytest.raises(ValueError):
+        measure_point(point_table(dn_at_start=True), "lock", [1, 2], PERIOD, 1.2, (0.0, 50 * UA))
 
 
 def test_worst_point_in_either_order():
