@@ -27,7 +27,9 @@ WINDOW_MARGIN = 0.015
 # The detector starts armed: the operating point holds ARM and the start latch high with EN
 # high, as they stay in lock. Arming it by an FB edge would take a DN pulse as long as the ARM
 # latency, which upsets the pump's trim loop for 20 ns and more. Each skew then runs one cycle,
-# with DN the wider pulse, where the zero lies. The first cycle is not measured.
+# near the zero and with DN the wider pulse at nominal devices; under mismatch the detector path
+# skew can put UP the wider, which the fit allows. Skews further out moved the path skew by
+# 1 ps. The first cycle is not measured.
 SKEWS = np.array([-50, -20, -80]) * 1e-12
 WARM_CYCLES = 1
 LEAD = 0.5e-9
@@ -205,16 +207,16 @@ def nearest_edges(edges, targets, period, name):
 
 
 def static_error(up_widths, down_widths, charges, skews, mismatch, sink_dc):
-    """Static error and its causes from a few cycles with DN the wider pulse.
+    """Static error and its causes from a few cycles at known skews.
 
-    On that side the charge per cycle is a straight line in UP minus DN width, whose slope is
-    the sink current and whose value at equal widths is the charge that the pump delivers with
-    UP and DN of equal width. The zero of the line, moved into skew through the fitted width
-    difference against skew, is the static error; where the zero lies on the UP side the source
-    current, the sink's scaled by the DC ratio, is used. The detector path skew is the skew of
-    equal widths. Of the charge at equal widths, the DC source minus sink current (mismatch) on
-    the reset overlap is the pump term, and what is left is stray charge: injection and charge
-    sharing at the switches, the idle node and coupling.
+    The charge per cycle is a straight line in UP minus DN width on each side of equal widths,
+    with the sink current as its slope where DN is the wider pulse and the source current where
+    UP is. The source is taken as the sink scaled by the DC ratio, so that a fit of the charge at
+    equal widths and the sink current holds whichever side each cycle falls on. The zero of that
+    line, moved into skew through the fitted width difference against skew, is the static error.
+    The detector path skew is the skew of equal widths. Of the charge at equal widths, the DC
+    source minus sink current (mismatch) on the reset overlap is the pump term, and what is left
+    is stray charge: injection and charge sharing at the switches, the idle node and coupling.
     """
     up_widths, down_widths = np.asarray(up_widths, float), np.asarray(down_widths, float)
     charges, skews = np.asarray(charges, float), np.asarray(skews, float)
@@ -222,18 +224,19 @@ def static_error(up_widths, down_widths, charges, skews, mismatch, sink_dc):
         raise ValueError("widths, charges and skews differ in length")
     if not (np.isfinite(mismatch) and np.isfinite(sink_dc) and sink_dc > abs(mismatch)):
         raise ValueError("DC pump currents are not plausible")
+    ratio = (sink_dc + mismatch) / sink_dc
     difference = up_widths - down_widths
-    sink_side = difference < 0
-    if np.count_nonzero(sink_side) < 2 or np.ptp(difference[sink_side]) <= 0:
-        raise ValueError("the fit needs two cycles of different width with DN the wider pulse")
-    sink, equal = np.polyfit(difference[sink_side], charges[sink_side], 1)
+    weighted = np.where(difference < 0, difference, ratio * difference)
+    if weighted.size < 2 or np.ptp(weighted) <= 0:
+        raise ValueError("the fit needs two cycles of different width")
+    sink, equal = np.polyfit(weighted, charges, 1)
     if not np.isfinite(sink) or sink <= 0:
-        raise ValueError("sink current from the skew steps is not positive")
+        raise ValueError("pump current from the skew steps is not positive")
     gain, offset = np.polyfit(skews, difference, 1)
     if gain <= 0:
         raise ValueError("UP minus DN width falls as FB gets later")
     path = -offset / gain
-    side = sink if equal > 0 else sink * (sink_dc + mismatch) / sink_dc
+    side = sink if equal > 0 else sink * ratio
     overlap = float(np.mean(np.minimum(up_widths, down_widths)))
     spe = path - equal / side / gain
     pump = -mismatch * overlap / side / gain

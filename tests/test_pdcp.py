@@ -76,14 +76,22 @@ def test_static_error_with_negative_current_fails():
         static_error(up, down, -charges, skews, mismatch, sink)
 
 
-def test_static_error_needs_two_dn_side_cycles():
-    with pytest.raises(ValueError):
-        static_error(*steps(skews=np.array([-60, 20, 60]) * PS))
+def test_static_error_with_cycles_on_both_sides():
+    # a path skew of -30 ps puts the -20 ps cycle on the UP side
+    figures = static_error(*steps(path=-30 * PS, skews=np.array([-80, -20]) * PS))
+    assert figures["path_ps"] == pytest.approx(-30, abs=1e-6)
+    assert figures["spe_ps"] == pytest.approx(-30 - 0.9e-15 / 64e-6 * 1e12, abs=1e-6)
+    assert figures["sink_ua"] == pytest.approx(64, rel=1e-6)
+
+
+def test_static_error_needs_two_different_cycles():
     up, down, charges, skews, mismatch, sink = steps()
     with pytest.raises(ValueError):
         static_error(up, down, charges[:2], skews, mismatch, sink)
     with pytest.raises(ValueError):
-        static_error(*steps(skews=np.array([-60, -60, 60]) * PS))
+        static_error(*steps(skews=np.array([-60, -60]) * PS))
+    with pytest.raises(ValueError):
+        static_error(up[:1], down[:1], charges[:1], skews[:1], mismatch, sink)
 
 
 def waveform(time, rises, falls, edge=20 * PS, high=1.2):
@@ -200,8 +208,7 @@ def test_stimulus_keeps_every_pulse():
     assert stop > ref[measured[-1]] + 0.75 * PERIOD
 
 
-def test_charge_comes_in_on_the_dn_side():
-    # every measured skew must leave DN the wider pulse, where the zero lies, and two differ
+def test_measured_skews_are_early_and_apart():
     _, _, measured = schedule(PERIOD)
     assert np.all(SKEWS[measured] < -10 * PS)
     assert np.ptp(SKEWS[measured]) > 40 * PS
