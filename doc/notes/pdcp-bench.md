@@ -23,16 +23,18 @@ The same deck also holds two pumps at each point with VCP held by a source, one 
 both on and one with DN alone, which give the DC source minus sink current and the sink current.
 
 The detector starts armed. An .ic holds the storage nodes of scpd's ARM flop and start latch high
-at the operating point with EN high, as they are in lock, and the bench fails if ARM ever drops.
-FB is then skewed by -50, -20 and -80 ps against PH0, one cycle each, and the last two cycles are
-measured. The tap sources have 470 ps edges (about 280 ps from 20 to 80%, as in the line).
+at the operating point with EN high, as they are in lock, and those of the UP and DN flops low.
+The bench fails if ARM ever drops or if UP or DN is set at the start. FB is then skewed by -50,
+-20 and -80 ps against PH0, one cycle each, and the last two cycles are measured. The tap sources
+have 470 ps edges (about 280 ps from 20 to 80%, as in the line).
 
 ## Figures
 
 For each measured cycle the bench takes the skew FB - PH0 at the buffer outputs, the UP and DN
-widths at VDD/2 and the charge into VCP over one period. With DN the wider pulse the charge is a
-straight line in UP minus DN width. Its slope is the sink current, and its value at equal widths
-is the charge the pump delivers when UP and DN are equally wide. The static error `spe_ps` is
+widths at VDD/2 and the charge into VCP over one period. The charge is a straight line in UP
+minus DN width, whose slope is the sink current where DN is the wider pulse and the source
+current where UP is (taken as the sink's times the DC ratio). Its value at equal widths is the
+charge the pump delivers when UP and DN are equally wide. The static error `spe_ps` is
 the skew where that line crosses zero, with the sign of loop.spe_ps (negative with FB early),
 and the worst of the three points is kept. `reset_ps` (the reset overlap, the narrower pulse) and
 `mismatch_pct` (DC source minus sink over their mean) of that point are printed beside it.
@@ -83,5 +85,13 @@ pause (tt, nominal devices, schematic), the bench agrees within 1.6 ps at every 
 | lock | -22.0 ps | -21.3 ps |
 | top | -17.1 ps | -15.7 ps |
 
-A sample now takes 34 to 36 CPU-s at each corner (nominal devices, with four to six other
+A sample now takes 34 to 38 CPU-s at each corner (nominal devices, with four to six other
 ngspice runs on the machine).
+
+## Found under mismatch
+
+Two faults showed only in mismatch samples. Without the .ic on the UP and DN flops, the operating
+point of some samples left one of them set, so the run began with a 1 ns pulse that moved VCP and
+the trim loop, and the bottom point read up to -165 ps with a sink current of 54 uA in band 11.
+And the detector path skew reaches -22 ps in some samples, which put UP the wider pulse at the
+-20 ps step and stopped the fit; the fit now takes cycles on either side.
