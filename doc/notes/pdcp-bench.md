@@ -58,8 +58,8 @@ the zero lies on the UP side, to scale the sink current to the source.
 
 ## Where the time went
 
-The earlier version took 294 CPU-s at tt (nominal devices, six other ngspice runs on the
-machine), 180 CPU-s alone. A single copy of its deck took 100 CPU-s for 57 ns: 3767 accepted
+The earlier version took 294 CPU-s at tt here (nominal devices, six other ngspice runs on the
+machine), against about 180 CPU-s alone in earlier runs. A single copy of its deck took 100 CPU-s for 57 ns: 3767 accepted
 steps, 15701 Newton iterations, and 110 of its 120 s went to device evaluation. The PSP models
 cost about 27 ms an iteration for the three copies, so the number of iterations is what counts.
 

@@ -82,17 +82,19 @@ early. The what-if runs below support this, since shortening the sink's gap cuts
 These are what-if runs of the same bench on scratch copies of the cp netlist (tt and ss_hot,
 nominal devices, schematic). The committed cells are unchanged.
 
-| change in cp | worst at tt | worst at ss_hot | note |
-|---|---|---|---|
-| none | -28.2 ps | -49.9 ps | |
-| MUP, MUPI 1 um (from 2 um) | +42.7 ps (top) | not run | the source runs out of headroom at the window's top |
-| MUP, MUPI 1.5 um | -26.8 ps | not run | |
-| MDN, MDNI 2 um (from 1 um) | -13.1 ps | -29.6 ps | most of the gain is a DC mismatch of -1 to -3.4%, because the replica's MRD was left at 0.3 um |
-| MDN, MDNI 3 um, MRD 0.75 um | -13.8 ps | -24.4 ps | stray term -12.5 to -17.0 ps at tt, -18.8 to -22.5 ps at ss_hot; DC mismatch -0.3 to -1.4% |
+| change in cp | worst at tt | worst at ss_hot | worst at ff_cold | note |
+|---|---|---|---|---|
+| none | -28.2 ps | -49.9 ps | -23.2 ps | |
+| MUP, MUPI 1 um (from 2 um) | +42.7 ps (top) | not run | not run | the source runs out of headroom at the window's top |
+| MUP, MUPI 1.5 um | -26.8 ps | not run | not run | |
+| MDN, MDNI 2 um (from 1 um) | -13.1 ps | -29.6 ps | not run | most of the gain is a DC mismatch of -1 to -3.4%, because the replica's MRD was left at 0.3 um |
+| MDN, MDNI 3 um, MRD 0.75 um | -13.8 ps | -24.4 ps | -12.1 ps | stray term -10 to -23 ps; DC mismatch -0.1 to -1.8% |
+| MDN, MDNI 4 um, MRD 1 um | not run | -18.3 ps | not run | bottom -14.2 ps, top -15.8 ps |
 
 Wider sink switches need less gate overdrive, which shortens the sink's gap, and scaling the
-replica's sink switch with them keeps the trim loop matched. This halves the error but does not
-reach 10 ps. Removing the gap itself would: the steering pairs should overlap (make before
+replica's sink switch with them keeps the trim loop matched. At 3 um the error falls by about
+half at every corner, and at 4 um ss_hot falls from -49.9 to -18.3 ps, but neither reaches 10 ps.
+The wider switches also load DN and DNB more, which these runs include. Removing the gap itself would: the steering pairs should overlap (make before
 break), for example by driving each pair from gate levels that cross where both switches
 conduct, or by a small delay on the turn-off edge of the sink pair. That is a change to cp and to
 scpd's output stage and has not been tried.
