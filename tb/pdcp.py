@@ -18,7 +18,7 @@ FREQUENCY = 600e6
 RAMP = 470e-12
 
 # VCTRL and band where the loop locks at 600 MHz (loop bench, nominal devices). Finding it here
-# would need the line at 600 MHz in every sample, which costs more than this whole bench.
+# would add a line transient at 600 MHz to every sample, so it is kept by hand.
 LOCK = {"tt": (0.543, "00"), "ss_hot": (0.621, "00"), "ff_cold": (0.567, "01")}
 
 # vwin's offset budget: its trips are taken this far inside the reference levels

@@ -17,8 +17,8 @@ on FB), scpd, cp, lf and rbias, each biased at its own point:
 
 The operating-point deck reads vwin's two reference levels at the corner (and in the sample),
 and the 15 mV is vwin's offset budget, as in the tuning bench. The lock point is a table in
-tb/pdcp.py (0.543, 0.621 and 0.567 V), because finding it needs the line at 600 MHz, which
-costs more than this whole bench. It has to be updated by hand when the line or rbias changes.
+tb/pdcp.py (0.543, 0.621 and 0.567 V), because finding it would add a line transient at
+600 MHz to every sample. It has to be updated by hand when the line or rbias changes.
 The same deck also holds two pumps at each point with VCP held by a source, one with UP and DN
 both on and one with DN alone, which give the DC source minus sink current and the sink current.
 
@@ -59,8 +59,9 @@ the zero lies on the UP side, to scale the sink current to the source.
 ## Where the time went
 
 The earlier version took 294 CPU-s at tt here (nominal devices, six other ngspice runs on the
-machine), against about 180 CPU-s alone in earlier runs. A single copy of its deck took 100 CPU-s for 57 ns: 3767 accepted
-steps, 15701 Newton iterations, and 110 of its 120 s went to device evaluation. The PSP models
+machine), against about 180 CPU-s alone in earlier runs. A single copy of its deck took 100
+CPU-s for 57 ns: 3767 accepted steps, 15701 Newton iterations, and 110 of its 120 s went to
+device evaluation. The PSP models
 cost about 27 ms an iteration for the three copies, so the number of iterations is what counts.
 
 | change | effect |
@@ -72,9 +73,9 @@ cost about 27 ms an iteration for the three copies, so the number of iterations 
 | vwin and the DC pumps in a separate operating-point deck | about 3 to 5 CPU-s, none of it in the transient |
 
 Two things did not pay. A 20 ns pause after an arming edge with a coarse step let the trim loop
-settle, but the result still moved by up to 2.4 ps between a 10 and a 20 ns pause. A grid of breakpoints
-every T/50 through the measured cycles more than doubled the steps, because ngspice cuts its step to a
-tenth of the gap after each breakpoint.
+settle, but the result still moved by up to 2.4 ps between a 10 and a 20 ns pause. A grid of
+breakpoints every T/50 through the measured cycles more than doubled the steps, because ngspice
+cuts its step to a tenth of the gap after each breakpoint.
 
 Against a reference run with steps of T/100 throughout and an arming edge followed by a 20 ns
 pause (tt, nominal devices, schematic), the bench agrees within 1.6 ps at every point:

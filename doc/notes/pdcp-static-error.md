@@ -53,8 +53,9 @@ schematic, the worst of the three points in each sample):
 The samples ran three at a time with 9 to 12 ngspice runs on the machine in all.
 
 The row (within 40 ps, mean +- 3 sigma) is missed at every corner, and so is its stretch. The
-spread alone uses up the row: 3 sigma is 30 ps at ff_cold, 39 ps at tt and 54 ps at ss_hot. The spread has three parts of similar size: the detector path skew (scpd's REF and FB
-flops and their output stages), the pump's DC mismatch on the long reset overlap (each 1% is 3.6
+spread alone uses up the row: 3 sigma is 30 ps at ff_cold, 39 ps at tt and 54 ps at ss_hot.
+The spread comes from three sources: the detector path skew (scpd's REF and FB flops and their
+output stages), the pump's DC mismatch on the long reset overlap (each 1% is 3.6
 ps at tt and 5.1 ps at ss_hot), and the stray charge. The DC pumps are other devices than the
 transient's, so the split of a single sample is only indicative; the path skew comes from the
 same copy. Keeping the worst of three independent copies also widens the spread over that of one
@@ -79,8 +80,8 @@ early. The what-if runs below support this, since shortening the sink's gap cuts
 
 ## What a cell change would give
 
-These are what-if runs of the same bench on scratch copies of the cp netlist (tt and ss_hot,
-nominal devices, schematic). The committed cells are unchanged.
+These are what-if runs of the same bench on scratch copies of the cp netlist (nominal devices,
+schematic). The committed cells are unchanged.
 
 | change in cp | worst at tt | worst at ss_hot | worst at ff_cold | note |
 |---|---|---|---|---|
@@ -94,7 +95,9 @@ nominal devices, schematic). The committed cells are unchanged.
 Wider sink switches need less gate overdrive, which shortens the sink's gap, and scaling the
 replica's sink switch with them keeps the trim loop matched. At 3 um the error falls by about
 half at every corner, and at 4 um ss_hot falls from -49.9 to -18.3 ps, but neither reaches 10 ps.
-The wider switches also load DN and DNB more, which these runs include. Removing the gap itself would: the steering pairs should overlap (make before
-break), for example by driving each pair from gate levels that cross where both switches
-conduct, or by a small delay on the turn-off edge of the sink pair. That is a change to cp and to
-scpd's output stage and has not been tried.
+The wider switches also load DN and DNB more, which these runs include. Removing the gap itself
+is the change we expect to reach 10 ps: the steering pairs should overlap (make before break),
+for example by driving each pair from gate levels that cross where both switches conduct, or by
+a small delay on the turn-off edge of the sink pair. That is a change to cp and to scpd's output
+stage and has not been tried. Either way the spread under mismatch must fall as well before the
+row can be met.
