@@ -10,8 +10,9 @@ Normal start
 ------------
 
 RSTB low resets div4 and the logic. PRE holds VCTRL at its precharge level, just above the window (minimum delay)
-and EN is low. The search then starts at the fastest band (BAND = 0). For each band we
-release PRE and set EN. The detector's start control waits for the first FB edge after EN,
+and EN is low. The search then starts at the fastest band (BAND = 0). For each band PRE is
+held for 8 CK4 cycles (53 ns at 600 MHz, 107 ns at 300 MHz), over eight time constants of the
+precharge path at every corner, and we then release PRE and set EN. The detector's start control waits for the first FB edge after EN,
 so its first comparison pairs that edge with the next reference edge and the delay can only
 grow toward one period.
 
@@ -79,4 +80,5 @@ Checks that the logic bench must hold
   40 ps and VCTRL is inside the window, once the settling after each step has passed (LONG
   and SHORT trip near 0.87 and 1.13 T, so LOCK is a coarse flag), and the loop relocks after
   each large step.
-- PRE is held for at least four time constants of the precharge path at the fastest CK4.
+- PRE is held for at least four time constants of the precharge path at the fastest CK4, and
+  VCTRL is within 20 mV of its precharge level when PRE falls.

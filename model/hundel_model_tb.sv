@@ -36,7 +36,7 @@ module hundel_model_tb;
       pre = 0;
       en = 1;
     end else begin
-      release_time = first_edge + period * ($ceil(1e3 * precharge_ns / period) + phase / 8.0);
+      release_time = first_edge + period * ($ceil(1e3 * precharge_ns / period - 1e-6) + phase / 8.0);
     end
     $display("period %0.4f", period);
     $display("release %0.4f", release_time);

@@ -6,7 +6,7 @@
 // is not on its way to lock is FAIL. LOCK needs 8 good cycles in a row and drops after 2 bad
 // ones, after which the whole search starts again from the fastest band.
 module hundel_ctrl #(
-  parameter int PRE_CYCLES  = 20,  // 133 ns at 150 MHz, over four precharge time constants at every corner
+  parameter int PRE_CYCLES  = 8,   // 53 ns at 150 MHz, over eight precharge time constants at every corner
   parameter int BAND_CYCLES = 16,
   parameter int LOCK_CYCLES = 8,
   parameter int LOSS_CYCLES = 2

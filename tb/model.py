@@ -803,7 +803,19 @@ def step_response(params, folder, frequency_mhz, band, vctrl, step_ps, cycles=ST
 
 # figures
 
-def lock_runs(model, values, ranges, precharge_ns):
+def logic_precharge_cycles(path=ROOT / "rtl/hundel_ctrl.sv"):
+    """Reference cycles of the logic's precharge, four for each CK4 cycle of PRE_CYCLES."""
+    found = re.findall(r"parameter\s+int\s+PRE_CYCLES\s*=\s*(\d+)", Path(path).read_text())
+    if len(found) != 1 or int(found[0]) < 1:
+        raise ValueError(f"{path}: no single PRE_CYCLES parameter")
+    return 4 * int(found[0])
+
+
+def precharge_time_ns(frequency_mhz, cycles):
+    return 1e3 * cycles / frequency_mhz
+
+
+def lock_runs(model, values, ranges, precharge_cycles):
     results = []
     for frequency in FREQUENCIES_MHZ:
         band = chosen_band(frequency, ranges)
@@ -811,7 +823,7 @@ def lock_runs(model, values, ranges, precharge_ns):
             raise bench.BenchError(f"{frequency:g} MHz lies in no band's window at this corner")
         for phase in PHASES:
             record = model.run(freq_mhz=frequency, band=band, phase=phase, cycles=RUN_CYCLES,
-                               precharge_ns=f"{precharge_ns:.3f}")
+                               precharge_ns=f"{precharge_time_ns(frequency, precharge_cycles):.3f}")
             error, periods = run_errors(record)
             cycles, whole, _ = settling(error, periods, record["period"])
             results.append(dict(frequency=frequency, band=band, phase=phase, cycles=cycles, periods=whole,
@@ -820,7 +832,7 @@ def lock_runs(model, values, ranges, precharge_ns):
     return results
 
 
-def harmonic_runs(model, values, precharge_ns):
+def harmonic_runs(model, values, precharge_cycles):
     """Runs from the shortest start (VCTRL at VDD) and the precharge start in every band under one period."""
     grid, delays = table_from_parameters(values)
     results = []
@@ -835,7 +847,7 @@ def harmonic_runs(model, values, precharge_ns):
                     if start == "vdd":
                         options.update(vctrl_init=f"{values['vdd_v']:.4f}", precharge_ns=0)
                     else:
-                        options.update(precharge_ns=f"{precharge_ns:.3f}")
+                        options.update(precharge_ns=f"{precharge_time_ns(frequency, precharge_cycles):.3f}")
                     record = model.run(**options)
                     error, periods = run_errors(record)
                     _, whole, settled = settling(error, periods, record["period"])
@@ -991,11 +1003,11 @@ def main():
     model.build()
     grid, delays = table_from_parameters(values)
     ranges, _, _ = lock_range(grid, delays, values["vlo_trip_v"], values["vhi_trip_v"])
-    precharge_ns = 6 * values["pre_tau_ns"]
-
-    locks = lock_runs(model, values, ranges, precharge_ns)
+    # the runs precharge for as long as the logic does
+    precharge_cycles = logic_precharge_cycles()
+    locks = lock_runs(model, values, ranges, precharge_cycles)
     slowest = worst(locks, "cycles")
-    harmonics = harmonic_runs(model, values, precharge_ns)
+    harmonics = harmonic_runs(model, values, precharge_cycles)
     loops = bandwidth_runs(model, values, ranges)
     widest = worst(loops, "bw_ratio")
     write_runs(folder / "model_runs.txt", locks, harmonics, loops)
@@ -1019,6 +1031,7 @@ def main():
     bench.emit("lock600_band", top[0]["band"])
     bench.emit("lock600_start_delay_ps", top[0]["start_delay_ps"])
     bench.emit("lock600_vctrl_v", top[0]["vctrl"])
+    bench.emit("precharge_cycles", precharge_cycles)
     bench.emit("model_runs", model.runs)
 
     searches = out_of_range_runs(folder / "search", params, values)

@@ -218,3 +218,13 @@ def test_model_output_parsed_and_garbled_fails():
         model.parse_run(text + "cycle 1 garbled\n")
     with pytest.raises(ValueError):
         model.parse_run("release 1000.0\nph0 1500.0\nfb 2400.0\n")
+
+
+def test_precharge_follows_the_logic(tmp_path):
+    assert model.logic_precharge_cycles() == 4 * 8
+    assert model.precharge_time_ns(600.0, 32) == pytest.approx(53.333, abs=1e-3)
+    assert model.precharge_time_ns(300.0, 32) == pytest.approx(106.667, abs=1e-3)
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("module m #(parameter int LOCK_CYCLES = 8) ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        model.logic_precharge_cycles(rtl)

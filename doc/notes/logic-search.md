@@ -7,8 +7,8 @@ two flops before the state machine reads it, so what it sees is two CK4 cycles o
 
 ## Normal start
 
-After reset the block precharges for PRE_CYCLES = 20 CK4 cycles, which is 133 ns at 150 MHz,
-5.2 time constants of the 25.5 ns precharge path at ss_hot. It then releases PRE, sets EN in
+After reset the block precharges for PRE_CYCLES = 8 CK4 cycles, which is 53 ns at 150 MHz
+and 107 ns at 75 MHz, 8.7 time constants of the 6.1 ns precharge path at ss_hot. It then releases PRE, sets EN in
 band 0 and counts CK4 cycles. LOCK rises after 8 cycles in a row with VLO, VHI, LONG and
 SHORT clear and a valid tap code. The code is valid when the eight synchronised phases form
 one cyclic run of three to five ones. A line at two periods shows two runs.
@@ -64,4 +64,6 @@ step_300_600: after the loss of lock at 600 MHz PRE was held 80.0 ns. PRE_CYCLES
 
 The precharge path has since been made stronger (a copy of vwin's ladder), and the parameter
 sets fitted on it give `pre_tau_ns` of 4.7, 6.1 and 3.6 ns at tt, ss_hot and ff_cold (model
-bench). The count stays at 20 for now, well over four time constants at every corner.
+bench). The count is now 8 CK4 cycles, 53 ns at the fastest CK4 and so over eight time
+constants at every corner. The model bench precharges its own runs for the same 32 reference
+cycles, which it reads from the logic's PRE_CYCLES.
