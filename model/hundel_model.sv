@@ -3,8 +3,8 @@
 // Real-number model of the Hundel analog IP for the logic bench and the model bench.
 // Every reference edge walks down the ten cells on its own process, and each cell takes the
 // delay that the line tables give for the control voltage and band at the moment the edge
-// passes it. The pump, filter, VBP pole and precharge path are integrated on a fixed 1 ps
-// step, so a correction that lands while an edge is in the line reaches only its later cells.
+// passes it. The pump, filter, VBP pole and precharge path are integrated on a 5 ps step,
+// so a correction that lands while an edge is in the line reaches only its later cells.
 module hundel_model (
   input  logic       ckin,
   input  logic       rstb,
@@ -17,7 +17,7 @@ module hundel_model (
 
   localparam int MAX_POINTS = 64;
   localparam int CELLS = 10;
-  localparam realtime STEP = 1.0;
+  localparam realtime STEP = 5.0;
 
   // filter and bias state in volts, read by the testbenches
   real vctrl, vcp, vline;
@@ -247,28 +247,51 @@ module hundel_model (
   end
 
   // pump, filter, VBP pole and precharge
-  real source_current, sink_current, pump_current, r2_current;
+  // The state is stepped every STEP and also at each change of UP, DN or PRE, so a pump pulse
+  // is integrated from its own edges. Each step uses the levels held during it.
+  real source_current, sink_current, pump_current, r2_current, interval;
+  logic held_up, held_dn, held_pre;
+  realtime stepped_at;
 
-  always begin
-    wait (ready);
-    forever begin
-      #(STEP);
-      source_current = lookup(pump_vcp, pump_source[band], pump_points, vcp);
-      sink_current = lookup(pump_vcp, pump_sink[band], pump_points, vcp);
-      pump_current = 1e-6 * ((up ? source_current : 0.0) - (dn ? sink_current : 0.0));
+  function automatic void advance();
+    interval = $realtime - stepped_at;
+    stepped_at = $realtime;
+    if (interval > 0.0) begin
+      pump_current = 0.0;
+      if (held_up) begin
+        source_current = lookup(pump_vcp, pump_source[band], pump_points, vcp);
+        pump_current += 1e-6 * source_current;
+      end
+      if (held_dn) begin
+        sink_current = lookup(pump_vcp, pump_sink[band], pump_points, vcp);
+        pump_current -= 1e-6 * sink_current;
+      end
       r2_current = (vcp - vctrl) / r2;
-      vcp = vcp + (pump_current - r2_current) * STEP / c1;
-      vctrl = vctrl + r2_current * STEP / c2;
-      if (pre) begin
-        vcp = vcp + (pre_level - vcp) * STEP / pre_tau;
-        vctrl = vctrl + (pre_level - vctrl) * STEP / pre_tau;
+      vcp = vcp + (pump_current - r2_current) * interval / c1;
+      vctrl = vctrl + r2_current * interval / c2;
+      if (held_pre) begin
+        vcp = vcp + (pre_level - vcp) * interval / pre_tau;
+        vctrl = vctrl + (pre_level - vctrl) * interval / pre_tau;
       end
       if (vcp < 0.0) vcp = 0.0;
       if (vcp > vdd) vcp = vdd;
       if (vctrl < 0.0) vctrl = 0.0;
       if (vctrl > vdd) vctrl = vdd;
-      vline = vline + (vctrl - vline) * STEP * 2.0e-6 * 3.141592653589793
+      vline = vline + (vctrl - vline) * interval * 2.0e-6 * 3.141592653589793
                       * lookup(bias_vctrl, bias_pole, bias_points, vctrl);
+    end
+    held_up = up; held_dn = dn; held_pre = pre;
+  endfunction
+
+  always @(up or dn or pre) if (ready) advance();
+
+  always begin
+    wait (ready);
+    stepped_at = $realtime;
+    held_up = up; held_dn = dn; held_pre = pre;
+    forever begin
+      #(STEP);
+      advance();
     end
   end
 

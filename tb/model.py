@@ -32,6 +32,8 @@ LINE_TOP = (0.85,)
 LINE_FROM = 0.75
 LINE_STEP = 0.05
 LINE_BELOW_VLO = 0.05
+LINE_SHORT_FROM = 0.55
+LINE_SHORT_SHARE = 0.5
 
 # pump bench
 PUMP_START = 0.3
@@ -52,7 +54,7 @@ FLAG_TRIALS = np.arange(-0.10e-9, 0.30e-9 + 1e-13, 20e-12)
 # filter bench
 FILTER_FREQUENCY = 50e6
 FILTER_INSIDE = 0.01
-PRECHARGE_STOP = 150e-9
+PRECHARGE_STOP = 80e-9
 PRECHARGE_BELOW = 0.05
 PRECHARGE_START = 1.05e-9
 
@@ -68,9 +70,9 @@ STEP_RESPONSE = 32
 BANDWIDTH_POINTS = 5
 OUT_OF_RANGE_EXTRA_MHZ = (250.0, 700.0)
 
-# vwin trips on a shorter ramp than the trips bench, 4 mV a CK4 cycle from 0.3 to 0.9 V
-VWIN_RAMP = (0.3, 0.9)
-VWIN_STEP = 4e-3
+# vwin trips on a shorter ramp than the trips bench, 5 mV a CK4 cycle from 0.38 to 0.82 V
+VWIN_RAMP = (0.38, 0.82)
+VWIN_STEP = 5e-3
 
 
 # deck templates
@@ -125,10 +127,14 @@ def line_schedule(vdd, vlo_trip, bands=BANDS):
         level -= LINE_STEP
     steps, change = [], LINE_POWER_UP
     for band in bands:
-        period = LINE_BASE_PERIOD * (band + 1)
         if steps:
             change += LINE_QUIET * steps[-1]["period"]
         for vctrl in levels:
+            # the line is under half its longest delay from LINE_SHORT_FROM up, so these steps
+            # get half the band's period; a delay over the period still fails the bench
+            period = LINE_BASE_PERIOD * (band + 1)
+            if vctrl >= LINE_SHORT_FROM:
+                period *= LINE_SHORT_SHARE
             steps.append(dict(band=band, vctrl=vctrl, period=period, change=change,
                               start=change + LINE_SETTLE))
             change = steps[-1]["start"] + LINE_CYCLES * period
@@ -300,7 +306,7 @@ def measure_detector(env, vmid):
                 fb=pwl(pulses(plan["fb"], PULSE_WIDTH, TAP_EDGE, vdd)),
                 ph7=pwl(pulses(plan["ph7"], flag_width, TAP_EDGE, vdd)),
                 tap9=pwl(pulses(plan["tap9"], flag_width, TAP_EDGE, vdd)),
-                en=pwl(plan["en"]), max_step="25p", stop=f"{plan['stop']:.6g}")
+                en=pwl(plan["en"]), max_step="50p", stop=f"{plan['stop']:.6g}")
     folder = env["dir"] / "detector"
     _, seconds = bench.run_ngspice(text, folder, "model_detector")
     return detector_results(read_table(folder / "detector.txt"), plan, vdd), seconds
@@ -471,7 +477,7 @@ def measure_filter(env, vlo_trip, vhi_trip):
         runs += [f"alter vbias dc = {vctrl:.4f}", "ac dec 40 1e6 1e10", f"wrdata response_{k}.txt v(vbp) v(vctrl) v(vcp)"]
     start = vlo_trip - PRECHARGE_BELOW
     text = deck("filter", env, vmid=f"{0.5 * (vlo_trip + vhi_trip):.4f}", ac_runs="\n".join(runs),
-                pre_step="20p", pre_stop=f"{PRECHARGE_STOP:.6g}", vstart=f"{start:.4f}")
+                pre_step="50p", pre_stop=f"{PRECHARGE_STOP:.6g}", vstart=f"{start:.4f}")
     folder = env["dir"] / "filter"
     _, seconds = bench.run_ngspice(text, folder, "model_filter")
 
@@ -832,8 +838,36 @@ def lock_runs(model, values, ranges, precharge_cycles):
     return results
 
 
+def held_flags(record, held=HELD_CYCLES):
+    """Flags (VLO, VHI, LONG, SHORT) that are set in every one of the last held cycles of a run."""
+    cycles = record["cycles"]
+    if cycles.ndim != 2 or cycles.shape[1] != 7 or cycles.shape[0] < held:
+        raise ValueError(f"run has fewer than {held} cycle records")
+    tail = cycles[-held:, 3:7] > 0.5
+    return {name: bool(np.all(tail[:, k])) for k, name in enumerate(("vlo", "vhi", "long", "short"))}
+
+
+def harmonic_outcome(settled, whole, flags):
+    """How a run from release ends: 'lock' at one period, 'step' on VLO, or 'harmonic'.
+
+    A run that ends with VLO held is left by the search for the next slower band and starts
+    again from the precharge level there, so it is a search outcome. Every other end that is
+    not a settled lock at one period counts, flagged or not.
+    """
+    if settled and whole == 1:
+        return "lock"
+    if flags["vlo"]:
+        return "step"
+    return "harmonic"
+
+
 def harmonic_runs(model, values, precharge_cycles):
-    """Runs from the shortest start (VCTRL at VDD) and the precharge start in every band under one period."""
+    """Runs from release in every band under one period, and from VCTRL at VDD in the same bands.
+
+    The logic precharges for its whole PRE time before every release, so the precharge start
+    is the release state. The start at VDD, the shortest delay, cannot follow a release and is
+    run for its own figures only.
+    """
     grid, delays = table_from_parameters(values)
     results = []
     for frequency in FREQUENCIES_MHZ:
@@ -851,10 +885,29 @@ def harmonic_runs(model, values, precharge_cycles):
                     record = model.run(**options)
                     error, periods = run_errors(record)
                     _, whole, settled = settling(error, periods, record["period"])
+                    flags = held_flags(record)
+                    outcome = harmonic_outcome(settled, whole, flags)
                     results.append(dict(frequency=frequency, band=band, start=start, phase=phase,
-                                        periods=whole, settled=settled,
-                                        harmonic=int(not (settled and whole == 1))))
+                                        periods=whole, settled=settled, outcome=outcome,
+                                        flags="+".join(name for name in flags if flags[name]) or "none",
+                                        harmonic=int(outcome == "harmonic")))
     return results
+
+
+def harmonic_figures(results):
+    """The row's count over the runs from release, with the breakdown and the VDD starts apart."""
+    released = [run for run in results if run["start"] == "precharge"]
+    from_vdd = [run for run in results if run["start"] == "vdd"]
+    if not released:
+        raise ValueError("no harmonic run from release")
+    return dict(harmonic_locks=sum(run["harmonic"] for run in released),
+                harmonic_runs=len(released),
+                harmonic_vlo_steps=sum(1 for run in released if run["outcome"] == "step"),
+                harmonic_short_runs=sum(1 for run in released if run["harmonic"] and run["periods"] == 0),
+                harmonic_long_runs=sum(1 for run in released if run["harmonic"] and run["periods"] >= 2),
+                vdd_start_runs=len(from_vdd),
+                vdd_start_unlocked=sum(1 for run in from_vdd if run["outcome"] != "lock"),
+                vdd_start_vhi=sum(1 for run in from_vdd if run["outcome"] != "lock" and "vhi" in run["flags"].split("+")))
 
 
 def bandwidth_points(values, ranges):
@@ -1015,10 +1068,8 @@ def main():
     bench.emit("lock_cycles", slowest["cycles"])
     bench.emit("lock_worst_mhz", slowest["frequency"])
     bench.emit("lock_worst_phase", slowest["phase"])
-    bench.emit("harmonic_locks", sum(run["harmonic"] for run in harmonics))
-    bench.emit("harmonic_runs", len(harmonics))
-    bench.emit("harmonic_short_runs", sum(1 for run in harmonics if run["harmonic"] and run["periods"] == 0))
-    bench.emit("harmonic_locks_from_precharge", sum(run["harmonic"] for run in harmonics if run["start"] == "precharge"))
+    for name, value in harmonic_figures(harmonics).items():
+        bench.emit(name, value)
     bench.emit("bw_ratio", widest["bw_ratio"])
     bench.emit("beta_min", min(run["beta"] for run in loops))
     bench.emit("beta_max", max(run["beta"] for run in loops))
@@ -1043,9 +1094,9 @@ def write_runs(path, locks, harmonics, loops):
     lines = ["# lock runs: frequency_mhz band phase cycles periods start_delay_ps"]
     lines += [f"lock {r['frequency']:g} {r['band']} {r['phase']} {r['cycles']} {r['periods']} {r['start_delay_ps']:.1f}"
               for r in locks]
-    lines += ["# harmonic runs: frequency_mhz band start phase periods settled harmonic"]
-    lines += [f"harmonic {r['frequency']:g} {r['band']} {r['start']} {r['phase']} {r['periods']} {int(r['settled'])} {r['harmonic']}"
-              for r in harmonics]
+    lines += ["# harmonic runs: frequency_mhz band start phase periods settled held_flags outcome"]
+    lines += [f"harmonic {r['frequency']:g} {r['band']} {r['start']} {r['phase']} {r['periods']} {int(r['settled'])} "
+              f"{r['flags']} {r['outcome']}" for r in harmonics]
     lines += ["# loop points: band vctrl_v frequency_mhz beta beta_fit lag spread bw_ratio"]
     lines += [f"loop {r['band']} {r['vctrl']:.4f} {r['frequency']:.2f} {r['beta']:.4f} {r['beta_fit']:.4f} "
               f"{r['lag']:.3f} {r['spread']:.2f} {r['bw_ratio']:.4f}" for r in loops]

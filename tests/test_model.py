@@ -228,3 +228,52 @@ def test_precharge_follows_the_logic(tmp_path):
     rtl.write_text("module m #(parameter int LOCK_CYCLES = 8) ();\nendmodule\n")
     with pytest.raises(ValueError):
         model.logic_precharge_cycles(rtl)
+
+
+def run_record(flag_rows):
+    rows = [[k, 1000.0 * k, 0.6] + list(flags) for k, flags in enumerate(flag_rows)]
+    return {"cycles": np.array(rows, dtype=float)}
+
+
+def test_held_flags_need_every_last_cycle():
+    rows = [(0, 0, 0, 0)] * 40 + [(1, 0, 1, 0)] * 32
+    assert model.held_flags(run_record(rows)) == {"vlo": True, "vhi": False, "long": True, "short": False}
+    rows[-5] = (0, 0, 1, 0)
+    assert model.held_flags(run_record(rows))["vlo"] is False
+    with pytest.raises(ValueError):
+        model.held_flags(run_record(rows[:10]))
+
+
+def test_harmonic_outcome_counts_all_but_a_lock_and_a_vlo_step():
+    clear = {"vlo": False, "vhi": False, "long": False, "short": False}
+    assert model.harmonic_outcome(True, 1, clear) == "lock"
+    assert model.harmonic_outcome(True, 2, clear) == "harmonic"
+    assert model.harmonic_outcome(True, 0, clear) == "harmonic"
+    assert model.harmonic_outcome(False, 1, clear) == "harmonic"
+    assert model.harmonic_outcome(True, 0, {**clear, "vhi": True}) == "harmonic"
+    assert model.harmonic_outcome(True, 0, {**clear, "short": True}) == "harmonic"
+    assert model.harmonic_outcome(True, 0, {**clear, "vlo": True}) == "step"
+
+
+def test_harmonic_figures_count_runs_from_release_only():
+    runs = [dict(start="vdd", outcome="harmonic", harmonic=1, periods=0, flags="vhi"),
+            dict(start="precharge", outcome="step", harmonic=0, periods=0, flags="vlo+long"),
+            dict(start="precharge", outcome="harmonic", harmonic=1, periods=2, flags="none"),
+            dict(start="precharge", outcome="lock", harmonic=0, periods=1, flags="none")]
+    figures = model.harmonic_figures(runs)
+    assert figures["harmonic_locks"] == 1
+    assert figures["harmonic_runs"] == 3
+    assert figures["harmonic_vlo_steps"] == 1
+    assert figures["harmonic_long_runs"] == 1
+    assert figures["vdd_start_unlocked"] == 1 and figures["vdd_start_vhi"] == 1
+    with pytest.raises(ValueError):
+        model.harmonic_figures(runs[:1])
+
+
+def test_line_schedule_halves_the_period_only_high_in_the_window():
+    steps, stop = model.line_schedule(1.2, 0.5)
+    for step in steps:
+        full = model.LINE_BASE_PERIOD * (step["band"] + 1)
+        assert step["period"] == pytest.approx(full / 2 if step["vctrl"] >= 0.55 else full)
+    assert min(step["vctrl"] for step in steps) == pytest.approx(0.45)
+    assert stop > steps[-1]["start"] + steps[-1]["period"]
