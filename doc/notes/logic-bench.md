@@ -64,8 +64,9 @@ waits out the whole acquisition time and judges LOCK at its end.
 ## Results
 
 Run: `signoff sim signoff/hundel.toml logic --corner tt`, model parameters fitted from the
-schematic at each corner, PRE_CYCLES = 20. The bench printed cases = 64, failures = 0 and
-cpu_s = 300.5.
+schematic at each corner, PRE_CYCLES = 8, the model on its 5 ps step. The bench printed
+cases = 64, failures = 0 and cpu_s = 50.9 (360 with the 1 ps model and the earlier parameter sets).
+The table below is from the earlier run with PRE_CYCLES = 20.
 
 | Parameters | Cases | Failed | Worst error with LOCK high | Relock after 300 to 600 / 600 to 300 MHz |
 |---|---|---|---|---|

@@ -4,8 +4,9 @@ model/hundel_model.sv is the loop's analog IP in real numbers, for Verilator (`-
 --timing`). Every rising and falling CKIN edge walks down the ten cells on its own process,
 and each cell takes one eighth of the line delay that the line table gives for the band and
 the control voltage at the moment the edge reaches it. The pump, C1, R2, C2, the VBP pole of
-rbias and the precharge path are integrated on a 1 ps step, so a correction that lands while
-an edge is in the line reaches only its later cells. The testbenches read `real vctrl`
+rbias and the precharge path are integrated on a 5 ps step, so a correction that lands while
+an edge is in the line reaches only its later cells. Every change of UP, DN or PRE also ends a
+step, so a pump pulse is integrated from its own edges and not from the step grid. The testbenches read `real vctrl`
 (volts) hierarchically.
 
 | block | model | parameters |
@@ -36,8 +37,8 @@ tb/model.py runs five decks at the signoff corner, two at a time, and fits the p
 
 | deck | blocks | what is measured |
 |---|---|---|
-| vwin trips (tb/vwin_trips.py, ramp 0.3 to 0.9 V at 4 mV a CK4 cycle) | vwin | trips and the CK to flag delay |
-| tb/model_line.cir | ckin, dline, rbias, pbuf, div4, cp as IB load | FB - PH0 for each band at VDD, 0.85 V, then 0.75 V down to 50 mV below VLO in 50 mV steps; CKIN to PH0, T8 to FB, CKIN to CK4 |
+| vwin trips (tb/vwin_trips.py, ramp 0.38 to 0.82 V at 5 mV a CK4 cycle) | vwin | trips and the CK to flag delay |
+| tb/model_line.cir | ckin, dline, rbias, pbuf, div4, cp as IB load | FB - PH0 for each band at VDD, 0.85 V, then 0.75 V down to 50 mV below VLO in 50 mV steps, one clock cycle a step (half the band's period from 0.55 V up); CKIN to PH0, T8 to FB, CKIN to CK4 |
 | tb/model_pump.cir | cp, rbias | source and sink current with VCP = VCTRL swept from 0.3 V to VDD; net charge of equal 0.4 ns UP and DN pulses at 600 MHz |
 | tb/model_detector.cir | scpd, four pbufs, cp as load | trials in one transient: locked pairs, FB after REF for the blind time, REF after the arming FB for the ARM latency, PH7 and tap 9 moved across REF for the flag setups |
 | tb/model_filter.cir | lf, rbias, dline | V(VCP) and V(VCTRL) for 1 A into VCP (C1, R2, C2 at 50 MHz), VBP over VCTRL from 1 MHz to 10 GHz at three points, precharge from 50 mV below VLO |
@@ -50,8 +51,9 @@ tests/cases/model_params_CORNER.txt files come from it.
 
 | figure | runs |
 |---|---|
-| lock_cycles | 300, 375, 450, 525 and 600 MHz, eight release phases (T/8 apart), band chosen as the fastest whose window holds the frequency; PRE for six time constants, then 128 cycles; cycles from release until the error stays within 1% of T of its final mean |
-| harmonic_locks | the same frequencies and phases in every band whose delay at VDD is under one period, started from VCTRL = VDD and from the precharge level; a run counts when its last 32 cycles do not hold exactly one period at a settled error |
+| lock_cycles | 300, 375, 450, 525 and 600 MHz, eight release phases (T/8 apart), band chosen as the fastest whose window holds the frequency; PRE for the logic's 8 CK4 cycles (32 reference cycles), then 128 cycles; cycles from release until the error stays within 1% of T of its final mean |
+| harmonic_locks | the same frequencies and phases in every band whose delay at VDD is under one period, released from the precharge level; a run counts unless its last 32 cycles hold exactly one period at a settled error, or hold VLO (the search then moves to the next band) |
+| vdd_start_runs, vdd_start_unlocked | the same bands, frequencies and phases started from VCTRL = VDD with EN high, which no release can give; reported apart |
 | beta_min, beta_max | Icp dtau/dV / (C1 + C2) from the model's own tables at every lock point of the bandwidth runs |
 | bw_ratio | a 2% reference step from lock at five VCTRL points across the window in each band and at the five frequencies, the error fitted to the loop equation with a next-edge share a and a spread ratio r, then the -3 dB point of the fitted loop |
 | unflagged_out_of_range | hundel_ctrl and the model (model/hundel_search_tb.sv) at 0.95 fmin, 1.05 fmax, and 250 and 700 MHz where outside; a search that has not raised FAIL in 4000 cycles counts |
@@ -70,39 +72,52 @@ after `build()`.
 ## Results
 
 Each column is one `signoff sim signoff/hundel.toml model --corner CORNER` run on the
-schematic blocks, the model fitted from that run. The tt column is from the run that wrote
-tests/cases/model_params_tt.txt.
+schematic blocks, the model fitted from that run, with the logic's PRE of 8 CK4 cycles. These
+runs wrote tests/cases/model_params_CORNER.txt.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock range between vwin's trips (MHz) | 133.6 to 1054.6 | 77.1 to 664.5 | 213.2 to 1531.0 |
-| C1, C2 (pF), R2 (ohm) | 1.165, 1.707, 285 | 1.345, 1.628, 319 | 0.982, 1.785, 255 |
-| precharge level (V), time constant (ns) | 0.752, 17.1 | 0.771, 25.5 | 0.733, 10.1 |
-| reset overlap, blind time, ARM latency (ps) | 415, 825, 375 | 538, 1180, 570 | 270, 572, 278 |
-| lock_cycles (worst frequency) | 29 (375 MHz) | 40 (600 MHz) | 24 (375 MHz) |
-| 600 MHz: cycles, band, start delay, VCTRL | 20, 00, 889 ps, 0.541 V | 40, 00, 1253 ps, 0.611 V | 22, 01, 1057 ps, 0.576 V |
-| harmonic_locks (of runs), from precharge | 40 of 288, 0 | 16 of 176, 0 | 48 of 320, 8 |
-| bw_ratio | 0.085 | 0.048 | 0.062 |
-| beta_min, beta_max | 0.068, 0.222 | 0.067, 0.150 | 0.059, 0.201 |
+| lock range between vwin's trips (MHz) | 147.5 to 1032.7 | 85.2 to 665.9 | 241.4 to 1509.0 |
+| C1, C2 (pF), R2 (ohm) | 1.122, 1.954, 283 | 1.310, 1.855, 317 | 0.932, 2.054, 253 |
+| precharge level (V), time constant (ns) | 0.711, 4.74 | 0.663, 6.11 | 0.745, 3.59 |
+| reset overlap, blind time, ARM latency (ps) | 417, 825, 379 | 553, 1181, 570 | 277, 569, 277 |
+| lock_cycles (worst frequency) | 27 (450 MHz) | 26 (375 MHz) | 28 (300 MHz) |
+| 600 MHz: cycles, band, start delay, VCTRL | 19, 00, 955 ps, 0.540 V | 13, 00, 1488 ps, 0.615 V | 26, 01, 964 ps, 0.567 V |
+| harmonic_locks of runs from release | 0 of 144 | 8 of 104 | 0 of 160 (8 VLO steps) |
+| starts at VDD that do not lock (VHI held) | 40 of 144 (40) | 16 of 104 (16) | 34 of 160 (28) |
+| bw_ratio | 0.075 | 0.048 | 0.059 |
+| beta_min, beta_max | 0.058, 0.212 | 0.061, 0.143 | 0.051, 0.182 |
 | unflagged_out_of_range | 0 | 0 | 0 |
-| cpu_s (ngspice, Verilator and runs) | 711 | 915 (see below) | 1102 (see below) |
+| cpu_s | 840 | 550 | 611 |
 
-The ss_hot and ff_cold runs summed each deck's child CPU time while two decks ran at once, so
-their cpu_s counts the overlap twice. From the file times of those runs the decks take about
-560 s and the model runs about 160 s (the --params run at ss_hot printed 162 s for its part).
-The bench is therefore near 12 CPU-minutes a corner, above the 10 that we aim at.
+The ss_hot harmonic runs are band 11 at 300 MHz, which start over one period from the
+precharge level (see the note on the harmonic runs). The ff_cold VLO steps are band 00 at
+300 MHz, whose longest delay is under 4T/7, so VCTRL runs to the bottom of the window and the
+search moves on to band 01.
 
-The first transistor loop at 600 MHz settles in 22, 34 and 26 cycles from starting delays of
-928, 1342 and 1048 ps, with VCTRL at 0.542, 0.617 and 0.572 V in bands 00, 00 and 01. The
-model starts from the precharge level itself after six time constants, while the transistor
-bench released PRE after 61 ns, which at ss_hot is 2.4 time constants and leaves VCTRL near
-0.72 V. The longer crawl above the window is most of the difference at ss_hot.
+## Run time
 
-Every run counted in harmonic_locks holds less than one period at its end, none two or more.
-The VDD starts in band 00 sit in the detector's blind zone (the line's delay at VDD is under
-the blind time), so the loop stays at minimum delay. The eight precharge starts at ff_cold
-are band 00 at 300 MHz, whose longest delay (1452 ps at VLO) is under 4T/7, so VCTRL runs to
-the bottom rail. In operation the logic moves on to band 01 there.
+The bench took about 1180 CPU-s at tt with every other bench running beside it. Three
+changes bring it down without dropping a case:
+
+- The model steps its filter every 5 ps instead of every 1 ps, and also at each UP, DN and PRE
+  edge. A run at 300 MHz takes 0.15 s against 0.67 s, and phase errors agree with the 1 ps
+  model within 2.5 ps over whole runs and within 0.2 ps on a phase step.
+- The line deck gives the steps from 0.55 V up half the band's period (the line is under
+  half its longest delay there), which cuts its simulated time by 31% and its time points by
+  19%. Its time points are set by the edges in flight, not by the quiet time.
+- The detector deck runs at a 50 ps time step in place of 25 ps (9910 points against 14590),
+  the vwin ramp covers 0.38 to 0.82 V at 5 mV a cycle in place of 0.3 to 0.9 V at 4 mV, and
+  the precharge transient is 80 ns at 50 ps in place of 150 ns at 20 ps.
+
+The 50 ps step moved the tt ARM latency from 375 to 379 ps and the LONG setup from 31 to 13
+ps (one 20 ps trial), and the blind time by under 1 ps.
+
+With six to nine other ngspice processes on the eight cores, the decks took about 45 CPU-s
+(vwin), 16 (pump), 245 (line), 165 to 205 (detector) and 12 (filter) at ss_hot and ff_cold,
+read from the process times. The two Verilator builds take about 30 CPU-s each, and the 260
+to 380 model runs and the searches about 20 to 40 CPU-s together. The line and detector decks
+are now most of the bench, so the next cut is fewer line levels or detector trials.
 
 ## Loop gain below the plan
 
