@@ -119,6 +119,23 @@ read from the process times. The two Verilator builds take about 30 CPU-s each, 
 to 380 model runs and the searches about 20 to 40 CPU-s together. The line and detector decks
 are now most of the bench, so the next cut is fewer line levels or detector trials.
 
+## Pump fault
+
+The [[fault]] cp_leg_band_bit (tests/faults/cp_leg_band_bit.patch) wires the gate of leg B's
+band switch in cp to B1 instead of the decoded enable enb. The pump then gives 9, 3, 4 and 6
+units in bands 00 to 11 against 12, 6, 4 and 3. Each figure below is one `signoff sim
+signoff/hundel.toml model --corner CORNER` run on a copy with the patch applied and the
+netlists rebuilt, against the product run of the results table.
+
+| corner | lock_cycles, fault | lock_cycles, product | bw_ratio, fault | bw_ratio, product |
+|---|---|---|---|---|
+| tt | 56 (450 MHz, band 01) | 27 | 0.055 | 0.075 |
+| ss_hot | 36 (375 MHz, band 00) | 26 | 0.025 | 0.048 |
+| ff_cold | 55 (600 MHz, band 01) | 28 | 0.117 | 0.059 |
+
+lock_time (at most 32 cycles) fails at every corner with the fault and holds without it. At
+ff_cold loop_bandwidth fails as well, from the doubled current in band 11.
+
 ## Loop gain below the plan
 
 beta from the model's tables runs from 0.06 to 0.22 against the 0.15 to 0.33 of the plan.
