@@ -88,7 +88,7 @@ runs wrote tests/cases/model_params_CORNER.txt.
 | bw_ratio | 0.075 | 0.048 | 0.059 |
 | beta_min, beta_max | 0.058, 0.212 | 0.061, 0.143 | 0.051, 0.182 |
 | unflagged_out_of_range | 0 | 0 | 0 |
-| cpu_s | 840 | 550 | 611 |
+| cpu_s | 587 (840 in an earlier run with more load) | 550 | 611 |
 
 The ss_hot harmonic runs are band 11 at 300 MHz, which start over one period from the
 precharge level (see the note on the harmonic runs). The ff_cold VLO steps are band 00 at
@@ -113,7 +113,7 @@ changes bring it down without dropping a case:
 The 50 ps step moved the tt ARM latency from 375 to 379 ps and the LONG setup from 31 to 13
 ps (one 20 ps trial), and the blind time by under 1 ps.
 
-With six to nine other ngspice processes on the eight cores, the decks took about 45 CPU-s
+With six to ten other ngspice processes on the eight cores, the decks took about 45 CPU-s
 (vwin), 16 (pump), 245 (line), 165 to 205 (detector) and 12 (filter) at ss_hot and ff_cold,
 read from the process times. The two Verilator builds take about 30 CPU-s each, and the 260
 to 380 model runs and the searches about 20 to 40 CPU-s together. The line and detector decks
