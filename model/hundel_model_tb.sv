@@ -1,13 +1,29 @@
 `timescale 1ps/1fs
 
-// Open-band testbench of the model: PRE, then release into a fixed band, edge times printed
+// Testbench of the model. By default it runs one open band: PRE, then a release into a fixed
+// band, with every edge time printed. With +search the logic drives the band, PRE and EN, and
+// the run prints the outcome of its band search.
 module hundel_model_tb;
-  logic ckin = 0, rstb = 0, en = 0, pre = 1;
-  logic [1:0] band;
-  logic [7:0] ph;
+  logic ckin = 0, rstb = 0, en_set = 0, pre_set = 1;
+  logic [1:0] band, band_set;
+  logic en, pre;
+  logic [7:0] ph, reg_rdata;
   logic fb, long_flag, short_flag, vlo, vhi, ck4;
+  logic [1:0] search_band;
+  logic search_en, search_pre, lock, fail;
+  logic search_rstb = 1;
+  bit search;
 
-  hundel_model dut (.*);
+  hundel_model dut (.ckin, .rstb(search ? search_rstb : rstb), .band, .en, .pre, .ph, .fb,
+                    .long_flag, .short_flag, .vlo, .vhi, .ck4);
+
+  hundel_ctrl ctrl (.ck4, .rstb(search_rstb), .vlo, .vhi, .long_flag, .short_flag, .ph,
+                    .reg_addr(2'd0), .reg_wdata(8'd0), .reg_write(1'b0), .reg_rdata,
+                    .band(search_band), .en(search_en), .pre(search_pre), .lock, .fail);
+
+  assign band = search ? search_band : band_set;
+  assign en   = search ? search_en : en_set;
+  assign pre  = search ? search_pre : pre_set;
 
   real frequency_mhz = 600.0, precharge_ns = 80.0, step_ps = 0.0;
   int  band_code = 0, phase = 0, cycles = 100, step_cycle = -1;
@@ -15,11 +31,12 @@ module hundel_model_tb;
   bit locked_start;
 
   initial begin
+    search = $test$plusargs("search");
     void'($value$plusargs("freq_mhz=%f", frequency_mhz));
     void'($value$plusargs("band=%d", band_code));
     void'($value$plusargs("phase=%d", phase));
     void'($value$plusargs("precharge_ns=%f", precharge_ns));
-    void'($value$plusargs("cycles=%d", cycles));
+    if (!$value$plusargs("cycles=%d", cycles) && search) cycles = 4000;
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("step_cycle=%d", step_cycle));
     locked_start = $test$plusargs("armed");
@@ -27,19 +44,23 @@ module hundel_model_tb;
       $fatal(1, "hundel_model_tb: bad plusarg");
 
     period = 1e6 / frequency_mhz;
-    band = band_code[1:0];
+    band_set = band_code[1:0];
     first_edge = period / 4;
 
     // a locked start has EN high and the detector armed from time zero
-    if (locked_start) begin
+    if (search) begin
       release_time = 0;
-      pre = 0;
-      en = 1;
+    end else if (locked_start) begin
+      release_time = 0;
+      pre_set = 0;
+      en_set = 1;
     end else begin
       release_time = first_edge + period * ($ceil(1e3 * precharge_ns / period - 1e-6) + phase / 8.0);
     end
-    $display("period %0.4f", period);
-    $display("release %0.4f", release_time);
+    if (!search) begin
+      $display("period %0.4f", period);
+      $display("release %0.4f", release_time);
+    end
   end
 
   // reference, with an optional phase step from one cycle on
@@ -59,24 +80,49 @@ module hundel_model_tb;
     rstb = 1;
   end
 
+  // open band: release, run, stop
   initial begin
     #0;
-    if (!locked_start) begin
-      #(release_time);
-      pre = 0;
-      en = 1;
+    if (!search) begin
+      if (!locked_start) begin
+        #(release_time);
+        pre_set = 0;
+        en_set = 1;
+      end
+      #(cycles * period + period / 2);
+      $finish;
     end
-    #(cycles * period + period / 2);
-    $finish;
+  end
+
+  // search: the logic's flops start at zero, so the clock runs before RSTB falls to give
+  // reset an edge
+  bit locked_once = 0;
+
+  always @(posedge lock) locked_once = 1;
+
+  initial begin
+    #0;
+    if (search) begin
+      #(32 * period) search_rstb = 0;
+      #(8 * period) search_rstb = 1;
+      #(8 * period);
+      fork
+        wait (fail);
+        #(cycles * period);
+      join_any
+      #(4 * period);
+      $display("search %0d %0d %0d", fail, locked_once, search_band);
+      $finish;
+    end
   end
 
   // records
   int cycle = 0;
 
-  always @(posedge ph[0]) $display("ph0 %0.4f", $realtime);
-  always @(posedge fb) $display("fb %0.4f", $realtime);
+  always @(posedge ph[0]) if (!search) $display("ph0 %0.4f", $realtime);
+  always @(posedge fb) if (!search) $display("fb %0.4f", $realtime);
   always @(posedge ckin) begin
-    if ($realtime >= release_time)
+    if (!search && $realtime >= release_time)
       $display("cycle %0d %0.4f %0.6f %0d %0d %0d %0d", cycle, $realtime, dut.vctrl,
                vlo, vhi, long_flag, short_flag);
     cycle++;

@@ -594,7 +594,7 @@ def vwin_delay(folder, vdd):
 # model runs
 
 class Model:
-    """The model and its open-band testbench built once under Verilator in a run folder."""
+    """The model, the logic and their testbench built once under Verilator in a run folder."""
 
     def __init__(self, folder, params):
         self.folder = Path(folder)
@@ -606,8 +606,9 @@ class Model:
         verilator = shutil.which("verilator") or "/usr/local/bin/verilator"
         self.folder.mkdir(parents=True, exist_ok=True)
         command = [verilator, "--binary", "--timing", "-O2", "--top-module", "hundel_model_tb",
-                   "-Mdir", str(self.folder / "obj"), "-o", self.binary.name,
-                   str(ROOT / "model/hundel_model.sv"), str(ROOT / "model/hundel_model_tb.sv")]
+                   "-Mdir", str(self.folder / "obj"), "-o", self.binary.name, "-y", str(ROOT / "rtl"),
+                   str(ROOT / "rtl/hundel_ctrl.sv"), str(ROOT / "model/hundel_model.sv"),
+                   str(ROOT / "model/hundel_model_tb.sv")]
         result = subprocess.run(command, capture_output=True, text=True)
         (self.folder / "verilator.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or not self.binary.exists():
@@ -942,49 +943,31 @@ def bandwidth_runs(model, values, ranges):
     return results
 
 
-def out_of_range_runs(folder, params, values):
+def out_of_range_runs(model, values):
     """Band searches by the logic with the reference outside the corner's range."""
-    logic = ROOT / "rtl/hundel_ctrl.sv"
-    testbench = ROOT / "model/hundel_search_tb.sv"
-    for path in (logic, testbench):
-        if not path.exists():
-            raise bench.BenchError(f"{path.relative_to(ROOT)} is missing, so the out-of-range searches cannot run")
     frequencies = [0.95 * values["fmin_mhz"], 1.05 * values["fmax_mhz"]]
     frequencies += [f for f in OUT_OF_RANGE_EXTRA_MHZ if f < values["fmin_mhz"] or f > values["fmax_mhz"]]
-    search = Search(folder, params)
-    search.build()
-    return [dict(frequency=f, **search.run(f)) for f in frequencies]
+    return [dict(frequency=f, **search(model, f)) for f in frequencies]
 
 
-class Search(Model):
-    """The logic and the model under the search testbench."""
+def search(model, frequency):
+    """FAIL, whether LOCK was ever seen, and the final band of one search by the logic."""
+    arguments = [str(model.binary), f"+params={model.params}", "+search", f"+freq_mhz={frequency:.4f}"]
+    result = subprocess.run(arguments, capture_output=True, text=True, cwd=model.folder)
+    if result.returncode != 0:
+        raise bench.BenchError(f"search at {frequency:g} MHz failed: " + result.stdout[-400:] + result.stderr[-400:])
+    return parse_search(result.stdout, frequency)
 
-    def __init__(self, folder, params):
-        super().__init__(folder, params)
-        self.binary = self.folder / "obj" / "hundel_search_tb"
 
-    def build(self):
-        verilator = shutil.which("verilator") or "/usr/local/bin/verilator"
-        self.folder.mkdir(parents=True, exist_ok=True)
-        command = [verilator, "--binary", "--timing", "-O2", "--top-module", "hundel_search_tb",
-                   "-Mdir", str(self.folder / "obj"), "-o", self.binary.name, "-y", str(ROOT / "rtl"),
-                   str(ROOT / "rtl/hundel_ctrl.sv"), str(ROOT / "model/hundel_model.sv"),
-                   str(ROOT / "model/hundel_search_tb.sv")]
-        result = subprocess.run(command, capture_output=True, text=True)
-        (self.folder / "verilator.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not self.binary.exists():
-            raise bench.BenchError(f"Verilator build of the search failed, see {self.folder / 'verilator.log'}")
-
-    def run(self, frequency):
-        arguments = [str(self.binary), f"+params={self.params}", f"+freq_mhz={frequency:.4f}"]
-        result = subprocess.run(arguments, capture_output=True, text=True, cwd=self.folder)
-        if result.returncode != 0:
-            raise bench.BenchError(f"search at {frequency:g} MHz failed: " + result.stdout[-400:] + result.stderr[-400:])
-        outcome = [line.split() for line in result.stdout.splitlines() if line.startswith("search ")]
-        if len(outcome) != 1 or len(outcome[0]) != 4:
-            raise ValueError(f"search at {frequency:g} MHz printed no single outcome line")
-        _, fail, lock, band = outcome[0]
-        return dict(fail=int(fail), lock=int(lock), band=int(band))
+def parse_search(text, frequency):
+    outcome = [line.split() for line in text.splitlines() if line.startswith("search ")]
+    if len(outcome) != 1 or len(outcome[0]) != 4:
+        raise ValueError(f"search at {frequency:g} MHz printed no single outcome line")
+    try:
+        fail, lock, band = (int(word) for word in outcome[0][1:])
+    except ValueError:
+        raise ValueError(f"search at {frequency:g} MHz: unreadable outcome {' '.join(outcome[0])!r}") from None
+    return dict(fail=fail, lock=lock, band=band)
 
 
 def measure_blocks(env):
@@ -1085,7 +1068,7 @@ def main():
     bench.emit("precharge_cycles", precharge_cycles)
     bench.emit("model_runs", model.runs)
 
-    searches = out_of_range_runs(folder / "search", params, values)
+    searches = out_of_range_runs(model, values)
     bench.emit("unflagged_out_of_range", sum(1 for run in searches if not run["fail"]))
     bench.emit("cpu_s", cpu_seconds())
 

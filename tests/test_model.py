@@ -277,3 +277,10 @@ def test_line_schedule_halves_the_period_only_high_in_the_window():
         assert step["period"] == pytest.approx(full / 2 if step["vctrl"] >= 0.55 else full)
     assert min(step["vctrl"] for step in steps) == pytest.approx(0.45)
     assert stop > steps[-1]["start"] + steps[-1]["period"]
+
+
+def test_search_outcome_parsed_and_garbled_fails():
+    assert model.parse_search("- note\nsearch 1 0 3\n", 700.0) == {"fail": 1, "lock": 0, "band": 3}
+    for text in ("", "search 1 0\n", "search 1 0 3\nsearch 1 0 3\n", "search one 0 3\n"):
+        with pytest.raises(ValueError):
+            model.parse_search(text, 700.0)

@@ -56,7 +56,7 @@ tests/cases/model_params_CORNER.txt files come from it.
 | vdd_start_runs, vdd_start_unlocked | the same bands, frequencies and phases started from VCTRL = VDD with EN high, which no release can give; reported apart |
 | beta_min, beta_max | Icp dtau/dV / (C1 + C2) from the model's own tables at every lock point of the bandwidth runs |
 | bw_ratio | a 2% reference step from lock at five VCTRL points across the window in each band and at the five frequencies, the error fitted to the loop equation with a next-edge share a and a spread ratio r, then the -3 dB point of the fitted loop |
-| unflagged_out_of_range | hundel_ctrl and the model (model/hundel_search_tb.sv) at 0.95 fmin, 1.05 fmax, and 250 and 700 MHz where outside; a search that has not raised FAIL in 4000 cycles counts |
+| unflagged_out_of_range | hundel_ctrl and the model (model/hundel_model_tb.sv with +search) at 0.95 fmin, 1.05 fmax, and 250 and 700 MHz where outside; a search that has not raised FAIL in 4000 cycles counts |
 
 Edges are paired by index, because each rising CKIN edge launches exactly one PH0 and one FB
 edge in the model. A line that holds two periods is counted as two.
@@ -115,8 +115,9 @@ ps (one 20 ps trial), and the blind time by under 1 ps.
 
 With six to ten other ngspice processes on the eight cores, the decks took about 45 CPU-s
 (vwin), 16 (pump), 245 (line), 165 to 205 (detector) and 12 (filter) at ss_hot and ff_cold,
-read from the process times. The two Verilator builds take about 30 CPU-s each, and the 260
-to 380 model runs and the searches about 20 to 40 CPU-s together. The line and detector decks
+read from the process times. The logic now shares the model's testbench (with +search), so
+the bench builds one Verilator binary (about 30 CPU-s) in place of two, and the build, the 260
+to 380 model runs and the searches take about 45 CPU-s together (tt, `tb/model.py --params`). The line and detector decks
 are now most of the bench, so the next cut is fewer line levels or detector trials.
 
 ## Pump fault
