@@ -88,7 +88,7 @@ runs wrote tests/cases/model_params_CORNER.txt.
 | bw_ratio | 0.075 | 0.048 | 0.059 |
 | beta_min, beta_max | 0.058, 0.212 | 0.061, 0.143 | 0.051, 0.182 |
 | unflagged_out_of_range | 0 | 0 | 0 |
-| cpu_s | 587 (840 in an earlier run with more load) | 550 | 611 |
+| cpu_s | 495 | 550 (two Verilator builds) | 611 (two Verilator builds) |
 
 The ss_hot harmonic runs are band 11 at 300 MHz, which start over one period from the
 precharge level (see the note on the harmonic runs). The ff_cold VLO steps are band 00 at
@@ -110,7 +110,9 @@ changes bring it down without dropping a case:
   the vwin ramp covers 0.38 to 0.82 V at 5 mV a cycle in place of 0.3 to 0.9 V at 4 mV, and
   the precharge transient is 80 ns at 50 ps in place of 150 ns at 20 ps.
 
-The 50 ps step moved the tt ARM latency from 375 to 379 ps and the LONG setup from 31 to 13
+The tt run of the table, with one Verilator build and six to seven other ngspice processes
+running, took 495 CPU-s (vwin about 28, line 224, detector 150, filter and pump under 30,
+Verilator build and runs 45). The 50 ps step moved the tt ARM latency from 375 to 379 ps and the LONG setup from 31 to 13
 ps (one 20 ps trial), and the blind time by under 1 ps.
 
 With six to ten other ngspice processes on the eight cores, the decks took about 45 CPU-s
