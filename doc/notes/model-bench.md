@@ -97,12 +97,14 @@ search moves on to band 01.
 
 ## Run time
 
-The bench took about 1180 CPU-s at tt with every other bench running beside it. Three
+The bench took about 1180 CPU-s at tt with every other bench running beside it. Four
 changes bring it down without dropping a case:
 
 - The model steps its filter every 5 ps instead of every 1 ps, and also at each UP, DN and PRE
   edge. A run at 300 MHz takes 0.15 s against 0.67 s, and phase errors agree with the 1 ps
   model within 2.5 ps over whole runs and within 0.2 ps on a phase step.
+- The logic's searches run on the model's own testbench (with +search), so the bench builds
+  one Verilator binary (about 30 CPU-s) in place of two.
 - The line deck gives the steps from 0.55 V up half the band's period (the line is under
   half its longest delay there), which cuts its simulated time by 31% and its time points by
   19%. Its time points are set by the edges in flight, not by the quiet time.
@@ -110,17 +112,14 @@ changes bring it down without dropping a case:
   the vwin ramp covers 0.38 to 0.82 V at 5 mV a cycle in place of 0.3 to 0.9 V at 4 mV, and
   the precharge transient is 80 ns at 50 ps in place of 150 ns at 20 ps.
 
-The tt run of the table, with one Verilator build and six to seven other ngspice processes
-running, took 495 CPU-s (vwin about 28, line 224, detector 150, filter and pump under 30,
-Verilator build and runs 45). The 50 ps step moved the tt ARM latency from 375 to 379 ps and the LONG setup from 31 to 13
-ps (one 20 ps trial), and the blind time by under 1 ps.
+The 50 ps step moved the tt ARM latency from 375 to 379 ps and the LONG setup from 31 to 13 ps
+(one 20 ps trial), and the blind time by under 1 ps.
 
-With six to ten other ngspice processes on the eight cores, the decks took about 45 CPU-s
-(vwin), 16 (pump), 245 (line), 165 to 205 (detector) and 12 (filter) at ss_hot and ff_cold,
-read from the process times. The logic now shares the model's testbench (with +search), so
-the bench builds one Verilator binary (about 30 CPU-s) in place of two, and the build, the 260
-to 380 model runs and the searches take about 45 CPU-s together (tt, `tb/model.py --params`). The line and detector decks
-are now most of the bench, so the next cut is fewer line levels or detector trials.
+The tt run of the results table, with six to seven other ngspice processes on the eight
+cores, took 495 CPU-s: about 28 for vwin, 224 for the line, 150 for the detector, under 30 for
+the filter and pump, and 45 for the Verilator build, the 348 model runs and the searches (read
+from the process times). The line and detector decks are now most of the bench, so the next
+cut is fewer line levels or detector trials.
 
 ## Pump fault
 
