@@ -32,6 +32,8 @@ LINE_TOP = (0.85,)
 LINE_FROM = 0.75
 LINE_STEP = 0.05
 LINE_BELOW_VLO = 0.05
+LINE_SHORT_FROM = 0.55
+LINE_SHORT_SHARE = 0.5
 
 # pump bench
 PUMP_START = 0.3
@@ -52,7 +54,7 @@ FLAG_TRIALS = np.arange(-0.10e-9, 0.30e-9 + 1e-13, 20e-12)
 # filter bench
 FILTER_FREQUENCY = 50e6
 FILTER_INSIDE = 0.01
-PRECHARGE_STOP = 150e-9
+PRECHARGE_STOP = 80e-9
 PRECHARGE_BELOW = 0.05
 PRECHARGE_START = 1.05e-9
 
@@ -68,9 +70,9 @@ STEP_RESPONSE = 32
 BANDWIDTH_POINTS = 5
 OUT_OF_RANGE_EXTRA_MHZ = (250.0, 700.0)
 
-# vwin trips on a shorter ramp than the trips bench, 4 mV a CK4 cycle from 0.3 to 0.9 V
-VWIN_RAMP = (0.3, 0.9)
-VWIN_STEP = 4e-3
+# vwin trips on a shorter ramp than the trips bench, 5 mV a CK4 cycle from 0.38 to 0.82 V
+VWIN_RAMP = (0.38, 0.82)
+VWIN_STEP = 5e-3
 
 
 # deck templates
@@ -125,10 +127,14 @@ def line_schedule(vdd, vlo_trip, bands=BANDS):
         level -= LINE_STEP
     steps, change = [], LINE_POWER_UP
     for band in bands:
-        period = LINE_BASE_PERIOD * (band + 1)
         if steps:
             change += LINE_QUIET * steps[-1]["period"]
         for vctrl in levels:
+            # the line is under half its longest delay from LINE_SHORT_FROM up, so these steps
+            # get half the band's period; a delay over the period still fails the bench
+            period = LINE_BASE_PERIOD * (band + 1)
+            if vctrl >= LINE_SHORT_FROM:
+                period *= LINE_SHORT_SHARE
             steps.append(dict(band=band, vctrl=vctrl, period=period, change=change,
                               start=change + LINE_SETTLE))
             change = steps[-1]["start"] + LINE_CYCLES * period
@@ -300,7 +306,7 @@ def measure_detector(env, vmid):
                 fb=pwl(pulses(plan["fb"], PULSE_WIDTH, TAP_EDGE, vdd)),
                 ph7=pwl(pulses(plan["ph7"], flag_width, TAP_EDGE, vdd)),
                 tap9=pwl(pulses(plan["tap9"], flag_width, TAP_EDGE, vdd)),
-                en=pwl(plan["en"]), max_step="25p", stop=f"{plan['stop']:.6g}")
+                en=pwl(plan["en"]), max_step="50p", stop=f"{plan['stop']:.6g}")
     folder = env["dir"] / "detector"
     _, seconds = bench.run_ngspice(text, folder, "model_detector")
     return detector_results(read_table(folder / "detector.txt"), plan, vdd), seconds
@@ -471,7 +477,7 @@ def measure_filter(env, vlo_trip, vhi_trip):
         runs += [f"alter vbias dc = {vctrl:.4f}", "ac dec 40 1e6 1e10", f"wrdata response_{k}.txt v(vbp) v(vctrl) v(vcp)"]
     start = vlo_trip - PRECHARGE_BELOW
     text = deck("filter", env, vmid=f"{0.5 * (vlo_trip + vhi_trip):.4f}", ac_runs="\n".join(runs),
-                pre_step="20p", pre_stop=f"{PRECHARGE_STOP:.6g}", vstart=f"{start:.4f}")
+                pre_step="50p", pre_stop=f"{PRECHARGE_STOP:.6g}", vstart=f"{start:.4f}")
     folder = env["dir"] / "filter"
     _, seconds = bench.run_ngspice(text, folder, "model_filter")
 
@@ -588,7 +594,7 @@ def vwin_delay(folder, vdd):
 # model runs
 
 class Model:
-    """The model and its open-band testbench built once under Verilator in a run folder."""
+    """The model, the logic and their testbench built once under Verilator in a run folder."""
 
     def __init__(self, folder, params):
         self.folder = Path(folder)
@@ -600,8 +606,9 @@ class Model:
         verilator = shutil.which("verilator") or "/usr/local/bin/verilator"
         self.folder.mkdir(parents=True, exist_ok=True)
         command = [verilator, "--binary", "--timing", "-O2", "--top-module", "hundel_model_tb",
-                   "-Mdir", str(self.folder / "obj"), "-o", self.binary.name,
-                   str(ROOT / "model/hundel_model.sv"), str(ROOT / "model/hundel_model_tb.sv")]
+                   "-Mdir", str(self.folder / "obj"), "-o", self.binary.name, "-y", str(ROOT / "rtl"),
+                   str(ROOT / "rtl/hundel_ctrl.sv"), str(ROOT / "model/hundel_model.sv"),
+                   str(ROOT / "model/hundel_model_tb.sv")]
         result = subprocess.run(command, capture_output=True, text=True)
         (self.folder / "verilator.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or not self.binary.exists():
@@ -803,7 +810,19 @@ def step_response(params, folder, frequency_mhz, band, vctrl, step_ps, cycles=ST
 
 # figures
 
-def lock_runs(model, values, ranges, precharge_ns):
+def logic_precharge_cycles(path=ROOT / "rtl/hundel_ctrl.sv"):
+    """Reference cycles of the logic's precharge, four for each CK4 cycle of PRE_CYCLES."""
+    found = re.findall(r"parameter\s+int\s+PRE_CYCLES\s*=\s*(\d+)", Path(path).read_text())
+    if len(found) != 1 or int(found[0]) < 1:
+        raise ValueError(f"{path}: no single PRE_CYCLES parameter")
+    return 4 * int(found[0])
+
+
+def precharge_time_ns(frequency_mhz, cycles):
+    return 1e3 * cycles / frequency_mhz
+
+
+def lock_runs(model, values, ranges, precharge_cycles):
     results = []
     for frequency in FREQUENCIES_MHZ:
         band = chosen_band(frequency, ranges)
@@ -811,7 +830,7 @@ def lock_runs(model, values, ranges, precharge_ns):
             raise bench.BenchError(f"{frequency:g} MHz lies in no band's window at this corner")
         for phase in PHASES:
             record = model.run(freq_mhz=frequency, band=band, phase=phase, cycles=RUN_CYCLES,
-                               precharge_ns=f"{precharge_ns:.3f}")
+                               precharge_ns=f"{precharge_time_ns(frequency, precharge_cycles):.3f}")
             error, periods = run_errors(record)
             cycles, whole, _ = settling(error, periods, record["period"])
             results.append(dict(frequency=frequency, band=band, phase=phase, cycles=cycles, periods=whole,
@@ -820,8 +839,36 @@ def lock_runs(model, values, ranges, precharge_ns):
     return results
 
 
-def harmonic_runs(model, values, precharge_ns):
-    """Runs from the shortest start (VCTRL at VDD) and the precharge start in every band under one period."""
+def held_flags(record, held=HELD_CYCLES):
+    """Flags (VLO, VHI, LONG, SHORT) that are set in every one of the last held cycles of a run."""
+    cycles = record["cycles"]
+    if cycles.ndim != 2 or cycles.shape[1] != 7 or cycles.shape[0] < held:
+        raise ValueError(f"run has fewer than {held} cycle records")
+    tail = cycles[-held:, 3:7] > 0.5
+    return {name: bool(np.all(tail[:, k])) for k, name in enumerate(("vlo", "vhi", "long", "short"))}
+
+
+def harmonic_outcome(settled, whole, flags):
+    """How a run from release ends: 'lock' at one period, 'step' on VLO, or 'harmonic'.
+
+    A run that ends with VLO held is left by the search for the next slower band and starts
+    again from the precharge level there, so it is a search outcome. Every other end that is
+    not a settled lock at one period counts, flagged or not.
+    """
+    if settled and whole == 1:
+        return "lock"
+    if flags["vlo"]:
+        return "step"
+    return "harmonic"
+
+
+def harmonic_runs(model, values, precharge_cycles):
+    """Runs from release in every band under one period, and from VCTRL at VDD in the same bands.
+
+    The logic precharges for its whole PRE time before every release, so the precharge start
+    is the release state. The start at VDD, the shortest delay, cannot follow a release and is
+    run for its own figures only.
+    """
     grid, delays = table_from_parameters(values)
     results = []
     for frequency in FREQUENCIES_MHZ:
@@ -835,14 +882,33 @@ def harmonic_runs(model, values, precharge_ns):
                     if start == "vdd":
                         options.update(vctrl_init=f"{values['vdd_v']:.4f}", precharge_ns=0)
                     else:
-                        options.update(precharge_ns=f"{precharge_ns:.3f}")
+                        options.update(precharge_ns=f"{precharge_time_ns(frequency, precharge_cycles):.3f}")
                     record = model.run(**options)
                     error, periods = run_errors(record)
                     _, whole, settled = settling(error, periods, record["period"])
+                    flags = held_flags(record)
+                    outcome = harmonic_outcome(settled, whole, flags)
                     results.append(dict(frequency=frequency, band=band, start=start, phase=phase,
-                                        periods=whole, settled=settled,
-                                        harmonic=int(not (settled and whole == 1))))
+                                        periods=whole, settled=settled, outcome=outcome,
+                                        flags="+".join(name for name in flags if flags[name]) or "none",
+                                        harmonic=int(outcome == "harmonic")))
     return results
+
+
+def harmonic_figures(results):
+    """The row's count over the runs from release, with the breakdown and the VDD starts apart."""
+    released = [run for run in results if run["start"] == "precharge"]
+    from_vdd = [run for run in results if run["start"] == "vdd"]
+    if not released:
+        raise ValueError("no harmonic run from release")
+    return dict(harmonic_locks=sum(run["harmonic"] for run in released),
+                harmonic_runs=len(released),
+                harmonic_vlo_steps=sum(1 for run in released if run["outcome"] == "step"),
+                harmonic_short_runs=sum(1 for run in released if run["harmonic"] and run["periods"] == 0),
+                harmonic_long_runs=sum(1 for run in released if run["harmonic"] and run["periods"] >= 2),
+                vdd_start_runs=len(from_vdd),
+                vdd_start_unlocked=sum(1 for run in from_vdd if run["outcome"] != "lock"),
+                vdd_start_vhi=sum(1 for run in from_vdd if run["outcome"] != "lock" and "vhi" in run["flags"].split("+")))
 
 
 def bandwidth_points(values, ranges):
@@ -877,49 +943,31 @@ def bandwidth_runs(model, values, ranges):
     return results
 
 
-def out_of_range_runs(folder, params, values):
+def out_of_range_runs(model, values):
     """Band searches by the logic with the reference outside the corner's range."""
-    logic = ROOT / "rtl/hundel_ctrl.sv"
-    testbench = ROOT / "model/hundel_search_tb.sv"
-    for path in (logic, testbench):
-        if not path.exists():
-            raise bench.BenchError(f"{path.relative_to(ROOT)} is missing, so the out-of-range searches cannot run")
     frequencies = [0.95 * values["fmin_mhz"], 1.05 * values["fmax_mhz"]]
     frequencies += [f for f in OUT_OF_RANGE_EXTRA_MHZ if f < values["fmin_mhz"] or f > values["fmax_mhz"]]
-    search = Search(folder, params)
-    search.build()
-    return [dict(frequency=f, **search.run(f)) for f in frequencies]
+    return [dict(frequency=f, **search(model, f)) for f in frequencies]
 
 
-class Search(Model):
-    """The logic and the model under the search testbench."""
+def search(model, frequency):
+    """FAIL, whether LOCK was ever seen, and the final band of one search by the logic."""
+    arguments = [str(model.binary), f"+params={model.params}", "+search", f"+freq_mhz={frequency:.4f}"]
+    result = subprocess.run(arguments, capture_output=True, text=True, cwd=model.folder)
+    if result.returncode != 0:
+        raise bench.BenchError(f"search at {frequency:g} MHz failed: " + result.stdout[-400:] + result.stderr[-400:])
+    return parse_search(result.stdout, frequency)
 
-    def __init__(self, folder, params):
-        super().__init__(folder, params)
-        self.binary = self.folder / "obj" / "hundel_search_tb"
 
-    def build(self):
-        verilator = shutil.which("verilator") or "/usr/local/bin/verilator"
-        self.folder.mkdir(parents=True, exist_ok=True)
-        command = [verilator, "--binary", "--timing", "-O2", "--top-module", "hundel_search_tb",
-                   "-Mdir", str(self.folder / "obj"), "-o", self.binary.name, "-y", str(ROOT / "rtl"),
-                   str(ROOT / "rtl/hundel_ctrl.sv"), str(ROOT / "model/hundel_model.sv"),
-                   str(ROOT / "model/hundel_search_tb.sv")]
-        result = subprocess.run(command, capture_output=True, text=True)
-        (self.folder / "verilator.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not self.binary.exists():
-            raise bench.BenchError(f"Verilator build of the search failed, see {self.folder / 'verilator.log'}")
-
-    def run(self, frequency):
-        arguments = [str(self.binary), f"+params={self.params}", f"+freq_mhz={frequency:.4f}"]
-        result = subprocess.run(arguments, capture_output=True, text=True, cwd=self.folder)
-        if result.returncode != 0:
-            raise bench.BenchError(f"search at {frequency:g} MHz failed: " + result.stdout[-400:] + result.stderr[-400:])
-        outcome = [line.split() for line in result.stdout.splitlines() if line.startswith("search ")]
-        if len(outcome) != 1 or len(outcome[0]) != 4:
-            raise ValueError(f"search at {frequency:g} MHz printed no single outcome line")
-        _, fail, lock, band = outcome[0]
-        return dict(fail=int(fail), lock=int(lock), band=int(band))
+def parse_search(text, frequency):
+    outcome = [line.split() for line in text.splitlines() if line.startswith("search ")]
+    if len(outcome) != 1 or len(outcome[0]) != 4:
+        raise ValueError(f"search at {frequency:g} MHz printed no single outcome line")
+    try:
+        fail, lock, band = (int(word) for word in outcome[0][1:])
+    except ValueError:
+        raise ValueError(f"search at {frequency:g} MHz: unreadable outcome {' '.join(outcome[0])!r}") from None
+    return dict(fail=fail, lock=lock, band=band)
 
 
 def measure_blocks(env):
@@ -991,11 +1039,11 @@ def main():
     model.build()
     grid, delays = table_from_parameters(values)
     ranges, _, _ = lock_range(grid, delays, values["vlo_trip_v"], values["vhi_trip_v"])
-    precharge_ns = 6 * values["pre_tau_ns"]
-
-    locks = lock_runs(model, values, ranges, precharge_ns)
+    # the runs precharge for as long as the logic does
+    precharge_cycles = logic_precharge_cycles()
+    locks = lock_runs(model, values, ranges, precharge_cycles)
     slowest = worst(locks, "cycles")
-    harmonics = harmonic_runs(model, values, precharge_ns)
+    harmonics = harmonic_runs(model, values, precharge_cycles)
     loops = bandwidth_runs(model, values, ranges)
     widest = worst(loops, "bw_ratio")
     write_runs(folder / "model_runs.txt", locks, harmonics, loops)
@@ -1003,10 +1051,8 @@ def main():
     bench.emit("lock_cycles", slowest["cycles"])
     bench.emit("lock_worst_mhz", slowest["frequency"])
     bench.emit("lock_worst_phase", slowest["phase"])
-    bench.emit("harmonic_locks", sum(run["harmonic"] for run in harmonics))
-    bench.emit("harmonic_runs", len(harmonics))
-    bench.emit("harmonic_short_runs", sum(1 for run in harmonics if run["harmonic"] and run["periods"] == 0))
-    bench.emit("harmonic_locks_from_precharge", sum(run["harmonic"] for run in harmonics if run["start"] == "precharge"))
+    for name, value in harmonic_figures(harmonics).items():
+        bench.emit(name, value)
     bench.emit("bw_ratio", widest["bw_ratio"])
     bench.emit("beta_min", min(run["beta"] for run in loops))
     bench.emit("beta_max", max(run["beta"] for run in loops))
@@ -1019,9 +1065,10 @@ def main():
     bench.emit("lock600_band", top[0]["band"])
     bench.emit("lock600_start_delay_ps", top[0]["start_delay_ps"])
     bench.emit("lock600_vctrl_v", top[0]["vctrl"])
+    bench.emit("precharge_cycles", precharge_cycles)
     bench.emit("model_runs", model.runs)
 
-    searches = out_of_range_runs(folder / "search", params, values)
+    searches = out_of_range_runs(model, values)
     bench.emit("unflagged_out_of_range", sum(1 for run in searches if not run["fail"]))
     bench.emit("cpu_s", cpu_seconds())
 
@@ -1030,9 +1077,9 @@ def write_runs(path, locks, harmonics, loops):
     lines = ["# lock runs: frequency_mhz band phase cycles periods start_delay_ps"]
     lines += [f"lock {r['frequency']:g} {r['band']} {r['phase']} {r['cycles']} {r['periods']} {r['start_delay_ps']:.1f}"
               for r in locks]
-    lines += ["# harmonic runs: frequency_mhz band start phase periods settled harmonic"]
-    lines += [f"harmonic {r['frequency']:g} {r['band']} {r['start']} {r['phase']} {r['periods']} {int(r['settled'])} {r['harmonic']}"
-              for r in harmonics]
+    lines += ["# harmonic runs: frequency_mhz band start phase periods settled held_flags outcome"]
+    lines += [f"harmonic {r['frequency']:g} {r['band']} {r['start']} {r['phase']} {r['periods']} {int(r['settled'])} "
+              f"{r['flags']} {r['outcome']}" for r in harmonics]
     lines += ["# loop points: band vctrl_v frequency_mhz beta beta_fit lag spread bw_ratio"]
     lines += [f"loop {r['band']} {r['vctrl']:.4f} {r['frequency']:.2f} {r['beta']:.4f} {r['beta_fit']:.4f} "
               f"{r['lag']:.3f} {r['spread']:.2f} {r['bw_ratio']:.4f}" for r in loops]

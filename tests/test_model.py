@@ -218,3 +218,69 @@ def test_model_output_parsed_and_garbled_fails():
         model.parse_run(text + "cycle 1 garbled\n")
     with pytest.raises(ValueError):
         model.parse_run("release 1000.0\nph0 1500.0\nfb 2400.0\n")
+
+
+def test_precharge_follows_the_logic(tmp_path):
+    assert model.logic_precharge_cycles() == 4 * 8
+    assert model.precharge_time_ns(600.0, 32) == pytest.approx(53.333, abs=1e-3)
+    assert model.precharge_time_ns(300.0, 32) == pytest.approx(106.667, abs=1e-3)
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("module m #(parameter int LOCK_CYCLES = 8) ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        model.logic_precharge_cycles(rtl)
+
+
+def run_record(flag_rows):
+    rows = [[k, 1000.0 * k, 0.6] + list(flags) for k, flags in enumerate(flag_rows)]
+    return {"cycles": np.array(rows, dtype=float)}
+
+
+def test_held_flags_need_every_last_cycle():
+    rows = [(0, 0, 0, 0)] * 40 + [(1, 0, 1, 0)] * 32
+    assert model.held_flags(run_record(rows)) == {"vlo": True, "vhi": False, "long": True, "short": False}
+    rows[-5] = (0, 0, 1, 0)
+    assert model.held_flags(run_record(rows))["vlo"] is False
+    with pytest.raises(ValueError):
+        model.held_flags(run_record(rows[:10]))
+
+
+def test_harmonic_outcome_counts_all_but_a_lock_and_a_vlo_step():
+    clear = {"vlo": False, "vhi": False, "long": False, "short": False}
+    assert model.harmonic_outcome(True, 1, clear) == "lock"
+    assert model.harmonic_outcome(True, 2, clear) == "harmonic"
+    assert model.harmonic_outcome(True, 0, clear) == "harmonic"
+    assert model.harmonic_outcome(False, 1, clear) == "harmonic"
+    assert model.harmonic_outcome(True, 0, {**clear, "vhi": True}) == "harmonic"
+    assert model.harmonic_outcome(True, 0, {**clear, "short": True}) == "harmonic"
+    assert model.harmonic_outcome(True, 0, {**clear, "vlo": True}) == "step"
+
+
+def test_harmonic_figures_count_runs_from_release_only():
+    runs = [dict(start="vdd", outcome="harmonic", harmonic=1, periods=0, flags="vhi"),
+            dict(start="precharge", outcome="step", harmonic=0, periods=0, flags="vlo+long"),
+            dict(start="precharge", outcome="harmonic", harmonic=1, periods=2, flags="none"),
+            dict(start="precharge", outcome="lock", harmonic=0, periods=1, flags="none")]
+    figures = model.harmonic_figures(runs)
+    assert figures["harmonic_locks"] == 1
+    assert figures["harmonic_runs"] == 3
+    assert figures["harmonic_vlo_steps"] == 1
+    assert figures["harmonic_long_runs"] == 1
+    assert figures["vdd_start_unlocked"] == 1 and figures["vdd_start_vhi"] == 1
+    with pytest.raises(ValueError):
+        model.harmonic_figures(runs[:1])
+
+
+def test_line_schedule_halves_the_period_only_high_in_the_window():
+    steps, stop = model.line_schedule(1.2, 0.5)
+    for step in steps:
+        full = model.LINE_BASE_PERIOD * (step["band"] + 1)
+        assert step["period"] == pytest.approx(full / 2 if step["vctrl"] >= 0.55 else full)
+    assert min(step["vctrl"] for step in steps) == pytest.approx(0.45)
+    assert stop > steps[-1]["start"] + steps[-1]["period"]
+
+
+def test_search_outcome_parsed_and_garbled_fails():
+    assert model.parse_search("- note\nsearch 1 0 3\n", 700.0) == {"fail": 1, "lock": 0, "band": 3}
+    for text in ("", "search 1 0\n", "search 1 0 3\nsearch 1 0 3\n", "search one 0 3\n"):
+        with pytest.raises(ValueError):
+            model.parse_search(text, 700.0)
