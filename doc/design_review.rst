@@ -208,7 +208,7 @@ named, on the schematic (or the model, where it says so).
      - PRE held one CK4 cycle left VCTRL far from its level after a loss of lock.
      - serious
      - The ladder copy drives the precharge with a 4.1 / 5.8 ns time constant (tt / ss_hot,
-       kick bench), and the logic holds PRE for 20 CK4 cycles.
+       kick bench), and the logic holds PRE for 8 CK4 cycles.
      - Logic bench checks PRE against four ``pre_tau_ns`` of the parameter set in every case,
        including the 300 to 600 MHz step at ss_hot.
    * - R7

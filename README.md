@@ -56,7 +56,7 @@ proportion, which keeps the loop gain close across bands.
 
 ## Logic
 
-hundel_ctrl runs on CK4 and brings the loop up from reset. It precharges for 20 CK4 cycles,
+hundel_ctrl runs on CK4 and brings the loop up from reset. It precharges for 8 CK4 cycles,
 searches the bands from the fastest one as doc/sequence.rst describes, and raises LOCK after
 8 good CK4 cycles in a row (VLO, VHI, LONG and SHORT clear, and the eight synchronised phases
 forming one cyclic run of three to five ones). Two bad cycles in a row drop LOCK and restart
