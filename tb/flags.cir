@@ -1,4 +1,4 @@
-* scpd window flags: LONG and SHORT through the phase buffers, line delay stepped
+* scpd window flags: LONG and SHORT through the phase buffers at ${megahertz} MHz, line delay stepped
 ${head}
 .include ${stimulus}
 
@@ -22,7 +22,7 @@ xcfb fb 0 cap_cmim w=11.5u l=11.5u m=1
 xctap9 tap9 0 cap_cmim w=11.5u l=11.5u m=1
 
 * detector with EN high, loaded by an unbiased pump and the filter
-xpd ref fb ph7 ${tap9} vdd up upb dn dnb long short vdd 0 scpd
+xpd ref fb ph7 t9 vdd up upb dn dnb long short vdd 0 scpd
 xcp up upb dn dnb 0 0 vdd vcp vdd 0 cp
 xlf vcp vctrl vdd vdd 0 lf
 
@@ -33,6 +33,6 @@ save v(ref) v(long) v(short)
 tran ${step} ${stop} 0 ${step}
 set wr_singlescale
 set wr_vecnames
-wrdata flags.txt v(ref) v(long) v(short)
+wrdata flags_${megahertz}.txt v(ref) v(long) v(short)
 .endc
 .end

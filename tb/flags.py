@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Flags bench: LONG and SHORT against line delay at 300, 450 and 600 MHz through the real tap paths."""
 
-import argparse
 from pathlib import Path
 from string import Template
 
@@ -15,45 +14,72 @@ DECK = Path(__file__).with_name("flags.cir")
 
 FREQUENCIES = (300e6, 450e6, 600e6)
 RAMP = 470e-12
-# a check step takes three cycles because its first tap pulses can be dropped where the line
-# delay jumps; a sweep step moves the delay by 0.01 T and needs two
-STEP_CYCLES = {"check": 3, "long": 2, "short": 2}
 
-# FB skew in units of T/8, with the flags each must give (LONG, SHORT)
-CHECKS = {-1.3: (0, 1), -0.7: (0, 0), 0.0: (0, 0), 0.7: (0, 0), 1.3: (1, 0)}
-LONG_SWEEP = np.arange(1.09, 1.1701, 0.01)
-SHORT_SWEEP = np.arange(0.83, 0.9201, 0.01)
-LONG_BOUNDS = (1.0875, 1.1625)
-SHORT_BOUNDS = (0.8375, 0.9125)
+# Line delay in units of T. The clear and set points of the design review are 1 -+0.7 T/8
+# and 1 -+1.3 T/8, and every sweep runs on a T/80 grid through them.
+CLEAR, SET = 0.7 / 8, 1.3 / 8
+GRID = 0.1 / 8
+SHORT_SWEEP = 1 - np.arange(round(1.4 / 8 / GRID), round(0.6 / 8 / GRID) - 1, -1) * GRID
+LONG_SWEEP = 1 + np.arange(round(0.6 / 8 / GRID), round(1.4 / 8 / GRID) + 1) * GRID
+LONG_BOUNDS = (1 + CLEAR, 1 + SET)
+SHORT_BOUNDS = (1 - SET, 1 - CLEAR)
+
+# A flop near its setup limit keeps the state that it held before, so each check point is
+# reached from the side that makes it hardest: the set points from a clear flag, the clear
+# points from a set one, and each sweep runs both ways. (LONG, SHORT) expected at each check.
+EXPECTED = {"zero": (0, 0), "short set": (0, 1), "short clear": (0, 0), "long set": (1, 0), "long clear": (0, 0)}
+CHECK_CYCLES = 2
+SWEEPS = ("short up", "short down", "long up", "long down")
 
 
 def steps():
-    """Line delay of each step in units of T, and what the step is for."""
-    plan = [(1 + skew / 8, ("check", skew)) for skew in sorted(CHECKS)]
-    plan += [(delay, ("long", None)) for delay in LONG_SWEEP]
-    plan += [(delay, ("short", None)) for delay in SHORT_SWEEP[::-1]]
+    """Line delay of each step in units of T, its cycles, and what its reading is for."""
+    plan = [(1.0, CHECK_CYCLES, "zero"), (1 - SET, CHECK_CYCLES, "short set")]
+    plan += [(delay, 1, "short up") for delay in SHORT_SWEEP]
+    plan += [(delay, 1, "short down") for delay in SHORT_SWEEP[::-1][1:]]
+    plan += [(1.0, CHECK_CYCLES, "zero"), (1 + SET, CHECK_CYCLES, "long set")]
+    plan += [(delay, 1, "long down") for delay in LONG_SWEEP[::-1]]
+    plan += [(delay, 1, "long up") for delay in LONG_SWEEP[1:]]
     return plan
 
 
-def stimulus(vdd):
-    """Tap sources and, for every step, the REF edge whose sample is read."""
+def check_kind(delay, purpose):
+    """Which check a reading is, or None: the clear and set points lie on the sweep grid."""
+    if purpose in EXPECTED:
+        return purpose
+    if purpose.startswith("short"):
+        points = {1 - CLEAR: "short clear", 1 - SET: "short set"}
+    elif purpose.startswith("long"):
+        points = {1 + CLEAR: "long clear", 1 + SET: "long set"}
+    else:
+        return None
+    for point, kind in points.items():
+        if abs(delay - point) < GRID / 10:
+            return kind
+    return None
+
+
+def stimulus(vdd, frequency):
+    """Tap sources and, for every step, the REF edge whose sample is read.
+
+    A flag flop samples at a REF edge the tap pulse that the edge before it launched, so the
+    reading of a step is taken at the first REF edge after its last launched edge.
+    """
+    period = 1 / frequency
     reads = []
-    ref_edges, delays = [], []
+    launches = []
     time = 1e-9
-    for frequency in FREQUENCIES:
-        period = 1 / frequency
-        for delay, purpose in steps():
-            for cycle in range(STEP_CYCLES[purpose[0]]):
-                ref_edges.append((time, period))
-                delays.append(delay * period)
-                time += period
-            reads.append({"frequency": frequency, "delay_t": delay, "purpose": purpose,
-                          "edge": ref_edges[-1][0], "period": period})
+    for delay, cycles, purpose in steps():
+        for _ in range(cycles):
+            launches.append((time, delay * period))
+            time += period
+        reads.append({"frequency": frequency, "delay_t": delay, "purpose": purpose, "edge": time, "period": period})
+    launches.append((time, period))
+    time += period
     text = ["* tap sources for the flags bench, written by tb/flags.py"]
     for name, node, fraction in (("vt0", "t0_source", 0.0), ("vt7", "t7_source", 7 / 8),
                                  ("vt8", "t8_source", 1.0), ("vt9", "t9_source", 9 / 8)):
-        pulses = [(edge + fraction * delay, edge + fraction * delay + period / 2)
-                  for (edge, period), delay in zip(ref_edges, delays)]
+        pulses = [(edge + fraction * delay, edge + fraction * delay + period / 2) for edge, delay in launches]
         text.append(pwl_source(name, node, pwl_points(pulses, RAMP, vdd)))
     return "\n".join(text) + "\n", reads, time + 1e-9
 
@@ -79,55 +105,64 @@ def threshold(delays, flags, set_above):
 
 
 def least_margin(thresholds, bounds):
-    """The threshold nearest to either bound, and its frequency."""
+    """The threshold nearest to either bound, and its key."""
     if not thresholds:
         raise ValueError("no thresholds")
     return min(thresholds.items(), key=lambda item: min(item[1] - bounds[0], bounds[1] - item[1]))
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tap9", choices=["t9", "tap9"], default="t9",
-                        help="net that feeds scpd's TAP9: the cell output t9 or the buffered tap9")
-    options = parser.parse_args()
-    env = bench.environment()
-    folder = env["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
-    text, reads, stop = stimulus(env["vdd"])
-    (folder / "stimulus.spice").write_text(text)
-    deck = Template(DECK.read_text()).substitute(
-        head=bench.deck_head(env, "flags").split("\n", 1)[1], stimulus=folder / "stimulus.spice",
-        tap9=options.tap9, step=f"{1 / max(FREQUENCIES) / 50:.4e}", stop=f"{stop:.6e}")
-    _, seconds = bench.run_ngspice(deck, folder, "flags")
-
-    table = read_table(folder / "flags.txt")
+def read_flags(table, reads, mid, sweeps):
+    """Count wrong readings at the check points and add the sweep readings to sweeps."""
     time = table["time"]
-    mid = env["vdd"] / 2
     ref = crossings(time, table["v(ref)"], mid)
     errors = 0
-    sweeps = {}
     for read in reads:
         near = ref[np.abs(ref - read["edge"]) < read["period"] / 4]
         if near.size != 1:
             raise bench.BenchError(f"{near.size} REF edges near {read['edge'] * 1e9:.3f} ns")
         sample = near[0] + read["period"] / 2
-        long_flag = int(np.interp(sample, time, table["v(long)"]) > mid)
-        short_flag = int(np.interp(sample, time, table["v(short)"]) > mid)
-        kind, skew = read["purpose"]
+        flags = (int(np.interp(sample, time, table["v(long)"]) > mid),
+                 int(np.interp(sample, time, table["v(short)"]) > mid))
+        purpose = read["purpose"]
         megahertz = round(read["frequency"] / 1e6)
-        if kind == "check":
-            if (long_flag, short_flag) != CHECKS[skew]:
-                errors += 1
-                print(f"wrong flags at {megahertz} MHz, skew {skew:+.1f} T/8: LONG {long_flag}, SHORT {short_flag}")
-        else:
-            flag = long_flag if kind == "long" else short_flag
-            sweeps.setdefault((kind, megahertz), []).append((read["delay_t"], flag))
+        kind = check_kind(read["delay_t"], purpose)
+        if kind is not None and flags != EXPECTED[kind]:
+            errors += 1
+            print(f"wrong flags at {megahertz} MHz, line {read['delay_t']:.4f} T ({purpose}): "
+                  f"LONG {flags[0]}, SHORT {flags[1]}")
+        if purpose in SWEEPS:
+            flag = flags[0] if purpose.startswith("long") else flags[1]
+            sweeps.setdefault((purpose, megahertz), []).append((read["delay_t"], flag))
+    return errors
+
+
+def main():
+    env = bench.environment()
+    folder = env["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    head = bench.deck_head(env, "flags").split("\n", 1)[1]
+    mid = env["vdd"] / 2
+    seconds = 0.0
+    errors = 0
+    sweeps = {}
+    for frequency in FREQUENCIES:
+        megahertz = round(frequency / 1e6)
+        text, reads, stop = stimulus(env["vdd"], frequency)
+        (folder / f"stimulus_{megahertz}.spice").write_text(text)
+        deck = Template(DECK.read_text()).substitute(
+            head=head, stimulus=folder / f"stimulus_{megahertz}.spice", megahertz=megahertz,
+            step=f"{1 / frequency / 50:.4e}", stop=f"{stop:.6e}")
+        _, used = bench.run_ngspice(deck, folder, f"flags_{megahertz}")
+        seconds += used
+        table = read_table(folder / f"flags_{megahertz}.txt")
+        errors += read_flags(table, reads, mid, sweeps)
 
     found = {"long": {}, "short": {}}
-    for (kind, megahertz), readings in sweeps.items():
+    for (purpose, megahertz), readings in sweeps.items():
+        name, direction = purpose.split()
         delays, flags = zip(*readings)
-        found[kind][megahertz] = threshold(delays, flags, set_above=(kind == "long"))
-        bench.emit(f"{kind}_threshold_{megahertz}_t", found[kind][megahertz])
+        found[name][(megahertz, direction)] = threshold(delays, flags, set_above=(name == "long"))
+        bench.emit(f"{name}_threshold_{megahertz}_{direction}_t", found[name][(megahertz, direction)])
     bench.emit("long_threshold_t", least_margin(found["long"], LONG_BOUNDS)[1])
     bench.emit("short_threshold_t", least_margin(found["short"], SHORT_BOUNDS)[1])
     bench.emit("flag_errors", errors)

@@ -12,26 +12,29 @@ import startup_figures as figures
 BANDS = ("00", "01", "10", "11")
 PERIOD = 1 / 300e6
 EDGE = 50e-12
-RAMP = 1e-9
-STEP = 20e-12
+STEP = PERIOD / 50
 
-# Each band is released once: the clock stops for GAP while the band changes, runs
-# PRECHARGE cycles with PRE high, and runs on for the cycles after release.
-FIRST = 2e-9
-GAP = 8e-9
-PRECHARGE = 8
-AFTER = 4
+# Each band runs from its own operating point with the clock stopped, so the first FB edge
+# belongs to the first PH0 edge. Half a cycle after the last of PRECHARGE clock edges PRE
+# falls and EN rises, and the clock runs on for AFTER edges, long enough for the launched
+# edge of the first PH0 edge after release to reach FB (1.3 periods in band 11 at ss_hot).
+FIRST = 1e-9
+RESET = 2e-9
+PRECHARGE = 4
+AFTER = {"00": 2, "01": 2, "10": 3, "11": 3}
 
-# Blind-time trials: EN rises, then three REF edges TRIAL_PERIOD apart and an FB edge at the
-# trial's delay after each of the first two. The period keeps the gap from FB to REF above
-# the ARM latency (581 ps at ss_hot) for the longest delay.
-TRIAL_PERIOD = 2.2e-9
-TRIAL_DELAYS = np.arange(0.45e-9, 1.4501e-9, 25e-12)
-TRIAL_LEAD = 0.3e-9
-TRIAL_TAIL = 0.8e-9
-TRIAL_REST = 0.5e-9
+# Blind-time trials, each as the line gives scpd its edges at release at 300 MHz: EN rises,
+# a priming FB edge lets EN through the latch, the next FB edge arms the detector, a REF
+# edge ends the first comparison, and the test FB edge follows it by the trial's delay.
+# The delays span the corner's blind time from the model bench by 150 ps either side.
+BLIND_TIME = {"tt": 825e-12, "ss_hot": 1180e-12, "ff_cold": 572e-12}
+TRIAL_SPAN = 150e-12
+TRIAL_STEP = 25e-12
+TRIAL_LEAD = 0.5e-9
+TRIAL_READ = 0.8e-9
+TRIAL_REST = 1.0e-9
 
-DECK = Path(__file__).with_name("startup.cir")
+DECKS = {"band": Path(__file__).with_name("startup.cir"), "blind": Path(__file__).with_name("startup_blind.cir")}
 PLACEHOLDER = re.compile(r"@([A-Z_0-9]+)@")
 
 
@@ -66,82 +69,90 @@ def steps(changes, first, edge=EDGE):
     return points
 
 
-def schedule():
-    """Resume and release times of every band, and the clock edges."""
-    segment = GAP + (PRECHARGE + AFTER) * PERIOD
-    plan = []
-    for index, band in enumerate(BANDS):
-        begin = FIRST + index * segment
-        resume = begin + GAP
-        plan.append({"band": band, "begin": begin, "resume": resume,
-                     "release": resume + (PRECHARGE - 0.5) * PERIOD,
-                     "rearm": resume + (PRECHARGE + AFTER - 0.4) * PERIOD,
-                     "clock": resume + np.arange(PRECHARGE + AFTER) * PERIOD})
-    return plan, FIRST + len(BANDS) * segment
+def band_plan(band):
+    """Clock edges, release and stop of one band's run."""
+    clock = FIRST + np.arange(PRECHARGE + AFTER[band]) * PERIOD
+    release = FIRST + (PRECHARGE - 0.5) * PERIOD
+    return {"band": band, "clock": clock, "release": release, "stop": clock[-1] + PERIOD}
 
 
-def trials():
-    length = TRIAL_LEAD + 2 * TRIAL_PERIOD + TRIAL_TAIL + TRIAL_REST
-    starts = FIRST + np.arange(TRIAL_DELAYS.size) * length
-    return starts, starts[-1] + length
+def trial_plan(corner):
+    """Trial delays, start times and the REF, FB and EN edges of every trial."""
+    center = BLIND_TIME[corner]
+    delays = np.arange(center - TRIAL_SPAN, center + TRIAL_SPAN + TRIAL_STEP / 2, TRIAL_STEP)
+    starts, references, feedbacks, enable = [], [], [], []
+    now = TRIAL_REST
+    for delay in delays:
+        starts.append(now)
+        priming = now + TRIAL_LEAD
+        feedbacks += [priming, priming + PERIOD, priming + 2 * PERIOD]
+        references += [priming + PERIOD - delay, priming + 2 * PERIOD - delay]
+        finish = priming + 2 * PERIOD + TRIAL_READ + 0.2e-9
+        enable += [(now + EDGE, 1), (finish, 0)]
+        now = finish + TRIAL_REST
+    return {"delays": delays, "starts": np.array(starts), "ref": references, "fb": feedbacks,
+            "en": enable, "stop": now}
 
 
-def deck(env):
+def band_deck(env, plan):
     vdd = env["vdd"]
-    plan, ip_stop = schedule()
-    starts, trial_stop = trials()
-
-    clock = np.concatenate([segment["clock"] for segment in plan])
-    b1 = steps([(segment["begin"] + GAP / 2, vdd * int(segment["band"][0])) for segment in plan[1:]], 0.0)
-    b0 = steps([(segment["begin"] + GAP / 2, vdd * int(segment["band"][1])) for segment in plan[1:]], 0.0)
-    pre, enable = [], []
-    for segment in plan:
-        pre += [(segment["release"], 0.0), (segment["rearm"], vdd)]
-        enable += [(segment["release"], vdd), (segment["rearm"], 0.0)]
-    reset_end = plan[0]["resume"] + 4 * PERIOD
-
-    references = np.concatenate([start + TRIAL_LEAD + np.arange(3) * TRIAL_PERIOD for start in starts])
-    feedbacks = np.concatenate([start + TRIAL_LEAD + np.arange(2) * TRIAL_PERIOD + delay
-                                for start, delay in zip(starts, TRIAL_DELAYS)])
-    detector = []
-    for start in starts:
-        detector += [(start + EDGE, vdd), (start + TRIAL_LEAD + 2 * TRIAL_PERIOD + TRIAL_TAIL, 0.0)]
-
-    return fill(DECK.read_text(),
+    b1, b0 = (vdd * int(bit) for bit in plan["band"])
+    return fill(DECKS["band"].read_text(),
                 HEAD=bench.deck_head(env, "startup", "spice/dline.spice", "spice/hundel.spice").rstrip(),
-                RAMP=f"{RAMP:.3e}",
-                CLOCK=pwl(pulses(clock, PERIOD / 2, vdd)),
-                B0=pwl(b0), B1=pwl(b1),
-                RSTB=pwl(steps([(reset_end, vdd)], 0.0)),
-                PRE=pwl(steps(pre, vdd)), EN=pwl(steps(enable, 0.0)),
-                REF=pwl(pulses(references, TRIAL_PERIOD / 2, vdd)),
-                FB=pwl(pulses(feedbacks, TRIAL_PERIOD / 2, vdd)),
-                DEN=pwl(steps(detector, 0.0)),
-                STEP=f"{STEP:.3e}", STOP=f"{max(ip_stop, trial_stop):.6e}"), plan, starts
+                CLOCK=pwl(pulses(plan["clock"], PERIOD / 2, vdd)),
+                B0=f"{b0:.4g}", B1=f"{b1:.4g}",
+                RSTB=pwl(steps([(RESET, vdd)], 0.0)),
+                PRE=pwl(steps([(plan["release"], 0.0)], vdd)),
+                EN=pwl(steps([(plan["release"], vdd)], 0.0)),
+                BAND=plan["band"], STEP=f"{STEP:.3e}", STOP=f"{plan['stop']:.6e}")
+
+
+def blind_deck(env, plan):
+    vdd = env["vdd"]
+    return fill(DECKS["blind"].read_text(),
+                HEAD=bench.deck_head(env, "startup blind time").rstrip(),
+                REF=pwl(pulses(plan["ref"], PERIOD / 2, vdd)),
+                FB=pwl(pulses(plan["fb"], PERIOD / 2, vdd)),
+                EN=pwl(steps([(time, level * vdd) for time, level in plan["en"]], 0.0)),
+                STEP=f"{STEP:.3e}", STOP=f"{plan['stop']:.6e}")
 
 
 def main():
     env = bench.environment()
-    text, plan, starts = deck(env)
-    _, seconds = bench.run_ngspice(text, env["dir"], "startup")
-    table = measure.read_table(env["dir"] / "startup.txt")
-    time = table["time"]
+    if env["corner"] not in BLIND_TIME:
+        raise bench.BenchError(f"no blind time to centre the trials on at corner {env['corner']}")
     mid = env["vdd"] / 2
+    seconds = 0.0
 
-    ph0 = measure.crossings(time, table["v(ph0)"], mid)
-    fb = measure.crossings(time, table["v(x1.fb)"], mid)
     delays = []
-    for segment in plan:
-        delay = figures.starting_delay(ph0, fb, segment["resume"], segment["release"])
-        if delay >= GAP:
-            raise bench.BenchError(f"band {segment['band']} is longer than the clock pause")
+    for band in BANDS:
+        plan = band_plan(band)
+        _, used = bench.run_ngspice(band_deck(env, plan), env["dir"], f"startup_b{band}")
+        seconds += used
+        table = measure.read_table(env["dir"] / f"startup_b{band}.txt")
+        time = table["time"]
+        ph0 = measure.crossings(time, table["v(ph0)"], mid)
+        fb = measure.crossings(time, table["v(x1.fb)"], mid)
+        if ph0.size != plan["clock"].size:
+            raise bench.BenchError(f"band {band}: {ph0.size} PH0 edges for {plan['clock'].size} clock edges")
+        delay = figures.starting_delay(ph0, fb, 0.0, plan["release"])
+        before = figures.starting_delay(ph0, fb, 0.0, plan["release"] - PERIOD)
+        print(f"band {band}: FB - PH0 {before * 1e12:.1f} ps one cycle before release")
         delays.append(delay)
-        bench.emit(f"start_delay_b{segment['band']}_ps", delay * 1e12)
-        bench.emit(f"start_vctrl_b{segment['band']}_v", float(np.interp(segment["release"], time, table["v(x1.vctrl)"])))
+        bench.emit(f"start_delay_b{band}_ps", delay * 1e12)
+        bench.emit(f"start_vctrl_b{band}_v", float(np.interp(plan["release"], time, table["v(x1.vctrl)"])))
 
+    plan = trial_plan(env["corner"])
+    _, used = bench.run_ngspice(blind_deck(env, plan), env["dir"], "startup_blind")
+    seconds += used
+    table = measure.read_table(env["dir"] / "startup_blind.txt")
+    time = table["time"]
     reference = measure.crossings(time, table["v(ref)"], mid)
     feedback = measure.crossings(time, table["v(fb)"], mid)
-    trial_delays, caught = figures.trial_outcomes(reference, feedback, time, table["v(dn)"], starts, mid)
+    trial_delays, caught = figures.trial_outcomes(reference, feedback, time, table["v(dn)"], plan["starts"], mid,
+                                                  after=TRIAL_READ)
+    for delay, seen in zip(trial_delays, caught):
+        print(f"trial: FB {delay * 1e12:.1f} ps after REF at the pins, {'caught' if seen else 'lost'}")
     blind = figures.blind_time(trial_delays, caught)
 
     bench.emit("blind_ps", blind * 1e12)

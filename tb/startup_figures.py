@@ -15,9 +15,8 @@ def _edges(values, name):
 def starting_delay(reference, feedback, resume, release):
     """FB - PH0 of the first reference edge after release.
 
-    The clock is stopped before resume for longer than the line delay, so the first FB
-    edge after resume belongs to the first reference edge after resume, and the rest are
-    paired by count from there.
+    The line is still at resume, so the first FB edge after resume belongs to the first
+    reference edge after resume, and the rest are paired by count from there.
     """
     reference = _edges(reference, "reference")
     feedback = _edges(feedback, "feedback")
@@ -34,12 +33,13 @@ def starting_delay(reference, feedback, resume, release):
     return feedback[index_feedback] - reference[index_reference]
 
 
-def trial_outcomes(reference, feedback, time, dn, starts, threshold, before=60e-12):
+def trial_outcomes(reference, feedback, time, dn, starts, threshold, after=0.8e-9):
     """Line delay and catch of the test edge in each blind-time trial.
 
-    Each trial from its start holds three reference edges and two FB edges, each FB edge at
-    the same delay after a reference edge. The test edge is the second FB edge, and it was
-    caught when DN is still high just before the third reference edge.
+    Each trial from its start holds two reference edges and three FB edges at the pins: a
+    priming FB edge that lets EN through, an arming FB edge, then the reference edge that
+    ends the first comparison and the test FB edge a line delay after it. The test edge was
+    caught when DN is high a little after it.
     """
     reference = _edges(reference, "reference")
     feedback = _edges(feedback, "feedback")
@@ -49,10 +49,12 @@ def trial_outcomes(reference, feedback, time, dn, starts, threshold, before=60e-
     for begin, end in zip(bounds[:-1], bounds[1:]):
         refs = reference[(reference >= begin) & (reference < end)]
         fbs = feedback[(feedback >= begin) & (feedback < end)]
-        if refs.size != 3 or fbs.size != 2:
-            raise ValueError(f"trial at {begin:.4g} s has {refs.size} reference and {fbs.size} FB edges, not 3 and 2")
-        delays.append(fbs[1] - refs[1])
-        caught.append(float(np.interp(refs[2] - before, time, dn)) > threshold)
+        if refs.size != 2 or fbs.size != 3:
+            raise ValueError(f"trial at {begin:.4g} s has {refs.size} reference and {fbs.size} FB edges, not 2 and 3")
+        if not fbs[0] < refs[0] < fbs[1] < refs[1] < fbs[2]:
+            raise ValueError(f"trial at {begin:.4g} s has its edges out of order")
+        delays.append(fbs[2] - refs[1])
+        caught.append(float(np.interp(fbs[2] + after, time, dn)) > threshold)
     return np.array(delays), np.array(caught)
 
 

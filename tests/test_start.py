@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
-from start import blind_time, first_pulse, next_caught, pwl_points  # noqa: E402
+from start import first_pulse, pwl_points, restarts  # noqa: E402
 
 NS = 1e-9
 
@@ -28,51 +28,19 @@ def test_only_one_output_pulses():
     assert first_pulse(0, 10 * NS, up=[2 * NS], down=[]) == "up"
 
 
-def test_next_comparison_caught():
-    # DN at 1, UP at 2.2 closes it, then DN at 3.0 opens the next one
-    assert next_caught(0, 10 * NS, up=[2.2 * NS, 3.9 * NS], down=[1 * NS, 3.0 * NS]) is True
-
-
-def test_next_comparison_lost():
-    # FB edge after 2.2 is lost, UP at 3.9 leads and DN at 4.6 closes
-    assert next_caught(0, 10 * NS, up=[2.2 * NS, 3.9 * NS], down=[1 * NS, 4.6 * NS]) is False
-
-
-def test_restart_opening_on_up_fails():
-    with pytest.raises(ValueError):
-        next_caught(0, 10 * NS, up=[1 * NS, 3 * NS], down=[2 * NS])
-
-
-def test_restart_without_second_comparison_fails():
-    with pytest.raises(ValueError):
-        next_caught(0, 10 * NS, up=[2 * NS], down=[1 * NS])
-
-
-def test_blind_time_known_answer():
-    delays = np.arange(600, 901, 10) * 1e-12
-    caught = delays >= 781e-12
-    assert blind_time(delays, caught) == pytest.approx(790e-12)
-
-
-def test_blind_time_takes_the_last_lost_delay():
-    delays = np.arange(600, 701, 10) * 1e-12
-    caught = np.array([0, 0, 1, 0, 0, 1, 1, 1, 1, 1, 1], dtype=bool)
-    assert blind_time(delays, caught) == pytest.approx(650e-12)
-
-
-def test_blind_time_sweep_that_does_not_bracket_fails():
-    delays = np.arange(600, 701, 10) * 1e-12
-    with pytest.raises(ValueError):
-        blind_time(delays, np.ones(delays.size, dtype=bool))
-    with pytest.raises(ValueError):
-        blind_time(delays, np.zeros(delays.size, dtype=bool))
-
-
-def test_blind_time_garbled_input_fails():
-    with pytest.raises(ValueError):
-        blind_time([700e-12, 600e-12], [False, True])
-    with pytest.raises(ValueError):
-        blind_time([600e-12, 700e-12], [True])
+def test_restarts_walk_en_over_one_period():
+    period = 1 / 600e6
+    records, stop = restarts(period, 928e-12)
+    phases = np.array([record["phase"] for record in records])
+    assert len(records) == 167
+    assert np.sort(phases) == pytest.approx(np.arange(167) * period / 167)
+    assert records[0]["rise"] >= 3 * period + 928e-12
+    rises = np.array([record["rise"] for record in records])
+    assert (rises % period) == pytest.approx(phases, abs=1e-15)
+    for record, following in zip(records, records[1:]):
+        assert record["fall"] - record["rise"] == pytest.approx(2 * period)
+        assert following["rise"] - record["fall"] > period
+    assert stop > records[-1]["fall"]
 
 
 def test_overlapping_pulse_is_dropped():

@@ -52,15 +52,15 @@ def test_starting_delay_refuses_garbled_edges():
 
 # blind-time trials
 
-def trial_signals(delays, blind, period=2.2e-9, lead=0.3e-9, length=6e-9):
+def trial_signals(delays, blind, period=T, lead=0.5e-9, length=10e-9):
     starts = np.arange(len(delays)) * length
     reference, feedback, high = [], [], []
     for start, delay in zip(starts, delays):
-        edges = start + lead + np.arange(3) * period
-        reference += list(edges)
-        feedback += [edges[0] + delay, edges[1] + delay]
+        priming = start + lead
+        feedback += [priming, priming + period, priming + 2 * period]
+        reference += [priming + period - delay, priming + 2 * period - delay]
         if delay >= blind:
-            high.append((edges[1] + delay + 0.1e-9, edges[2] + 0.2e-9))
+            high.append((priming + 2 * period + 0.3e-9, priming + 2 * period + 1.2e-9))
     time = np.linspace(0, starts[-1] + length, 200001)
     dn = np.zeros_like(time)
     for begin, end in high:
@@ -74,6 +74,20 @@ def test_trials_find_caught_edges():
     measured, caught = figures.trial_outcomes(reference, feedback, time, dn, starts, 0.6)
     assert measured == pytest.approx(delays)
     assert list(caught) == list(delays >= 0.75e-9)
+
+
+def test_trials_read_dn_after_the_test_edge():
+    reference, feedback, time, dn, starts = trial_signals([0.9e-9], 0.75e-9)
+    assert figures.trial_outcomes(reference, feedback, time, dn, starts, 0.6, after=0.8e-9)[1][0]
+    assert not figures.trial_outcomes(reference, feedback, time, dn, starts, 0.6, after=0.1e-9)[1][0]
+
+
+def test_trials_refuse_edges_out_of_order():
+    reference, feedback, time, dn, starts = trial_signals([0.5e-9, 0.9e-9], 0.75e-9)
+    swapped = reference.copy()
+    swapped[1] = feedback[2] + 0.1e-9
+    with pytest.raises(ValueError):
+        figures.trial_outcomes(swapped, feedback, time, dn, starts, 0.6)
 
 
 def test_trials_refuse_a_missing_edge():
