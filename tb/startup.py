@@ -69,6 +69,17 @@ def steps(changes, first, edge=EDGE):
     return points
 
 
+def check_operating_point(log, name):
+    """Stop when ngspice reports that a stepping method failed on the way to the operating point.
+
+    The band runs start from the operating point at full supply, and ngspice only warns when
+    gmin or source stepping fails.
+    """
+    failed = [line.strip() for line in log.splitlines() if "stepping failed" in line.lower()]
+    if failed:
+        raise bench.BenchError(f"{name}: operating point: {failed[0]}")
+
+
 def band_plan(band):
     """Clock edges, release and stop of one band's run."""
     clock = FIRST + np.arange(PRECHARGE + AFTER[band]) * PERIOD
@@ -127,7 +138,8 @@ def main():
     delays = []
     for band in BANDS:
         plan = band_plan(band)
-        _, used = bench.run_ngspice(band_deck(env, plan), env["dir"], f"startup_b{band}")
+        log, used = bench.run_ngspice(band_deck(env, plan), env["dir"], f"startup_b{band}")
+        check_operating_point(log, f"band {band}")
         seconds += used
         table = measure.read_table(env["dir"] / f"startup_b{band}.txt")
         time = table["time"]
@@ -143,7 +155,8 @@ def main():
         bench.emit(f"start_vctrl_b{band}_v", float(np.interp(plan["release"], time, table["v(x1.vctrl)"])))
 
     plan = trial_plan(env["corner"])
-    _, used = bench.run_ngspice(blind_deck(env, plan), env["dir"], "startup_blind")
+    log, used = bench.run_ngspice(blind_deck(env, plan), env["dir"], "startup_blind")
+    check_operating_point(log, "blind-time trials")
     seconds += used
     table = measure.read_table(env["dir"] / "startup_blind.txt")
     time = table["time"]

@@ -195,3 +195,9 @@ def test_fill_puts_every_value():
 def test_fill_refuses_missing_or_extra_values(values):
     with pytest.raises(startup.bench.BenchError):
         startup.fill("a @X@ b @Y_1@", **values)
+
+
+def test_operating_point_check():
+    startup.check_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "band 00")
+    with pytest.raises(startup.bench.BenchError):
+        startup.check_operating_point("Warning: source stepping failed\n", "band 00")

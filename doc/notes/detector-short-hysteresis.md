@@ -73,7 +73,7 @@ needed, and put both of its edges inside the window with 0.019 T of margin below
 |---|---|---|---|
 | tt | 0.856 T | 0.869 T | 0 of 6 |
 | ss_hot | 0.856 T | 0.869 T | 0 of 6 |
-| ff_cold | | | |
+| ff_cold | 0.869 T | 0.869 T | 0 of 6 |
 
 Those runs swept SHORT alone, with the bench's SHORT steps, on scratch copies of the bench
 and the cell netlist. A smaller delay (a load on the dlygate output, or a weaker gate in
