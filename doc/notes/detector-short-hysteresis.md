@@ -54,12 +54,14 @@ to T/160.
 
 | corner | SHORT 300 / 450 / 600 MHz | LONG 300 / 450 / 600 MHz | wrong readings of 36 | CPU | other ngspice processes |
 |---|---|---|---|---|---|
-| tt | | | | | |
+| tt | 0.894, 0.894 / 0.894, 0.894 / 0.894, 0.906 | 1.144, 1.131 / 1.144, 1.131 / 1.144, 1.131 | 0 | 343 s | about 11 |
 | ss_hot | 0.894, 0.906 / 0.894, 0.906 / 0.894, 0.919 | 1.144, 1.131 / 1.144, 1.119 / 1.144, 1.119 | 1 | 287 s | about 10 |
-| ff_cold | | | | | |
+| ff_cold | 0.881, 0.894 / 0.881, 0.894 / 0.881, 0.894 | 1.144, 1.131 / 1.144, 1.131 / 1.144, 1.131 | 0 | 347 s | about 11 |
 
 The wrong reading at ss_hot is SHORT set at 0.9125 T and 600 MHz, reached from 0.90 T with
-SHORT set. The bench runs each frequency as its own transient with tmax at T/50.
+SHORT set. At tt SHORT clears from set at 0.906 T, only 0.006 T inside the clear point. The
+bench runs each frequency as its own transient with tmax at T/50, and each corner took 6 to 7
+minutes of wall time (time-out 20 minutes).
 
 ## Cell change needed
 
@@ -67,15 +69,16 @@ SHORT must move down by about 0.02 T at 600 MHz, so that both edges of its hyste
 inside the window. That is 35 to 40 ps more delay in scpd's tap 9 path, after the
 dlygate4sd1_1 and before the SHORT flop's D. The cell is not changed here. A scratch copy of the
 schematic netlist with a buf_1 added at that point moved SHORT by 0.04 to 0.05 T, more than is
-needed, and put both of its edges inside the window with 0.019 T of margin below:
+needed, and put both of its edges inside the window with at least 0.019 T of margin:
 
-| corner, 600 MHz | SHORT from clear | SHORT from set | wrong readings |
+| corner and frequency | SHORT from clear | SHORT from set | wrong readings |
 |---|---|---|---|
-| tt | 0.856 T | 0.869 T | 0 of 6 |
-| ss_hot | 0.856 T | 0.869 T | 0 of 6 |
-| ff_cold | 0.869 T | 0.869 T | 0 of 6 |
+| tt, 600 MHz | 0.856 T | 0.869 T | 0 of 6 |
+| ss_hot, 600 MHz | 0.856 T | 0.869 T | 0 of 6 |
+| ss_hot, 300 MHz | 0.869 T | 0.881 T | 0 of 6 |
+| ff_cold, 600 MHz | 0.869 T | 0.869 T | 0 of 6 |
 
 Those runs swept SHORT alone, with the bench's SHORT steps, on scratch copies of the bench
 and the cell netlist. A smaller delay (a load on the dlygate output, or a weaker gate in
-place of the buf_1) would centre SHORT better. LONG, 300 MHz and 450 MHz were not run with the
-change.
+place of the buf_1) would centre SHORT better. LONG, 450 MHz, and 300 MHz at tt and ff_cold were not
+run with the change.

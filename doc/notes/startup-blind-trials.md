@@ -72,15 +72,17 @@ at ff_cold, and a lost one left DN low for the whole 1.5 ns after it.
 ## ff_cold misses the row
 
 Band 00 at ff_cold starts at 644 ps, and scpd is blind for 595 to 620 ps after the REF edge
-that ends the first comparison, so the margin is 24 to 49 ps against the 100 ps asked. With
-the old cell the same bench gave 54 ps (651 ps against 597 ps). The start level at ff_cold
-sits just above vwin's VHI trip, so band 00's starting delay is already the shortest that the
-window allows. The blind time is the REF flop's clock to Q, the nand2 and and2 of the reset
+that ends the first comparison, so the margin is 24 to 49 ps against the 100 ps asked. The
+trials alone, rerun at ff_cold with 5 ps steps from 586 to 626 ps (a scratch copy of the bench),
+lost the edge at 601 ps and caught it at 606 ps, which puts the margin at 38 to 43 ps. The
+earlier bench gave 54 ps on the old cell (651 ps against 597 ps). The start level at ff_cold
+sits just above vwin's VHI trip (0.743 V against 0.730 V), so band 00's starting delay is
+already the shortest that the window allows. The blind time is the REF flop's clock to Q, the nand2 and and2 of the reset
 path, the flops' reset to Q and their recovery, and nothing in the trials shortens it.
 
-Meeting the row needs about 80 ps more at ff_cold, from scpd (a blind time of at most 540 ps,
+Meeting the row needs about 60 ps more at ff_cold, from scpd (a blind time of at most 544 ps,
 or an FB flop that keeps an edge that arrives during the reset) or from the line's band plan
-(band 00 at least 720 ps long at the ff_cold start level).
+(band 00 at least 706 ps long at the ff_cold start level).
 
 The model bench's blind times (825, 1180 and 572 ps, from trials with 0.35 ns pulses and 50 ps
 steps) agree with these within the two benches' steps at tt and ss_hot. At ff_cold this bench
