@@ -86,6 +86,8 @@ or an FB flop that keeps an edge that arrives during the reset) or from the line
 
 The model bench's blind times (825, 1180 and 572 ps, from trials with 0.35 ns pulses and 50 ps
 steps) agree with these within the two benches' steps at tt and ss_hot. At ff_cold this bench
-gives 25 to 50 ps more. Here REF stays high through the reset, as on a line with half-period
-pulses, and the kit flop's reset to Q depends on its clock level, which may account for it.
-That has not been run down.
+gives 25 to 50 ps more, and the pulse width accounts for it: the trials alone with 0.35 ns REF
+and FB pulses (scratch copy, ff_cold, 5 ps steps) lost the edge at 578 ps and caught it at
+581 ps, against 601 and 606 ps with half-period pulses. With the long pulses REF is still high
+when the comparison is reset, as on the line, and the kit flop's reset to Q depends on its
+clock level. The half-period figure is the one that applies to the loop.
