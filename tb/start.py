@@ -20,27 +20,32 @@ FREQUENCY = 600e6
 EN_STEP = 10e-12
 EN_EDGE = 50e-12
 
-# EN high for two periods, enough for the first DN at every phase (at most 1.75 periods
-# at ss_hot). EN low for one period: at ss_hot ARM's reset arrives about 0.6 ns after EN
-# falls, and an UP pulse set by a REF edge in that time must be over before EN rises again.
+# EN high for two periods, enough for the first DN at every phase (at most 1.8 periods at
+# ss_hot). EN low for three quarters of a period: at ss_hot ARM's reset arrives about 0.6 ns
+# after EN falls, and an UP pulse set by a REF edge in that time must rise before EN does.
 HIGH_CYCLES = 2
-LOW_CYCLES = 1
+LOW_CYCLES = 0.75
 
 
 def restarts(period, delay, en_step=EN_STEP):
     """EN rise and fall of every restart and EN's phase after the REF tap edge.
 
-    Each restart lasts HIGH_CYCLES + LOW_CYCLES periods plus one step, so EN's phase walks
-    over all N steps of the period once. The first restart waits until FB has pulsed twice,
-    as it has before every later one.
+    With N steps a period, each restart lasts HIGH_CYCLES periods plus a steps, a being the
+    whole number of steps nearest LOW_CYCLES periods and prime to N, so EN's phase moves by a
+    steps a restart and walks over all N steps of the period once. The first restart waits
+    until FB has pulsed twice, as it has before every later one.
     """
     steps = int(round(period / en_step)) | 1
+    advance = int(round(LOW_CYCLES * steps))
+    while math.gcd(advance, steps) != 1:
+        advance += 1
     first = period * math.ceil((3 * period + delay) / period)
-    length = (HIGH_CYCLES + LOW_CYCLES) * period + period / steps
+    length = HIGH_CYCLES * period + advance * period / steps
     records = []
     for index in range(steps):
         rise = first + index * length
-        records.append({"rise": rise, "fall": rise + HIGH_CYCLES * period, "phase": index * period / steps})
+        records.append({"rise": rise, "fall": rise + HIGH_CYCLES * period,
+                        "phase": (index * advance % steps) * period / steps})
     return records, records[-1]["fall"] + period
 
 

@@ -39,7 +39,7 @@ def test_restarts_walk_en_over_one_period():
     assert (rises % period) == pytest.approx(phases, abs=1e-15)
     for record, following in zip(records, records[1:]):
         assert record["fall"] - record["rise"] == pytest.approx(2 * period)
-        assert following["rise"] - record["fall"] > period
+        assert 0.7 * period < following["rise"] - record["fall"] < period
     assert stop > records[-1]["fall"]
 
 

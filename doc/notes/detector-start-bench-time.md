@@ -3,7 +3,7 @@
 The start bench (tb/start.py) restarts scpd 167 times at 600 MHz with EN stepped over one
 period in 10 ps steps and counts the restarts whose first pump pulse is not DN (row
 start_race). It used 1800 to 1900 CPU seconds a corner in the clean-clone CI run and more
-than 33 minutes of wall time at ff_cold. It now simulates 506 periods instead of 736, on about
+than 33 minutes of wall time at ff_cold. It now simulates 463 periods instead of 736, on about
 half the Newton iterations a period.
 
 ## Where the time went
@@ -35,27 +35,32 @@ timepoints were as dense with EN low as with EN high (27 and 23 a nanosecond).
 - The line delay is fixed in the EN sweep, so taps 0 and 8 are sines shaped by tanh to 280 ps
   edges (20 to 80%), the same as the 470 ps ramps, with no breakpoints.
 - PH7 and TAP9 reach only the flag flops and are held low, which also removes two pbufs.
-- Each restart is two periods with EN high and one with EN low plus one EN step (was one and
-  a half low). EN steps one 10 ps step a restart instead of walking the period in halves.
+- Each restart is two periods with EN high and 125 EN steps (0.75 of a period) with EN low,
+  so EN's phase moves by 125 steps a restart and, 167 being prime, takes every step once. EN
+  was low for one and a half periods before.
 - tmax is T/20.
 
 The pump and filter stay as the detector's load. They are 51 of the 409 transistors.
 
-EN high for two periods is needed. The first DN after EN came up to 2.83 ns (1.70 T) after EN at
-tt and 2.98 ns (1.79 T) at ss_hot, when EN arrives just after FB falls and the latch waits for
-the next FB high phase. EN low for one period covers the stray UP pulse that a REF edge can set
-while ARM's reset is on its way after EN falls. At tt these came up to 672 ps after EN fell.
+EN high for two periods is needed. The first DN after EN came up to 2.83 ns (1.70 T) after EN
+at tt and 2.98 ns (1.79 T) at ss_hot, when EN arrives just after FB falls and the latch waits
+for the next FB high phase. EN low must cover the stray UP pulse that a REF edge can set while
+ARM's reset is on its way after EN falls: its rising edge must come before EN rises again, or
+the next restart counts it. With 0.75 of a period low, the latest stray UP rose 657, 910 and
+498 ps after EN fell (tt, ss_hot, ff_cold), at least 336 ps before the next EN edge.
 
 ## Results
 
-`signoff sim signoff/hundel.toml start --corner C`, schematic, nominal devices. CPU depends on
-the load from other benches, so the count of other ngspice processes is given.
+`signoff sim signoff/hundel.toml start --corner C`, schematic, nominal devices, the three
+corners run at once. CPU depends on the load from other benches, so the count of other ngspice
+processes is given.
 
-| corner | bad starts of 167 | latest first DN after EN | CPU | other ngspice processes |
-|---|---|---|---|---|
-| tt | 0 | 2.834 ns | 797 s | about 9 |
-| ss_hot | 0 | 2.981 ns | 525 s | 4 to 6 |
-| ff_cold | 0 | 2.715 ns | 647 s | 7 to 11 |
+| corner | bad starts of 167 | latest first DN after EN | CPU | wall time | other ngspice processes |
+|---|---|---|---|---|---|
+| tt | 0 | 2.831 ns | 460 s | 9.8 min | about 10 |
+| ss_hot | 0 | 2.983 ns | 439 s | 9.5 min | about 10 |
+| ff_cold | 0 | 2.718 ns | 530 s | 11 min | about 10 |
 
-The runs took 16.5, 9 and 11.5 minutes of wall time. The bench's time-out is now 30 minutes.
+With EN low for a whole period (506 periods) the same bench gave 0 bad starts at every corner
+in 797, 525 and 647 CPU seconds under a similar load. The bench's time-out is now 30 minutes.
 No run was made with the machine otherwise idle, so the CPU a corner alone is not measured.
