@@ -66,6 +66,9 @@ the scpd pins.
 | wall time | 6 min | 5 min | 6.5 min |
 | other ngspice processes | 4 to 6 | 4 to 6 | 9 to 11 |
 
+A rerun of the finished script (which also stops on a failed operating point) gave the same
+figures at every corner in 321, 227 and 317 CPU seconds with 4 to 8 other ngspice processes.
+
 The trial outcomes were clean at every corner: a caught test edge set DN 195 to 216 ps after it
 at ff_cold, and a lost one left DN low for the whole 1.5 ns after it.
 
