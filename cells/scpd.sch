@@ -230,9 +230,16 @@ VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
 C {lab_pin.sym} -690 140 0 0 {name=p91 sig_type=std_logic lab=tap9p}
-C {lab_pin.sym} -610 140 0 1 {name=p92 sig_type=std_logic lab=tap9d}
+C {lab_pin.sym} -610 140 0 1 {name=p92 sig_type=std_logic lab=tap9e}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} -650 250 0 0 {name=xt9e
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_pin.sym} -690 250 0 0 {name=p201 sig_type=std_logic lab=tap9e}
+C {lab_pin.sym} -610 250 0 1 {name=p202 sig_type=std_logic lab=tap9d}
+T {the flop holds its state near setup, so both edges of its threshold must fit} -900 290 0 0 0.2 0.2 {}
 T {inv_1 pair sharpens the starved tap 9 edge and stands in for the PH0 buffer,} -900 185 0 0 0.2 0.2 {}
-T {dlygate4sd1 centres the SHORT threshold between 0.84 T and 0.91 T} -900 205 0 0 0.2 0.2 {}
+T {dlygate4sd1 and buf_1 centre the SHORT threshold between 0.84 T and 0.91 T} -900 205 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -450 140 0 0 {name=xshort
 VDD=VDD
 VSS=VSS
