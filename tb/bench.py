@@ -13,6 +13,10 @@ STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
+# a supply source that starts from 0 V: vsup supply 0 pwl(0 0 1n {vdd})
+SUPPLY_RAMP = re.compile(r"^\s*v\w*\s+(\w*(vdd|sup)\w*)\s+(0|gnd)\s+pwl\s*\(\s*0\s+0(\.0*)?\s",
+                         re.IGNORECASE | re.MULTILINE)
+
 
 class BenchError(RuntimeError):
     pass
@@ -87,12 +91,27 @@ def run_ngspice(deck_text, folder, name):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-           or "timestep too small" in line.lower()]
+    bad = log_failures(log, deck_text)
     if result.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): " + "; ".join(bad[:3]))
     return log, seconds
+
+
+def log_failures(log, deck_text):
+    """Log lines that void a run.
+
+    ngspice only warns when gmin or source stepping fails and then goes on from whatever it
+    holds, so such a line fails the run, unless the deck ramps its supply up from 0 V. There the
+    operating point is taken with the supply off, and the transient builds the state that counts.
+    """
+    ramped = SUPPLY_RAMP.search(deck_text) is not None
+    bad = []
+    for line in log.splitlines():
+        lower = line.lower()
+        if (lower.startswith(("error", "fatal")) or "simulation(s) aborted" in lower
+                or "timestep too small" in lower or ("stepping failed" in lower and not ramped)):
+            bad.append(line.strip())
+    return bad
 
 
 def emit(name, value):

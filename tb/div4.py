@@ -5,8 +5,9 @@ import math
 
 import numpy as np
 
-from bench import BenchError, deck_head, emit, environment, main_guard, run_ngspice
+from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import crossings, read_table
+from tap_edges import fill
 
 STEPS_MHZ = (600, 720, 800, 900, 1000, 1200, 1600, 2000, 2400, 3200, 4000, 4800)
 CYCLES_PER_STEP = 16
@@ -111,42 +112,11 @@ def divider_fmax(ck_rise, ck4_rise, windows, ratio=RATIO):
 
 def build_deck(env, points, release, windows):
     vdd = env["vdd"]
-    period = 1e-6 / max(STEPS_MHZ)
-    pwl = " ".join(f"{t:.6e} {v * vdd:.4g}" for t, v in points)
-    stop = windows[-1][2]
-    table = env["dir"] / "div4.txt"
-    return deck_head(env, "div4 bench: ckin and div4 on a stepped clock") + f"""
-.temp {env['temp']}
-.option method=trap
-
-* supply through 1 ohm, div4 current sensed on its own branch
-vsup vsup 0 {vdd}
-rsup vsup vdd 1
-vdiv vdd vdd_div 0
-
-* clock and reset through 50 ohm
-vclk clk_src 0 pwl({pwl})
-rclk clk_src ckin 50
-vrst rst_src 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})
-rrst rst_src rstb 50
-
-xckin ckin inp inn ck vdd 0 ckin
-xdiv ck rstb ck4 vdd_div 0 div4
-
-* dcell0 input pair and the CK4 clock load
-xlp inp 0 cparasitic C=10f
-xln inn 0 cparasitic C=10f
-xlck4 ck4 0 cparasitic C=20f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}
-wrdata {table} v(ck) v(ck4) i(vdiv)
-.endc
-.end
-"""
+    step = 1e-6 / max(STEPS_MHZ) / 50
+    return fill(ROOT / "tb/div4.cir", head=deck_head(env, "div4 bench"),
+                clock=" ".join(f"{time:.6e} {value * vdd:.4g}" for time, value in points),
+                release=f"{release:.6e}", released=f"{release + EDGE:.6e}", step=f"{step:.4e}",
+                stop=f"{windows[-1][2]:.6e}", table=env["dir"] / "div4.txt")
 
 
 def measure(env, table, windows):

@@ -2,7 +2,8 @@
 ${head}
 .temp ${temp}
 
-* supply through 1 ohm
+* supply through 1 ohm, ramped up from 0 V in short segments: each corner is a breakpoint, which
+* holds the time step short while the keepers pick their state
 vsup supply 0 ${supply}
 rsup supply vdd 1
 
@@ -12,15 +13,17 @@ rclk clksrc ckin 50
 xckin ckin inp inn ck vdd 0 ckin
 xck ckload ck vdd 0 sg13g2_inv_2
 
-* line and bias
+* line and bias, the line on its own ammeter
 vctrl vctrl 0 pwl(${control})
 vb0 b0 0 pwl(${bit0})
 vb1 b1 0 pwl(${bit1})
-xline inp inn vbn vbp b0 b1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vdd 0 dline
+vline vdd vddline 0
+xline inp inn vbn vbp b0 b1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vddline 0 dline
 xbias vctrl vbn vbp ibsink vdd 0 rbias
 
-* stand-in for the pump's IB diode
-xmib ibsink ibsink vdd vdd sg13_lv_pmos w=48u l=1u ng=24 m=1
+* stand-in for the pump's IB diode, on an ammeter
+vib ib ibsink 0
+xmib ib ib vdd vdd sg13_lv_pmos w=48u l=1u ng=24 m=1
 
 * phase buffers with lane loads, FB with its dummy load, tap 9 into a kit flop
 xbuf0 t0 ph0 vdd 0 pbuf

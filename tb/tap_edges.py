@@ -1,6 +1,6 @@
 """Tap edge chains and spacing figures shared by the line benches."""
 
-import string
+import re
 from pathlib import Path
 
 import numpy as np
@@ -9,19 +9,28 @@ from measure import crossings
 
 TAP_WAVES = tuple(f"v(ph{k})" for k in range(8)) + ("v(fb)",)
 TAPS = 8
+FIELD = re.compile(r"\$\{(\w+)\}")
 
 
 def fill(template, **values):
-    """Deck text from a tb/*.cir template with ${name} fields; a missing value is an error."""
+    """Deck text from a tb/*.cir template with ${name} fields; a missing value is an error.
+
+    Only the braced form is a field, so ngspice's own $&vector and $variable pass through.
+    """
     text = Path(template).read_text()
-    try:
-        return string.Template(text).substitute({name: str(value) for name, value in values.items()})
-    except (KeyError, ValueError) as error:
-        raise ValueError(f"{template}: field {error} not filled") from None
+    missing = sorted({name for name in FIELD.findall(text) if name not in values})
+    if missing:
+        raise ValueError(f"{template}: field {', '.join(missing)} not filled")
+    return FIELD.sub(lambda match: str(values[match.group(1)]), text)
 
 
 def pwl(points):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def supply_ramp(vdd, duration, segments=20):
+    """PWL points of a supply ramp from 0 V to vdd in equal segments."""
+    return [(duration * index / segments, vdd * index / segments) for index in range(segments + 1)]
 
 
 def clock_points(starts, period, cycles, vdd, edge):
@@ -100,3 +109,24 @@ def at_period(delays, rows, period):
             weight = (period - low) / (high - low)
             return rows[index] + weight * (rows[index + 1] - rows[index])
     return None
+
+
+def one_period_voltage(vctrl, delays, period):
+    """VCTRL at which the line delay is one period, or None where the steps do not reach it.
+
+    The steps' frequencies (1 / delay) are interpolated linearly in VCTRL, which follows a
+    starved line far more closely than the delay itself.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != delays.shape or vctrl.size < 2:
+        raise ValueError("one delay for each of two or more VCTRL steps")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(delays)) and np.all(delays > 0)):
+        raise ValueError("non-finite VCTRL or delay")
+    order = np.argsort(vctrl)
+    frequency = 1 / delays[order]
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("line delay does not fall as VCTRL rises")
+    if not frequency[0] <= 1 / period <= frequency[-1]:
+        return None
+    return float(np.interp(1 / period, frequency, vctrl[order]))

@@ -5,44 +5,55 @@ import numpy as np
 
 from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import crossings, read_table
-from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE, TAIL, cycles, sweep
-from tap_edges import TAP_WAVES, at_period, clock_points, edge_chain, fill, pwl, rising_edges, spacing_error, spacings
-from tuning import measure_threshold, starving_device, window_bounds
+from spacing import COARSE_STEPS, EDGE, POWER_UP, WARM, delay_tables
+from tap_edges import (TAP_WAVES, clock_points, edge_chain, fill, one_period_voltage, pwl, rising_edges,
+                       spacing_error, spacings, supply_ramp)
+from vwin_trips import control_window
 
 FREQUENCY = 600e6
 BANDS = (0, 1)
 
-# Before VCTRL jumps back up for the next band the clock stays low for two periods, so the slow
-# falling edge still in the line is not overtaken by the next, faster rising edge.
-QUIET_PERIODS = 2
+# Two steps a band find one period: frequency is close to linear in VCTRL over the window.
+POINTS = 2
 
 # cell and buffer under test, in the middle of the line
 CELL = 4
 CELL_WAVES = (f"v(t{CELL - 1})", f"v(xline.tn{CELL - 1})", f"v(t{CELL})", f"v(xline.tn{CELL})", f"v(ph{CELL})")
 
 
-def schedule(window, bands=BANDS, period=1 / FREQUENCY):
-    steps, time = [], POWER_UP
+def one_period_point(tables, window, period=1 / FREQUENCY):
+    """Band and VCTRL of one period of line delay: the fastest band that reaches it inside the window."""
+    for band in sorted(tables):
+        voltage = one_period_voltage(*tables[band], period)
+        if voltage is not None and window[0] <= voltage <= window[1]:
+            return band, voltage
+    raise BenchError("no band reaches one period inside the window")
+
+
+def find_one_period(env, window, bands=BANDS, points=POINTS):
+    """Band and VCTRL of one period, measuring band after band until one reaches it; and CPU seconds."""
+    tables, cpu = {}, 0.0
     for band in bands:
-        for vctrl in sweep(window):
-            count = cycles(period)
-            steps.append(dict(band=band, vctrl=vctrl, period=period, start=time, cycles=count,
-                              measured=time + (count - 2) * period))
-            time += count * period
-        time += QUIET_PERIODS * period
-    return steps, time + TAIL
+        found, seconds = delay_tables(env, window, (band,), points)
+        tables.update(found)
+        cpu += seconds
+        try:
+            return (*one_period_point(tables, window), cpu)
+        except BenchError:
+            continue
+    raise BenchError("no band reaches one period inside the window")
 
 
-def sources(steps, vdd):
-    clock, control = [(0.0, 0.0)], [(0.0, steps[0]["vctrl"])]
-    bit0, bit1 = [(0.0, vdd * (steps[0]["band"] & 1))], [(0.0, vdd * (steps[0]["band"] >> 1))]
-    for step in steps:
-        clock += clock_points([step["start"]], step["period"], step["cycles"], vdd, EDGE)
-        change = step["start"] - 0.2e-9
-        for trace, value in ((control, step["vctrl"]), (bit0, vdd * (step["band"] & 1)),
-                             (bit1, vdd * (step["band"] >> 1))):
-            trace += [(change, trace[-1][1]), (change + 0.1e-9, value)]
-    return pwl(clock), pwl(control), pwl(bit0), pwl(bit1)
+def locked_deck(env, title, band, vctrl, cycles, stop, table, waves, supply=None, step=None):
+    """Line deck with VCTRL and band held from the start and the clock running from POWER_UP on."""
+    vdd, period = env["vdd"], 1 / FREQUENCY
+    supply = supply or supply_ramp(vdd, POWER_UP / 2)
+    step = step or period / COARSE_STEPS
+    return fill(ROOT / "tb/line.cir", head=deck_head(env, title, "spice/dline.spice"), temp=env["temp"],
+                supply=f"pwl({pwl(supply)})",
+                clock=pwl([(0.0, 0.0)] + clock_points([POWER_UP], period, cycles, vdd, EDGE)),
+                control=f"0 {vctrl:.6g}", bit0=f"0 {vdd * (band & 1):g}", bit1=f"0 {vdd * (band >> 1):g}",
+                step=f"{step:.4g}", stop=f"{stop:.6g}", table=table, waves=" ".join(waves))
 
 
 def last_before(edges, time):
@@ -87,84 +98,44 @@ def rise_time(time, wave, vdd, near):
     return float(high[0]) - low
 
 
-def band_steps(steps, band, delays=None):
-    """Steps of one band, leaving out those marked NaN."""
-    return [index for index, step in enumerate(steps)
-            if step["band"] == band and (delays is None or np.isfinite(delays[index]))]
-
-
-def chosen_band(steps, delays, window, period=1 / FREQUENCY):
-    """Fastest band whose delay reaches one period inside the window, as the band search picks it."""
-    for band in sorted({step["band"] for step in steps}):
-        chosen = band_steps(steps, band, delays)
-        if len(chosen) < 2:
-            continue
-        vctrl = np.array([steps[index]["vctrl"] for index in chosen])
-        found = at_period(delays[chosen], vctrl[:, None], period)
-        if found is not None and window[0] <= found[0] <= window[1]:
-            return band
-    raise BenchError("no band reaches one period inside the window")
-
-
-def tap_error(steps, delays, rows, band, period=1 / FREQUENCY):
-    """Spacing error at the step nearest one period, spacings scaled to a line delay of one period."""
-    chosen = band_steps(steps, band, delays)
-    nearest = min(chosen, key=lambda index: abs(delays[index] - period))
-    scaled = np.asarray(rows[nearest]) * period / delays[nearest]
-    return spacing_error(scaled, period), nearest
+def tap_error(gaps, period=1 / FREQUENCY):
+    """Worst spacing from T/8, the spacings scaled to a line delay of one period."""
+    gaps = np.asarray(gaps, dtype=float)
+    return spacing_error(gaps * period / np.sum(gaps), period)
 
 
 def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    with open(env["netlist"]) as handle:
-        width, length = starving_device(handle.read())
-    vth, cpu = measure_threshold(env, width, length)
-    window = window_bounds(vth)
+    # A trip run per sample would cost more than the line itself, so the window is set by the
+    # comparator references, moved inward by the worst offset as in the other line benches.
+    window, _, cpu = control_window(env, env["dir"] / "vwin", trips=False)
+    band, vctrl, seconds = find_one_period(env, window)
+    cpu += seconds
 
-    steps, stop = schedule(window)
-    clock, control, bit0, bit1 = sources(steps, env["vdd"])
-    deck = fill(ROOT / "tb/line.cir", head=deck_head(env, "Hundel taps bench", "spice/dline.spice"),
-                temp=env["temp"], supply=f"pwl(0 0 1n {env['vdd']})", clock=clock, control=control,
-                bit0=bit0, bit1=bit1, step=f"{1 / FREQUENCY / STEPS_PER_CYCLE:.4g}", stop=f"{stop:.6g}",
-                table=env["dir"] / "taps.txt", waves=" ".join(TAP_WAVES + CELL_WAVES))
+    period = 1 / FREQUENCY
+    measured = POWER_UP + WARM * period
+    stop = POWER_UP + (WARM + 3) * period
+    deck = locked_deck(env, "Hundel taps bench", band, vctrl, WARM + 2, stop, env["dir"] / "taps.txt",
+                       TAP_WAVES + CELL_WAVES)
     _, seconds = run_ngspice(deck, env["dir"], "taps")
     cpu += seconds
 
     table = read_table(env["dir"] / "taps.txt")
-    edges = rising_edges(table, env["vdd"] / 2)
-    delays, rows, cells, buffers, ramps = [], [], [], [], []
-    for step in steps:
-        try:
-            chain = edge_chain(edges, step["measured"])
-        except ValueError:
-            chain = None
-        if chain is None or chain[-1] > step["start"] + step["cycles"] * step["period"]:
-            # far slower than one period, or the pulse died: kept out of the choice
-            delays.append(np.nan)
-            rows.append(np.full(8, np.nan))
-            cells.append(np.nan)
-            buffers.append(np.nan)
-            ramps.append(np.nan)
-            continue
-        rows.append(spacings(chain))
-        delays.append(chain[-1] - chain[0])
-        cell, buffer = cell_delays(table["time"], [table[name] for name in CELL_WAVES], chain, env["vdd"])
-        cells.append(cell)
-        buffers.append(buffer)
-        ramps.append(rise_time(table["time"], table[CELL_WAVES[2]], env["vdd"], chain[CELL] - buffer))
-    delays, rows = np.array(delays), np.array(rows)
+    try:
+        chain = edge_chain(rising_edges(table, env["vdd"] / 2), measured)
+        gaps = spacings(chain)
+    except ValueError as error:
+        raise BenchError(f"measured edge: {error}") from None
+    delay = float(np.sum(gaps))
+    cell, buffer = cell_delays(table["time"], [table[name] for name in CELL_WAVES], chain, env["vdd"])
+    ramp = rise_time(table["time"], table[CELL_WAVES[2]], env["vdd"], chain[CELL] - buffer)
 
-    band = chosen_band(steps, delays, window)
-    error, closest = tap_error(steps, delays, rows, band)
-    chosen = band_steps(steps, band, delays)
-    measured = np.column_stack([np.array(cells)[chosen], np.array(buffers)[chosen], np.array(ramps)[chosen]])
-    cell, buffer, ramp = at_period(delays[chosen], measured, 1 / FREQUENCY)
-
-    emit("tap_error_ps", error * 1e12)
+    emit("tap_error_ps", tap_error(gaps) * 1e12)
     emit("band", band)
-    emit("vctrl_v", steps[closest]["vctrl"])
-    emit("cell_delay_ps", cell * 1e12)
+    emit("vctrl_v", vctrl)
+    emit("line_delay_ps", delay * 1e12)
+    emit("cell_delay_ps", cell * period / delay * 1e12)
     emit("pbuf_delay_ps", buffer * 1e12)
     emit("tap_rise_ps", ramp * 1e12)
     emit("cpu_s", cpu)

@@ -2,33 +2,34 @@
 """Tuning bench: line delay against VCTRL in every band, from ckin through dline to the phase buffers."""
 
 import re
-import resource
 
 import numpy as np
 
-from bench import BenchError, deck_head, emit, environment, main_guard, run_ngspice
+from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import crossings, read_table
-from vwin_trips import measure_trips
+from tap_edges import clock_points, fill, pwl, supply_ramp
+from vwin_trips import control_window
 
 BANDS = (0, 1, 2, 3)
 BASE_PERIOD = 6e-9
-CYCLES = 2
-SETTLE = 0.2e-9
+CYCLES = 1
 EDGE = 50e-12
-VCTRL_STEP = 0.05
-VCTRL_BEYOND = 0.025
-MAX_STEP = 100e-12
 POWER_FREQUENCY = 600e6
-VWIN_OFFSET = 0.015
+
+# The step limit is coarse: while edges move the truncation error sets the time step, and the taps
+# bench at tt gave the same figures within 0.7 ps with limits of a fifth, a fiftieth and a
+# hundredth of the period.
+MAX_STEP = 1.2e-9
+
+# VBP follows VCTRL through a pole of 58 to 120 MHz, so each step holds the clock low for three
+# of its slowest time constants before the measured edge. The same gap lets the last falling edge
+# of a band leave the line before the next band starts fast at VCTRL = VDD: a slow edge still in
+# flight would be caught by the next, fast one and the pulse lost.
+SETTLE = 8e-9
 
 # Ramp the supply up from zero, because the operating point of the whole bench at full supply
 # does not always converge. The keepers make every cell a weak latch.
 POWER_UP = 2e-9
-
-# Before the line is made faster (a new band starts at VCTRL = VDD) the clock stays low until the
-# last falling edge has left the line. A slow edge still in flight is caught by the next, fast one
-# and the pulse is lost. Within a band VCTRL only falls, so no gap is needed there.
-QUIET = 0.6
 
 # Constant-current threshold of the starving NMOS, taken at 300 nA a square and 50 mV of drain
 # bias. At tt it gives 0.28 to 0.29 V for L = 0.5 um, close to the 0.30 V the window was planned on.
@@ -69,20 +70,6 @@ def window_bounds(vth):
     if not np.isfinite(vth):
         raise ValueError("threshold is not a number")
     return vth + 0.2, vth + 0.4
-
-
-def comparator_window(vlo_trip, vhi_trip, offset=VWIN_OFFSET):
-    """Window between vwin's measured trips, each moved inward by its worst offset.
-
-    A band is only kept by the search while neither flag is set, and either trip can sit
-    one offset inside its measured place on another die, so the range is judged there.
-    """
-    if not (np.isfinite(vlo_trip) and np.isfinite(vhi_trip) and np.isfinite(offset)):
-        raise ValueError("trip voltage or offset is not a number")
-    low, high = vlo_trip + offset, vhi_trip - offset
-    if not low < high:
-        raise ValueError(f"no window left between {vlo_trip:.3f} V and {vhi_trip:.3f} V")
-    return low, high
 
 
 def interpolate(vctrl, delay, voltage):
@@ -167,86 +154,46 @@ def measure_threshold(env, width, length):
     return float(rising[0]), seconds
 
 
-def schedule(window, vdd):
-    """Steps of the transient: band, VCTRL, period, the time of the change and of the first edge."""
+def control_points(window, vdd):
+    """VCTRL of each step in a band: VDD, both window ends and the two points of the gain, falling."""
     low, high = window
-    count = int(round((high - low) / VCTRL_STEP))
-    sweep = [high + VCTRL_BEYOND] + [high - k * VCTRL_STEP for k in range(count + 1)] + [low - VCTRL_BEYOND]
+    middle, half_span = 0.5 * (low + high), (high - low) / 8
+    return [vdd, high, middle + half_span, middle - half_span, low]
+
+
+def schedule(window, vdd, bands=BANDS, points=control_points):
+    """Steps of the transient: band, VCTRL, period, the time of the change and of the edge."""
     steps, change = [], POWER_UP
-    for band in BANDS:
+    for band in bands:
         period = BASE_PERIOD * (band + 1)
-        if steps:
-            change += QUIET * steps[-1]["period"]
-        for vctrl in [vdd] + sweep:
-            steps.append(dict(band=band, vctrl=round(vctrl, 4), period=period, change=change,
+        for vctrl in points(window, vdd):
+            steps.append(dict(band=band, vctrl=vctrl, period=period, change=change,
                               start=change + SETTLE, precharge=vctrl == vdd))
             change = steps[-1]["start"] + CYCLES * period
-    return steps, change + QUIET * steps[-1]["period"]
+    return steps, change + EDGE
 
 
-def pwl(points):
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-
-
-def transient_deck(env, steps, stop):
-    vdd = env["vdd"]
+def sources(steps, vdd):
+    """Clock, VCTRL and band bits as PWL points."""
     clock, control, bit0, bit1 = [(0, 0)], [], [], []
     for step in steps:
-        for k in range(CYCLES):
-            rise = step["start"] + k * step["period"]
-            fall = rise + step["period"] / 2
-            clock += [(rise, 0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
-        settle = step["change"]
+        clock += clock_points([step["start"]], step["period"], CYCLES, vdd, EDGE)
         bits = (vdd * (step["band"] & 1), vdd * (step["band"] >> 1))
         for trace, value in ((control, step["vctrl"]), (bit0, bits[0]), (bit1, bits[1])):
             if trace:
-                trace.append((settle, trace[-1][1]))
-            trace.append((settle + 0.1e-9, value))
+                trace.append((step["change"], trace[-1][1]))
+            trace.append((step["change"] + 0.1e-9, value))
     for trace in (control, bit0, bit1):
         trace.insert(0, (0, trace[0][1]))
-    buffers = "\n".join(f"xbuf{k} t{k} ph{k} vdd 0 pbuf\ncph{k} ph{k} 0 200f" for k in range(8))
-    return deck_head(env, "Hundel tuning bench", "spice/dline.spice") + f"""
-.temp {env['temp']}
+    return pwl(clock), pwl(control), pwl(bit0), pwl(bit1)
 
-* supply through 1 ohm, the line on its own ammeter
-vsup supply 0 pwl(0 0 {POWER_UP / 2:.6g} {vdd})
-rsup supply vdd 1
-vline vdd vddline 0
 
-* reference through 50 ohm into ckin, a kit inverter in place of div4 on CK
-vclk clksrc 0 pwl({pwl(clock)})
-rclk clksrc ckin 50
-xckin ckin inp inn ck vdd 0 ckin
-xck ckload ck vdd 0 sg13g2_inv_2
-
-* line and bias
-vctrl vctrl 0 pwl({pwl(control)})
-vb0 b0 0 pwl({pwl(bit0)})
-vb1 b1 0 pwl({pwl(bit1)})
-xline inp inn vbn vbp b0 b1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vddline 0 dline
-xbias vctrl vbn vbp ibsink vdd 0 rbias
-
-* stand-in for the pump's IB diode
-vib ib ibsink 0
-xmib ib ib vdd vdd sg13_lv_pmos w=48u l=1u ng=24 m=1
-
-* phase buffers with lane loads, FB with its dummy load, tap 9 into a kit flop
-{buffers}
-xbuf8 t8 fb vdd 0 pbuf
-cfb fb 0 200f
-xtap9 q9 q9b ph0 t9 vdd vdd 0 sg13g2_dfrbp_1
-
-.option method=trap klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(ph0) v(fb) i(vline) i(vib)
-tran {MAX_STEP} {stop}
-wrdata {env['dir'] / 'tuning.txt'} v(ph0) v(fb) i(vline) i(vib)
-.endc
-.end
-"""
+def transient_deck(env, steps, stop, title="Hundel tuning bench", table="tuning.txt"):
+    clock, control, bit0, bit1 = sources(steps, env["vdd"])
+    return fill(ROOT / "tb/line.cir", head=deck_head(env, title, "spice/dline.spice"), temp=env["temp"],
+                supply=f"pwl({pwl(supply_ramp(env['vdd'], POWER_UP / 2))})", clock=clock, control=control,
+                bit0=bit0, bit1=bit1, step=f"{MAX_STEP:.4g}", stop=f"{stop:.6g}", table=env["dir"] / table,
+                waves="v(ph0) v(fb) i(vline) i(vib)")
 
 
 def column(table, *names):
@@ -280,7 +227,7 @@ def step_results(env, steps, table):
     results = []
     for step in steps:
         finish = step["start"] + CYCLES * step["period"]
-        first = step["start"] + step["period"] * 0.5
+        first = step["start"] + (CYCLES - 1) * step["period"]
         chosen = (starts >= first) & (starts < finish) & (ends < finish)
         if np.count_nonzero(chosen) < 1:
             raise BenchError(f"band {step['band']} at {step['vctrl']} V: no settled edge in the step")
@@ -289,7 +236,7 @@ def step_results(env, steps, table):
             raise BenchError(f"band {step['band']} at {step['vctrl']} V: line delay over one period")
         whole = (time >= step["change"]) & (time <= finish)
         energy = env["vdd"] * np.trapezoid(line_current[whole], time[whole]) / CYCLES
-        late = (time >= step["start"] + step["period"]) & (time <= finish)
+        late = (time >= step["start"]) & (time <= finish)
         results.append(dict(step, delay=delay, energy=energy, ib=float(np.mean(bias_current[late]))))
     return results
 
@@ -328,16 +275,9 @@ def main():
         width, length = starving_device(handle.read())
 
     vth, cpu = measure_threshold(env, width, length)
-    sweep = window_bounds(vth)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    vlo_trip, vhi_trip = measure_trips(env, env["dir"] / "vwin")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    window = comparator_window(vlo_trip, vhi_trip)
-
-    # sweep both windows, since vwin's trips need not lie inside the threshold-based one
-    sweep = (min(sweep[0], window[0]), max(sweep[1], window[1]))
-    steps, stop = schedule(sweep, env["vdd"])
+    window, (vlo_trip, vhi_trip), seconds = control_window(env, env["dir"] / "vwin")
+    cpu += seconds
+    steps, stop = schedule(window, env["vdd"])
     _, seconds = run_ngspice(transient_deck(env, steps, stop), env["dir"], "tuning")
     cpu += seconds
     results = step_results(env, steps, read_table(env["dir"] / "tuning.txt"))
@@ -348,7 +288,6 @@ def main():
         tables[band] = ([result["vctrl"] for result in swept], [result["delay"] for result in swept])
     figures = tuning_figures(tables, window)
     write_table(env["dir"] / "tuning_table.txt", results)
-
     low, high = window
 
     # power in the fastest band that holds the period, as the band search would pick it
@@ -356,9 +295,9 @@ def main():
     reaching = [band for band in BANDS
                 if figures[f"band{band}_fmin_mhz"] * 1e6 <= POWER_FREQUENCY <= figures[f"band{band}_fmax_mhz"] * 1e6]
     chosen_band = reaching[0] if reaching else BANDS[0]
-    inside = [result for result in results if result["band"] == chosen_band and not result["precharge"]
-              and low <= result["vctrl"] <= high]
-    nearest = min(inside, key=lambda result: abs(result["delay"] - period))
+    inside = sorted((result for result in results if result["band"] == chosen_band and not result["precharge"]),
+                    key=lambda result: result["delay"])
+    energy = np.interp(period, [result["delay"] for result in inside], [result["energy"] for result in inside])
 
     swept = sorted((result for result in results if result["band"] == BANDS[0] and not result["precharge"]),
                    key=lambda result: result["vctrl"])
@@ -378,7 +317,7 @@ def main():
     emit("vlo_trip_v", vlo_trip)
     emit("vhi_trip_v", vhi_trip)
     emit("ib_mid_ua", ib_middle * 1e6)
-    emit("line_power_mw", nearest["energy"] * POWER_FREQUENCY * 1e3)
+    emit("line_power_mw", energy * POWER_FREQUENCY * 1e3)
     emit("cpu_s", cpu)
     plot(env["dir"] / "tuning.png", tables, window)
 

@@ -1,12 +1,15 @@
 """Trip voltages of the control window comparators (vwin)."""
 
 import os
+import re
+import resource
 from pathlib import Path
 
 import numpy as np
 
-from bench import deck_head, emit, environment, main_guard, run_ngspice
+from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import crossings, read_table
+from tap_edges import fill
 
 CLOCK_HZ = 150e6
 RAMP_LOW = 0.2
@@ -14,13 +17,25 @@ RAMP_HIGH = 1.0
 STEP_PER_CYCLE = 2e-3
 SETTLE_CYCLES = 4
 
+SLEW_CYCLES = 4
+STEPS_PER_CYCLE = 50
 
-def trip_voltage(vctrl, flag, level):
+# Each fine ramp runs this far either side of its reference. With nominal devices the trips lie
+# within 0.1 mV of the references, and mismatch moves them by about 10 mV.
+NOMINAL_SPAN = 0.012
+MISMATCH_SPAN = 0.04
+
+# Either trip can sit this far inside its measured place on another die.
+OFFSET = 0.015
+
+
+def trip_voltage(vctrl, flag, level, largest_step=None):
     """VCTRL at which a flag changes state, the mean of the rising and falling ramps.
 
     vctrl holds the control voltage at each decision and flag the comparator output that
     follows it. The samples may give the up ramp first or the down ramp first. A change on
-    a ramp lies between two samples, so its trip is taken as their mean.
+    a ramp lies between two samples, so its trip is taken as their mean. A change across a
+    VCTRL step larger than largest_step (where VCTRL slews between the fine ramps) is an error.
     """
     vctrl = np.asarray(vctrl, dtype=float)
     flag = np.asarray(flag, dtype=float)
@@ -34,6 +49,8 @@ def trip_voltage(vctrl, flag, level):
     slope = np.sign(np.diff(vctrl))
     trips = {1.0: [], -1.0: []}
     for index in changes:
+        if largest_step is not None and abs(vctrl[index + 1] - vctrl[index]) > largest_step:
+            raise ValueError(f"flag changes at {vctrl[index]:.3f} V, outside the fine ramps")
         if slope[index] != 0:
             trips[slope[index]].append(0.5 * (vctrl[index] + vctrl[index + 1]))
 
@@ -42,47 +59,29 @@ def trip_voltage(vctrl, flag, level):
     return 0.5 * (np.mean(trips[1.0]) + np.mean(trips[-1.0]))
 
 
-def build_deck(env):
-    vdd = env["vdd"]
+def build_deck(env, table="trips.txt"):
     period = 1 / CLOCK_HZ
-    cycles = int(round((RAMP_HIGH - RAMP_LOW) / STEP_PER_CYCLE))
-    start = SETTLE_CYCLES * period
-    top = start + cycles * period
-    stop = top + cycles * period
-    ramp = (f"PWL(0 {RAMP_LOW} {start:.6e} {RAMP_LOW} {top:.6e} {RAMP_HIGH} "
-            f"{stop:.6e} {RAMP_LOW})")
-    edge = 50e-12
-
-    text = deck_head(env, "vwin trip voltages, VCTRL ramped up and down at 150 MHz")
-    text += f"""
-vdd vdd 0 {vdd}
-
-* CK4 through 50 ohm into a kit buffer standing in for the divider output
-vck cksrc 0 PULSE(0 {vdd} {period / 2:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
-rck cksrc ckin 50
-xckbuf ck ckin vdd 0 sg13g2_buf_2
-cck ck 0 10f
-
-* VCTRL from a slow ramp behind the filter resistance, with the filter capacitance
-vramp ramp 0 {ramp}
-rramp ramp vctrl 1k
-cvctrl vctrl 0 1p
-
-xwin vctrl ck vlo vhi vdd 0 vwin
-clo vlo 0 5f
-chi vhi 0 5f
-
-.option method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 50p {stop:.6e}
-wrdata trips.txt v(ck) v(vctrl) v(vlo) v(vhi)
-.endc
-.end
-"""
+    span = MISMATCH_SPAN if env.get("seed") else NOMINAL_SPAN
+    fine = int(round(2 * span / STEP_PER_CYCLE))
+    stop = (SETTLE_CYCLES + 4 * fine + 2 * SLEW_CYCLES + 2) * period
+    text = fill(ROOT / "tb/vwin_trips.cir", head=deck_head(env, "vwin trips"), span=span,
+                step=f"{STEP_PER_CYCLE:.6g}", cycle=f"{period:.6e}", settle=SETTLE_CYCLES,
+                slew=SLEW_CYCLES, tmax=f"{period / STEPS_PER_CYCLE:.4e}", stop=f"{stop:.6e}", table=table)
     return text, stop
+
+
+def comparator_window(vlo_trip, vhi_trip, offset=OFFSET):
+    """Window between vwin's measured trips, each moved inward by its worst offset.
+
+    A band is only kept by the search while neither flag is set, and either trip can sit
+    one offset inside its measured place on another die, so the range is judged there.
+    """
+    if not (np.isfinite(vlo_trip) and np.isfinite(vhi_trip) and np.isfinite(offset)):
+        raise ValueError("trip voltage or offset is not a number")
+    low, high = vlo_trip + offset, vhi_trip - offset
+    if not low < high:
+        raise ValueError(f"no window left between {vlo_trip:.3f} V and {vhi_trip:.3f} V")
+    return low, high
 
 
 def sample_decisions(table, vdd):
@@ -105,8 +104,43 @@ def measure_trips(env, folder):
     run_ngspice(text, folder, "vwin_trips")
     table = read_table(folder / "trips.txt")
     vctrl, vlo, vhi = sample_decisions(table, env["vdd"])
-    level = env["vdd"] / 2
-    return trip_voltage(vctrl, vlo, level), trip_voltage(vctrl, vhi, level)
+    level, largest = env["vdd"] / 2, 1.5 * STEP_PER_CYCLE
+    trips = trip_voltage(vctrl, vlo, level, largest), trip_voltage(vctrl, vhi, level, largest)
+    for trip in trips:
+        if not RAMP_LOW <= trip <= RAMP_HIGH:
+            raise BenchError(f"trip at {trip:.3f} V outside {RAMP_LOW} to {RAMP_HIGH} V")
+    return trips
+
+
+def measure_references(env, folder):
+    """vwin's VLO and VHI reference levels from an operating point."""
+    log, _ = run_ngspice(fill(ROOT / "tb/vwin_refs.cir", head=deck_head(env, "vwin references")),
+                         folder, "vwin_refs")
+    return reference_levels(log)
+
+
+def reference_levels(log):
+    levels = []
+    for name in ("reflo", "refhi"):
+        found = re.findall(rf"^\s*v\(xwin\.{name}\)\s*=\s*(\S+)\s*$", log, re.IGNORECASE | re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} values of {name} in the log")
+        levels.append(float(found[0]))
+    return tuple(levels)
+
+
+def control_window(env, folder, trips=True):
+    """The band search's window, the levels it came from, and the CPU seconds they took.
+
+    The window lies between vwin's trips. A bench that cannot spend the trip run takes the
+    references instead, which the trips follow within 0.1 mV at nominal devices and within
+    about 10 mV under mismatch.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    levels = measure_trips(env, folder) if trips else measure_references(env, folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return comparator_window(*levels), levels, seconds
 
 
 def main():

@@ -6,56 +6,67 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
-from spacing import band_points, schedule, sources, sweep  # noqa: E402
+from bench import BenchError  # noqa: E402
+from spacing import schedule, sources, step_errors, sweep, targets  # noqa: E402
 
 WINDOW = (0.5, 0.7)
+VCTRL = [0.7, 0.6, 0.5]
 
 
 def test_sweep_covers_window():
     voltages = sweep(WINDOW)
-    assert voltages[0] == pytest.approx(0.7)
-    assert voltages[-1] == pytest.approx(0.5)
-    assert np.all(np.diff(voltages) < 0)
-    assert sweep((0.5, 0.68)) == pytest.approx([0.68, 0.63, 0.58, 0.53, 0.5])
+    assert voltages == pytest.approx([0.7, 0.6, 0.5])
+    assert sweep((0.5, 0.68), 4) == pytest.approx([0.68, 0.62, 0.56, 0.5])
 
 
-def test_schedule_settles_each_step_once():
-    steps, segments, stop = schedule(WINDOW, (600, 300))
-    assert len(steps) == 2 * len(sweep(WINDOW))
-    first = [step for step in steps if step["frequency"] == 600]
-    assert all(step["start"] - step["change"] >= 8e-9 for step in first)
-    assert all(later["start"] > earlier["start"] for earlier, later in zip(steps, steps[1:]))
-    assert stop > steps[-1]["start"] + steps[-1]["cycles"] * steps[-1]["period"]
-    clock, control, _, _ = sources(steps, segments, 1.2, 1)
-    assert control.split()[1] == "0.7"
+def test_targets_known_voltages():
+    # band 0 from 1 to 2 ns, band 1 from 2 to 4 ns; frequency linear in VCTRL in each
+    tables = {0: (VCTRL, [1e-9, 1 / 0.75e9, 2e-9]), 1: (VCTRL, [2e-9, 1 / 0.375e9, 4e-9])}
+    found = targets(tables, WINDOW, (600, 450, 300))
+    assert [(point["band"], point["frequency"]) for point in found] == [(0, 600), (1, 450), (1, 300)]
+    assert found[0]["vctrl"] == pytest.approx(0.5 + 0.1 * (600 - 500) / 250, abs=1e-4)
+    assert found[2]["vctrl"] == pytest.approx(0.5 + 0.1 * (300 - 250) / 125, abs=1e-4)
 
 
-def delay_table(steps, fast, slow):
-    """Line delay falling linearly with VCTRL, spacings with a known alternation."""
-    delays, rows = [], []
-    for step in steps:
-        delay = fast + (slow - fast) * (0.7 - step["vctrl"]) / 0.2
-        alternation = np.array([1, -1] * 4) * 0.01 * delay
-        delays.append(delay)
-        rows.append(delay / 8 + alternation)
-    return np.array(delays), np.array(rows)
+def test_targets_outside_window_left_out():
+    tables = {0: (VCTRL, [1e-9, 1 / 0.75e9, 2e-9])}
+    assert targets(tables, (0.6, 0.7), (600,)) == []
 
 
-def test_points_known_error():
-    steps, _, _ = schedule(WINDOW, (600, 300))
-    delays, rows = delay_table(steps, 1.2e-9, 2.4e-9)
-    points = band_points(steps, delays, rows, WINDOW)
-    assert set(points) == {600}
-    error, voltage, _ = points[600]
-    assert error == pytest.approx(0.01 / 600e6, rel=1e-6)
-    assert voltage == pytest.approx(0.7 - 0.2 * (1 / 600e6 - 1.2e-9) / 1.2e-9, rel=1e-6)
+def test_schedule_settles_and_warms_each_point():
+    points = [dict(band=0, frequency=600, vctrl=0.62), dict(band=2, frequency=300, vctrl=0.55)]
+    steps, stop = schedule(points, warm=3)
+    assert [step["start"] - step["change"] for step in steps] == pytest.approx([8e-9, 8e-9])
+    assert steps[0]["measured"] == pytest.approx(steps[0]["start"] + 3 / 600e6)
+    assert steps[1]["change"] >= steps[0]["start"] + 5 / 600e6 - 1e-15
+    assert stop > steps[1]["start"] + 5 / 300e6
+    clock, control, bit0, bit1 = sources(steps, 1.2)
+    assert control.split()[1] == "0.62"
+    assert bit1.split()[-1] == "1.2" and bit0.split()[-1] == "0"
 
 
-def test_slow_steps_left_out():
-    steps, _, _ = schedule(WINDOW, (600,))
-    delays, rows = delay_table(steps, 1.2e-9, 2.4e-9)
-    delays[-2:] = np.nan
-    rows[-2:] = np.nan
-    assert set(band_points(steps, delays, rows, WINDOW)) == {600}
-    delays[1:] = np.nan
-    assert band_points(steps, delays, rows, WINDOW) == {}
+def chain_edges(starts, gaps):
+    """Edge times on PH0..PH7 and FB for clock edges at the given starts, fixed spacings."""
+    offsets = np.concatenate([[0.0], np.cumsum(gaps)])
+    return [np.asarray(starts) + offset + 0.3e-9 for offset in offsets]
+
+
+def test_step_errors_from_own_line_delay():
+    points = [dict(band=0, frequency=600, vctrl=0.62)]
+    steps, _ = schedule(points, warm=2)
+    period = steps[0]["period"]
+    gaps = np.full(8, 1.02 * period / 8)
+    gaps[3] += 6e-12
+    gaps[6] -= 6e-12
+    starts = steps[0]["start"] + period * np.arange(4)
+    (error, found), = step_errors(steps, chain_edges(starts, gaps))
+    assert error == pytest.approx(6e-12, rel=1e-6)
+    assert found == pytest.approx(gaps)
+
+
+def test_step_errors_missing_edge_fails():
+    points = [dict(band=0, frequency=600, vctrl=0.62)]
+    steps, _ = schedule(points, warm=2)
+    edges = chain_edges(steps[0]["start"] + steps[0]["period"] * np.arange(2), np.full(8, 0.2e-9))
+    with pytest.raises(BenchError):
+        step_errors(steps, edges)

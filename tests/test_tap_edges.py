@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
-from tap_edges import at_period, edge_chain, fill, spacing_error, spacings  # noqa: E402
+from tap_edges import at_period, edge_chain, fill, one_period_voltage, spacing_error, spacings, supply_ramp  # noqa: E402
 
 PERIOD = 1.6e-9
 
@@ -90,3 +90,35 @@ def test_fill_needs_every_field(tmp_path):
     assert "v1 a 0 1.2" in fill(template, value=1.2)
     with pytest.raises(ValueError):
         fill(template)
+
+
+def test_fill_leaves_ngspice_variables(tmp_path):
+    template = tmp_path / "deck.cir"
+    template.write_text("* title\n.control\nalterparam lo = $&reflo\necho $value ${value}\n.endc\n")
+    assert fill(template, value=3).splitlines()[2:4] == ["alterparam lo = $&reflo", "echo $value 3"]
+
+
+# one period and the supply ramp
+
+def test_one_period_voltage_linear_in_frequency():
+    # 1 GHz at 0.7 V, 500 MHz at 0.5 V: 600 MHz at 0.54 V
+    assert one_period_voltage([0.7, 0.5], [1e-9, 2e-9], 1 / 600e6) == pytest.approx(0.54)
+    assert one_period_voltage([0.5, 0.7], [2e-9, 1e-9], 1 / 600e6) == pytest.approx(0.54)
+    assert one_period_voltage([0.7, 0.5], [1e-9, 2e-9], 1 / 400e6) is None
+    assert one_period_voltage([0.7, 0.5], [1e-9, 2e-9], 1 / 1.2e9) is None
+
+
+def test_one_period_voltage_garbled():
+    with pytest.raises(ValueError):
+        one_period_voltage([0.7], [1e-9], 1e-9)
+    with pytest.raises(ValueError):
+        one_period_voltage([0.7, 0.5], [1e-9, np.nan], 1e-9)
+    with pytest.raises(ValueError):
+        one_period_voltage([0.7, 0.5], [2e-9, 1e-9], 1.5e-9)
+
+
+def test_supply_ramp():
+    points = supply_ramp(1.2, 1e-9, 4)
+    assert points[0] == (0.0, 0.0)
+    assert points[-1] == pytest.approx((1e-9, 1.2))
+    assert len(points) == 5

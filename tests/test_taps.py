@@ -7,59 +7,61 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from taps import CELL, cell_delays, chosen_band, rise_time, schedule, tap_error  # noqa: E402
+from taps import CELL, cell_delays, one_period_point, rise_time, tap_error  # noqa: E402
 
 PERIOD = 1 / 600e6
 WINDOW = (0.5, 0.7)
-
-
-def steps_and_delays(band_delays):
-    """Steps of the taps schedule with a given delay table per band (fast to slow)."""
-    steps, _ = schedule(WINDOW)
-    delays = np.zeros(len(steps))
-    for band, table in band_delays.items():
-        chosen = [index for index, step in enumerate(steps) if step["band"] == band]
-        delays[chosen] = np.linspace(*table, len(chosen))
-    return steps, delays
+VCTRL = [0.7, 0.6, 0.5]
 
 
 # band choice
 
 def test_fastest_band_that_reaches():
-    steps, delays = steps_and_delays({0: (0.3 * PERIOD, 0.9 * PERIOD), 1: (0.8 * PERIOD, 2 * PERIOD)})
-    assert chosen_band(steps, delays, WINDOW) == 1
-    steps, delays = steps_and_delays({0: (0.7 * PERIOD, 1.5 * PERIOD), 1: (0.8 * PERIOD, 2 * PERIOD)})
-    assert chosen_band(steps, delays, WINDOW) == 0
+    tables = {0: (VCTRL, [0.3 * PERIOD, 0.6 * PERIOD, 0.9 * PERIOD]),
+              1: (VCTRL, [0.8 * PERIOD, 1.4 * PERIOD, 2 * PERIOD])}
+    band, voltage = one_period_point(tables, WINDOW)
+    assert band == 1
+    # frequency 1.25 / T at 0.7 V and 0.714 / T at 0.6 V: one period at 0.7 - 0.1 * 0.25 / 0.536
+    assert voltage == pytest.approx(0.7 - 0.1 * (1.25 - 1) / (1.25 - 1 / 1.4), rel=1e-6)
+    tables[0] = (VCTRL, [0.7 * PERIOD, 1.1 * PERIOD, 1.5 * PERIOD])
+    assert one_period_point(tables, WINDOW)[0] == 0
 
 
 def test_no_band_fails():
-    steps, delays = steps_and_delays({0: (0.3 * PERIOD, 0.6 * PERIOD), 1: (0.4 * PERIOD, 0.9 * PERIOD)})
+    tables = {0: (VCTRL, [0.3 * PERIOD, 0.4 * PERIOD, 0.6 * PERIOD]),
+              1: (VCTRL, [0.4 * PERIOD, 0.6 * PERIOD, 0.9 * PERIOD])}
     with pytest.raises(BenchError):
-        chosen_band(steps, delays, WINDOW)
+        one_period_point(tables, WINDOW)
 
 
-# tap error at the step nearest one period
+def test_reach_outside_the_window_does_not_count():
+    tables = {0: (VCTRL, [0.7 * PERIOD, 1.1 * PERIOD, 1.5 * PERIOD]),
+              1: (VCTRL, [1.2 * PERIOD, 1.8 * PERIOD, 2.5 * PERIOD])}
+    with pytest.raises(BenchError):
+        one_period_point(tables, (0.5, 0.6 - 0.05))
+
+
+# tap error scaled to one period
 
 def test_tap_error_scaled_to_one_period():
-    steps, delays = steps_and_delays({0: (0.5 * PERIOD, 1.5 * PERIOD), 1: (PERIOD, 3 * PERIOD)})
-    rows = np.tile(delays[:, None] / 8, (1, 8))
-    nearest = min(range(len(steps)), key=lambda index: abs(delays[index] - PERIOD) + 10 * steps[index]["band"])
-    rows[nearest, 2] += 10e-12
-    rows[nearest, 5] -= 10e-12
-    error, chosen = tap_error(steps, delays, rows, 0)
-    assert chosen == nearest
-    assert error == pytest.approx(10e-12 * PERIOD / delays[nearest], rel=1e-6)
+    gaps = np.full(8, 1.1 * PERIOD / 8)
+    gaps[2] += 10e-12
+    gaps[5] -= 10e-12
+    assert tap_error(gaps) == pytest.approx(10e-12 * PERIOD / np.sum(gaps), rel=1e-6)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_tap_error_worst_of_both_signs(sign):
-    steps, delays = steps_and_delays({0: (0.5 * PERIOD, 1.5 * PERIOD), 1: (PERIOD, 3 * PERIOD)})
-    rows = np.tile(delays[:, None] / 8, (1, 8))
-    rows[:, 1] += sign * 4e-12
-    rows[:, 2] -= sign * 9e-12
-    rows[:, 3] += sign * 5e-12
-    error, chosen = tap_error(steps, delays, rows, 0)
-    assert error == pytest.approx(9e-12 * PERIOD / delays[chosen], rel=1e-6)
+    gaps = np.full(8, PERIOD / 8)
+    gaps[1] += sign * 4e-12
+    gaps[2] -= sign * 9e-12
+    gaps[3] += sign * 5e-12
+    assert tap_error(gaps) == pytest.approx(9e-12, rel=1e-6)
+
+
+def test_tap_error_needs_eight_spacings():
+    with pytest.raises(ValueError):
+        tap_error(np.full(7, PERIOD / 7))
 
 
 # cell and buffer delays

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from tuning import comparator_window, edge_delays, starving_device, tuning_figures, window_bounds  # noqa: E402
+from tuning import control_points, edge_delays, schedule, starving_device, tuning_figures, window_bounds  # noqa: E402
 
 VCTRL = np.arange(0.45, 0.7501, 0.05)
 WINDOW = (0.5, 0.7)
@@ -157,12 +157,15 @@ XMSNa sna VBN VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 m=1
         starving_device(netlist.replace("VBN VSS VSS", "VBP VSS VSS"))
 
 
-def test_comparator_window():
-    assert comparator_window(0.497, 0.701) == pytest.approx((0.512, 0.686))
-    assert comparator_window(0.50, 0.70, offset=0.03) == pytest.approx((0.53, 0.67))
-    with pytest.raises(ValueError):
-        comparator_window(0.701, 0.497)
-    with pytest.raises(ValueError):
-        comparator_window(0.60, 0.62)
-    with pytest.raises(ValueError):
-        comparator_window(math.nan, 0.7)
+def test_control_points_fall_through_the_window():
+    points = control_points(WINDOW, 1.2)
+    assert points == pytest.approx([1.2, 0.7, 0.625, 0.575, 0.5])
+
+
+def test_schedule_settles_before_every_edge():
+    steps, stop = schedule(WINDOW, 1.2)
+    assert len(steps) == 4 * 5
+    assert all(step["start"] - step["change"] == pytest.approx(8e-9) for step in steps)
+    assert all(later["change"] >= earlier["start"] + earlier["period"] for earlier, later in zip(steps, steps[1:]))
+    assert [step["period"] for step in steps[::5]] == pytest.approx([6e-9, 12e-9, 18e-9, 24e-9])
+    assert stop > steps[-1]["start"] + steps[-1]["period"]

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
-from vwin_trips import trip_voltage  # noqa: E402
+from bench import BenchError  # noqa: E402
+from vwin_trips import comparator_window, reference_levels, trip_voltage  # noqa: E402
 
 VDD = 1.2
 
@@ -92,3 +93,47 @@ def test_empty_and_mismatched_input():
         trip_voltage([], [], VDD / 2)
     with pytest.raises(ValueError):
         trip_voltage([0.2, 0.4, 0.6], [0.0, VDD], VDD / 2)
+
+
+# fine ramps with a fast slew between them
+
+def fine_and_slewed(low=0.5, high=0.7, span=0.012, step=0.002, slew=4):
+    up_low = np.arange(low - span, low + span + 1e-9, step)
+    up_high = np.arange(high - span, high + span + 1e-9, step)
+    between = np.linspace(up_low[-1], up_high[0], slew + 1)[1:-1]
+    up = np.concatenate([up_low, between, up_high])
+    return np.concatenate([up, up[::-1]])
+
+
+def test_trip_on_fine_ramp_passes():
+    vctrl = fine_and_slewed()
+    assert trip_voltage(vctrl, comparator(vctrl, 0.503), VDD / 2, 0.003) == pytest.approx(0.503, abs=1.5e-3)
+    assert trip_voltage(vctrl, comparator(vctrl, 0.695), VDD / 2, 0.003) == pytest.approx(0.695, abs=1.5e-3)
+
+
+def test_trip_in_the_slew_fails():
+    vctrl = fine_and_slewed()
+    with pytest.raises(ValueError):
+        trip_voltage(vctrl, comparator(vctrl, 0.6), VDD / 2, 0.003)
+
+
+# window and references
+
+def test_comparator_window():
+    assert comparator_window(0.497, 0.701) == pytest.approx((0.512, 0.686))
+    assert comparator_window(0.50, 0.70, offset=0.03) == pytest.approx((0.53, 0.67))
+    with pytest.raises(ValueError):
+        comparator_window(0.701, 0.497)
+    with pytest.raises(ValueError):
+        comparator_window(0.60, 0.62)
+    with pytest.raises(ValueError):
+        comparator_window(np.nan, 0.7)
+
+
+def test_reference_levels_from_log():
+    log = "Note: ...\nv(xwin.reflo) = 4.977281e-01\nv(xwin.refhi) = 6.997194e-01\n"
+    assert reference_levels(log) == pytest.approx((0.4977281, 0.6997194))
+    with pytest.raises(BenchError):
+        reference_levels("v(xwin.reflo) = 4.977281e-01\n")
+    with pytest.raises(BenchError):
+        reference_levels(log + log)

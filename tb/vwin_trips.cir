@@ -1,0 +1,51 @@
+* Hundel vwin trip voltages: VCTRL ramped slowly through each reference, up and down, at CK4
+${head}
+
+* The ramps are centred on the comparator references, which the control section reads from an
+* operating point before the transient. Between the two fine ramps VCTRL slews in a few cycles.
+.param lo=0.5 hi=0.7
+.param span=${span} step=${step} cycle=${cycle} settle=${settle} slew=${slew}
+.param fine={2*span/step*cycle}
+.param t0={settle*cycle} t1={t0+fine} t2={t1+slew*cycle} t3={t2+fine}
+.param t4={t3+fine} t5={t4+slew*cycle} t6={t5+fine}
+
+vdd vdd 0 {vdd}
+
+* CK4 through 50 ohm into a kit buffer standing in for the divider output. With 50 ps edges
+* the step size collapsed at a clock edge in a mismatch sample at ff_cold.
+vck cksrc 0 pulse(0 {vdd} {cycle/2} 100p 100p {cycle/2-100p} {cycle})
+rck cksrc ckin 50
+xckbuf ck ckin vdd 0 sg13g2_buf_2
+cck ck 0 10f
+
+* VCTRL behind the filter resistance, with the filter capacitance
+vramp ramp 0 pwl(0 {lo-span} {t0} {lo-span} {t1} {lo+span} {t2} {hi-span} {t3} {hi+span}
++ {t4} {hi-span} {t5} {lo+span} {t6} {lo-span})
+rramp ramp vctrl 1k
+cvctrl vctrl 0 1p
+
+xwin vctrl ck vlo vhi vdd 0 vwin
+clo vlo 0 5f
+chi vhi 0 5f
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* references
+op
+let reflo = v(xwin.reflo)
+let refhi = v(xwin.refhi)
+echo reflo = $&reflo
+echo refhi = $&refhi
+alterparam lo = $&reflo
+alterparam hi = $&refhi
+reset
+
+* ramps
+tran ${tmax} ${stop}
+wrdata ${table} v(ck) v(vctrl) v(vlo) v(vhi)
+.endc
+.end

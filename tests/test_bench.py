@@ -1,0 +1,40 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+from bench import log_failures  # noqa: E402
+
+FIXED = "* bench\nvsup vdd 0 {vdd}\n.end\n"
+RAMPED = "* bench\nvsup supply 0 pwl(0 0 1n {vdd})\nrsup supply vdd 1\n.end\n"
+CLEAN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def test_clean_log_passes():
+    assert log_failures(CLEAN, FIXED) == []
+
+
+def test_failed_stepping_fails_a_fixed_supply():
+    log = CLEAN + "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+    assert len(log_failures(log, FIXED)) == 2
+
+
+def test_failed_stepping_passes_a_ramped_supply():
+    log = "Warning: gmin stepping failed\n"
+    assert log_failures(log, RAMPED) == []
+    assert log_failures(log, RAMPED.upper()) == []
+
+
+def test_ramp_must_start_at_zero():
+    deck = "* bench\nvsup supply 0 pwl(0 0.6 1n {vdd})\n.end\n"
+    assert log_failures("Warning: source stepping failed\n", deck)
+
+
+def test_other_sources_are_not_the_supply():
+    deck = FIXED + "vrstb rstb 0 pwl(0 0 20n 0 20.05n {vdd})\n"
+    assert log_failures("Warning: source stepping failed\n", deck)
+
+
+def test_errors_fail_even_when_ramped():
+    for line in ("Error: no such vector", "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                 "tran simulation(s) aborted"):
+        assert log_failures(line + "\n", RAMPED) == [line]
