@@ -24,9 +24,10 @@ COARSE_STEPS = 5
 # waits this long with the clock stopped.
 SETTLE = 8e-9
 
-# The bias nodes then take many cycles of steady clocking to settle. At tt the largest spacing
-# error at 600 MHz fell from 11.3 to 8.2, 6.6 and 5.2 ps with 0, 2, 4 and 8 clocked cycles before
-# the measured one. Five cycles, as the benches ran before, keep the cost down and err high.
+# The bias nodes then take many cycles of steady clocking to settle. At tt, nominal devices and
+# 0.513 V in band 00, the worst tap error at 600 MHz fell from 11.3 to 8.2, 6.6 and 5.2 ps with
+# 0, 2, 4 and 8 clocked cycles before the measured one. Five cycles, as the benches ran before,
+# keep the cost down and err high.
 WARM = 5
 
 

@@ -16,12 +16,11 @@ RAMP_LOW = 0.2
 RAMP_HIGH = 1.0
 STEP_PER_CYCLE = 2e-3
 SETTLE_CYCLES = 4
-
 SLEW_CYCLES = 4
 STEPS_PER_CYCLE = 50
 
 # Each fine ramp runs this far either side of its reference. With nominal devices the trips lie
-# within 0.1 mV of the references, and mismatch moves them by about 10 mV.
+# within 0.1 mV of the references, and mismatch moved them by up to 8 mV in the samples tried.
 NOMINAL_SPAN = 0.012
 MISMATCH_SPAN = 0.04
 

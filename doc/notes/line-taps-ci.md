@@ -1,0 +1,33 @@
+# Tap error and cell sigma in CI
+
+The taps bench runs one mismatch sample a run at 600 MHz. It takes the window from vwin's
+references (an operating point of the same sample), each moved inward by the 15 mV offset, as
+the other line benches do with the trips. A trip run for every sample would cost more than the
+line itself, and the trips follow the references within 0.1 mV at nominal devices and within
+about 8 mV in the mismatch samples tried. Band 00 is measured at both window ends (one edge a
+step). If it reaches one period inside the window the bench keeps it, as the band search would,
+and otherwise it measures band 01 the same way. A second transient then holds VCTRL at the
+one-period point, clocks five cycles from power-up and measures the sixth. The spacings are
+scaled to a line delay of one period before the worst error from T/8 is taken, and the cell
+delay is scaled the same way. The buffer delay and the tap rise time are taken as they are.
+
+Measuring at the one-period point, rather than at the nearest of 50 mV steps, changes the
+figure a good deal. At tt with nominal devices the nearest step was the window's bottom
+(0.513 V, a line delay of 1.98 ns), and scaling that step to one period gave 5.2 to 11.3 ps
+depending on the clocked cycles before it, against 2.6 ps at the one-period point (0.544 V).
+
+Before, vwin's trip bench stopped at ff_cold in a mismatch sample (time step too small at the
+CK buffer's input, at a clock edge). With the CK source's edges at 100 ps instead of 50 ps that
+sample runs to the end. The buffer in front of vwin shapes the edge that vwin sees, so the trips
+do not depend on the source edge.
+
+## Figures
+
+`signoff sim signoff/hundel.toml taps --samples 20 --corner C` (schematic, 20 samples):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tap_error_ps mean / sigma / worst | | | |
+| cell_delay_ps mean / sigma / worst | | | |
+| pbuf_delay_ps mean / sigma / worst | | | |
+| cpu_s a sample, mean | | | |
