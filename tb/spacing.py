@@ -16,8 +16,10 @@ VCTRL_POINTS = 3
 EDGE = 50e-12
 POWER_UP = 2e-9
 
-# step limit, a fraction of the period (see tb/tuning.py)
-COARSE_STEPS = 5
+# Step limit of the measuring run, a fraction of the fastest period. At tt a limit of a fifth of
+# the period put the worst spacing error at 12.3 ps against 7.8 ps with a fiftieth, and up to 6 ps
+# off in single bands, because the truncation error alone lets the step grow on the slow edges.
+STEPS_PER_CYCLE = 50
 
 # VBP follows VCTRL through a pole of 58 to 120 MHz, and while it lags the PMOS and NMOS halves
 # of each cell are out of balance, which shows up as alternating spacings. Each step therefore
@@ -92,7 +94,7 @@ def measuring_deck(env, steps, stop, table):
     fastest = min(step["period"] for step in steps)
     return fill(ROOT / "tb/line.cir", head=deck_head(env, "Hundel spacing bench", "spice/dline.spice"),
                 temp=env["temp"], supply=f"pwl({pwl(supply_ramp(env['vdd'], POWER_UP / 2))})", clock=clock,
-                control=control, bit0=bit0, bit1=bit1, step=f"{fastest / COARSE_STEPS:.4g}",
+                control=control, bit0=bit0, bit1=bit1, step=f"{fastest / STEPS_PER_CYCLE:.4g}",
                 stop=f"{stop:.6g}", table=table, waves=" ".join(TAP_WAVES))
 
 

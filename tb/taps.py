@@ -5,7 +5,7 @@ import numpy as np
 
 from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import crossings, read_table
-from spacing import COARSE_STEPS, EDGE, POWER_UP, WARM, delay_tables
+from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE, WARM, delay_tables
 from tap_edges import (TAP_WAVES, clock_points, edge_chain, fill, one_period_voltage, pwl, rising_edges,
                        spacing_error, spacings, supply_ramp)
 from vwin_trips import control_window
@@ -48,7 +48,7 @@ def locked_deck(env, title, band, vctrl, cycles, stop, table, waves, supply=None
     """Line deck with VCTRL and band held from the start and the clock running from POWER_UP on."""
     vdd, period = env["vdd"], 1 / FREQUENCY
     supply = supply or supply_ramp(vdd, POWER_UP / 2)
-    step = step or period / COARSE_STEPS
+    step = step or period / STEPS_PER_CYCLE
     return fill(ROOT / "tb/line.cir", head=deck_head(env, title, "spice/dline.spice"), temp=env["temp"],
                 supply=f"pwl({pwl(supply)})",
                 clock=pwl([(0.0, 0.0)] + clock_points([POWER_UP], period, cycles, vdd, EDGE)),

@@ -16,9 +16,9 @@ CYCLES = 1
 EDGE = 50e-12
 POWER_FREQUENCY = 600e6
 
-# The step limit is coarse: while edges move the truncation error sets the time step, and the taps
-# bench at tt gave the same figures within 0.7 ps with limits of a fifth, a fiftieth and a
-# hundredth of the period.
+# The step limit is coarse, a fifth of band 00's period. Only the delay from PH0 to FB is read,
+# on the fast edges of the phase buffers, and at tt the figures agreed within 1% with a bench
+# that held the step under 100 ps.
 MAX_STEP = 1.2e-9
 
 # VBP follows VCTRL through a pole of 58 to 120 MHz, so each step holds the clock low for three

@@ -19,12 +19,16 @@ ramp stops the bench. The run is 62 CK4 cycles and takes about 20 CPU-s. The tri
 0.4977 V and 0.6997 V, as before.
 
 The line delay at a VCTRL step is taken from one clock edge after 8 ns with the clock stopped,
-which is three of the slowest VBP time constants. While edges move, the truncation error sets
-the time step, so the step limit is coarse (a fifth of the period). The taps bench at tt gave
-the same figures within 0.7 ps with limits of a fifth, a fiftieth and a hundredth of the period.
-Breakpoints from a PWL source were tried as time marks inside the measured windows and were
-dropped: after every breakpoint ngspice cuts the order to backward Euler and the step to a tenth,
-so each mark cost about five time points, and the figures moved by up to 8 ps in rise time.
+which is three of the slowest VBP time constants. The delay runs (tuning, and the delay tables
+of the other benches) read only PH0 and FB, on the fast edges of the phase buffers, so their
+step limit is coarse (1.2 ns). At tt the tuning figures agreed within 1% with a run whose step
+was held under 100 ps. The spacing and taps runs, which read every tap, keep a step limit of a
+fiftieth of the fastest period. With a fifth, the truncation error alone let the step grow on
+the slow edges of bands 01 to 11, and the spacing bench at tt read 12.3 ps against 7.8 ps with
+a fiftieth (band 10 at 300 MHz: 8.8 against 2.4 ps). Breakpoints from a PWL source were tried
+as time marks inside the measured windows and were dropped: after every breakpoint ngspice cuts
+the order to backward Euler and the step to a tenth, so each mark cost about five time points
+and moved the tap rise time by 8 ps.
 
 The tuning bench measures each band at VDD, at both window ends and at the two points of the
 gain (the middle plus and minus an eighth of the window), five steps a band. The window ends
@@ -43,8 +47,8 @@ only where band 00 does not reach one period.
 ## History in the line
 
 The spacings depend on how long the line has been clocked. With the clock stopped for 8 ns and
-then N cycles before the measured one, the taps bench at tt (nominal devices, band 00,
-VCTRL 0.513 V, scaled to one period) gave:
+then N cycles before the measured one, a stepped taps run at tt (nominal devices, band 00,
+VCTRL 0.513 V, scaled to one period, step limit a fifth of the period) gave:
 
 | clocked cycles before | 0 | 1 | 2 | 4 | 8 |
 |---|---|---|---|---|---|
@@ -56,14 +60,25 @@ their dynamic level under steady clocking. The benches clock five cycles before 
 one, as the old 8 ns settling at 600 MHz did, so their spacing errors are still on the high
 side of the steady state that the loop sees.
 
-## CPU time
+## Figures and CPU time
 
-Runs from `signoff sim signoff/hundel.toml BENCH --corner C` (schematic) with other ngspice
-processes running on the machine, so these figures are higher than a run alone.
+From `signoff sim signoff/hundel.toml BENCH --corner C -j 1` (schematic), three of these runs
+at a time with 6 to 12 ngspice processes on the machine in all, so the CPU times are higher than
+a run alone.
 
-| bench | tt | ss_hot | ff_cold |
+| bench: figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tuning | | | |
-| spacing | | | |
-| supply | | | |
-| taps, a sample | | | |
+| tuning: fmin_mhz / fmax_mhz / overlap_pct | 162.5 / 1006.3 / 29.1 | 93.6 / 644.8 / 23.8 | 260.3 / 1464.5 / 28.8 |
+| tuning: vwin trips (V) | 0.4977 / 0.6997 | 0.4601 / 0.6556 | 0.5158 / 0.7300 |
+| tuning: cpu_s | 142.6 | 137.5 | 135.5 |
+| spacing: sys_err_ps (worst band and frequency) | 12.27 (11, 300 MHz) | 8.79 (00, 450 MHz) | 10.46 (11, 300 MHz) |
+| spacing: cpu_s | 248.9 | 140.1 | 237.8 |
+| supply: jitter_pp_ps (band) | 9.06 (00) | 18.06 (00) | 8.28 (01) |
+| supply: cpu_s | 227.3 | 192.8 | 246.5 |
+| div4: fmax_mhz / cpu_s | 3200 / 85.5 | 2000 / 90.7 | 4000 / 95.5 |
+
+The spacing figure is not settled to better than a few ps. At tt the same bench with four
+warm-up cycles instead of five gave 9.92 ps (band 10 at 300 MHz) and 9.40 ps for band 11 at
+300 MHz, against 8.75 and 12.27 ps with five, so the alternation in the slow bands moves with
+the clocked history by about 3 ps. Whether the rest of it is the bias nodes settling or the
+coarse step limit on the slow bands' edges has not been run apart yet.

@@ -7,19 +7,23 @@ line itself, and the trips follow the references within 0.1 mV at nominal device
 about 8 mV in the mismatch samples tried. Band 00 is measured at both window ends (one edge a
 step). If it reaches one period inside the window the bench keeps it, as the band search would,
 and otherwise it measures band 01 the same way. A second transient then holds VCTRL at the
-one-period point, clocks five cycles from power-up and measures the sixth. The spacings are
+one-period point, clocks five cycles from power-up and measures the sixth, with the step held
+under a fiftieth of the period. The spacings are
 scaled to a line delay of one period before the worst error from T/8 is taken, and the cell
 delay is scaled the same way. The buffer delay and the tap rise time are taken as they are.
 
 Measuring at the one-period point, rather than at the nearest of 50 mV steps, changes the
 figure a good deal. At tt with nominal devices the nearest step was the window's bottom
 (0.513 V, a line delay of 1.98 ns), and scaling that step to one period gave 5.2 to 11.3 ps
-depending on the clocked cycles before it, against 2.6 ps at the one-period point (0.544 V).
+depending on the clocked cycles before it, against 2.6 ps at the one-period point (0.544 V),
+all with a step limit of a fifth of the period.
 
 Before, vwin's trip bench stopped at ff_cold in a mismatch sample (time step too small at the
-CK buffer's input, at a clock edge). With the CK source's edges at 100 ps instead of 50 ps that
-sample runs to the end. The buffer in front of vwin shapes the edge that vwin sees, so the trips
-do not depend on the source edge.
+CK buffer's input, at a clock edge, seed 1). With the CK source's edges at 100 ps instead of
+50 ps that sample runs to the end, and so do seeds 3 and 4 (tb/vwin_trips.py with the kit's
+mismatch sections at ff_cold: VLO 0.5137, 0.5065 and 0.5094 V, VHI 0.7272, 0.7311 and
+0.7333 V for seeds 1, 3 and 4, 26 to 30 CPU-s each). Seed 2 ran to the end with either edge. The kit buffer in front of vwin shapes the edge that
+vwin sees, so the trips do not depend on the source edge.
 
 ## Figures
 
