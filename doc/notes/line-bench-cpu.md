@@ -71,14 +71,17 @@ a run alone.
 | tuning: fmin_mhz / fmax_mhz / overlap_pct | 162.5 / 1006.3 / 29.1 | 93.6 / 644.8 / 23.8 | 260.3 / 1464.5 / 28.8 |
 | tuning: vwin trips (V) | 0.4977 / 0.6997 | 0.4601 / 0.6556 | 0.5158 / 0.7300 |
 | tuning: cpu_s | 142.6 | 137.5 | 135.5 |
-| spacing: sys_err_ps (worst band and frequency) | 12.27 (11, 300 MHz) | 8.79 (00, 450 MHz) | 10.46 (11, 300 MHz) |
-| spacing: cpu_s | 248.9 | 140.1 | 237.8 |
+| spacing: sys_err_ps (worst band and frequency) | 7.80 (11, 300 MHz) | 6.37 (00, 450 MHz) | 7.01 (11, 450 MHz) |
+| spacing: cpu_s | 229.4 | 151.8 | 236.9 |
 | supply: jitter_pp_ps (band) | 9.06 (00) | 18.06 (00) | 8.28 (01) |
 | supply: cpu_s | 227.3 | 192.8 | 246.5 |
 | div4: fmax_mhz / cpu_s | 3200 / 85.5 | 2000 / 90.7 | 4000 / 95.5 |
+| taps: cpu_s a sample, mean of 20 | 29.4 | 25.0 | 54.6 |
 
-The spacing figure is not settled to better than a few ps. At tt the same bench with four
-warm-up cycles instead of five gave 9.92 ps (band 10 at 300 MHz) and 9.40 ps for band 11 at
-300 MHz, against 8.75 and 12.27 ps with five, so the alternation in the slow bands moves with
-the clocked history by about 3 ps. Whether the rest of it is the bias nodes settling or the
-coarse step limit on the slow bands' edges has not been run apart yet.
+At ff_cold the taps bench measures band 00 first and then band 01, which is why its samples
+take about twice as long.
+
+The spacing figures depend on the clocked history by a few ps. At tt, with the coarse step
+limit, four warm-up cycles instead of five moved band 11 at 300 MHz from 12.27 to 9.40 ps and
+band 10 at 300 MHz from 8.75 to 9.92 ps. The benches are not yet run to a settled state, which
+would take many more cycles at every point.

@@ -27,11 +27,27 @@ vwin sees, so the trips do not depend on the source edge.
 
 ## Figures
 
-`signoff sim signoff/hundel.toml taps --samples 20 --corner C` (schematic, 20 samples):
+`signoff sim signoff/hundel.toml taps --samples 20 --corner C -j 1` (schematic, 20 samples a
+corner, three such runs at a time on the machine):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tap_error_ps mean / sigma / worst | | | |
-| cell_delay_ps mean / sigma / worst | | | |
-| pbuf_delay_ps mean / sigma / worst | | | |
-| cpu_s a sample, mean | | | |
+| band | 00 | 00 | 01 |
+| tap_error_ps mean / sigma / worst | 10.18 / 3.27 / 16.08 | 12.27 / 3.38 / 20.55 | 8.69 / 2.74 / 14.48 |
+| samples over 15 ps | 2 | 2 | 0 |
+| cell_delay_ps mean / sigma / worst | 209.08 / 1.51 / 211.83 | 208.71 / 1.62 / 211.87 | 208.09 / 1.39 / 210.72 |
+| pbuf_delay_ps mean / sigma / worst | 234.85 / 2.33 / 241.39 | 321.01 / 2.97 / 329.38 | 165.63 / 1.88 / 171.30 |
+| line delay at the measured point (ps), mean | 1663.9 | 1640.6 | 1606.0 |
+| cpu_s a sample, mean / largest | 29.4 / 32.3 | 25.0 / 27.2 | 54.6 / 81.1 |
+
+tap_error is missed at tt and ss_hot (two samples of 20 each), pbuf_delay_sigma is missed at
+every corner (1.5 ps allowed), and cell_delay_sigma is met at every corner (1.9 ps allowed).
+The buffer sigma is larger than the cell's although the buffer is not starved. Its input is the
+tap's slow edge (280 to 290 ps from 20 to 80% at tt), so an input offset of the first stage
+turns into delay at about a quarter of that edge time per 0.3 V. The cell delay is the mean of
+two complementary crossings, so the offset of its own devices partly cancels, while the
+buffer reads one single-ended edge.
+
+At ff_cold the one-period point from two steps a band lands 3.7% short of one period (line
+delay 1606 ps), where the scaling to one period takes up the rest. With three steps a band it
+would land closer at a cost of two more edges a sample.
