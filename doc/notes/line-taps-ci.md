@@ -42,11 +42,10 @@ corner, three such runs at a time on the machine):
 
 tap_error is missed at tt and ss_hot (two samples of 20 each), pbuf_delay_sigma is missed at
 every corner (1.5 ps allowed), and cell_delay_sigma is met at every corner (1.9 ps allowed).
-The buffer sigma is larger than the cell's although the buffer is not starved. Its input is the
-tap's slow edge (280 to 290 ps from 20 to 80% at tt), so an input offset of the first stage
-turns into delay at about a quarter of that edge time per 0.3 V. The cell delay is the mean of
-two complementary crossings, so the offset of its own devices partly cancels, while the
-buffer reads one single-ended edge.
+The buffer sigma is larger than the cell's although the buffer is not starved. The buffer reads
+one single-ended tap edge, which is slow (280 to 290 ps from 20 to 80% at tt), while the cell
+delay is the mean of two complementary crossings. Which devices set the buffer sigma has not
+been run apart yet.
 
 At ff_cold the one-period point from two steps a band lands 3.7% short of one period (line
 delay 1606 ps), where the scaling to one period takes up the rest. With three steps a band it
