@@ -9,11 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAVES := scpd cp lf dcell rbias vwin ckin pbuf div4
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := tuning div4 loop model logic reset startup kick start flags spacing supply
-SWEEPS := pdcp taps
+BENCHES := tuning div4 loop model logic reset startup kick start flags spacing supply pdcp taps
 LOGIC := rtl/hundel_ctrl.sv rtl/hundel_sync.sv rtl/hundel_reset_sync.sv rtl/hundel_tap_code.sv
 
-.PHONY: all netlists $(BENCHES) $(SWEEPS) sweeps cosim loop-behavioural plots pytest signoff cpu-times pending test clean
+.PHONY: all netlists $(BENCHES) samples cosim loop-behavioural plots pytest signoff cpu-times pending test clean
 
 # the transistor loop at tt, with its figures
 all: loop
@@ -31,12 +30,9 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 $(BENCHES): netlists
 	signoff sim signoff/hundel.toml $@ --corner tt
 
-# mismatch benches outside CI: two samples at tt, or every sample at every corner
-$(SWEEPS): netlists
-	signoff sim tb/sweeps.toml $@ --corner tt --samples 2
-
-sweeps: netlists
-	signoff sim tb/sweeps.toml $(SWEEPS)
+# the mismatch benches with their 20 samples at every corner, as CI runs them
+samples: netlists
+	signoff sim signoff/hundel.toml pdcp taps --samples 20
 
 # the logic as an ngspice d_cosim library, for tb/cosim.cir; vlnggen names the library after
 # its first .v argument, hence the link

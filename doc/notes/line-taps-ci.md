@@ -1,0 +1,52 @@
+# Tap error and cell sigma in CI
+
+The taps bench runs one mismatch sample a run at 600 MHz. It takes the window from vwin's
+references (an operating point of the same sample), each moved inward by the 15 mV offset, as
+the other line benches do with the trips. A trip run for every sample would cost more than the
+line itself, and the trips follow the references within 0.1 mV at nominal devices and within
+about 8 mV in the mismatch samples tried. Band 00 is measured at both window ends (one edge a
+step). If it reaches one period inside the window the bench keeps it, as the band search would,
+and otherwise it measures band 01 the same way. A second transient then holds VCTRL at the
+one-period point, clocks five cycles from power-up and measures the sixth, with the step held
+under a fiftieth of the period. The spacings are
+scaled to a line delay of one period before the worst error from T/8 is taken, and the cell
+delay is scaled the same way. The buffer delay and the tap rise time are taken as they are.
+
+Measuring at the one-period point, rather than at the nearest of 50 mV steps, changes the
+figure a good deal. At tt with nominal devices the nearest step was the window's bottom
+(0.513 V, a line delay of 1.98 ns), and scaling that step to one period gave 5.2 to 11.3 ps
+depending on the clocked cycles before it, against 2.6 ps at the one-period point (0.544 V),
+all with a step limit of a fifth of the period.
+
+Before, vwin's trip bench stopped at ff_cold in a mismatch sample (time step too small at the
+CK buffer's input, at a clock edge, seed 1). With the CK source's edges at 100 ps instead of
+50 ps that sample runs to the end, and so do seeds 3 and 4 (tb/vwin_trips.py with the kit's
+mismatch sections at ff_cold: VLO 0.5137, 0.5065 and 0.5094 V, VHI 0.7272, 0.7311 and
+0.7333 V for seeds 1, 3 and 4, 26 to 30 CPU-s each). Seed 2 ran to the end with either edge. The kit buffer in front of vwin shapes the edge that
+vwin sees, so the trips do not depend on the source edge.
+
+## Figures
+
+`signoff sim signoff/hundel.toml taps --samples 20 --corner C -j 1` (schematic, 20 samples a
+corner, three such runs at a time on the machine):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band | 00 | 00 | 01 |
+| tap_error_ps mean / sigma / worst | 10.18 / 3.27 / 16.08 | 12.27 / 3.38 / 20.55 | 8.69 / 2.74 / 14.48 |
+| samples over 15 ps | 2 | 2 | 0 |
+| cell_delay_ps mean / sigma / worst | 209.08 / 1.51 / 211.83 | 208.71 / 1.62 / 211.87 | 208.09 / 1.39 / 210.72 |
+| pbuf_delay_ps mean / sigma / worst | 234.85 / 2.33 / 241.39 | 321.01 / 2.97 / 329.38 | 165.63 / 1.88 / 171.30 |
+| line delay at the measured point (ps), mean | 1663.9 | 1640.6 | 1606.0 |
+| cpu_s a sample, mean / largest | 29.4 / 32.3 | 25.0 / 27.2 | 54.6 / 81.1 |
+
+tap_error is missed at tt and ss_hot (two samples of 20 each), pbuf_delay_sigma is missed at
+every corner (1.5 ps allowed), and cell_delay_sigma is met at every corner (1.9 ps allowed).
+The buffer sigma is larger than the cell's although the buffer is not starved. The buffer reads
+one single-ended tap edge, which is slow (280 to 290 ps from 20 to 80% at tt), while the cell
+delay is the mean of two complementary crossings. Which devices set the buffer sigma has not
+been run apart yet.
+
+At ff_cold the one-period point from two steps a band lands 3.7% short of one period (line
+delay 1606 ps), where the scaling to one period takes up the rest. With three steps a band it
+would land closer at a cost of two more edges a sample.
