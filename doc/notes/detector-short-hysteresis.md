@@ -82,3 +82,17 @@ Those runs swept SHORT alone, with the bench's SHORT steps, on scratch copies of
 and the cell netlist. A smaller delay (a load on the dlygate output, or a weaker gate in
 place of the buf_1) would centre SHORT better. LONG, 450 MHz, and 300 MHz at tt and ff_cold were not
 run with the change.
+
+## Fix
+
+A buf_1 now follows the dlygate4sd1_1 in scpd's SHORT path, which delays tap 9 at the flop by
+about 40 ps. `signoff sim signoff/hundel.toml flags` (schematic, nominal devices, all three
+corners) then gives no wrong reading of 36 at any corner. SHORT's thresholds from clear and from
+set are 0.856 to 0.881 T, inside the window of 0.8375 to 0.9125 T at every frequency and corner,
+and LONG's stay at 1.119 to 1.144 T.
+
+| corner | SHORT at 300 / 450 / 600 MHz (up, down) | wrong readings | CPU |
+|---|---|---|---|
+| tt | 0.881, 0.881 / 0.869, 0.869 / 0.869, 0.856 | 0 | 357 s |
+| ss_hot | 0.881, 0.869 / 0.869, 0.869 / 0.869, 0.856 | 0 | 310 s |
+| ff_cold | 0.881, 0.881 / 0.869, 0.869 / 0.869, 0.869 | 0 | 398 s |
