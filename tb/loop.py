@@ -1,7 +1,10 @@
-"""Closed Hundel loop at 600 MHz from release, locked and held figures."""
+"""Closed Hundel loop at 600 MHz with hundel_ctrl acting, locked and held figures, phase step against the model."""
 
 import argparse
 import os
+import re
+import resource
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,38 +12,40 @@ import numpy as np
 import bench
 import loop_figures as figures
 import measure
+import model
 
 PDK_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 TAPS = 8
-
-# Band the search settles in at 600 MHz, from the tuning bench. At ff_cold band 00 reaches down
-# to only 753 MHz between vwin's trips, so 600 MHz sets VLO there and the search takes band 01.
-SEARCH_BAND = {"tt": "00", "ss_hot": "00", "ff_cold": "01"}
-
-# vwin's VLO and VHI trips from tb/vwin_trips.py (schematic); VCTRL must lie between them as
-# well as both flags being low
-WINDOW = {"tt": (0.497, 0.699), "ss_hot": (0.461, 0.655), "ff_cold": (0.516, 0.730)}
-LANE_LOAD = "200f"
+LOGIC = ["rtl/hundel_ctrl.sv", "rtl/hundel_sync.sv", "rtl/hundel_reset_sync.sv", "rtl/hundel_tap_code.sv"]
 EDGE = 50e-12
 SUPPLY_RAMP = 1e-9
+RESET_CYCLES = 4
+STEP_RESPONSE = 32
+STEP_PS = 25.0
 
-# PRE is held for 16.5 cycles after the first edge. C1 and C2 charge from 0 V after the supply
-# ramp through lf's ladder copy, whose time constant is 2 to 3 ns, so this leaves over five.
-PRECHARGE_CYCLES = 16.5
+# The deck's flop chains: the step comes 17 CK4 cycles after LOCK and the run ends 10 after it.
+HELD_CYCLES = 64
+STEP_AFTER_LOCK = 4 * 17
+STOP_AFTER_STEP = 4 * 10
+
+# Corners whose search from band 00 would take the run past its CPU budget get their band
+# written into the control register instead.
+FORCED_BAND = {}
+
+# behavioural vwin trips (tb/behavioural.spice)
+BEHAVIOURAL_WINDOW = (0.50, 0.70)
 
 
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", action="store_true",
-                        help="run the leaf cells of tb/behavioural.spice in place of SIGNOFF_NETLIST")
+                        help="run the leaf cells of tb/behavioural.spice in place of SIGNOFF_NETLIST, no block benches")
     parser.add_argument("--band", choices=["00", "01", "10", "11"],
-                        help="preset band, B1 B0 (default: the band the search picks at the corner)")
+                        help="force this band through the control register (default: the logic searches)")
     parser.add_argument("--frequency", type=float, default=600e6, help="reference frequency in Hz")
-    parser.add_argument("--settle", type=int, default=60, help="reference cycles after release before the held ones")
-    parser.add_argument("--held", type=int, default=64, help="held cycles that are measured")
+    parser.add_argument("--step-ps", type=float, default=STEP_PS, help="reference phase step after the held cycles")
     parser.add_argument("--steps", type=int, default=200, help="time steps per reference cycle, 200 or more")
-    parser.add_argument("--window", type=float, nargs=2, metavar=("LOW", "HIGH"),
-                        help="control window for VCTRL in volts (default: vwin's trips at the corner)")
+    parser.add_argument("--params", help="model parameter file to use in place of the block benches")
     parser.add_argument("--line", default="spice/dline.spice", help="SPICE level that holds dline")
     parser.add_argument("--dir", help="run folder, in place of SIGNOFF_DIR or build/loop-behavioural")
     return parser.parse_args()
@@ -71,7 +76,8 @@ def setting(options):
     if not options.behavioural:
         env = bench.environment()
         if options.dir:
-            env["dir"] = Path(options.dir)
+            env["dir"] = Path(options.dir).resolve()
+        env["dir"].mkdir(parents=True, exist_ok=True)
         return env
 
     folder = Path(options.dir or os.environ.get("SIGNOFF_DIR") or bench.ROOT / "build/loop-behavioural")
@@ -84,79 +90,106 @@ def setting(options):
             "temp": float(os.environ.get("SIGNOFF_TEMP", 27))}
 
 
-def timing(options):
-    period = 1.0 / options.frequency
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# logic
+
+def logic_parameters(path=bench.ROOT / "rtl/hundel_ctrl.sv"):
+    """PRE_CYCLES and BAND_CYCLES as hundel_ctrl declares them."""
+    text = Path(path).read_text()
+    values = {}
+    for name in ("PRE_CYCLES", "BAND_CYCLES", "LOCK_CYCLES"):
+        found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not found:
+            raise bench.BenchError(f"{name} not found in {path}")
+        values[name] = int(found.group(1))
+    return values
+
+
+def build_logic(folder):
+    """hundel_ctrl as a d_cosim library, built by vlnggen in the run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [bench.ROOT / path for path in LOGIC + ["rtl/hundel_ctrl_cosim.sv"]]
+    for path in sources:
+        if not path.exists():
+            raise bench.BenchError(f"{path} is missing")
+
+    # vlnggen names the library after its first .v argument
+    top = folder / "hundel_ctrl_cosim.v"
+    top.write_text((bench.ROOT / "rtl/hundel_ctrl_cosim.sv").read_text())
+    command = (["ngspice", "vlnggen", "--", "--top-module", "hundel_ctrl_cosim", top.name]
+               + [str(bench.ROOT / path) for path in LOGIC])
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
+    library = folder / "hundel_ctrl_cosim.so"
+    if result.returncode != 0 or not library.exists():
+        raise bench.BenchError(f"vlnggen build of hundel_ctrl failed, see {folder / 'vlnggen.log'}")
+    return library
+
+
+# stimulus
+
+def schedule(frequency, logic, bands_tried):
+    """Times of the run from the logic's cycle counts, and the latest the run may end.
+
+    The held cycles and the step follow the logic's own LOCK through the deck's flop chains,
+    and the run stops by itself once the step response is in. The stop time here only bounds
+    a run whose logic never locks.
+    """
+    period = 1.0 / frequency
     first_edge = period / 4
-    reset_end = first_edge + 4 * period
-    release = first_edge + PRECHARGE_CYCLES * period
-    stop = release + (options.settle + options.held + 4) * period
-    return {"period": period, "first_edge": first_edge, "reset_end": reset_end,
-            "release": release, "stop": stop, "step": period / options.steps}
+    reset_end = first_edge + RESET_CYCLES * period
+    ck4 = 4 * period
+
+    # two CK4 edges to leave reset, one to take a register write and one to restart
+    release = reset_end + (4 + logic["PRE_CYCLES"]) * ck4
+    release += bands_tried * (logic["BAND_CYCLES"] + logic["PRE_CYCLES"]) * ck4
+    locked_by = release + (logic["BAND_CYCLES"] + logic["LOCK_CYCLES"] + 2) * ck4
+    stop = locked_by + (STEP_AFTER_LOCK + STOP_AFTER_STEP + 8) * period
+    return {"period": period, "first_edge": first_edge, "reset_end": reset_end, "stop": stop}
 
 
-SAVED = (["ph%d" % k for k in range(TAPS)] + ["x1.fb"] + ["x1.t%d" % k for k in range(TAPS + 1)]
-         + ["x1.vctrl", "long", "short", "vlo", "vhi", "vdd"])
+def stimulus(times, vdd, band):
+    """Reset and register bus; one control write of force, band, restart and enable when the band is forced."""
+    lines = ["* reset and register bus of the loop bench, written by tb/loop.py",
+             f"vrstb rstb 0 pwl(0 0 {times['reset_end']:.6e} 0 {times['reset_end'] + EDGE:.6e} {vdd:.4g})"]
+    word = 0 if band is None else (0x80 | (int(band, 2) << 2) | 0x02 | 0x01)
+    ck4 = 4 * times["period"]
+    write_start = times["reset_end"] + 2.5 * ck4
+    if band is None:
+        lines.append("vwrite write 0 0")
+    else:
+        lines.append(f"vwrite write 0 pwl(0 0 {write_start:.6e} 0 {write_start + EDGE:.6e} {vdd:.4g} "
+                     f"{write_start + 1.25 * ck4:.6e} {vdd:.4g} {write_start + 1.25 * ck4 + EDGE:.6e} 0)")
+    for bit in range(8):
+        lines.append(f"vwd{bit} wd{bit} 0 {vdd if word >> bit & 1 else 0:.4g}")
+    lines += ["vaddr1 addr1 0 0", f"vaddr0 addr0 0 {vdd:.4g}"]
+    return "\n".join(lines) + "\n"
 
 
-def control_window(options, env):
-    if options.window:
-        return tuple(options.window)
-    if env["corner"] not in WINDOW:
-        raise bench.BenchError(f"no control window for corner {env['corner']}; give --window")
-    return WINDOW[env["corner"]]
-
-
-def preset_band(options, env):
-    if options.band:
-        return options.band
-    if env["corner"] not in SEARCH_BAND:
-        raise bench.BenchError(f"no preset band for corner {env['corner']}; give --band")
-    return SEARCH_BAND[env["corner"]]
-
-
-def deck(env, options, times):
-    vdd = env["vdd"]
-    period, release = times["period"], times["release"]
-    high_b1, high_b0 = (vdd * int(bit) for bit in preset_band(options, env))
-    loads = "\n".join(f"cload{k} ph{k} 0 {LANE_LOAD}" for k in range(TAPS))
-    phases = " ".join(f"ph{k}" for k in range(TAPS))
-    vectors = " ".join(f"v({name})" for name in SAVED) + " i(vsup)"
+def deck(env, options, times, stimulus_path, library):
     line = Path(options.line)
     if not line.is_absolute():
         line = bench.ROOT / line
     if not line.exists():
         raise bench.BenchError(f"{line} is missing")
-    head = bench.deck_head(env, "loop", line, "spice/hundel.spice")
-    return f"""{head}
-* supply through 1 ohm, ramped up because the operating point at full supply can fail to converge
-vsup supply 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
-rsup supply vdd 1
-
-* reference through 50 ohm
-vclock clock_source 0 pulse(0 {{vdd}} {times['first_edge'] - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
-rclock clock_source ckin 50
-
-* band, reset, precharge and enable
-vb0 b0 0 {high_b0:.4g}
-vb1 b1 0 {high_b1:.4g}
-vrstb rstb 0 pwl(0 0 {times['reset_end']:.6e} 0 {times['reset_end'] + EDGE:.6e} {vdd:.4g})
-vpre pre 0 pwl(0 {vdd:.4g} {release:.6e} {vdd:.4g} {release + EDGE:.6e} 0)
-ven en 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd:.4g})
-
-x1 ckin rstb b0 b1 en pre {phases} long short vlo vhi ck4 vdd 0 hundel
-{loads}
-
-.option method=trap
-.control
-set num_threads=1
-save {vectors}
-tran {times['step']:.6e} {times['stop']:.6e} 0 {times['step']:.6e}
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt {vectors}
-.endc
-.end
-"""
+    vdd = env["vdd"]
+    values = {"frequency_mhz": f"{options.frequency * 1e-6:g}", "header": env["header"], "netlist": env["netlist"],
+              "kitcells": bench.kit_cells(env), "dline": line, "hundel": bench.ROOT / "spice/hundel.spice",
+              "temp": env["temp"], "stimulus": stimulus_path, "power_up": f"{SUPPLY_RAMP:.3e}", "vdd": f"{vdd:.4g}",
+              "vmid": f"{vdd / 2:.4g}", "in_low": f"{0.4 * vdd:.4g}", "in_high": f"{0.6 * vdd:.4g}",
+              "library": library, "max_step": f"{times['period'] / options.steps:.6e}", "stop": f"{times['stop']:.6e}",
+              "period": f"{times['period']:.6e}", "edge": f"{EDGE:.3e}",
+              "high_time": f"{times['period'] / 2 - EDGE:.6e}", "quarter": f"{times['period'] / 4:.6e}",
+              "early_delay": f"{times['first_edge'] - EDGE / 2:.6e}",
+              "late_delay": f"{times['first_edge'] - EDGE / 2 + 1e-12 * options.step_ps:.6e}"}
+    return model.fill((bench.ROOT / "tb/loop.cir").read_text(), values)
 
 
 def column(table, name):
@@ -166,23 +199,79 @@ def column(table, name):
     raise ValueError(f"loop.txt has no column for {name}")
 
 
+# blocks and model
+
+def blocks(env, options, folder):
+    """Model parameters: the block benches at the corner, or a given file."""
+    params = folder / "model_params.txt"
+    if options.params:
+        values = model.read_parameters(options.params)
+        source = f"the file {options.params}"
+    else:
+        values = model.measure_blocks(env)
+        source = f"the loop bench's block benches at corner {env['corner']} ({env['vdd']:g} V, {env['temp']:g} C, schematic)"
+    params.write_text(model.parameter_text(values, source))
+    return values, params
+
+
 def main():
     options = arguments()
     if options.steps < 200:
         raise ValueError("jitter figures need 200 or more time steps a cycle")
     env = setting(options)
-    times = timing(options)
-    period, release, vdd = times["period"], times["release"], env["vdd"]
     folder = env["dir"]
-
-    _, seconds = bench.run_ngspice(deck(env, options, times), folder, "loop")
-    table = measure.read_table(folder / "loop.txt")
-    time = table["time"]
+    vdd = env["vdd"]
     mid = vdd / 2
 
-    # edges paired by count from release
-    def edges(name):
-        return measure.crossings(time, column(table, name), mid)
+    library = build_logic(folder / "cosim")
+    logic = logic_parameters()
+
+    if options.behavioural and not options.params:
+        values, params, window = None, None, BEHAVIOURAL_WINDOW
+    else:
+        values, params = blocks(env, options, folder)
+        window = (values["vlo_trip_v"], values["vhi_trip_v"])
+
+    # band the search should keep, from the fitted line and vwin's trips
+    forced = options.band or FORCED_BAND.get(env["corner"])
+    expected = None
+    if values is not None:
+        grid, delays = model.table_from_parameters(values)
+        ranges, _, _ = model.lock_range(grid, delays, *window)
+        expected = model.chosen_band(options.frequency * 1e-6, ranges)
+    if forced is not None:
+        bands_tried = 0
+    elif expected is not None:
+        bands_tried = expected
+    else:
+        bands_tried = 0
+
+    times = schedule(options.frequency, logic, bands_tried)
+    period = times["period"]
+    stimulus_path = folder / "loop_stimulus.spice"
+    stimulus_path.write_text(stimulus(times, vdd, forced))
+    bench.run_ngspice(deck(env, options, times, stimulus_path, library), folder, "loop")
+
+    table = measure.read_table(folder / "loop.txt")
+    time = table["time"]
+
+    def edges(name, direction="rise"):
+        return measure.crossings(time, column(table, name), mid, direction)
+
+    # the logic's last release before LOCK, and the step that LOCK set off
+    lock_rises = edges("lock")
+    if lock_rises.size == 0:
+        bench.emit("locked", 0)
+        bench.emit("logic_lock", 0)
+        raise bench.BenchError("the logic never raised LOCK")
+    releases = edges("pre", "fall")
+    releases = releases[releases < lock_rises[-1]]
+    if releases.size == 0:
+        raise bench.BenchError("the logic never released PRE before LOCK")
+    release = float(releases[-1])
+    step_rises = edges("step")
+    if step_rises.size != 1 or edges("done").size != 1:
+        raise bench.BenchError("the run ended before the step response was in")
 
     ph0 = edges("ph0")
     fb = edges("x1.fb")
@@ -190,24 +279,44 @@ def main():
     periods = figures.line_periods(ph0, fb, release, period)[:error.size]
     launched, _ = figures.launched_edges(ph0, fb, release, period)
 
-    held_error = figures.held_window(error, options.settle, options.held)
-    held_periods = figures.held_window(periods, options.settle, options.held)
-    held_edges = figures.held_window(launched, options.settle, options.held)
+    # the first late reference edge, checked against the step it should carry
+    clock = edges("ckin")
+    late = int(np.searchsorted(clock, step_rises[0]))
+    if late >= clock.size:
+        raise bench.BenchError("no reference edge after the step")
+    shift = clock[late] - clock[late - 1] - period
+    if abs(shift - 1e-12 * options.step_ps) > 0.2e-12 * options.step_ps:
+        raise bench.BenchError(f"reference moved {shift * 1e12:.2f} ps at the step, not {options.step_ps:g} ps")
+    first_late = int(np.searchsorted(launched, clock[late]))
+
+    # held cycles: the 64 in front of the step
+    held = HELD_CYCLES
+    settle = first_late - 1 - held
+    if settle < 0:
+        raise bench.BenchError("fewer held cycles than needed between release and the step")
+    held_error = figures.held_window(error, settle, held)
+    held_periods = figures.held_window(periods, settle, held)
+    held_edges = figures.held_window(launched, settle, held)
     start, stop = held_edges[0], held_edges[-1] + period
 
-    # window flags and control at every held cycle
+    # window flags, control, and the logic's LOCK and BAND at every held cycle
     vlo = figures.levels_at(time, column(table, "vlo"), held_edges, mid)
     vhi = figures.levels_at(time, column(table, "vhi"), held_edges, mid)
+    lock = figures.levels_at(time, column(table, "lock"), held_edges, mid)
+    band_bits = [figures.levels_at(time, column(table, name), held_edges, mid) for name in ("b1", "b0")]
+    band_codes = 2 * band_bits[0] + band_bits[1]
     vctrl = column(table, "x1.vctrl")
     inside = (time >= start) & (time <= stop)
-    window = control_window(options, env)
-    locked = figures.lock_decision(held_error, held_periods, vlo, vhi, vctrl[inside], period, window)
+    loop_locked = figures.lock_decision(held_error, held_periods, vlo, vhi, vctrl[inside], period, window)
+    logic_lock = int(np.all(lock == 1))
+    one_band = bool(np.all(band_codes == band_codes[0]))
+    locked = int(loop_locked and logic_lock and one_band)
 
     # taps at lock
     taps = [held_edges]
     for name in [f"ph{k}" for k in range(1, TAPS)] + ["x1.fb"]:
         _, tap = figures.launched_edges(ph0, edges(name), release, period)
-        taps.append(figures.held_window(tap, options.settle, options.held))
+        taps.append(figures.held_window(tap, settle, held))
     spacings = figures.tap_spacings(taps)
 
     slews = [np.mean(figures.rise_times(time, column(table, f"x1.t{k}"), 0.2 * vdd, 0.8 * vdd, start, stop))
@@ -223,15 +332,34 @@ def main():
         flags[f"{name}_release"], flags[f"{name}_lock"] = figures.levels_at(
             time, column(table, name), [after_release, last_held], mid)
 
+    # phase step against the model at the held VCTRL and the logic's band
+    vctrl_held = figures.time_average(time, vctrl, start, stop)
+    measured = figures.step_window(error, first_late, STEP_RESPONSE)
+    agreement = None
+    if params is not None:
+        predicted = model.step_response(params, folder / "model", options.frequency * 1e-6, int(band_codes[0]),
+                                        vctrl_held, options.step_ps)
+        agreement = figures.agreement_pct(measured, predicted, 1e-12 * options.step_ps)
+        np.savetxt(folder / "loop_step.txt", np.column_stack([np.arange(measured.size), measured * 1e12, predicted * 1e12]),
+                   fmt=["%d", "%.3f", "%.3f"], header="cycle transistor_ps model_ps", comments="")
+
     # cycle table for the lock plot
     cycle_vctrl = np.interp(launched[:error.size], time, vctrl)
     rows = np.column_stack([np.arange(error.size), launched[:error.size] * 1e12, error * 1e12, cycle_vctrl])
     np.savetxt(folder / "loop_cycles.txt", rows, fmt=["%d", "%.3f", "%.3f", "%.5f"],
-               header=(f"cycle time_ps error_ps vctrl_v  period_ps={period * 1e12:.3f} settle={options.settle} "
-                       f"held={options.held} window_low={window[0]:g} window_high={window[1]:g}"),
+               header=(f"cycle time_ps error_ps vctrl_v  period_ps={period * 1e12:.3f} settle={settle} "
+                       f"held={held} window_low={window[0]:g} window_high={window[1]:g} step={first_late}"),
                comments="")
 
     bench.emit("locked", locked)
+    bench.emit("loop_locked", loop_locked)
+    bench.emit("logic_lock", logic_lock)
+    bench.emit("logic_band", int(band_codes[0]))
+    bench.emit("band_forced", int(forced is not None))
+    if expected is not None:
+        bench.emit("expected_band", expected)
+    bench.emit("logic_lock_cycles", np.searchsorted(launched, lock_rises[-1]))
+    bench.emit("settle_cycles", settle)
     bench.emit("spe_ps", np.mean(held_error) * 1e12)
     bench.emit("dj_pp_ps", np.ptp(held_error) * 1e12)
     bench.emit("power_mw", power * 1e3)
@@ -242,11 +370,15 @@ def main():
         bench.emit(f"slew{k}_ps", slew * 1e12)
     for name, level in flags.items():
         bench.emit(name, level)
-    bench.emit("vctrl_v", figures.time_average(time, vctrl, start, stop))
-    bench.emit("cycles_to_lock", figures.settle_cycle(error[:options.settle + options.held], period,
-                                                      final=np.mean(held_error)))
+    bench.emit("vctrl_v", vctrl_held)
+    bench.emit("window_low_v", window[0])
+    bench.emit("window_high_v", window[1])
+    bench.emit("cycles_to_lock", figures.settle_cycle(error[:settle + held], period, final=np.mean(held_error)))
     bench.emit("start_delay_ps", (error[0] + period) * 1e12)
-    bench.emit("cpu_s", seconds)
+    bench.emit("step_ps", options.step_ps)
+    if agreement is not None:
+        bench.emit("agree_err_pct", agreement)
+    bench.emit("cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -201,3 +201,30 @@ def levels_at(time, value, moments, threshold):
     if np.any(moments < time[0]) or np.any(moments > time[-1]):
         raise ValueError("sample moment outside the run")
     return (np.interp(moments, time, value) > threshold).astype(int)
+
+
+def step_window(error, first_late, cycles):
+    """e[n] around a reference step, the mean of the eight cycles before it taken off.
+
+    first_late is the index of the first reference edge that came late, so e[first_late - 1]
+    is the cycle that sees the whole step. The window starts there and holds cycles + 1 values.
+    """
+    error = _vector(error, "error")
+    first_late, cycles = int(first_late), int(cycles)
+    if first_late < 9 or cycles < 1:
+        raise ValueError("the step needs eight settled cycles before it and one or more after")
+    if error.size < first_late + cycles:
+        raise ValueError(f"only {error.size} cycles, {first_late + cycles} needed for the step")
+    base = np.mean(error[first_late - 9:first_late - 1])
+    return error[first_late - 1:first_late + cycles] - base
+
+
+def agreement_pct(measured, predicted, step):
+    """Largest |measured - predicted| as a percentage of the step."""
+    measured, predicted = _vector(measured, "measured"), _vector(predicted, "predicted")
+    if measured.size == 0 or measured.size != predicted.size:
+        raise ValueError("measured and predicted step responses must have the same non-zero length")
+    step = float(step)
+    if not np.isfinite(step) or step == 0:
+        raise ValueError("step must be a non-zero number")
+    return float(100 * np.max(np.abs(measured - predicted)) / abs(step))

@@ -57,8 +57,10 @@ def main():
     for axis in (upper, lower):
         if held:
             axis.axvspan(settle, settle + held - 1, color="tab:green", alpha=0.12)
+        if "step" in settings:
+            axis.axvline(int(settings["step"]) - 1, color="tab:purple", linestyle="--", linewidth=0.8)
         axis.grid(True, linewidth=0.3)
-    upper.set_title("Hundel loop from release, held cycles shaded", fontsize=10)
+    upper.set_title("Hundel loop from release, held cycles shaded, reference step dashed", fontsize=10)
     figure.tight_layout()
     figure.savefig(options.output)
 

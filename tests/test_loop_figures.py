@@ -294,6 +294,37 @@ def test_levels_at():
         figures.levels_at(time, value, [4e-9], 0.6)
 
 
+# phase step
+
+def test_step_window_starts_at_the_cycle_that_sees_the_step():
+    step = 25e-12
+    error = np.full(60, -20e-12)
+    error[29] -= step
+    error[30:] += -step * 0.5 ** np.arange(1, 31)
+    window = figures.step_window(error, 30, 32 - 3)
+    assert window[0] == pytest.approx(-step)
+    assert window[1] == pytest.approx(-step / 2)
+    assert window.size == 30
+    with pytest.raises(ValueError):
+        figures.step_window(error, 30, 40)
+    with pytest.raises(ValueError):
+        figures.step_window(error, 5, 10)
+
+
+def test_agreement_is_largest_gap_over_step():
+    measured = np.array([-25e-12, -12e-12, -6e-12])
+    predicted = np.array([-25e-12, -14e-12, -5e-12])
+    assert figures.agreement_pct(measured, predicted, 25e-12) == pytest.approx(8.0)
+    assert figures.agreement_pct(predicted, measured, -25e-12) == pytest.approx(8.0)
+    assert figures.agreement_pct(measured, predicted[::-1], 25e-12) == pytest.approx(80.0)
+    with pytest.raises(ValueError):
+        figures.agreement_pct(measured, predicted[:2], 25e-12)
+    with pytest.raises(ValueError):
+        figures.agreement_pct(measured, [np.nan, 0, 0], 25e-12)
+    with pytest.raises(ValueError):
+        figures.agreement_pct(measured, predicted, 0)
+
+
 # scripts
 
 def test_loop_bench_fails_outside_signoff():
@@ -317,3 +348,29 @@ def test_plot_reads_cycle_table(tmp_path):
     table.write_text("cycle error_ps\n0 1.0\n")
     with pytest.raises(ValueError):
         plot_lock.read_cycles(table)
+
+
+def test_logic_parameters_read_from_the_rtl(tmp_path):
+    import loop
+    values = loop.logic_parameters()
+    assert values["PRE_CYCLES"] > 0 and values["BAND_CYCLES"] > 0
+    garbled = tmp_path / "ctrl.sv"
+    garbled.write_text("module m #(parameter int BAND_CYCLES = 16);\nendmodule\n")
+    with pytest.raises(RuntimeError):
+        loop.logic_parameters(garbled)
+
+
+def test_forced_band_is_one_control_write():
+    import loop
+    times = loop.schedule(600e6, {"PRE_CYCLES": 8, "BAND_CYCLES": 16, "LOCK_CYCLES": 8}, 0)
+    levels = {}
+    for line in loop.stimulus(times, 1.2, "01").splitlines():
+        words = line.split()
+        if words[0].startswith("vwd"):
+            levels[int(words[0][3:])] = float(words[3])
+    assert [bit for bit, level in sorted(levels.items()) if level > 0.6] == [0, 1, 2, 7]
+    searched = loop.stimulus(times, 1.2, None)
+    assert "vwrite write 0 0\n" in searched
+    assert all(float(line.split()[3]) == 0 for line in searched.splitlines() if line.startswith("vwd"))
+    later = loop.schedule(600e6, {"PRE_CYCLES": 8, "BAND_CYCLES": 16, "LOCK_CYCLES": 8}, 1)
+    assert later["stop"] - times["stop"] == pytest.approx(24 * 4 / 600e6)
