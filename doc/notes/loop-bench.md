@@ -1,52 +1,89 @@
 # Closed-loop bench
 
-tb/loop.py runs the whole IP (subckt hundel, instance x1) at 600 MHz from a preset band and
-lets it acquire from minimum delay. The preset band is the one the search settles in at the
-corner (band 00 at tt and ss_hot, band 01 at ff_cold), and `--band` overrides it. CKIN comes
-from a pulse source through 50 ohm with 50 ps edges, VDD from the corner supply through 1 ohm
-(ramped up over the first nanosecond), and each of PH0 to PH7 carries 200 fF. RSTB
-is held low for the first four cycles. PRE and EN are both switched half a cycle after the
-17th CKIN edge, once C1 and C2 have charged to the precharge level after the supply ramp, so the
-line starts at minimum delay with a large phase error. After release
-we let the loop settle for 60 reference cycles (`--settle`) and then measure 64 held cycles
-(`--held`). The run uses trap with a step of at most T/200 throughout (`--steps` raises it)
-and writes the saved nodes to loop.txt in the run folder.
+tb/loop.py runs the whole IP (subckt hundel, instance x1) at 600 MHz with hundel_ctrl in the
+loop. The deck is tb/loop.cir; the script fills in the corner, the times and a small stimulus
+file with RSTB and the register bus. The bench works in four steps, all in its own run folder:
+
+1. It builds hundel_ctrl as a d_cosim library with vlnggen from rtl/ (folder cosim). A failed
+   build fails the bench.
+2. It runs the model bench's block benches through `model.measure_blocks` and fits the model
+   (model_params.txt). vwin's VLO and VHI trips from that run are the control window of the
+   lock decision, and the fitted line and trips give the band that the search should keep.
+3. It runs the transistor loop with the logic acting, then a phase step.
+4. It runs the model's step response at the held VCTRL and the logic's band and compares.
+
+## Transistor run
+
+CKIN comes from a 50 ohm source with 50 ps edges, VDD from the corner supply through 1 ohm
+(ramped over the first nanosecond), and each of PH0 to PH7 carries 200 fF. RSTB is released
+after four cycles. From then on the logic drives PRE, EN, B1 and B0 through dac bridges with
+50 ps edges, clocked by the loop's own CK4 and reading VLO, VHI, LONG, SHORT and PH[7:0]
+through adc bridges. Both bridge types have their delays set in the deck (10 ps in, 50 ps
+out), because XSPICE defaults them to 1 ns.
+
+By default the logic searches from band 00, exactly as on silicon. `--band` (or an entry in
+FORCED_BAND for a corner) writes force, band, restart and enable into the control register
+once after reset, so the logic precharges again and releases in that band. The bench prints
+`band_forced` so that a forced run can't pass as a searched one.
+
+The held cycles and the step follow the logic's own LOCK rather than a fixed time. LOCK runs
+down a chain of 17 XSPICE flops on CK4, so 68 reference cycles after LOCK rises a flop on the
+reference's falling edge (delayed by T/4, so in the low phase) switches the reference from its
+early to its late pulse source, which is 25 ps later. The next rising edge is the first late
+one. The 64 cycles just before it are the held cycles, and the last 8 of them are the base of
+the step. Ten more flops end the transient with `stop when`, 40 cycles after the step. The stop
+time on the tran card only bounds a run in which LOCK never comes.
+
+The whole run uses trap with a step of at most T/200. A coarser step before the held cycles
+gave no saving (see the CPU section), because the time step is set by the edges, not by the
+maximum.
 
 ## Phase error and pairing
 
 The phase error of cycle n is e[n] = t(FB, n) - t(PH0, n + 1), with t the 50% rising
 crossing, so e is negative while the line is short. Edge n of FB is the one launched by PH0
-edge n. We pair edges by count from the first PH0 edge after release, where the line is still
-under one period, and never by nearness. A line that has grown to two periods then shows
-e near +T and a period count of 2, instead of looking locked.
+edge n. We pair edges by count from the first PH0 edge after the logic's last release before
+LOCK, where the line is still under one period, and never by nearness. A line that has grown
+to two periods then shows e near +T and a period count of 2, instead of looking locked.
+
+The step response uses the same e[n], exactly as the model's phase_step does. If PH0 edge k
+is the first one launched by a late reference edge, the window is e[k - 1] to e[k + 32], with
+the mean of e[k - 9] to e[k - 2] taken off, so e[k - 1] is close to minus the step.
 
 ## Figures
 
 | figure | meaning |
 |---|---|
-| locked | 1 when, over the held cycles, e spreads by under 1% of T, its mean is within T/8, VLO and VHI are low at every held REF edge, VCTRL stays between vwin's trips at the corner (`--window` overrides them), and the line holds exactly one period |
+| locked | 1 when the loop is locked over the held cycles (next row), the logic's LOCK is high at every held REF edge, and B1 B0 do not change over them |
+| loop_locked | the loop alone: e spreads by under 1% of T, its mean is within T/8, VLO and VHI are low at every held REF edge, VCTRL stays between vwin's trips from the run's own vwin bench, and the line holds exactly one period |
+| logic_lock, logic_band | the logic's LOCK (1 when high through the held cycles) and its band code over them |
+| band_forced, expected_band | 1 when the band was written into the register; the band that the search should keep by the fitted model |
+| logic_lock_cycles | reference cycles from the last release to the rise of LOCK |
+| settle_cycles | reference cycles from the last release to the first held one |
 | spe_ps, dj_pp_ps | mean and peak-to-peak of e over the held cycles |
 | power_mw | mean of V(VDD pin) times the supply current over the held cycles |
-| spacing0_ps to spacing7_ps | PH1 - PH0 up to FB - PH7, means over the held cycles |
-| tap_sys_err_ps | largest distance of a spacing from T/8 |
+| spacing0_ps to spacing7_ps, tap_sys_err_ps | PH1 - PH0 up to FB - PH7 over the held cycles, and the largest distance of one from T/8 |
 | slew0_ps to slew8_ps | 20% to 80% rise time at the pbuf inputs t0 to t8 |
-| long_release, short_release | LONG and SHORT half a cycle after the third REF edge after EN |
-| long_lock, short_lock | the same after the last held cycle |
-| vctrl_v | mean VCTRL over the held cycles |
-| cycles_to_lock | first cycle after release from which e stays within 1% of T of its mean over the held cycles, or -1 when it never does |
-| start_delay_ps | line delay FB - PH0 of the first cycle after release, the starting delay that must clear the detector's blind time |
-| cpu_s | ngspice CPU seconds |
+| long_release, short_release, long_lock, short_lock | LONG and SHORT half a cycle after the third REF edge after release, and after the last held cycle |
+| vctrl_v, window_low_v, window_high_v | mean VCTRL over the held cycles, and vwin's trips |
+| cycles_to_lock | first cycle after release from which e stays within 1% of T of its held mean |
+| start_delay_ps | line delay FB - PH0 of the first cycle after release |
+| step_ps, agree_err_pct | the reference step, and the largest difference of the transistor and model step responses over 33 cycles as a share of it |
+| cpu_s | CPU seconds of the script and everything it ran (block benches, Verilator, ngspice, model) |
 
-Any failed simulation or unreadable result makes the script exit non-zero. loop_cycles.txt
-in the run folder keeps e and VCTRL per cycle, and `python3 tb/plot_lock.py OUT.png --dir RUN`
-draws them.
+Any failed simulation, failed build or unreadable result makes the script exit non-zero, and
+so does a run that ends before the step response is in. loop_cycles.txt in the run folder
+keeps e and VCTRL per cycle, loop_step.txt the two step responses, and
+`python3 tb/plot_lock.py OUT.png --dir RUN` draws the lock transient with the step marked.
 
 ## Behavioural loop
 
-`python3 tb/loop.py --behavioural` runs the same bench on tb/behavioural.spice, which holds
+`python3 tb/loop.py --behavioural` runs the same deck on tb/behavioural.spice, which holds
 stand-ins for the nine leaf cells with their real port orders. When SIGNOFF_HEADER is unset it
 writes its own tt header (mos_tt, res_typ, cap_typ, 27 C, 1.2 V), and its run folder is
-build/loop-behavioural unless `--dir` is given. The kit standard cells are included beside the
+build/loop-behavioural unless `--dir` is given. It runs no block benches, so it makes no
+model comparison unless `--params` names a parameter file, and its control window is the
+behavioural vwin's 0.50 and 0.70 V. The kit standard cells are included beside the
 behavioural cells because spice/dline.spice uses kit inverters as OUTN dummies. `--line` points
 at another dline level.
 
@@ -62,7 +99,7 @@ at another dline level.
 
 ## Behavioural results at tt
 
-These come from behavioural cells with the standalone tt header at the default step of T/200.
+These come from the earlier bench, in which sources drove PRE, EN and the band, with behavioural cells with the standalone tt header at the default step of T/200.
 The first three rows used a bare ten-cell dline level of the same port order (no dummies or
 wire loads), and the band 00 row was run before the 1 Gohm node shunt was added. The last row
 used spice/dline.spice.
