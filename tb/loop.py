@@ -22,6 +22,7 @@ SUPPLY_RAMP = 1e-9
 RESET_CYCLES = 4
 STEP_RESPONSE = 32
 STEP_PS = 25.0
+MODEL_SETTLE = 200
 
 # The deck's flop chains: the step comes 17 CK4 cycles after LOCK and the run ends 10 after it.
 HELD_CYCLES = 64
@@ -214,6 +215,23 @@ def blocks(env, options, folder):
     return values, params
 
 
+def model_lock(params, folder, frequency_mhz, band, vctrl, cycles=MODEL_SETTLE):
+    """VCTRL at which the model settles, started armed from the transistor loop's VCTRL.
+
+    The model's lock point differs a little from the transistors', and a step from anywhere
+    else carries the model's own settling into its response.
+    """
+    runner = model.Model(folder, params)
+    if not runner.binary.exists():
+        runner.build()
+    record = runner.run(freq_mhz=f"{frequency_mhz:.6f}", band=band, vctrl_init=f"{vctrl:.6f}", armed=True,
+                        cycles=cycles)
+    _, periods = model.run_errors(record)
+    if np.any(periods[-8:] != 1):
+        raise bench.BenchError("the model does not hold one period from the loop's VCTRL")
+    return float(record["cycles"][-1, 2])
+
+
 def main():
     options = arguments()
     if options.steps < 200:
@@ -332,16 +350,8 @@ def main():
         flags[f"{name}_release"], flags[f"{name}_lock"] = figures.levels_at(
             time, column(table, name), [after_release, last_held], mid)
 
-    # phase step against the model at the held VCTRL and the logic's band
     vctrl_held = figures.time_average(time, vctrl, start, stop)
     measured = figures.step_window(error, first_late, STEP_RESPONSE)
-    agreement = None
-    if params is not None:
-        predicted = model.step_response(params, folder / "model", options.frequency * 1e-6, int(band_codes[0]),
-                                        vctrl_held, options.step_ps)
-        agreement = figures.agreement_pct(measured, predicted, 1e-12 * options.step_ps)
-        np.savetxt(folder / "loop_step.txt", np.column_stack([np.arange(measured.size), measured * 1e12, predicted * 1e12]),
-                   fmt=["%d", "%.3f", "%.3f"], header="cycle transistor_ps model_ps", comments="")
 
     # cycle table for the lock plot
     cycle_vctrl = np.interp(launched[:error.size], time, vctrl)
@@ -376,8 +386,21 @@ def main():
     bench.emit("cycles_to_lock", figures.settle_cycle(error[:settle + held], period, final=np.mean(held_error)))
     bench.emit("start_delay_ps", (error[0] + period) * 1e12)
     bench.emit("step_ps", options.step_ps)
-    if agreement is not None:
-        bench.emit("agree_err_pct", agreement)
+
+    # phase step against the model, from the model's own lock in the logic's band
+    if params is not None:
+        frequency_mhz, band = options.frequency * 1e-6, int(band_codes[0])
+        model_vctrl = model_lock(params, folder / "model", frequency_mhz, band, vctrl_held)
+        bench.emit("model_vctrl_v", model_vctrl)
+        predicted = model.step_response(params, folder / "model", frequency_mhz, band, model_vctrl, options.step_ps)
+        np.savetxt(folder / "loop_step.txt",
+                   np.column_stack([np.arange(measured.size), measured * 1e12, predicted * 1e12]),
+                   fmt=["%d", "%.3f", "%.3f"], header="cycle transistor_ps model_ps", comments="")
+        bench.emit("agree_err_pct", figures.agreement_pct(measured, predicted, 1e-12 * options.step_ps))
+
+        # the model's own check that the step is small enough to stay linear
+        half = model.step_response(params, folder / "model", frequency_mhz, band, model_vctrl, options.step_ps / 2)
+        bench.emit("model_nonlinearity_pct", figures.agreement_pct(predicted, 2 * half, 1e-12 * options.step_ps))
     bench.emit("cpu_s", cpu_seconds())
 
 

@@ -76,6 +76,24 @@ so does a run that ends before the step response is in. loop_cycles.txt in the r
 keeps e and VCTRL per cycle, loop_step.txt the two step responses, and
 `python3 tb/plot_lock.py OUT.png --dir RUN` draws the lock transient with the step marked.
 
+## CPU time
+
+Most of the transistor run's time goes into steps that the edges force, so the maximum step
+hardly matters. Two tt runs of the first version of this deck (parameters from
+tests/cases/model_params_tt.txt, schematic, T/50 and T/200 as the maximum step, run side by
+side with about eight other ngspice processes on the machine) kept the same pace: 17.7 and
+17.9 CPU-minutes after the same wall time, when both were stopped. Forcing T/200 only inside a
+window with PWL breakpoints costs more than it saves, because ngspice cuts the step to a tenth
+of the gap after every breakpoint (a two-pole RC test gave 703 points a cycle for breakpoints
+T/200 apart). The first 50 ns of the tt deck took 364 CPU-s with KLU, 330 CPU-s without it
+and with zero-delay input bridges, and 326 CPU-s with PH[7:0] tied off, all on the same loaded
+machine, so neither the solver nor the bridges are worth changing.
+
+The bench therefore saves time by running no cycle that it does not need. The held cycles
+start four cycles after LOCK, the step follows them at once, and the run stops 40 cycles after
+the step. What is left is set by the logic: reset and precharge (8 CK4 cycles), acquisition,
+the 8 CK4 cycles of good flags that LOCK needs, 64 held cycles and 33 step cycles.
+
 ## Behavioural loop
 
 `python3 tb/loop.py --behavioural` runs the same deck on tb/behavioural.spice, which holds
