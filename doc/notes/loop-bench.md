@@ -76,6 +76,29 @@ so does a run that ends before the step response is in. loop_cycles.txt in the r
 keeps e and VCTRL per cycle, loop_step.txt the two step responses, and
 `python3 tb/plot_lock.py OUT.png --dir RUN` draws the lock transient with the step marked.
 
+## Results at 600 MHz
+
+All runs are on the schematic, searched from band 00 by the logic (none forced), T/200 at
+most, with 25 ps steps. At ff_cold the search leaves band 00 on VLO and locks in band 01. ss_hot is one `signoff sim signoff/hundel.toml loop --corner ss_hot`
+run. The tt column is `tb/loop.py --params` on the model parameters that the block benches of
+a tt `signoff sim` run had written before that run hit the bench's old 30-minute limit, with
+that run's header and cells. The ff_cold column is `tb/loop.py --params
+tests/cases/model_params_ff_cold.txt` (an earlier model bench fit at ff_cold), with a header of
+the ff_cold corner models. agree_err_pct and model_nonlinearity_pct are from the present
+script's analysis of each run's loop.txt, which steps the model from its own lock (see
+loop-model-step.md). cpu_s was taken with 8 to 11 other processes on the 8 cores.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| locked, logic_lock, logic_band | 1, 1, 00 | 1, 1, 00 | 1, 1, 01 (00 first, left on VLO) |
+| logic_lock_cycles, cycles_to_lock | 52, 23 | 44, 11 | 56, 29 |
+| spe_ps, dj_pp_ps | -22.9, 0.14 | -32.3, 0.62 | -18.3, 0.23 |
+| power_mw | 5.57 | 4.98 | 7.60 |
+| start_delay_ps, tap_sys_err_ps | 963, 7.70 | 1494, 10.15 | 978, 3.29 |
+| vctrl_v (window) | 0.543 (0.497 to 0.700) | 0.621 (0.460 to 0.657) | 0.567 (0.516 to 0.730) |
+| agree_err_pct, model_nonlinearity_pct | 4.5, 0.1 | 15.4, 15.4 | 2.0, 0.35 |
+| cpu_s | 2080 (loop only) | 2215 (blocks and loop) | 3620 (loop only) |
+
 ## CPU time
 
 Most of the transistor run's time goes into steps that the edges force, so the maximum step
