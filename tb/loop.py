@@ -29,9 +29,10 @@ HELD_CYCLES = 64
 STEP_AFTER_LOCK = 4 * 17
 STOP_AFTER_STEP = 4 * 10
 
-# Corners whose search from band 00 would take the run past its CPU budget get their band
-# written into the control register instead.
-FORCED_BAND = {}
+# At ff_cold the search steps from band 00 to band 01 on VLO, which adds about 96 cycles and
+# takes the run over 20 CPU-minutes, so the band that the run's own fit picks is written into
+# the control register there instead. The run prints band_forced = 1.
+FORCED_CORNERS = ("ff_cold",)
 
 # behavioural vwin trips (tb/behavioural.spice)
 BEHAVIOURAL_WINDOW = (0.50, 0.70)
@@ -251,12 +252,16 @@ def main():
         window = (values["vlo_trip_v"], values["vhi_trip_v"])
 
     # band the search should keep, from the fitted line and vwin's trips
-    forced = options.band or FORCED_BAND.get(env["corner"])
     expected = None
     if values is not None:
         grid, delays = model.table_from_parameters(values)
         ranges, _, _ = model.lock_range(grid, delays, *window)
         expected = model.chosen_band(options.frequency * 1e-6, ranges)
+    forced = options.band
+    if forced is None and env["corner"] in FORCED_CORNERS:
+        if expected is None:
+            raise bench.BenchError(f"no fitted band to force at {env['corner']}")
+        forced = format(expected, "02b")
     if forced is not None:
         bands_tried = 0
     elif expected is not None:

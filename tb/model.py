@@ -49,7 +49,7 @@ LOCK_PERIOD = 1 / 600e6
 LOCK_CYCLES = 8
 BLIND_TRIALS = np.arange(0.45e-9, 1.45e-9 + 1e-13, 50e-12)
 ARM_TRIALS = np.arange(0.15e-9, 0.85e-9 + 1e-13, 50e-12)
-FLAG_TRIALS = np.arange(-0.10e-9, 0.30e-9 + 1e-13, 20e-12)
+FLAG_TRIALS = np.arange(-0.10e-9, 0.42e-9 + 1e-13, 20e-12)
 
 # filter bench
 FILTER_FREQUENCY = 50e6
