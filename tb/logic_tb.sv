@@ -27,6 +27,10 @@ module logic_tb;
   localparam int  SWEEP_STEP_CYCLES = 64;
   localparam real SWEEP_RATIO       = 1.02;
   localparam real PRE_SETTLED_V     = 0.02;
+  // VCTRL may sit outside the window with LOCK still high for as long as the logic takes to see
+  // it: vwin's decision on the next CK4 edge, two synchroniser flops, LOSS_CYCLES (2) of bad
+  // flags and the LOCK register, six CK4 cycles in all
+  localparam int  LOSS_LATENCY_CYCLES = 24;
 
   string case_name = "unnamed", kind = "lock";
   real   f1_mhz = 0.0, f2_mhz = 0.0;
@@ -106,6 +110,7 @@ module logic_tb;
   // phase error, FB against the PH0 edge nearest to it
   realtime ph0_rise = 0, fb_rise = 0;
   bit      fb_waiting = 1'b0;
+  int      outside_cycles = 0;
 
   task automatic judge_error(real error_ps);
     real size = error_ps < 0.0 ? -error_ps : error_ps;
@@ -125,8 +130,10 @@ module logic_tb;
       fb_waiting = 1'b0;
       judge_error(fb_rise - ph0_rise);
     end
-    if (settled() && (model.vctrl < vlo_trip_v || model.vctrl > vhi_trip_v))
-      miss($sformatf("VCTRL %0.3f V outside the window with LOCK high", model.vctrl));
+    if (model.vctrl < vlo_trip_v || model.vctrl > vhi_trip_v) outside_cycles++;
+    else outside_cycles = 0;
+    if (settled() && outside_cycles > LOSS_LATENCY_CYCLES)
+      miss($sformatf("VCTRL %0.3f V outside the window for %0d cycles with LOCK high", model.vctrl, outside_cycles));
   end
 
   always @(posedge fb) begin

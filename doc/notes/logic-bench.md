@@ -82,3 +82,15 @@ on VLO from band 0 to band 1 and locks in band 2.
 The logic fault (LOCK one CK4 cycle early, tests/faults/logic_lock_count.patch) was run with
 `signoff run signoff/hundel.toml --only faults`. On the patched copy the bench printed
 cases = 64 and failures = 57, every case that reaches LOCK, and the faults check passed.
+
+## VCTRL outside the window while LOCK falls
+
+With the parameter sets refitted after the SHORT path change in scpd, the ff_cold sweep case
+(300 to 600 MHz in 2% steps) failed five checks. Band 11 held the sweep until VCTRL rose to
+0.734 V, above the VHI trip at 0.732 V, and LOCK fell 8 reference cycles later, which is the
+logic's specified response: vwin decides on a CK4 edge, its flag passes two synchroniser flops,
+LOCK drops after LOSS_CYCLES (2) bad cycles, and the LOCK register adds one more. The check
+had demanded LOCK low on the very cycle that VCTRL crossed the trip, which no clocked window
+can give for a slow drift. It now fails when VCTRL stays outside the window with LOCK high for
+more than those six CK4 cycles (24 reference cycles). The same run then gives 0 failures in 64
+cases (`signoff sim signoff/hundel.toml logic`).
