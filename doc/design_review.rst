@@ -170,24 +170,28 @@ named, on the schematic (or the model, where it says so).
      - serious
      - lf precharges from a copy of vwin's VHI ladder, so the starting level tracks the
        window's top (0.663 V at ss_hot).
-     - Loop at 600 MHz: 23 / 9 / 29 cycles (tt / ss_hot / ff_cold); 31 cycles at 450 MHz at tt.
-       The 24-cycle target is missed at ff_cold and at 450 MHz and stands in signoff/pending
-       (acquisition_24). Model ``lock_cycles`` for the lock_time row.
+     - Loop at 600 MHz with the logic acting: 23 / 11 / 29 cycles (tt / ss_hot / ff_cold).
+       Model ``lock_cycles`` for the lock_time row: 27 / 26 / 28. The 24-cycle target is missed
+       at ff_cold and stands in signoff/pending (acquisition_24).
    * - R2
      - Static phase error of -22.6 / -32.6 / -18.2 ps before mismatch left 7 ps for mismatch at
        ss_hot.
      - serious
-     - Split in the pdcp bench: detector path skew is under 1 ps, and nearly all of the error is
-       charge that the pump delivers with UP and DN of equal width. Not cut yet.
-     - pdcp bench, -24.4 ps at tt (window bottom); signoff/pending (static_error_10ps).
+     - Split in the pdcp bench: detector path skew is under 3 ps and the pump's DC mismatch
+       under 1 ps. Nearly all of the error is charge stored while both switches of a steering
+       pair are off at the UP and DN crossings. Wider sink switches halve it in scratch runs;
+       make-before-break steering is untried. Not cut yet.
+     - pdcp bench, nominal: -28.2 / -49.9 / -23.2 ps (window bottom, tt / ss_hot / ff_cold). With
+       20 samples, mean +- 3 sigma reaches -78.9 / -114.1 / -60.1 ps. signoff/pending
+       (static_phase_error, static_error_10ps).
    * - R3
      - Tap spacings alternated (30.5 ps at ff_cold, 64 to 88 ps at 300 MHz with band units).
      - serious
      - The NMOS band switches charged a unit only to VDD - Vth, so a rising edge carried about
        four times the charge of a falling one. The switches are now transmission gates, the unit
        is 5u square, and dline has a lead-in and an end cell.
-     - spacing bench (row tap_spacing_systematic): 8.9 ps at tt (band 10, 300 MHz), a ramp along
-       the line and no longer an alternation; in signoff/pending.
+     - spacing bench (row tap_spacing_systematic): 7.80 / 6.37 / 7.01 ps, a ramp along the line
+       and no longer an alternation; in signoff/pending.
    * - R4
      - An FB edge between ARM's release and the FB flop's release armed the detector without DN,
        so every later REF edge paired with its own FB edge and the search failed.
@@ -195,15 +199,15 @@ named, on the schematic (or the model, where it says so).
      - EN passes a kit latch that is open while FB is high, and its output releases ARM and the
        FB flop through identical gates.
      - start bench (row start_race): 8 bad starts of 167 on the old cell at tt, none on the new
-       one at tt and ff_cold.
+       one at any corner.
    * - R5
      - The detector's blind time (781 / 1100 / 569 ps) left little margin under the starting
        delay, and band 00 at ff_cold was near the blind time.
      - serious
-     - The start level now sits at the window's top. A faster detector reset is still open.
-     - startup bench (row start_margin): 179 ps at tt, 54 ps at ff_cold before the scpd change;
-       the bench now stops because its trials do not prime the new start control. In
-       signoff/pending.
+     - The start level now sits at the window's top. A faster detector reset (or band 00 at least
+       706 ps at the ff_cold start level) is still open.
+     - startup bench (row start_margin), with trials that prime the new start control: 125 / 369
+       / 24 ps. Missed at ff_cold and in signoff/pending.
    * - R6
      - PRE held one CK4 cycle left VCTRL far from its level after a loss of lock.
      - serious
@@ -215,12 +219,15 @@ named, on the schematic (or the model, where it says so).
      - scpd's SHORT path expected the unbuffered tap 9 but was fed the buffered one, so SHORT
        never set at ss_hot.
      - serious
-     - TAP9 now comes from dcell9's output, as the cell was designed.
-     - flags bench (row window_flags); loop at ss_hot now shows SHORT at release.
+     - TAP9 now comes from dcell9's output, as the cell was designed. The SHORT flop holds its
+       state near setup, so its threshold moved by 0.015 T with the direction of approach; a
+       buf_1 after the delay gate puts both edges inside the window.
+     - flags bench (row window_flags), each point reached from its harder side: 0 wrong readings
+       of 36 at every corner, SHORT at 0.856 to 0.881 T.
    * - R8
      - Band 00 reached only 641 MHz at ss_hot, little margin for an extracted line.
      - serious
-     - Not attempted yet; the band-switch repair moved it to 632 MHz.
+     - Not attempted yet; band 00 now reaches 644.8 MHz at ss_hot.
      - tuning bench; signoff/pending (range_margin).
    * - R9
      - The logic's rules: out of range defined by fixed frequencies, a coarse LOCK, unsynchronised

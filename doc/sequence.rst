@@ -3,8 +3,8 @@ Start-up and band search
 
 The logic (hundel_ctrl, clocked by CK4) brings the loop up from reset and keeps watch on it
 while it is locked. This page is the rule set that the logic (rtl/hundel_ctrl.sv) and its
-bench are built to. In the transistor loop run the band, EN and PRE still come from bench
-sources, because the logic is not yet in that run.
+bench are built to. The same RTL runs in the transistor loop bench through d_cosim, where it
+drives PRE, EN and the band and reports LOCK.
 
 Normal start
 ------------

@@ -19,6 +19,8 @@ REF and FB equal. The reset path of the comparison (nand2 and the two and2 gates
 
 ## Start bench
 
+The start bench has since lost its FB delay sweep and runs shaped taps; doc/notes/detector-start-bench-time.md has the present deck and its run times. The figures below are from the deck described here.
+
 tb/start.py drives taps 0, 7, 8 and 9 from 470 ps ramps through 100 ohm into their own pbufs, with
 200 fF on PH0 and PH7 and the 11.5 um MIM dummies on FB and tap 9, as in the hundel level. scpd is
 loaded by the pump (unbiased, which keeps its switch gates as a load and makes the run about five

@@ -1,5 +1,7 @@
 # Start-up bench: starting delay against the blind time
 
+This note describes the start-up bench as it was first built, on the scpd before its EN latch. The bench now runs each band from its own operating point and primes the new start control in its blind-time trials; doc/notes/startup-blind-trials.md has the present bench and its figures.
+
 After a comparison the detector's FB flop is set and then held in reset until some time after
 the REF edge. An FB edge in that time is lost, and from then on each REF edge pairs with the FB
 edge it launched, so the loop runs to minimum delay and stays there (see the note on the blind
