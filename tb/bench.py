@@ -108,18 +108,26 @@ def log_failures(log, deck_text):
     """
     ramped = SUPPLY_RAMP.search(deck_text) is not None
     bad = []
-    stepping = None
     for line in log.splitlines():
         lower = line.lower()
         if lower.startswith(("error", "fatal")) or "simulation(s) aborted" in lower or "timestep too small" in lower:
             bad.append(line.strip())
-        if "stepping failed" in lower:
-            stepping = line.strip()
-        elif "stepping completed" in lower:
-            stepping = None
+    stepping = failed_stepping(log)
     if stepping and not ramped:
         bad.append(stepping)
     return bad
+
+
+def failed_stepping(log):
+    """The last stepping line of the log when it reports a failure, else None."""
+    last = None
+    for line in log.splitlines():
+        lower = line.lower()
+        if "stepping failed" in lower:
+            last = line.strip()
+        elif "stepping completed" in lower:
+            last = None
+    return last
 
 
 def emit(name, value):

@@ -70,14 +70,15 @@ def steps(changes, first, edge=EDGE):
 
 
 def check_operating_point(log, name):
-    """Stop when ngspice reports that a stepping method failed on the way to the operating point.
+    """Stop when the operating point was left to a stepping method that failed.
 
     The band runs start from the operating point at full supply, and ngspice only warns when
-    gmin or source stepping fails.
+    its last stepping method fails. A failed gmin step that source stepping then completes is
+    a good operating point.
     """
-    failed = [line.strip() for line in log.splitlines() if "stepping failed" in line.lower()]
+    failed = bench.failed_stepping(log)
     if failed:
-        raise bench.BenchError(f"{name}: operating point: {failed[0]}")
+        raise bench.BenchError(f"{name}: operating point: {failed}")
 
 
 def band_plan(band):

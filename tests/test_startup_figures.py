@@ -201,3 +201,5 @@ def test_operating_point_check():
     startup.check_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "band 00")
     with pytest.raises(startup.bench.BenchError):
         startup.check_operating_point("Warning: source stepping failed\n", "band 00")
+    startup.check_operating_point("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                                  "Note: Source stepping completed\n", "band 00")
