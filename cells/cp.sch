@@ -153,9 +153,9 @@ C {lab_pin.sym} 960 -200 0 1 {name=l57 sig_type=std_logic lab=enc}
 T {C off in band 10} 860 -160 0 0 0.25 0.25 {}
 T {sink reference, sink and source mirrors} 0 -60 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MND
-l=1u
-w=8u
-ng=4
+l=2u
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -164,11 +164,11 @@ C {lab_pin.sym} 20 30 0 1 {name=l58 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -20 60 0 0 {name=l59 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 20 90 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 60 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {reference diode, L 1u for matching} 60 10 0 0 0.25 0.25 {}
+T {reference diode, L 2u like every NMOS mirror on nref: the sink pair sets most of the mismatch} 60 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MNS
-l=1u
-w=8u
-ng=4
+l=2u
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -179,9 +179,9 @@ C {lab_pin.sym} 320 90 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 60 0 1 {name=l65 sig_type=std_logic lab=VSS}
 T {sink source, same size as MND} 360 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MNC
-l=1u
-w=2u
-ng=1
+l=2u
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -192,9 +192,9 @@ C {lab_pin.sym} 620 90 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 60 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {Iref/4 into MPR, the trim adds Iref/4 at balance} 660 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=MNT
-l=1u
-w=4u
-ng=2
+l=2u
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -240,10 +240,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 470 0 1 {name=l82 sig_type=std_logic lab=nsrc}
-C {lab_pin.sym} -20 500 0 0 {name=l83 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} -20 500 0 0 {name=l83 sig_type=std_logic lab=gup}
 C {lab_pin.sym} 20 530 0 1 {name=l84 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 500 0 1 {name=l85 sig_type=std_logic lab=VDD}
-T {small: charge injection per 0.4 ns pulse} 60 450 0 0 0.25 0.25 {}
+T {small: charge injection per 0.4 ns pulse, gate from a local driver} 60 450 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MUPI
 l=0.13u
 w=2u
@@ -253,7 +253,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 320 470 0 1 {name=l86 sig_type=std_logic lab=nsrc}
-C {lab_pin.sym} 280 500 0 0 {name=l87 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 280 500 0 0 {name=l87 sig_type=std_logic lab=gupi}
 C {lab_pin.sym} 320 530 0 1 {name=l88 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 320 500 0 1 {name=l89 sig_type=std_logic lab=VDD}
 T {idle side} 360 450 0 0 0.25 0.25 {}
@@ -266,7 +266,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 620 470 0 1 {name=l90 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 580 500 0 0 {name=l91 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 580 500 0 0 {name=l91 sig_type=std_logic lab=gdn}
 C {lab_pin.sym} 620 530 0 1 {name=l92 sig_type=std_logic lab=nsnk}
 C {lab_pin.sym} 620 500 0 1 {name=l93 sig_type=std_logic lab=VSS}
 T {half the PMOS width for equal on-resistance} 660 450 0 0 0.25 0.25 {}
@@ -279,13 +279,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 920 470 0 1 {name=l94 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 880 500 0 0 {name=l95 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 880 500 0 0 {name=l95 sig_type=std_logic lab=gdni}
 C {lab_pin.sym} 920 530 0 1 {name=l96 sig_type=std_logic lab=nsnk}
 C {lab_pin.sym} 920 500 0 1 {name=l97 sig_type=std_logic lab=VSS}
 T {idle side} 960 450 0 0 0.25 0.25 {}
 T {idle node buffer} 0 640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=MI1
-l=0.5u
+l=2u
 w=8u
 ng=4
 m=1
@@ -293,25 +293,25 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 730 0 1 {name=l98 sig_type=std_logic lab=ota}
-C {lab_pin.sym} -20 760 0 0 {name=l99 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} -20 760 0 0 {name=l99 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 20 790 0 1 {name=l100 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 760 0 1 {name=l101 sig_type=std_logic lab=VSS}
-T {wide pair in weak inversion: works down to VCP 0.45 V} 60 710 0 0 0.25 0.25 {}
+T {wide pair in weak inversion: works down to VCP 0.45 V. L 2u for a small offset. Feedback side} 60 710 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 760 0 0 {name=MI2
-l=0.5u
+l=2u
 w=8u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 730 0 1 {name=l102 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 280 760 0 0 {name=l103 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 320 730 0 1 {name=l102 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 280 760 0 0 {name=l103 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 320 790 0 1 {name=l104 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 760 0 1 {name=l105 sig_type=std_logic lab=VSS}
-T {unity-gain feedback} 360 710 0 0 0.25 0.25 {}
+T {VCP side} 360 710 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 760 0 0 {name=MI3
-l=1u
+l=2u
 w=8u
 ng=4
 m=1
@@ -322,9 +322,9 @@ C {lab_pin.sym} 620 730 0 1 {name=l106 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 760 0 0 {name=l107 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 620 790 0 1 {name=l108 sig_type=std_logic lab=ota}
 C {lab_pin.sym} 620 760 0 1 {name=l109 sig_type=std_logic lab=VDD}
-T {load diode} 660 710 0 0 0.25 0.25 {}
+T {load diode, L 2u like the pair} 660 710 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 760 0 0 {name=MI4
-l=1u
+l=2u
 w=8u
 ng=4
 m=1
@@ -333,23 +333,23 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 730 0 1 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 760 0 0 {name=l111 sig_type=std_logic lab=ota}
-C {lab_pin.sym} 920 790 0 1 {name=l112 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 920 790 0 1 {name=l112 sig_type=std_logic lab=stage}
 C {lab_pin.sym} 920 760 0 1 {name=l113 sig_type=std_logic lab=VDD}
-T {load mirror} 960 710 0 0 0.25 0.25 {}
+T {load mirror into the first stage} 960 710 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 760 0 0 {name=CI
 model=cap_cmim
-w=8u
-l=8u
+w=16u
+l=16u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 730 0 1 {name=l114 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 1200 790 0 1 {name=l115 sig_type=std_logic lab=VSS}
-T {holds the idle node through long single-sided pulses} 1240 750 0 0 0.25 0.25 {}
+T {holds the idle node through long single-sided pulses and the switches' gate kicks} 1240 750 0 0 0.25 0.25 {}
 T {replica branch and source trim} 0 900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1020 0 0 {name=MRS
 l=1u
-w=8u
-ng=4
+w=32u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -358,10 +358,10 @@ C {lab_pin.sym} 20 990 0 1 {name=l116 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1020 0 0 {name=l117 sig_type=std_logic lab=npd}
 C {lab_pin.sym} 20 1050 0 1 {name=l118 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 20 1020 0 1 {name=l119 sig_type=std_logic lab=VDD}
-T {quarter-size copy of MPS} 60 970 0 0 0.25 0.25 {}
+T {full-size copy of MPS: the pair sets the source-sink mismatch} 60 970 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1020 0 0 {name=MRU
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -374,7 +374,7 @@ C {lab_pin.sym} 320 1020 0 1 {name=l123 sig_type=std_logic lab=VDD}
 T {copy of MUP, always on} 360 970 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1020 0 0 {name=MRD
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -386,9 +386,9 @@ C {lab_pin.sym} 620 1050 0 1 {name=l126 sig_type=std_logic lab=rsnk}
 C {lab_pin.sym} 620 1020 0 1 {name=l127 sig_type=std_logic lab=VSS}
 T {copy of MDN, always on} 660 970 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1020 0 0 {name=MRN
-l=1u
-w=2u
-ng=1
+l=2u
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -397,16 +397,16 @@ C {lab_pin.sym} 920 990 0 1 {name=l128 sig_type=std_logic lab=rsnk}
 C {lab_pin.sym} 880 1020 0 0 {name=l129 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 920 1050 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1020 0 1 {name=l131 sig_type=std_logic lab=VSS}
-T {quarter-size copy of MNS} 960 970 0 0 0.25 0.25 {}
+T {full-size copy of MNS: a quarter size gave 2 to 5% mismatch sigma} 960 970 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1020 0 0 {name=CR
 model=cap_cmim
-w=8u
-l=8u
+w=16u
+l=16u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 990 0 1 {name=l132 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1200 1050 0 1 {name=l133 sig_type=std_logic lab=VSS}
-T {dominant pole of the trim loop} 1240 1010 0 0 0.25 0.25 {}
+T {dominant pole of the trim loop, four times the area for the full-size replica} 1240 1010 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1220 0 0 {name=MT1
 l=0.5u
 w=4u
@@ -447,9 +447,9 @@ C {lab_pin.sym} 320 1450 0 1 {name=l144 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 320 1420 0 1 {name=l145 sig_type=std_logic lab=VDD}
 T {copy of MPR: gives MT2 the drain voltage of MT1 to avoid a DIBL offset in the trim pair} 360 1370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1220 0 0 {name=MT3
-l=1u
-w=4u
-ng=2
+l=2u
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -472,3 +472,141 @@ C {sg13g2_pr/cap_cpara.sym} 1300 460 0 0 {name=CW3 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1300 430 0 1 {name=l154 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1300 490 0 1 {name=l155 sig_type=std_logic lab=VSS}
 T {to lf} 1340 450 0 0 0.25 0.25 {}
+T {switch drivers} 1700 -720 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -600 0 0 {name=MFUP
+l=0.4u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -630 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 -600 0 0 {name=l201 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 1720 -570 0 1 {name=l202 sig_type=std_logic lab=gup}
+C {lab_pin.sym} 1720 -600 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MFUN
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -630 0 1 {name=l204 sig_type=std_logic lab=gup}
+C {lab_pin.sym} 1980 -600 0 0 {name=l205 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 2020 -570 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -600 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=MFUIP
+l=0.4u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -430 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 -400 0 0 {name=l209 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 1720 -370 0 1 {name=l210 sig_type=std_logic lab=gupi}
+C {lab_pin.sym} 1720 -400 0 1 {name=l211 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MFUIN
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -430 0 1 {name=l212 sig_type=std_logic lab=gupi}
+C {lab_pin.sym} 1980 -400 0 0 {name=l213 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 2020 -370 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -400 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=MFDP
+l=0.13u
+w=0.85u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -230 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 -200 0 0 {name=l217 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 1720 -170 0 1 {name=l218 sig_type=std_logic lab=gdn}
+C {lab_pin.sym} 1720 -200 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MFDN
+l=1u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -230 0 1 {name=l220 sig_type=std_logic lab=gdn}
+C {lab_pin.sym} 1980 -200 0 0 {name=l221 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 2020 -170 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -200 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MFDIP
+l=0.13u
+w=0.85u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -30 0 1 {name=l224 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 0 0 0 {name=l225 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1720 30 0 1 {name=l226 sig_type=std_logic lab=gdni}
+C {lab_pin.sym} 1720 0 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MFDIN
+l=1u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -30 0 1 {name=l228 sig_type=std_logic lab=gdni}
+C {lab_pin.sym} 1980 0 0 0 {name=l229 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 2020 30 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 0 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 760 0 0 {name=MI6
+l=2u
+w=16u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 730 0 1 {name=l300 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 760 0 0 {name=l301 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 1520 790 0 1 {name=l302 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 1520 760 0 1 {name=l303 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 760 0 0 {name=MI7
+l=2u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 730 0 1 {name=l304 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 1780 760 0 0 {name=l305 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1820 790 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 760 0 1 {name=l307 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2100 760 0 0 {name=CC
+model=cap_cmim
+w=14u
+l=14u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2100 730 0 1 {name=l308 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 2100 790 0 1 {name=l309 sig_type=std_logic lab=idle}
+T {weak pull-up, fast fall and slow rise: MUP turns on before MUPI turns off. Not minimum area: its mismatch moves the UP edges} 1740 -650 0 0 0.25 0.25 {}
+T {strong pull-down} 2040 -650 0 0 0.25 0.25 {}
+T {same as the MUP driver, for MUPI} 1740 -450 0 0 0.25 0.25 {}
+T {fast rise, slow fall: MDN turns on before MDNI turns off} 1740 -250 0 0 0.25 0.25 {}
+T {weak pull-down, long and not minimum area: its mismatch moves the DN edges} 2040 -250 0 0 0.25 0.25 {}
+T {same as the MDN driver, for MDNI} 1740 -50 0 0 0.25 0.25 {}
+T {output stage: its gate sits where MI3's does, so the pair has equal drain voltages and no systematic offset} 1540 710 0 0 0.25 0.25 {}
+T {sinks Icp/2 like the tail} 1840 810 0 0 0.25 0.25 {}
+T {Miller compensation, 14u square for a damped idle node after each switch kick} 2140 750 0 0 0.25 0.25 {}
