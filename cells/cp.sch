@@ -293,10 +293,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 730 0 1 {name=l98 sig_type=std_logic lab=ota}
-C {lab_pin.sym} -20 760 0 0 {name=l99 sig_type=std_logic lab=idle}
+C {lab_pin.sym} -20 760 0 0 {name=l99 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 790 0 1 {name=l100 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 760 0 1 {name=l101 sig_type=std_logic lab=VSS}
-T {wide pair in weak inversion: works down to VCP 0.45 V. L 2u for a small offset. Feedback side} 60 710 0 0 0.25 0.25 {}
+T {wide pair in weak inversion: works down to VCP 0.45 V. L 2u halves the offset} 60 710 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 760 0 0 {name=MI2
 l=2u
 w=8u
@@ -305,11 +305,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 730 0 1 {name=l102 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 280 760 0 0 {name=l103 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 320 730 0 1 {name=l102 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 280 760 0 0 {name=l103 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 320 790 0 1 {name=l104 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 760 0 1 {name=l105 sig_type=std_logic lab=VSS}
-T {VCP side} 360 710 0 0 0.25 0.25 {}
+T {unity-gain feedback} 360 710 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 760 0 0 {name=MI3
 l=2u
 w=8u
@@ -333,18 +333,18 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 730 0 1 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 760 0 0 {name=l111 sig_type=std_logic lab=ota}
-C {lab_pin.sym} 920 790 0 1 {name=l112 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 920 790 0 1 {name=l112 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 920 760 0 1 {name=l113 sig_type=std_logic lab=VDD}
-T {load mirror into the first stage} 960 710 0 0 0.25 0.25 {}
+T {load mirror} 960 710 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 760 0 0 {name=CI
 model=cap_cmim
-w=16u
-l=16u
+w=8u
+l=8u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 730 0 1 {name=l114 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 1200 790 0 1 {name=l115 sig_type=std_logic lab=VSS}
-T {holds the idle node through long single-sided pulses and the switches' gate kicks} 1240 750 0 0 0.25 0.25 {}
+T {holds the idle node through long single-sided pulses} 1240 750 0 0 0.25 0.25 {}
 T {replica branch and source trim} 0 900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1020 0 0 {name=MRS
 l=1u
@@ -474,8 +474,8 @@ C {lab_pin.sym} 1300 490 0 1 {name=l155 sig_type=std_logic lab=VSS}
 T {to lf} 1340 450 0 0 0.25 0.25 {}
 T {switch drivers} 1700 -720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -600 0 0 {name=MFUP
-l=0.4u
-w=1.5u
+l=0.13u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -498,8 +498,8 @@ C {lab_pin.sym} 1980 -600 0 0 {name=l205 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 2020 -570 0 1 {name=l206 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -600 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=MFUIP
-l=0.4u
-w=1.5u
+l=0.13u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -534,8 +534,8 @@ C {lab_pin.sym} 1680 -200 0 0 {name=l217 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 1720 -170 0 1 {name=l218 sig_type=std_logic lab=gdn}
 C {lab_pin.sym} 1720 -200 0 1 {name=l219 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -200 0 0 {name=MFDN
-l=1u
-w=0.6u
+l=0.25u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -558,8 +558,8 @@ C {lab_pin.sym} 1680 0 0 0 {name=l225 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1720 30 0 1 {name=l226 sig_type=std_logic lab=gdni}
 C {lab_pin.sym} 1720 0 0 1 {name=l227 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MFDIN
-l=1u
-w=0.6u
+l=0.25u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -569,44 +569,9 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l228 sig_type=std_logic lab=gdni}
 C {lab_pin.sym} 1980 0 0 0 {name=l229 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 2020 30 0 1 {name=l230 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l231 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 760 0 0 {name=MI6
-l=2u
-w=16u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 730 0 1 {name=l300 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 760 0 0 {name=l301 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 1520 790 0 1 {name=l302 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 1520 760 0 1 {name=l303 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 760 0 0 {name=MI7
-l=2u
-w=8u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 730 0 1 {name=l304 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 1780 760 0 0 {name=l305 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1820 790 0 1 {name=l306 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 760 0 1 {name=l307 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2100 760 0 0 {name=CC
-model=cap_cmim
-w=14u
-l=14u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 2100 730 0 1 {name=l308 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 2100 790 0 1 {name=l309 sig_type=std_logic lab=idle}
-T {weak pull-up, fast fall and slow rise: MUP turns on before MUPI turns off. Not minimum area: its mismatch moves the UP edges} 1740 -650 0 0 0.25 0.25 {}
+T {weak pull-up, fast fall and slow rise: MUP turns on before MUPI turns off. The pair loads UP about as the 2u switch gate did} 1740 -650 0 0 0.25 0.25 {}
 T {strong pull-down} 2040 -650 0 0 0.25 0.25 {}
 T {same as the MUP driver, for MUPI} 1740 -450 0 0 0.25 0.25 {}
 T {fast rise, slow fall: MDN turns on before MDNI turns off} 1740 -250 0 0 0.25 0.25 {}
-T {weak pull-down, long and not minimum area: its mismatch moves the DN edges} 2040 -250 0 0 0.25 0.25 {}
+T {weak pull-down, L 0.25u for the slow fall. The pair loads DN about as a 1u switch gate: the detector bench's DN sampling leaves only a few ps} 2040 -250 0 0 0.25 0.25 {}
 T {same as the MDN driver, for MDNI} 1740 -50 0 0 0.25 0.25 {}
-T {output stage: its gate sits where MI3's does, so the pair has equal drain voltages and no systematic offset} 1540 710 0 0 0.25 0.25 {}
-T {sinks Icp/2 like the tail} 1840 810 0 0 0.25 0.25 {}
-T {Miller compensation, 14u square for a damped idle node after each switch kick} 2140 750 0 0 0.25 0.25 {}
