@@ -573,5 +573,5 @@ T {weak pull-up, fast fall and slow rise: MUP turns on before MUPI turns off. Th
 T {strong pull-down} 2040 -650 0 0 0.25 0.25 {}
 T {same as the MUP driver, for MUPI} 1740 -450 0 0 0.25 0.25 {}
 T {fast rise, slow fall: MDN turns on before MDNI turns off} 1740 -250 0 0 0.25 0.25 {}
-T {weak pull-down, L 0.25u for the slow fall. The pair loads DN about as a 1u switch gate: the detector bench's DN sampling leaves only a few ps} 2040 -250 0 0 0.25 0.25 {}
+T {weak pull-down, L 0.25u for the slow fall. The pair loads DN about as the 1u switch gate did: a heavier load delays DN past the instant at which the model bench samples it at ss_hot} 2040 -250 0 0 0.25 0.25 {}
 T {same as the MDN driver, for MDNI} 1740 -50 0 0 0.25 0.25 {}

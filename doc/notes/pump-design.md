@@ -2,11 +2,11 @@
 
 ## cp
 
-The pump takes the replica current IB into a diode (MPD) and copies it through four switched legs into an NMOS reference diode (MND). MND sets the sink (MNS, same size), the idle buffer tail and, through MNC and the PMOS diode MPR, the source (MPS, twice MPR). Every mirror is L = 1 um with 2 um fingers, so a ratio is changed by editing ng and w together.
+The pump takes the replica current IB into a diode (MPD) and copies it through four switched legs into an NMOS reference diode (MND). MND sets the sink (MNS, same size), the idle buffer's tail and, through MNC and the PMOS diode MPR, the source (MPS, twice MPR). The PMOS mirrors are L = 1 um and the NMOS mirrors on nref L = 2 um, all with 2 um fingers, so a ratio is changed by editing ng and w together.
 
-The source and sink currents are steered by four small switches, either to VCP or to an idle node. A five-transistor OTA (MI1 to MI4, NMOS pair so that it works down to VCP = 0.45 V) holds the idle node at VCP as a unity-gain buffer.
+The source and sink currents are steered by four small switches, either to VCP or to an idle node. Each switch gate comes from a local inverter with one strong and one weak device, so that the switch turning on conducts before its partner turns off (make before break). The source pair's inverters pull down hard, the sink pair's pull up hard. A five-transistor OTA (MI1 to MI4, NMOS pair so that it works down to VCP = 0.45 V, all at L = 2 um) holds the idle node at VCP as a unity-gain buffer. The note "Static phase error: the pump's steering gap" explains why the steering and the idle node's offset matter.
 
-Plain mirrors did not match well enough on SG13G2, so we added a quarter-size replica branch (MRS, MRU, MRD, MRN). Its middle node rep is compared with VCP by the pair MT1/MT2, which pulls extra current through MPR until rep equals VCP. The source is trimmed to the sink at the real VCP. The trim range is +-50% of the nominal source, and CR sets the dominant pole of that loop.
+Plain mirrors did not match well enough on SG13G2, so we added a full-size replica branch (MRS, MRU, MRD, MRN). Its middle node rep is compared with VCP by the pair MT1/MT2, which pulls extra current through MPR until rep equals VCP. The source is trimmed to the sink at the real VCP. The trim range is +-50% of the nominal source, and CR sets the dominant pole of that loop.
 
 | port | direction | function |
 |---|---|---|
@@ -44,6 +44,8 @@ The capacitances and R2 come from a small AC and DC run on the kit devices. At s
 PRE drives both PMOS switches through a kit inverter, pulling VCP and VCTRL to VDD. Wire loads are 10 fF cap_cpara on VCP and VCTRL.
 
 ## Results
+
+The figures in this section are of the earlier cell, with the switch gates driven straight from scpd, the follower at L = 0.5 and 1 um, a quarter-size replica and NMOS mirrors at L = 1 um. The current cell's figures are in the note "Static phase error: the pump's steering gap".
 
 All figures are schematic. The DC sweep drives IB with an NMOS stand-in (W 3 um, L 0.5 um, gate at VCP) that sinks 33 to 204 uA over 0.45 to 0.75 V at tt. The transient benches drive UP, UPB, DN and DNB from 50 ohm pulse sources with 50 ps edges through kit inverters at 600 MHz, and load VCTRL with a 0.2 pF cap_cmim. In the cp + lf runs the stand-in gate sits on VCTRL.
 
