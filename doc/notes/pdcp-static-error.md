@@ -69,6 +69,11 @@ tt, against 1.44 / 3.69 / 6.14 mV before, and the pump's current spikes reach 66
 against 46 / 86 / 136 uA. These come from scratch reruns of the two tt decks and a scratch DC
 deck of cp alone.
 
+The output range holds across the window. In the model bench's pump sweep (VCP = VCTRL, runs
+/work/runs/pump_model_C) source and sink agree within 0.5% from 0.325 to 0.675 V in band 00 and
+from 0.425 to 0.90 V in band 11 at tt, and from 0.30 to 0.675 V and 0.425 to 0.85 V at ss_hot.
+Above that the source runs short of headroom, as before.
+
 ## Under mismatch
 
 20 samples a corner (`signoff sim signoff/hundel.toml pdcp --corner C --samples 20`, runs in
@@ -121,6 +126,12 @@ The loop bench at tt (`signoff sim signoff/hundel.toml loop --corner tt`, /work/
 schematic) locks on the committed cells: locked = 1, spe_ps = +2.6 ps (against -23.0 ps before),
 dj_pp_ps = 0.06 ps, model_agreement 4.8%, power_mw = 5.64 and cycles_to_lock = 22. The loop at
 ss_hot and ff_cold has not been run on these cells.
+
+The model bench (`signoff sim signoff/hundel.toml model --corner C`, /work/runs/pump_model_C)
+fits on these cells at every corner, and the committed model parameter sets come from these
+runs. lock_time is 26 / 25 / 28 cycles (tt / ss_hot / ff_cold), loop_bandwidth 0.078 / 0.048 /
+0.059, and beta runs from 0.056 to 0.211, 0.061 to 0.145 and 0.050 to 0.183. harmonic_lock gives
+8 runs at ss_hot, as many as before this change. Whether they are the same runs was not checked.
 
 ## Attempts 4 onward
 
