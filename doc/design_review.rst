@@ -83,28 +83,28 @@ the item stands in signoff/pending.
      - serious
      - Starving devices at L of 0.5 um or more, cell sigma budget 1.9 ps, buffer 1.5 ps,
        line budget 3.0 mW.
-     - The taps bench measures the cell and buffer sigma and the tap error under mismatch. It
-       runs outside CI (``make sweeps``) and has had two samples a corner so far.
+     - The taps bench measures the cell and buffer sigma and the tap error under mismatch, with
+       20 samples a corner in CI.
    * - 8
      - The planned 80 to 150 ps reset pulse cannot be built from kit flip-flops.
      - serious
      - The reset pulse is what the kit flops give (about 0.3 to 0.5 ns), under T/3 at
        ss_hot, and the pump mismatch budget falls to 1.5%.
      - pdcp bench prints ``reset_ps`` and ``mismatch_pct`` beside the static phase error (367 ps
-       of reset at tt). It runs outside CI (``make sweeps``).
+       of reset at tt), with 20 mismatch samples a corner in CI.
    * - 9
      - CI would take about twice its 30-minute aim because of searches inside mismatch
        samples.
      - minor
      - One transient per sample, with steps inside the run.
-     - CI prints each bench's ngspice CPU seconds (``make cpu-times``). In the clean-clone CI
-       runs on 8 cores the loop took 460 to 510 CPU-s a corner, tuning 210 to 250 and div4
-       about 50, and the whole ``make test`` 508 to 528 s of wall time. With the new benches, a
-       clean-clone CI run on 8 cores with every bench running at once printed 1425 to 1519
-       CPU-s a corner for the loop, 1126 to 1216 for the model, 693 to 839 for tuning, 681 to 783
-       for supply, about 135 for div4 and 407 for the logic bench, well over the 30-minute aim in
-       all. The 20-sample pdcp and taps benches (about 180 CPU-s a sample for pdcp) run outside
-       CI as ``make sweeps`` until each sample is cut under a CPU-minute.
+     - CI prints each bench's ngspice CPU seconds (``make cpu-times``). The clean-clone CI run
+       of the loop with the logic acting (8 cores, every bench at once) printed 2282 to 2516
+       CPU-s a corner for the loop, 580 to 633 for the model, 501 to 613 for start, 334 to 397
+       for startup, 277 to 331 for flags, 231 to 262 for supply, 146 to 221 for spacing, 136 to
+       144 for tuning, 89 to 103 for div4 and 57 for the logic bench. The pdcp and taps samples
+       took 35 to 45 and 57 to 68 CPU-s each, so their 20 samples a corner now run in CI. The
+       whole run took about 70 minutes of wall time, over the 30-minute aim; the loop, which
+       searches from band 00 at every corner, sets it.
    * - S1
      - Precharged to VDD, the fastest band at tt is about 0.5 ns long, shorter than the
        detector's reset plus recovery. The second FB edge after EN is lost, the next

@@ -30,8 +30,8 @@ STEP_AFTER_LOCK = 4 * 17
 STOP_AFTER_STEP = 4 * 10
 
 # At ff_cold the search steps from band 00 to band 01 on VLO, which adds about 96 cycles and
-# takes the run over 20 CPU-minutes, so the band that the run's own fit picks is written into
-# the control register there instead. The run prints band_forced = 1.
+# takes the run well over 20 CPU-minutes, so the band that the run's own fit picks is written
+# into the control register there instead. The run prints band_forced = 1.
 FORCED_CORNERS = ("ff_cold",)
 
 # behavioural vwin trips (tb/behavioural.spice)
@@ -171,7 +171,8 @@ def stimulus(times, vdd, band):
                      f"{write_start + 1.25 * ck4:.6e} {vdd:.4g} {write_start + 1.25 * ck4 + EDGE:.6e} 0)")
     for bit in range(8):
         lines.append(f"vwd{bit} wd{bit} 0 {vdd if word >> bit & 1 else 0:.4g}")
-    lines += ["vaddr1 addr1 0 0", f"vaddr0 addr0 0 {vdd:.4g}"]
+    # CONTROL is address 0
+    lines += ["vaddr1 addr1 0 0", "vaddr0 addr0 0 0"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,6 +1,7 @@
 """Loop bench arithmetic on synthetic edges and waveforms with known answers."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -369,6 +370,13 @@ def test_forced_band_is_one_control_write():
         if words[0].startswith("vwd"):
             levels[int(words[0][3:])] = float(words[3])
     assert [bit for bit, level in sorted(levels.items()) if level > 0.6] == [0, 1, 2, 7]
+
+    # the write must address CONTROL as the logic decodes it
+    rtl = (loop.bench.ROOT / "rtl/hundel_ctrl.sv").read_text()
+    control = int(re.search(r"ADDR_CONTROL\s*=\s*2'd(\d)", rtl).group(1))
+    address = {line.split()[0]: float(line.split()[3]) > 0.6 for line in loop.stimulus(times, 1.2, "01").splitlines()
+               if line.startswith("vaddr")}
+    assert address["vaddr1"] * 2 + address["vaddr0"] == control
     searched = loop.stimulus(times, 1.2, None)
     assert "vwrite write 0 0\n" in searched
     assert all(float(line.split()[3]) == 0 for line in searched.splitlines() if line.startswith("vwd"))

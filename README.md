@@ -164,7 +164,7 @@ loop and tuning benches at tt (`make plots` draws them again from the last `make
 |---|---|---|
 | tuning | ckin, line, rbias, buffers and vwin: delay against VCTRL in every band between vwin's trips | range_low, range_high, band_overlap |
 | div4 | the divider from 600 MHz up until it miscounts | divider_speed |
-| loop | the whole IP at 600 MHz from release in the preset band | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power |
+| loop | block benches and the fitted model, then the whole IP at 600 MHz with hundel_ctrl acting through d_cosim (it searches from band 00 and raises LOCK), and a 25 ps reference step against the model's step response | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power, model_agreement |
 | supply | line and buffers at one period of 600 MHz with 10 mV of 50 MHz ripple on VDD | supply_jitter |
 | spacing | line and buffers with nominal devices, every band at 300, 450 and 600 MHz | tap_spacing_systematic |
 | start | scpd through its pbufs, EN stepped over one period in 10 ps steps | start_race |
@@ -173,13 +173,16 @@ loop and tuning benches at tt (`make plots` draws them again from the last `make
 | model | block benches at the corner, fitted model, lock, harmonic, bandwidth and out-of-range runs under Verilator | lock_time, harmonic_lock, loop_bandwidth, out_of_range |
 | logic | hundel_ctrl around the model at each corner's committed parameters (tests/cases/model_params_*.txt) | logic_bench |
 | reset | hundel_ctrl in Icarus with unknown inputs during reset | logic_reset |
+| pdcp | detector, pump and filter with the two phase buffers at the window's bottom, lock point and top, 20 mismatch samples a corner | static_phase_error |
+| taps | line and buffers at one period of 600 MHz, 20 mismatch samples a corner | tap_error, cell_delay_sigma, pbuf_delay_sigma |
 | kick | one known charge on C1 and the next four edges (beta and correction lag), run by hand | none |
-| pdcp, taps | static phase error and tap error under mismatch, 20 samples a corner, in tb/sweeps.toml | static_phase_error, tap_error, cell_delay_sigma, pbuf_delay_sigma |
 
-Two planted faults are [[fault]] entries of signoff/hundel.toml. tests/faults/logic_lock_count.patch
-raises LOCK one cycle early and is caught by logic_bench. tests/faults/div4_feedback.patch takes the
-first Johnson stage's D from its own Q_N, so the divider halves instead of quartering, and is
-caught by divider_speed.
+Three planted faults are [[fault]] entries of signoff/hundel.toml, each a patch that signoff
+applies to a copy of the project. tests/faults/logic_lock_count.patch raises LOCK one cycle
+early and is caught by logic_bench. tests/faults/div4_feedback.patch takes the first Johnson
+stage's D from its own Q_N, so the divider halves instead of quartering, and is caught by
+divider_speed. tests/faults/cp_leg_band_bit.patch wires one of the pump's band legs to the
+wrong band bit, so the pump current is wrong in bands 00, 01 and 11, and is caught by lock_time.
 
 ## Set-up and use
 
@@ -194,8 +197,8 @@ signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make` | netlists the leaf cells and runs the loop bench at tt, printing its figures |
 | `make test` | what CI runs: netlists, the pytest suite, `signoff run` on every configuration in signoff/, the CPU time of every bench run, and signoff/pending |
 | `make tuning`, `make loop`, `make model`, `make logic` and the other benches above | one bench at tt |
-| `make pdcp`, `make taps` | a mismatch bench at tt with two samples |
-| `make sweeps` | the mismatch benches with 20 samples at every corner, outside CI |
+| `make pdcp`, `make taps` | a mismatch bench at tt, nominal devices |
+| `make samples` | the mismatch benches with their 20 samples at every corner, as CI runs them |
 | `make cosim` | builds the logic for d_cosim and runs tb/cosim.cir |
 | `make loop-behavioural` | the loop bench on behavioural stand-ins of the nine cells |
 | `make plots` | doc/lock_transient.png and doc/tuning.png from the last tt runs |
