@@ -14,3 +14,7 @@ before the step response was complete.
 The stimulus now drives address 0, and a unit test compares the address it writes with the
 logic's ADDR_CONTROL. The searched run at ff_cold on the same cells locked in band 01 with a
 static phase error of -18.3 ps and took 1964 CPU-s with four other ngspice runs on the machine.
+
+With the address fixed, the forced run at ff_cold (same command, schematic) wrote band 01,
+locked with the same figures as the searched run (-18.3 ps, 0.31 ps of ripple jitter, 1.9 %
+model agreement) and took 1568 CPU-s against the searched run's 1964 CPU-s.
