@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := tuning div4 loop model logic reset startup kick start flags spacing supply pdcp taps
 LOGIC := rtl/hundel_ctrl.sv rtl/hundel_sync.sv rtl/hundel_reset_sync.sv rtl/hundel_tap_code.sv
 
-.PHONY: all netlists $(BENCHES) samples cosim loop-behavioural plots pytest signoff cpu-times pending test clean
+.PHONY: all netlists $(BENCHES) samples crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
 
 # the transistor loop at tt, with its figures
 all: loop
@@ -33,6 +33,20 @@ $(BENCHES): netlists
 # the mismatch benches with their 20 samples at every corner, as CI runs them
 samples: netlists
 	signoff sim signoff/hundel.toml pdcp taps --samples 20
+
+# block benches at the corner crossings of tb/crossings.toml, outside CI
+# Every run goes on after a miss, and the target fails at the end if any run missed a row or stopped.
+CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ss_cold_bcs ff_cold_wcs ff_hot_low_wcs
+CROSSING_BENCHES := tuning div4 pdcp flags startup
+
+crossings: netlists
+	@failed=""; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim tb/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$${bench}_$$corner \
+	    || failed="$$failed $$bench@$$corner"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "missed or stopped:$$failed"; exit 1; fi
 
 # the logic as an ngspice d_cosim library, for tb/cosim.cir; vlnggen names the library after
 # its first .v argument, hence the link

@@ -18,8 +18,12 @@ FREQUENCY = 600e6
 RAMP = 470e-12
 
 # VCTRL and band where the loop locks at 600 MHz (loop bench, nominal devices). Finding it here
-# would add a line transient at 600 MHz to every sample, so it is kept by hand.
-LOCK = {"tt": (0.543, "00"), "ss_hot": (0.621, "00"), "ff_cold": (0.567, "01")}
+# would add a line transient at 600 MHz to every sample, so it is kept by hand. The crossing
+# corners of tb/crossings.toml take theirs from the tuning bench at 600 MHz, a rule that puts
+# the three table corners within 5 mV of the loop's figures.
+LOCK = {"tt": (0.543, "00"), "ss_hot": (0.621, "00"), "ff_cold": (0.567, "01"),
+        "ss_cold": (0.607, "00"), "ff_hot_low": (0.494, "00"), "ss_hot_bcs": (0.617, "00"),
+        "ss_cold_bcs": (0.607, "00"), "ff_cold_wcs": (0.579, "01"), "ff_hot_low_wcs": (0.494, "00")}
 
 # vwin's offset budget: its trips are taken this far inside the reference levels
 WINDOW_MARGIN = 0.015

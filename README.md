@@ -196,6 +196,7 @@ signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make tuning`, `make loop`, `make model`, `make logic` and the other benches above | one bench at tt |
 | `make pdcp`, `make taps` | a mismatch bench at tt with two samples |
 | `make sweeps` | the mismatch benches with 20 samples at every corner, outside CI |
+| `make crossings` | tuning, div4, pdcp, flags and startup at the corner crossings of tb/crossings.toml, outside CI |
 | `make cosim` | builds the logic for d_cosim and runs tb/cosim.cir |
 | `make loop-behavioural` | the loop bench on behavioural stand-ins of the nine cells |
 | `make plots` | doc/lock_transient.png and doc/tuning.png from the last tt runs |
