@@ -197,8 +197,8 @@ signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make` | netlists the leaf cells and runs the loop bench at tt, printing its figures |
 | `make test` | what CI runs: netlists, the pytest suite, `signoff run` on every configuration in signoff/, the CPU time of every bench run, and signoff/pending |
 | `make tuning`, `make loop`, `make model`, `make logic` and the other benches above | one bench at tt |
-| `make pdcp`, `make taps` | a mismatch bench at tt, nominal devices |
 | `make samples` | the mismatch benches with their 20 samples at every corner, as CI runs them |
+| `make crossings` | tuning, div4, pdcp, flags and startup at the corner crossings of tb/crossings.toml, outside CI |
 | `make cosim` | builds the logic for d_cosim and runs tb/cosim.cir |
 | `make loop-behavioural` | the loop bench on behavioural stand-ins of the nine cells |
 | `make plots` | doc/lock_transient.png and doc/tuning.png from the last tt runs |
