@@ -34,6 +34,10 @@ STOP_AFTER_STEP = 4 * 10
 # the control register there instead. The run prints band_forced = 1.
 FORCED_CORNERS = ("ff_cold",)
 
+# The transistor line can still show VLO at the decision when the reference lies near the slow
+# end of the fitted band, so the run's time bound then takes in the next band as well.
+SLOW_END_MARGIN = 0.10
+
 # behavioural vwin trips (tb/behavioural.spice)
 BEHAVIOURAL_WINDOW = (0.50, 0.70)
 
@@ -44,6 +48,8 @@ def arguments():
                         help="run the leaf cells of tb/behavioural.spice in place of SIGNOFF_NETLIST, no block benches")
     parser.add_argument("--band", choices=["00", "01", "10", "11"],
                         help="force this band through the control register (default: the logic searches)")
+    parser.add_argument("--search", action="store_true",
+                        help="let the logic search from band 00 at every corner, FORCED_CORNERS included")
     parser.add_argument("--frequency", type=float, default=600e6, help="reference frequency in Hz")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="reference phase step after the held cycles")
     parser.add_argument("--steps", type=int, default=200, help="time steps per reference cycle, 200 or more")
@@ -157,6 +163,17 @@ def schedule(frequency, logic, bands_tried):
     return {"period": period, "first_edge": first_edge, "reset_end": reset_end, "stop": stop}
 
 
+def search_bound(frequency_mhz, ranges):
+    """Band steps that the run's time bound allows a searched run, from the fitted ranges."""
+    slowest = max(ranges)
+    band = model.chosen_band(frequency_mhz, ranges)
+    if band is None:
+        return slowest
+    if frequency_mhz < ranges[band][0] * (1 + SLOW_END_MARGIN):
+        return min(band + 1, slowest)
+    return band
+
+
 def stimulus(times, vdd, band):
     """Reset and register bus; one control write of force, band, restart and enable when the band is forced."""
     lines = ["* reset and register bus of the loop bench, written by tb/loop.py",
@@ -252,20 +269,18 @@ def main():
         window = (values["vlo_trip_v"], values["vhi_trip_v"])
 
     # band the search should keep, from the fitted line and vwin's trips
-    expected = None
+    expected, ranges = None, None
     if values is not None:
         grid, delays = model.table_from_parameters(values)
         ranges, _, _ = model.lock_range(grid, delays, *window)
         expected = model.chosen_band(options.frequency * 1e-6, ranges)
     forced = options.band
-    if forced is None and env["corner"] in FORCED_CORNERS:
+    if forced is None and env["corner"] in FORCED_CORNERS and not options.search:
         if expected is None:
             raise bench.BenchError(f"no fitted band to force at {env['corner']}")
         forced = format(expected, "02b")
-    if forced is not None:
-        bands_tried = 0
-    elif expected is not None:
-        bands_tried = expected
+    if forced is None and ranges is not None:
+        bands_tried = search_bound(options.frequency * 1e-6, ranges)
     else:
         bands_tried = 0
 

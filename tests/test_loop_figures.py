@@ -374,3 +374,13 @@ def test_forced_band_is_one_control_write():
     assert all(float(line.split()[3]) == 0 for line in searched.splitlines() if line.startswith("vwd"))
     later = loop.schedule(600e6, {"PRE_CYCLES": 8, "BAND_CYCLES": 16, "LOCK_CYCLES": 8}, 1)
     assert later["stop"] - times["stop"] == pytest.approx(24 * 4 / 600e6)
+
+
+def test_search_bound_takes_in_the_next_band_near_the_slow_end():
+    import loop
+    ranges = {0: (465.0, 1036.0), 1: (280.0, 674.0), 2: (196.0, 483.0), 3: (149.0, 370.0)}
+    assert loop.search_bound(600, ranges) == 0
+    assert loop.search_bound(450, ranges) == 1
+    assert loop.search_bound(300, ranges) == 2
+    assert loop.search_bound(160, ranges) == 3
+    assert loop.search_bound(100, ranges) == 3

@@ -21,9 +21,10 @@ after four cycles. From then on the logic drives PRE, EN, B1 and B0 through dac 
 through adc bridges. Both bridge types have their delays set in the deck (10 ps in, 50 ps
 out), because XSPICE defaults them to 1 ns.
 
-By default the logic searches from band 00, exactly as on silicon. `--band` (or an entry in
-FORCED_BAND for a corner) writes force, band, restart and enable into the control register
-once after reset, so the logic precharges again and releases in that band. The bench prints
+By default the logic searches from band 00, exactly as on silicon. `--band` (or a corner listed
+in FORCED_CORNERS, which is ff_cold) writes force, band, restart and enable into the control
+register once after reset, so the logic precharges again and releases in that band.
+`--search` lets the logic search at every corner, FORCED_CORNERS included. The bench prints
 `band_forced` so that a forced run can't pass as a searched one.
 
 The held cycles and the step follow the logic's own LOCK rather than a fixed time. LOCK runs
@@ -32,7 +33,11 @@ reference's falling edge (delayed by T/4, so in the low phase) switches the refe
 early to its late pulse source, which is 25 ps later. The next rising edge is the first late
 one. The 64 cycles just before it are the held cycles, and the last 8 of them are the base of
 the step. Ten more flops end the transient with `stop when`, 40 cycles after the step. The stop
-time on the tran card only bounds a run in which LOCK never comes.
+time on the tran card only bounds a run in which LOCK never comes. For a searched run it allows
+one precharge and one band time for every band that the search leaves before the one the
+fitted model picks. It allows one band more when the reference lies within 10% of that band's
+slow end, where the transistor line can still show VLO at the decision, and all four bands when
+the fit picks none.
 
 The whole run uses trap with a step of at most T/200. A coarser step before the held cycles
 gave no saving (see the CPU section), because the time step is set by the edges, not by the
