@@ -51,8 +51,8 @@ which VLO and LONG are both set at the decision did not come up. Band 00 at ff_c
 one period at 300 MHz in the schematic, with VCTRL at 0.43 V, far below the window (0.517 V),
 so LONG clears there too. That band overshoots to 1.03 T seven cycles after release and
 settles at 0.995 T. VLO and LONG were high together only in the first 16 ns after the band 00
-release at ff_cold (3.6 ns in all), and never at a decision. The rule for that case is
-exercised by the logic bench, not by these runs.
+release at ff_cold (3.6 ns in all), and never at a decision, so these runs do not test the
+rule for that case. That is left to the logic bench.
 
 Band 10 at ff_cold missed the window by 5 mV (0.512 V against a VLO trip of 0.517 V), in line
 with the fitted model, which puts that band's slow end at 311 MHz.
