@@ -243,4 +243,8 @@ named, on the schematic (or the model, where it says so).
      - serious
      - VLO is read first: a band that ends with VLO and LONG steps on VLO, and only LONG with VLO
        clear in the fastest band sets FAIL.
-     - logic bench at 300 MHz with the ff_cold parameters (steps from band 00 and locks).
+     - logic bench at 300 MHz with the ff_cold parameters (steps from band 00 and locks). The
+       transistor loop at 300 MHz, searched from band 00 at every corner (schematic,
+       loop-300mhz.md), locks in band 01 at tt, 00 at ss_hot and 11 at ff_cold. Every band it
+       left had VLO set with LONG clear at the decision, so the VLO-and-LONG case itself did not
+       arise there, and band 00 at ff_cold reaches one period at 0.43 V.

@@ -83,8 +83,11 @@ keeps e and VCTRL per cycle, loop_step.txt the two step responses, and
 
 ## Results at 600 MHz
 
-All runs are on the schematic, searched from band 00 by the logic (none forced), T/200 at
-most, with 25 ps steps. At ff_cold the search leaves band 00 on VLO and locks in band 01. ss_hot is one `signoff sim signoff/hundel.toml loop --corner ss_hot`
+The tt, ss_hot and ff_cold columns below are runs on the schematic searched from band 00 by
+the logic (none forced), T/200 at most, with 25 ps steps. At ff_cold the search leaves band 00
+on VLO and locks in band 01. The committed bench writes band 01 at ff_cold instead (see
+loop-forced-band-address.md), and that forced run gave the same figures as a searched one on
+the same cells, in 1568 against 1964 CPU-s. ss_hot is one `signoff sim signoff/hundel.toml loop --corner ss_hot`
 run. The tt column is `tb/loop.py --params` on the model parameters that the block benches of
 a tt `signoff sim` run had written before that run hit the bench's old 30-minute limit, with
 that run's header and cells. The ff_cold column is `tb/loop.py --params
