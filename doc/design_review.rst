@@ -178,12 +178,15 @@ named, on the schematic (or the model, where it says so).
        ss_hot.
      - serious
      - Split in the pdcp bench: detector path skew is under 3 ps and the pump's DC mismatch
-       under 1 ps. Nearly all of the error is charge stored while both switches of a steering
-       pair are off at the UP and DN crossings. Wider sink switches halve it in scratch runs;
-       make-before-break steering is untried. Not cut yet.
-     - pdcp bench, nominal: -28.2 / -49.9 / -23.2 ps (window bottom, tt / ss_hot / ff_cold). With
-       20 samples, mean +- 3 sigma reaches -78.9 / -114.1 / -60.1 ps. signoff/pending
-       (static_phase_error, static_error_10ps).
+       under 1 ps. Nearly all of the error was charge stored while both switches of a steering
+       pair are off at the UP and DN crossings. The pump now steers make before break from
+       local skewed inverters, its replica is full size and its NMOS mirrors run at L = 2 um.
+       The idle follower's offset and the detector path skew are what is left.
+     - pdcp bench, nominal, window bottom / lock / top: -7.1 / +8.5 / +11.8 ps at tt, -21.0 /
+       +6.1 / +6.8 ps at ss_hot, -2.1 / +10.3 / +6.9 ps at ff_cold (was -28.2 / -49.9 / -23.2 ps
+       at the bottom). Loop bench at 600 MHz: +2.6 / +0.9 / +2.4 ps. With 20 samples, mean +- 3
+       sigma reaches -72.1 / -119.7 / -35.6 ps. All schematic, runs named in
+       pdcp-static-error.md. signoff/pending (static_phase_error, static_error_10ps).
    * - R3
      - Tap spacings alternated (30.5 ps at ff_cold, 64 to 88 ps at 300 MHz with band units).
      - serious
