@@ -98,13 +98,12 @@ the item stands in signoff/pending.
      - minor
      - One transient per sample, with steps inside the run.
      - CI prints each bench's ngspice CPU seconds (``make cpu-times``). The clean-clone CI run
-       of the loop with the logic acting (8 cores, every bench at once) printed 2282 to 2516
-       CPU-s a corner for the loop, 580 to 633 for the model, 501 to 613 for start, 334 to 397
-       for startup, 277 to 331 for flags, 231 to 262 for supply, 146 to 221 for spacing, 136 to
-       144 for tuning, 89 to 103 for div4 and 57 for the logic bench. The pdcp and taps samples
-       took 35 to 45 and 57 to 68 CPU-s each, so their 20 samples a corner now run in CI. The
-       whole run took about 70 minutes of wall time, over the 30-minute aim; the loop, which
-       searches from band 00 at every corner, sets it.
+       of the make-before-break pump (8 cores, every bench at once) printed 1252 to 1741 CPU-s a
+       corner for the loop, 245 to 283 for the model, 236 to 293 for start, 153 to 199 for
+       startup, 145 to 178 for flags, 91 to 110 for supply, 79 to 116 for spacing, 56 to 59 for
+       tuning, 47 to 51 for div4 and 29 for the logic bench. The pdcp and taps samples took 17
+       to 25 and 13 to 30 CPU-s each, so their 20 samples a corner run in CI. ``make test``
+       took 2148 s of wall time, over the 30-minute aim; the loop at ff_cold sets it.
    * - S1
      - Precharged to VDD, the fastest band at tt is about 0.5 ns long, shorter than the
        detector's reset plus recovery. The second FB edge after EN is lost, the next
