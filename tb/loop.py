@@ -108,7 +108,7 @@ def cpu_seconds():
 # logic
 
 def logic_parameters(path=bench.ROOT / "rtl/hundel_ctrl.sv"):
-    """PRE_CYCLES and BAND_CYCLES as hundel_ctrl declares them."""
+    """Cycle counts and the control register's address as hundel_ctrl declares them."""
     text = Path(path).read_text()
     values = {}
     for name in ("PRE_CYCLES", "BAND_CYCLES", "LOCK_CYCLES"):
@@ -116,6 +116,10 @@ def logic_parameters(path=bench.ROOT / "rtl/hundel_ctrl.sv"):
         if not found:
             raise bench.BenchError(f"{name} not found in {path}")
         values[name] = int(found.group(1))
+    found = re.search(r"localparam\s+logic\s*\[1:0\]\s*ADDR_CONTROL\s*=\s*2'd(\d)", text)
+    if not found:
+        raise bench.BenchError(f"ADDR_CONTROL not found in {path}")
+    values["ADDR_CONTROL"] = int(found.group(1))
     return values
 
 
@@ -174,7 +178,7 @@ def search_bound(frequency_mhz, ranges):
     return band
 
 
-def stimulus(times, vdd, band):
+def stimulus(times, vdd, band, address):
     """Reset and register bus; one control write of force, band, restart and enable when the band is forced."""
     lines = ["* reset and register bus of the loop bench, written by tb/loop.py",
              f"vrstb rstb 0 pwl(0 0 {times['reset_end']:.6e} 0 {times['reset_end'] + EDGE:.6e} {vdd:.4g})"]
@@ -188,8 +192,7 @@ def stimulus(times, vdd, band):
                      f"{write_start + 1.25 * ck4:.6e} {vdd:.4g} {write_start + 1.25 * ck4 + EDGE:.6e} 0)")
     for bit in range(8):
         lines.append(f"vwd{bit} wd{bit} 0 {vdd if word >> bit & 1 else 0:.4g}")
-    # CONTROL is address 0
-    lines += ["vaddr1 addr1 0 0", "vaddr0 addr0 0 0"]
+    lines += [f"vaddr1 addr1 0 {vdd if address >> 1 & 1 else 0:.4g}", f"vaddr0 addr0 0 {vdd if address & 1 else 0:.4g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -288,7 +291,7 @@ def main():
     times = schedule(options.frequency, logic, bands_tried)
     period = times["period"]
     stimulus_path = folder / "loop_stimulus.spice"
-    stimulus_path.write_text(stimulus(times, vdd, forced))
+    stimulus_path.write_text(stimulus(times, vdd, forced, logic["ADDR_CONTROL"]))
     bench.run_ngspice(deck(env, options, times, stimulus_path, library), folder, "loop")
 
     table = measure.read_table(folder / "loop.txt")

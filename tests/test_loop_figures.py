@@ -1,7 +1,6 @@
 """Loop bench arithmetic on synthetic edges and waveforms with known answers."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -365,23 +364,35 @@ def test_forced_band_is_one_control_write():
     import loop
     times = loop.schedule(600e6, {"PRE_CYCLES": 8, "BAND_CYCLES": 16, "LOCK_CYCLES": 8}, 0)
     levels = {}
-    for line in loop.stimulus(times, 1.2, "01").splitlines():
+    for line in loop.stimulus(times, 1.2, "01", 0).splitlines():
         words = line.split()
         if words[0].startswith("vwd"):
             levels[int(words[0][3:])] = float(words[3])
     assert [bit for bit, level in sorted(levels.items()) if level > 0.6] == [0, 1, 2, 7]
-
-    # the write must address CONTROL as the logic decodes it
-    rtl = (loop.bench.ROOT / "rtl/hundel_ctrl.sv").read_text()
-    control = int(re.search(r"ADDR_CONTROL\s*=\s*2'd(\d)", rtl).group(1))
-    address = {line.split()[0]: float(line.split()[3]) > 0.6 for line in loop.stimulus(times, 1.2, "01").splitlines()
-               if line.startswith("vaddr")}
-    assert address["vaddr1"] * 2 + address["vaddr0"] == control
-    searched = loop.stimulus(times, 1.2, None)
+    searched = loop.stimulus(times, 1.2, None, 0)
     assert "vwrite write 0 0\n" in searched
     assert all(float(line.split()[3]) == 0 for line in searched.splitlines() if line.startswith("vwd"))
     later = loop.schedule(600e6, {"PRE_CYCLES": 8, "BAND_CYCLES": 16, "LOCK_CYCLES": 8}, 1)
     assert later["stop"] - times["stop"] == pytest.approx(24 * 4 / 600e6)
+
+
+def test_control_write_goes_to_the_logic_address():
+    import loop
+    assert loop.logic_parameters()["ADDR_CONTROL"] == 0
+    times = loop.schedule(600e6, {"PRE_CYCLES": 8, "BAND_CYCLES": 16, "LOCK_CYCLES": 8}, 0)
+    for address, expected in ((0, (0, 0)), (1, (0, 1)), (2, (1, 0))):
+        levels = {line.split()[0]: float(line.split()[3]) for line in loop.stimulus(times, 1.2, "01", address).splitlines()
+                  if line.startswith("vaddr")}
+        assert (levels["vaddr1"] > 0.6, levels["vaddr0"] > 0.6) == tuple(bool(bit) for bit in expected)
+
+
+def test_logic_without_the_control_address_fails(tmp_path):
+    import loop
+    garbled = tmp_path / "ctrl.sv"
+    garbled.write_text("module m #(parameter int PRE_CYCLES = 8, parameter int BAND_CYCLES = 16,\n"
+                       "  parameter int LOCK_CYCLES = 8);\nendmodule\n")
+    with pytest.raises(RuntimeError):
+        loop.logic_parameters(garbled)
 
 
 def test_search_bound_takes_in_the_next_band_near_the_slow_end():

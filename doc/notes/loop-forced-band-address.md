@@ -11,8 +11,9 @@ effect. The stimulus drove the address lines to 01, which is STATUS, while CONTR
 0, so the logic searched as usual and the run, scheduled for a forced start, ended about 40 ns
 before the step response was complete.
 
-The stimulus now drives address 0, and a unit test compares the address it writes with the
-logic's ADDR_CONTROL. The searched run at ff_cold on the same cells locked in band 01 with a
+The bench now reads CONTROL's address from the logic's ADDR_CONTROL, as it reads the cycle
+counts, and stops if the logic does not declare it. The stimuli it writes at the three corners
+are identical to those of the clean-clone CI run that passed. The searched run at ff_cold on the same cells locked in band 01 with a
 static phase error of -18.3 ps and took 1964 CPU-s with four other ngspice runs on the machine.
 
 With the address fixed, the forced run at ff_cold (same command, schematic) wrote band 01,
