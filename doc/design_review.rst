@@ -169,9 +169,11 @@ named, on the schematic (or the model, where it says so).
      - serious
      - lf precharges from a copy of vwin's VHI ladder, so the starting level tracks the
        window's top (0.663 V at ss_hot).
-     - Loop at 600 MHz with the logic acting: 23 / 11 / 29 cycles (tt / ss_hot / ff_cold).
-       Model ``lock_cycles`` for the lock_time row: 27 / 26 / 28. The 24-cycle target is missed
-       at ff_cold and stands in signoff/pending (acquisition_24).
+     - Loop at 600 MHz with the logic acting, clean-clone CI run of the make-before-break pump
+       (schematic): 22 / 19 / 28 cycles (tt / ss_hot / ff_cold). Loop at 300 MHz, searched from
+       band 00 on the previous pump (schematic, loop-300mhz.md): 25 / 23 / 29. Model
+       ``lock_cycles`` for the lock_time row in the same CI run: 26 / 25 / 28. The 24-cycle
+       target is missed at ff_cold and stands in signoff/pending (acquisition_24).
    * - R2
      - Static phase error of -22.6 / -32.6 / -18.2 ps before mismatch left 7 ps for mismatch at
        ss_hot.
@@ -208,15 +210,22 @@ named, on the schematic (or the model, where it says so).
      - serious
      - The start level now sits at the window's top. A faster detector reset (or band 00 at least
        706 ps at the ff_cold start level) is still open.
-     - startup bench (row start_margin), with trials that prime the new start control: 125 / 369
-       / 24 ps. Missed at ff_cold and in signoff/pending.
+     - startup bench (row start_margin), with trials that prime the new start control: 122 / 369
+       / 23 ps in the clean-clone CI run of the make-before-break pump (schematic). Missed at
+       ff_cold and in signoff/pending. The same bench at the corner crossings (schematic,
+       corner-crossings.md) gives -23.0 ps at ss_cold, -30.3 ps at ss_cold_bcs and 40.1 ps at
+       ff_cold_wcs, and the transistor loop at 300 MHz starts band 00 at ff_cold 6 ps past the
+       blind time (loop-300mhz.md); both are listed under the same rows.
    * - R6
      - PRE held one CK4 cycle left VCTRL far from its level after a loss of lock.
      - serious
      - The ladder copy drives the precharge with a 4.1 / 5.8 ns time constant (tt / ss_hot,
        kick bench), and the logic holds PRE for 8 CK4 cycles.
      - Logic bench checks PRE against four ``pre_tau_ns`` of the parameter set in every case,
-       including the 300 to 600 MHz step at ss_hot.
+       including the 300 to 600 MHz step at ss_hot. In the transistor loop at 300 MHz
+       (schematic, loop-300mhz.md) VCTRL was back at the precharge level (0.708 to 0.743 V)
+       before every release of the search, including those after bands that had left it at
+       0.43 to 0.51 V. A restart after a loss of lock was not run on transistors.
    * - R7
      - scpd's SHORT path expected the unbuffered tap 9 but was fed the buffered one, so SHORT
        never set at ss_hot.
