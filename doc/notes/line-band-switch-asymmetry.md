@@ -72,3 +72,84 @@ In the loop (loop bench, tt, band 00) the first spacing is 201 ps against 205 to
 others, and 199 ps against 202 to 205 ps at ss_hot. The spacing bench at the same point gives 205
 ps for the first spacing. PH0 carries the detector's REF input on top of its 200 fF lane in the top
 level, so its edge is later than those of the other phases.
+
+## Skew left at tap 0
+
+Once the band switches were transmission gates, what remained in the spacing bench was a short
+and long alternation that is largest at tap 0 and dies out along the line, strongest in the
+slow bands. At tt in band 11 at 300 MHz the spacings ran 414.0, 399.5, 413.1, 404.9, 408.1,
+404.5, 406.7 and 407.8 ps (`/work/runs/line_spacing_tt_base`). We read the alternation as the
+skew between the two interleaved chains at tap 0, measured from the point the keepers pull it
+to. That skew changes sign from one cell to the next, and the keepers let it die out over four
+to six cells. The spacing bench gave 7.80, 6.37 and 7.01 ps at tt, ss_hot and ff_cold (band 11
+at 300 MHz, band 00 at 450 MHz and band 11 at 450 MHz), as in CI. These runs are
+`/work/runs/line_spacing_C_base`, where C is the corner, and every figure below is from the
+schematic. We tried four things on it.
+
+### Decoupling on VBN
+
+Ten MIM plates of 14u x 14u (about 3 pF in all) from VBN to VSS inside dline, which keeps the
+VBN pole near 0.4 GHz with rbias's 100 ohm. At tt the worst error went from 7.80 to 7.20 ps
+(`/work/runs/line_spacing_tt_vbn`, schematic), with the same pattern in every band (band 11 at
+300 MHz: 413.4, 400.0, 413.1, 404.6 ps and on). VBN does not carry the alternation, so the plates
+were dropped. We did not try a plate on VBP, because it would move VBP's pole (58 to 120 MHz at
+tt) into the loop's range and the bench's 8 ns settling would no longer hold.
+
+### A second lead-in cell
+
+A second lead-in cell between the first one and cell 0 moves tap 0 one cell further from ckin.
+The pattern flipped, as the sign change from cell to cell predicts (tt band 11 at 300 MHz: 402.4,
+410.7, 406.6, 411.6 ps), and its size changed by band: smaller in bands 10 and 11, larger in
+bands 00 and 01.
+
+| spacing bench, schematic | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| one lead-in cell, sys_err_ps | 7.80 (11, 300 MHz) | 6.37 (00, 450 MHz) | 7.01 (11, 450 MHz) |
+| two lead-in cells, sys_err_ps | 6.12 (00, 600 MHz) | 6.61 (00, 450 MHz) | 4.52 (11, 300 MHz) |
+| two lead-in cells, run | `/work/runs/line_spacing_tt_leadin2` | `/work/runs/line_spacing_ss_hot_leadin2` | `/work/runs/line_spacing_ff_cold_leadin2` |
+
+The worst figure over the corners falls from 7.80 to 6.61 ps and the row is met at ff_cold, but
+at 600 MHz every corner got worse (tt band 00 6.12 against 5.34 ps, ff_cold band 01 2.31 against
+0.92 ps). The extra cell also sits between CK and every phase on the rippled supply, and the
+supply bench missed its row at ss_hot:
+
+| with two lead-in cells (schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| supply: jitter_pp_ps | 12.01 (9.06 in the note on line bench CPU time) | 20.07 (18.06 there), over the 20 ps row | not run |
+| tuning: fmin_mhz / fmax_mhz / overlap_pct | 160.1 / 1008.6 / 29.0 | 92.3 / 642.6 / 24.2 | 259.7 / 1468.2 / 30.0 |
+| taps, 20 samples: tap_error_ps mean / sigma / worst | 10.38 / 3.15 / 16.99 | 12.14 / 3.55 / 17.68 | 8.58 / 3.13 / 14.65 |
+| taps, 20 samples: pbuf_delay_ps sigma | 2.81 | 3.01 | 2.11 |
+
+The runs are `/work/runs/line_supply_C_leadin2`, `/work/runs/line_tuning_C_leadin2` and
+`/work/runs/line_taps_C_leadin2`. The tuning rows stay met, and the tap error is the same as
+before within the spread of 20 samples (the extra cell shifts every later mismatch draw, so the
+samples are not the same ones as in CI). A scratch rerun of the supply deck at tt with the line
+as built gave 8.94 ps, against 12.01 ps with the second cell (`/work/runs/line_scratch_supply`).
+Because the supply row at ss_hot would be lost, the second lead-in cell was dropped.
+
+### Stronger keepers on the first lead-in cell
+
+With two lead-in cells, and before the supply runs, a second keeper pair of 1.8u and 0.9u at
+L = 0.5 um (three times dcell's) across the first lead-in cell's outputs should pull the skew
+down before the second cell. It did the opposite. In a scratch rerun of the tt measuring deck at the VCTRL points of the
+base run, the worst error rose to 22.85 ps, with the first spacing 20 ps short in every band (band
+00 at 600 MHz: 185.5, 218.3, 196.0, 217.6 ps). We think the keepers force the two outputs to cross
+together, while the line's own keepers settle to a skew of about half the difference between
+the rising and falling stage delays, which is not zero. These keepers were dropped.
+
+### Lead-in cell held in band 00
+
+With one lead-in cell whose band inputs are tied to VSS, its delay and its share of the supply
+jitter would not grow in the slow bands. In scratch reruns of the measuring decks at the base
+runs' VCTRL points the worst error rose to 18.26 ps at tt (band 11 at 300 MHz, first spacing
+387.3 ps against about 408 ps for the rest) and 10.69 ps at ff_cold. Cell 0 then sees a band 00
+edge at its input while every later cell sees an edge of its own band, so the lead-in cell must
+carry the band load. This was dropped.
+
+The scratch reruns of this section are in `/work/runs/line_scratch_spacing` (leadin2k_tt and
+leadin00_C), and they reuse the deck that the spacing bench wrote with only dline swapped.
+
+We think what is left comes from that settling point rather than from ckin. A fix would start
+tap 0 from the line's own settling skew in every band, which neither a decoupling plate nor a
+lead-in cell does. Stronger keepers along the whole line shrink the alternation but cost band
+00 14% of its speed at ss_hot (see above). The line stays as it was, with one lead-in cell.

@@ -44,8 +44,15 @@ tap_error is missed at tt and ss_hot (two samples of 20 each), pbuf_delay_sigma 
 every corner (1.5 ps allowed), and cell_delay_sigma is met at every corner (1.9 ps allowed).
 The buffer sigma is larger than the cell's although the buffer is not starved. The buffer reads
 one single-ended tap edge, which is slow (280 to 290 ps from 20 to 80% at tt), while the cell
-delay is the mean of two complementary crossings. Which devices set the buffer sigma has not
-been run apart yet.
+delay is the mean of two complementary crossings. The note on pbuf delay sigma by device takes
+the buffer sigma apart: MN1's threshold on the slow tap edge, then the length of the short PMOS
+in stages 2 and 4.
+
+Twenty samples leave a sigma uncertain by about 16%. With a second lead-in cell in the line,
+which shifts every later mismatch draw and leaves pbuf as it was, the same bench gave a buffer
+sigma of 2.81 / 3.01 / 2.11 ps (tt / ss_hot / ff_cold, `/work/runs/line_taps_C_leadin2`, schematic)
+against 2.33 / 2.97 / 1.88 ps here. A change to pbuf that gains less than about a fifth cannot be
+told apart in this bench.
 
 At ff_cold the one-period point from two steps a band lands 3.7% short of one period (line
 delay 1606 ps), where the scaling to one period takes up the rest. With three steps a band it
