@@ -5,7 +5,7 @@ driven by an ideal source that replays the T4 waveform of taps sample 1 at tt (b
 281 ps from 20 to 80%, from the 20-sample run `/work/runs/line_taps_tt_nominal`, which gave
 2.33 ps as in CI). The kit's mismatch section is loaded and every device but the group
 under test has mm_ok=0. Each group ran 30 seeds, and the delay is taken from T4 rising through
-0.6 V to OUT rising through 0.6 V, as in the taps bench. Only the rising tap edge counts, so the
+mid-rail to OUT rising through mid-rail, as in the taps bench. Only the rising tap edge counts, so the
 devices that matter are MN1, MP2, MN3 and MP4, each of which turns on along the rising path.
 
 | group with mismatch (tt, 30 seeds) | sigma, all terms (ps) | threshold and mobility only (ps) | length and width only (ps) |
@@ -24,7 +24,21 @@ whatever its area, which is 1.5% at L = 0.13 um, and a short PMOS is steep in le
 then shifts the moment the second stage pulls n2 up on n1's slow edge, and MP4 the current into
 the 200 fF lane.
 
-The scratch figure of 3.25 ps is about 1.4 times the taps bench's 2.33 ps at tt. A likely
+The same split at the other corners, with sample 1's T4 waveform from the taps runs
+`/work/runs/line_taps_C_leadin2` (a trial line with a second lead-in cell, whose tap edges are
+set by the tapped cells as before) and the corner's supply and temperature:
+
+| group with mismatch (30 seeds, ps) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| all eight devices | 3.25 | 3.68 | 2.53 |
+| MN1 | 2.15 | 2.41 | 1.61 |
+| MP2 | 1.58 | 1.83 | 1.25 |
+| MP4 | 1.25 | 1.35 | 0.98 |
+| MN3 | 0.60 | 0.90 | 0.41 |
+| nominal rise delay | 231.2 | 318.1 | 163.8 |
+
+The scratch figures run 1.2 to 1.4 times the taps bench's (2.33 to 2.81 ps at tt, 2.97 to 3.01
+ps at ss_hot and 1.88 to 2.11 ps at ff_cold over two sets of 20 samples). A likely
 reason is the ideal source, which holds the input edge fixed. In the line a first stage that
 switches early slows its own tap edge through MN1's gate-drain capacitance and so takes back
 part of the shift. We have not run this apart.
@@ -46,8 +60,9 @@ than they gave:
 
 A tenth off the sigma came with 17 to 29 ps more rising delay and 77 to 95 ps more falling
 delay, so pbuf is left as it was. Even with every device but MN1 free of mismatch the scratch
-figure would be 2.15 ps, which by the ratio above is about 1.5 ps in the taps bench at tt. By this
-estimate the row is out of reach at 8 fF of input on a 280 ps tap edge. Either the tap edge must get sharper
+figure would be 2.15 ps at tt and 2.41 ps at ss_hot, which by the ratio above is 1.5 to 1.8 ps and
+about 2 ps in the taps bench. By this estimate the row is out of reach at 8 fF of input on a
+270 to 290 ps tap edge. Either the tap edge must get sharper
 (about twice as steep), or MN1's gate area must grow about fourfold, far past 8 fF of input, or pbuf
 must read the tap's complement too, so that two crossings are averaged.
 
