@@ -1,0 +1,71 @@
+# Range margin of the fastest band
+
+Band 00 reaches 644.8 MHz at the top of the window at ss_hot, 7% over 600 MHz. A drawn and extracted line on this kit runs at 0.45 to 0.8 of its schematic speed, so the design review of the plan (second round, R8) asks for 750 MHz at ss_hot in the schematic. We tried three changes to dcell. The third reaches 783.5 MHz with every tuning row met at all three corners, but the spacing bench stops on it at tt, so dcell is unchanged for now. Every figure here is from the schematic. The runs named below are in /work/runs.
+
+## What loads band 00
+
+In band 00 each output carries the drains of its own switches, the next cell's switch gates, the keepers, the pbuf dummy on OUTN and the six open band gates. The range is bounded from both sides. Band 00 must be fast at ss_hot, while band 11 must stay at or below 300 MHz at the bottom of the window at ff_cold (260.3 MHz now), and adjacent bands must overlap by 10%. Making the whole cell stronger moves both ends together, so range comes from taking fixed load off the outputs and letting larger units make up band 11.
+
+We took parts out of the cell in scratch copies of the tuning deck to see what they cost (band 00 at the top of the window, ss_hot):
+
+| change (scratch, tuning deck at ss_hot) | fmax (MHz) | overlap (%) | folder |
+|---|---|---|---|
+| none | 644.8 | 23.8 | range_scratch/ident_ss_hot |
+| keepers removed | 739.3 | 15.5 | range_scratch/nokeep_ss_hot |
+| band gates and units removed | 753.9 | | range_scratch/noband_ss_hot |
+| PMOS gate halves turned, drain on the output | 658.7 | 22.7 | range_scratch/swapptg_ss_hot |
+| switches halved (3u and 6u) | 777.3 | -10.3 | range_scratch/halfsw_ss_hot |
+
+The open band gates cost about 17% and the keepers about 15%. Halving the switches is fast but loses the overlap, because the cell then stops following the starved current near the top of the window (see Delay cell limited by its switches). In the PMOS gate halves the output sat on the two outer diffusions. With ng=2 the drain is the single middle diffusion, so turning the device puts the smaller junction on the output.
+
+## Attempts
+
+| attempt | change to dcell | ss_hot fmax / fmin / overlap | tt fmax / fmin / overlap | ff_cold fmax / fmin / overlap | runs |
+|---|---|---|---|---|---|
+| as built | | 644.8 / 93.6 / 23.8 | 1006.3 / 162.5 / 29.1 | 1464.5 / 260.3 / 28.8 | range_tuning_*_base |
+| 1 | band gates 1u (both halves), PMOS halves turned, MIM units 6u x 6u | 701.4 / 86.8 / 25.2 | not run | not run | range_tuning_ss_hot_a1 |
+| 2 | as 1, and keepers 0.15u and 0.3u at L 0.25u (the same W/L) | 780.1 / 89.6 / 21.4 | 1215.2 / 156.9 / 27.0 | 1774.0 / 258.2 / 26.6 | range_tuning_*_a2 |
+| 3 | band gates 1.5u, units 5.4u x 5.4u, switches 5.5u and 11u, keepers and PMOS halves as 2 | 783.5 / 94.2 / 13.7 | 1223.3 / 165.0 / 17.9 | 1793.8 / 274.6 / 17.7 | range_tuning_*_a3 |
+
+Frequencies are in MHz and overlaps in %. Attempt 1 was dropped at 701.4 MHz. The smaller gates take load off band 00, and the larger units keep band 11 slow.
+
+Attempt 2 met the range but not the spacing. The spacing bench at tt read 11.43 ps (band 11 at 300 MHz) against 7.80 ps for the cell as built (range_spacing_tt_a2, range_spacing_tt_base). The spacings alternate by 15 to 20 ps in bands 10 and 11 (406.8, 385.8, 404.1, 388.6 ps and so on). We think that through a 1u gate the unit lags the output by a different amount on a rising and a falling edge, which gives the alternation described in Alternating tap spacing from NMOS-only band switches. We have not confirmed this with a run. Scratch runs of the same measuring deck (its VCTRL points, so not exactly at one period for the other cells) showed that the keepers are not the cause:
+
+| cell (scratch, spacing deck of range_spacing_tt_a2) | worst error (ps) | folder |
+|---|---|---|
+| attempt 2 | 11.43 | range_scratch/spc_ident |
+| attempt 2 with the old keepers | 11.40 | range_scratch/spc_keeplong |
+| attempt 2 with 2u PMOS halves | 9.87 | range_scratch/spc_ptg2 |
+| 2u gates, 5u units, short keepers, PMOS halves turned | 3.59 | range_scratch/spc_tg2mim5 |
+| attempt 3 with 5.5u units | 4.89 | range_scratch/spc_w1 |
+| cell as built | 5.82 | range_scratch/spc_orig |
+
+Attempt 3 goes back to 1.5u gates and gets the rest from switches a little smaller than before (2.6 times the starver in W/L instead of 3). Every tuning row is met at the three corners. The spacing bench at tt stopped in its delay table with "Timestep too small" (band 11, 262 ns, trouble with node vdd), so it gave no figure (range_spacing_tt_a3). This comes from the 1.2 ns step limit of the delay decks, not a fault in the cell. A scratch rerun of the same deck ran through with either the old keepers or the PMOS halves not turned (range_scratch/dd_keeplong, range_scratch/dd_unswap), and the tuning deck stopped the same way at ss_hot on two scratch cells with 5.5u units (range_scratch/s3_mim5.5_ss_hot, range_scratch/w1_ss_hot) while 5.4u and 5.6u ran through. The corner crossings have shown the same stop on the cell as built (ss_cold_bcs). Because tap_spacing_systematic cannot be measured at tt with attempt 3, we did not keep it.
+
+Other cells tried in scratch decks and dropped:
+
+| cell (scratch) | ss_hot fmax / overlap | ff_cold fmin | why dropped | folders |
+|---|---|---|---|---|
+| 1.5u gates, 5.5u units, short keepers, PMOS halves turned | 745.3 / 17.6 | | under 750 MHz | range_scratch/c1_ss_hot |
+| starvers 9.6u and 21.6u, 2u gates, 5u units, short keepers | 798.3 / 18.8 | 305.5 | band 11 over 300 MHz | range_scratch/c2_* |
+| as above with 5.3u units | 798.3 / 14.8 | 283.4 | spacing error 26.4 ps in the scratch deck, as the keepers are weaker against the starved current | range_scratch/c2m53_*, range_scratch/spc_c2m53 |
+| switches 5u and 10u, 4.5u units, short keepers | 788.6 / 16.7 | 315.0 | band 11 over 300 MHz | range_scratch/v3_* |
+| switches 5.5u and 11u, 2u gates, 5u units, short keepers | 753.0 / 14.4 | | too close to 750 MHz | range_scratch/v1_ss_hot |
+
+## What else moves
+
+These figures are for attempt 3, which is not in the cell.
+
+| figure | as built | attempt 3 | runs |
+|---|---|---|---|
+| band 00 at tt (MHz) | 504.0 to 1006.3 | 629.3 to 1223.3 | range_tuning_tt_base, range_tuning_tt_a3 |
+| line power at 600 MHz, tt (mW) | 1.42 (band 00) | 2.21 (band 01) | range_tuning_tt_base, range_tuning_tt_a3 |
+| band 00 kdl at mid-window, tt / ss_hot / ff_cold (ns/V) | 4.96 / 8.70 / 3.14 | 3.71 / 6.58 / 2.32 | range_tuning_*_base, range_tuning_*_a3 |
+| band 00 start delay at ff_cold (ps), precharge level 0.743 V | 643.0 | 533.7 | range_startup_ff_cold_base, range_startup_ff_cold_a3 |
+| start_margin at ff_cold (ps), blind time 619.7 ps | 23.3 | -86.1 | range_startup_ff_cold_base, range_startup_ff_cold_a3 |
+
+A line with 750 MHz at the top of the window at ss_hot runs at about 1200 MHz at the top at tt, and with a 2 : 1 window band 00 then starts just above 600 MHz. So 600 MHz at tt moves to band 01 with any cell that meets R8, and the loop at tt would lock in band 01 with more line power and the pump's band 01 fraction. The loop was not run with attempt 3. The band 00 start delay at ff_cold falls below the detector's blind time by 86 ps, so start_margin needs the shorter blind time in scpd. Attempt 2 gave 534.9 ps there (range_startup_ff_cold_a2).
+
+## Next
+
+Attempt 3 can be kept once the delay decks run through it. At ss_cold_bcs a 0.1 ns step limit let the tuning bench run through on the cell as built, so a shorter limit in the delay tables is the first thing to try, at some CPU time. The short keepers must then also be checked against the starved current at ss_hot 25 mV below the window, as Keepers that held the cell asks, and the taps, supply and loop benches run. We have not tried switching the units at their bottom plate (MIM from the output to a node that an NMOS ties to VSS), which would leave band 00 only the series junction of the open switch.
