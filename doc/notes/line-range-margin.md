@@ -40,7 +40,7 @@ Attempt 2 met the range but not the spacing. The spacing bench at tt read 11.43 
 | attempt 3 with 5.5u units | 4.89 | range_scratch/spc_w1 |
 | cell as built | 5.82 | range_scratch/spc_orig |
 
-Attempt 3 goes back to 1.5u gates and gets the rest from switches a little smaller than before (2.6 times the starver in W/L instead of 3). Every tuning row is met at the three corners. The spacing bench at tt stopped in its delay table with "Timestep too small" (band 11, 262 ns, trouble with node vdd), so it gave no figure (range_spacing_tt_a3). This comes from the 1.2 ns step limit of the delay decks, not a fault in the cell. A scratch rerun of the same deck ran through with either the old keepers or the PMOS halves not turned (range_scratch/dd_keeplong, range_scratch/dd_unswap), and the tuning deck stopped the same way at ss_hot on two scratch cells with 5.5u units (range_scratch/s3_mim5.5_ss_hot, range_scratch/w1_ss_hot) while 5.4u and 5.6u ran through. The corner crossings have shown the same stop on the cell as built (ss_cold_bcs). Because tap_spacing_systematic cannot be measured at tt with attempt 3, we did not keep it.
+Attempt 3 goes back to 1.5u gates and gets the rest from switches a little smaller than before (2.6 times the starver in W/L instead of 3). Every tuning row is met at the three corners. The spacing bench at tt stopped in its delay table with "Timestep too small" (band 11, 262 ns, trouble with node vdd), so it gave no figure (range_spacing_tt_a3). We read this as a numerical stop of the delay decks at their 1.2 ns step limit rather than a fault in the cell. A scratch rerun of the same deck ran through with either the old keepers or the PMOS halves not turned (range_scratch/dd_keeplong, range_scratch/dd_unswap), and the tuning deck stopped the same way at ss_hot on two scratch cells with 5.5u units (range_scratch/s3_mim5.5_ss_hot, range_scratch/w1_ss_hot) while 5.4u and 5.6u ran through. The corner crossings have shown the same stop on the cell as built (ss_cold_bcs). The same delay deck also ran through at step limits of 1.0 and 0.1 ns (range_scratch/ds_step1e-09, range_scratch/ds_step1e-10). From the 0.1 ns table, the spacing bench's own targets and measuring deck gave a worst error of 5.49 ps at tt (band 11 at 300 MHz, range_scratch/sp3_tt), against 7.80 ps for the cell as built. This is a scratch run outside the bench. Because tap_spacing_systematic cannot be measured by the bench at tt with attempt 3, we did not keep it.
 
 Other cells tried in scratch decks and dropped:
 
@@ -68,4 +68,4 @@ A line with 750 MHz at the top of the window at ss_hot runs at about 1200 MHz at
 
 ## Next
 
-Attempt 3 can be kept once the delay decks run through it. At ss_cold_bcs a 0.1 ns step limit let the tuning bench run through on the cell as built, so a shorter limit in the delay tables is the first thing to try, at some CPU time. The short keepers must then also be checked against the starved current at ss_hot 25 mV below the window, as Keepers that held the cell asks, and the taps, supply and loop benches run. We have not tried switching the units at their bottom plate (MIM from the output to a node that an NMOS ties to VSS), which would leave band 00 only the series junction of the open switch.
+Attempt 3 can be kept once the delay decks run through it. At ss_cold_bcs a 0.1 ns step limit let the tuning bench run through on the cell as built, and the scratch runs above ran through at 0.1 ns, so a shorter limit in the delay tables is the first thing to try, at some CPU time. The short keepers must then also be checked against the starved current at ss_hot 25 mV below the window, as Keepers that held the cell asks, and the taps, supply and loop benches run. We have not tried switching the units at their bottom plate (MIM from the output to a node that an NMOS ties to VSS), which would leave band 00 only the series junction of the open switch.
