@@ -47,7 +47,7 @@ TAP_EDGE = 200e-12
 PULSE_WIDTH = 0.35e-9
 LOCK_PERIOD = 1 / 600e6
 LOCK_CYCLES = 8
-BLIND_TRIALS = np.arange(0.45e-9, 1.45e-9 + 1e-13, 50e-12)
+BLIND_TRIALS = np.arange(0.2e-9, 1.2e-9 + 1e-13, 50e-12)
 ARM_TRIALS = np.arange(0.15e-9, 0.85e-9 + 1e-13, 50e-12)
 FLAG_TRIALS = np.arange(-0.10e-9, 0.42e-9 + 1e-13, 20e-12)
 

@@ -93,9 +93,9 @@ def point_cards(bands, levels, vdd):
     """One detector and pump at each bias point.
 
     The storage nodes of the kit's flop and latch behind ARM and the start latch are held high
-    at the operating point, and those of the UP and DN flops low: left alone, a sample under
-    mismatch can start with UP or DN set. The bench checks ARM, UP and DN, so a renamed node
-    fails the run.
+    at the operating point, and the sampling nodes of the UP and DN halves high (both clear):
+    left alone, a sample under mismatch can start with UP or DN set. The bench checks ARM, UP
+    and DN, so a renamed node fails the run.
     """
     cards = []
     for name, band in bands.items():
@@ -105,7 +105,7 @@ def point_cards(bands, levels, vdd):
                   f"vmeter_{name} pump_{name} vcp_{name} 0",
                   f".ic v(vcp_{name})={levels[name]:.4f} v(vctrl_{name})={levels[name]:.4f}",
                   f".ic v(x{name}.xpd.xarm.net5)={vdd:.4g} v(x{name}.xpd.xens.qint)={vdd:.4g}",
-                  f".ic v(x{name}.xpd.xup.net5)=0 v(x{name}.xpd.xdn.net5)=0",
+                  f".ic v(x{name}.xpd.upqn)={vdd:.4g} v(x{name}.xpd.dnqn)={vdd:.4g}",
                   ""]
     return "\n".join(cards)
 

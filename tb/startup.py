@@ -26,12 +26,12 @@ AFTER = {"00": 2, "01": 2, "10": 3, "11": 3}
 # Blind-time trials, each as the line gives scpd its edges at release at 300 MHz: EN rises,
 # a priming FB edge lets EN through the latch, the next FB edge arms the detector, a REF
 # edge ends the first comparison, and the test FB edge follows it by the trial's delay.
-# The delays span the corner's blind time from the model bench by 150 ps either side. The
-# crossing corners of tb/crossings.toml have no model bench, so theirs are centred on 2.3 times
-# the reset overlap of the pdcp bench there, the ratio found at the three table corners.
-BLIND_TIME = {"tt": 825e-12, "ss_hot": 1180e-12, "ff_cold": 572e-12,
-              "ss_cold": 1140e-12, "ff_hot_low": 765e-12, "ss_hot_bcs": 1165e-12,
-              "ss_cold_bcs": 1140e-12, "ff_cold_wcs": 605e-12, "ff_hot_low_wcs": 765e-12}
+# The delays span 150 ps either side of the blind time that scpd's own trials gave at the
+# corner. The crossing corners of tb/crossings.toml are scaled from the table corner nearest
+# them in speed.
+BLIND_TIME = {"tt": 525e-12, "ss_hot": 730e-12, "ff_cold": 365e-12,
+              "ss_cold": 735e-12, "ff_hot_low": 485e-12, "ss_hot_bcs": 730e-12,
+              "ss_cold_bcs": 730e-12, "ff_cold_wcs": 360e-12, "ff_hot_low_wcs": 490e-12}
 TRIAL_SPAN = 150e-12
 TRIAL_STEP = 25e-12
 TRIAL_LEAD = 0.5e-9

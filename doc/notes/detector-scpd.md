@@ -1,9 +1,10 @@
 # scpd, the start-control phase detector
 
 scpd compares PH0 (REF) with the buffered tap 8 (FB) and drives the pump with UP and DN. It is a
-two-flop PFD built from kit cells: the REF flop gives UP, the FB flop gives DN, and once both are set
-a nand2 and an and2 reset them. Both flops are sg13g2_dfrbp_1 with D tied high. The kit library has
-no xschem symbol for sg13g2_tiehi, so an inv_1 with its input at VSS serves as the tie cell.
+PFD with two detector halves of its own, built from sg13_lv devices: the REF half gives UP, the FB
+half gives DN, and once both are set a NAND and two reset gates clear them. The start control,
+LONG and SHORT use kit cells. The kit library has no xschem symbol for sg13g2_tiehi, so an inv_1
+with its input at VSS serves as the tie cell.
 
 ## Ports
 
@@ -14,35 +15,65 @@ no xschem symbol for sg13g2_tiehi, so an inv_1 with its input at VSS serves as t
 | PH7 | in | buffered tap 7, sampled for LONG |
 | TAP9 | in | unbuffered dcell9 output, sampled for SHORT |
 | EN | in | enable from the logic, synchronous to CK4 |
-| UP, UPB | out | REF flop and its complement, to the pump |
-| DN, DNB | out | FB flop and its complement, to the pump |
+| UP, UPB | out | REF half and its complement, to the pump |
+| DN, DNB | out | FB half and its complement, to the pump |
 | LONG | out | PH7 still low at REF (line over 8T/7) |
 | SHORT | out | tap 9 already high at REF (line under 8T/9) |
 | VDD, VSS | supply | |
 
+## Detector halves
+
+Each half is a true single-phase clock stage with D tied high. While its clock is low and its
+reset is low, the precharge node (upcharge, dncharge) is pulled high through two series PMOS.
+The clock's rising edge then pulls the sampling node (upqn, dnqn) low through the clock and
+precharge NMOS, which sets the half. A high reset discharges the precharge node, and its PMOS
+pulls the sampling node high again. The precharge PMOS are cut off while the clock is high, so a
+half that is reset with its clock high stays clear until the next rising edge, as a flop would.
+
+The sampling node floats while the clock is low, so a weak keeper (0.15 / 0.5 um) driven from
+upn or dnn holds it. The same pair of gates hangs on uptg and dntg as a dummy, which keeps the UP
+and UPB paths equally loaded.
+
+| device | W (um) | reason |
+|---|---|---|
+| precharge PMOS, two in series | 1.2 | the precharge after the reset falls ends the blind time |
+| reset NMOS on the precharge node | 0.8 | starts the clearing, a small part of the overlap |
+| sampling pull-up PMOS | 2.0 | clears UP and DN, and its edge is in the blind time twice |
+| clock and precharge NMOS, in series | 1.2 | sets the half from the slow pbuf edge against the keeper |
+| keeper and its dummy | 0.15, L 0.5 | holds the node against leakage, a small fraction of the stack's current |
+| reset inverter | 1.2 / 0.6 | feeds the NAND, apart from the output stage |
+| NAND both | 1.0 PMOS, 0.8 NMOS stacks | drives both reset gates |
+| reset gates | 1.2 | drive the precharge node's reset NMOS and PMOS |
+
 ## Start control
 
-An ARM flop is clocked by FB. The REF flop's reset is the and2 of the PFD reset and ARM, and the
-FB flop's reset is the and2 of the PFD reset and ENS. ENS is EN passed through a latch that is
-transparent while FB is high (sg13g2_dlhrq_1, reset by EN itself), and ARM's reset is ENS through
-an and2 of the same kind and pin as the FB flop's. ARM and the FB flop therefore leave reset
-together, and only during FB's high phase or just after its falling edge, never in front of an FB
-rising edge. The first FB edge after that sets both ARM and DN, and the REF flop is released about
-0.3 to 0.6 ns later. The next REF edge then sets UP and ends the first comparison, so DN is wider
-than UP by T - tau, where tau is the line delay from REF to FB. No REF edge before that first FB
-edge reaches UP. REF carries a dummy latch gate to match the load that the ENS latch puts on FB.
-The note on the EN race gives the failure this replaced.
+An ARM flop (sg13g2_dfrbp_1) is clocked by FB. The REF half's reset (upreset) is high while both
+halves are set or while ARM is low, and the FB half's reset (dnreset) is high while both are set
+or while ENS is low. ENS is EN passed through a latch that is transparent while FB is high
+(sg13g2_dlhrq_1, reset by EN itself), and ARM's reset is ENS through an and2. ARM and the FB half
+therefore leave reset only during FB's high phase or just after its falling edge, never in front
+of an FB rising edge, and the FB half cannot precharge before FB falls. The first FB edge after
+that sets both ARM and DN, and the REF half is released when ARM rises. The next REF edge then
+sets UP and ends the first comparison, so DN is wider than UP by T - tau, where tau is the line
+delay from REF to FB. No REF edge before that first FB edge reaches UP. REF carries a dummy latch
+gate to match the load that the ENS latch puts on FB. The note on the EN race gives the failure
+this replaced.
 
 ## Reset and outputs
 
-The reset has no added delay element. The nand2 and and2 (about 0.11 ns at tt) plus the flop's own
-reset-to-Q already give a 0.27 to 0.52 ns overlap, and no dead zone shows at any corner. An inverter
-pair in this path pushed the ss_hot pulse to 573 ps, which is over T/3 at 600 MHz.
+The halves' reset inverters (upset, dnset) feed a NAND (both), which is low while both halves are
+set. Its two NMOS stacks take the inputs in opposite order, so neither half's input sits nearer the
+output. Each reset is a NAND of both and the half's enable (ARM or ENS), so both resets follow both
+through the same gate. The reset has no added delay element. The inverters, NAND and reset gate
+plus the half's own clearing give a 138 to 260 ps overlap (pdcp bench), and no dead zone shows at
+any corner. The reset gates do not look at upqn and dnqn directly, for the reason given in the note
+"Detector gain of 1.6 from the reset gate's kick".
 
-UP and DN are taken from Q_N so that the true and complement paths have equal depth. Q_N goes
-through an always-on pass gate (NMOS 0.42u, PMOS 1.12u) and an inv_2 to give UP, and through an
-inv_1 and an inv_2 to give UPB. The pass gate has about the delay of the inv_1, so the pairs cross
-within about 2 ps. DN and DNB are built the same way.
+UP and DN are taken from the sampling nodes, which are low while a half is set, so that the true
+and complement paths have equal depth. upqn goes through an always-on pass gate (NMOS 0.40u,
+PMOS 1.04u) and an inv_2 to give UP, and through an inv_1 and an inv_2 to give UPB. The pass gate
+has about the delay of the inv_1, so the pairs cross within 3.3 ps at every corner. DN and DNB are built the
+same way.
 
 ## LONG and SHORT
 
@@ -54,64 +85,98 @@ centres SHORT between 0.84 T and 0.91 T.
 
 ## Input matching
 
-REF drives the REF flop, a dummy flop clock (the partner of ARM on FB), a dummy latch gate (the
-partner of the ENS latch) and the flag clock buf_1. FB drives the FB flop, ARM, the ENS latch and a
-dummy buf_1. The buffer input capacitance does not depend on its
-output load, so PH0 and FB see the same load. REF and FB also carry equal 2 fF wire loads, and the
-four pump lines 3 fF each.
+REF drives the REF half (one precharge PMOS and one clock NMOS), a dummy flop clock (the partner
+of ARM on FB), a dummy latch gate (the partner of the ENS latch) and the flag clock buf_1. FB
+drives the FB half, ARM, the ENS latch and a dummy buf_1. The buffer input capacitance does not
+depend on its output load, so PH0 and FB see the same load. REF and FB also carry equal 2 fF wire
+loads, and the four pump lines 3 fF each.
 
 ## Results
 
-All figures are from the schematic in scratch benches at 600 MHz unless noted. REF and FB come from
-50 ohm sources with 50 ps edges through sg13g2_buf_8 stand-ins for pbuf, each loaded with 200 fF.
-TAP9 is a 250 ps ramp through 1 kohm, and each pump line carries 5 fF.
+The start-up, flags, start, pdcp and model benches give the rows, and their figures are in the
+notes on those benches. The detector's own figures below come from a scratch bench
+(/work/runs/detector_scratch/lin3.py, schematic netlist of the cell, nominal devices): PH0 and
+FB from 470 ps ramps through 100 ohm into their pbufs (200 fF on PH0, the MIM dummy on FB),
+the pump in band 00 (band 01 at ff_cold) with VCP held at the lock level by a source, 600 MHz,
+and FB skewed from -60 to +60 ps, one cycle a skew after five warm-up cycles. The same bench
+was run on the kit-flop cell for comparison.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| reset pulse, UP width at zero skew | 368 ps | 516 ps | 266 ps |
-| UP - DN against skew, -40 to +40 ps: slope | 1.017 | 1.040 | 1.015 |
-| UP - DN at zero skew | -0.03 ps | 0.03 ps | -0.01 ps |
-| worst residual from the linear fit | 0.15 ps | 0.11 ps | 0.15 ps |
-| PH0 against FB at the buffer outputs | 0.00 ps | 0.00 ps | 0.00 ps |
-| UP/UPB skew, UP rising / falling | 1.6 / 0.6 ps | 0.2 / 2.1 ps | 1.1 / 1.7 ps |
-| DN/DNB skew, DN rising / falling | 1.5 / 0.7 ps | 0.2 / 1.5 ps | 1.2 / 1.8 ps |
-| supply power near lock | 0.336 mW | 0.294 mW | 0.382 mW |
-| blind time (shortest tau still caught) | 781 ps | 1100 ps | 569 ps |
-| ARM latency (least FB to REF gap used) | 406 ps | 581 ps | 296 ps |
-
-With cells/pbuf in place of the buf_8 stand-ins (tt only), the reset pulse was again 368 ps, the
-worst residual 0.04 ps, PH0 against FB 0.00 ps, the blind time 769 ps and the ARM latency 400 ps,
-and the flags were correct at 0.85 T, 1.0 T and 1.2 T.
-
-First comparison after EN, with tau = 1.0 ns (T - tau = 666.7 ps at the pins): at tt DN is
-1039.7 ps and UP 359.7 ps wide, so DN - UP is 679.9 ps. At ff_cold DN - UP is 677.7 ps. The extra
-13 ps appears because the FB flop is reset while FB is low and the REF flop while REF is high, and
-the kit flop's reset-to-Q depends on its clock level. At lock both clocks are high at the reset, so
-this does not reach the static phase error. Neither UP nor DN pulsed before the first FB edge after
-EN at any corner.
-
-Flag thresholds, found by bisection on the line delay D with PH7 at 7D/8 and tap 9 at 9D/8 (step
-0.003 T). The flags are correct at 0.85 T, 1.0 T and 1.2 T at both frequencies and all three corners.
-
-| corner | LONG at 600 MHz | LONG at 300 MHz | SHORT at 600 MHz | SHORT at 300 MHz |
+| figure | tt | ss_hot | ff_cold | kit-flop cell (tt / ss_hot / ff_cold) |
 |---|---|---|---|---|
-| tt | 1.128 T | 1.138 T | 0.870 T | 0.879 T |
-| ss_hot | 1.119 T | 1.131 T | 0.862 T | 0.873 T |
-| ff_cold | 1.131 T | 1.138 T | 0.873 T | 0.882 T |
+| reset overlap, UP width at zero skew | 194 ps | 273 ps | 139 ps | 370 / 524 / 268 ps |
+| UP - DN against skew, -40 to +40 ps: slope | 1.082 | 1.078 | 1.063 | 1.022 / 1.017 / 0.983 |
+| worst residual from that fit | 0.63 ps | 0.31 ps | 0.59 ps | 0.47 / 0.30 / 0.93 ps |
+| charge per cycle against skew: slope | 0.0561 fC/ps | 0.0601 fC/ps | 0.0476 fC/ps | 0.0539 / 0.0564 / 0.0452 fC/ps |
+| worst residual from that fit, in skew | 1.5 ps | 1.5 ps | 1.9 ps | 1.9 / 1.5 / 1.6 ps |
+| UPB and DNB against UP and DN | -1.9 to 1.5 ps | -1.6 to 3.3 ps | 0.3 to 3.0 ps | 0.5 to 5.1 ps |
+| scpd supply power, PH7 high, TAP9 low | 0.247 mW | 0.218 mW | 0.282 mW | 0.302 / 0.267 / 0.343 mW |
 
-LONG is set above the listed line delay and SHORT below it. Every threshold lies between the
-clear and set points of +-0.7 T/8 and +-1.3 T/8.
+UP - DN at zero skew was 0.56, 4.98 and -1.97 ps (5.24 ps at ss_hot with the kit-flop cell too, so
+that part belongs to the bench's buffers). The charge is a straight line through zero with no dead
+zone at any corner. Its slope is 4 to 7 % steeper than with the kit flops, as UP - DN grows 6 to
+8 % faster than the skew. We did not take this apart. A small remainder of the reset kick of the
+first attempt below is the likely cause.
+
+The blind time from the start-up bench's trials (half-period pulses at 300 MHz) is 525, 710 and
+388 ps at tt, ss_hot and ff_cold, against 825, 1137 and 620 ps with the kit flops
+(/work/runs/detector_final_startup_C). The model bench's trials (0.35 ns pulses, 50 ps steps)
+give 477, 680 and 369 ps, its reset overlap is 197, 276 and 145 ps and its ARM latency 332, 520
+and 276 ps (/work/runs/detector_final_model_C). The flags bench
+(/work/runs/detector_final_flags_C) gives the same LONG and SHORT thresholds as with the kit
+flops (LONG 1.144 T everywhere, SHORT 0.856, 0.856 and 0.881 T at tt, ss_hot and ff_cold), and
+the start bench at tt (/work/runs/detector_final_start_tt, 211 CPU seconds) had no bad start
+of 167.
+
+The pdcp bench with nominal devices (/work/runs/detector_final_pdcp_C) gives a static phase
+error of 0.3, 9.2 and 10.5 ps at the window bottom, the lock point and the top at tt, -15.4, 2.1
+and 2.5 ps at ss_hot and 2.2, 11.0 and 4.8 ps at ff_cold, with 189, 260 and 138 ps of reset
+overlap. The kit flops gave -7.1, 8.5 and 11.8 ps, -21.0, 6.1 and 6.8 ps and -2.1, 10.3 and
+6.9 ps on the same make-before-break pump. The worst point is better by 1.3 ps at tt and
+5.6 ps at ss_hot and worse by 0.7 ps at ff_cold. With 20 mismatch samples at tt
+(/work/runs/detector_final_pdcp20_tt) the mean and 3 sigma are -45.3 / +52.8 ps (mean 3.7 ps,
+sigma 16.3 ps) against -72.1 / +85.3 ps (sigma 26.2 ps) with the kit flops, so the row
+static_phase_error is still missed at tt, by 5 to 13 ps instead of 32 to 45 ps. The detector
+path term alone has a sigma of 5.4 ps over the three bias points.
+
+The model bench (/work/runs/detector_final_model_C) still meets lock_time (26, 25 and 28
+cycles), loop_bandwidth and out_of_range at the three corners, and harmonic_lock at tt and
+ff_cold. At ss_hot harmonic_lock counts 24 runs where the kit flops gave 8, for the reason in the
+note "More harmonic runs at ss_hot with the faster detector". The transistor loop at tt
+(/work/runs/detector_loop_tt, 1265 CPU seconds) locks in band 00 with a static phase error of
+1.3 ps, model_agreement 4.5 %, 23 cycles to lock and 5.59 mW.
 
 ## Start-up limits
 
-After the first comparison the FB flop is still set, then in reset, until the blind time after the
+After the first comparison the FB half stays set, then in reset, until the blind time after the
 REF edge has passed. The next FB edge comes tau after that REF edge and is lost if tau is shorter.
 The detector then pairs each REF edge with the FB edge that follows it, and UP leads by tau every
-cycle. At tt with tau = 0.7 ns the net UP width was 714 ps in every later cycle, which drives the line
-toward minimum delay, where it stays. The line's minimum delay from PH0 to FB at the scpd pins must
-therefore exceed the blind time (781 ps at tt, 1100 ps at ss_hot, 569 ps at ff_cold).
+cycle, which drives the line to minimum delay. The line's minimum delay from PH0 to FB at the scpd
+pins must therefore exceed the blind time, and the start-up bench checks it in every band
+(start_margin).
 
-At the other end, when T - tau is shorter than the ARM latency, the first REF edge is missed and the
-first comparison runs to the REF edge after it, so DN is 2T - tau wide (2209.9 ps at ss_hot with
-tau = 1.15 ns). The later comparisons are normal. At ss_hot and 600 MHz the two limits leave no
-clean window: tau must be at least 1100 ps, and then the first DN is one period too long.
+A line that starts over one period has the opposite need. Its FB edge comes tau - T after a REF
+edge, and the kit flops' long blind time used to lose that edge and turn the pairing around.
+The new detector catches it at ss_hot for band 01 at 600 MHz and band 10 at 375 MHz, and the
+model settles those runs at 2T. The note "More harmonic runs at ss_hot with the faster detector"
+has the figures.
+
+## Attempts
+
+The kit flops' blind time was the reason for the start_margin miss at ff_cold (note "Start-up
+bench on the latched start control"). These detector designs were tried, with scratch figures
+from /work/runs/detector_scratch at tt unless noted.
+
+1. Detector halves as above, with each reset from an OAI21 on upqn and dnqn directly. Blind time
+   400 ps, overlap 167 ps, but UP - DN grew 1.65 ps per ps of skew near zero. Dropped, see the
+   note "Detector gain of 1.6 from the reset gate's kick".
+2. The same with the OAI21's PMOS 0.4 to 1.2 um long, to lengthen the overlap. The slope came down
+   to 1.06 to 1.18, but the overlap went to 393 to 1168 ps, which gives the blind time back.
+   Dropped.
+3. A NAND of upn and dnn (the output inverters) and two NAND reset gates. Slope 1.057, overlap
+   265 ps, but blind time 601 ps and UPB 11 to 14 ps late. Dropped, see the note "Slow reset when
+   the output inverters also drive the reset".
+4. Separate reset inverters and the sizes in the table above, first with 0.36 / 0.96 um pass
+   gates. The start-up bench gave start_margin 425, 797 and 281 ps
+   (/work/runs/detector_startup_new_C), but UPB led UP by up to 7.4 ps at ss_hot, so the pass
+   gates went to 0.40 / 1.04 um. start_margin is then 426, 797 and 255 ps
+   (/work/runs/detector_final_startup_C). Kept.

@@ -23,7 +23,8 @@ The same deck also holds two pumps at each point with VCP held by a source, one 
 both on and one with DN alone, which give the DC source minus sink current and the sink current.
 
 The detector starts armed. An .ic holds the storage nodes of scpd's ARM flop and start latch high
-at the operating point with EN high, as they are in lock, and those of the UP and DN flops low.
+at the operating point with EN high, as they are in lock, and the sampling nodes of the UP and DN
+halves high, so that both start clear.
 The bench fails if ARM ever drops or if UP or DN is set at the start. FB is then skewed by -50,
 -20 and -80 ps against PH0, one cycle each, and the last two cycles are measured. The tap sources
 have 470 ps edges (about 280 ps from 20 to 80%, as in the line).
