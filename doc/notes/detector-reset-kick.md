@@ -24,7 +24,7 @@ but only with a reset overlap of 390 to 1170 ps, which gives the blind time back
 
 The reset gates now see each half through an inverter of its own (upset, dnset), apart from the
 output stage, and a NAND with split stacks feeds two NAND reset gates. Each reset goes through
-three stages instead of one, and the slope is 1.05 to 1.08 at the three corners.
+three stages instead of one, and the slope is 1.06 to 1.08 at the three corners.
 
 Figures are from scratch benches in /work/runs/detector_scratch (lin2.py and blind.py there,
 schematic-level SPICE of the cell, nominal devices).

@@ -18,8 +18,8 @@ UP and DN paths carried only matched dummies.
 Each half has a separate reset inverter (1.2 um / 0.6 um) on its sampling node, the NAND
 and reset gates are larger (1.0 um PMOS, 0.8 um NMOS stacks, 1.2 um reset gates), and the
 pull-up of the sampling node is 2.0 um. The blind time fell to 525 ps at tt in the same
-scratch trials. The pass gates went from 0.42 / 1.12 um to 0.36 / 0.96 um, which brought UPB
-and DNB back to within about 1 ps of UP and DN at tt.
+scratch trials. The pass gates went from 0.42 / 1.12 um to 0.40 / 1.04 um, which puts UPB and
+DNB within -1.9 to +3.3 ps of UP and DN at the three corners.
 
 Figures are from scratch benches in /work/runs/detector_scratch, schematic-level SPICE of the
 cell, nominal devices.

@@ -132,11 +132,20 @@ error of 0.3, 9.2 and 10.5 ps at the window bottom, the lock point and the top a
 and 2.5 ps at ss_hot and 2.2, 11.0 and 4.8 ps at ff_cold, with 189, 260 and 138 ps of reset
 overlap. The kit flops gave -7.1, 8.5 and 11.8 ps, -21.0, 6.1 and 6.8 ps and -2.1, 10.3 and
 6.9 ps on the same make-before-break pump. The worst point is better by 1.3 ps at tt and
-5.6 ps at ss_hot and worse by 0.7 ps at ff_cold. With 20 mismatch samples at tt
-(/work/runs/detector_final_pdcp20_tt) the mean and 3 sigma are -45.3 / +52.8 ps (mean 3.7 ps,
-sigma 16.3 ps) against -72.1 / +85.3 ps (sigma 26.2 ps) with the kit flops, so the row
-static_phase_error is still missed at tt, by 5 to 13 ps instead of 32 to 45 ps. The detector
-path term alone has a sigma of 5.4 ps over the three bias points.
+5.6 ps at ss_hot and worse by 0.7 ps at ff_cold. With 20 mismatch samples a corner
+(/work/runs/detector_final_pdcp20_C) the row static_phase_error gives:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| mean - 3 sigma / mean + 3 sigma | -45.3 / +52.8 ps | -77.9 / +37.3 ps | -7.2 / +32.3 ps |
+| mean, sigma | 3.7, 16.3 ps | -20.3, 19.2 ps | 12.5, 6.6 ps |
+| sigma of the detector path term | 5.4 ps | 7.5 ps | 3.8 ps |
+| kit flops, mean - 3 sigma / mean + 3 sigma | -72.1 / +85.3 ps | -119.7 / +99.5 ps | -35.6 / +57.6 ps |
+| kit flops, mean, sigma | 6.6, 26.2 ps | -10.1, 36.5 ps | 11.0, 15.5 ps |
+
+The sigma falls by a third to a half at every corner, and the row is now met at ff_cold. It is
+still missed at tt (by 5 to 13 ps) and at ss_hot, where the mean moved from -10.1 to -20.3 ps.
+The path term's sigma is taken over the three bias points of every sample.
 
 The model bench (/work/runs/detector_final_model_C) still meets lock_time (26, 25 and 28
 cycles), loop_bandwidth and out_of_range at the three corners, and harmonic_lock at tt and
