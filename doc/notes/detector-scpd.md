@@ -152,7 +152,9 @@ cycles), loop_bandwidth and out_of_range at the three corners, and harmonic_lock
 ff_cold. At ss_hot harmonic_lock counts 24 runs where the kit flops gave 8, for the reason in the
 note "More harmonic runs at ss_hot with the faster detector". The transistor loop at tt
 (/work/runs/detector_loop_tt, 1265 CPU seconds) locks in band 00 with a static phase error of
-1.3 ps, model_agreement 4.5 %, 23 cycles to lock and 5.59 mW.
+1.3 ps, model_agreement 4.5 %, 23 cycles to lock and 5.59 mW. At ss_hot (/work/runs/detector_loop_ss_hot,
+1069 CPU seconds) it locks in band 00 with -2.5 ps, model_agreement 14.5 %, 18 cycles to lock
+and 4.98 mW.
 
 ## Start-up limits
 
