@@ -154,7 +154,8 @@ note "More harmonic runs at ss_hot with the faster detector". The transistor loo
 (/work/runs/detector_loop_tt, 1265 CPU seconds) locks in band 00 with a static phase error of
 1.3 ps, model_agreement 4.5 %, 23 cycles to lock and 5.59 mW. At ss_hot (/work/runs/detector_loop_ss_hot,
 1069 CPU seconds) it locks in band 00 with -2.5 ps, model_agreement 14.5 %, 18 cycles to lock
-and 4.98 mW.
+and 4.98 mW. At ff_cold (/work/runs/detector_loop_ff_cold, 1607 CPU seconds) it
+locks in band 01 with 4.4 ps, model_agreement 1.8 %, 29 cycles to lock and 7.60 mW.
 
 ## Start-up limits
 
