@@ -7,8 +7,10 @@ E {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VCP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VCTRL}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=PRE}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -400 -210 0 0 {name=p6 lab=B0}
+C {ipin.sym} -400 -180 0 0 {name=p7 lab=B1}
+C {iopin.sym} -400 -150 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -400 -120 0 0 {name=p5 lab=VSS}
 T {loop filter} 0 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1
 model=cap_cmim
@@ -40,11 +42,11 @@ spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 1 {name=l10 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 800 -270 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {C2 13u square, about 0.25 pF} 840 -310 0 0 0.25 0.25 {}
-T {precharge} 0 -120 0 0 0.4 0.4 {}
+T {precharge} 0 -220 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 0 0 0 {name=l12 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 40 0 0 1 {name=l13 sig_type=std_logic lab=preb}
-T {drives 56u of switch gates} 0 40 0 0 0.25 0.25 {}
+T {drives the 40u ladder switch} 0 40 0 0 0.25 0.25 {}
 T {copy of vwin's ladder at 40 times its current, tapped 8 to 15 mV above its VHI reference} 0 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPS
 l=0.13u
@@ -59,18 +61,30 @@ C {lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 420 30 0 1 {name=l16 sig_type=std_logic lab=prefeed}
 C {lab_pin.sym} 420 0 0 1 {name=l17 sig_type=std_logic lab=VDD}
 T {ladder off once released; its drop is taken into the tap} 460 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RU
+C {sg13g2_pr/rppd.sym} 600 -100 0 0 {name=RU
 w=20u
-l=91u
+l=79u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 600 -30 0 1 {name=l18 sig_type=std_logic lab=prefeed}
+C {lab_pin.sym} 600 -130 0 1 {name=l18 sig_type=std_logic lab=prefeed}
+C {lab_pin.sym} 600 -70 0 1 {name=l54 sig_type=std_logic lab=vpre11}
+T {Rtop at 40 times the width, 6u moved below the tap, split at the band 11 tap} 640 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RT
+w=20u
+l=12u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 -30 0 1 {name=l55 sig_type=std_logic lab=vpre11}
 C {lab_pin.sym} 600 30 0 1 {name=l19 sig_type=std_logic lab=vpre}
-T {Rtop at 40 times the width, 6u moved below the tap} 640 -10 0 0 0.25 0.25 {}
+T {band 11 tap about 60 to 70 mV above vpre} 640 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD
 w=20u
 l=88u
@@ -105,7 +119,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 420 170 0 1 {name=l24 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 380 200 0 0 {name=l25 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 380 200 0 0 {name=l25 sig_type=std_logic lab=low}
 C {lab_pin.sym} 420 230 0 1 {name=l26 sig_type=std_logic lab=vpre}
 C {lab_pin.sym} 420 200 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP1
@@ -117,7 +131,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 620 170 0 1 {name=l28 sig_type=std_logic lab=vpre}
-C {lab_pin.sym} 580 200 0 0 {name=l29 sig_type=std_logic lab=preb}
+C {lab_pin.sym} 580 200 0 0 {name=l29 sig_type=std_logic lab=lowb}
 C {lab_pin.sym} 620 230 0 1 {name=l30 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 620 200 0 1 {name=l31 sig_type=std_logic lab=VDD}
 T {gate to C1 only: VCTRL follows through R2 and C2 sees no switch charge} 460 140 0 0 0.25 0.25 {}
@@ -130,3 +144,52 @@ C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=CW2 model=cparasitic C=10f spice
 C {lab_pin.sym} 1500 -330 0 1 {name=l52 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 1500 -270 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {line entry} 1540 -310 0 0 0.25 0.25 {}
+T {band 11 switch and band decode} 0 340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 440 0 0 {name=MN2
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 410 0 1 {name=l56 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 380 440 0 0 {name=l57 sig_type=std_logic lab=high}
+C {lab_pin.sym} 420 470 0 1 {name=l58 sig_type=std_logic lab=vpre11}
+C {lab_pin.sym} 420 440 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 440 0 0 {name=MP2
+l=0.13u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 410 0 1 {name=l60 sig_type=std_logic lab=vpre11}
+C {lab_pin.sym} 580 440 0 0 {name=l61 sig_type=std_logic lab=highb}
+C {lab_pin.sym} 620 470 0 1 {name=l62 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 620 440 0 1 {name=l63 sig_type=std_logic lab=VDD}
+T {same gate as MN1 and MP1} 460 380 0 0 0.25 0.25 {}
+T {Band 11 starts from the higher tap. From vpre its line at 300 MHz and ss_hot would start over one period plus the detector's blind time and settle at 2T.} 0 520 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 660 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -60 640 0 0 {name=l64 sig_type=std_logic lab=B0}
+C {lab_pin.sym} -60 680 0 0 {name=l65 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 60 660 0 1 {name=l66 sig_type=std_logic lab=notb11}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 660 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 160 660 0 0 {name=l67 sig_type=std_logic lab=notb11}
+C {lab_pin.sym} 240 660 0 1 {name=l68 sig_type=std_logic lab=b11}
+T {smallest cells: the gates settle in well under a CK4 cycle of PRE} 300 640 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 800 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -60 780 0 0 {name=l69 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} -60 820 0 0 {name=l70 sig_type=std_logic lab=notb11}
+C {lab_pin.sym} 60 800 0 1 {name=l71 sig_type=std_logic lab=lowb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 800 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 160 800 0 0 {name=l72 sig_type=std_logic lab=lowb}
+C {lab_pin.sym} 240 800 0 1 {name=l73 sig_type=std_logic lab=low}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 400 800 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 340 780 0 0 {name=l74 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 340 820 0 0 {name=l75 sig_type=std_logic lab=b11}
+C {lab_pin.sym} 460 800 0 1 {name=l76 sig_type=std_logic lab=highb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 800 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 560 800 0 0 {name=l77 sig_type=std_logic lab=highb}
+C {lab_pin.sym} 640 800 0 1 {name=l78 sig_type=std_logic lab=high}

@@ -37,7 +37,8 @@ module hundel_model (
   real bias_pole [MAX_POINTS];
   real stray_charge [4];
   real vdd, c1, c2, r2;
-  real pre_level, pre_tau;
+  real pre_level [4];
+  real pre_tau [4];
   real vlo_trip, vhi_trip, vwin_delay;
   real input_delay, buffer_delay, div4_delay;
   real detector_clock, detector_overlap, detector_blind, detector_arm;
@@ -113,8 +114,12 @@ module hundel_model (
     c1 = parameter_value("c1_pf");
     c2 = parameter_value("c2_pf");
     r2 = parameter_value("r2_ohm");
-    pre_level = parameter_value("pre_level_v");
-    pre_tau = 1e3 * parameter_value("pre_tau_ns");
+    for (int b = 0; b < 4; b++) begin
+      pre_level[b] = parameter_value($sformatf("pre_level_v_b%0d", b));
+      pre_tau[b] = 1e3 * parameter_value($sformatf("pre_tau_ns_b%0d", b));
+      if (pre_tau[b] <= 0)
+        $fatal(1, "hundel_model: pre_tau_ns_b%0d in %s must be positive", b, params_path);
+    end
     vlo_trip = parameter_value("vlo_trip_v");
     vhi_trip = parameter_value("vhi_trip_v");
     vwin_delay = parameter_value("vwin_delay_ps");
@@ -129,7 +134,7 @@ module hundel_model (
     short_setup = parameter_value("short_setup_ps");
     void'(parameter_value("fmin_mhz"));
     void'(parameter_value("fmax_mhz"));
-    if (c1 <= 0 || c2 <= 0 || r2 <= 0 || pre_tau <= 0)
+    if (c1 <= 0 || c2 <= 0 || r2 <= 0)
       $fatal(1, "hundel_model: filter values in %s must be positive", params_path);
 
     // a testbench can start the filter anywhere, for example at a locked state
@@ -270,8 +275,8 @@ module hundel_model (
       vcp = vcp + (pump_current - r2_current) * interval / c1;
       vctrl = vctrl + r2_current * interval / c2;
       if (held_pre) begin
-        vcp = vcp + (pre_level - vcp) * interval / pre_tau;
-        vctrl = vctrl + (pre_level - vctrl) * interval / pre_tau;
+        vcp = vcp + (pre_level[band] - vcp) * interval / pre_tau[band];
+        vctrl = vctrl + (pre_level[band] - vctrl) * interval / pre_tau[band];
       end
       if (vcp < 0.0) vcp = 0.0;
       if (vcp > vdd) vcp = vdd;

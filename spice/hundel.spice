@@ -26,7 +26,7 @@ xctap9 tap9 VSS cap_cmim w=11.5u l=11.5u m=1
 * TAP9 takes the unbuffered tap 9: scpd's inverter pair stands in for the phase buffer
 xpd PH0 fb PH7 t9 EN up upb dn dnb LONG SHORT VDD VSS scpd
 xcp up upb dn dnb B0 B1 ib vcp VDD VSS cp
-xlf vcp vctrl PRE VDD VSS lf
+xlf vcp vctrl PRE B0 B1 VDD VSS lf
 xbias vctrl vbn vbp ib VDD VSS rbias
 xwin vctrl CK4 VLO VHI VDD VSS vwin
 

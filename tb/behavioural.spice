@@ -147,15 +147,19 @@ Bsink VCP VSS I = V(icp)*0.5*(1+tanh(V(DN,DNB)/0.1))*tanh(V(VCP,VSS)/0.1)
 .ends cp
 
 * C1 + C2 = 2 pF, R2 C2 pole near 200 MHz
-* PRE pulls both nodes to the precharge level, 0.75 V, a little above the window's top
-.subckt lf VCP VCTRL PRE VDD VSS
-.param vpre=0.75
+* PRE pulls both nodes to 0.75 V, a little above the window's top, and to 70 mV more in band 11
+.subckt lf VCP VCTRL PRE B0 B1 VDD VSS
+.param vpre=0.75 vpre11=0.82
 C1 VCP VSS 1.5p
 R2 VCP VCTRL 2k
 C2 VCTRL VSS 0.5p
 Cpre PRE VSS 2f
-Bpre1 VSS VCP I = 0.5*(1+tanh((V(PRE,VSS)-0.5*V(VDD,VSS))/0.05))*(vpre-V(VCP,VSS))/1k
-Bpre2 VSS VCTRL I = 0.5*(1+tanh((V(PRE,VSS)-0.5*V(VDD,VSS))/0.05))*(vpre-V(VCTRL,VSS))/1k
+Bb11 b11 VSS V = 0.5*(1+tanh((V(B0,VSS)-0.5*V(VDD,VSS))/0.05))*0.5*(1+tanh((V(B1,VSS)-0.5*V(VDD,VSS))/0.05))
+Rb11 b11 VSS 1meg
+Blevel level VSS V = vpre+V(b11)*(vpre11-vpre)
+Rlevel level VSS 1meg
+Bpre1 VSS VCP I = 0.5*(1+tanh((V(PRE,VSS)-0.5*V(VDD,VSS))/0.05))*(V(level)-V(VCP,VSS))/1k
+Bpre2 VSS VCTRL I = 0.5*(1+tanh((V(PRE,VSS)-0.5*V(VDD,VSS))/0.05))*(V(level)-V(VCTRL,VSS))/1k
 .ends lf
 
 * VBN copies VCTRL and VBP mirrors it from VDD. IB sinks one cell current, 50 uA at

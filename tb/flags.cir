@@ -24,7 +24,7 @@ xctap9 tap9 0 cap_cmim w=11.5u l=11.5u m=1
 * detector with EN high, loaded by an unbiased pump and the filter
 xpd ref fb ph7 t9 vdd up upb dn dnb long short vdd 0 scpd
 xcp up upb dn dnb 0 0 vdd vcp vdd 0 cp
-xlf vcp vctrl vdd vdd 0 lf
+xlf vcp vctrl vdd 0 0 vdd 0 lf
 
 .option method=trap
 .control

@@ -46,7 +46,7 @@ vmeter pump vcp 0
 
 * filter and bias, with the IP's wire loads
 vpre pre 0 pwl(@PRE@)
-xlf vcp vctrl pre vdd 0 lf
+xlf vcp vctrl pre b0 b1 vdd 0 lf
 xbias vctrl vbn vbp ib vdd 0 rbias
 xwvctrl vctrl 0 cparasitic C=15f
 xwvbn vbn 0 cparasitic C=30f

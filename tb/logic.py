@@ -18,7 +18,8 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 TOP = "logic_tb"
 WORKERS = 2
 RTL_BLOCKS = ("hundel_ctrl", "hundel_sync", "hundel_reset_sync", "hundel_tap_code")
-NEEDED = ("line_points", "vlo_trip_v", "vhi_trip_v", "pre_level_v", "pre_tau_ns", "fmin_mhz", "fmax_mhz")
+PRECHARGE = tuple(f"pre_{kind}_b{band}" for band in range(4) for kind in ("level_v", "tau_ns"))
+NEEDED = ("line_points", "vlo_trip_v", "vhi_trip_v", *PRECHARGE, "fmin_mhz", "fmax_mhz")
 START_MHZ = (300.0, 450.0, 600.0)
 BAND_FACTORS = (1.02, 1.07, 1.13)
 OUTSIDE_MHZ = (250.0, 700.0)
@@ -150,7 +151,8 @@ def run_case(binary, folder, corner, params_path, params, case):
     arguments = [str(binary), f"+params={params_path}", f"+name={name}", f"+kind={kind}",
                  f"+f1={f1:.4f}", f"+f2={f2:.4f}", f"+band={band}",
                  f"+harmonic_vctrl_v={(params['vlo_trip_v'] + params['vhi_trip_v']) / 2.0}",
-                 f"+pre_tau_ns={params['pre_tau_ns']}", f"+pre_level_v={params['pre_level_v']}",
+                 f"+pre_tau_ns={max(params[f'pre_tau_ns_b{b}'] for b in range(4))}",
+                 *(f"+pre_level_v_b{b}={params[f'pre_level_v_b{b}']}" for b in range(4)),
                  f"+vlo_trip_v={params['vlo_trip_v']}", f"+vhi_trip_v={params['vhi_trip_v']}"]
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr

@@ -36,7 +36,8 @@ module logic_tb;
   real   f1_mhz = 0.0, f2_mhz = 0.0;
   int    forced_band = 0;
   real   harmonic_vctrl_v = 0.0;
-  real   pre_tau_ns = 0.0, pre_level_v = 0.0, vlo_trip_v = 0.0, vhi_trip_v = 0.0;
+  real   pre_tau_ns = 0.0, vlo_trip_v = 0.0, vhi_trip_v = 0.0;
+  real   pre_level_v [4];
 
   // reference
   real period_ps = 0.0;
@@ -102,8 +103,9 @@ module logic_tb;
       if ($realtime - pre_rise < 4.0e3 * pre_tau_ns)
         miss($sformatf("PRE held %0.1f ns, under four time constants (%0.1f ns)",
                        ($realtime - pre_rise) / 1e3, 4.0 * pre_tau_ns));
-      if (model.vctrl - pre_level_v > PRE_SETTLED_V || pre_level_v - model.vctrl > PRE_SETTLED_V)
-        miss($sformatf("VCTRL %0.3f V at release, precharge level %0.3f V", model.vctrl, pre_level_v));
+      if (model.vctrl - pre_level_v[band] > PRE_SETTLED_V || pre_level_v[band] - model.vctrl > PRE_SETTLED_V)
+        miss($sformatf("VCTRL %0.3f V at release in band %0d, precharge level %0.3f V",
+                       model.vctrl, band, pre_level_v[band]));
     end
   end
 
@@ -338,9 +340,11 @@ module logic_tb;
     void'($value$plusargs("f2=%f", f2_mhz));
     void'($value$plusargs("band=%d", forced_band));
     void'($value$plusargs("harmonic_vctrl_v=%f", harmonic_vctrl_v));
-    if (!$value$plusargs("pre_tau_ns=%f", pre_tau_ns) || !$value$plusargs("pre_level_v=%f", pre_level_v)
+    if (!$value$plusargs("pre_tau_ns=%f", pre_tau_ns)
+        || !$value$plusargs("pre_level_v_b0=%f", pre_level_v[0]) || !$value$plusargs("pre_level_v_b1=%f", pre_level_v[1])
+        || !$value$plusargs("pre_level_v_b2=%f", pre_level_v[2]) || !$value$plusargs("pre_level_v_b3=%f", pre_level_v[3])
         || !$value$plusargs("vlo_trip_v=%f", vlo_trip_v) || !$value$plusargs("vhi_trip_v=%f", vhi_trip_v))
-      $fatal(1, "logic_tb: pre_tau_ns, pre_level_v, vlo_trip_v and vhi_trip_v are needed");
+      $fatal(1, "logic_tb: pre_tau_ns, pre_level_v_b0 to b3, vlo_trip_v and vhi_trip_v are needed");
     if (f1_mhz <= 0.0) $fatal(1, "logic_tb: no +f1= given");
 
     case (kind)

@@ -475,9 +475,13 @@ def measure_filter(env, vlo_trip, vhi_trip):
     runs = []
     for k, vctrl in enumerate(points):
         runs += [f"alter vbias dc = {vctrl:.4f}", "ac dec 40 1e6 1e10", f"wrdata response_{k}.txt v(vbp) v(vctrl) v(vcp)"]
+    precharges = []
+    for band in BANDS:
+        precharges += [f"alter vb0 dc = {vdd * (band & 1):.4g}", f"alter vb1 dc = {vdd * (band >> 1):.4g}",
+                       f"tran 50p {PRECHARGE_STOP:.6g}", f"wrdata precharge_b{band}.txt v(vctrl) v(vcp)"]
     start = vlo_trip - PRECHARGE_BELOW
     text = deck("filter", env, vmid=f"{0.5 * (vlo_trip + vhi_trip):.4f}", ac_runs="\n".join(runs),
-                pre_step="50p", pre_stop=f"{PRECHARGE_STOP:.6g}", vstart=f"{start:.4f}")
+                pre_runs="\n".join(precharges), vstart=f"{start:.4f}")
     folder = env["dir"] / "filter"
     _, seconds = bench.run_ngspice(text, folder, "model_filter")
 
@@ -489,11 +493,15 @@ def measure_filter(env, vlo_trip, vhi_trip):
         if k == len(points) // 2:
             nearest = int(np.argmin(np.abs(np.log(frequency / FILTER_FREQUENCY))))
             c1, c2, r2 = filter_fit(table["v(vcp)"][nearest], vctrl[nearest], frequency[nearest])
-    table = read_table(folder / "precharge.txt")
-    after = column(table, "time") >= PRECHARGE_START
-    level, tau = precharge_fit(column(table, "time")[after], column(table, "v(vctrl)")[after])
+    levels, constants = [], []
+    for band in BANDS:
+        table = read_table(folder / f"precharge_b{band}.txt")
+        after = column(table, "time") >= PRECHARGE_START
+        level, tau = precharge_fit(column(table, "time")[after], column(table, "v(vctrl)")[after])
+        levels.append(level)
+        constants.append(tau)
     return dict(c1=c1, c2=c2, r2=r2, bias_vctrl=points, bias_pole=np.array(poles),
-                pre_level=level, pre_tau=tau), seconds
+                pre_level=levels, pre_tau=constants), seconds
 
 
 # parameter file
@@ -566,8 +574,10 @@ def model_parameters(env, trips, line, pump, detector, lf):
     for k, (vctrl, pole) in enumerate(zip(lf["bias_vctrl"], lf["bias_pole"])):
         values[f"bias_vctrl_v_{k:02d}"] = vctrl
         values[f"bias_pole_mhz_{k:02d}"] = 1e-6 * pole
+    for band in BANDS:
+        values[f"pre_level_v_b{band}"] = lf["pre_level"][band]
+        values[f"pre_tau_ns_b{band}"] = 1e9 * lf["pre_tau"][band]
     values.update(c1_pf=1e12 * lf["c1"], c2_pf=1e12 * lf["c2"], r2_ohm=lf["r2"],
-                  pre_level_v=lf["pre_level"], pre_tau_ns=1e9 * lf["pre_tau"],
                   vlo_trip_v=vlo_trip, vhi_trip_v=vhi_trip, vwin_delay_ps=300.0,
                   input_delay_ps=1e12 * entry, buffer_delay_ps=1e12 * buffer, div4_delay_ps=1e12 * divider)
     values.update(detector)
@@ -1028,7 +1038,8 @@ def main():
         params.write_text(parameter_text(values, source))
         if options.write_case:
             Path(options.write_case).write_text(parameter_text(values, source))
-    for name in ("fmin_mhz", "fmax_mhz", "c1_pf", "c2_pf", "r2_ohm", "pre_level_v", "pre_tau_ns",
+    precharge = [f"pre_{kind}_b{band}" for band in BANDS for kind in ("level_v", "tau_ns")]
+    for name in ("fmin_mhz", "fmax_mhz", "c1_pf", "c2_pf", "r2_ohm", *precharge,
                  "detector_overlap_ps", "detector_blind_ps", "detector_arm_ps", "long_setup_ps", "short_setup_ps"):
         bench.emit(name, values[name])
     if options.fit_only:

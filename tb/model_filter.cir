@@ -9,9 +9,11 @@ vdd vdd 0 @vdd@
 
 * filter, bias and line at rest; the 1 kH chokes set the operating point and are open at AC
 vpre pre 0 pwl(0 0 1n 0 1.05n @vdd@)
-xlf vcp vctrl pre vdd 0 lf
+vb0 b0 0 0
+vb1 b1 0 0
+xlf vcp vctrl pre b0 b1 vdd 0 lf
 xbias vctrl vbn vbp ib vdd 0 rbias
-xline 0 vdd vbn vbp 0 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vdd 0 dline
+xline 0 vdd vbn vbp b0 b1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vdd 0 dline
 xwvctrl vctrl 0 cparasitic C=15f
 xwvbn vbn 0 cparasitic C=30f
 xwvbp vbp 0 cparasitic C=30f
@@ -40,9 +42,8 @@ set wr_vecnames
 * filter and bias response at the bottom, middle and top of the window
 @ac_runs@
 
-* precharge from below the window, PRE rising at 1 ns
+* precharge from below the window in each band, PRE rising at 1 ns
 alter vbias dc = @vstart@
-tran @pre_step@ @pre_stop@
-wrdata precharge.txt v(vctrl) v(vcp)
+@pre_runs@
 .endc
 .end

@@ -13,7 +13,7 @@ xcfb fb vss cap_cmim w=11.5u l=11.5u m=1
 * PH7 high and TAP9 low, as in lock: LONG and SHORT are not read here
 xpd ref fb vdd vss en up upb dn dnb long short vdd vss scpd
 xcp up upb dn dnb b0 b1 ib pump vdd vss cp
-xlf vcp vctrl vss vdd vss lf
+xlf vcp vctrl vss b0 b1 vdd vss lf
 xbias vctrl vbn vbp ib vdd vss rbias
 xwvbn vbn vss cparasitic C=30f
 xwvbp vbp vss cparasitic C=30f

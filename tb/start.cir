@@ -34,7 +34,7 @@ vb0 b0 0 ${b0}
 vb1 b1 0 ${b1}
 vpre pre 0 {vdd}
 xcp up upb dn dnb b0 b1 vdd vcp vdd 0 cp
-xlf vcp vctrl pre vdd 0 lf
+xlf vcp vctrl pre b0 b1 vdd 0 lf
 
 .option method=trap
 .control

@@ -18,7 +18,7 @@ xpd ref fb 0 0 en up upb dn dnb long short vdd 0 scpd
 
 * the pump, filter and bias behind the detector, filter held at its precharge level
 xcp up upb dn dnb 0 0 ib vcp vdd 0 cp
-xlf vcp vctrl vdd vdd 0 lf
+xlf vcp vctrl vdd 0 0 vdd 0 lf
 xbias vctrl vbn vbp ib vdd 0 rbias
 
 .option method=trap

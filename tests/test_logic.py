@@ -25,8 +25,14 @@ line_delay_ps_b3_00 5000
 line_delay_ps_b3_01 2500
 vlo_trip_v 0.5
 vhi_trip_v 0.7
-pre_level_v 0.75
-pre_tau_ns 13
+pre_level_v_b0 0.75
+pre_level_v_b1 1.2
+pre_level_v_b2 1.2
+pre_level_v_b3 1.2
+pre_tau_ns_b0 13
+pre_tau_ns_b1 2
+pre_tau_ns_b2 2
+pre_tau_ns_b3 2
 fmin_mhz 228.6
 fmax_mhz 833.3
 """
@@ -84,8 +90,8 @@ def test_garbled_parameter_line_fails(tmp_path, text):
 
 def test_missing_parameter_fails(tmp_path):
     path = tmp_path / "params.txt"
-    path.write_text(PARAMS.replace("pre_tau_ns 13\n", ""))
-    with pytest.raises(ValueError, match="pre_tau_ns"):
+    path.write_text(PARAMS.replace("pre_tau_ns_b2 2\n", ""))
+    with pytest.raises(ValueError, match="pre_tau_ns_b2"):
         logic.read_params(path)
 
 

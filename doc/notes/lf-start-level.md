@@ -88,3 +88,6 @@ VCTRL the filter node holds about 3 pF, which fits these figures.
 
 PRE must be held for four time constants at the fastest CK4 (150 MHz, 6.67 ns a cycle), which
 is the `pre_hold_ck4` row above. The old replica needed about 13 ns a time constant.
+
+The same ladder now has a second tap for band 11, about 60 mV above this level
+(see "Precharge level by band").

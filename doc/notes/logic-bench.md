@@ -6,7 +6,7 @@ RTL once into the run folder, then runs one simulation for each case with the pa
 file of the corner (`+params=tests/cases/model_params_CORNER.txt`). The frequencies of the
 cases come from that file. The lowest frequency of band b is the line's delay at the
 bottom of the window (`vlo_trip_v`) read as one period, and `fmin_mhz`, `fmax_mhz` and
-`pre_tau_ns` are used as they stand.
+the longest of the `pre_tau_ns_bB` are used as they stand.
 
 ## Cases
 
@@ -34,8 +34,8 @@ a band 0 line that stays under 4T/7 and sets LONG with VLO.
 
 Each case is judged by the same monitors:
 
-- PRE is held at least four times `pre_tau_ns` and VCTRL is within 20 mV of `pre_level_v`
-  when PRE falls. The precharge count is set for CK4 at 150 MHz, so these two checks are
+- PRE is held at least four times the longest `pre_tau_ns_bB` and VCTRL is within 20 mV of
+  the band's `pre_level_v_bB` when PRE falls. The precharge count is set for CK4 at 150 MHz, so these two checks are
   not made when the reference is above 600 MHz, which happens only in out-of-range cases.
 - LOCK rises only after eight CK4 samples in a row with VLO, VHI, LONG and SHORT clear and a
   one-period tap code, taken from the model's outputs at each CK4 edge and two edges late.

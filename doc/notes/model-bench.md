@@ -15,7 +15,7 @@ step, so a pump pulse is integrated from its own edges and not from the step gri
 | rbias | one pole from VCTRL to the control that the cells see | `bias_pole_mhz_NN` at `bias_vctrl_v_NN` |
 | scpd | REF and FB flops with start control, reset overlap, blind time, LONG and SHORT flops | `detector_clock_ps`, `detector_overlap_ps`, `detector_blind_ps`, `detector_arm_ps`, `long_setup_ps`, `short_setup_ps` |
 | cp | source and sink current against VCP for each band, and stray charge at each reset | `pump_source_ua_bB_NN`, `pump_sink_ua_bB_NN` at `pump_vcp_v_NN`, `stray_charge_fc_bB` |
-| lf | C1, R2, C2, and PRE pulling both nodes to a level with a time constant | `c1_pf`, `r2_ohm`, `c2_pf`, `pre_level_v`, `pre_tau_ns` |
+| lf | C1, R2, C2, and PRE pulling both nodes to each band's level with its own time constant | `c1_pf`, `r2_ohm`, `c2_pf`, `pre_level_v_bB`, `pre_tau_ns_bB` |
 | vwin | VLO and VHI from VCTRL at each CK4 rising edge, one flag delay later | `vlo_trip_v`, `vhi_trip_v`, `vwin_delay_ps` |
 | div4 | CK4 rises on every second CKIN edge and falls on the fourth | `div4_delay_ps` |
 
@@ -71,27 +71,30 @@ after `build()`.
 
 ## Results
 
-Each column is one `signoff sim signoff/hundel.toml model --corner CORNER` run on the
-schematic blocks, the model fitted from that run, with the logic's PRE of 8 CK4 cycles. These
-runs wrote tests/cases/model_params_CORNER.txt.
+Each column is one `signoff sim signoff/hundel.toml model --corner CORNER --out
+/work/runs/precharge_model_CORNER_tap11` run on the schematic blocks with lf's band 11 tap, the
+model fitted from that run, with the logic's PRE of 8 CK4 cycles. These runs wrote
+tests/cases/model_params_CORNER.txt.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock range between vwin's trips (MHz) | 147.5 to 1032.7 | 85.2 to 665.9 | 241.4 to 1509.0 |
-| C1, C2 (pF), R2 (ohm) | 1.122, 1.954, 283 | 1.310, 1.855, 317 | 0.932, 2.054, 253 |
-| precharge level (V), time constant (ns) | 0.711, 4.74 | 0.663, 6.11 | 0.745, 3.59 |
-| reset overlap, blind time, ARM latency (ps) | 417, 825, 379 | 553, 1181, 570 | 277, 569, 277 |
-| lock_cycles (worst frequency) | 27 (450 MHz) | 26 (375 MHz) | 28 (300 MHz) |
-| 600 MHz: cycles, band, start delay, VCTRL | 19, 00, 955 ps, 0.540 V | 13, 00, 1488 ps, 0.615 V | 26, 01, 964 ps, 0.567 V |
-| harmonic_locks of runs from release | 0 of 144 | 8 of 104 | 0 of 160 (8 VLO steps) |
-| starts at VDD that do not lock (VHI held) | 40 of 144 (40) | 16 of 104 (16) | 34 of 160 (28) |
-| bw_ratio | 0.075 | 0.048 | 0.059 |
-| beta_min, beta_max | 0.058, 0.212 | 0.061, 0.143 | 0.051, 0.182 |
+| lock range between vwin's trips (MHz) | 149.5 to 1035.6 | 85.8 to 665.9 | 240.4 to 1513.3 |
+| C1, C2 (pF), R2 (ohm) | 1.135, 1.955, 283 | 1.323, 1.856, 317 | 0.945, 2.055, 253 |
+| precharge level (V), time constant (ns), bands 00 to 10 | 0.710, 4.52 | 0.663, 5.79 | 0.744, 3.46 |
+| precharge level (V), time constant (ns), band 11 | 0.773, 4.44 | 0.723, 5.75 | 0.811, 3.39 |
+| reset overlap, blind time, ARM latency (ps) | 418, 825, 379 | 554, 1181, 570 | 276, 572, 277 |
+| lock_cycles (worst frequency) | 26 (450 MHz) | 25 (375 MHz) | 30 (300 MHz) |
+| 600 MHz: cycles, band, start delay, VCTRL | 18, 00, 957 ps, 0.540 V | 11, 00, 1489 ps, 0.615 V | 26, 01, 966 ps, 0.567 V |
+| harmonic_locks of runs from release | 0 of 144 | 0 of 104 | 0 of 160 (8 VLO steps) |
+| starts at VDD that do not lock (VHI held) | 40 of 144 (40) | 24 of 104 (16) | 34 of 160 (28) |
+| bw_ratio | 0.078 | 0.048 | 0.059 |
+| beta_min, beta_max | 0.056, 0.210 | 0.061, 0.144 | 0.050, 0.182 |
 | unflagged_out_of_range | 0 | 0 | 0 |
-| cpu_s | 495 | 550 (two Verilator builds) | 611 (two Verilator builds) |
+| cpu_s | 333 | 264 | 338 |
 
-The ss_hot harmonic runs are band 11 at 300 MHz, which start over one period from the
-precharge level (see the note on the harmonic runs). The ff_cold VLO steps are band 00 at
+Before band 11 had its own tap, the same bench gave 8 harmonic runs at ss_hot, band 11 at
+300 MHz starting over one period plus the blind time (see the note on the harmonic runs). The
+ff_cold lock count is band 11 at 300 MHz, which the search keeps there. The ff_cold VLO steps are band 00 at
 300 MHz, whose longest delay is under 4T/7, so VCTRL runs to the bottom of the window and the
 search moves on to band 01.
 

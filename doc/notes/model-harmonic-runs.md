@@ -43,7 +43,7 @@ launch and the loop settles at 2T. The search never releases band 11 at 300 MHz,
 00 holds 300 MHz at ss_hot and is tried first, and a forced band 11 would show a harmonic tap
 code and end in FAIL. The row counts the runs all the same.
 
-The precharge level is one VCTRL level for every band, set just above the window so that
+The precharge level was one VCTRL level for every band, set just above the window so that
 band 00 starts beyond the blind time. For a band whose top-of-window frequency is below the
 reference and whose delay at VDD is under one period, that level starts the line over one
 period. Three model runs on the ss_hot parameter set show the way out:
@@ -54,6 +54,25 @@ period. Three model runs on the ss_hot parameter set show the way out:
 | 0.85 V in every band, the whole bench (`tb/model.py --params`) | 104 | harmonic_locks = 8, now band 00 held at minimum delay inside the blind time; lock_cycles = 128 |
 | VDD in bands 01 to 11, 0.663 V in band 00, all runs from release | 104 | all lock at one period |
 
-So no single level serves, but a level for band 00 and VDD for the slower bands does. A precharge to VDD in bands 01 to 11, whose delay at VDD is above
-the blind time at every corner (band 01 by 250, 430 and 200 ps at tt, ss_hot and ff_cold in
-the fitted line tables), with the present level kept for band 00, would remove these runs. That change is in the filter's precharge path and is not made here.
+So no single level serves, but a level for band 00 and VDD for the slower bands does. A
+precharge to VDD in bands 01 to 11, whose delay at VDD is above the blind time at every corner
+(band 01 by 250, 430 and 200 ps at tt, ss_hot and ff_cold in the fitted line tables), with the
+present level kept for band 00, removes these runs.
+
+## Per-band precharge in lf
+
+lf now picks its precharge level from the band bits, and the model bench measures the level
+and time constant of each band from the cell (`pre_level_v_bB`, `pre_tau_ns_bB`). Two versions
+were run at every corner (`signoff sim signoff/hundel.toml model --corner C`, schematic blocks):
+
+| version, run folder | harmonic_locks (tt / ss_hot / ff_cold) | lock_cycles |
+|---|---|---|
+| as before, `/work/runs/precharge_model_ss_hot_base` (ss_hot only) | 8 of 104 at ss_hot | 25 at ss_hot |
+| VDD in bands 01 to 11, `/work/runs/precharge_model_C_vdd` | 0 / 0 / 0 | 44 / 25 / 38 |
+| band 11 from a tap about 60 mV higher, `/work/runs/precharge_model_C_tap11` | 0 / 0 / 0 | 26 / 25 / 30 |
+
+The VDD version misses lock_time at tt and ff_cold, because the bands that the search keeps
+then start far above the window. The harmonic runs only need band 11 raised: a start over one
+period still locks at one period when its first FB edge falls inside the detector's blind
+time after the reference edge, and only band 11 at 300 MHz at ss_hot lands later (the note "Precharge level
+by band" has the sweep). The third version is the one built.
