@@ -42,7 +42,7 @@ proportion, which keeps the loop gain close across bands.
 |---|---|---|
 | scpd | cells/scpd.sch | PFD of kit flip-flops with start control (EN latched while FB is high releases ARM and the FB flop together), LONG and SHORT flags sampled at REF |
 | cp | cells/cp.sch | current-steering pump, idle branch held at VCP by a buffer, current = IB times 1, 1/2, 1/3, 1/4 by band |
-| lf | cells/lf.sch | C1 (cap_cmim), R2 (rppd), C2 (cap_cmim), precharge from a copy of vwin's ladder to just above the window's top |
+| lf | cells/lf.sch | C1 (cap_cmim), R2 (rppd), C2 (cap_cmim), precharge from a copy of vwin's ladder to just above the window's top, and from a tap about 60 mV higher in band 11 |
 | dcell | cells/dcell.sch | pseudo-differential current-starved cell with keepers and a two-bit MIM load behind transmission gates |
 | rbias | cells/rbias.sch | replica bias: VBN follows VCTRL, VBP from a replica, IB copy for the pump |
 | vwin | cells/vwin.sch | two clocked comparators flagging VCTRL below or above the control window |

@@ -52,12 +52,12 @@ model fitted from the schematic blocks.
 
 Before the change (`/work/runs/precharge_model_ss_hot_base`) ss_hot gave 8 harmonic runs and 25
 lock cycles. The ff_cold lock count rises from 28 to 30 cycles, because 300 MHz is held in
-band 11 there and now starts from the higher tap (1594 ps against about 1750 ps). Band 10 at 375 MHz
-stays at 24 cycles.
+band 11 there and now starts from the higher tap (1594 ps against about 1750 ps). Band 10 at
+375 MHz stays at 24 cycles.
 
 The precharge time constants come from the model bench's filter run, which now runs PRE from
-50 mV below VLO in each band. Four of them come to 14 to 23 ns, well inside the logic's PRE time
-of 53 ns at the fastest CK4, and the band 11 tap drives the filter as fast as the lower one.
+50 mV below VLO in each band. Four time constants come to 14 to 23 ns, well inside the logic's
+PRE time of 53 ns at the fastest CK4, and the band 11 tap drives the filter as fast as the lower one.
 
 ## Start-up bench
 
@@ -81,16 +81,28 @@ blind time. The row is still set by band 00, which misses it at ff_cold as befor
 Note that the transistor line was already less exposed than the model. In the earlier start-up
 run band 11 started at 4274 ps at ss_hot, 196 ps under T + blind time at 300 MHz, while the
 model put it at 4590 ps. The model interpolates the line table linearly between 0.65 and
-0.70 V, and the delay curve is convex there, so the straight line lies above it. With the new tap band 11
-starts at 3887 ps on the transistors, 583 ps under T + blind time.
+0.70 V, and the delay curve is convex there, so the straight line lies above it. With the new
+tap band 11 starts at 3887 ps on the transistors, 583 ps under T + blind time.
+
+## Loop and logic benches
+
+The transistor loop at 600 MHz stays in band 00, so it checks that the new decode leaves band
+00 as it was. `signoff sim signoff/hundel.toml loop --corner ss_hot --out
+/work/runs/precharge_loop_ss_hot` gave locked = 1 with LOCK from the logic, cycles_to_lock 19,
+start delay 1495 ps, static phase error +0.94 ps, model_agreement 14.4 % and 5.02 mW, the
+same as the CI run of the make-before-break pump (19 cycles, +0.9 ps). LOOP_TT
+
+The logic bench on the refitted parameter sets (`signoff sim signoff/hundel.toml logic --out
+/work/runs/precharge_logic`) passed all 64 cases. It now checks VCTRL at each release against
+the level of the band being released, and PRE against four times the longest of the four time
+constants, so every case that releases band 11 is held to the new tap.
 
 ## Attempts
 
 ### VDD in bands 01 to 11
 
 The first version pulled VCP to VDD through a PMOS of 8u/0.13u while PRE was high in bands 01
-to 11, and kept vpre for band 00
-(`/work/runs/precharge_model_C_vdd`). It removed the harmonic runs at every corner, with
+to 11, and kept vpre for band 00 (`/work/runs/precharge_model_C_vdd`). It removed the harmonic runs at every corner, with
 precharge time constants of 1.8, 2.4 and 1.3 ns, but the bands that the search keeps then
 start far above the window:
 
@@ -108,7 +120,7 @@ allows 32, so this version was dropped.
 On the parameter sets of the VDD version, with only the precharge levels edited (scratch
 runs of the model, eight phases each), the worst cycles to lock were:
 
-| case | vpre | +50 mV | +100 mV | VDD |
+| case | vpre | about +50 mV | about +100 mV | VDD |
 |---|---|---|---|---|
 | tt, band 01, 300 to 450 MHz | 26 | 29 | 32 | 44 |
 | ff_cold, band 01, 600 MHz | 26 | 27 | 29 | 38 |
