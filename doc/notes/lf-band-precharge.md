@@ -90,7 +90,14 @@ The transistor loop at 600 MHz stays in band 00, so it checks that the new decod
 00 as it was. `signoff sim signoff/hundel.toml loop --corner ss_hot --out
 /work/runs/precharge_loop_ss_hot` gave locked = 1 with LOCK from the logic, cycles_to_lock 19,
 start delay 1495 ps, static phase error +0.94 ps, model_agreement 14.4 % and 5.02 mW, the
-same as the CI run of the make-before-break pump (19 cycles, +0.9 ps). LOOP_TT
+same as the CI run of the make-before-break pump (19 cycles, +0.9 ps). At tt
+(`/work/runs/precharge_loop_tt`) it gave locked = 1, cycles_to_lock 22, start delay 964 ps,
+static phase error +2.59 ps, model_agreement 4.8 % and 5.64 mW, against 22 cycles and +2.6 ps
+in that CI run. At ff_cold, where the bench forces band 01
+(`/work/runs/precharge_loop_ff_cold`), it gave locked = 1, cycles_to_lock 29, start delay
+979 ps, static phase error +2.38 ps, model_agreement 1.9 % and 7.67 mW, against 28 cycles and
++2.4 ps in the CI run. The extra cycle there is not taken apart. The second switch adds its
+drains to VCP, and the fitted C1 rises from 0.932 to 0.945 pF at ff_cold.
 
 The logic bench on the refitted parameter sets (`signoff sim signoff/hundel.toml logic --out
 /work/runs/precharge_logic`) passed all 64 cases. It now checks VCTRL at each release against
