@@ -76,3 +76,32 @@ then start far above the window. The harmonic runs only need band 11 raised: a s
 period still locks at one period when its first FB edge falls inside the detector's blind
 time after the reference edge, and only band 11 at 300 MHz at ss_hot lands later (the note "Precharge level
 by band" has the sweep). The third version is the one built.
+
+## With the detector of scpd's own
+
+The detector halves that replaced the kit flops are blind for 680 ps at ss_hot instead of
+1137 ps, so a start more than one period plus 680 ps long now keeps its late FB edge and
+settles at two periods. With band 11's tap and the new detector together, the model bench at
+ss_hot gives 24 harmonic runs of 104: band 01 at 600 MHz, band 10 at 375 MHz and band 11 at
+300 MHz, eight phases each (`signoff sim signoff/hundel.toml model --corner ss_hot`, merged
+cells, schematic blocks). tt and ff_cold stay at 0.
+
+We swept the level of bands 01 to 11 in the model alone (`tb/model.py --params` on that run's
+parameter set, only the `pre_level_v_bB` lines edited, band 00 left at its level):
+
+| corner | level of bands 01 to 11 | harmonic_locks | lock_cycles |
+|---|---|---|---|
+| ss_hot | 0.663 V (as built for 01 and 10) | 24 | 25 |
+| ss_hot | 0.693 V | 8 (band 11 at 300 MHz) | 25 |
+| ss_hot | 0.7235 V (band 11's tap) | 8 (band 11 at 300 MHz) | 25 |
+| ss_hot | 0.73, 0.74, 0.75, 0.78, 0.81 V | 0 | 25 |
+| tt | 0.773 V (band 11's tap) | 0 | 31 (450 MHz, band 01) |
+| tt | 0.80 V | 0 | 32 |
+| ff_cold | 0.811 V (band 11's tap) | 0 | 30 |
+| ff_cold | 0.834 V | 0 | 31 |
+
+A tap that clears ss_hot (about 70 mV over band 00's level) leaves tt at 31 to 32 cycles against
+the 32 of lock_time, so it is not built. The model's straight-line reading of the line table
+puts band 11's start at ss_hot about 300 ps long, so the true level needed may be lower. The
+start control itself could also refuse the late FB edge of the first comparison, which would
+leave the levels as they are.
