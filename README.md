@@ -40,7 +40,7 @@ proportion, which keeps the loop gain close across bands.
 
 | block | file | what it is |
 |---|---|---|
-| scpd | cells/scpd.sch | PFD of kit flip-flops with start control (EN latched while FB is high releases ARM and the FB flop together), LONG and SHORT flags sampled at REF |
+| scpd | cells/scpd.sch | PFD of two transistor-level halves with a NAND reset, with start control (EN latched while FB is high releases ARM and the DN half together), LONG and SHORT flags sampled at REF by kit flip-flops |
 | cp | cells/cp.sch | current-steering pump, idle branch held at VCP by a buffer, current = IB times 1, 1/2, 1/3, 1/4 by band |
 | lf | cells/lf.sch | C1 (cap_cmim), R2 (rppd), C2 (cap_cmim), precharge from a copy of vwin's ladder to just above the window's top, and from a tap about 60 mV higher in band 11 |
 | dcell | cells/dcell.sch | pseudo-differential current-starved cell with keepers and a two-bit MIM load behind transmission gates |
