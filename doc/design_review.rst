@@ -88,22 +88,24 @@ the item stands in signoff/pending.
    * - 8
      - The planned 80 to 150 ps reset pulse cannot be built from kit flip-flops.
      - serious
-     - The reset pulse is what the kit flops give (about 0.3 to 0.5 ns), under T/3 at
-       ss_hot, and the pump mismatch budget falls to 1.5%.
-     - pdcp bench prints ``reset_ps`` and ``mismatch_pct`` beside the static phase error (367 ps
-       of reset at tt), with 20 mismatch samples a corner in CI.
+     - scpd's PFD core is now two transistor-level halves with a NAND reset, and the reset
+       overlap is 138 to 276 ps (about 0.3 to 0.5 ns with the kit flops). The pump mismatch
+       budget stays at 1.5%.
+     - pdcp bench prints ``reset_ps`` and ``mismatch_pct`` beside the static phase error, with
+       20 mismatch samples a corner in CI. The model bench's fit in the clean-clone CI run of the
+       new detector gives 197 / 276 / 145 ps of overlap (tt / ss_hot / ff_cold, schematic).
    * - 9
      - CI would take about twice its 30-minute aim because of searches inside mismatch
        samples.
      - minor
      - One transient per sample, with steps inside the run.
      - CI prints each bench's ngspice CPU seconds (``make cpu-times``). The clean-clone CI run
-       of the make-before-break pump (8 cores, every bench at once) printed 1252 to 1741 CPU-s a
-       corner for the loop, 245 to 283 for the model, 236 to 293 for start, 153 to 199 for
-       startup, 145 to 178 for flags, 91 to 110 for supply, 79 to 116 for spacing, 56 to 59 for
-       tuning, 47 to 51 for div4 and 29 for the logic bench. The pdcp and taps samples took 17
-       to 25 and 13 to 30 CPU-s each, so their 20 samples a corner run in CI. ``make test``
-       took 2148 s of wall time, over the 30-minute aim; the loop at ff_cold sets it.
+       of the detector of scpd's own (8 cores, every bench at once) printed 1424 to 2009 CPU-s a
+       corner for the loop, 340 to 407 for the model, 276 to 315 for start, 206 to 281 for
+       startup, 144 to 180 for flags, 127 to 158 for supply, 76 to 116 for spacing, 64 to 66 for
+       tuning, 64 to 65 for div4 and 37 for the logic bench. The pdcp and taps samples took 15
+       to 30 and 15 to 59 CPU-s each, so their 20 samples a corner run in CI. ``make test``
+       took 2690 s of wall time, over the 30-minute aim; the loop at ff_cold sets it.
    * - S1
      - Precharged to VDD, the fastest band at tt is about 0.5 ns long, shorter than the
        detector's reset plus recovery. The second FB edge after EN is lost, the next
@@ -169,11 +171,13 @@ named, on the schematic (or the model, where it says so).
      - serious
      - lf precharges from a copy of vwin's VHI ladder, so the starting level tracks the
        window's top (0.663 V at ss_hot).
-     - Loop at 600 MHz with the logic acting, clean-clone CI run of the make-before-break pump
-       (schematic): 22 / 19 / 28 cycles (tt / ss_hot / ff_cold). Loop at 300 MHz, searched from
-       band 00 on the previous pump (schematic, loop-300mhz.md): 25 / 23 / 29. Model
-       ``lock_cycles`` for the lock_time row in the same CI run: 26 / 25 / 28. The 24-cycle
-       target is missed at ff_cold and stands in signoff/pending (acquisition_24).
+     - Loop at 600 MHz with the logic acting, clean-clone CI run of the detector of scpd's own
+       (schematic): 23 / 18 / 29 cycles (tt / ss_hot / ff_cold). Loop at 300 MHz, searched from
+       band 00 on an earlier pump (schematic, loop-300mhz.md): 25 / 23 / 29. Model
+       ``lock_cycles`` for the lock_time row in the same CI run: 26 / 25 / 30. The 24-cycle
+       target is missed at ff_cold and stands in signoff/pending (acquisition_24). Model
+       what-ifs with a stronger pump in bands 01 to 11 reach 22 / 21 / 22
+       (model-acquisition-pump.md); not built.
    * - R2
      - Static phase error of -22.6 / -32.6 / -18.2 ps before mismatch left 7 ps for mismatch at
        ss_hot.
@@ -182,12 +186,14 @@ named, on the schematic (or the model, where it says so).
        under 1 ps. Nearly all of the error was charge stored while both switches of a steering
        pair are off at the UP and DN crossings. The pump now steers make before break from
        local skewed inverters, its replica is full size and its NMOS mirrors run at L = 2 um.
-       The idle follower's offset and the detector path skew are what is left.
-     - pdcp bench, nominal, window bottom / lock / top: -7.1 / +8.5 / +11.8 ps at tt, -21.0 /
-       +6.1 / +6.8 ps at ss_hot, -2.1 / +10.3 / +6.9 ps at ff_cold (was -28.2 / -49.9 / -23.2 ps
-       at the bottom). Loop bench at 600 MHz: +2.6 / +0.9 / +2.4 ps. With 20 samples, mean +- 3
-       sigma reaches -72.1 / -119.7 / -35.6 ps. All schematic, runs named in
-       pdcp-static-error.md. signoff/pending (static_phase_error, static_error_10ps).
+       The detector's own halves shortened the reset overlap. The idle follower's offset and
+       the detector path skew under mismatch are what is left.
+     - pdcp bench, nominal, window bottom / lock / top: +0.3 / +9.2 / +10.5 ps at tt, -15.4 /
+       +2.1 / +2.5 ps at ss_hot, +2.2 / +11.0 / +4.8 ps at ff_cold (detector-scpd.md; was -28.2 /
+       -49.9 / -23.2 ps at the bottom on the first pump). Loop bench at 600 MHz in the clean-clone
+       CI run of the new detector: +1.3 / -2.5 / +4.4 ps. With 20 samples in that run, mean +- 3
+       sigma reaches -53.4 / +53.7, -78.7 / +36.8 and -21.0 / +40.7 ps. All schematic.
+       signoff/pending (static_phase_error, static_error_10ps).
    * - R3
      - Tap spacings alternated (30.5 ps at ff_cold, 64 to 88 ps at 300 MHz with band units).
      - serious
@@ -208,14 +214,15 @@ named, on the schematic (or the model, where it says so).
      - The detector's blind time (781 / 1100 / 569 ps) left little margin under the starting
        delay, and band 00 at ff_cold was near the blind time.
      - serious
-     - The start level now sits at the window's top. A faster detector reset (or band 00 at least
-       706 ps at the ff_cold start level) is still open.
-     - startup bench (row start_margin), with trials that prime the new start control: 122 / 369
-       / 23 ps in the clean-clone CI run of the make-before-break pump (schematic). Missed at
-       ff_cold and in signoff/pending. The same bench at the corner crossings (schematic,
-       corner-crossings.md) gives -23.0 ps at ss_cold, -30.3 ps at ss_cold_bcs and 40.1 ps at
-       ff_cold_wcs, and the transistor loop at 300 MHz starts band 00 at ff_cold 6 ps past the
-       blind time (loop-300mhz.md); both are listed under the same rows.
+     - The start level sits at the window's top, and scpd's PFD core is now two
+       transistor-level halves with a NAND reset in place of the kit flops, which cuts the blind
+       time to 525 / 710 / 388 ps.
+     - startup bench (row start_margin): 424 / 801 / 256 ps in the clean-clone CI run of the new
+       detector (schematic; 122 / 369 / 23 ps with the kit flops). The same bench at the six
+       corner crossings gives 405 to 765 ps (startup-blind-trials.md, schematic). The shorter
+       blind time lets starts longer than one period plus the blind time keep their late FB
+       edge, which raised the model's harmonic runs at ss_hot from 8 to 24 (harmonic_lock in
+       signoff/pending).
    * - R6
      - PRE held one CK4 cycle left VCTRL far from its level after a loss of lock.
      - serious
@@ -238,8 +245,11 @@ named, on the schematic (or the model, where it says so).
    * - R8
      - Band 00 reached only 641 MHz at ss_hot, little margin for an extracted line.
      - serious
-     - Not attempted yet; band 00 now reaches 644.8 MHz at ss_hot.
-     - tuning bench; signoff/pending (range_margin).
+     - Three dcell attempts (line-range-margin.md) reached 701.4, 780.1 and 783.5 MHz at
+       ss_hot. None is kept: the second alternates the tap spacings, and the third stops the
+       spacing bench's delay table at tt on "Timestep too small".
+     - tuning bench, 644.8 MHz at ss_hot in the clean-clone CI run of the new detector
+       (schematic); signoff/pending (range_margin).
    * - R9
      - The logic's rules: out of range defined by fixed frequencies, a coarse LOCK, unsynchronised
        flags, no hysteresis, and CK4 stopped in reset.

@@ -53,6 +53,11 @@ side. A new crossing needs both entries before these two benches will run there.
 
 ## Results
 
+The figures below are from the kit-flop detector. Since scpd's PFD core became two
+transistor-level halves, only the startup bench has been run again at the crossings: start_margin
+is met at all six, from 405 ps at ss_cold_bcs to 765 ps at ss_hot_bcs (the start-up bench note has
+the table). The flags and pdcp benches have not been run there with the new detector.
+
 Each run is in /work/runs/crossings_BENCH_CORNER (for example
 /work/runs/crossings_pdcp_ss_cold). The table corners were run the same way with
 tb/crossings.toml. Their tuning, div4 and flags figures equal the last CI run's, and their pdcp

@@ -125,6 +125,10 @@ cell) on the threshold-based window. The current cell gives these figures on the
 | line_power_mw | 1.53 | 1.30 | 2.80 |
 | cpu_s | 703 | 647 | 646 |
 
+This table is from an earlier run of the tuning bench. In the clean-clone CI run of the detector
+of scpd's own the same cell gives fmin 162.5 / 93.6 / 260.3 MHz, fmax 1006.3 / 644.8 / 1464.5 MHz
+and an overlap of 29.1 / 23.8 / 28.8 % (tt / ss_hot / ff_cold, schematic).
+
 600 MHz still falls in band 00 at tt and ss_hot and in band 01 at ff_cold. With the pump's band
 fractions of 1, 1/2, 1/3 and 1/4, the loop gain relative to band 00 is 0.95, 0.90 and 0.85 in bands
 01 to 11 at tt, 0.90, 0.88 and 0.88 at ss_hot and 0.84, 0.81 and 0.77 at ff_cold. The smaller unit
