@@ -6,6 +6,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,7 +64,14 @@ def kit_cells(env):
     kept = [block.group(0) for block in blocks if block.group(1).lower() not in defined]
     path = Path(env["dir"]) / "kitcells.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("* kit standard cells not in the leaf netlist\n" + "".join(kept))
+    text = "* kit standard cells not in the leaf netlist\n" + "".join(kept)
+
+    # The model bench builds decks from two threads while ngspice reads this file, so it is
+    # written once and replaced whole, never rewritten in place.
+    if not path.exists() or path.read_text() != text:
+        partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+        partial.write_text(text)
+        os.replace(partial, path)
     return path
 
 
