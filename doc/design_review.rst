@@ -116,9 +116,11 @@ the item stands in signoff/pending.
        ss_hot and 569 ps at ff_cold, and the behavioural loop stuck at minimum delay in band
        00. lf now precharges VCTRL to a starving-device replica a little above the window's
        top (about 0.75 V at tt), not to VDD.
-     - Loop run from the fastest band at tt and ss_hot (band 01 at ff_cold, where the search
-       leaves band 00 on VLO) prints ``start_delay_ps``. A bench row for the starting delay
-       of every band and corner and the blind time in the model are not built yet.
+     - startup bench (row start_margin) prints the starting delay of every band and the blind
+       time; the model bench fits the blind time (477 / 680 / 369 ps) and counts starts at VDD.
+       In the clean-clone CI run of the detector of scpd's own (schematic) the margin is 424 /
+       801 / 256 ps, and every start at VDD in band 00 locks in the model at tt and ss_hot,
+       where the kit flops held 40 and 16 of them at VHI (model-bench.md).
    * - S2
      - Locked at 300 MHz in the slowest band, the reference moves to 600 MHz. The line is then
        two periods long, no neighbouring band is defined by the flags, and a search that only
@@ -200,8 +202,11 @@ named, on the schematic (or the model, where it says so).
      - The NMOS band switches charged a unit only to VDD - Vth, so a rising edge carried about
        four times the charge of a falling one. The switches are now transmission gates, the unit
        is 5u square, and dline has a lead-in and an end cell.
-     - spacing bench (row tap_spacing_systematic): 7.80 / 6.37 / 7.01 ps, a ramp along the line
-       and no longer an alternation; in signoff/pending.
+     - spacing bench (row tap_spacing_systematic): 7.80 / 6.37 / 7.01 ps in the clean-clone CI
+       run of the detector of scpd's own (schematic), a ramp along the line and no longer an
+       alternation; in signoff/pending. Four further attempts (VBN decoupling, a second lead-in
+       cell, stronger keepers on it, the lead-in cell held in band 00) were dropped
+       (line-band-switch-asymmetry.md).
    * - R4
      - An FB edge between ARM's release and the FB flop's release armed the detector without DN,
        so every later REF edge paired with its own FB edge and the search failed.
