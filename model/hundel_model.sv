@@ -9,7 +9,7 @@ module hundel_model (
   input  logic       ckin,
   input  logic       rstb,
   input  logic [1:0] band,
-  input  logic       en, pre,
+  input  logic       en, pre, acq,
   output logic [7:0] ph,
   output logic       fb,
   output logic       long_flag, short_flag, vlo, vhi,
@@ -21,6 +21,9 @@ module hundel_model (
 
   // filter and bias state in volts, read by the testbenches
   real vctrl, vcp, vline;
+
+  // a testbench scales every cell's delay by this to drift the line, as the die's temperature would
+  real delay_scale = 1.0;
 
   // parameters from +params=PATH
   real params [string];
@@ -39,7 +42,7 @@ module hundel_model (
   real vdd, c1, c2, r2;
   real pre_level [4];
   real pre_tau [4];
-  real vlo_trip, vhi_trip, vwin_delay;
+  real vlo_trip, vhi_trip, vlo_acq, vhi_acq, vwin_delay;
   real input_delay, buffer_delay, div4_delay;
   real detector_clock, detector_overlap, detector_blind, detector_arm;
   real long_setup, short_setup;
@@ -122,6 +125,10 @@ module hundel_model (
     end
     vlo_trip = parameter_value("vlo_trip_v");
     vhi_trip = parameter_value("vhi_trip_v");
+    vlo_acq = parameter_value("vlo_acq_v");
+    vhi_acq = parameter_value("vhi_acq_v");
+    if (!(vlo_trip < vlo_acq && vlo_acq < vhi_acq && vhi_acq < vhi_trip))
+      $fatal(1, "hundel_model: the acquire trips in %s must lie inside the keep trips", params_path);
     vwin_delay = parameter_value("vwin_delay_ps");
     input_delay = parameter_value("input_delay_ps");
     buffer_delay = parameter_value("buffer_delay_ps");
@@ -145,7 +152,7 @@ module hundel_model (
   end
 
   function automatic real cell_delay(real control, logic [1:0] code);
-    return lookup(line_vctrl, line_delay[code], line_points, control) / 8.0;
+    return delay_scale * lookup(line_vctrl, line_delay[code], line_points, control) / 8.0;
   endfunction
 
   // line and buffers
@@ -318,12 +325,20 @@ module hundel_model (
   end
 
   // window comparators on CK4
+  // ACQ high selects the acquire taps and low the keep taps. A comparator resolves vwin_delay
+  // after the edge against the tap selected by then, so a decision on an edge where ACQ changes
+  // is taken against the new tap, as a tap still on its way would give it. The logic discards
+  // those decisions, and this model makes sure that a logic which did not would show it.
   initial begin vlo = 0; vhi = 0; end
 
-  task automatic compare(logic low, logic high);
-    fork begin #(vwin_delay); vlo = low; vhi = high; end join_none
+  task automatic compare(real level);
+    fork begin
+      #(vwin_delay);
+      vlo = level < (acq ? vlo_acq : vlo_trip);
+      vhi = level > (acq ? vhi_acq : vhi_trip);
+    end join_none
   endtask
 
-  always @(posedge ck4) compare(vctrl < vlo_trip, vctrl > vhi_trip);
+  always @(posedge ck4) compare(vctrl);
 
 endmodule

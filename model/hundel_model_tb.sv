@@ -1,29 +1,32 @@
 `timescale 1ps/1fs
 
 // Testbench of the model. By default it runs one open band: PRE, then a release into a fixed
-// band, with every edge time printed. With +search the logic drives the band, PRE and EN, and
-// the run prints the outcome of its band search.
+// band, with every edge time printed and vwin on its acquire window (+keep_window for the keep
+// window). With +search the logic drives the band, PRE, EN and ACQ, and the run prints the
+// outcome of its band search.
 module hundel_model_tb;
-  logic ckin = 0, rstb = 0, en_set = 0, pre_set = 1;
+  logic ckin = 0, rstb = 0, en_set = 0, pre_set = 1, acq_set = 1;
   logic [1:0] band, band_set;
-  logic en, pre;
+  logic en, pre, acq;
   logic [7:0] ph, reg_rdata;
   logic fb, long_flag, short_flag, vlo, vhi, ck4;
   logic [1:0] search_band;
-  logic search_en, search_pre, lock, fail;
+  logic search_en, search_pre, search_acq, lock, fail;
   logic search_rstb = 1;
   bit search;
 
-  hundel_model dut (.ckin, .rstb(search ? search_rstb : rstb), .band, .en, .pre, .ph, .fb,
+  hundel_model dut (.ckin, .rstb(search ? search_rstb : rstb), .band, .en, .pre, .acq, .ph, .fb,
                     .long_flag, .short_flag, .vlo, .vhi, .ck4);
 
   hundel_ctrl ctrl (.ck4, .rstb(search_rstb), .vlo, .vhi, .long_flag, .short_flag, .ph,
                     .reg_addr(2'd0), .reg_wdata(8'd0), .reg_write(1'b0), .reg_rdata,
-                    .band(search_band), .en(search_en), .pre(search_pre), .lock, .fail);
+                    .band(search_band), .en(search_en), .pre(search_pre), .lock, .fail,
+                    .acq(search_acq));
 
   assign band = search ? search_band : band_set;
   assign en   = search ? search_en : en_set;
   assign pre  = search ? search_pre : pre_set;
+  assign acq  = search ? search_acq : acq_set;
 
   real frequency_mhz = 600.0, precharge_ns = 80.0, step_ps = 0.0;
   int  band_code = 0, phase = 0, cycles = 100, step_cycle = -1;
@@ -40,6 +43,7 @@ module hundel_model_tb;
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("step_cycle=%d", step_cycle));
     locked_start = $test$plusargs("armed");
+    if ($test$plusargs("keep_window")) acq_set = 0;
     if (frequency_mhz <= 0 || band_code < 0 || band_code > 3 || phase < 0 || phase > 7 || cycles < 1)
       $fatal(1, "hundel_model_tb: bad plusarg");
 

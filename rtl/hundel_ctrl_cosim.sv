@@ -5,7 +5,7 @@
 // {reg_write, reg_wdata, reg_addr, ph, short_flag, long_flag, vhi, vlo, rstb, ck4}.
 module hundel_ctrl_cosim (
   input  logic [24:0] inputs,
-  output logic [13:0] outputs
+  output logic [14:0] outputs
 );
 
   hundel_ctrl ctrl (
@@ -19,6 +19,7 @@ module hundel_ctrl_cosim (
     .reg_addr   (inputs[15:14]),
     .reg_wdata  (inputs[23:16]),
     .reg_write  (inputs[24]),
+    .acq        (outputs[14]),
     .reg_rdata  (outputs[13:6]),
     .fail       (outputs[5]),
     .lock       (outputs[4]),

@@ -47,19 +47,19 @@ abridge_in [ write wdata wdata wdata wdata wdata wdata wdata wdata addr1 addr0
 
 actrl [ d_write d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_addr1 d_addr0
 + d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0 d_short d_long d_vhi d_vlo d_rstb d_ck4 ]
-+ [ d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_fail d_lock d_pre d_en d_band1 d_band0 ] logic
++ [ d_acq d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_fail d_lock d_pre d_en d_band1 d_band0 ] logic
 .model logic d_cosim simulation="./hundel_ctrl_cosim.so"
 
-abridge_out [ d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_fail d_lock d_pre d_en d_band1 d_band0 ]
-+ [ rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 fail lock pre en band1 band0 ] to_analog
+abridge_out [ d_acq d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_fail d_lock d_pre d_en d_band1 d_band0 ]
++ [ acq rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 fail lock pre en band1 band0 ] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 .control
 set num_threads=1
 tran 50p 800n
 
-* state at the middle of each step: reset, band 0, band 1 precharge, band 1, locked,
-* restart precharge, band 0 after the restart
+* state at sample times: reset, band 1 precharge, band 1, band 2, locked, restart precharge,
+* locked in band 0 after the restart
 foreach t 15n 200n 330n 430n 520n 650n 760n
   meas tran b1 find v(band1) at=$t
   meas tran b0 find v(band0) at=$t
@@ -67,13 +67,16 @@ foreach t 15n 200n 330n 430n 520n 650n 760n
   meas tran e find v(en) at=$t
   meas tran l find v(lock) at=$t
   meas tran f find v(fail) at=$t
-  echo "t = $t band = $&b1 $&b0 pre = $&p en = $&e lock = $&l fail = $&f"
+  meas tran a find v(acq) at=$t
+  echo "t = $t band = $&b1 $&b0 pre = $&p en = $&e lock = $&l fail = $&f acq = $&a"
 end
 
 meas tran first_release when v(pre)=0.6 fall=1
 meas tran band1_at when v(band0)=0.6 rise=1
 meas tran lock_at when v(lock)=0.6 rise=1
 meas tran restart_at when v(lock)=0.6 fall=1
+meas tran restart_pre_at when v(pre)=0.6 rise=1 td=560n
+meas tran keep_window_at when v(acq)=0.6 fall=1
 .endc
 
 .end

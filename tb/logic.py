@@ -19,10 +19,13 @@ TOP = "logic_tb"
 WORKERS = 2
 RTL_BLOCKS = ("hundel_ctrl", "hundel_sync", "hundel_reset_sync", "hundel_tap_code")
 PRECHARGE = tuple(f"pre_{kind}_b{band}" for band in range(4) for kind in ("level_v", "tau_ns"))
-NEEDED = ("line_points", "vlo_trip_v", "vhi_trip_v", *PRECHARGE, "fmin_mhz", "fmax_mhz")
+TRIPS = ("vlo_trip_v", "vhi_trip_v", "vlo_acq_v", "vhi_acq_v")
+NEEDED = ("line_points", *TRIPS, *PRECHARGE, "fmin_mhz", "fmax_mhz")
 START_MHZ = (300.0, 450.0, 600.0)
 BAND_FACTORS = (1.02, 1.07, 1.13)
 OUTSIDE_MHZ = (250.0, 700.0)
+DRIFT_START_INSET_V = 0.005
+DRIFT_BELOW_BAND0 = 0.97
 VERDICT = re.compile(r"^logic_tb: case (\S+) (passed|failed: (.*))$", re.MULTILINE)
 
 
@@ -46,6 +49,8 @@ def read_params(path):
     missing = [name for name in NEEDED if name not in params]
     if missing:
         raise ValueError(f"{path}: missing " + ", ".join(missing))
+    if not params["vlo_trip_v"] < params["vlo_acq_v"] < params["vhi_acq_v"] < params["vhi_trip_v"]:
+        raise ValueError(f"{path}: the acquire trips must lie inside the keep trips")
     return params
 
 
@@ -73,8 +78,17 @@ def line_delay_ps(params, band, vctrl):
 
 
 def band_fmin_mhz(params, band):
-    """Lowest reference that the band locks to: the longest line, at the bottom of the window."""
-    return 1e6 / line_delay_ps(params, band, params["vlo_trip_v"])
+    """Lowest reference that the band accepts: the longest line, at the bottom of the acquire window."""
+    return 1e6 / line_delay_ps(params, band, params["vlo_acq_v"])
+
+
+def lock_frequency_mhz(params, band, vctrl):
+    """Reference at which the band locks with VCTRL at the given level."""
+    return 1e6 / line_delay_ps(params, band, vctrl)
+
+
+def acquire_middle(params):
+    return (params["vlo_acq_v"] + params["vhi_acq_v"]) / 2.0
 
 
 def harmonic_start(params):
@@ -83,7 +97,7 @@ def harmonic_start(params):
     We take the slowest band whose mid-window delay, read as two periods, gives a reference
     inside the measured range, so that the search can lock there once the force is cleared.
     """
-    middle = (params["vlo_trip_v"] + params["vhi_trip_v"]) / 2.0
+    middle = acquire_middle(params)
     for band in (3, 2, 1):
         frequency = 2e6 / line_delay_ps(params, band, middle)
         if params["fmin_mhz"] * 1.02 <= frequency <= params["fmax_mhz"] / 1.02:
@@ -92,8 +106,46 @@ def harmonic_start(params):
 
 
 # cases
+def between_cases(params):
+    """Starts whose lock point lies halfway between a keep trip and its acquire trip.
+
+    The band that holds the point must never lock. Below the acquire window the search steps
+    to the next slower band, and above it the faster band, tried first, accepts the reference.
+    The slowest band's low point and the fastest band's high point have no band left and FAIL.
+    """
+    low = (params["vlo_trip_v"] + params["vlo_acq_v"]) / 2.0
+    high = (params["vhi_acq_v"] + params["vhi_trip_v"]) / 2.0
+    cases = []
+    for band in range(4):
+        frequency = lock_frequency_mhz(params, band, low)
+        cases.append((f"between_low_b{band}", "lock" if band < 3 else "range", frequency, 0.0, band))
+    for band in range(4):
+        frequency = lock_frequency_mhz(params, band, high)
+        cases.append((f"between_high_b{band}", "lock" if band > 0 else "range", frequency, 0.0, band))
+    return cases
+
+
+def drift_cases(params):
+    """Drifts of the line's delay after a lock in band 1 near the acquire trip on the drift's side.
+
+    A faster line lowers VCTRL, so that drift starts 5 mV above the acquire window's bottom. A
+    slower line raises it, and the highest lock point that the search leaves in band 1 lies just
+    below band 0's lowest frequency, so that drift starts at 0.97 of it. Band 1 has a neighbour
+    on each side, which accepts the reference once the drift has gone past the keep window.
+    """
+    faster = lock_frequency_mhz(params, 1, params["vlo_acq_v"] + DRIFT_START_INSET_V)
+    slower = DRIFT_BELOW_BAND0 * band_fmin_mhz(params, 0)
+    return [(f"drift_{direction}_{extent}", "drift", frequency, 0.0, 1)
+            for direction, frequency in (("slower", slower), ("faster", faster))
+            for extent in ("inside", "past")]
+
+
 def corner_cases(params):
-    """Cases of one corner as (name, kind, f1, f2, band); each is one simulation."""
+    """Cases of one corner as (name, kind, f1, f2, band); each is one simulation.
+
+    band is the forced band of a harmonic case, the band that must not lock in a between
+    case, and the band of the lock point in a drift case.
+    """
     cases = [(f"start_{frequency:.0f}", "lock", frequency, 0.0, 0) for frequency in START_MHZ]
     for band in range(4):
         fmin = band_fmin_mhz(params, band)
@@ -110,6 +162,9 @@ def corner_cases(params):
     cases.append(("sweep_300_600", "sweep", 300.0, 600.0, 0))
     band, frequency = harmonic_start(params)
     cases.append((f"harmonic_band{band}", "harmonic", frequency, 0.0, band))
+    cases += between_cases(params)
+    cases += drift_cases(params)
+    cases.append(("flicker_after_decision", "flicker", lock_frequency_mhz(params, 0, acquire_middle(params)), 0.0, 0))
     return cases
 
 
@@ -146,14 +201,25 @@ def build(folder, root=ROOT):
     return binary
 
 
-def run_case(binary, folder, corner, params_path, params, case):
+def case_arguments(params, case):
+    """Plusargs of one case run, after the parameter file."""
     name, kind, f1, f2, band = case
-    arguments = [str(binary), f"+params={params_path}", f"+name={name}", f"+kind={kind}",
-                 f"+f1={f1:.4f}", f"+f2={f2:.4f}", f"+band={band}",
-                 f"+harmonic_vctrl_v={(params['vlo_trip_v'] + params['vhi_trip_v']) / 2.0}",
+    arguments = [f"+name={name}", f"+kind={kind}", f"+f1={f1:.4f}", f"+f2={f2:.4f}", f"+band={band}",
+                 f"+harmonic_vctrl_v={acquire_middle(params)}",
                  f"+pre_tau_ns={max(params[f'pre_tau_ns_b{b}'] for b in range(4))}",
                  *(f"+pre_level_v_b{b}={params[f'pre_level_v_b{b}']}" for b in range(4)),
-                 f"+vlo_trip_v={params['vlo_trip_v']}", f"+vhi_trip_v={params['vhi_trip_v']}"]
+                 *(f"+{trip}={params[trip]}" for trip in TRIPS)]
+    if name.startswith("between_"):
+        arguments.append(f"+avoid_band={band}")
+    if kind == "drift":
+        _, direction, extent = name.split("_")
+        arguments += [f"+direction={direction}", f"+extent={extent}"]
+    return arguments
+
+
+def run_case(binary, folder, corner, params_path, params, case):
+    name = case[0]
+    arguments = [str(binary), f"+params={params_path}", *case_arguments(params, case)]
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / f"{corner}_{name}.log").write_text(log)
@@ -188,6 +254,7 @@ def main():
 
     failures = 0
     for (corner, _, _, (name, kind, f1, f2, band)), (passed, reason) in zip(jobs, verdicts):
+        print(f"case {corner}/{name} ({kind}, {f1:.1f} MHz): {'passed' if passed else 'failed'}")
         if not passed:
             failures += 1
             print(f"failed case {corner}/{name} ({kind}, {f1:.1f} MHz): {reason}")

@@ -1,23 +1,32 @@
 `timescale 1ps/1fs
 
 // Self-checking bench of hundel_ctrl with its loop closed around the real-number model.
-// One run is one case, chosen by +kind= (lock, range, step, sweep, harmonic). The monitors
-// below judge every case in the same way, and the case code adds its own expectations.
+// One run is one case, chosen by +kind= (lock, range, step, sweep, harmonic, drift, flicker).
+// The monitors below judge every case in the same way, and the case code adds its own
+// expectations.
 module logic_tb;
+
+  localparam logic [1:0] ADDR_CONTROL = 2'd0;
+  localparam logic [1:0] ADDR_STATUS  = 2'd1;
+  localparam int         STATUS_DRIFT = 6;
 
   // loop
   logic       ckin = 1'b0, rstb = 1'b1;
   logic [1:0] band;
-  logic       en, pre, lock, fail;
+  logic       en, pre, acq, lock, fail;
   logic [7:0] ph;
   logic       fb, long_flag, short_flag, vlo, vhi, ck4;
-  logic [1:0] reg_addr = '0;
+  logic [1:0] reg_addr = ADDR_STATUS;
   logic [7:0] reg_wdata = '0;
   logic       reg_write = 1'b0;
   logic [7:0] reg_rdata;
 
+  // a flicker case lays a one-cycle VHI over the model's flag on its way to the logic
+  logic vhi_flicker = 1'b0, vhi_seen;
+  assign vhi_seen = vhi | vhi_flicker;
+
   hundel_model model (.*);
-  hundel_ctrl  ctrl (.*);
+  hundel_ctrl  ctrl (.vhi(vhi_seen), .*);
 
   // case settings
   localparam real ERROR_LIMIT_PS    = 40.0;
@@ -27,16 +36,22 @@ module logic_tb;
   localparam int  SWEEP_STEP_CYCLES = 64;
   localparam real SWEEP_RATIO       = 1.02;
   localparam real PRE_SETTLED_V     = 0.02;
-  // VCTRL may sit outside the window with LOCK still high for as long as the logic takes to see
-  // it: vwin's decision on the next CK4 edge, two synchroniser flops, LOSS_CYCLES (2) of bad
-  // flags and the LOCK register, six CK4 cycles in all
-  localparam int  LOSS_LATENCY_CYCLES = 24;
+  // VCTRL may sit outside the keep window with LOCK still high for as long as the logic takes to
+  // see it. In lock vwin reads the keep window at five edges of every eight, so the worst case is
+  // a crossing just after the last of those: four edges to the next keep decision, one more for
+  // the second bad one, two synchroniser flops and the LOCK register, eight CK4 cycles in all,
+  // and one more for where the crossing falls in its CK4 cycle.
+  localparam int  LOSS_LATENCY_CYCLES = 36;
+  // drift of the line's delay after lock, per reference cycle, and the longest ramp
+  localparam real DRIFT_RATE          = 5e-4;
+  localparam int  DRIFT_LIMIT_CYCLES  = 4000;
 
   string case_name = "unnamed", kind = "lock";
   real   f1_mhz = 0.0, f2_mhz = 0.0;
-  int    forced_band = 0;
+  int    forced_band = 0, avoid_band = -1;
+  string direction = "", extent = "";
   real   harmonic_vctrl_v = 0.0;
-  real   pre_tau_ns = 0.0, vlo_trip_v = 0.0, vhi_trip_v = 0.0;
+  real   pre_tau_ns = 0.0, vlo_trip_v = 0.0, vhi_trip_v = 0.0, vlo_acq_v = 0.0, vhi_acq_v = 0.0;
   real   pre_level_v [4];
 
   // reference
@@ -154,9 +169,12 @@ module logic_tb;
   end
 
   // Lock rule, judged from the model's outputs as CK4 samples them. The logic reads each
-  // sample two edges late, so at a LOCK rise after edge n it has used edges n-9 to n-2.
+  // sample two edges late, so at a LOCK rise after edge n it has used edges n-9 to n-2. A sample
+  // counts only if its decision was taken on the acquire window with ACQ steady on both sides:
+  // at edge n the flags come from edge n-1, which used the ACQ held before it.
   localparam int LOCK_CYCLES = 8;
   logic [15:0] clean_samples = '0;
+  logic        acq_before = 1'b1;
 
   function automatic bit one_period_code(logic [7:0] code);
     int ones = $countones(code);
@@ -165,9 +183,11 @@ module logic_tb;
     return edges == 2 && ones >= 3 && ones <= 5;
   endfunction
 
-  always @(posedge ck4)
-    clean_samples = {clean_samples[14:0],
-                     !vlo && !vhi && !long_flag && !short_flag && one_period_code(ph)};
+  always @(posedge ck4) begin
+    clean_samples = {clean_samples[14:0], acq && acq_before && !vlo && !vhi_seen
+                                          && !long_flag && !short_flag && one_period_code(ph)};
+    acq_before = acq;
+  end
 
   always @(posedge lock)
     if (clean_samples[LOCK_CYCLES+1:2] != '1)
@@ -194,6 +214,35 @@ module logic_tb;
   always @(posedge ckin)
     if (lock === 1'b1 && fail === 1'b1) miss("LOCK and FAIL both high");
 
+  // LOCK must fall at least one CK4 cycle before PRE rises
+  int ck4_edges = 0, lock_fall_edge = -1_000_000;
+
+  always @(posedge ck4) ck4_edges++;
+  always @(negedge lock) lock_fall_edge = ck4_edges;
+
+  always @(posedge pre) begin
+    if (lock === 1'b1) miss("PRE rose with LOCK high");
+    else if (ck4_edges - lock_fall_edge < 1) miss("PRE rose on the CK4 edge that lowered LOCK");
+    if (hold) miss("PRE rose with the loop held in lock");
+  end
+
+  // DRIFT, read through STATUS
+  function automatic bit drift_bit();
+    return reg_rdata[STATUS_DRIFT] === 1'b1;
+  endfunction
+
+  bit drift_at_loss = 1'b0;
+
+  always @(negedge lock) drift_at_loss = drift_bit();
+
+  bit avoid_locked = 1'b0;
+
+  always @(posedge lock)
+    if (band == 2'(avoid_band) && avoid_band >= 0) begin
+      avoid_locked = 1'b1;
+      miss($sformatf("LOCK in band %0d, whose lock point lies between the keep and acquire trips", band));
+    end
+
   // case steps
   task automatic run_cycles(int count);
     repeat (count) @(posedge ckin);
@@ -206,7 +255,7 @@ module logic_tb;
     run_cycles(32);
     rstb = 1'b0;
     run_cycles(8);
-    if (pre !== 1'b1 || en !== 1'b0 || lock !== 1'b0 || fail !== 1'b0 || band !== 2'd0)
+    if (pre !== 1'b1 || en !== 1'b0 || lock !== 1'b0 || fail !== 1'b0 || band !== 2'd0 || acq !== 1'b1)
       miss("outputs not at their reset values during reset");
     rstb = 1'b1;
   endtask
@@ -214,11 +263,12 @@ module logic_tb;
   // register write on the falling CK4 edge, away from the edge that takes it
   task automatic write_control(logic [7:0] value);
     @(negedge ck4);
-    reg_addr  = 2'd0;
+    reg_addr  = ADDR_CONTROL;
     reg_wdata = value;
     reg_write = 1'b1;
     @(negedge ck4);
     reg_write = 1'b0;
+    reg_addr  = ADDR_STATUS;
   endtask
 
   task automatic wait_outcome(int max_cycles, output bit locked, output bit failed);
@@ -232,7 +282,7 @@ module logic_tb;
     bit locked, failed;
     wait_outcome(ACQUIRE_CYCLES, locked, failed);
     if (failed) miss($sformatf("FAIL %s in band %0d", where, band));
-    else if (!locked) miss($sformatf("no LOCK %s within %0d cycles", where, ACQUIRE_CYCLES));
+    else if (!locked) miss($sformatf("no LOCK %s short_of_keep %0d cycles", where, ACQUIRE_CYCLES));
   endtask
 
   // After a step the old lock may still stand until the flags catch up, so we judge the
@@ -241,7 +291,7 @@ module logic_tb;
     int start = cycle;
     while (fail !== 1'b1 && cycle - start < ACQUIRE_CYCLES) @(posedge ckin);
     if (fail === 1'b1) miss($sformatf("FAIL %s in band %0d", where, band));
-    else if (lock !== 1'b1) miss($sformatf("no LOCK %s within %0d cycles", where, ACQUIRE_CYCLES));
+    else if (lock !== 1'b1) miss($sformatf("no LOCK %s short_of_keep %0d cycles", where, ACQUIRE_CYCLES));
     else if (lock_rise_cycle < start) $display("logic_tb: LOCK held %s", where);
     else $display("logic_tb: LOCK %s after %0d cycles", where, lock_rise_cycle - start);
   endtask
@@ -259,6 +309,8 @@ module logic_tb;
     reset_loop();
     expect_lock($sformatf("at %0.1f MHz", f1_mhz));
     hold_lock(HOLD_CYCLES);
+    if (lock === 1'b1 && drift_bit()) miss("DRIFT set with the reference and the line steady");
+    if (lock === 1'b1) $display("logic_tb: locked in band %0d, VCTRL %0.3f V", band, model.vctrl);
   endtask
 
   task automatic range_case();
@@ -332,6 +384,88 @@ module logic_tb;
     hold_lock(HOLD_CYCLES);
   endtask
 
+  // The line's delay drifts slowly after lock, slower (VCTRL rises) or faster (VCTRL falls).
+  // Inside: the ramp stops halfway between the acquire and keep trips, and LOCK must hold with
+  // DRIFT set, until a restart through CONTROL, which must clear DRIFT and lock again. Past: the
+  // ramp runs until LOCK falls, with DRIFT set by then, and the loop must lock again.
+  task automatic drift_case();
+    bit  slower = direction == "slower";
+    bit  short_of_keep = extent == "inside";
+    real target = slower ? (vhi_acq_v + vhi_trip_v) / 2.0 : (vlo_acq_v + vlo_trip_v) / 2.0;
+    real factor = slower ? 1.0 + DRIFT_RATE : 1.0 / (1.0 + DRIFT_RATE);
+    int  ramp = 0;
+    bit  reached = 1'b0;
+
+    if (direction != "slower" && direction != "faster") $fatal(1, "logic_tb: +direction= is slower or faster");
+    if (extent != "inside" && extent != "past") $fatal(1, "logic_tb: +extent= is inside or past");
+    set_frequency(f1_mhz);
+    reset_loop();
+    expect_lock($sformatf("at %0.1f MHz", f1_mhz));
+    hold_lock(HOLD_CYCLES);
+    if (lock !== 1'b1) return;
+    if (drift_bit()) miss("DRIFT set before the line drifted");
+    $display("logic_tb: locked in band %0d, VCTRL %0.3f V, drifting %s", band, model.vctrl, direction);
+
+    hold = short_of_keep;
+    while (ramp < DRIFT_LIMIT_CYCLES && !reached) begin
+      @(posedge ckin);
+      model.delay_scale = model.delay_scale * factor;
+      ramp++;
+      if (short_of_keep) reached = slower ? model.vctrl >= target : model.vctrl <= target;
+      else reached = lock !== 1'b1;
+    end
+    $display("logic_tb: ramp of %0d cycles, delay scale %0.4f, VCTRL %0.3f V", ramp, model.delay_scale, model.vctrl);
+    if (!reached) miss($sformatf("the drift did not reach its end in %0d cycles", DRIFT_LIMIT_CYCLES));
+
+    if (short_of_keep) begin
+      run_cycles(HOLD_CYCLES);
+      hold = 1'b0;
+      if (!drift_bit()) miss($sformatf("DRIFT clear with VCTRL at %0.3f V, past the acquire trip", model.vctrl));
+      write_control(8'h81);
+      step_cycle = cycle;
+      expect_relock("after a restart through CONTROL");
+      if (lock === 1'b1 && drift_bit()) miss("DRIFT still set after the restart");
+    end else begin
+      if (!drift_at_loss) miss("LOCK fell without DRIFT set first");
+      expect_relock($sformatf("after the drift %s past the keep window", direction));
+      if (lock === 1'b1 && drift_bit()) miss("DRIFT still set after the relock");
+    end
+    if (lock === 1'b1) $display("logic_tb: locked in band %0d, VCTRL %0.3f V", band, model.vctrl);
+    hold_lock(HOLD_CYCLES);
+  endtask
+
+  // One-cycle VHI flickers on the logic's flag input, read 6, 12 and 18 CK4 cycles after the
+  // release. The first two keep LOCK back until after the band's decision time (16 cycles), and
+  // the third then falls between the decision and LOCK, where it must neither fail the search
+  // nor step the band.
+  localparam int FLICKER_READS [3] = '{6, 12, 18};
+
+  task automatic flicker_reads();
+    int edges = 0;
+    foreach (FLICKER_READS[k]) begin
+      // a flag set after edge n is read by the logic in cycle n + 2
+      repeat (FLICKER_READS[k] - 2 - edges) @(posedge ck4);
+      #1 vhi_flicker = 1'b1;
+      @(posedge ck4);
+      #1 vhi_flicker = 1'b0;
+      edges = FLICKER_READS[k] - 1;
+    end
+  endtask
+
+  task automatic flicker_case();
+    logic [1:0] released_band;
+    set_frequency(f1_mhz);
+    reset_loop();
+    @(negedge pre);
+    released_band = band;
+    flicker_reads();
+    if (ever_locked) miss("LOCK before the last flicker, so the case tests nothing");
+    expect_lock("after two flickers");
+    if (lock === 1'b1 && band != released_band)
+      miss($sformatf("LOCK in band %0d after a flicker in band %0d", band, released_band));
+    hold_lock(HOLD_CYCLES);
+  endtask
+
   // settings and run
   initial begin
     void'($value$plusargs("name=%s", case_name));
@@ -340,11 +474,15 @@ module logic_tb;
     void'($value$plusargs("f2=%f", f2_mhz));
     void'($value$plusargs("band=%d", forced_band));
     void'($value$plusargs("harmonic_vctrl_v=%f", harmonic_vctrl_v));
+    void'($value$plusargs("avoid_band=%d", avoid_band));
+    void'($value$plusargs("direction=%s", direction));
+    void'($value$plusargs("extent=%s", extent));
     if (!$value$plusargs("pre_tau_ns=%f", pre_tau_ns)
         || !$value$plusargs("pre_level_v_b0=%f", pre_level_v[0]) || !$value$plusargs("pre_level_v_b1=%f", pre_level_v[1])
         || !$value$plusargs("pre_level_v_b2=%f", pre_level_v[2]) || !$value$plusargs("pre_level_v_b3=%f", pre_level_v[3])
-        || !$value$plusargs("vlo_trip_v=%f", vlo_trip_v) || !$value$plusargs("vhi_trip_v=%f", vhi_trip_v))
-      $fatal(1, "logic_tb: pre_tau_ns, pre_level_v_b0 to b3, vlo_trip_v and vhi_trip_v are needed");
+        || !$value$plusargs("vlo_trip_v=%f", vlo_trip_v) || !$value$plusargs("vhi_trip_v=%f", vhi_trip_v)
+        || !$value$plusargs("vlo_acq_v=%f", vlo_acq_v) || !$value$plusargs("vhi_acq_v=%f", vhi_acq_v))
+      $fatal(1, "logic_tb: pre_tau_ns, pre_level_v_b0 to b3 and the four trips are needed");
     if (f1_mhz <= 0.0) $fatal(1, "logic_tb: no +f1= given");
 
     case (kind)
@@ -353,6 +491,8 @@ module logic_tb;
       "step":     step_case();
       "sweep":    sweep_case();
       "harmonic": harmonic_case();
+      "drift":    drift_case();
+      "flicker":  flicker_case();
       default:    $fatal(1, "logic_tb: unknown kind %s", kind);
     endcase
 

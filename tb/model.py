@@ -73,6 +73,8 @@ OUT_OF_RANGE_EXTRA_MHZ = (250.0, 700.0)
 # vwin trips on a shorter ramp than the trips bench, 5 mV a CK4 cycle from 0.38 to 0.82 V
 VWIN_RAMP = (0.38, 0.82)
 VWIN_STEP = 5e-3
+# Provisional acquire trips, the keep trips moved inward, until vwin's acquire taps are measured
+ACQUIRE_INSET_V = 0.020
 
 
 # deck templates
@@ -579,6 +581,7 @@ def model_parameters(env, trips, line, pump, detector, lf):
         values[f"pre_tau_ns_b{band}"] = 1e9 * lf["pre_tau"][band]
     values.update(c1_pf=1e12 * lf["c1"], c2_pf=1e12 * lf["c2"], r2_ohm=lf["r2"],
                   vlo_trip_v=vlo_trip, vhi_trip_v=vhi_trip, vwin_delay_ps=300.0,
+                  vlo_acq_v=vlo_trip + ACQUIRE_INSET_V, vhi_acq_v=vhi_trip - ACQUIRE_INSET_V,
                   input_delay_ps=1e12 * entry, buffer_delay_ps=1e12 * buffer, div4_delay_ps=1e12 * divider)
     values.update(detector)
     return values

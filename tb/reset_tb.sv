@@ -16,16 +16,17 @@ module reset_tb;
 
   logic [7:0] reg_rdata;
   logic [1:0] band;
-  logic       en, pre, lock, fail;
+  logic       en, pre, lock, fail, acq;
 
   hundel_ctrl dut (.*);
 
   // outputs by name, one bit each
-  localparam int OUTPUTS = 14;
+  localparam int OUTPUTS = 15;
   logic [OUTPUTS-1:0] outputs;
-  assign outputs = {reg_rdata, band, en, pre, lock, fail};
+  assign outputs = {acq, reg_rdata, band, en, pre, lock, fail};
 
   function automatic string output_name(int bit_index);
+    if (bit_index == 14) return "acq";
     if (bit_index >= 6) return $sformatf("reg_rdata[%0d]", bit_index - 6);
     case (bit_index)
       5: return "band[1]";

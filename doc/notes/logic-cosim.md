@@ -1,20 +1,20 @@
 # Logic in ngspice through d_cosim
 
 The logic enters an ngspice deck as one d_cosim instance of hundel_ctrl_cosim, a wrapper
-with one 25-bit input vector and one 14-bit output vector, because vlnggen reorders the
+with one 25-bit input vector and one 15-bit output vector, because vlnggen reorders the
 ports of a module with many. d_cosim gives the first node of each vector to its most
-significant bit, so the instance lists its nodes from reg_write down to ck4, and from
-reg_rdata[7] down to band[0].
+significant bit, so the instance lists its nodes from reg_write down to ck4, and from acq
+down to band[0].
 
 | Bits | Input vector | Bits | Output vector |
 |---|---|---|---|
-| 24 | reg_write | 13:6 | reg_rdata[7:0] |
-| 23:16 | reg_wdata[7:0] | 5 | fail |
-| 15:14 | reg_addr[1:0] | 4 | lock |
-| 13:6 | ph[7:0] | 3 | pre |
-| 5 | short_flag | 2 | en |
-| 4 | long_flag | 1:0 | band[1:0] |
-| 3 | vhi | | |
+| 24 | reg_write | 14 | acq |
+| 23:16 | reg_wdata[7:0] | 13:6 | reg_rdata[7:0] |
+| 15:14 | reg_addr[1:0] | 5 | fail |
+| 13:6 | ph[7:0] | 4 | lock |
+| 5 | short_flag | 3 | pre |
+| 4 | long_flag | 2 | en |
+| 3 | vhi | 1:0 | band[1:0] |
 | 2 | vlo | | |
 | 1 | rstb | | |
 | 0 | ck4 | | |
@@ -36,18 +36,20 @@ relative to the folder that ngspice runs in. The RTL has no delays, so no `--tim
 passed. The build takes about 14 s.
 
 The smoke deck tb/cosim.cir drives CK4 at 150 MHz, releases RSTB at 20 ns, holds VLO and
-LONG high until 380 ns and pulses VHI for five cycles at 560 ns. The adc and dac bridges
-have 10 ps and 50 ps delays set in their models. Its run (ngspice 45, 0.3 s) gives:
+LONG high until 380 ns and pulses VHI for five cycles at 560 ns. The flag sources do not follow
+ACQ, so both windows read the same flags. The adc and dac bridges have 10 ps and 50 ps delays
+set in their models. Its run (`make cosim`, ngspice 45, with the logic of the acquire and keep
+windows) gives:
 
-| Time | BAND | PRE | EN | LOCK | Step |
-|---|---|---|---|---|---|
-| 15 ns | 0 | 1 | 0 | 0 | reset |
-| 200 ns | 0 | 0 | 1 | 0 | band 0 |
-| 330 ns | 1 | 1 | 0 | 0 | VLO with LONG read at 268 ns, precharge for band 1 |
-| 430 ns | 1 | 0 | 1 | 0 | band 1 |
-| 520 ns | 1 | 0 | 1 | 1 | locked at 454 ns |
-| 650 ns | 0 | 1 | 0 | 0 | VHI dropped LOCK at 581 ns, precharge |
-| 760 ns | 0 | 0 | 1 | 0 | search again from band 0 |
+| Time | BAND | PRE | EN | LOCK | ACQ | Step |
+|---|---|---|---|---|---|---|
+| 15 ns | 0 | 1 | 0 | 0 | 1 | reset |
+| 200 ns | 1 | 1 | 0 | 0 | 1 | VLO read after band 0's decision time, precharge for band 1 |
+| 330 ns | 1 | 0 | 1 | 0 | 1 | band 1 |
+| 430 ns | 2 | 0 | 1 | 0 | 1 | VLO again, band 2 |
+| 520 ns | 2 | 0 | 1 | 1 | 0 | locked at 454 ns, ACQ switching between the windows |
+| 650 ns | 0 | 1 | 0 | 0 | 1 | VHI dropped LOCK at 594.4 ns and PRE rose at 601.1 ns |
+| 760 ns | 0 | 0 | 1 | 1 | 1 | locked again in band 0, since VLO is clear by then |
 
-PRE first falls at 161 ns, two CK4 cycles of reset synchroniser and twenty of precharge
-after the release.
+PRE first falls at 81 ns, 61 ns after RSTB rises. At the loss of lock, LOCK falls one CK4
+cycle (6.7 ns) before PRE rises.
