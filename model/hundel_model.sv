@@ -326,19 +326,25 @@ module hundel_model (
 
   // window comparators on CK4
   // ACQ high selects the acquire taps and low the keep taps. A comparator resolves vwin_delay
-  // after the edge against the tap selected by then, so a decision on an edge where ACQ changes
-  // is taken against the new tap, as a tap still on its way would give it. The logic discards
-  // those decisions, and this model makes sure that a logic which did not would show it.
+  // after the edge against the tap that ACQ held through the cycle before it. A decision on an
+  // edge where ACQ changes is latched while the tap moves and could come out either way. The
+  // model then sets both flags, which no steady VCTRL can give, so that a logic using such a
+  // decision would show it.
   initial begin vlo = 0; vhi = 0; end
 
-  task automatic compare(real level);
+  task automatic compare(real level, logic window);
     fork begin
       #(vwin_delay);
-      vlo = level < (acq ? vlo_acq : vlo_trip);
-      vhi = level > (acq ? vhi_acq : vhi_trip);
+      if (acq !== window) begin
+        vlo = 1;
+        vhi = 1;
+      end else begin
+        vlo = level < (window ? vlo_acq : vlo_trip);
+        vhi = level > (window ? vhi_acq : vhi_trip);
+      end
     end join_none
   endtask
 
-  always @(posedge ck4) compare(vctrl);
+  always @(posedge ck4) compare(vctrl, acq);
 
 endmodule

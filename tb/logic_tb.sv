@@ -214,15 +214,15 @@ module logic_tb;
   always @(posedge ckin)
     if (lock === 1'b1 && fail === 1'b1) miss("LOCK and FAIL both high");
 
-  // LOCK must fall at least one CK4 cycle before PRE rises
-  int ck4_edges = 0, lock_fall_edge = -1_000_000;
+  // LOCK must fall at least one CK4 cycle before PRE rises. LOCK as it stood before the last
+  // CK4 edge tells whether it fell on the edge that raised PRE.
+  logic lock_before_edge = 1'b0;
 
-  always @(posedge ck4) ck4_edges++;
-  always @(negedge lock) lock_fall_edge = ck4_edges;
+  always @(posedge ck4) lock_before_edge = lock;
 
   always @(posedge pre) begin
     if (lock === 1'b1) miss("PRE rose with LOCK high");
-    else if (ck4_edges - lock_fall_edge < 1) miss("PRE rose on the CK4 edge that lowered LOCK");
+    else if (lock_before_edge === 1'b1) miss("PRE rose on the CK4 edge that lowered LOCK");
     if (hold) miss("PRE rose with the loop held in lock");
   end
 
@@ -460,7 +460,7 @@ module logic_tb;
     released_band = band;
     flicker_reads();
     if (ever_locked) miss("LOCK before the last flicker, so the case tests nothing");
-    expect_lock("after two flickers");
+    expect_lock("after the flickers");
     if (lock === 1'b1 && band != released_band)
       miss($sformatf("LOCK in band %0d after a flicker in band %0d", band, released_band));
     hold_lock(HOLD_CYCLES);
