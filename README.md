@@ -56,13 +56,22 @@ proportion, which keeps the loop gain close across bands.
 
 ## Logic
 
-hundel_ctrl runs on CK4 and brings the loop up from reset. It precharges for 8 CK4 cycles,
-searches the bands from the fastest one as doc/sequence.rst describes, and raises LOCK after
-8 good CK4 cycles in a row (VLO, VHI, LONG and SHORT clear, and the eight synchronised phases
-forming one cyclic run of three to five ones). Two bad cycles in a row drop LOCK and restart
-the search from the fastest band. Every flag and tap sample passes two flops. Reset asserts
-at once and releases on the second CK4 edge after RSTB rises. doc/notes/logic-search.md gives
-the details.
+hundel_ctrl runs on CK4 and brings the loop up from reset. It precharges for 8 CK4 cycles and
+searches the bands from the fastest one as doc/sequence.rst describes, with vwin on its acquire
+window (ACQ high), which lies inside the keep window of vwin's outer trips. VCTRL
+below the acquire window at a band's decision time steps to the next slower band, and LOCK
+rises after 8 good CK4 cycles in a row (VCTRL inside the acquire window, LONG and SHORT clear,
+and the eight synchronised phases forming one cyclic run of three to five ones). After the
+decision time a fault must last 2 CK4 cycles before the search acts on it.
+
+While locked, ACQ selects the keep window for six CK4 cycles and the acquire window for two, in
+turn. VCTRL outside the acquire window sets DRIFT and the band is kept. VCTRL outside the keep
+window in 2 keep samples in a row, or LONG, SHORT or a bad tap code for 2 CK4 cycles, drops
+LOCK, and PRE rises one CK4 cycle later to restart the search from the fastest band. The PHY can
+restart the search at a time of its choosing with RESTART, and LOCK then falls a cycle ahead of
+PRE in the same way. Every flag and tap sample passes two flops. Reset asserts at
+once and releases on the second CK4 edge after RSTB rises. doc/notes/logic-search.md gives the
+details, the flag latency among them.
 
 | port | direction | width | meaning |
 |---|---|---|---|
@@ -75,13 +84,14 @@ the details.
 | reg_rdata | out | 8 | register read, combinational from reg_addr |
 | band | out | 2 | B1 B0, 0 is the fastest band |
 | en, pre, lock, fail | out | 1 each | registered |
+| acq | out | 1 | registered vwin window select (1 acquire window, 0 keep window) |
 
 | address | register | bits | access | reset |
 |---|---|---|---|---|
 | 0 | CONTROL | 0 ENABLE (0 holds the loop in precharge), 1 FORCE (no search, use FORCED_BAND), 3:2 FORCED_BAND, 7 RESTART (write 1, reads 0) | rw | ENABLE 1, others 0 |
-| 1 | STATUS | 0 LOCK, 1 FAIL, 3:2 BAND, 4 PRE, 5 EN | r | PRE 1, others 0 |
+| 1 | STATUS | 0 LOCK, 1 FAIL, 3:2 BAND, 4 PRE, 5 EN, 6 DRIFT (VCTRL has left the acquire window while locked, held until the next search starts) | r | PRE 1, others 0 |
 | 2 | ATTEMPTS | searches started since reset, held at 255 | r | 1 |
-| 3 | FLAGS | 0 VLO, 1 VHI, 2 LONG, 3 SHORT, 4 tap code valid, 5 tap code harmonic, all synchronised | r | 0 |
+| 3 | FLAGS | 0 VLO, 1 VHI (of whichever window vwin read two CK4 edges before), 2 LONG, 3 SHORT, 4 tap code valid, 5 tap code harmonic, all synchronised | r | 0 |
 
 FORCE and FORCED_BAND take effect at the next start, which the same write can ask for with
 RESTART. rtl/hundel_ctrl_cosim.sv wraps the block with one input and one output vector for
