@@ -176,3 +176,11 @@ def test_cosim_wrapper_puts_acq_on_the_top_output_bit():
     assert "output logic [14:0] outputs" in text
     assert ".acq        (outputs[14])" in text
     assert ".reg_rdata  (outputs[13:6])" in text and ".band       (outputs[1:0])" in text
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_committed_parameters_carry_acquire_trips_inside_the_keep_trips(corner):
+    params = logic.read_params(Path(__file__).resolve().parent / "cases" / f"model_params_{corner}.txt")
+    # read_params has checked the order; the margins must also leave most of the window
+    assert 0.0 < params["vlo_acq_v"] - params["vlo_trip_v"] < 0.1
+    assert 0.0 < params["vhi_trip_v"] - params["vhi_acq_v"] < 0.1

@@ -140,5 +140,5 @@ more than those six CK4 cycles (24 reference cycles). The same run then gives 0 
 cases (`signoff sim signoff/hundel.toml logic`).
 
 With the keep window read at five CK4 edges of every eight, the logic's response grows to
-eight CK4 cycles (see doc/sequence.rst, Loss of lock), and the check now allows nine, 36
+eight CK4 cycles (Start-up and band search, section Loss of lock), and the check now allows nine, 36
 reference cycles, for where the crossing falls in its CK4 cycle.
