@@ -30,8 +30,8 @@ module hundel_ctrl #(
 
   localparam logic [1:0] SLOWEST = 2'd3;
 
-  // ACQ is high for the last two cycles of every eight while locked; the slot counter wraps
-  // at FRAME_CYCLES, which must stay a power of two
+  // ACQ is high for the last two cycles of every eight while locked. The slot counter wraps at
+  // FRAME_CYCLES by overflow, so it must stay a power of two.
   localparam int FRAME_CYCLES   = 8;
   localparam int ACQUIRE_CYCLES = 2;
 

@@ -235,13 +235,9 @@ module logic_tb;
 
   always @(negedge lock) drift_at_loss = drift_bit();
 
-  bit avoid_locked = 1'b0;
-
   always @(posedge lock)
-    if (band == 2'(avoid_band) && avoid_band >= 0) begin
-      avoid_locked = 1'b1;
+    if (avoid_band >= 0 && band == 2'(avoid_band))
       miss($sformatf("LOCK in band %0d, whose lock point lies between the keep and acquire trips", band));
-    end
 
   // case steps
   task automatic run_cycles(int count);
@@ -282,7 +278,7 @@ module logic_tb;
     bit locked, failed;
     wait_outcome(ACQUIRE_CYCLES, locked, failed);
     if (failed) miss($sformatf("FAIL %s in band %0d", where, band));
-    else if (!locked) miss($sformatf("no LOCK %s short_of_keep %0d cycles", where, ACQUIRE_CYCLES));
+    else if (!locked) miss($sformatf("no LOCK %s within %0d cycles", where, ACQUIRE_CYCLES));
   endtask
 
   // After a step the old lock may still stand until the flags catch up, so we judge the
@@ -291,7 +287,7 @@ module logic_tb;
     int start = cycle;
     while (fail !== 1'b1 && cycle - start < ACQUIRE_CYCLES) @(posedge ckin);
     if (fail === 1'b1) miss($sformatf("FAIL %s in band %0d", where, band));
-    else if (lock !== 1'b1) miss($sformatf("no LOCK %s short_of_keep %0d cycles", where, ACQUIRE_CYCLES));
+    else if (lock !== 1'b1) miss($sformatf("no LOCK %s within %0d cycles", where, ACQUIRE_CYCLES));
     else if (lock_rise_cycle < start) $display("logic_tb: LOCK held %s", where);
     else $display("logic_tb: LOCK %s after %0d cycles", where, lock_rise_cycle - start);
   endtask
@@ -390,7 +386,7 @@ module logic_tb;
   // ramp runs until LOCK falls, with DRIFT set by then, and the loop must lock again.
   task automatic drift_case();
     bit  slower = direction == "slower";
-    bit  short_of_keep = extent == "inside";
+    bit  stays_inside = extent == "inside";
     real target = slower ? (vhi_acq_v + vhi_trip_v) / 2.0 : (vlo_acq_v + vlo_trip_v) / 2.0;
     real factor = slower ? 1.0 + DRIFT_RATE : 1.0 / (1.0 + DRIFT_RATE);
     int  ramp = 0;
@@ -406,18 +402,18 @@ module logic_tb;
     if (drift_bit()) miss("DRIFT set before the line drifted");
     $display("logic_tb: locked in band %0d, VCTRL %0.3f V, drifting %s", band, model.vctrl, direction);
 
-    hold = short_of_keep;
+    hold = stays_inside;
     while (ramp < DRIFT_LIMIT_CYCLES && !reached) begin
       @(posedge ckin);
       model.delay_scale = model.delay_scale * factor;
       ramp++;
-      if (short_of_keep) reached = slower ? model.vctrl >= target : model.vctrl <= target;
+      if (stays_inside) reached = slower ? model.vctrl >= target : model.vctrl <= target;
       else reached = lock !== 1'b1;
     end
     $display("logic_tb: ramp of %0d cycles, delay scale %0.4f, VCTRL %0.3f V", ramp, model.delay_scale, model.vctrl);
     if (!reached) miss($sformatf("the drift did not reach its end in %0d cycles", DRIFT_LIMIT_CYCLES));
 
-    if (short_of_keep) begin
+    if (stays_inside) begin
       run_cycles(HOLD_CYCLES);
       hold = 1'b0;
       if (!drift_bit()) miss($sformatf("DRIFT clear with VCTRL at %0.3f V, past the acquire trip", model.vctrl));
