@@ -101,9 +101,9 @@ waits out the whole acquisition time and judges LOCK at its end.
 
 ## Results
 
-Run: `signoff sim signoff/hundel.toml logic -j 1 --out /work/runs/logic_bench2`, the committed
+Run: `signoff sim signoff/hundel.toml logic -j 1 --out /work/runs/logic_bench3`, the committed
 model parameters (fitted from the schematic at each corner, acquire trips provisional), the model
-on its 5 ps step. The bench printed cases = 103, failures = 0 and cpu_s = 36.3. The figures
+on its 5 ps step. The bench printed cases = 103, failures = 0 and cpu_s = 35.1. The figures
 below are from the case logs of that run (model).
 
 | Parameters | Cases | Failed | Worst error with LOCK high | Relock after 300 to 600 / 600 to 300 MHz |
@@ -125,7 +125,7 @@ which the loop tracks with a lag. The tracking error with a slower ramp would be
 
 The logic fault (LOCK one CK4 cycle early, tests/faults/logic_lock_count.patch) was applied with
 `patch -p1` to a copy of the project and run with `signoff sim signoff/hundel.toml logic`
-(/work/runs/logic_fault1). The bench printed cases = 103 and failures = 90.
+(/work/runs/logic_fault2). The bench printed cases = 103 and failures = 90.
 
 ## VCTRL outside the window while LOCK falls
 
