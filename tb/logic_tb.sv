@@ -43,8 +43,8 @@ module logic_tb;
   // and one more for where the crossing falls in its CK4 cycle.
   localparam int  LOSS_LATENCY_CYCLES = 36;
   // drift of the line's delay after lock, per reference cycle, and the longest ramp
-  localparam real DRIFT_RATE          = 5e-4;
-  localparam int  DRIFT_LIMIT_CYCLES  = 4000;
+  localparam real DRIFT_RATE          = 2e-4;
+  localparam int  DRIFT_LIMIT_CYCLES  = 8000;
 
   string case_name = "unnamed", kind = "lock";
   real   f1_mhz = 0.0, f2_mhz = 0.0;

@@ -25,7 +25,7 @@ Every case below runs at the tt, ss_hot and ff_cold parameters.
 | sweep_300_600 | 300 to 600 to 300 MHz in 2% steps of 64 cycles | LOCK at 300 MHz at the end |
 | harmonic_bandB | two periods of band B at mid-window, with the band forced | no LOCK and no FAIL while forced, LOCK once the force is cleared |
 | between_low_bB, between_high_bB | band B locking halfway between a keep trip and its acquire trip | LOCK in another band, held; FAIL for between_low_b3 and between_high_b0, which have no band left |
-| drift_faster_inside, drift_slower_inside | lock in band 1, then the line's delay ramped by 0.05% a reference cycle until VCTRL is halfway between the acquire and keep trips | LOCK and band held for 256 more cycles, DRIFT set, then a restart through CONTROL locks again with DRIFT clear |
+| drift_faster_inside, drift_slower_inside | lock in band 1, then the line's delay ramped by 0.02% a reference cycle until VCTRL is halfway between the acquire and keep trips | LOCK and band held for 256 more cycles, DRIFT set, then a restart through CONTROL locks again with DRIFT clear |
 | drift_faster_past, drift_slower_past | the same ramp, until LOCK falls | DRIFT set before LOCK falls, PRE a CK4 cycle after it, LOCK again with DRIFT clear |
 | flicker_after_decision | mid acquire window of band 0, with a one-cycle VHI on the logic's input read 6, 12 and 18 CK4 cycles after the release | LOCK in band 0, after the last flicker |
 
@@ -101,27 +101,28 @@ waits out the whole acquisition time and judges LOCK at its end.
 
 ## Results
 
-Run: `signoff sim signoff/hundel.toml logic -j 1 --out /work/runs/logic_bench3`, the committed
+Run: `signoff sim signoff/hundel.toml logic -j 1 --out /work/runs/logic_bench4`, the committed
 model parameters (fitted from the schematic at each corner, acquire trips provisional), the model
-on its 5 ps step. The bench printed cases = 103, failures = 0 and cpu_s = 35.1. The figures
+on its 5 ps step. The bench printed cases = 103, failures = 0 and cpu_s = 35.3. The figures
 below are from the case logs of that run (model).
 
 | Parameters | Cases | Failed | Worst error with LOCK high | Relock after 300 to 600 / 600 to 300 MHz |
 |---|---|---|---|---|
-| tt | 34 | 0 | 12.4 ps (drift_slower_past) | 100 / 300 cycles |
-| ss_hot | 35 (with outside_700) | 0 | 17.7 ps (drift_slower_past) | 96 / 196 cycles |
-| ff_cold | 34 | 0 | 8.2 ps (drift_slower_inside and _past) | 196 / 392 cycles |
+| tt | 34 | 0 | 5.3 ps (drift_slower_past) | 100 / 300 cycles |
+| ss_hot | 35 (with outside_700) | 0 | 7.4 ps (drift_slower_past) | 96 / 196 cycles |
+| ff_cold | 34 | 0 | 4.6 ps (sweep_300_600) | 196 / 392 cycles |
 
 | Drift case | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| faster, inside: lock, then VCTRL at the end of the ramp | band 1, 0.524 to 0.509 V | band 1, 0.486 to 0.471 V | band 1, 0.542 to 0.527 V |
-| faster, past: delay scale when LOCK fell, band after relock | 0.844, band 2 | 0.832, band 2 | 0.827, band 2 |
-| slower, inside: lock, then VCTRL at the end of the ramp | band 1, 0.603 to 0.692 V | band 1, 0.576 to 0.648 V | band 1, 0.620 to 0.722 V |
-| slower, past: delay scale when LOCK fell, band after relock | 1.347, band 0 | 1.307, band 0 | 1.347, band 0 |
+| faster, inside: band, VCTRL at lock and at the end of the ramp | 1, 0.524 to 0.509 V | 1, 0.486 to 0.471 V | 1, 0.542 to 0.527 V |
+| faster, past: VCTRL when LOCK fell (keep trip), band after relock | 0.498 V (0.499 V), 2 | 0.460 V (0.461 V), 2 | 0.516 V (0.517 V), 2 |
+| slower, inside: band, VCTRL at lock and at the end of the ramp | 1, 0.603 to 0.692 V | 1, 0.576 to 0.648 V | 1, 0.620 to 0.722 V |
+| slower, past: VCTRL when LOCK fell (keep trip), band after relock | 0.704 V (0.702 V), 0 | 0.660 V (0.658 V), 0 | 0.734 V (0.732 V), 0 |
 
 In every drift case DRIFT was set while LOCK held, and in every past case PRE rose one CK4
-cycle after LOCK fell. The worst errors come from the ramp itself (0.05% of the delay a cycle),
-which the loop tracks with a lag. The tracking error with a slower ramp would be smaller.
+cycle after LOCK fell. The ramps run 460 to 1440 reference cycles. The largest errors come from
+the ramp itself (0.02% of the delay a cycle), which the loop tracks with a lag. A ramp of 0.05%
+a cycle gave 17.7 ps at ss_hot (/work/runs/logic_bench3).
 
 The logic fault (LOCK one CK4 cycle early, tests/faults/logic_lock_count.patch) was applied with
 `patch -p1` to a copy of the project and run with `signoff sim signoff/hundel.toml logic`

@@ -61,7 +61,7 @@ acquire window the band steps to the next slower one, and above it the faster ba
 accepted the reference. For example, at the tt parameters band 1's keep window reaches down to
 280 MHz and its acquire window only to 317 MHz (provisional acquire trips), so a 300 MHz
 reference, which band 1 used to keep, now steps on to band 2 and locks there (logic bench,
-start_300, /work/runs/logic_bench3, model).
+start_300, /work/runs/logic_bench4, model).
 
 ## Locked
 
