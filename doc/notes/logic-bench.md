@@ -126,7 +126,7 @@ a cycle gave 17.7 ps at ss_hot (/work/runs/logic_bench3).
 
 The logic fault (LOCK one CK4 cycle early, tests/faults/logic_lock_count.patch) was applied with
 `patch -p1` to a copy of the project and run with `signoff sim signoff/hundel.toml logic`
-(/work/runs/logic_fault2). The bench printed cases = 103 and failures = 90.
+(/work/runs/logic_fault3). The bench printed cases = 103 and failures = 90.
 
 ## VCTRL outside the window while LOCK falls
 
