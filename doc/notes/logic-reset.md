@@ -9,12 +9,13 @@ reach the sequencer.
 The reset test (tb/reset_tb.sv in Icarus, run by tb/reset.py) holds CK4 still at 0 in three
 trials and at 1 in three, drives every other input to X or to seeded random values while RSTB
 is low, releases RSTB at a random point and then runs 300 CK4 cycles with random inputs and
-random register writes. Each of the 14 output bits is sampled on both CK4 edges, and
+random register writes. Each of the 15 output bits (ACQ among them) is sampled on both CK4 edges, and
 `unknown_outputs` is the number of bits that were X or Z in any sample after release.
 
 | Run | RTL | unknown_outputs |
 |---|---|---|
 | `signoff sim signoff/hundel.toml reset --corner tt` | as committed | 0 (3606 samples) |
+| `signoff sim signoff/hundel.toml reset -j 1 --out /work/runs/logic_reset3` | with ACQ and DRIFT | 0 (3606 samples) |
 | `reset.run()` on a copy with every assignment to `lock` removed | `lock` undriven | 2 (`lock` and its copy in `reg_rdata[0]`) |
 
 The second run shows that the count comes from the simulation. An output left undriven stays
