@@ -5,584 +5,804 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -1100 -700 0 0 {name=p1 lab=VCTRL}
-C {ipin.sym} -1100 -660 0 0 {name=p2 lab=CK}
-C {opin.sym} -1100 -620 0 0 {name=p3 lab=VLO}
-C {opin.sym} -1100 -580 0 0 {name=p4 lab=VHI}
-C {iopin.sym} -1100 -540 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -1100 -500 0 0 {name=p6 lab=VSS}
-T {threshold replica} -850 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -700 -700 0 0 {name=Rtop
+N -900 -130 -900 -110 {lab=vgsd}
+N -900 -110 -900 -90 {lab=vgsd}
+N -900 -110 -960 -110 {lab=vgsd}
+N -960 -110 -960 -60 {lab=vgsd}
+N -960 -60 -940 -60 {lab=vgsd}
+N -900 -530 -900 -510 {lab=refhi}
+N -900 -510 -900 -490 {lab=refhi}
+N -900 -510 -800 -510 {lab=refhi}
+N -800 -510 -630 -510 {lab=refhi}
+N -630 -510 -610 -510 {lab=refhi}
+N -900 -430 -900 -410 {lab=acqhi}
+N -900 -410 -900 -390 {lab=acqhi}
+N -900 -410 -800 -410 {lab=acqhi}
+N -800 -410 -630 -410 {lab=acqhi}
+N -630 -410 -610 -410 {lab=acqhi}
+N -900 -330 -900 -310 {lab=acqlo}
+N -900 -310 -900 -290 {lab=acqlo}
+N -900 -310 -800 -310 {lab=acqlo}
+N -800 -310 -630 -310 {lab=acqlo}
+N -630 -310 -610 -310 {lab=acqlo}
+N -900 -230 -900 -210 {lab=reflo}
+N -900 -210 -900 -190 {lab=reflo}
+N -900 -210 -800 -210 {lab=reflo}
+N -800 -210 -630 -210 {lab=reflo}
+N -630 -210 -610 -210 {lab=reflo}
+N -520 -400 -520 -450 {lab=hitap}
+N -520 -450 -610 -450 {lab=hitap}
+N -610 -450 -630 -450 {lab=hitap}
+N -520 -400 -520 -350 {lab=hitap}
+N -520 -350 -610 -350 {lab=hitap}
+N -610 -350 -630 -350 {lab=hitap}
+N -520 -400 -490 -400 {lab=hitap}
+N -490 -400 -490 -560 {lab=hitap}
+N -490 -560 -340 -560 {lab=hitap}
+N -520 -200 -520 -250 {lab=lotap}
+N -520 -250 -610 -250 {lab=lotap}
+N -610 -250 -630 -250 {lab=lotap}
+N -520 -200 -520 -150 {lab=lotap}
+N -520 -150 -610 -150 {lab=lotap}
+N -610 -150 -630 -150 {lab=lotap}
+N -520 -200 -470 -200 {lab=lotap}
+N -470 -200 -470 140 {lab=lotap}
+N -470 140 -340 140 {lab=lotap}
+N -1060 520 -940 520 {lab=ACQ}
+N -860 520 -820 520 {lab=acqb}
+N -820 520 -800 520 {lab=acqb}
+N -720 520 -680 520 {lab=acqt}
+N -1060 420 -940 420 {lab=CK}
+N -860 420 -800 420 {lab=cki}
+N -300 -730 -300 -710 {lab=hipp}
+N -300 -710 -300 -690 {lab=hipp}
+N -300 -630 -300 -590 {lab=hicp}
+N -160 -730 -160 -710 {lab=hipn}
+N -160 -710 -160 -690 {lab=hipn}
+N -160 -630 -160 -590 {lab=hicn}
+N -300 -530 -300 -490 {lab=hipt}
+N -300 -490 -230 -490 {lab=hipt}
+N -230 -490 -160 -490 {lab=hipt}
+N -160 -490 -160 -530 {lab=hipt}
+N -230 -490 -230 -470 {lab=hipt}
+N -120 -560 -40 -560 {lab=VCTRL}
+N 200 -710 200 -680 {lab=hion}
+N 200 -680 200 -650 {lab=hion}
+N 140 -710 200 -710 {lab=hion}
+N 400 -710 400 -690 {lab=hiop}
+N 400 -690 400 -650 {lab=hiop}
+N 460 -710 400 -710 {lab=hiop}
+N 240 -620 240 -690 {lab=hiop}
+N 240 -690 240 -740 {lab=hiop}
+N 240 -690 400 -690 {lab=hiop}
+N 360 -620 360 -680 {lab=hion}
+N 360 -680 360 -740 {lab=hion}
+N 360 -680 200 -680 {lab=hion}
+N 200 -590 200 -530 {lab=hix1}
+N 200 -530 80 -530 {lab=hix1}
+N 400 -590 400 -530 {lab=hix2}
+N 400 -530 520 -530 {lab=hix2}
+N 200 -470 200 -450 {lab=hitail}
+N 200 -450 300 -450 {lab=hitail}
+N 300 -450 400 -450 {lab=hitail}
+N 400 -450 400 -470 {lab=hitail}
+N -300 -710 -380 -710 {lab=hipp}
+N -380 -710 -380 -820 {lab=hipp}
+N -380 -820 0 -820 {lab=hipp}
+N 0 -820 0 -500 {lab=hipp}
+N 0 -500 160 -500 {lab=hipp}
+N -160 -710 -100 -710 {lab=hipn}
+N -100 -710 -70 -710 {lab=hipn}
+N -70 -710 -70 -350 {lab=hipn}
+N -70 -350 440 -350 {lab=hipn}
+N 440 -350 440 -500 {lab=hipn}
+N 360 -740 360 -860 {lab=hion}
+N 360 -860 600 -860 {lab=hion}
+N 240 -740 240 -780 {lab=hiop}
+N 240 -780 600 -780 {lab=hiop}
+N 680 -860 760 -860 {lab=hionb}
+N 680 -780 760 -780 {lab=hiopb}
+N 880 -840 900 -840 {lab=hiqb}
+N 900 -840 900 -810 {lab=hiqb}
+N 900 -810 740 -810 {lab=hiqb}
+N 740 -810 740 -740 {lab=hiqb}
+N 740 -740 760 -740 {lab=hiqb}
+N 880 -760 920 -760 {lab=hiq}
+N 920 -760 920 -800 {lab=hiq}
+N 920 -800 720 -800 {lab=hiq}
+N 720 -800 720 -820 {lab=hiq}
+N 720 -820 760 -820 {lab=hiq}
+N 920 -760 980 -760 {lab=hiq}
+N 1060 -760 1120 -760 {lab=VHI}
+N -300 -30 -300 -10 {lab=lopn}
+N -300 -10 -300 10 {lab=lopn}
+N -300 70 -300 110 {lab=locn}
+N -160 -30 -160 -10 {lab=lopp}
+N -160 -10 -160 10 {lab=lopp}
+N -160 70 -160 110 {lab=locp}
+N -300 170 -300 210 {lab=lopt}
+N -300 210 -230 210 {lab=lopt}
+N -230 210 -160 210 {lab=lopt}
+N -160 210 -160 170 {lab=lopt}
+N -230 210 -230 230 {lab=lopt}
+N -120 140 -40 140 {lab=VCTRL}
+N 200 -10 200 20 {lab=loop}
+N 200 20 200 50 {lab=loop}
+N 140 -10 200 -10 {lab=loop}
+N 400 -10 400 10 {lab=loon}
+N 400 10 400 50 {lab=loon}
+N 460 -10 400 -10 {lab=loon}
+N 240 80 240 10 {lab=loon}
+N 240 10 240 -40 {lab=loon}
+N 240 10 400 10 {lab=loon}
+N 360 80 360 20 {lab=loop}
+N 360 20 360 -40 {lab=loop}
+N 360 20 200 20 {lab=loop}
+N 200 110 200 170 {lab=lox2}
+N 200 170 80 170 {lab=lox2}
+N 400 110 400 170 {lab=lox1}
+N 400 170 520 170 {lab=lox1}
+N 200 230 200 250 {lab=lotail}
+N 200 250 300 250 {lab=lotail}
+N 300 250 400 250 {lab=lotail}
+N 400 250 400 230 {lab=lotail}
+N -300 -10 -380 -10 {lab=lopn}
+N -380 -10 -380 -120 {lab=lopn}
+N -380 -120 0 -120 {lab=lopn}
+N 0 -120 0 200 {lab=lopn}
+N 0 200 160 200 {lab=lopn}
+N -160 -10 -100 -10 {lab=lopp}
+N -100 -10 -70 -10 {lab=lopp}
+N -70 -10 -70 350 {lab=lopp}
+N -70 350 440 350 {lab=lopp}
+N 440 350 440 200 {lab=lopp}
+N 360 -40 360 -160 {lab=loop}
+N 360 -160 600 -160 {lab=loop}
+N 240 -40 240 -80 {lab=loon}
+N 240 -80 600 -80 {lab=loon}
+N 680 -160 760 -160 {lab=loopb}
+N 680 -80 760 -80 {lab=loonb}
+N 880 -140 900 -140 {lab=loq}
+N 900 -140 900 -110 {lab=loq}
+N 900 -110 740 -110 {lab=loq}
+N 740 -110 740 -40 {lab=loq}
+N 740 -40 760 -40 {lab=loq}
+N 880 -60 920 -60 {lab=loqb}
+N 920 -60 920 -100 {lab=loqb}
+N 920 -100 720 -100 {lab=loqb}
+N 720 -100 720 -120 {lab=loqb}
+N 720 -120 760 -120 {lab=loqb}
+N 900 -140 980 -140 {lab=loq}
+N 1060 -140 1120 -140 {lab=VLO}
+N -40 -560 -40 -280 {lab=VCTRL}
+N -40 -280 -40 140 {lab=VCTRL}
+N -40 -280 -100 -280 {lab=VCTRL}
+C {ipin.sym} -100 -280 0 0 {name=p1 lab=VCTRL}
+C {ipin.sym} -1060 420 0 0 {name=p2 lab=CK}
+C {ipin.sym} -1060 520 0 0 {name=p3 lab=ACQ}
+C {iopin.sym} -1060 620 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -1060 660 0 0 {name=p5 lab=VSS}
+T {threshold replica and window ladder} -1000 -680 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -900 -560 0 0 {name=Rtop
 w=0.5e-6
 l=97u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0}
-C {lab_pin.sym} -700 -730 0 0 {name=p7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -700 -670 0 0 {name=p8 sig_type=std_logic lab=refhi}
-T {sets the replica current, about 10 uA} -620 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -700 -580 0 0 {name=Ra
+C {lab_pin.sym} -900 -590 0 0 {name=l1 sig_type=std_logic lab=VDD}
+T {sets the replica current, about 10 uA} -1120 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -460 0 0 {name=Rhia
 w=0.5e-6
-l=39u
+l=3.6u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0}
-C {lab_pin.sym} -700 -610 0 0 {name=p9 sig_type=std_logic lab=refhi}
-C {lab_pin.sym} -700 -550 0 0 {name=p10 sig_type=std_logic lab=reflo}
-T {0.2 V between the window edges} -620 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -700 -460 0 0 {name=Rb
+C {sg13g2_pr/rppd.sym} -900 -360 0 0 {name=Rmid
+w=0.5e-6
+l=32.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0}
+C {sg13g2_pr/rppd.sym} -900 -260 0 0 {name=Rloa
+w=0.5e-6
+l=2.5u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0}
+T {acquire taps: the window between them is the keep window less the drift margin} -1200 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -900 -160 0 0 {name=Rb
 w=0.5e-6
 l=43u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0}
-C {lab_pin.sym} -700 -490 0 0 {name=p11 sig_type=std_logic lab=reflo}
-C {lab_pin.sym} -700 -430 0 0 {name=p12 sig_type=std_logic lab=vgsd}
-T {low edge minus the replica overdrive} -620 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 -340 0 0 {name=Mrep
+T {low edge minus the replica overdrive} -1120 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -920 -60 0 0 {name=Mrep
 w=10u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -700 -370 0 1 {name=p13 sig_type=std_logic lab=vgsd}
-C {lab_pin.sym} -740 -340 0 0 {name=p14 sig_type=std_logic lab=vgsd}
-C {lab_pin.sym} -700 -310 0 1 {name=p15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -700 -340 0 1 {name=p16 sig_type=std_logic lab=VSS}
-T {L 0.5u like the starving device, so its Vth tracks} -780 -295 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -500 -520 0 0 {name=Clo
+C {lab_pin.sym} -900 -30 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -900 -60 0 1 {name=l3 sig_type=std_logic lab=VSS}
+T {L 0.5u like the starving device, so its Vth tracks} -1000 -15 0 0 0.2 0.2 {}
+C {lab_wire.sym} -900 -130 0 0 {name=n1 sig_type=std_logic lab=vgsd}
+C {lab_pin.sym} -960 -110 0 0 {name=l4 sig_type=std_logic lab=vgsd}
+C {lab_wire.sym} -900 -530 0 0 {name=n2 sig_type=std_logic lab=refhi}
+C {sg13g2_pr/cap_cmim.sym} -800 -480 0 0 {name=Chi
 model=cap_cmim
 w=10e-6
 l=10e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} -500 -550 0 0 {name=p17 sig_type=std_logic lab=reflo}
-C {lab_pin.sym} -500 -490 0 0 {name=p18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -400 -520 0 0 {name=Chi
+C {lab_pin.sym} -800 -450 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -900 -430 0 0 {name=n3 sig_type=std_logic lab=acqhi}
+C {sg13g2_pr/cap_cmim.sym} -800 -380 0 0 {name=Chia
 model=cap_cmim
 w=10e-6
 l=10e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} -400 -550 0 0 {name=p19 sig_type=std_logic lab=refhi}
-C {lab_pin.sym} -400 -490 0 0 {name=p20 sig_type=std_logic lab=VSS}
-T {MIM 10u x 10u keeps supply and clock noise off the taps} -560 -460 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} -700 -180 0 0 {name=xck
+C {lab_pin.sym} -800 -350 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -900 -330 0 0 {name=n4 sig_type=std_logic lab=acqlo}
+C {sg13g2_pr/cap_cmim.sym} -800 -280 0 0 {name=Cloa
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} -800 -250 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -900 -230 0 0 {name=n5 sig_type=std_logic lab=reflo}
+C {sg13g2_pr/cap_cmim.sym} -800 -180 0 0 {name=Clo
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} -800 -150 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {MIM 10u x 10u on every tap keeps supply, clock and select noise off it} -840 -110 0 0 0.2 0.2 {}
+T {tap select: ACQ high takes the acquire taps} -700 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -650 -480 0 0 {name=Mhikn
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -590 -480 0 1 {name=Mhikp
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} -670 -480 0 0 {name=l9 sig_type=std_logic lab=acqb}
+C {lab_pin.sym} -570 -480 0 1 {name=l10 sig_type=std_logic lab=acqt}
+C {lab_pin.sym} -630 -480 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -610 -480 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -650 -380 0 0 {name=Mhian
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -590 -380 0 1 {name=Mhiap
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} -670 -380 0 0 {name=l13 sig_type=std_logic lab=acqt}
+C {lab_pin.sym} -570 -380 0 1 {name=l14 sig_type=std_logic lab=acqb}
+C {lab_pin.sym} -630 -380 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -610 -380 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} -520 -400 0 0 {name=n6 sig_type=std_logic lab=hitap}
+C {sg13g2_pr/sg13_lv_nmos.sym} -650 -180 0 0 {name=Mlokn
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -590 -180 0 1 {name=Mlokp
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} -670 -180 0 0 {name=l17 sig_type=std_logic lab=acqb}
+C {lab_pin.sym} -570 -180 0 1 {name=l18 sig_type=std_logic lab=acqt}
+C {lab_pin.sym} -630 -180 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -610 -180 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -650 -280 0 0 {name=Mloan
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -590 -280 0 1 {name=Mloap
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} -670 -280 0 0 {name=l21 sig_type=std_logic lab=acqt}
+C {lab_pin.sym} -570 -280 0 1 {name=l22 sig_type=std_logic lab=acqb}
+C {lab_pin.sym} -630 -280 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -610 -280 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} -520 -200 0 0 {name=n7 sig_type=std_logic lab=lotap}
+T {0.5u: the comparator gate settles through a few kohm in well under a ns} -700 -90 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 520 0 0 {name=xacqb
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} -740 -180 0 0 {name=p21 sig_type=std_logic lab=CK}
-C {lab_pin.sym} -660 -180 0 1 {name=p22 sig_type=std_logic lab=cki}
-T {local clock buffer, one small load on CK4} -760 -135 0 0 0.2 0.2 {}
-T {lo preamplifier} -410 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -310 -100 0 0 {name=Mloppi
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -760 520 0 0 {name=xacqt
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_wire.sym} -860 520 0 0 {name=n8 sig_type=std_logic lab=acqb}
+C {lab_pin.sym} -820 520 0 0 {name=l25 sig_type=std_logic lab=acqb}
+C {lab_wire.sym} -720 520 0 0 {name=n9 sig_type=std_logic lab=acqt}
+C {lab_pin.sym} -680 520 0 1 {name=l26 sig_type=std_logic lab=acqt}
+T {both select phases made locally, one small load on ACQ} -1000 560 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} -900 420 0 0 {name=xck
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_wire.sym} -860 420 0 0 {name=n10 sig_type=std_logic lab=cki}
+C {lab_pin.sym} -800 420 0 1 {name=l27 sig_type=std_logic lab=cki}
+T {local clock buffer, one small load on CK4} -1000 460 0 0 0.2 0.2 {}
+T {hi preamplifier} -400 -880 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -300 -760 0 0 {name=Rhip
+w=1e-6
+l=117u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0}
+C {lab_pin.sym} -300 -790 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} -160 -760 0 0 {name=Rhin
+w=1e-6
+l=117u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0}
+C {lab_pin.sym} -160 -790 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 -660 0 0 {name=Mhicp
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -660 0 1 {name=Mhicn
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -300 -660 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -160 -660 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -340 -660 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -120 -660 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 -560 0 0 {name=Mhipni
 w=4u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -290 -130 0 1 {name=p31 sig_type=std_logic lab=locn}
-C {lab_pin.sym} -330 -100 0 0 {name=p32 sig_type=std_logic lab=reflo}
-C {lab_pin.sym} -290 -70 0 1 {name=p33 sig_type=std_logic lab=lopt}
-C {lab_pin.sym} -290 -100 0 1 {name=p34 sig_type=std_logic lab=VSS}
-T {W 4u L 0.5u: offset sigma 3.9 mV} -370 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -170 -100 0 0 {name=Mlopni
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -560 0 1 {name=Mhippi
 w=4u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -150 -130 0 1 {name=p35 sig_type=std_logic lab=locp}
-C {lab_pin.sym} -190 -100 0 0 {name=p36 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} -150 -70 0 1 {name=p37 sig_type=std_logic lab=lopt}
-C {lab_pin.sym} -150 -100 0 1 {name=p38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -230 20 0 0 {name=Mlopt
+C {lab_pin.sym} -300 -560 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -160 -560 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -440 0 0 {name=Mhipt
 w=10u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -210 -10 0 1 {name=p39 sig_type=std_logic lab=lopt}
-C {lab_pin.sym} -250 20 0 0 {name=p40 sig_type=std_logic lab=vgsd}
-C {lab_pin.sym} -210 50 0 1 {name=p41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -210 20 0 1 {name=p42 sig_type=std_logic lab=VSS}
-T {tail mirrors the replica current} -290 65 0 0 0.2 0.2 {}
-T {lo comparator} 40 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -140 0 0 {name=Mlorx1
-w=0.5u
-l=0.13u
-ng=1
+C {lab_pin.sym} -270 -440 0 0 {name=l36 sig_type=std_logic lab=vgsd}
+C {lab_pin.sym} -230 -410 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -230 -440 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {W 4u L 0.5u: offset sigma 3.9 mV} -380 -520 0 0 0.2 0.2 {}
+T {tail mirrors the replica current} -290 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -380 -680 0 0 {name=Chip
+model=cap_cmim
+w=5e-6
+l=5e-6
 m=1
-model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} -40 -110 0 1 {name=p43 sig_type=std_logic lab=lox1}
-C {lab_pin.sym} -80 -140 0 0 {name=p44 sig_type=std_logic lab=cki}
-C {lab_pin.sym} -40 -170 0 1 {name=p45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -40 -140 0 1 {name=p46 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -300 0 0 {name=Mloro
-w=0.5u
-l=0.13u
-ng=1
+C {lab_pin.sym} -380 -650 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -100 -680 0 0 {name=Chin
+model=cap_cmim
+w=5e-6
+l=5e-6
 m=1
-model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 60 -270 0 1 {name=p47 sig_type=std_logic lab=loon}
-C {lab_pin.sym} 20 -300 0 0 {name=p48 sig_type=std_logic lab=cki}
-C {lab_pin.sym} 60 -330 0 1 {name=p49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 60 -300 0 1 {name=p50 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -300 0 0 {name=Mlopl
+C {lab_pin.sym} -100 -650 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {rppd loads, 117 squares: gain about 2.8 and no load that turns off when the latch kicks} -560 -840 0 0 0.2 0.2 {}
+T {cascodes hold the input drains still, so the output swing never reaches VCTRL} -560 -620 0 0 0.2 0.2 {}
+T {5u x 5u MIM soaks up the latch kick} -560 -730 0 0 0.2 0.2 {}
+C {lab_wire.sym} -300 -730 0 0 {name=n11 sig_type=std_logic lab=hipp}
+C {lab_wire.sym} -300 -630 0 0 {name=n12 sig_type=std_logic lab=hicp}
+C {lab_wire.sym} -160 -730 0 0 {name=n13 sig_type=std_logic lab=hipn}
+C {lab_wire.sym} -160 -630 0 0 {name=n14 sig_type=std_logic lab=hicn}
+C {lab_wire.sym} -300 -530 0 0 {name=n15 sig_type=std_logic lab=hipt}
+T {hi comparator} 140 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -740 0 1 {name=Mhipl
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 160 -270 0 1 {name=p51 sig_type=std_logic lab=loon}
-C {lab_pin.sym} 120 -300 0 0 {name=p52 sig_type=std_logic lab=loop}
-C {lab_pin.sym} 160 -330 0 1 {name=p53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 160 -300 0 1 {name=p54 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 -300 0 0 {name=Mlopr
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -740 0 0 {name=Mhipr
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 300 -270 0 1 {name=p55 sig_type=std_logic lab=loop}
-C {lab_pin.sym} 260 -300 0 0 {name=p56 sig_type=std_logic lab=loon}
-C {lab_pin.sym} 300 -330 0 1 {name=p57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 -300 0 1 {name=p58 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -300 0 0 {name=Mlorop
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -740 0 0 {name=Mhiro
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 400 -270 0 1 {name=p59 sig_type=std_logic lab=loop}
-C {lab_pin.sym} 360 -300 0 0 {name=p60 sig_type=std_logic lab=cki}
-C {lab_pin.sym} 400 -330 0 1 {name=p61 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 -300 0 1 {name=p62 sig_type=std_logic lab=VDD}
-T {reset PMOS precharge both sides} 320 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -140 0 0 {name=Mlorx2
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -740 0 1 {name=Mhirop
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 500 -110 0 1 {name=p63 sig_type=std_logic lab=lox2}
-C {lab_pin.sym} 460 -140 0 0 {name=p64 sig_type=std_logic lab=cki}
-C {lab_pin.sym} 500 -170 0 1 {name=p65 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 -140 0 1 {name=p66 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -180 0 0 {name=Mlonl
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -620 0 1 {name=Mhinl
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 160 -210 0 1 {name=p67 sig_type=std_logic lab=loon}
-C {lab_pin.sym} 120 -180 0 0 {name=p68 sig_type=std_logic lab=loop}
-C {lab_pin.sym} 160 -150 0 1 {name=p69 sig_type=std_logic lab=lox1}
-C {lab_pin.sym} 160 -180 0 1 {name=p70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -180 0 0 {name=Mlonr
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -620 0 0 {name=Mhinr
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 300 -210 0 1 {name=p71 sig_type=std_logic lab=loop}
-C {lab_pin.sym} 260 -180 0 0 {name=p72 sig_type=std_logic lab=loon}
-C {lab_pin.sym} 300 -150 0 1 {name=p73 sig_type=std_logic lab=lox2}
-C {lab_pin.sym} 300 -180 0 1 {name=p74 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -60 0 0 {name=Mloinp
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -560 0 0 {name=Mhirx1
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -560 0 1 {name=Mhirx2
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -500 0 0 {name=Mhiinp
 w=2u
 l=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 160 -90 0 1 {name=p75 sig_type=std_logic lab=lox1}
-C {lab_pin.sym} 120 -60 0 0 {name=p76 sig_type=std_logic lab=lopp}
-C {lab_pin.sym} 160 -30 0 1 {name=p77 sig_type=std_logic lab=lotail}
-C {lab_pin.sym} 160 -60 0 1 {name=p78 sig_type=std_logic lab=VSS}
-T {2u x 0.25u: small gate charge, offset divided by the preamplifier gain} 80 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -60 0 0 {name=Mloinn
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -500 0 1 {name=Mhiinn
 w=2u
 l=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 300 -90 0 1 {name=p79 sig_type=std_logic lab=lox2}
-C {lab_pin.sym} 260 -60 0 0 {name=p80 sig_type=std_logic lab=lopn}
-C {lab_pin.sym} 300 -30 0 1 {name=p81 sig_type=std_logic lab=lotail}
-C {lab_pin.sym} 300 -60 0 1 {name=p82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 60 0 0 {name=Mlotail
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -420 0 0 {name=Mhitail
 w=2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 240 30 0 1 {name=p83 sig_type=std_logic lab=lotail}
-C {lab_pin.sym} 200 60 0 0 {name=p84 sig_type=std_logic lab=cki}
-C {lab_pin.sym} 240 90 0 1 {name=p85 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 60 0 1 {name=p86 sig_type=std_logic lab=VSS}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 660 -260 0 0 {name=xlos
+C {lab_pin.sym} 200 -770 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 -740 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 -770 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 -740 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 -770 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 -740 0 1 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 -770 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 -740 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 -590 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 -560 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 -590 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 -560 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 -620 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 -620 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 -500 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 -500 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 -390 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 -420 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 -740 0 0 {name=l59 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 500 -740 0 1 {name=l60 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 40 -560 0 0 {name=l61 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 560 -560 0 1 {name=l62 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 260 -420 0 0 {name=l63 sig_type=std_logic lab=cki}
+T {reset PMOS precharge both sides} 440 -800 0 0 0.2 0.2 {}
+T {2u x 0.25u: small gate charge, offset divided by the preamplifier gain} 100 -380 0 0 0.2 0.2 {}
+C {lab_wire.sym} 200 -710 0 0 {name=n16 sig_type=std_logic lab=hion}
+C {lab_wire.sym} 400 -710 0 0 {name=n17 sig_type=std_logic lab=hiop}
+C {lab_wire.sym} 200 -590 0 0 {name=n18 sig_type=std_logic lab=hix1}
+C {lab_wire.sym} 400 -590 0 0 {name=n19 sig_type=std_logic lab=hix2}
+C {lab_wire.sym} 200 -470 0 0 {name=n20 sig_type=std_logic lab=hitail}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 640 -860 0 0 {name=xihin
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 600 -280 0 0 {name=p87 sig_type=std_logic lab=loonb}
-C {lab_pin.sym} 600 -240 0 0 {name=p88 sig_type=std_logic lab=loq}
-C {lab_pin.sym} 720 -260 0 1 {name=p89 sig_type=std_logic lab=loqb}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 660 -140 0 0 {name=xlor
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 640 -780 0 0 {name=xihip
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 600 -160 0 0 {name=p90 sig_type=std_logic lab=loopb}
-C {lab_pin.sym} 600 -120 0 0 {name=p91 sig_type=std_logic lab=loqb}
-C {lab_pin.sym} 720 -140 0 1 {name=p92 sig_type=std_logic lab=loq}
-T {NOR latch holds the decision through reset} 600 -95 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 820 -260 0 0 {name=xloo
+T {equal inverter loads on both latch outputs, so the held flag cannot bias the next decision} 540 -920 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 820 -840 0 0 {name=xhis
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 780 -260 0 0 {name=p93 sig_type=std_logic lab=loq}
-C {lab_pin.sym} 860 -260 0 1 {name=p94 sig_type=std_logic lab=VLO}
-T {hi preamplifier} -410 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -310 460 0 0 {name=Mhippi
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 820 -760 0 0 {name=xhir
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {lab_wire.sym} 680 -860 0 0 {name=n21 sig_type=std_logic lab=hionb}
+C {lab_wire.sym} 680 -780 0 0 {name=n22 sig_type=std_logic lab=hiopb}
+C {lab_wire.sym} 880 -840 0 0 {name=n23 sig_type=std_logic lab=hiqb}
+C {lab_wire.sym} 880 -760 0 0 {name=n24 sig_type=std_logic lab=hiq}
+T {NOR latch holds the decision through reset} 760 -700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1020 -760 0 0 {name=xhio
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_}
+C {opin.sym} 1120 -760 0 0 {name=p6 lab=VHI}
+T {lo preamplifier} -400 -180 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -300 -60 0 0 {name=Rlon
+w=1e-6
+l=117u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0}
+C {lab_pin.sym} -300 -90 0 0 {name=l64 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} -160 -60 0 0 {name=Rlop
+w=1e-6
+l=117u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0}
+C {lab_pin.sym} -160 -90 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 40 0 0 {name=Mlocn
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 40 0 1 {name=Mlocp
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} -300 40 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -160 40 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -340 40 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -120 40 0 1 {name=l69 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 140 0 0 {name=Mloppi
 w=4u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -290 430 0 1 {name=p103 sig_type=std_logic lab=hicn}
-C {lab_pin.sym} -330 460 0 0 {name=p104 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} -290 490 0 1 {name=p105 sig_type=std_logic lab=hipt}
-C {lab_pin.sym} -290 460 0 1 {name=p106 sig_type=std_logic lab=VSS}
-T {W 4u L 0.5u: offset sigma 3.9 mV} -370 505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -170 460 0 0 {name=Mhipni
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 140 0 1 {name=Mlopni
 w=4u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -150 430 0 1 {name=p107 sig_type=std_logic lab=hicp}
-C {lab_pin.sym} -190 460 0 0 {name=p108 sig_type=std_logic lab=refhi}
-C {lab_pin.sym} -150 490 0 1 {name=p109 sig_type=std_logic lab=hipt}
-C {lab_pin.sym} -150 460 0 1 {name=p110 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -230 580 0 0 {name=Mhipt
+C {lab_pin.sym} -300 140 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -160 140 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 260 0 0 {name=Mlopt
 w=10u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -210 550 0 1 {name=p111 sig_type=std_logic lab=hipt}
-C {lab_pin.sym} -250 580 0 0 {name=p112 sig_type=std_logic lab=vgsd}
-C {lab_pin.sym} -210 610 0 1 {name=p113 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -210 580 0 1 {name=p114 sig_type=std_logic lab=VSS}
-T {tail mirrors the replica current} -290 625 0 0 0.2 0.2 {}
-T {hi comparator} 40 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 420 0 0 {name=Mhirx1
-w=0.5u
-l=0.13u
-ng=1
+C {lab_pin.sym} -270 260 0 0 {name=l72 sig_type=std_logic lab=vgsd}
+C {lab_pin.sym} -230 290 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -230 260 0 1 {name=l74 sig_type=std_logic lab=VSS}
+T {W 4u L 0.5u: offset sigma 3.9 mV} -380 180 0 0 0.2 0.2 {}
+T {tail mirrors the replica current} -290 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -380 20 0 0 {name=Clon
+model=cap_cmim
+w=5e-6
+l=5e-6
 m=1
-model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} -40 450 0 1 {name=p115 sig_type=std_logic lab=hix1}
-C {lab_pin.sym} -80 420 0 0 {name=p116 sig_type=std_logic lab=cki}
-C {lab_pin.sym} -40 390 0 1 {name=p117 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -40 420 0 1 {name=p118 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 260 0 0 {name=Mhiro
-w=0.5u
-l=0.13u
-ng=1
+C {lab_pin.sym} -380 50 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -100 20 0 0 {name=Clop
+model=cap_cmim
+w=5e-6
+l=5e-6
 m=1
-model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 60 290 0 1 {name=p119 sig_type=std_logic lab=hion}
-C {lab_pin.sym} 20 260 0 0 {name=p120 sig_type=std_logic lab=cki}
-C {lab_pin.sym} 60 230 0 1 {name=p121 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 60 260 0 1 {name=p122 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 260 0 0 {name=Mhipl
+C {lab_pin.sym} -100 50 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {rppd loads, 117 squares: gain about 2.8 and no load that turns off when the latch kicks} -560 -140 0 0 0.2 0.2 {}
+T {cascodes hold the input drains still, so the output swing never reaches VCTRL} -560 80 0 0 0.2 0.2 {}
+T {5u x 5u MIM soaks up the latch kick} -560 -30 0 0 0.2 0.2 {}
+C {lab_wire.sym} -300 -30 0 0 {name=n25 sig_type=std_logic lab=lopn}
+C {lab_wire.sym} -300 70 0 0 {name=n26 sig_type=std_logic lab=locn}
+C {lab_wire.sym} -160 -30 0 0 {name=n27 sig_type=std_logic lab=lopp}
+C {lab_wire.sym} -160 70 0 0 {name=n28 sig_type=std_logic lab=locp}
+C {lab_wire.sym} -300 170 0 0 {name=n29 sig_type=std_logic lab=lopt}
+T {lo comparator} 140 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -40 0 1 {name=Mlopr
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 160 290 0 1 {name=p123 sig_type=std_logic lab=hion}
-C {lab_pin.sym} 120 260 0 0 {name=p124 sig_type=std_logic lab=hiop}
-C {lab_pin.sym} 160 230 0 1 {name=p125 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 160 260 0 1 {name=p126 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 260 0 0 {name=Mhipr
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -40 0 0 {name=Mlopl
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 300 290 0 1 {name=p127 sig_type=std_logic lab=hiop}
-C {lab_pin.sym} 260 260 0 0 {name=p128 sig_type=std_logic lab=hion}
-C {lab_pin.sym} 300 230 0 1 {name=p129 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 260 0 1 {name=p130 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 260 0 0 {name=Mhirop
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -40 0 0 {name=Mlorop
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 400 290 0 1 {name=p131 sig_type=std_logic lab=hiop}
-C {lab_pin.sym} 360 260 0 0 {name=p132 sig_type=std_logic lab=cki}
-C {lab_pin.sym} 400 230 0 1 {name=p133 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 260 0 1 {name=p134 sig_type=std_logic lab=VDD}
-T {reset PMOS precharge both sides} 320 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 420 0 0 {name=Mhirx2
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -40 0 1 {name=Mloro
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 500 450 0 1 {name=p135 sig_type=std_logic lab=hix2}
-C {lab_pin.sym} 460 420 0 0 {name=p136 sig_type=std_logic lab=cki}
-C {lab_pin.sym} 500 390 0 1 {name=p137 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 420 0 1 {name=p138 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 380 0 0 {name=Mhinl
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 80 0 1 {name=Mlonr
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 160 350 0 1 {name=p139 sig_type=std_logic lab=hion}
-C {lab_pin.sym} 120 380 0 0 {name=p140 sig_type=std_logic lab=hiop}
-C {lab_pin.sym} 160 410 0 1 {name=p141 sig_type=std_logic lab=hix1}
-C {lab_pin.sym} 160 380 0 1 {name=p142 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 380 0 0 {name=Mhinr
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 80 0 0 {name=Mlonl
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 300 350 0 1 {name=p143 sig_type=std_logic lab=hiop}
-C {lab_pin.sym} 260 380 0 0 {name=p144 sig_type=std_logic lab=hion}
-C {lab_pin.sym} 300 410 0 1 {name=p145 sig_type=std_logic lab=hix2}
-C {lab_pin.sym} 300 380 0 1 {name=p146 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 500 0 0 {name=Mhiinp
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 140 0 0 {name=Mlorx2
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 140 0 1 {name=Mlorx1
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 200 0 0 {name=Mloinn
 w=2u
 l=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 160 470 0 1 {name=p147 sig_type=std_logic lab=hix1}
-C {lab_pin.sym} 120 500 0 0 {name=p148 sig_type=std_logic lab=hipp}
-C {lab_pin.sym} 160 530 0 1 {name=p149 sig_type=std_logic lab=hitail}
-C {lab_pin.sym} 160 500 0 1 {name=p150 sig_type=std_logic lab=VSS}
-T {2u x 0.25u: small gate charge, offset divided by the preamplifier gain} 80 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 500 0 0 {name=Mhiinn
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 1 {name=Mloinp
 w=2u
 l=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 300 470 0 1 {name=p151 sig_type=std_logic lab=hix2}
-C {lab_pin.sym} 260 500 0 0 {name=p152 sig_type=std_logic lab=hipn}
-C {lab_pin.sym} 300 530 0 1 {name=p153 sig_type=std_logic lab=hitail}
-C {lab_pin.sym} 300 500 0 1 {name=p154 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 620 0 0 {name=Mhitail
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 280 0 0 {name=Mlotail
 w=2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 240 590 0 1 {name=p155 sig_type=std_logic lab=hitail}
-C {lab_pin.sym} 200 620 0 0 {name=p156 sig_type=std_logic lab=cki}
-C {lab_pin.sym} 240 650 0 1 {name=p157 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 620 0 1 {name=p158 sig_type=std_logic lab=VSS}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 660 300 0 0 {name=xhis
+C {lab_pin.sym} 200 -70 0 1 {name=l77 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 -40 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 -70 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 -40 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 -70 0 1 {name=l81 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 -40 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 -70 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 -40 0 1 {name=l84 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 110 0 1 {name=l85 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 140 0 1 {name=l86 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 110 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 140 0 1 {name=l88 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 80 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 80 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 200 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 200 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 310 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 280 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 -40 0 0 {name=l95 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 500 -40 0 1 {name=l96 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 40 140 0 0 {name=l97 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 560 140 0 1 {name=l98 sig_type=std_logic lab=cki}
+C {lab_pin.sym} 260 280 0 0 {name=l99 sig_type=std_logic lab=cki}
+T {reset PMOS precharge both sides} 440 -100 0 0 0.2 0.2 {}
+T {2u x 0.25u: small gate charge, offset divided by the preamplifier gain} 100 320 0 0 0.2 0.2 {}
+C {lab_wire.sym} 200 -10 0 0 {name=n30 sig_type=std_logic lab=loop}
+C {lab_wire.sym} 400 -10 0 0 {name=n31 sig_type=std_logic lab=loon}
+C {lab_wire.sym} 200 110 0 0 {name=n32 sig_type=std_logic lab=lox2}
+C {lab_wire.sym} 400 110 0 0 {name=n33 sig_type=std_logic lab=lox1}
+C {lab_wire.sym} 200 230 0 0 {name=n34 sig_type=std_logic lab=lotail}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 640 -160 0 0 {name=xilop
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 600 280 0 0 {name=p159 sig_type=std_logic lab=hionb}
-C {lab_pin.sym} 600 320 0 0 {name=p160 sig_type=std_logic lab=hiq}
-C {lab_pin.sym} 720 300 0 1 {name=p161 sig_type=std_logic lab=hiqb}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 660 420 0 0 {name=xhir
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 640 -80 0 0 {name=xilon
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 600 400 0 0 {name=p162 sig_type=std_logic lab=hiopb}
-C {lab_pin.sym} 600 440 0 0 {name=p163 sig_type=std_logic lab=hiqb}
-C {lab_pin.sym} 720 420 0 1 {name=p164 sig_type=std_logic lab=hiq}
-T {NOR latch holds the decision through reset} 600 465 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 820 300 0 0 {name=xhio
+T {equal inverter loads on both latch outputs, so the held flag cannot bias the next decision} 540 -220 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 820 -140 0 0 {name=xlor
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 780 300 0 0 {name=p165 sig_type=std_logic lab=hiq}
-C {lab_pin.sym} 860 300 0 1 {name=p166 sig_type=std_logic lab=VHI}
-T {The cascoded preamplifiers keep latch kickback off VCTRL and the reference taps.} -400 740 0 0 0.2 0.2 {}
-T {VLO is set when reflo is above VCTRL, VHI when VCTRL is above refhi} -400 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -310 -300 0 0 {name=Rlon
-w=1e-6
-l=117u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0}
-C {lab_pin.sym} -310 -330 0 0 {name=p167 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -310 -270 0 0 {name=p168 sig_type=std_logic lab=lopn}
-C {sg13g2_pr/rppd.sym} -170 -300 0 0 {name=Rlop
-w=1e-6
-l=117u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0}
-C {lab_pin.sym} -170 -330 0 0 {name=p169 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -170 -270 0 0 {name=p170 sig_type=std_logic lab=lopp}
-T {rppd loads, 117 squares: gain about 2.8 and no load that turns off when the latch kicks} -400 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -310 -200 0 0 {name=Mlocn
-w=2u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} -290 -230 0 1 {name=p171 sig_type=std_logic lab=lopn}
-C {lab_pin.sym} -330 -200 0 0 {name=p172 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -290 -170 0 1 {name=p173 sig_type=std_logic lab=locn}
-C {lab_pin.sym} -290 -200 0 1 {name=p174 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -170 -200 0 0 {name=Mlocp
-w=2u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} -150 -230 0 1 {name=p175 sig_type=std_logic lab=lopp}
-C {lab_pin.sym} -190 -200 0 0 {name=p176 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -150 -170 0 1 {name=p177 sig_type=std_logic lab=locp}
-C {lab_pin.sym} -150 -200 0 1 {name=p178 sig_type=std_logic lab=VSS}
-T {cascodes hold the input drains still, so the output swing never reaches VCTRL} -400 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -560 -40 0 0 {name=Clon
-model=cap_cmim
-w=5e-6
-l=5e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} -560 -70 0 0 {name=p179 sig_type=std_logic lab=lopn}
-C {lab_pin.sym} -560 -10 0 0 {name=p180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -480 -40 0 0 {name=Clop
-model=cap_cmim
-w=5e-6
-l=5e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} -480 -70 0 0 {name=p181 sig_type=std_logic lab=lopp}
-C {lab_pin.sym} -480 -10 0 0 {name=p182 sig_type=std_logic lab=VSS}
-T {5u x 5u MIM soaks up the latch kick on the outputs} -620 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -310 260 0 0 {name=Rhin
-w=1e-6
-l=117u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0}
-C {lab_pin.sym} -310 230 0 0 {name=p183 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -310 290 0 0 {name=p184 sig_type=std_logic lab=hipn}
-C {sg13g2_pr/rppd.sym} -170 260 0 0 {name=Rhip
-w=1e-6
-l=117u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0}
-C {lab_pin.sym} -170 230 0 0 {name=p185 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -170 290 0 0 {name=p186 sig_type=std_logic lab=hipp}
-T {rppd loads, 117 squares: gain about 2.8 and no load that turns off when the latch kicks} -400 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -310 360 0 0 {name=Mhicn
-w=2u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} -290 330 0 1 {name=p187 sig_type=std_logic lab=hipn}
-C {lab_pin.sym} -330 360 0 0 {name=p188 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -290 390 0 1 {name=p189 sig_type=std_logic lab=hicn}
-C {lab_pin.sym} -290 360 0 1 {name=p190 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -170 360 0 0 {name=Mhicp
-w=2u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} -150 330 0 1 {name=p191 sig_type=std_logic lab=hipp}
-C {lab_pin.sym} -190 360 0 0 {name=p192 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -150 390 0 1 {name=p193 sig_type=std_logic lab=hicp}
-C {lab_pin.sym} -150 360 0 1 {name=p194 sig_type=std_logic lab=VSS}
-T {cascodes hold the input drains still, so the output swing never reaches VCTRL} -400 395 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -560 520 0 0 {name=Chin
-model=cap_cmim
-w=5e-6
-l=5e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} -560 490 0 0 {name=p195 sig_type=std_logic lab=hipn}
-C {lab_pin.sym} -560 550 0 0 {name=p196 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -480 520 0 0 {name=Chip
-model=cap_cmim
-w=5e-6
-l=5e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} -480 490 0 0 {name=p197 sig_type=std_logic lab=hipp}
-C {lab_pin.sym} -480 550 0 0 {name=p198 sig_type=std_logic lab=VSS}
-T {5u x 5u MIM soaks up the latch kick on the outputs} -620 575 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 560 -420 0 0 {name=xilon
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 820 -60 0 0 {name=xlos
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 520 -420 0 0 {name=p199 sig_type=std_logic lab=loon}
-C {lab_pin.sym} 600 -420 0 1 {name=p200 sig_type=std_logic lab=loonb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 560 -380 0 0 {name=xilop
+C {lab_wire.sym} 680 -160 0 0 {name=n35 sig_type=std_logic lab=loopb}
+C {lab_wire.sym} 680 -80 0 0 {name=n36 sig_type=std_logic lab=loonb}
+C {lab_wire.sym} 880 -140 0 0 {name=n37 sig_type=std_logic lab=loq}
+C {lab_wire.sym} 880 -60 0 0 {name=n38 sig_type=std_logic lab=loqb}
+T {NOR latch holds the decision through reset} 760 0 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1020 -140 0 0 {name=xloo
 VDD=VDD
 VSS=VSS
 prefix=sg13g2_}
-C {lab_pin.sym} 520 -380 0 0 {name=p201 sig_type=std_logic lab=loop}
-C {lab_pin.sym} 600 -380 0 1 {name=p202 sig_type=std_logic lab=loopb}
-T {equal inverter loads on both latch outputs, so the held flag cannot bias the next decision} 480 -470 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 560 140 0 0 {name=xihin
-VDD=VDD
-VSS=VSS
-prefix=sg13g2_}
-C {lab_pin.sym} 520 140 0 0 {name=p203 sig_type=std_logic lab=hion}
-C {lab_pin.sym} 600 140 0 1 {name=p204 sig_type=std_logic lab=hionb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 560 180 0 0 {name=xihip
-VDD=VDD
-VSS=VSS
-prefix=sg13g2_}
-C {lab_pin.sym} 520 180 0 0 {name=p205 sig_type=std_logic lab=hiop}
-C {lab_pin.sym} 600 180 0 1 {name=p206 sig_type=std_logic lab=hiopb}
-T {equal inverter loads on both latch outputs, so the held flag cannot bias the next decision} 480 90 0 0 0.2 0.2 {}
+C {opin.sym} 1120 -140 0 0 {name=p7 lab=VLO}
+C {lab_wire.sym} -40 -560 0 0 {name=n39 sig_type=std_logic lab=VCTRL}
+T {VLO is set when the low tap is above VCTRL, VHI when VCTRL is above the high tap} -560 880 0 0 0.2 0.2 {}
+T {The cascoded preamplifiers keep latch kickback off VCTRL and the taps.} -560 920 0 0 0.2 0.2 {}

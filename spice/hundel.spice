@@ -1,5 +1,5 @@
-* Hundel: the analog IP with band, enable and precharge brought out for the logic
-.subckt hundel CKIN RSTB B0 B1 EN PRE PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 LONG SHORT VLO VHI CK4 VDD VSS
+* Hundel: the analog IP with band, enable, precharge and window select brought out for the logic
+.subckt hundel CKIN RSTB B0 B1 EN PRE ACQ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 LONG SHORT VLO VHI CK4 VDD VSS
 
 * clock entry and divider
 xckin CKIN inp inn ck VDD VSS ckin
@@ -28,7 +28,7 @@ xpd PH0 fb PH7 t9 EN up upb dn dnb LONG SHORT VDD VSS scpd
 xcp up upb dn dnb B0 B1 ib vcp VDD VSS cp
 xlf vcp vctrl PRE B0 B1 VDD VSS lf
 xbias vctrl vbn vbp ib VDD VSS rbias
-xwin vctrl CK4 VLO VHI VDD VSS vwin
+xwin vctrl CK4 ACQ VLO VHI VDD VSS vwin
 
 * wire loads on the long control nets
 xwvctrl vctrl VSS cparasitic C=15f

@@ -176,13 +176,16 @@ Rvbp vbp_drive VBP 1k
 Bib IB VSS I = iref*pow((max(V(VBN,VSS)-vth,0)+0.02*ln(1+exp(-abs(V(VBN,VSS)-vth)/0.02)))/(vref-vth), 1.5)*tanh(V(IB,VSS)/0.1)
 .ends rbias
 
-* Window flags sampled on the rising CK edge, 0.50 V and 0.70 V at tt
-.subckt vwin VCTRL CK VLO VHI VDD VSS
-.param low=0.50 high=0.70
+* Window flags sampled on the rising CK edge: keep trips 0.50 V and 0.70 V at tt with ACQ low,
+* acquire trips 0.514 V and 0.680 V with ACQ high
+.subckt vwin VCTRL CK ACQ VLO VHI VDD VSS
+.param low=0.50 high=0.70 low_acq=0.514 high_acq=0.680
 Cck CK VSS 3f
+Cacq ACQ VSS 2f
 Bck nck 0 V = V(CK,VSS)/max(V(VDD,VSS),0.1)
-Blow nlow 0 V = 0.5*(1+tanh((low-V(VCTRL,VSS))/0.005))
-Bhigh nhigh 0 V = 0.5*(1+tanh((V(VCTRL,VSS)-high)/0.005))
+Bsel nsel 0 V = 0.5*(1+tanh((V(ACQ,VSS)-0.5*V(VDD,VSS))/0.02))
+Blow nlow 0 V = 0.5*(1+tanh((low+(low_acq-low)*V(nsel)-V(VCTRL,VSS))/0.005))
+Bhigh nhigh 0 V = 0.5*(1+tanh((V(VCTRL,VSS)-high-(high_acq-high)*V(nsel))/0.005))
 Aadc [nck nlow nhigh] [dck dlow dhigh] bh_adc
 Alow dlow dck NULL NULL dvlo dvlob bh_flop
 Ahigh dhigh dck NULL NULL dvhi dvhib bh_flop

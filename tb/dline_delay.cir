@@ -17,8 +17,8 @@ rclk clksrc ckin 50
 xckin ckin inp inn ck vdd 0 ckin
 xck ckload ck vdd 0 sg13g2_inv_2
 
-* window top: vwin's upper reference less the 15 mV that its trip can sit inside on another die
-xwin vctrl 0 vlo vhi vddwin 0 vwin
+* window top, ACQ low: vwin's upper keep tap less the 15 mV that its trip can sit inside on another die
+xwin vctrl 0 0 vlo vhi vddwin 0 vwin
 bctrl vctrl 0 v = v(xwin.refhi) - 15m
 
 * bias and band 00

@@ -21,7 +21,7 @@ bclock clock_source 0 v = v(step) > @vmid@ ? v(late) : v(early)
 rclock clock_source ckin 50
 
 * the IP with 200 fF on each lane
-x1 ckin rstb b0 b1 en pre ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 long short vlo vhi ck4 vdd 0 hundel
+x1 ckin rstb b0 b1 en pre acq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 long short vlo vhi ck4 vdd 0 hundel
 cload0 ph0 0 200f
 cload1 ph1 0 200f
 cload2 ph2 0 200f
@@ -41,7 +41,7 @@ abridge_in [ write wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 addr1 addr0
 * hundel_ctrl, built by vlnggen in the run folder; the first node of a vector is its top bit
 actrl [ d_write d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_addr1 d_addr0
 + d_ph7 d_ph6 d_ph5 d_ph4 d_ph3 d_ph2 d_ph1 d_ph0 d_short d_long d_vhi d_vlo d_rstb d_ck4 ]
-+ [ d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_fail d_lock d_pre d_en d_band1 d_band0 ] logic
++ [ d_acq d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_fail d_lock d_pre d_en d_band1 d_band0 ] logic
 .model logic d_cosim simulation="@library@"
 
 * Held cycles and step. LOCK runs down a chain of 17 flops on CK4, so the step comes 68 reference
@@ -84,7 +84,7 @@ abridge_early [early] [d_early] to_digital
 abridge_step [d_step d_after9] [step done] to_analog
 
 * logic outputs with 50 ps edges
-abridge_out [ d_fail d_lock d_pre d_en d_band1 d_band0 ] [ fail lock pre en b1 b0 ] to_analog
+abridge_out [ d_acq d_fail d_lock d_pre d_en d_band1 d_band0 ] [ acq fail lock pre en b1 b0 ] to_analog
 .model to_analog dac_bridge out_low=0 out_high=@vdd@ out_undef=@vmid@ t_rise=50p t_fall=50p
 
 .option method=trap

@@ -988,6 +988,7 @@ def measure_blocks(env):
     vwin_trips.STEP_PER_CYCLE = VWIN_STEP
     vlo_trip, vhi_trip = vwin_trips.measure_trips(env, env["dir"] / "vwin")
     flag_delay = vwin_delay(env["dir"] / "vwin", env["vdd"])
+    vlo_acq, vhi_acq = vwin_trips.measure_trips(env, env["dir"] / "vwin", acquire=True)
     vmid = 0.5 * (vlo_trip + vhi_trip)
     with ThreadPoolExecutor(max_workers=2) as pool:
         line = pool.submit(measure_line, env, vlo_trip)
@@ -999,6 +1000,7 @@ def measure_blocks(env):
     values = model_parameters(env, (vlo_trip, vhi_trip), results["line"][0], results["pump"][0],
                               results["detector"][0], results["lf"][0])
     values["vwin_delay_ps"] = 1e12 * flag_delay
+    values.update(vlo_acq_v=vlo_acq, vhi_acq_v=vhi_acq)
     return values
 
 

@@ -5,9 +5,9 @@ vsup vdd 0 {vdd}
 vup_on up_on 0 {vdd}
 vup_off up_off 0 0
 
-* window comparator, clock held low: only its two reference levels are read
+* window comparator, clock and ACQ held low: only its two keep levels are read
 vwinin winin 0 0.6
-xwin winin 0 vlo vhi vdd 0 vwin
+xwin winin 0 0 vlo vhi vdd 0 vwin
 
 * at each bias point one pump with UP and DN both on and one with DN alone, VCP held by a
 * source that reads its current; VCTRL feeds rbias from its own source

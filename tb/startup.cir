@@ -10,7 +10,9 @@ vb1 b1 0 @B1@
 vrstb rstb 0 pwl(@RSTB@)
 vpre pre 0 pwl(@PRE@)
 ven en 0 pwl(@EN@)
-x1 ckin rstb b0 b1 en pre ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 long short vlo vhi ck4 vdd 0 hundel
+* ACQ high, as the logic holds it while a band is searched
+vacq acq 0 {vdd}
+x1 ckin rstb b0 b1 en pre acq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 long short vlo vhi ck4 vdd 0 hundel
 cload0 ph0 0 200f
 cload1 ph1 0 200f
 cload2 ph2 0 200f

@@ -8,7 +8,7 @@ import numpy as np
 from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import crossings, read_table
 from tap_edges import clock_points, fill, pwl, supply_ramp
-from vwin_trips import control_window
+from vwin_trips import acquire_window, control_window
 
 BANDS = (0, 1, 2, 3)
 BASE_PERIOD = 6e-9
@@ -121,6 +121,12 @@ def tuning_figures(tables, window):
     figures["overlap_pct"] = min(100 * (slow_end[faster] / fast_end[slower] - 1)
                                  for faster, slower in zip(bands, bands[1:]))
     return figures
+
+
+def acquire_figures(tables, window):
+    """Range and overlap on the acquire window, which decides whether some band accepts."""
+    figures = tuning_figures(tables, window)
+    return {f"acq_{name}": figures[name] for name in ("fmin_mhz", "fmax_mhz", "overlap_pct")}
 
 
 def threshold_deck(env, width, length):
@@ -276,6 +282,8 @@ def main():
     vth, cpu = measure_threshold(env, width, length)
     window, (vlo_trip, vhi_trip), seconds = control_window(env, env["dir"] / "vwin")
     cpu += seconds
+    acquire, (vlo_acq, vhi_acq), seconds = acquire_window(env, env["dir"] / "vwin")
+    cpu += seconds
     steps, stop = schedule(window, env["vdd"])
     _, seconds = run_ngspice(transient_deck(env, steps, stop), env["dir"], "tuning")
     cpu += seconds
@@ -286,6 +294,7 @@ def main():
         swept = [result for result in results if result["band"] == band and not result["precharge"]]
         tables[band] = ([result["vctrl"] for result in swept], [result["delay"] for result in swept])
     figures = tuning_figures(tables, window)
+    figures.update(acquire_figures(tables, acquire))
     write_table(env["dir"] / "tuning_table.txt", results)
     low, high = window
 
@@ -303,7 +312,7 @@ def main():
     ib_middle = np.interp(0.5 * (low + high), [result["vctrl"] for result in swept],
                           [result["ib"] for result in swept])
 
-    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct"):
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "acq_fmin_mhz", "acq_fmax_mhz", "acq_overlap_pct"):
         emit(name, figures[name])
     for band in BANDS:
         for name in ("fmin_mhz", "fmax_mhz", "kdl_ns_per_v"):
@@ -315,6 +324,8 @@ def main():
     emit("vth_v", vth)
     emit("vlo_trip_v", vlo_trip)
     emit("vhi_trip_v", vhi_trip)
+    emit("vlo_acq_v", vlo_acq)
+    emit("vhi_acq_v", vhi_acq)
     emit("ib_mid_ua", ib_middle * 1e6)
     emit("line_power_mw", energy * POWER_FREQUENCY * 1e3)
     emit("cpu_s", cpu)

@@ -4,7 +4,8 @@ ${head}
 vdd vdd 0 {vdd}
 vck ck 0 0
 vctrl vctrl 0 {vdd/2}
-xwin vctrl ck vlo vhi vdd 0 vwin
+* ACQ low: the keep taps, which are the ones read
+xwin vctrl ck 0 vlo vhi vdd 0 vwin
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
-* Hundel vwin trip voltages: VCTRL ramped slowly through each reference, up and down, at CK4
+* Hundel vwin trip voltages: VCTRL ramped slowly through each selected tap, up and down, at CK4
 ${head}
 
-* The ramps are centred on the comparator references, which the control section reads from an
+* The ramps are centred on the taps that ACQ selects, which the control section reads from an
 * operating point before the transient. Between the two fine ramps VCTRL slews in a few cycles.
 .param lo=0.5 hi=0.7
 .param span=${span} step=${step} cycle=${cycle} settle=${settle} slew=${slew}
@@ -24,7 +24,10 @@ vramp ramp 0 pwl(0 {lo-span} {t0} {lo-span} {t1} {lo+span} {t2} {hi-span} {t3} {
 rramp ramp vctrl 1k
 cvctrl vctrl 0 1p
 
-xwin vctrl ck vlo vhi vdd 0 vwin
+* ACQ low selects the keep taps, high the acquire taps
+vacq acq 0 ${acq}
+
+xwin vctrl ck acq vlo vhi vdd 0 vwin
 clo vlo 0 5f
 chi vhi 0 5f
 
@@ -34,14 +37,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* references
+* selected taps
 op
-let reflo = v(xwin.reflo)
-let refhi = v(xwin.refhi)
-echo reflo = $&reflo
-echo refhi = $&refhi
-alterparam lo = $&reflo
-alterparam hi = $&refhi
+let lotap = v(xwin.lotap)
+let hitap = v(xwin.hitap)
+echo lotap = $&lotap
+echo hitap = $&hitap
+alterparam lo = $&lotap
+alterparam hi = $&hitap
 reset
 
 * ramps

@@ -27,6 +27,11 @@ MISMATCH_SPAN = 0.04
 # Either trip can sit this far inside its measured place on another die.
 OFFSET = 0.015
 
+# tap select run: cycles before the first counted ACQ change, counted changes, settling band
+SETTLE_LEAD_CYCLES = 6
+SETTLE_CHANGES = 8
+SETTLE_TOLERANCE = 1e-3
+
 
 def trip_voltage(vctrl, flag, level, largest_step=None):
     """VCTRL at which a flag changes state, the mean of the rising and falling ramps.
@@ -58,14 +63,15 @@ def trip_voltage(vctrl, flag, level, largest_step=None):
     return 0.5 * (np.mean(trips[1.0]) + np.mean(trips[-1.0]))
 
 
-def build_deck(env, table="trips.txt"):
+def build_deck(env, table="trips.txt", acquire=False):
     period = 1 / CLOCK_HZ
     span = MISMATCH_SPAN if env.get("seed") else NOMINAL_SPAN
     fine = int(round(2 * span / STEP_PER_CYCLE))
     stop = (SETTLE_CYCLES + 4 * fine + 2 * SLEW_CYCLES + 2) * period
     text = fill(ROOT / "tb/vwin_trips.cir", head=deck_head(env, "vwin trips"), span=span,
                 step=f"{STEP_PER_CYCLE:.6g}", cycle=f"{period:.6e}", settle=SETTLE_CYCLES,
-                slew=SLEW_CYCLES, tmax=f"{period / STEPS_PER_CYCLE:.4e}", stop=f"{stop:.6e}", table=table)
+                slew=SLEW_CYCLES, tmax=f"{period / STEPS_PER_CYCLE:.4e}", stop=f"{stop:.6e}", table=table,
+                acq="{vdd}" if acquire else "0")
     return text, stop
 
 
@@ -97,11 +103,13 @@ def sample_decisions(table, vdd):
     return vctrl, vlo, vhi
 
 
-def measure_trips(env, folder):
+def measure_trips(env, folder, acquire=False):
+    """VLO and VHI trips with ACQ low (the keep taps) or high (the acquire taps)."""
     folder = Path(folder)
-    text, _ = build_deck(env)
-    run_ngspice(text, folder, "vwin_trips")
-    table = read_table(folder / "trips.txt")
+    name = "trips_acq" if acquire else "trips"
+    text, _ = build_deck(env, table=f"{name}.txt", acquire=acquire)
+    run_ngspice(text, folder, f"vwin_{name}")
+    table = read_table(folder / f"{name}.txt")
     vctrl, vlo, vhi = sample_decisions(table, env["vdd"])
     level, largest = env["vdd"] / 2, 1.5 * STEP_PER_CYCLE
     trips = trip_voltage(vctrl, vlo, level, largest), trip_voltage(vctrl, vhi, level, largest)
@@ -109,6 +117,91 @@ def measure_trips(env, folder):
         if not RAMP_LOW <= trip <= RAMP_HIGH:
             raise BenchError(f"trip at {trip:.3f} V outside {RAMP_LOW} to {RAMP_HIGH} V")
     return trips
+
+
+def acquire_margins(keep, acquire):
+    """How far each acquire trip lies inside its keep trip, low side and high side, in volts.
+
+    Both trips of a side go through one comparator, so its offset moves them together and the
+    margin is the ladder's alone. An acquire trip on or outside its keep trip is an error.
+    """
+    (keep_low, keep_high), (acquire_low, acquire_high) = keep, acquire
+    values = np.array([keep_low, keep_high, acquire_low, acquire_high], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("trip voltage is not a number")
+    margins = acquire_low - keep_low, keep_high - acquire_high
+    if min(margins) <= 0 or not acquire_low < acquire_high:
+        raise ValueError(f"acquire window {acquire_low:.4f} to {acquire_high:.4f} V is not inside "
+                         f"the keep window {keep_low:.4f} to {keep_high:.4f} V")
+    return margins
+
+
+def static_taps(log):
+    """The four ladder taps from the settle run's operating point: reflo, acqlo, acqhi, refhi."""
+    names = ("reflo", "acqlo", "acqhi", "refhi")
+    found = {}
+    for name in names:
+        values = re.findall(rf"^\s*v\(xwin\.{name}\)\s*=\s*(\S+)\s*$", log, re.IGNORECASE | re.MULTILINE)
+        if len(values) != 1:
+            raise BenchError(f"{len(values)} values of {name} in the log")
+        found[name] = float(values[0])
+    return found
+
+
+def tap_settling(time, acq, node, targets, clock_edges, vdd, tolerance=SETTLE_TOLERANCE, lead=0.0):
+    """Worst settling time and worst error at the next clock edge of one comparator input.
+
+    targets is (keep level, acquire level): the node must go to the acquire level after ACQ
+    rises and back to the keep level after it falls. Only ACQ changes after lead are counted.
+    Settling ends at the last sample outside the tolerance before the clock edge that samples
+    the new tap. The latch kicks the node just after that edge, which is left out.
+    """
+    time, acq, node = (np.asarray(values, dtype=float) for values in (time, acq, node))
+    if time.ndim != 1 or time.shape != acq.shape or time.shape != node.shape or time.size < 3:
+        raise ValueError("time, acq and node must be equal-length arrays of three or more samples")
+    if not (np.all(np.isfinite(node)) and np.all(np.isfinite(acq))):
+        raise ValueError("non-finite sample")
+    rises = crossings(time, acq, vdd / 2, "rise")
+    falls = crossings(time, acq, vdd / 2, "fall")
+    changes = sorted([(t, 1) for t in rises if t > lead] + [(t, 0) for t in falls if t > lead])
+    if len(changes) < 3:
+        raise ValueError(f"ACQ changes {len(changes)} times after the lead-in, three or more needed")
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    worst_time, worst_error = 0.0, 0.0
+    for (start, state), (end, _) in zip(changes, changes[1:]):
+        target = targets[state]
+        sampling = clock_edges[(clock_edges > start) & (clock_edges < end)]
+        if sampling.size != 1:
+            raise ValueError(f"{sampling.size} clock edges between ACQ changes at {start:.3e} and {end:.3e} s")
+        window = (time >= start) & (time < sampling[0])
+        outside = np.nonzero(window & (np.abs(node - target) > tolerance))[0]
+        if outside.size:
+            worst_time = max(worst_time, time[outside[-1]] - start)
+        error = float(np.interp(sampling[0], time, node)) - target
+        if abs(error) > abs(worst_error):
+            worst_error = error
+    return worst_time, worst_error
+
+
+def measure_settle(env, folder):
+    """Settling of both comparator inputs with ACQ alternating each CK4 cycle at 150 MHz."""
+    folder = Path(folder)
+    period = 1 / CLOCK_HZ
+    stop = (SETTLE_LEAD_CYCLES + SETTLE_CHANGES + 1.5) * period
+    text = fill(ROOT / "tb/vwin_settle.cir", head=deck_head(env, "vwin tap select"), cycle=f"{period:.6e}",
+                tmax=f"{period / (4 * STEPS_PER_CYCLE):.4e}", stop=f"{stop:.6e}", table="settle.txt")
+    log, _ = run_ngspice(text, folder, "vwin_settle")
+    taps = static_taps(log)
+    table = read_table(folder / "settle.txt")
+    time = table["time"]
+    edges = crossings(time, table["v(ck)"], env["vdd"] / 2, "rise")
+    lead = SETTLE_LEAD_CYCLES * period
+    results = {}
+    for side, node, keep, acquire in (("lo", "v(xwin.lotap)", "reflo", "acqlo"),
+                                      ("hi", "v(xwin.hitap)", "refhi", "acqhi")):
+        results[side] = tap_settling(time, table["v(acq)"], table[node], (taps[keep], taps[acquire]),
+                                     edges, env["vdd"], lead=lead)
+    return results
 
 
 def measure_references(env, folder):
@@ -142,13 +235,31 @@ def control_window(env, folder, trips=True):
     return comparator_window(*levels), levels, seconds
 
 
+def acquire_window(env, folder):
+    """The acquire window on a die at the offset limit, its trips and the CPU seconds they took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    levels = measure_trips(env, folder, acquire=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return comparator_window(*levels), levels, seconds
+
+
 def main():
     env = environment()
     before = os.times()
-    vlo_trip, vhi_trip = measure_trips(env, env["dir"])
+    keep = measure_trips(env, env["dir"])
+    acquire = measure_trips(env, env["dir"], acquire=True)
+    margins = acquire_margins(keep, acquire)
+    settle = measure_settle(env, env["dir"])
     after = os.times()
-    emit("vlo_trip_v", vlo_trip)
-    emit("vhi_trip_v", vhi_trip)
+    emit("vlo_trip_v", keep[0])
+    emit("vhi_trip_v", keep[1])
+    emit("vlo_acq_v", acquire[0])
+    emit("vhi_acq_v", acquire[1])
+    emit("margin_lo_mv", 1e3 * margins[0])
+    emit("margin_hi_mv", 1e3 * margins[1])
+    emit("tap_settle_ns", 1e9 * max(settle[side][0] for side in settle))
+    emit("tap_error_mv", 1e3 * max(abs(settle[side][1]) for side in settle))
     emit("cpu_s", (after.children_user - before.children_user)
          + (after.children_system - before.children_system))
 

@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from tuning import control_points, edge_delays, schedule, starving_device, tuning_figures, window_bounds  # noqa: E402
+from tuning import (acquire_figures, control_points, edge_delays, schedule, starving_device,  # noqa: E402
+                    tuning_figures, window_bounds)
 
 VCTRL = np.arange(0.45, 0.7501, 0.05)
 WINDOW = (0.5, 0.7)
@@ -49,6 +50,42 @@ def test_swapped_bands_are_seen():
     figures = tuning_figures(tables, WINDOW)
     assert figures["band0_fmax_mhz"] == pytest.approx(500, rel=1e-6)
     assert figures["overlap_pct"] == pytest.approx(0, abs=1e-6)
+
+
+# acquire window: 2.8 ns and 1.2 ns of base delay at its ends
+
+ACQUIRE = (0.52, 0.68)
+
+
+def test_acquire_known_answer():
+    figures = acquire_figures(banded(), ACQUIRE)
+    assert figures["acq_fmin_mhz"] == pytest.approx(1000 / (4 * 2.8), rel=1e-6)
+    assert figures["acq_fmax_mhz"] == pytest.approx(1000 / 1.2, rel=1e-6)
+    assert figures["acq_overlap_pct"] == pytest.approx(100 * (2.8 / 2.4 - 1), rel=1e-6)
+
+
+def test_acquire_window_is_the_one_used():
+    keep = tuning_figures(banded(), WINDOW)
+    acquire = acquire_figures(banded(), ACQUIRE)
+    assert acquire["acq_overlap_pct"] < keep["overlap_pct"] - 30
+    assert set(acquire) == {"acq_fmin_mhz", "acq_fmax_mhz", "acq_overlap_pct"}
+
+
+def test_acquire_worst_pair_in_either_order():
+    tables = banded()
+    tables[3] = (VCTRL, 8.5 * base_delay(VCTRL))
+    last = acquire_figures(tables, ACQUIRE)["acq_overlap_pct"]
+    assert last == pytest.approx(100 * (3 * 2.8 / (8.5 * 1.2) - 1), rel=1e-6)
+    tables = banded()
+    tables[1] = (VCTRL, 2.2 * base_delay(VCTRL))
+    first = acquire_figures(tables, ACQUIRE)["acq_overlap_pct"]
+    assert first == pytest.approx(100 * (2.8 / (2.2 * 1.2) - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("window", [(0.68, 0.52), (0.40, 0.68), (np.nan, 0.68)])
+def test_acquire_window_bad(window):
+    with pytest.raises(ValueError):
+        acquire_figures(banded(), window)
 
 
 # worst picks in both orders

@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 from bench import BenchError  # noqa: E402
-from vwin_trips import comparator_window, reference_levels, trip_voltage  # noqa: E402
+from vwin_trips import (acquire_margins, build_deck, comparator_window, reference_levels,  # noqa: E402
+                        static_taps, tap_settling, trip_voltage)
 
 VDD = 1.2
 
@@ -137,3 +138,125 @@ def test_reference_levels_from_log():
         reference_levels("v(xwin.reflo) = 4.977281e-01\n")
     with pytest.raises(BenchError):
         reference_levels(log + log)
+
+
+# acquire taps
+
+def test_acquire_margins_known_answer():
+    low, high = acquire_margins((0.4977, 0.6999), (0.5119, 0.6799))
+    assert low == pytest.approx(0.0142, abs=1e-9)
+    assert high == pytest.approx(0.0200, abs=1e-9)
+
+
+def test_acquire_margins_sides_not_swapped():
+    low, high = acquire_margins((0.50, 0.70), (0.505, 0.68))
+    assert (low, high) == pytest.approx((0.005, 0.020))
+    low, high = acquire_margins((0.50, 0.70), (0.52, 0.695))
+    assert (low, high) == pytest.approx((0.020, 0.005))
+
+
+@pytest.mark.parametrize("acquire", [(0.49, 0.68), (0.51, 0.71), (0.50, 0.68), (0.68, 0.52), (np.nan, 0.68)])
+def test_acquire_window_not_inside_fails(acquire):
+    with pytest.raises(ValueError):
+        acquire_margins((0.50, 0.70), acquire)
+
+
+def test_deck_selects_the_taps(tmp_path):
+    env = dict(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", seed="", dir=tmp_path)
+    (tmp_path / "cells.spice").write_text("")
+    keep, _ = build_deck(env)
+    acquire, _ = build_deck(env, table="trips_acq.txt", acquire=True)
+    assert "vacq acq 0 0\n" in keep
+    assert "vacq acq 0 {vdd}\n" in acquire
+    assert "trips_acq.txt" in acquire and "trips_acq.txt" not in keep
+
+
+SETTLE_LOG = ("v(xwin.reflo) = 4.976553e-01\nv(xwin.acqlo) = 5.119265e-01\n"
+              "v(xwin.acqhi) = 6.799288e-01\nv(xwin.refhi) = 6.998557e-01\n")
+
+
+def test_static_taps_from_log():
+    taps = static_taps(SETTLE_LOG)
+    assert taps["reflo"] < taps["acqlo"] < taps["acqhi"] < taps["refhi"]
+    assert taps["acqlo"] == pytest.approx(0.5119265)
+    with pytest.raises(BenchError):
+        static_taps(SETTLE_LOG.replace("acqhi", "other"))
+    with pytest.raises(BenchError):
+        static_taps(SETTLE_LOG + SETTLE_LOG)
+
+
+# tap select settling: a node that moves to its target with a known time constant
+
+CYCLE = 1 / 150e6
+
+
+def alternating(tau, keep=0.50, acquire=0.52, changes=6, kick=0.0, late_error=0.0):
+    """ACQ toggling each cycle 0.2 ns after the clock edge, and a node following it."""
+    time = np.arange(0, (changes + 1) * CYCLE, 5e-12)
+    edges = np.arange(changes + 2) * CYCLE
+    starts = edges[:changes + 1] + 0.2e-9
+    acq = np.zeros_like(time)
+    node = np.full_like(time, keep)
+    for index, start in enumerate(starts):
+        state = index % 2 == 0
+        after = time >= start
+        acq[after] = VDD if state else 0.0
+        target = acquire if state else keep
+        previous = keep if state else acquire
+        node[after] = target + (previous - target) * np.exp(-(time[after] - start) / tau) + late_error
+    # latch kick just after each edge, which the settling must leave out
+    for edge in edges[1:]:
+        node[(time > edge) & (time < edge + 0.05e-9)] += kick
+    return time, acq, node, edges[1:], (keep, acquire)
+
+
+def test_settling_known_time_constant():
+    time, acq, node, edges, targets = alternating(0.5e-9)
+    settle, error = tap_settling(time, acq, node, targets, edges, VDD)
+    assert settle == pytest.approx(0.5e-9 * np.log(0.02 / 1e-3), abs=10e-12)
+    assert abs(error) < 1e-6
+
+
+def settle_time(tau):
+    time, acq, node, edges, targets = alternating(tau)
+    return tap_settling(time, acq, node, targets, edges, VDD)[0]
+
+
+def test_slower_node_takes_longer():
+    assert settle_time(1e-9) == pytest.approx(2 * settle_time(0.5e-9), rel=0.02)
+
+
+def test_kick_after_the_sampling_edge_left_out():
+    time, acq, node, edges, targets = alternating(0.5e-9, kick=0.005)
+    settle, _ = tap_settling(time, acq, node, targets, edges, VDD)
+    assert settle < 2.5e-9
+
+
+def test_error_at_the_edge_keeps_its_sign():
+    time, acq, node, edges, targets = alternating(0.5e-9, late_error=+0.002)
+    settle, error = tap_settling(time, acq, node, targets, edges, VDD)
+    assert error == pytest.approx(0.002, abs=1e-5)
+    assert settle > 0.9 * CYCLE
+    time, acq, node, edges, targets = alternating(0.5e-9, late_error=-0.002)
+    assert tap_settling(time, acq, node, targets, edges, VDD)[1] == pytest.approx(-0.002, abs=1e-5)
+
+
+def test_swapped_targets_never_settle():
+    time, acq, node, edges, (keep, acquire) = alternating(0.5e-9)
+    settle, error = tap_settling(time, acq, node, (acquire, keep), edges, VDD)
+    assert settle > 0.9 * CYCLE
+    assert abs(error) == pytest.approx(0.02, abs=1e-4)
+
+
+def test_settling_bad_input():
+    time, acq, node, edges, targets = alternating(0.5e-9)
+    with pytest.raises(ValueError):
+        tap_settling(time, np.zeros_like(acq), node, targets, edges, VDD)
+    with pytest.raises(ValueError):
+        tap_settling(time, acq, node[:-1], targets, edges, VDD)
+    broken = node.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        tap_settling(time, acq, broken, targets, edges, VDD)
+    with pytest.raises(ValueError):
+        tap_settling(time, acq, node, targets, edges[::2], VDD)
