@@ -194,26 +194,26 @@ C {lab_pin.sym} -900 -590 0 0 {name=l1 sig_type=std_logic lab=VDD}
 T {sets the replica current, about 10 uA} -1120 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -900 -460 0 0 {name=Rhia
 w=0.5e-6
-l=3.6u
+l=3.0u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0}
 C {sg13g2_pr/rppd.sym} -900 -360 0 0 {name=Rmid
 w=0.5e-6
-l=32.4u
+l=33.2u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0}
 C {sg13g2_pr/rppd.sym} -900 -260 0 0 {name=Rloa
 w=0.5e-6
-l=2.5u
+l=2.3u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0}
-T {acquire taps: the window between them is the keep window less the drift margin} -1200 -240 0 0 0.2 0.2 {}
+T {acquire taps 3.0u and 2.3u in from the keep taps: 20 K of line drift at ff_cold} -1240 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -900 -160 0 0 {name=Rb
 w=0.5e-6
 l=43u
@@ -342,7 +342,7 @@ C {lab_pin.sym} -570 -280 0 1 {name=l22 sig_type=std_logic lab=acqb}
 C {lab_pin.sym} -630 -280 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -610 -280 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} -520 -200 0 0 {name=n7 sig_type=std_logic lab=lotap}
-T {0.5u: the comparator gate settles through a few kohm in well under a ns} -700 -90 0 0 0.2 0.2 {}
+T {select gates W 0.5u L 0.13u: little charge kicked onto the taps, and the input gate still settles in about 1 ns} -700 -90 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -900 520 0 0 {name=xacqb
 VDD=VDD
 VSS=VSS

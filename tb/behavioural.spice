@@ -177,9 +177,9 @@ Bib IB VSS I = iref*pow((max(V(VBN,VSS)-vth,0)+0.02*ln(1+exp(-abs(V(VBN,VSS)-vth
 .ends rbias
 
 * Window flags sampled on the rising CK edge: keep trips 0.50 V and 0.70 V at tt with ACQ low,
-* acquire trips 0.514 V and 0.680 V with ACQ high
+* acquire trips 0.513 V and 0.683 V with ACQ high
 .subckt vwin VCTRL CK ACQ VLO VHI VDD VSS
-.param low=0.50 high=0.70 low_acq=0.514 high_acq=0.680
+.param low=0.50 high=0.70 low_acq=0.513 high_acq=0.683
 Cck CK VSS 3f
 Cacq ACQ VSS 2f
 Bck nck 0 V = V(CK,VSS)/max(V(VDD,VSS),0.1)
