@@ -45,12 +45,12 @@ proportion, which keeps the loop gain close across bands.
 | lf | cells/lf.sch | C1 (cap_cmim), R2 (rppd), C2 (cap_cmim), precharge from a copy of vwin's ladder to just above the window's top, and from a tap about 60 mV higher in band 11 |
 | dcell | cells/dcell.sch | pseudo-differential current-starved cell with keepers and a two-bit MIM load behind transmission gates |
 | rbias | cells/rbias.sch | replica bias: VBN follows VCTRL, VBP from a replica, IB copy for the pump |
-| vwin | cells/vwin.sch | two clocked comparators flagging VCTRL below or above the control window |
+| vwin | cells/vwin.sch | two clocked comparators flagging VCTRL below or above the keep window (ACQ low) or the narrower acquire window (ACQ high), one ladder for both |
 | ckin | cells/ckin.sch | single-ended clock to the pseudo-differential pair, and CK for div4 |
 | pbuf | cells/pbuf.sch | four-stage tapered buffer for 200 fF |
 | div4 | cells/div4.sch | Johnson divide-by-4 of kit flip-flops |
 | dline | spice/dline.spice | a lead-in cell, dcell0 to dcell9 and an end cell, with dummy and wire loads |
-| hundel | spice/hundel.spice | the analog IP, with BAND, EN and PRE brought out for the logic |
+| hundel | spice/hundel.spice | the analog IP, with BAND, EN, PRE and ACQ brought out for the logic |
 | hundel_ctrl | rtl/hundel_ctrl.sv | the logic: sequencer, band search, lock watch, tap-code check and registers |
 | hundel_model | model/hundel_model.sv | real-number model of the analog IP, with parameters fitted by the model bench |
 
@@ -161,7 +161,8 @@ stronger pump legs (schematic).
 
 | bench | what it runs | rows |
 |---|---|---|
-| tuning | ckin, line, rbias, buffers and vwin: delay against VCTRL in every band between vwin's trips | range_low, range_high, band_overlap |
+| tuning | ckin, line, rbias, buffers and vwin: delay against VCTRL in every band between vwin's keep trips, and the range and overlap on its acquire trips | range_low, range_high, band_overlap, acquire_overlap |
+| vwin | vwin alone: the four trips on slow VCTRL ramps, and both comparator inputs with ACQ alternating every CK4 cycle | acquire_tap_error |
 | div4 | the divider from 600 MHz up until it miscounts | divider_speed |
 | loop | block benches and the fitted model, then the whole IP at 600 MHz with hundel_ctrl acting through d_cosim (it searches from band 00 and raises LOCK), and a 25 ps reference step against the model's step response | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power, model_agreement |
 | supply | line and buffers at one period of 600 MHz with 10 mV of 50 MHz ripple on VDD | supply_jitter |
