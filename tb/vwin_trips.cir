@@ -24,7 +24,7 @@ vramp ramp 0 pwl(0 {lo-span} {t0} {lo-span} {t1} {lo+span} {t2} {hi-span} {t3} {
 rramp ramp vctrl 1k
 cvctrl vctrl 0 1p
 
-* ACQ low selects the keep taps, high the acquire taps
+* ACQ low selects the keep taps, high the acquire taps; alternating, the ramps run through both
 vacq acq 0 ${acq}
 
 xwin vctrl ck acq vlo vhi vdd 0 vwin
@@ -37,10 +37,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* selected taps
+* ramp centres
 op
-let lotap = v(xwin.lotap)
-let hitap = v(xwin.hitap)
+let lotap = ${lo_centre}
+let hitap = ${hi_centre}
 echo lotap = $&lotap
 echo hitap = $&hitap
 alterparam lo = $&lotap
@@ -49,6 +49,6 @@ reset
 
 * ramps
 tran ${tmax} ${stop}
-wrdata ${table} v(ck) v(vctrl) v(vlo) v(vhi)
+wrdata ${table} v(ck) v(vctrl) v(vlo) v(vhi) v(acq)
 .endc
 .end

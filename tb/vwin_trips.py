@@ -27,6 +27,11 @@ MISMATCH_SPAN = 0.04
 # Either trip can sit this far inside its measured place on another die.
 OFFSET = 0.015
 
+# With ACQ alternating, each fine ramp spans both taps of a side at half the step, so the
+# decisions of either ACQ state still step by 2 mV.
+ALTERNATE_SPAN = 0.03
+ALTERNATE_STEP = 1e-3
+
 # tap select run: cycles before the first counted ACQ change, counted changes, settling band
 SETTLE_LEAD_CYCLES = 6
 SETTLE_CHANGES = 8
@@ -63,15 +68,22 @@ def trip_voltage(vctrl, flag, level, largest_step=None):
     return 0.5 * (np.mean(trips[1.0]) + np.mean(trips[-1.0]))
 
 
-def build_deck(env, table="trips.txt", acquire=False):
+def build_deck(env, table="trips.txt", acquire=False, alternate=False):
     period = 1 / CLOCK_HZ
-    span = MISMATCH_SPAN if env.get("seed") else NOMINAL_SPAN
-    fine = int(round(2 * span / STEP_PER_CYCLE))
+    if alternate:
+        span, step = ALTERNATE_SPAN + (MISMATCH_SPAN if env.get("seed") else 0.0), ALTERNATE_STEP
+        acq = "pulse(0 {vdd} {cycle/2+200p} 50p 50p {cycle-50p} {2*cycle})"
+        centres = ("(v(xwin.reflo)+v(xwin.acqlo))/2", "(v(xwin.refhi)+v(xwin.acqhi))/2")
+    else:
+        span, step = MISMATCH_SPAN if env.get("seed") else NOMINAL_SPAN, STEP_PER_CYCLE
+        acq = "{vdd}" if acquire else "0"
+        centres = ("v(xwin.lotap)", "v(xwin.hitap)")
+    fine = int(round(2 * span / step))
     stop = (SETTLE_CYCLES + 4 * fine + 2 * SLEW_CYCLES + 2) * period
     text = fill(ROOT / "tb/vwin_trips.cir", head=deck_head(env, "vwin trips"), span=span,
-                step=f"{STEP_PER_CYCLE:.6g}", cycle=f"{period:.6e}", settle=SETTLE_CYCLES,
+                step=f"{step:.6g}", cycle=f"{period:.6e}", settle=SETTLE_CYCLES,
                 slew=SLEW_CYCLES, tmax=f"{period / STEPS_PER_CYCLE:.4e}", stop=f"{stop:.6e}", table=table,
-                acq="{vdd}" if acquire else "0")
+                acq=acq, lo_centre=centres[0], hi_centre=centres[1])
     return text, stop
 
 
@@ -117,6 +129,31 @@ def measure_trips(env, folder, acquire=False):
         if not RAMP_LOW <= trip <= RAMP_HIGH:
             raise BenchError(f"trip at {trip:.3f} V outside {RAMP_LOW} to {RAMP_HIGH} V")
     return trips
+
+
+def split_trips(vctrl, acq, vlo, vhi, level, largest_step=None):
+    """Keep and acquire trips from one run in which ACQ alternates, by ACQ at each decision."""
+    acq = np.asarray(acq, dtype=float)
+    vctrl, vlo, vhi = (np.asarray(values, dtype=float) for values in (vctrl, vlo, vhi))
+    if not (acq.shape == vctrl.shape == vlo.shape == vhi.shape):
+        raise ValueError("vctrl, acq and the flags must be equal-length arrays")
+    high = acq > level
+    if np.count_nonzero(high) < 3 or np.count_nonzero(~high) < 3:
+        raise ValueError("ACQ does not alternate in the run")
+    return tuple((trip_voltage(vctrl[chosen], vlo[chosen], level, largest_step),
+                  trip_voltage(vctrl[chosen], vhi[chosen], level, largest_step)) for chosen in (~high, high))
+
+
+def measure_alternating(env, folder):
+    """Keep and acquire trips with ACQ changing every CK4 cycle, as the logic drives it in lock."""
+    folder = Path(folder)
+    text, _ = build_deck(env, table="trips_alt.txt", alternate=True)
+    run_ngspice(text, folder, "vwin_trips_alt")
+    table = read_table(folder / "trips_alt.txt")
+    vctrl, vlo, vhi = sample_decisions(table, env["vdd"])
+    edges = crossings(table["time"], table["v(ck)"], env["vdd"] / 2, "rise")[SETTLE_CYCLES:-1]
+    acq = np.interp(edges, table["time"], table["v(acq)"])
+    return split_trips(vctrl, acq, vlo, vhi, env["vdd"] / 2, 3 * ALTERNATE_STEP)
 
 
 def acquire_margins(keep, acquire):
@@ -251,6 +288,7 @@ def main():
     acquire = measure_trips(env, env["dir"], acquire=True)
     margins = acquire_margins(keep, acquire)
     settle = measure_settle(env, env["dir"])
+    alternating_keep, alternating_acquire = measure_alternating(env, env["dir"])
     after = os.times()
     emit("vlo_trip_v", keep[0])
     emit("vhi_trip_v", keep[1])
@@ -258,6 +296,12 @@ def main():
     emit("vhi_acq_v", acquire[1])
     emit("margin_lo_mv", 1e3 * margins[0])
     emit("margin_hi_mv", 1e3 * margins[1])
+    emit("vlo_trip_alt_v", alternating_keep[0])
+    emit("vhi_trip_alt_v", alternating_keep[1])
+    emit("vlo_acq_alt_v", alternating_acquire[0])
+    emit("vhi_acq_alt_v", alternating_acquire[1])
+    shifts = np.subtract(alternating_keep + alternating_acquire, keep + acquire)
+    emit("alternation_shift_mv", 1e3 * float(np.max(np.abs(shifts))))
     emit("tap_settle_ns", 1e9 * max(settle[side][0] for side in settle))
     emit("tap_error_mv", 1e3 * max(abs(settle[side][1]) for side in settle))
     emit("cpu_s", (after.children_user - before.children_user)

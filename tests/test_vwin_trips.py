@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 from bench import BenchError  # noqa: E402
 from vwin_trips import (acquire_margins, build_deck, comparator_window, reference_levels,  # noqa: E402
-                        static_taps, tap_settling, trip_voltage)
+                        split_trips, static_taps, tap_settling, trip_voltage)
 
 VDD = 1.2
 
@@ -169,6 +169,46 @@ def test_deck_selects_the_taps(tmp_path):
     assert "vacq acq 0 0\n" in keep
     assert "vacq acq 0 {vdd}\n" in acquire
     assert "trips_acq.txt" in acquire and "trips_acq.txt" not in keep
+    assert "let lotap = v(xwin.lotap)" in keep and "let lotap = v(xwin.lotap)" in acquire
+    alternate, _ = build_deck(env, table="trips_alt.txt", alternate=True)
+    assert "vacq acq 0 pulse(" in alternate
+    assert "let lotap = (v(xwin.reflo)+v(xwin.acqlo))/2" in alternate
+
+
+# ACQ alternating: one ramp, the decisions split by ACQ
+
+def alternating_decisions(keep=(0.50, 0.70), acquire=(0.513, 0.683), first_high=False):
+    low = np.arange(0.47, 0.54, 0.001)
+    high = np.arange(0.66, 0.73, 0.001)
+    vctrl = np.concatenate([low, high, high[::-1], low[::-1]])
+    acq = np.zeros_like(vctrl)
+    acq[(1 if first_high else 0)::2] = VDD
+    selected_low = np.where(acq > VDD / 2, acquire[0], keep[0])
+    selected_high = np.where(acq > VDD / 2, acquire[1], keep[1])
+    vlo = np.where(vctrl < selected_low, VDD, 0.0)
+    vhi = np.where(vctrl > selected_high, VDD, 0.0)
+    return vctrl, acq, vlo, vhi
+
+
+@pytest.mark.parametrize("first_high", [False, True])
+def test_split_trips_known_answer(first_high):
+    keep, acquire = split_trips(*alternating_decisions(first_high=first_high), VDD / 2, 0.003)
+    assert keep == pytest.approx((0.50, 0.70), abs=1.5e-3)
+    assert acquire == pytest.approx((0.513, 0.683), abs=1.5e-3)
+
+
+def test_split_trips_not_swapped():
+    keep, acquire = split_trips(*alternating_decisions(keep=(0.513, 0.683), acquire=(0.50, 0.70)), VDD / 2)
+    assert keep == pytest.approx((0.513, 0.683), abs=1.5e-3)
+    assert acquire == pytest.approx((0.50, 0.70), abs=1.5e-3)
+
+
+def test_split_trips_without_alternation_fails():
+    vctrl, acq, vlo, vhi = alternating_decisions()
+    with pytest.raises(ValueError):
+        split_trips(vctrl, np.zeros_like(acq), vlo, vhi, VDD / 2)
+    with pytest.raises(ValueError):
+        split_trips(vctrl, acq[:-1], vlo, vhi, VDD / 2)
 
 
 SETTLE_LOG = ("v(xwin.reflo) = 4.976553e-01\nv(xwin.acqlo) = 5.119265e-01\n"
