@@ -48,7 +48,7 @@ settling. Two inv_1 in series make both select phases from ACQ, so ACQ sees one 
 When ACQ changes, the comparator input first follows within about 0.5 ns. The charge it takes
 from its new tap then leaves that tap up to a few millivolts off, and the ladder (about 15 kohm
 seen from a tap against 150 fF) pulls it back with a time constant of about 2 ns. The vwin bench
-runs ACQ alternating every cycle at 150 MHz, changing 200 ps after each CK4 edge as the logic's
+(run /work/runs/vwin_trips_final2) runs ACQ alternating every cycle at 150 MHz, changing 200 ps after each CK4 edge as the logic's
 register would, and compares both inputs with the static taps of the operating point.
 
 | corner | settled to 1 mV after | error at the sampling CK4 edge |
@@ -97,7 +97,7 @@ acquire trip of a side, and the tap select adds only the mismatch of the short m
 
 ## Results
 
-The trips come from tb/vwin_trips.py (schematic, run /work/runs/vwin_trips_final). CK is 150 MHz
+The trips come from tb/vwin_trips.py (schematic, run /work/runs/vwin_trips_final2). CK is 150 MHz
 from a 50 ohm source with 100 ps edges through a sg13g2_buf_2, and VCTRL ramps slowly up and down
 through each selected tap behind 1 kohm and 1 pF, at 2 mV a cycle. Each trip is the mean of the
 up and down ramps, and the keep and acquire trips come from two runs with ACQ tied low and high.
@@ -107,6 +107,20 @@ up and down ramps, and the keep and acquire trips come from two runs with ACQ ti
 | tt | 0.4977 V | 0.6999 V | 0.5109 V | 0.6830 V | 13.2 mV | 16.8 mV |
 | ss_hot | 0.4602 V | 0.6554 V | 0.4728 V | 0.6394 V | 12.6 mV | 16.1 mV |
 | ff_cold | 0.5156 V | 0.7304 V | 0.5299 V | 0.7123 V | 14.3 mV | 18.1 mV |
+
+In lock the logic alternates ACQ, so the bench also ramps VCTRL through both taps of a side with
+ACQ changing every cycle and sorts the decisions by ACQ. With 2 mV a decision the trips then move
+by 0.6 / 1.3 / 1.1 mV at most (tt / ss_hot / ff_cold, alternation_shift_mv of the same runs),
+about the resolution. A scratch rerun at a quarter of the step (run
+/work/runs/vwin_fine_check, the bench's own functions with finer ramps, ss_hot and ff_cold only)
+puts the shifts at 0.5 to 0.8 mV at ss_hot and 0.1 to 0.4 mV at ff_cold, always towards the
+other tap of the side, which is what a preamplifier that has not quite settled from the last
+cycle would do:
+
+| corner | keep VLO | keep VHI | acquire VLO | acquire VHI |
+|---|---|---|---|---|
+| ss_hot, ACQ alternating | 0.4607 V | 0.6546 V | 0.4722 V | 0.6399 V |
+| ff_cold, ACQ alternating | 0.5157 V | 0.7301 V | 0.5297 V | 0.7126 V |
 
 The threshold Vth is given two ways for W/L 1u/0.5u: extrapolated from the peak gm at Vds 50 mV,
 and from the peak slope of the square root of Id at Vds 0.6 V. These and the figures below were
@@ -132,6 +146,5 @@ cycle, so each trip is resolved to about 1 mV.
 ## Open points
 
 The window is about 12 mV wider at ff_cold than at tt, and about 8 mV narrower at ss_hot, because
-the replica current follows VDD and the rppd sheet resistance. The trips have not been measured
-with ACQ alternating, only the comparator inputs. The closed loop has not yet been run with the
+the replica current follows VDD and the rppd sheet resistance. The closed loop has not yet been run with the
 tap select, since the logic does not drive ACQ yet.

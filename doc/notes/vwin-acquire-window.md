@@ -78,6 +78,12 @@ counts the heads. Every margin then holds its 20 K with 0.6 mV to spare at ff_co
 acquire overlap is met at every corner, with ss_hot only 0.4% above the limit. The band 00 to 01
 pair sets it, and a wider overlap there would have to come from the line's band steps.
 
+In lock the logic alternates ACQ, which moves every trip a little towards the other tap of its
+side (see the vwin note, section Results). The margin that counts is from the static acquire
+trip, which accepted the band, to the keep trip under alternation. From the finer scratch run
+(/work/runs/vwin_fine_check) that is 13.9 / 17.8 mV at ff_cold, so the spare there falls to
+0.2 mV on the low side and 0.3 mV on the high side, and 12.0 / 15.3 mV at ss_hot.
+
 ## Results
 
 Tuning bench at the three corners (schematic, nominal devices, runs /work/runs/vwin_a2_tuning_tt,
