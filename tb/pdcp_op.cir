@@ -5,7 +5,7 @@ vsup vdd 0 {vdd}
 vup_on up_on 0 {vdd}
 vup_off up_off 0 0
 
-* window comparator, clock and ACQ held low: only its two keep levels are read
+* window comparator, clock held low: only its two reference levels are read
 vwinin winin 0 0.6
 xwin winin 0 0 vlo vhi vdd 0 vwin
 
