@@ -86,8 +86,9 @@ trip, which accepted the band, to the keep trip under alternation. From the fine
 
 ## Results
 
-Tuning bench at the three corners (schematic, nominal devices, runs /work/runs/vwin_a2_tuning_tt,
-/work/runs/vwin_a2_tuning_ss_hot and /work/runs/vwin_a2_tuning_ff_cold):
+Tuning bench at the three corners on the committed cell (schematic, nominal devices, runs
+/work/runs/vwin_final_tuning_tt, /work/runs/vwin_final_tuning_ss_hot and
+/work/runs/vwin_final_tuning_ff_cold, the same figures as the second attempt's runs):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
