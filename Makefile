@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAVES := scpd cp lf dcell rbias vwin ckin pbuf div4
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := tuning div4 loop model logic reset startup kick start flags spacing supply pdcp taps
+BENCHES := tuning vwin div4 loop model logic reset startup kick start flags spacing supply pdcp taps
 LOGIC := rtl/hundel_ctrl.sv rtl/hundel_sync.sv rtl/hundel_reset_sync.sv rtl/hundel_tap_code.sv
 
 .PHONY: all netlists layout layout-plot $(BENCHES) samples crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
