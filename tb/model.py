@@ -73,8 +73,6 @@ OUT_OF_RANGE_EXTRA_MHZ = (250.0, 700.0)
 # vwin trips on a shorter ramp than the trips bench, 5 mV a CK4 cycle from 0.38 to 0.82 V
 VWIN_RAMP = (0.38, 0.82)
 VWIN_STEP = 5e-3
-# Provisional acquire trips, the keep trips moved inward, until vwin's acquire taps are measured
-ACQUIRE_INSET_V = 0.020
 
 
 # deck templates
@@ -549,7 +547,7 @@ def read_parameters(path):
     return values
 
 
-def model_parameters(env, trips, line, pump, detector, lf):
+def model_parameters(env, trips, acquire, line, pump, detector, lf):
     vlo_trip, vhi_trip = trips
     rows, divider = line
     grid, delays = line_tables(rows)
@@ -581,7 +579,7 @@ def model_parameters(env, trips, line, pump, detector, lf):
         values[f"pre_tau_ns_b{band}"] = 1e9 * lf["pre_tau"][band]
     values.update(c1_pf=1e12 * lf["c1"], c2_pf=1e12 * lf["c2"], r2_ohm=lf["r2"],
                   vlo_trip_v=vlo_trip, vhi_trip_v=vhi_trip, vwin_delay_ps=300.0,
-                  vlo_acq_v=vlo_trip + ACQUIRE_INSET_V, vhi_acq_v=vhi_trip - ACQUIRE_INSET_V,
+                  vlo_acq_v=acquire[0], vhi_acq_v=acquire[1],
                   input_delay_ps=1e12 * entry, buffer_delay_ps=1e12 * buffer, div4_delay_ps=1e12 * divider)
     values.update(detector)
     return values
@@ -1000,10 +998,9 @@ def measure_blocks(env):
         lf = pool.submit(measure_filter, env, vlo_trip, vhi_trip)
         results = {name: job.result() for name, job in
                    (("line", line), ("pump", pump), ("detector", detector), ("lf", lf))}
-    values = model_parameters(env, (vlo_trip, vhi_trip), results["line"][0], results["pump"][0],
+    values = model_parameters(env, (vlo_trip, vhi_trip), (vlo_acq, vhi_acq), results["line"][0], results["pump"][0],
                               results["detector"][0], results["lf"][0])
     values["vwin_delay_ps"] = 1e12 * flag_delay
-    values.update(vlo_acq_v=vlo_acq, vhi_acq_v=vhi_acq)
     return values
 
 
