@@ -97,14 +97,9 @@ pytest:
 signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
+# every bench run of the last signoff runs, fault reruns and dline.toml's deck bench included
 cpu-times:
-	@echo "== ngspice CPU seconds by bench and corner"
-	@for log in build/signoff/*/spec/*/*/command.log; do \
-	  [ -f "$$log" ] || continue; \
-	  run=$${log#build/signoff/}; run=$${run%/command.log}; \
-	  cpu=$$(grep -h '^cpu_s = ' $$log | tail -n 1); \
-	  echo "$$run: $${cpu:-no cpu_s printed}"; \
-	done
+	$(PYTHON) tb/cpu_times.py build/signoff
 
 pending:
 	@echo "== signoff/pending"

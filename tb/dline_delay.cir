@@ -63,5 +63,8 @@ meas tran window_top avg v(vctrl) from=21n to=26n
 let delay_ns = line_delay * 1e9
 let vctrl_v = window_top
 print delay_ns vctrl_v
+
+* analysis time for the CI's CPU summary
+rusage time
 .endc
 .end
