@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -92,17 +91,26 @@ def run_ngspice(deck_text, folder, name):
     deck = folder / f"{name}.cir"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log_path = folder / f"{name}.log"
+    returncode, seconds = run_counted(["ngspice", "-b", deck.name], folder, env, log_path)
+    log = log_path.read_text(errors="replace")
     bad = log_failures(log, deck_text)
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): " + "; ".join(bad[:3]))
+    if returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck} (exit {returncode}): " + "; ".join(bad[:3]))
     return log, seconds
+
+
+def run_counted(command, folder, env, log_path):
+    """Exit code and CPU seconds of one child, its output in log_path.
+
+    The child is reaped with wait4, so its seconds are its own even while another thread of
+    the bench has a run of its own going.
+    """
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def log_failures(log, deck_text):

@@ -38,6 +38,10 @@ FORCED_CORNERS = ("ff_cold",)
 # end of the fitted band, so the run's time bound then takes in the next band as well.
 SLOW_END_MARGIN = 0.10
 
+# At 600 MHz the search keeps band 00 or 01 at every corner, so the block benches measure the
+# line in those bands only.
+LINE_BANDS = (0, 1)
+
 # behavioural vwin trips (tb/behavioural.spice)
 BEHAVIOURAL_WINDOW = (0.50, 0.70)
 
@@ -225,16 +229,37 @@ def column(table, name):
 # blocks and model
 
 def blocks(env, options, folder):
-    """Model parameters: the block benches at the corner, or a given file."""
+    """Model parameters, the bands whose line was measured, and each deck's CPU seconds.
+
+    The block benches measure the line only in the bands the search can keep at the bench's
+    frequency, and in every band when the reference lies in none of their windows.
+    """
     params = folder / "model_params.txt"
+    costs = {}
     if options.params:
         values = model.read_parameters(options.params)
+        measured = model.BANDS
         source = f"the file {options.params}"
     else:
-        values = model.measure_blocks(env)
-        source = f"the loop bench's block benches at corner {env['corner']} ({env['vdd']:g} V, {env['temp']:g} C, schematic)"
+        measured = LINE_BANDS
+        values = model.measure_blocks(env, costs, line_bands=measured)
+        if fitted_band(values, options.frequency, measured) is None:
+            measured = model.BANDS
+            values = model.measure_blocks(env, costs, line_bands=measured)
+        source = (f"the loop bench's block benches at corner {env['corner']} ({env['vdd']:g} V, {env['temp']:g} C, "
+                  f"schematic), with the line measured in bands {', '.join(format(b, '02b') for b in measured)}")
+        if measured != model.BANDS:
+            source += " and copied from the slowest of them into the others, which no loop run uses"
     params.write_text(model.parameter_text(values, source))
-    return values, params
+    return values, params, measured, costs
+
+
+def fitted_band(values, frequency, bands):
+    """The band the search keeps by the fitted line and vwin's trips, among the measured bands."""
+    grid, delays = model.table_from_parameters(values)
+    ranges, _, _ = model.lock_range(grid, {band: delays[band] for band in bands},
+                                    values["vlo_trip_v"], values["vhi_trip_v"])
+    return model.chosen_band(frequency * 1e-6, ranges)
 
 
 def model_lock(params, folder, frequency_mhz, band, vctrl, cycles=MODEL_SETTLE):
@@ -266,10 +291,11 @@ def main():
     library = build_logic(folder / "cosim")
     logic = logic_parameters()
 
+    costs = {}
     if options.behavioural and not options.params:
-        values, params, window = None, None, BEHAVIOURAL_WINDOW
+        values, params, window, measured = None, None, BEHAVIOURAL_WINDOW, ()
     else:
-        values, params = blocks(env, options, folder)
+        values, params, measured, costs = blocks(env, options, folder)
         window = (values["vlo_trip_v"], values["vhi_trip_v"])
 
     # band the search should keep, from the fitted line and vwin's trips
@@ -277,7 +303,7 @@ def main():
     if values is not None:
         grid, delays = model.table_from_parameters(values)
         ranges, _, _ = model.lock_range(grid, delays, *window)
-        expected = model.chosen_band(options.frequency * 1e-6, ranges)
+        expected = fitted_band(values, options.frequency, measured)
     forced = options.band
     if forced is None and env["corner"] in FORCED_CORNERS and not options.search:
         if expected is None:
@@ -414,6 +440,8 @@ def main():
     # phase step against the model, from the model's own lock in the logic's band
     if params is not None:
         frequency_mhz, band = options.frequency * 1e-6, int(band_codes[0])
+        if band not in measured:
+            raise bench.BenchError(f"the logic kept band {band:02b}, whose line the block benches did not measure")
         model_vctrl = model_lock(params, folder / "model", frequency_mhz, band, vctrl_held)
         bench.emit("model_vctrl_v", model_vctrl)
         predicted = model.step_response(params, folder / "model", frequency_mhz, band, model_vctrl, options.step_ps)
@@ -425,6 +453,8 @@ def main():
         # the model's own check that the step is small enough to stay linear
         half = model.step_response(params, folder / "model", frequency_mhz, band, model_vctrl, options.step_ps / 2)
         bench.emit("model_nonlinearity_pct", figures.agreement_pct(predicted, 2 * half, 1e-12 * options.step_ps))
+    for name, seconds in costs.items():
+        bench.emit(f"{name}_cpu_s", seconds)
     bench.emit("cpu_s", cpu_seconds())
 
 

@@ -47,14 +47,18 @@ TAP_EDGE = 200e-12
 PULSE_WIDTH = 0.35e-9
 LOCK_PERIOD = 1 / 600e6
 LOCK_CYCLES = 8
-BLIND_TRIALS = np.arange(0.2e-9, 1.2e-9 + 1e-13, 50e-12)
-ARM_TRIALS = np.arange(0.15e-9, 0.85e-9 + 1e-13, 50e-12)
+# The blind time is 369 / 477 / 680 ps and the ARM latency 276 / 332 / 520 ps at ff_cold / tt /
+# ss_hot, and each threshold comes from the two trials either side of it, so the trials stop
+# about 200 ps past the slowest corner. A threshold outside its trials fails the bench.
+BLIND_TRIALS = np.arange(0.25e-9, 0.95e-9 + 1e-13, 50e-12)
+ARM_TRIALS = np.arange(0.15e-9, 0.70e-9 + 1e-13, 50e-12)
 FLAG_TRIALS = np.arange(-0.10e-9, 0.42e-9 + 1e-13, 20e-12)
 
 # filter bench
 FILTER_FREQUENCY = 50e6
 FILTER_INSIDE = 0.01
-PRECHARGE_STOP = 80e-9
+# over eight of the slowest precharge time constants (5.8 ns at ss_hot) after PRE rises
+PRECHARGE_STOP = 50e-9
 PRECHARGE_BELOW = 0.05
 PRECHARGE_START = 1.05e-9
 
@@ -552,8 +556,9 @@ def model_parameters(env, trips, line, pump, detector, lf):
     rows, divider = line
     grid, delays = line_tables(rows)
     _, fmin, fmax = lock_range(grid, delays, vlo_trip, vhi_trip)
-    buffer = float(np.mean([row["buffer"] for row in rows]))
-    entry = float(np.mean([row["entry"] - row["delay"] / 8 - row["buffer"] for row in rows]))
+    measured = [row for row in rows if not row.get("copy")]
+    buffer = float(np.mean([row["buffer"] for row in measured]))
+    entry = float(np.mean([row["entry"] - row["delay"] / 8 - row["buffer"] for row in measured]))
     values = {"vdd_v": env["vdd"], "fmin_mhz": fmin, "fmax_mhz": fmax, "line_points": grid.size}
     for k, vctrl in enumerate(grid):
         values[f"line_vctrl_v_{k:02d}"] = vctrl
@@ -980,7 +985,22 @@ def parse_search(text, frequency):
     return dict(fail=fail, lock=lock, band=band)
 
 
-def measure_blocks(env):
+def stand_in_bands(rows, divider):
+    """Line rows with every unmeasured band given the rows of the slowest measured band.
+
+    The parameter file holds a table for every band. The loop bench runs the model in one
+    band only, so it measures only the bands it can lock in, and the others carry a copy that
+    no run reads. The input and buffer delays are the means of the measured rows alone.
+    """
+    measured = sorted({row["band"] for row in rows})
+    if not measured:
+        raise bench.BenchError("no line rows")
+    slowest = [row for row in rows if row["band"] == measured[-1]]
+    copies = [dict(row, band=band, copy=True) for band in BANDS if band not in measured for row in slowest]
+    return rows + copies, divider
+
+
+def measure_blocks(env, costs=None, line_bands=BANDS):
     """Every block bench at the corner, two ngspice runs at a time."""
     from concurrent.futures import ThreadPoolExecutor
 
@@ -990,13 +1010,18 @@ def measure_blocks(env):
     flag_delay = vwin_delay(env["dir"] / "vwin", env["vdd"])
     vmid = 0.5 * (vlo_trip + vhi_trip)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        line = pool.submit(measure_line, env, vlo_trip)
+        line = pool.submit(measure_line, env, vlo_trip, line_bands)
         pump = pool.submit(measure_pump, env, vmid)
         detector = pool.submit(measure_detector, env, vmid)
         lf = pool.submit(measure_filter, env, vlo_trip, vhi_trip)
         results = {name: job.result() for name, job in
                    (("line", line), ("pump", pump), ("detector", detector), ("lf", lf))}
-    values = model_parameters(env, (vlo_trip, vhi_trip), results["line"][0], results["pump"][0],
+    if costs is not None:
+        costs.update({name: result[1] for name, result in results.items()})
+    line = results["line"][0]
+    if tuple(line_bands) != BANDS:
+        line = stand_in_bands(*line)
+    values = model_parameters(env, (vlo_trip, vhi_trip), line, results["pump"][0],
                               results["detector"][0], results["lf"][0])
     values["vwin_delay_ps"] = 1e12 * flag_delay
     return values
@@ -1032,7 +1057,10 @@ def main():
             env["dir"] = Path(options.dir)
         env["dir"].mkdir(parents=True, exist_ok=True)
         folder = env["dir"]
-        values = measure_blocks(env)
+        costs = {}
+        values = measure_blocks(env, costs)
+        for name, seconds in costs.items():
+            bench.emit(f"{name}_cpu_s", seconds)
         params = folder / "model_params.txt"
         source = f"a model bench run at corner {env['corner']} ({env['vdd']:g} V, {env['temp']:g} C, schematic)"
         params.write_text(parameter_text(values, source))

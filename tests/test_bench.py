@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+import bench  # noqa: E402
 from bench import log_failures  # noqa: E402
 
 FIXED = "* bench\nvsup vdd 0 {vdd}\n.end\n"
@@ -44,3 +45,34 @@ def test_errors_fail_even_when_ramped():
     for line in ("Error: no such vector", "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
                  "tran simulation(s) aborted"):
         assert log_failures(line + "\n", RAMPED) == [line]
+
+
+def test_run_counted_gives_the_child_its_own_seconds(tmp_path):
+    import os
+    import sys as system
+    import threading
+
+    burn = [system.executable, "-c", "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3: pass\nprint('done')"]
+    idle = [system.executable, "-c", "import time; time.sleep(0.6)"]
+    found = {}
+
+    def run(name, command):
+        found[name] = bench.run_counted(command, tmp_path, dict(os.environ), tmp_path / f"{name}.log")
+
+    threads = [threading.Thread(target=run, args=("burn", burn)), threading.Thread(target=run, args=("idle", idle))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert found["burn"][0] == 0 and 0.25 < found["burn"][1] < 0.6
+    assert found["idle"][0] == 0 and found["idle"][1] < 0.15
+    assert (tmp_path / "burn.log").read_text().strip() == "done"
+
+
+def test_run_counted_passes_on_the_exit_code(tmp_path):
+    import os
+    import sys as system
+
+    code, _ = bench.run_counted([system.executable, "-c", "raise SystemExit(3)"], tmp_path, dict(os.environ),
+                                tmp_path / "fail.log")
+    assert code == 3

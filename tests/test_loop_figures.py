@@ -403,3 +403,22 @@ def test_search_bound_takes_in_the_next_band_near_the_slow_end():
     assert loop.search_bound(300, ranges) == 2
     assert loop.search_bound(160, ranges) == 3
     assert loop.search_bound(100, ranges) == 3
+
+
+def fitted_values(slow_ns, fast_ns):
+    """Two-point line tables with band b's delay (b + 1) times band 00's, window 0.5 to 0.7 V."""
+    values = {"line_points": 2, "line_vctrl_v_00": 0.5, "line_vctrl_v_01": 0.7, "vlo_trip_v": 0.5, "vhi_trip_v": 0.7}
+    for band in range(4):
+        values[f"line_delay_ps_b{band}_00"] = 1e3 * slow_ns * (band + 1)
+        values[f"line_delay_ps_b{band}_01"] = 1e3 * fast_ns * (band + 1)
+    return values
+
+
+def test_fitted_band_among_the_measured_bands():
+    import loop
+    values = fitted_values(slow_ns=2.0, fast_ns=1.2)
+    assert loop.fitted_band(values, 600e6, (0, 1)) == 0
+    assert loop.fitted_band(values, 400e6, (0, 1)) == 1
+    # 200 MHz lies in the windows of bands 10 and 11 only
+    assert loop.fitted_band(values, 200e6, (0, 1)) is None
+    assert loop.fitted_band(values, 200e6, (0, 1, 2, 3)) == 2

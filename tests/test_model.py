@@ -284,3 +284,48 @@ def test_search_outcome_parsed_and_garbled_fails():
     for text in ("", "search 1 0\n", "search 1 0 3\nsearch 1 0 3\n", "search one 0 3\n"):
         with pytest.raises(ValueError):
             model.parse_search(text, 700.0)
+
+
+def line_rows(bands, delays_ns=(1.0, 2.0)):
+    rows = []
+    for band in bands:
+        for vctrl, delay in zip((0.7, 0.5), delays_ns):
+            rows.append(dict(band=band, vctrl=vctrl, delay=(band + 1) * delay * 1e-9, entry=0.3e-9 * (band + 1),
+                             buffer=0.1e-9 * (band + 1)))
+    return rows
+
+
+def test_stand_in_bands_copy_the_slowest_measured_band():
+    rows, divider = model.stand_in_bands(line_rows((1, 0)), 0.2e-9)
+    assert divider == 0.2e-9
+    grid, delays = model.line_tables(rows)
+    assert list(grid) == [0.5, 0.7]
+    assert np.allclose(delays[0], [2e-9, 1e-9]) and np.allclose(delays[1], [4e-9, 2e-9])
+    assert np.allclose(delays[2], delays[1]) and np.allclose(delays[3], delays[1])
+    assert sum(1 for row in rows if row.get("copy")) == 4
+    assert not any(row.get("copy") for row in rows if row["band"] in (0, 1))
+
+
+def test_stand_in_bands_without_rows_fails():
+    with pytest.raises(model.bench.BenchError):
+        model.stand_in_bands([], 0.2e-9)
+
+
+def test_line_schedule_in_two_bands():
+    steps, _ = model.line_schedule(1.2, 0.5, bands=(0, 1))
+    assert {step["band"] for step in steps} == {0, 1}
+    assert len(steps) == 2 * len(model.line_schedule(1.2, 0.5, bands=(0,))[0])
+
+
+def test_input_and_buffer_delays_leave_out_the_copies():
+    vcp = np.array([0.4, 0.6, 0.8])
+    pump = {band: dict(vcp=vcp, source=np.full(3, 50e-6), sink=np.full(3, 50e-6), charge=0.0) for band in model.BANDS}
+    lf = dict(c1=1e-12, c2=1e-12, r2=2e3, bias_vctrl=[0.5, 0.6], bias_pole=np.array([1e8, 2e8]),
+              pre_level=[0.75] * 4, pre_tau=[5e-9] * 4)
+    env = {"vdd": 1.2}
+    measured = line_rows((0, 1))
+    values = model.model_parameters(env, (0.5, 0.7), model.stand_in_bands(measured, 0.2e-9), pump, {}, lf)
+    assert values["buffer_delay_ps"] == pytest.approx(150.0)
+    entry = np.mean([row["entry"] - row["delay"] / 8 - row["buffer"] for row in measured])
+    assert values["input_delay_ps"] == pytest.approx(1e12 * entry)
+    assert values["line_delay_ps_b3_00"] == values["line_delay_ps_b1_00"]

@@ -163,7 +163,7 @@ stronger pump legs (schematic).
 |---|---|---|
 | tuning | ckin, line, rbias, buffers and vwin: delay against VCTRL in every band between vwin's trips | range_low, range_high, band_overlap |
 | div4 | the divider from 600 MHz up until it miscounts | divider_speed |
-| loop | block benches and the fitted model, then the whole IP at 600 MHz with hundel_ctrl acting through d_cosim (it searches from band 00 and raises LOCK), and a 25 ps reference step against the model's step response | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power, model_agreement |
+| loop | block benches (the line in bands 00 and 01 only) and the fitted model, then the whole IP at 600 MHz with hundel_ctrl acting through d_cosim (it searches from band 00 and raises LOCK), and a 25 ps reference step against the model's step response | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power, model_agreement |
 | supply | line and buffers at one period of 600 MHz with 10 mV of 50 MHz ripple on VDD | supply_jitter |
 | spacing | line and buffers with nominal devices, every band at 300, 450 and 600 MHz | tap_spacing_systematic |
 | start | scpd through its pbufs, EN stepped over one period in 10 ps steps | start_race |

@@ -9,6 +9,11 @@ file with RSTB and the register bus. The bench works in four steps, all in its o
 2. It runs the model bench's block benches through `model.measure_blocks` and fits the model
    (model_params.txt). vwin's VLO and VHI trips from that run are the control window of the
    lock decision, and the fitted line and trips give the band that the search should keep.
+   The line deck runs only in bands 00 and 01 (LINE_BANDS), the bands that the search can
+   keep at 600 MHz, and the parameter file gives bands 10 and 11 a copy of band 01's table,
+   which no run of the loop bench reads (its model runs stay in the logic's band). When the
+   reference lies in neither band's window, the blocks are measured again with every band, and
+   a lock in a band that was not measured fails the bench.
 3. It runs the transistor loop with the logic acting, then a phase step.
 4. It runs the model's step response at the held VCTRL and the logic's band and compares.
 
