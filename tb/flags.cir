@@ -5,7 +5,8 @@ ${head}
 * supply
 vsup vdd 0 {vdd}
 
-* taps 0, 7, 8 and 9 from ramps through 100 ohm, as the starved cells drive them
+* taps 0, 7, 8 and 9 from ramps through 100 ohm, as the starved cells drive them; the ramps
+* are B sources of time, because a PWL source would put 16 breakpoints in every cycle
 rt0 t0_source t0 100
 rt7 t7_source t7 100
 rt8 t8_source t8 100

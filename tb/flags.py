@@ -8,7 +8,7 @@ import numpy as np
 
 import bench
 from measure import crossings, read_table
-from start import pwl_points, pwl_source
+from start import pwl_points, time_source
 
 DECK = Path(__file__).with_name("flags.cir")
 
@@ -77,10 +77,10 @@ def stimulus(vdd, frequency):
     launches.append((time, period))
     time += period
     text = ["* tap sources for the flags bench, written by tb/flags.py"]
-    for name, node, fraction in (("vt0", "t0_source", 0.0), ("vt7", "t7_source", 7 / 8),
-                                 ("vt8", "t8_source", 1.0), ("vt9", "t9_source", 9 / 8)):
+    for name, node, fraction in (("bt0", "t0_source", 0.0), ("bt7", "t7_source", 7 / 8),
+                                 ("bt8", "t8_source", 1.0), ("bt9", "t9_source", 9 / 8)):
         pulses = [(edge + fraction * delay, edge + fraction * delay + period / 2) for edge, delay in launches]
-        text.append(pwl_source(name, node, pwl_points(pulses, RAMP, vdd)))
+        text.append(time_source(name, node, pwl_points(pulses, RAMP, vdd)))
     return "\n".join(text) + "\n", reads, time + 1e-9
 
 

@@ -293,9 +293,9 @@ def main():
 
     costs = {}
     if options.behavioural and not options.params:
-        values, params, window, measured = None, None, BEHAVIOURAL_WINDOW, ()
+        values, params, window, line_bands = None, None, BEHAVIOURAL_WINDOW, ()
     else:
-        values, params, measured, costs = blocks(env, options, folder)
+        values, params, line_bands, costs = blocks(env, options, folder)
         window = (values["vlo_trip_v"], values["vhi_trip_v"])
 
     # band the search should keep, from the fitted line and vwin's trips
@@ -303,7 +303,7 @@ def main():
     if values is not None:
         grid, delays = model.table_from_parameters(values)
         ranges, _, _ = model.lock_range(grid, delays, *window)
-        expected = fitted_band(values, options.frequency, measured)
+        expected = fitted_band(values, options.frequency, line_bands)
     forced = options.band
     if forced is None and env["corner"] in FORCED_CORNERS and not options.search:
         if expected is None:
@@ -440,7 +440,7 @@ def main():
     # phase step against the model, from the model's own lock in the logic's band
     if params is not None:
         frequency_mhz, band = options.frequency * 1e-6, int(band_codes[0])
-        if band not in measured:
+        if band not in line_bands:
             raise bench.BenchError(f"the logic kept band {band:02b}, whose line the block benches did not measure")
         model_vctrl = model_lock(params, folder / "model", frequency_mhz, band, vctrl_held)
         bench.emit("model_vctrl_v", model_vctrl)

@@ -61,10 +61,17 @@ def pwl_points(pulses, ramp, high):
     return points
 
 
-def pwl_source(name, node, points):
-    lines = [f"{name} {node} 0 pwl("]
-    for time, value in points:
-        lines.append(f"+ {time:.6e} {value:.4g}")
+def time_source(name, node, points):
+    """A B source that follows PWL points in time.
+
+    A PWL voltage source makes every corner a breakpoint, after which ngspice drops to first
+    order and a tenth of its step. A B source sets none, so its corners are only watched by
+    the truncation error. Its pwl extends the end segments, so both ends get a flat one.
+    """
+    points = [(points[0][0] - 1e-6, points[0][1])] + list(points) + [(points[-1][0] + 1e-6, points[-1][1])]
+    lines = [f"{name} {node} 0 v = pwl(time,"]
+    lines += [f"+ {time:.6e}, {value:.4g}," for time, value in points]
+    lines[-1] = lines[-1].rstrip(",")
     lines.append("+ )")
     return "\n".join(lines)
 
@@ -93,7 +100,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     enable = pwl_points([(record["rise"], record["fall"]) for record in records], EN_EDGE, env["vdd"])
     (folder / "enable.spice").write_text("* EN source for the start bench, written by tb/start.py\n"
-                                         + pwl_source("ven", "en_source", enable) + "\n")
+                                         + time_source("ben", "en_source", enable) + "\n")
 
     b1, b0 = (env["vdd"] * int(bit) for bit in BAND[corner])
     deck = Template(DECK.read_text()).substitute(

@@ -48,3 +48,27 @@ def test_overlapping_pulse_is_dropped():
     rises = [time for (time, value), (_, before) in zip(points[1:], points[:-1]) if value == 1.2 and before == 0.0]
     assert rises == pytest.approx([1.2 * NS, 4.2 * NS])
     assert all(b[0] > a[0] for a, b in zip(points[1:], points[2:]))
+
+
+def test_time_source_text():
+    from start import time_source
+    text = time_source("ben", "en_source", [(0.0, 0.0), (1 * NS, 1.2)])
+    assert text.splitlines() == ["ben en_source 0 v = pwl(time,", "+ -1.000000e-06, 0,", "+ 0.000000e+00, 0,",
+                                 "+ 1.000000e-09, 1.2,", "+ 1.001000e-06, 1.2", "+ )"]
+
+
+def test_time_source_follows_its_points_in_ngspice(tmp_path):
+    import shutil
+    import subprocess
+    from start import time_source
+    if shutil.which("ngspice") is None:
+        pytest.skip("no ngspice")
+    points = [(0.0, 0.0), (1 * NS, 0.0), (1.1 * NS, 1.2), (2 * NS, 1.2), (2.2 * NS, 0.0)]
+    times = (1.05, 1.5, 2.1, 2.9)
+    measures = [f"meas tran value{k} find v(a) at={time}n" for k, time in enumerate(times)]
+    deck = "\n".join(["* time source", time_source("bsource", "a", points), "r1 a 0 1k", ".control",
+                      "tran 10p 3n", *measures, ".endc", ".end", ""])
+    (tmp_path / "source.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "source.cir"], cwd=tmp_path, capture_output=True, text=True)
+    values = [float(line.split("=")[1].split()[0]) for line in result.stdout.splitlines() if line.startswith("value")]
+    assert values == pytest.approx([0.6, 1.2, 0.6, 0.0], abs=1e-3)

@@ -123,8 +123,26 @@ The 50 ps step moved the tt ARM latency from 375 to 379 ps and the LONG setup fr
 The tt run of the results table, with six to seven other ngspice processes on the eight
 cores, took 495 CPU-s: about 28 for vwin, 224 for the line, 150 for the detector, under 30 for
 the filter and pump, and 45 for the Verilator build, the 348 model runs and the searches (read
-from the process times). The line and detector decks are now most of the bench, so the next
-cut is fewer line levels or detector trials.
+from the process times). The line and detector decks are now most of the bench.
+
+The detector's blind-time trials now run from 0.25 to 0.95 ns and its ARM trials from 0.15 to
+0.70 ns (0.2 to 1.2 and 0.15 to 0.85 before), and the precharge transient is 50 ns, over eight
+of the slowest precharge time constants (5.8 ns at ss_hot). Each threshold is read from the two
+trials either side of it, so the dropped trials, all 200 ps or more past the slowest corner's
+threshold, changed no figure. The bench prints each deck's CPU seconds (line_cpu_s,
+detector_cpu_s, lf_cpu_s, pump_cpu_s), taken from the ngspice process alone. At tt, pinned to
+two otherwise idle cores, the bench took 264 CPU-s before and 248 after (runs
+cicost_model_tt_before and cicost_model_tt_after in /work/runs, schematic): 125 for the line,
+59 for the detector, 23 for the filter, 9 for the pump and about 32 for vwin, Verilator and the
+model runs. Every printed figure and fitted parameter is the same except the precharge levels
+and time constants in their sixth digit and the starting delays of the lock runs by 0.002 ps.
+
+The line deck is now half of the bench. Its cost is the edges in flight, 200 ns of the 476 ns
+simulated at tt, and every one of its 36 steps is read by a figure: the precharge levels of
+bands 01 to 11 lie between the 0.75 and 0.85 V steps, and the step below VLO is the only one
+under the trip at tt. A clock pulse of 0.5 ns a band in place of half the step's period, so
+that the falling edge follows the measured one through the line, lost edges in the slow bands
+and was dropped.
 
 ## Pump fault
 
