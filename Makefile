@@ -99,7 +99,7 @@ signoff: netlists layout
 
 # every bench run of the last signoff runs, fault reruns and dline.toml's deck bench included
 cpu-times:
-	$(PYTHON) tb/cpu_times.py build/signoff
+	@$(PYTHON) tb/cpu_times.py build/signoff
 
 pending:
 	@echo "== signoff/pending"

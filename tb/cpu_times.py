@@ -59,8 +59,9 @@ def report(runs):
     for name, seconds in sorted(totals.items(), key=lambda item: -item[1]):
         lines.append(f"{name}: {seconds:.0f} s")
     missing = sum(1 for run in runs if run[2] is None)
-    lines.append(f"sum: {sum(totals.values()):.0f} CPU-s over {len(runs) - missing} runs"
-                 + (f", and {missing} runs printed no cpu_s" if missing else ""))
+    counted = len(runs) - missing
+    lines.append(f"sum: {sum(totals.values()):.0f} CPU-s over {counted} run{'s' * (counted != 1)}"
+                 + (f", and {missing} run{'s' * (missing != 1)} printed no cpu_s" if missing else ""))
     return "\n".join(lines), missing
 
 

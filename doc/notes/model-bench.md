@@ -136,6 +136,9 @@ cicost_model_tt_before and cicost_model_tt_after in /work/runs, schematic): 125 
 59 for the detector, 23 for the filter, 9 for the pump and about 32 for vwin, Verilator and the
 model runs. Every printed figure and fitted parameter is the same except the precharge levels
 and time constants in their sixth digit and the starting delays of the lock runs by 0.002 ps.
+The detector deck alone at ss_hot and ff_cold with the shorter trials (run
+cicost_detector_corners) gave the blind time, ARM latency and flag setups of
+tests/cases/model_params_ss_hot.txt and model_params_ff_cold.txt to 0.002 ps.
 
 The line deck is now half of the bench. Its cost is the edges in flight, 200 ns of the 476 ns
 simulated at tt, and every one of its 36 steps is read by a figure: the precharge levels of

@@ -1,0 +1,103 @@
+# CI on two cores
+
+CI (.ci/run, which runs `make test`) builds the netlists and the layout, runs pytest, then
+`signoff run` on each configuration in signoff/. signoff sizes its parallel jobs from the CPU
+affinity, so on a two-core machine it runs two bench jobs at a time and the wall time of the
+sign-off part is close to the benches' CPU seconds summed and divided by two. CI has 120
+minutes for one run of .ci/run, and we aim to stay under 90 on two cores with room for the
+drawn line.
+
+.ci/run prints the time of the whole script when it exits, passed or failed, as well as the
+time of `make test`. `make cpu-times` (tb/cpu_times.py) lists the CPU seconds of every bench
+run under build/signoff: each corner and sample of hundel.toml, each fault's rerun of its row
+(faults/NAME/run/spec), and dline.toml's delay deck, whose ngspice log carries its analysis
+time through `rusage time`. It sums them by bench and in all. A run that printed no cpu_s is
+listed as such and left out of the sums, never counted as zero. After a failed `make test`,
+.ci/run prints the list as well.
+
+## What each bench costs
+
+The first column is the last clean-clone CI run on eight cores, three corners together. CPU
+seconds there include the slowdown of eight to eleven processes sharing the machine. The tt
+columns are single runs of `signoff sim signoff/hundel.toml BENCH --corner tt -j 2`, pinned to
+two cores with at most two ngspice processes on them (schematic, run folders under /work/runs).
+
+| bench | CI, 8 cores, 3 corners | tt before | tt after | what sets the cost |
+|---|---|---|---|---|
+| loop | 4967 | 1307 (cicost_loop_tt_before) | LOOP_AFTER | about 200 reference cycles of the whole IP at 200 steps a cycle or more, and the block benches of the model |
+| taps | 1540 | | | 20 mismatch samples a corner of the line and buffers |
+| pdcp | 1286 | | | 20 mismatch samples a corner of detector, pump and filter |
+| model | 954 | 264 (cicost_model_tt_before) | 248 (cicost_model_tt_after) | the line deck (125 CPU-s at tt) and the detector deck (59) |
+| start | 715 | 214 (cicost_start_tt_before) | 199 (cicost_start_tt_after) | 167 restarts of 2.75 periods, scpd's 338 transistors switching on every REF and FB edge |
+| startup | 497 | | | the whole IP released in four bands, and 13 blind-time trials |
+| flags | 466 | 134 (cicost_flags_tt_before) | 95 (cicost_flags_tt_after2) | 42 line-delay steps at each of three frequencies |
+| spacing | 362 | | | every band at 300, 450 and 600 MHz |
+| supply | 348 | | | the line with supply ripple at 600 MHz |
+| tuning | 228 | | | five VCTRL steps a band |
+| div4 | 167 | | | the divider swept up in frequency |
+
+The faults rerun their rows at every corner: cp_leg_band_bit the model bench (about 950 CPU-s in
+the CI run's terms), div4_feedback the div4 bench (about 170), and logic_lock_count the logic
+bench. dline.toml adds DRC, LVS and extraction of dcell and dline and its delay deck on the
+extracted line at three corners.
+
+## What was cut
+
+Nothing that a row or a printed figure reads was dropped.
+
+- Loop: the block benches measure the line in bands 00 and 01 only, the bands that the search
+  can keep at 600 MHz (doc/notes/loop-bench.md). The line deck spends most of its time on
+  the slow bands, whose edges take longest to cross the line.
+- Model and loop: the detector's blind-time and ARM trials stop about 200 ps past the slowest
+  corner's threshold, and the precharge transient is 50 ns in place of 80 ns
+  (doc/notes/model-bench.md). Each threshold is read from the two trials either side of it.
+- Flags: the four tap ramps are B sources of time in place of PWL sources. A PWL source makes
+  every corner a breakpoint, 16 a cycle here, and ngspice cuts its step to a tenth after each.
+  The 600 MHz deck at tt took 3204 time points in place of 5313.
+- Start: EN is a B source of time in the same way (doc/notes/detector-start-bench-time.md).
+- The block decks that the model and loop benches run two at a time now report their own CPU
+  seconds (line_cpu_s, detector_cpu_s, lf_cpu_s, pump_cpu_s), from wait4 on each ngspice.
+
+## Figures before and after at tt
+
+Model bench: every figure and fitted parameter is the same, except the precharge levels and time
+constants in their sixth digit and the starting delays of the lock runs by 0.002 ps.
+
+Flags bench: flag_errors 0 and the worst thresholds (long_threshold_t 1.14375 T,
+short_threshold_t 0.85625 T) are the same. One sweep threshold moved by one step of the T/80
+grid, the SHORT down sweep at 450 MHz from 0.86875 to 0.85625 T. That reading sits at the
+flop's setup limit, where the time points near the REF edge decide it, and it stays inside the
+0.8375 to 0.9125 T band that the row asks for.
+
+Start bench: 0 bad starts of 167 before and after. The latest first DN moved from 2.710 to
+2.718 ns.
+
+LOOP_FIGURES
+
+## What was not cut, and why
+
+The loop's transistor run is the same deck and stimulus as before. Its cycles are set by the
+logic and the figures: reset, two CK4 cycles to leave it and the 8 CK4 cycles of precharge
+(48 reference cycles), acquisition and the 8 good CK4 cycles that LOCK needs (52 at tt), the 64
+held cycles behind the 4 after LOCK, and the 33-cycle step response, which the 10-flop chain on
+CK4 ends 36 to 40 cycles after the step. A chain one flop shorter would leave about one cycle
+of margin past the last FB edge of the response.
+
+The maximum step does matter before LOCK. The first 30 ns of the tt deck (reset and precharge)
+took 71 CPU-s and 4402 time points at T/200 against 55 CPU-s and 3299 points (714 rejected) at
+T/50 (run cicost_step_test). ngspice keeps the maximum step of its tran card for the whole run,
+and no way was found to apply T/200 only from LOCK on: XSPICE events put no time points into the
+analog solution, and a 20 GHz sine on an isolated capacitor, switched on with LOCK, gave a
+median step of 6.6 ps with 30% of the points rejected, which costs more than T/200 itself.
+
+At ss_hot the search keeps band 00, so a forced start there would only add the register write
+and a second precharge (about 12 cycles). ss_hot stays searched, and ff_cold stays forced.
+
+The model bench's line deck is half of it, and each of its 36 steps is read by a model figure.
+The start bench's EN steps over one period in 10 ps are its row's definition, and a restart
+needs its two periods with EN high (the first DN comes up to 1.8 periods after EN) and its
+three quarters of a period low.
+
+## Estimate for CI on two cores
+
+ESTIMATE
