@@ -24,12 +24,12 @@ two cores with at most two ngspice processes on them (schematic, run folders und
 
 | bench | CI, 8 cores, 3 corners | tt before | tt after | what sets the cost |
 |---|---|---|---|---|
-| loop | 4967 | 1307 (cicost_loop_tt_before) | LOOP_AFTER | about 200 reference cycles of the whole IP at 200 steps a cycle or more, and the block benches of the model |
+| loop | 4967 | 1307 (cicost_loop_tt_before) | 1257 (cicost_loop_tt_after2) | about 200 reference cycles of the whole IP at 200 steps a cycle or more, and the block benches of the model |
 | taps | 1540 | | | 20 mismatch samples a corner of the line and buffers |
 | pdcp | 1286 | | | 20 mismatch samples a corner of detector, pump and filter |
 | model | 954 | 264 (cicost_model_tt_before) | 248 (cicost_model_tt_after) | the line deck (125 CPU-s at tt) and the detector deck (59) |
 | start | 715 | 214 (cicost_start_tt_before) | 199 (cicost_start_tt_after) | 167 restarts of 2.75 periods, scpd's 338 transistors switching on every REF and FB edge |
-| startup | 497 | | | the whole IP released in four bands, and 13 blind-time trials |
+| startup | 497 | 155 (cicost_startup_tt_before) | not changed | the whole IP released in four bands, and 13 blind-time trials |
 | flags | 466 | 134 (cicost_flags_tt_before) | 95 (cicost_flags_tt_after2) | 42 line-delay steps at each of three frequencies |
 | spacing | 362 | | | every band at 300, 450 and 600 MHz |
 | supply | 348 | | | the line with supply ripple at 600 MHz |
@@ -46,15 +46,15 @@ extracted line at three corners.
 Nothing that a row or a printed figure reads was dropped.
 
 - Loop: the block benches measure the line in bands 00 and 01 only, the bands that the search
-  can keep at 600 MHz (doc/notes/loop-bench.md). The line deck spends most of its time on
+  can keep at 600 MHz (Closed-loop bench, first section). The line deck spends most of its time on
   the slow bands, whose edges take longest to cross the line.
 - Model and loop: the detector's blind-time and ARM trials stop about 200 ps past the slowest
   corner's threshold, and the precharge transient is 50 ns in place of 80 ns
-  (doc/notes/model-bench.md). Each threshold is read from the two trials either side of it.
+  (Real-number model and its bench, Run time). Each threshold is read from the two trials either side of it.
 - Flags: the four tap ramps are B sources of time in place of PWL sources. A PWL source makes
   every corner a breakpoint, 16 a cycle here, and ngspice cuts its step to a tenth after each.
-  The 600 MHz deck at tt took 3204 time points in place of 5313.
-- Start: EN is a B source of time in the same way (doc/notes/detector-start-bench-time.md).
+  The 600 MHz deck at tt took 3204 time points in place of 5313 (run cicost_flags_test).
+- Start: EN is a B source of time in the same way (Start bench run time, EN as a B source).
 - The block decks that the model and loop benches run two at a time now report their own CPU
   seconds (line_cpu_s, detector_cpu_s, lf_cpu_s, pump_cpu_s), from wait4 on each ngspice.
 
@@ -72,7 +72,20 @@ flop's setup limit, where the time points near the REF edge decide it, and it st
 Start bench: 0 bad starts of 167 before and after. The latest first DN moved from 2.710 to
 2.718 ns.
 
-LOOP_FIGURES
+Loop bench: the transistor run is the same deck with the same stimulus, and every figure that
+it gives is the same to the last printed digit (locked 1, logic_lock_cycles 52, spe_ps 1.1465,
+dj_pp_ps 0.0916, power_mw 5.628, tap_sys_err_ps 4.495, vctrl_v 0.5405, cycles_to_lock 19,
+start_delay_ps 964.0). The model settles at the same VCTRL (model_vctrl_v 0.539574).
+agree_err_pct moved from 4.19 to 4.18 % and model_nonlinearity_pct from 0.345 to 0.3455,
+because the model's input and buffer delays are means over the line rows, now those of bands
+00 and 01 alone: input_delay_ps went from 454 to 370 ps and buffer_delay_ps from 240 to 231 ps.
+Both delays shift PH0 and FB alike, so the phase error and its step response hardly move. The
+run took 1257 CPU-s against 1307, with 58 for the line in two bands (125 for four in the model
+bench), 65 for the detector, 24 for the filter and 10 for the pump. The transistor run is about
+1030 of it, and the difference of 50 CPU-s is less than the 85 that the decks account for,
+because the other processes on the machine move a run's CPU time by a few percent.
+
+LOOP_SS_HOT
 
 ## What was not cut, and why
 
@@ -86,12 +99,13 @@ of margin past the last FB edge of the response.
 The maximum step does matter before LOCK. The first 30 ns of the tt deck (reset and precharge)
 took 71 CPU-s and 4402 time points at T/200 against 55 CPU-s and 3299 points (714 rejected) at
 T/50 (run cicost_step_test). ngspice keeps the maximum step of its tran card for the whole run,
-and no way was found to apply T/200 only from LOCK on: XSPICE events put no time points into the
-analog solution, and a 20 GHz sine on an isolated capacitor, switched on with LOCK, gave a
-median step of 6.6 ps with 30% of the points rejected, which costs more than T/200 itself.
+and no way was found to apply T/200 only from LOCK on. Events on XSPICE nodes that drive no
+analog node put no time points into the analog solution, and in a small test a 20 GHz sine on
+an isolated capacitor, switched on at a set time, gave a median step of 6.6 ps with a quarter
+of the points rejected, which costs more than T/200 itself.
 
 At ss_hot the search keeps band 00, so a forced start there would only add the register write
-and a second precharge (about 12 cycles). ss_hot stays searched, and ff_cold stays forced.
+and a second precharge (about 10 cycles). ss_hot stays searched, and ff_cold stays forced.
 
 The model bench's line deck is half of it, and each of its 36 steps is read by a model figure.
 The start bench's EN steps over one period in 10 ps are its row's definition, and a restart
@@ -100,4 +114,27 @@ three quarters of a period low.
 
 ## Estimate for CI on two cores
 
-ESTIMATE
+The CI run's benches printed 11,565 CPU-s, and its fault reruns add about 950 (the model bench
+three times) and 170 (div4 three times), so about 12,700 in all before dline.toml. Scaling each
+changed bench by its tt ratio (loop 0.96, model 0.94 for the bench and its fault, start 0.93,
+flags 0.71) takes off about 490 CPU-s, which leaves 12,200 in the eight-core run's terms. The
+pinned tt runs took 0.79 (loop) to 0.93 (startup) of the eight-core run's mean corner, about
+0.86 on the whole, so on two cores the benches come to about 10,500 CPU-s, or 88 minutes. The
+netlists, the layout, pytest and dline.toml's DRC, LVS, extraction and three delay runs add a
+few minutes more, so .ci/run on two cores should take about 90 to 95 minutes: under CI's 120
+but not under the 90 aimed at.
+
+Most of it is still the loop, about 3,800 CPU-s for its three corners on two cores, then
+start, startup and flags together (about 1,300) and the model bench (about 750, and as much
+again for its fault). The loop's transistor run is about 1,030 CPU-s at tt and is the same deck
+as before, and the cycles that the logic and the figures set leave no large cut (see above).
+
+The drawn line leaves little room. A loop run at tt with the extracted line took 2,404 CPU-s
+against 1,592 on the schematic (design review, third round, case T7), about half again, and the line benches (taps,
+spacing, supply, tuning, 2,478 CPU-s in the CI run) will grow by a similar share. On two cores
+that is about 1,600 CPU-s more for the loop and 1,100 more for the line benches, some 22
+minutes, which takes .ci/run to about 115 minutes with no noise bench or OpenROAD flow yet.
+A loop corner on the drawn line would run over 30 minutes, so the specification then allows
+the two-run form in its place (the settling run with behavioural oscillator and dividers,
+and ten reference cycles on transistors started in lock), which is the one cut large enough to
+make room. No scratch loop run on the extracted line was made for this note.
