@@ -101,15 +101,20 @@ def run_ngspice(deck_text, folder, name):
 
 
 def run_counted(command, folder, env, log_path):
-    """Exit code and CPU seconds of one child, its output in log_path.
+    """Exit code and CPU seconds of one child, its output and then its errors in log_path.
 
     The child is reaped with wait4, so its seconds are its own even while another thread of
     the bench has a run of its own going.
     """
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(command, cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
+    log_path = Path(log_path)
+    errors_path = log_path.with_name(log_path.name + ".stderr")
+    with open(log_path, "w") as log, open(errors_path, "w") as errors:
+        process = subprocess.Popen(command, cwd=folder, env=env, stdout=log, stderr=errors)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log_path, "a") as log:
+        log.write(errors_path.read_text(errors="replace"))
+    errors_path.unlink()
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 

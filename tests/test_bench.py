@@ -76,3 +76,13 @@ def test_run_counted_passes_on_the_exit_code(tmp_path):
     code, _ = bench.run_counted([system.executable, "-c", "raise SystemExit(3)"], tmp_path, dict(os.environ),
                                 tmp_path / "fail.log")
     assert code == 3
+
+
+def test_run_counted_keeps_the_output_ahead_of_the_errors(tmp_path):
+    import os
+    import sys as system
+
+    command = [system.executable, "-c", "import sys\nprint('one')\nsys.stderr.write('warning\\n')\nprint('two')"]
+    bench.run_counted(command, tmp_path, dict(os.environ), tmp_path / "order.log")
+    assert (tmp_path / "order.log").read_text().split() == ["one", "two", "warning"]
+    assert not (tmp_path / "order.log.stderr").exists()

@@ -72,6 +72,11 @@ flop's setup limit, where the time points near the REF edge decide it, and it st
 Start bench: 0 bad starts of 167 before and after. The latest first DN moved from 2.710 to
 2.718 ns.
 
+At the other corners the changed flags and start benches were run once each: flags gave 0 flag
+errors with worst thresholds of 1.14375 and 0.85625 T at ss_hot (88.8 CPU-s, cicost_flags_ss_hot_after) and
+ff_cold (112.0 CPU-s, cicost_flags_ff_cold_after), and start gave 0 bad starts of 167 at ss_hot
+with the latest first DN at 2.819 ns (163.0 CPU-s, cicost_start_ss_hot_after).
+
 Loop bench: the transistor run is the same deck with the same stimulus, and every figure that
 it gives is the same to the last printed digit (locked 1, logic_lock_cycles 52, spe_ps 1.1465,
 dj_pp_ps 0.0916, power_mw 5.628, tap_sys_err_ps 4.495, vctrl_v 0.5405, cycles_to_lock 19,
