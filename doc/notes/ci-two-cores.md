@@ -75,7 +75,8 @@ Start bench: 0 bad starts of 167 before and after. The latest first DN moved fro
 At the other corners the changed flags and start benches were run once each: flags gave 0 flag
 errors with worst thresholds of 1.14375 and 0.85625 T at ss_hot (88.8 CPU-s, cicost_flags_ss_hot_after) and
 ff_cold (112.0 CPU-s, cicost_flags_ff_cold_after), and start gave 0 bad starts of 167 at ss_hot
-with the latest first DN at 2.819 ns (163.0 CPU-s, cicost_start_ss_hot_after).
+with the latest first DN at 2.819 ns (163.0 CPU-s, cicost_start_ss_hot_after) and at ff_cold
+with it at 2.631 ns (226.3 CPU-s, cicost_start_ff_cold_after).
 
 Loop bench: the transistor run is the same deck with the same stimulus, and every figure that
 it gives is the same to the last printed digit (locked 1, logic_lock_cycles 52, spe_ps 1.1465,
@@ -90,7 +91,12 @@ bench), 65 for the detector, 24 for the filter and 10 for the pump. The transist
 1030 of it, and the difference of 50 CPU-s is less than the 85 that the decks account for,
 because the other processes on the machine move a run's CPU time by a few percent.
 
-LOOP_SS_HOT
+At ss_hot the loop bench after the changes (one run, cicost_loop_ss_hot_after) searched from
+band 00 and locked there, and gave the figures of the clean-clone CI run in the results table:
+spe_ps -2.27, dj_pp_ps 0.27, power_mw 5.01, tap_sys_err_ps 8.22, vctrl_v 0.614, cycles_to_lock
+11, start_delay_ps 1495 and agree_err_pct 11.50 (model_nonlinearity_pct 8.38). It took 1091
+CPU-s, with 49 for the line in two bands, 59 for the detector, 20 for the filter and 10 for the
+pump, against 2215 CPU-s for blocks and loop in the CI run on eight loaded cores.
 
 ## What was not cut, and why
 
@@ -119,27 +125,39 @@ three quarters of a period low.
 
 ## Estimate for CI on two cores
 
-The CI run's benches printed 11,565 CPU-s, and its fault reruns add about 950 (the model bench
-three times) and 170 (div4 three times), so about 12,700 in all before dline.toml. Scaling each
-changed bench by its tt ratio (loop 0.96, model 0.94 for the bench and its fault, start 0.93,
-flags 0.71) takes off about 490 CPU-s, which leaves 12,200 in the eight-core run's terms. The
-pinned tt runs took 0.79 (loop) to 0.93 (startup) of the eight-core run's mean corner, about
-0.86 on the whole, so on two cores the benches come to about 10,500 CPU-s, or 88 minutes. The
-netlists, the layout, pytest and dline.toml's DRC, LVS, extraction and three delay runs add a
-few minutes more, so .ci/run on two cores should take about 90 to 95 minutes: under CI's 120
-but not under the 90 aimed at.
+The CI run's benches printed 11,565 CPU-s on eight loaded cores, and its fault reruns add
+about 950 (the model bench three times) and 170 (div4 three times). On two cores with two jobs
+at a time a run costs less CPU than there, by a factor that runs from 0.49 (the loop at
+ss_hot) to 0.93 (startup at tt) in the runs of this note. Taking the runs of this note where
+there are some, and 0.86 of the CI run's figure elsewhere:
 
-Most of it is still the loop, about 3,800 CPU-s for its three corners on two cores, then
-start, startup and flags together (about 1,300) and the model bench (about 750, and as much
-again for its fault). The loop's transistor run is about 1,030 CPU-s at tt and is the same deck
-as before, and the cycles that the logic and the figures set leave no large cut (see above).
+| part | CPU-s on two cores |
+|---|---|
+| loop: tt 1257 and ss_hot 1091 measured, ff_cold about 1300 (forced, about 10 cycles more) | 3650 |
+| model, three corners of about 250, and the same again for its fault | 1500 |
+| start: 199, 163 and 226 measured | 590 |
+| startup: 155 at tt, three corners | 470 |
+| flags: 95, 89 and 112 measured | 300 |
+| div4: 44 at tt (cicost_div4_tt_check), three corners and the same again for its fault | 270 |
+| taps, pdcp, spacing, supply, tuning, logic and reset: 0.86 of 3,800 | 3270 |
+| sum | 10050 |
+
+That is 84 minutes of sign-off on two cores. The netlists, the layout, pytest and dline.toml's
+DRC, LVS, extraction and three delay runs add a few minutes, so .ci/run on two cores should
+take about 90 minutes, under CI's 120.
+
+Most of it is still the loop, about 3,650 CPU-s for its three corners, then the model bench
+and its fault (1,500) and start, startup and flags together (about 1,360). The loop's transistor
+run is about 1,030 CPU-s at tt and is the same deck as before, and the cycles that the logic and
+the figures set leave no large cut (see above).
 
 The drawn line leaves little room. A loop run at tt with the extracted line took 2,404 CPU-s
-against 1,592 on the schematic (design review, third round, case T7), about half again, and the line benches (taps,
-spacing, supply, tuning, 2,478 CPU-s in the CI run) will grow by a similar share. On two cores
-that is about 1,600 CPU-s more for the loop and 1,100 more for the line benches, some 22
-minutes, which takes .ci/run to about 115 minutes with no noise bench or OpenROAD flow yet.
-A loop corner on the drawn line would run over 30 minutes, so the specification then allows
-the two-run form in its place (the settling run with behavioural oscillator and dividers,
-and ten reference cycles on transistors started in lock), which is the one cut large enough to
-make room. No scratch loop run on the extracted line was made for this note.
+against 1,592 on the schematic (design review, third round, case T7), about half again, and the
+line benches (taps, spacing, supply and tuning, 2,478 CPU-s in the CI run) will grow by a
+similar share. On two cores that is about 1,600 CPU-s more for the loop and 1,100 more for the
+line benches, some 22 minutes, which takes .ci/run to about 112 minutes with no noise bench or
+OpenROAD flow yet. A loop corner on the drawn line would take about 28 minutes at tt on two
+cores, and more at ff_cold. Where a corner passes 30 minutes, the specification allows two runs
+in its place (the settling run with behavioural oscillator and dividers, and ten reference
+cycles on transistors started in lock), and that is the one cut large enough to make room. No
+scratch loop run on the extracted line was made for this note.
