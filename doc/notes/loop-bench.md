@@ -13,7 +13,9 @@ file with RSTB and the register bus. The bench works in four steps, all in its o
    keep at 600 MHz, and the parameter file gives bands 10 and 11 a copy of band 01's table,
    which no run of the loop bench reads (its model runs stay in the logic's band). When the
    reference lies in neither band's window, the blocks are measured again with every band, and
-   a lock in a band that was not measured fails the bench.
+   a lock in a band that was not measured fails the bench. The model's input and buffer delays
+   are means over the measured rows, so at tt they are 370 and 231 ps against 454 and 240 ps
+   over four bands. They delay PH0 and FB alike and moved agree_err_pct by 0.02 %.
 3. It runs the transistor loop with the logic acting, then a phase step.
 4. It runs the model's step response at the held VCTRL and the logic's band and compares.
 

@@ -130,9 +130,9 @@ The detector's blind-time trials now run from 0.25 to 0.95 ns and its ARM trials
 of the slowest precharge time constants (5.8 ns at ss_hot). Each threshold is read from the two
 trials either side of it, so the dropped trials, all 200 ps or more past the slowest corner's
 threshold, changed no figure. The bench prints each deck's CPU seconds (line_cpu_s,
-detector_cpu_s, lf_cpu_s, pump_cpu_s), taken from the ngspice process alone. At tt, pinned to
-two otherwise idle cores, the bench took 264 CPU-s before and 248 after (runs
-cicost_model_tt_before and cicost_model_tt_after in /work/runs, schematic): 125 for the line,
+detector_cpu_s, lf_cpu_s, pump_cpu_s), taken from the ngspice process alone. At tt, alone on
+two pinned cores, the bench took 264 CPU-s before and 248 after (runs cicost_model_tt_before
+and cicost_model_tt_after in /work/runs, schematic): 125 for the line,
 59 for the detector, 23 for the filter, 9 for the pump and about 32 for vwin, Verilator and the
 model runs. Every printed figure and fitted parameter is the same except the precharge levels
 and time constants in their sixth digit and the starting delays of the lock runs by 0.002 ps.
