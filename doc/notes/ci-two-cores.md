@@ -96,7 +96,11 @@ band 00 and locked there, and gave the figures of the clean-clone CI run in the 
 spe_ps -2.27, dj_pp_ps 0.27, power_mw 5.01, tap_sys_err_ps 8.22, vctrl_v 0.614, cycles_to_lock
 11, start_delay_ps 1495 and agree_err_pct 11.50 (model_nonlinearity_pct 8.38). It took 1091
 CPU-s, with 49 for the line in two bands, 59 for the detector, 20 for the filter and 10 for the
-pump, against 2215 CPU-s for blocks and loop in the CI run on eight loaded cores.
+pump, against 2215 CPU-s for blocks and loop in the CI run on eight loaded cores. At ff_cold
+(cicost_loop_ff_cold_after) the bench wrote band 01, the band of its own fit, and locked there
+with the CI run's figures: spe_ps 4.31, dj_pp_ps 0.086, power_mw 7.68, tap_sys_err_ps 1.06,
+vctrl_v 0.564, cycles_to_lock 23, start_delay_ps 899 and agree_err_pct 1.55. It took 1653 CPU-s,
+with 50 for the line in two bands and 69 for the detector.
 
 ## What was not cut, and why
 
@@ -133,20 +137,20 @@ there are some, and 0.86 of the CI run's figure elsewhere:
 
 | part | CPU-s on two cores |
 |---|---|
-| loop: tt 1257 and ss_hot 1091 measured, ff_cold about 1300 (forced, about 10 cycles more) | 3650 |
+| loop: 1257, 1091 and 1653 measured | 4000 |
 | model, three corners of about 250, and the same again for its fault | 1500 |
 | start: 199, 163 and 226 measured | 590 |
 | startup: 155 at tt, three corners | 470 |
 | flags: 95, 89 and 112 measured | 300 |
 | div4: 44 at tt (cicost_div4_tt_check), three corners and the same again for its fault | 270 |
 | taps, pdcp, spacing, supply, tuning, logic and reset: 0.86 of 3,800 | 3270 |
-| sum | 10050 |
+| sum | 10400 |
 
-That is 84 minutes of sign-off on two cores. The netlists, the layout, pytest and dline.toml's
+That is 87 minutes of sign-off on two cores. The netlists, the layout, pytest and dline.toml's
 DRC, LVS, extraction and three delay runs add a few minutes, so .ci/run on two cores should
-take about 90 minutes, under CI's 120.
+take about 92 minutes, under CI's 120.
 
-Most of it is still the loop, about 3,650 CPU-s for its three corners, then the model bench
+Most of it is still the loop, about 4,000 CPU-s for its three corners, then the model bench
 and its fault (1,500) and start, startup and flags together (about 1,360). The loop's transistor
 run is about 1,030 CPU-s at tt and is the same deck as before, and the cycles that the logic and
 the figures set leave no large cut (see above).
@@ -154,8 +158,8 @@ the figures set leave no large cut (see above).
 The drawn line leaves little room. A loop run at tt with the extracted line took 2,404 CPU-s
 against 1,592 on the schematic (design review, third round, case T7), about half again, and the
 line benches (taps, spacing, supply and tuning, 2,478 CPU-s in the CI run) will grow by a
-similar share. On two cores that is about 1,600 CPU-s more for the loop and 1,100 more for the
-line benches, some 22 minutes, which takes .ci/run to about 112 minutes with no noise bench or
+similar share. On two cores that is about 1,800 CPU-s more for the loop and 1,100 more for the
+line benches, some 24 minutes, which takes .ci/run to about 116 minutes with no noise bench or
 OpenROAD flow yet. A loop corner on the drawn line would take about 28 minutes at tt on two
 cores, and more at ff_cold. Where a corner passes 30 minutes, the specification allows two runs
 in its place (the settling run with behavioural oscillator and dividers, and ten reference
