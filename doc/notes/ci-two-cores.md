@@ -160,8 +160,8 @@ against 1,592 on the schematic (design review, third round, case T7), about half
 line benches (taps, spacing, supply and tuning, 2,478 CPU-s in the CI run) will grow by a
 similar share. On two cores that is about 1,800 CPU-s more for the loop and 1,100 more for the
 line benches, some 24 minutes, which takes .ci/run to about 116 minutes with no noise bench or
-OpenROAD flow yet. A loop corner on the drawn line would take about 28 minutes at tt on two
-cores, and more at ff_cold. Where a corner passes 30 minutes, the specification allows two runs
+OpenROAD flow yet. A loop corner on the drawn line would take about 30 minutes at tt and 40 at
+ff_cold. Where a corner passes 30 minutes, the specification allows two runs
 in its place (the settling run with behavioural oscillator and dividers, and ten reference
 cycles on transistors started in lock), and that is the one cut large enough to make room. No
 scratch loop run on the extracted line was made for this note.
