@@ -38,6 +38,10 @@ FORCED_CORNERS = ("ff_cold",)
 # end of the fitted band, so the run's time bound then takes in the next band as well.
 SLOW_END_MARGIN = 0.10
 
+# At 600 MHz the search keeps band 00 or 01 at every corner, so the block benches measure the
+# line in those bands only.
+LINE_BANDS = (0, 1)
+
 # behavioural vwin trips (tb/behavioural.spice)
 BEHAVIOURAL_WINDOW = (0.50, 0.70)
 
@@ -159,8 +163,8 @@ def schedule(frequency, logic, bands_tried):
     reset_end = first_edge + RESET_CYCLES * period
     ck4 = 4 * period
 
-    # two CK4 edges to leave reset, one to take a register write and one to restart
-    release = reset_end + (4 + logic["PRE_CYCLES"]) * ck4
+    # two CK4 edges to leave reset, one to take a register write, one to drop LOCK and one to restart
+    release = reset_end + (5 + logic["PRE_CYCLES"]) * ck4
     release += bands_tried * (logic["BAND_CYCLES"] + logic["PRE_CYCLES"]) * ck4
     locked_by = release + (logic["BAND_CYCLES"] + logic["LOCK_CYCLES"] + 2) * ck4
     stop = locked_by + (STEP_AFTER_LOCK + STOP_AFTER_STEP + 8) * period
@@ -225,16 +229,37 @@ def column(table, name):
 # blocks and model
 
 def blocks(env, options, folder):
-    """Model parameters: the block benches at the corner, or a given file."""
+    """Model parameters, the bands whose line was measured, and each deck's CPU seconds.
+
+    The block benches measure the line only in the bands the search can keep at the bench's
+    frequency, and in every band when the reference lies in none of their windows.
+    """
     params = folder / "model_params.txt"
+    costs = {}
     if options.params:
         values = model.read_parameters(options.params)
+        measured = model.BANDS
         source = f"the file {options.params}"
     else:
-        values = model.measure_blocks(env)
-        source = f"the loop bench's block benches at corner {env['corner']} ({env['vdd']:g} V, {env['temp']:g} C, schematic)"
+        measured = LINE_BANDS
+        values = model.measure_blocks(env, costs, line_bands=measured)
+        if fitted_band(values, options.frequency, measured) is None:
+            measured = model.BANDS
+            values = model.measure_blocks(env, costs, line_bands=measured)
+        source = (f"the loop bench's block benches at corner {env['corner']} ({env['vdd']:g} V, {env['temp']:g} C, "
+                  f"schematic), with the line measured in bands {', '.join(format(b, '02b') for b in measured)}")
+        if measured != model.BANDS:
+            source += " and copied from the slowest of them into the others, which no loop run uses"
     params.write_text(model.parameter_text(values, source))
-    return values, params
+    return values, params, measured, costs
+
+
+def fitted_band(values, frequency, bands):
+    """The band the search keeps by the fitted line and vwin's acquire trips, among the measured bands."""
+    grid, delays = model.table_from_parameters(values)
+    ranges, _, _ = model.lock_range(grid, {band: delays[band] for band in bands},
+                                    values["vlo_acq_v"], values["vhi_acq_v"])
+    return model.chosen_band(frequency * 1e-6, ranges)
 
 
 def model_lock(params, folder, frequency_mhz, band, vctrl, cycles=MODEL_SETTLE):
@@ -266,18 +291,19 @@ def main():
     library = build_logic(folder / "cosim")
     logic = logic_parameters()
 
+    costs = {}
     if options.behavioural and not options.params:
-        values, params, window = None, None, BEHAVIOURAL_WINDOW
+        values, params, window, line_bands = None, None, BEHAVIOURAL_WINDOW, ()
     else:
-        values, params = blocks(env, options, folder)
+        values, params, line_bands, costs = blocks(env, options, folder)
         window = (values["vlo_trip_v"], values["vhi_trip_v"])
 
     # band the search should keep, from the fitted line and vwin's trips
     expected, ranges = None, None
     if values is not None:
         grid, delays = model.table_from_parameters(values)
-        ranges, _, _ = model.lock_range(grid, delays, *window)
-        expected = model.chosen_band(options.frequency * 1e-6, ranges)
+        ranges, _, _ = model.lock_range(grid, delays, values["vlo_acq_v"], values["vhi_acq_v"])
+        expected = fitted_band(values, options.frequency, line_bands)
     forced = options.band
     if forced is None and env["corner"] in FORCED_CORNERS and not options.search:
         if expected is None:
@@ -414,6 +440,8 @@ def main():
     # phase step against the model, from the model's own lock in the logic's band
     if params is not None:
         frequency_mhz, band = options.frequency * 1e-6, int(band_codes[0])
+        if band not in line_bands:
+            raise bench.BenchError(f"the logic kept band {band:02b}, whose line the block benches did not measure")
         model_vctrl = model_lock(params, folder / "model", frequency_mhz, band, vctrl_held)
         bench.emit("model_vctrl_v", model_vctrl)
         predicted = model.step_response(params, folder / "model", frequency_mhz, band, model_vctrl, options.step_ps)
@@ -425,6 +453,8 @@ def main():
         # the model's own check that the step is small enough to stay linear
         half = model.step_response(params, folder / "model", frequency_mhz, band, model_vctrl, options.step_ps / 2)
         bench.emit("model_nonlinearity_pct", figures.agreement_pct(predicted, 2 * half, 1e-12 * options.step_ps))
+    for name, seconds in costs.items():
+        bench.emit(f"{name}_cpu_s", seconds)
     bench.emit("cpu_s", cpu_seconds())
 
 

@@ -1,0 +1,167 @@
+# CI on two cores
+
+CI (.ci/run, which runs `make test`) builds the netlists and the layout, runs pytest, then
+`signoff run` on each configuration in signoff/. signoff sizes its parallel jobs from the CPU
+affinity, so on a two-core machine it runs two bench jobs at a time and the wall time of the
+sign-off part is close to the benches' CPU seconds summed and divided by two. CI has 120
+minutes for one run of .ci/run, and we aim to stay under 90 on two cores with room for the
+drawn line.
+
+.ci/run prints the time of the whole script when it exits, passed or failed, as well as the
+time of `make test`. `make cpu-times` (tb/cpu_times.py) lists the CPU seconds of every bench
+run under build/signoff: each corner and sample of hundel.toml, each fault's rerun of its row
+(faults/NAME/run/spec), and dline.toml's delay deck, whose ngspice log carries its analysis
+time through `rusage time`. It sums them by bench and in all. A run that printed no cpu_s is
+listed as such and left out of the sums, never counted as zero. After a failed `make test`,
+.ci/run prints the list as well.
+
+## What each bench costs
+
+The first column is the last clean-clone CI run on eight cores, three corners together. CPU
+seconds there include the slowdown of eight to eleven processes sharing the machine. The tt
+columns are single runs of `signoff sim signoff/hundel.toml BENCH --corner tt -j 2`, pinned to
+two cores with at most two ngspice processes on them (schematic, run folders under /work/runs).
+
+| bench | CI, 8 cores, 3 corners | tt before | tt after | what sets the cost |
+|---|---|---|---|---|
+| loop | 4967 | 1307 (cicost_loop_tt_before) | 1257 (cicost_loop_tt_after2) | about 200 reference cycles of the whole IP at 200 steps a cycle or more, and the block benches of the model |
+| taps | 1540 | | | 20 mismatch samples a corner of the line and buffers |
+| pdcp | 1286 | | | 20 mismatch samples a corner of detector, pump and filter |
+| model | 954 | 264 (cicost_model_tt_before) | 248 (cicost_model_tt_after) | the line deck (125 CPU-s at tt) and the detector deck (59) |
+| start | 715 | 214 (cicost_start_tt_before) | 199 (cicost_start_tt_after) | 167 restarts of 2.75 periods, scpd's 338 transistors switching on every REF and FB edge |
+| startup | 497 | 155 (cicost_startup_tt_before) | not changed | the whole IP released in four bands, and 13 blind-time trials |
+| flags | 466 | 134 (cicost_flags_tt_before) | 95 (cicost_flags_tt_after2) | 42 line-delay steps at each of three frequencies |
+| spacing | 362 | | | every band at 300, 450 and 600 MHz |
+| supply | 348 | | | the line with supply ripple at 600 MHz |
+| tuning | 228 | | | five VCTRL steps a band |
+| div4 | 167 | | | the divider swept up in frequency |
+
+The faults rerun their rows at every corner: cp_leg_band_bit the model bench (about 950 CPU-s in
+the CI run's terms), div4_feedback the div4 bench (about 170), and logic_lock_count the logic
+bench. dline.toml adds DRC, LVS and extraction of dcell and dline and its delay deck on the
+extracted line at three corners.
+
+## What was cut
+
+Nothing that a row or a printed figure reads was dropped.
+
+- Loop: the block benches measure the line in bands 00 and 01 only, the bands that the search
+  can keep at 600 MHz (Closed-loop bench, first section). The line deck spends most of its time on
+  the slow bands, whose edges take longest to cross the line.
+- Model and loop: the detector's blind-time and ARM trials stop about 200 ps past the slowest
+  corner's threshold, and the precharge transient is 50 ns in place of 80 ns
+  (Real-number model and its bench, Run time). Each threshold is read from the two trials either side of it.
+- Flags: the four tap ramps are B sources of time in place of PWL sources. A PWL source makes
+  every corner a breakpoint, 16 a cycle here, and ngspice cuts its step to a tenth after each.
+  The 600 MHz deck at tt took 3204 time points in place of 5313 (run cicost_flags_test).
+- Start: EN is a B source of time in the same way (Start bench run time, EN as a B source).
+- The block decks that the model and loop benches run two at a time now report their own CPU
+  seconds (line_cpu_s, detector_cpu_s, lf_cpu_s, pump_cpu_s), from wait4 on each ngspice.
+
+## Figures before and after at tt
+
+Model bench: every figure and fitted parameter is the same, except the precharge levels and time
+constants in their sixth digit and the starting delays of the lock runs by 0.002 ps.
+
+Flags bench: flag_errors 0 and the worst thresholds (long_threshold_t 1.14375 T,
+short_threshold_t 0.85625 T) are the same. One sweep threshold moved by one step of the T/80
+grid, the SHORT down sweep at 450 MHz from 0.86875 to 0.85625 T. That reading sits at the
+flop's setup limit, where the time points near the REF edge decide it, and it stays inside the
+0.8375 to 0.9125 T band that the row asks for.
+
+Start bench: 0 bad starts of 167 before and after. The latest first DN moved from 2.710 to
+2.718 ns.
+
+At the other corners the changed flags and start benches were run once each: flags gave 0 flag
+errors with worst thresholds of 1.14375 and 0.85625 T at ss_hot (88.8 CPU-s, cicost_flags_ss_hot_after) and
+ff_cold (112.0 CPU-s, cicost_flags_ff_cold_after), and start gave 0 bad starts of 167 at ss_hot
+with the latest first DN at 2.819 ns (163.0 CPU-s, cicost_start_ss_hot_after) and at ff_cold
+with it at 2.631 ns (226.3 CPU-s, cicost_start_ff_cold_after).
+
+Loop bench: the transistor run is the same deck with the same stimulus, and every figure that
+it gives is the same to the last printed digit (locked 1, logic_lock_cycles 52, spe_ps 1.1465,
+dj_pp_ps 0.0916, power_mw 5.628, tap_sys_err_ps 4.495, vctrl_v 0.5405, cycles_to_lock 19,
+start_delay_ps 964.0). The model settles at the same VCTRL (model_vctrl_v 0.539574).
+agree_err_pct moved from 4.19 to 4.18 % and model_nonlinearity_pct from 0.345 to 0.3455,
+because the model's input and buffer delays are means over the line rows, now those of bands
+00 and 01 alone: input_delay_ps went from 454 to 370 ps and buffer_delay_ps from 240 to 231 ps.
+Both delays shift PH0 and FB alike, so the phase error and its step response hardly move. The
+run took 1257 CPU-s against 1307, with 58 for the line in two bands (125 for four in the model
+bench), 65 for the detector, 24 for the filter and 10 for the pump. The transistor run is about
+1030 of it, and the difference of 50 CPU-s is less than the 85 that the decks account for,
+because the other processes on the machine move a run's CPU time by a few percent.
+
+At ss_hot the loop bench after the changes (one run, cicost_loop_ss_hot_after) searched from
+band 00 and locked there, and gave the figures of the clean-clone CI run in the results table:
+spe_ps -2.27, dj_pp_ps 0.27, power_mw 5.01, tap_sys_err_ps 8.22, vctrl_v 0.614, cycles_to_lock
+11, start_delay_ps 1495 and agree_err_pct 11.50 (model_nonlinearity_pct 8.38). It took 1091
+CPU-s, with 49 for the line in two bands, 59 for the detector, 20 for the filter and 10 for the
+pump, against 2215 CPU-s for blocks and loop in the CI run on eight loaded cores. At ff_cold
+(cicost_loop_ff_cold_after) the bench wrote band 01, the band of its own fit, and locked there
+with the CI run's figures: spe_ps 4.31, dj_pp_ps 0.086, power_mw 7.68, tap_sys_err_ps 1.06,
+vctrl_v 0.564, cycles_to_lock 23, start_delay_ps 899 and agree_err_pct 1.55. It took 1653 CPU-s,
+with 50 for the line in two bands and 69 for the detector.
+
+## What was not cut, and why
+
+The loop's transistor run is the same deck and stimulus as before. Its cycles are set by the
+logic and the figures: reset, two CK4 cycles to leave it and the 8 CK4 cycles of precharge
+(48 reference cycles), acquisition and the 8 good CK4 cycles that LOCK needs (52 at tt), the 64
+held cycles behind the 4 after LOCK, and the 33-cycle step response, which the 10-flop chain on
+CK4 ends 36 to 40 cycles after the step. A chain one flop shorter would leave about one cycle
+of margin past the last FB edge of the response.
+
+The maximum step does matter before LOCK. The first 30 ns of the tt deck (reset and precharge)
+took 71 CPU-s and 4402 time points at T/200 against 55 CPU-s and 3299 points (714 rejected) at
+T/50 (run cicost_step_test). ngspice keeps the maximum step of its tran card for the whole run,
+and no way was found to apply T/200 only from LOCK on. Events on XSPICE nodes that drive no
+analog node put no time points into the analog solution, and in a small test a 20 GHz sine on
+an isolated capacitor, switched on at a set time, gave a median step of 6.6 ps with a quarter
+of the points rejected, which costs more than T/200 itself.
+
+At ss_hot the search keeps band 00, so a forced start there would only add the register write
+and a second precharge (about 10 cycles). ss_hot stays searched, and ff_cold stays forced.
+
+The model bench's line deck is half of it, and each of its 36 steps is read by a model figure.
+The start bench's EN steps over one period in 10 ps are its row's definition, and a restart
+needs its two periods with EN high (the first DN comes up to 1.8 periods after EN) and its
+three quarters of a period low.
+
+## Estimate for CI on two cores
+
+The CI run's benches printed 11,565 CPU-s on eight loaded cores, and its fault reruns add
+about 950 (the model bench three times) and 170 (div4 three times). On two cores with two jobs
+at a time a run costs less CPU than there, by a factor that runs from 0.49 (the loop at
+ss_hot) to 0.93 (startup at tt) in the runs of this note. Taking the runs of this note where
+there are some, and 0.86 of the CI run's figure elsewhere:
+
+| part | CPU-s on two cores |
+|---|---|
+| loop: 1257, 1091 and 1653 measured | 4000 |
+| model, three corners of about 250, and the same again for its fault | 1500 |
+| start: 199, 163 and 226 measured | 590 |
+| startup: 155 at tt, three corners | 470 |
+| flags: 95, 89 and 112 measured | 300 |
+| div4: 44 at tt (cicost_div4_tt_check), three corners and the same again for its fault | 270 |
+| taps, pdcp, spacing, supply, tuning, logic and reset: 0.86 of 3,800 | 3270 |
+| sum | 10400 |
+
+That is 87 minutes of sign-off on two cores. The netlists, the layout, pytest and dline.toml's
+DRC, LVS, extraction and three delay runs add a few minutes, so .ci/run on two cores should
+take about 92 minutes, under CI's 120.
+
+Most of it is still the loop, about 4,000 CPU-s for its three corners, then the model bench
+and its fault (1,500) and start, startup and flags together (about 1,360). The loop's transistor
+run is about 1,030 CPU-s at tt and is the same deck as before, and the cycles that the logic and
+the figures set leave no large cut (see above).
+
+The drawn line leaves little room. A loop run at tt with the extracted line took 2,404 CPU-s
+against 1,592 on the schematic (design review, third round, case T7), about half again, and the
+line benches (taps, spacing, supply and tuning, 2,478 CPU-s in the CI run) will grow by a
+similar share. On two cores that is about 1,800 CPU-s more for the loop and 1,100 more for the
+line benches, some 24 minutes, which takes .ci/run to about 116 minutes with no noise bench or
+OpenROAD flow yet. A loop corner on the drawn line would take about 30 minutes at tt and 40 at
+ff_cold. Where a corner passes 30 minutes, the specification allows two runs
+in its place (the settling run with behavioural oscillator and dividers, and ten reference
+cycles on transistors started in lock), and that is the one cut large enough to make room. No
+scratch loop run on the extracted line was made for this note.
