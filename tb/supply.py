@@ -1,32 +1,45 @@
 #!/usr/bin/env python3
-"""Supply bench: last-tap error at 600 MHz with 10 mV peak-to-peak of 50 MHz ripple on VDD."""
+"""Supply bench: last-tap error at 600 MHz with 10 mV peak-to-peak of 50 MHz ripple on VDD, loop open and closed."""
 
 import math
 
 import numpy as np
 
-from bench import BenchError, emit, environment, main_guard, run_ngspice
+from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import read_table
-from spacing import EDGE, POWER_UP
-from tap_edges import TAP_WAVES, edge_chain, rising_edges, supply_ramp
-from taps import FREQUENCY, find_one_period, locked_deck
+from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE, WARM
+from tap_edges import clock_points, edge_chain, fill, pwl, rising_edges, supply_ramp
+from taps import CHANGE, FREQUENCY, SETTLE_CYCLES, control_for_delay, one_period_table
 from vwin_trips import control_window
 
 RIPPLE_PP = 10e-3
 RIPPLE_FREQUENCY = 50e6
 RIPPLE_PERIODS = 3
-SETTLE = 4e-9
 POINTS_PER_RIPPLE = 40
 STEPS_PER_PERIOD = 200
+LOOP_WAVES = tuple(f"v(ph{k})" for k in range(8)) + ("v(x1.fb)", "v(x1.vctrl)")
 
-# The ripple starts abruptly, and the bias nodes answer that start with time constants of up to
-# 3 ns, so the edges of the first half ripple period are left out.
-LEAD_IN = 0.5 / RIPPLE_FREQUENCY
+# The calibration run holds VCTRL at the table's one-period point plus and minus CALIBRATION of
+# line delay and interpolates the IP's own lock point between them. At ss_hot the IP's line is
+# about 10 mV faster than the line bench's, which the loop would take 60 cycles to take up.
+CALIBRATION = 50e-12
+
+# Ripple run: the ripple runs from the start, EN rises in the third cycle, and VCTRL is held until
+# one ripple period has given the open-loop figure. That period starts LEAD_IN after the clock,
+# once the line has been clocked for five cycles and the bias nodes have answered the ripple's
+# start (time constants of up to 3 ns).
+ENABLE = 2.75
+LEAD_IN = 8e-9
+OPEN_PERIODS = 1
+
+# After the release the loop takes up its static phase error and what the calibration missed,
+# falling by about 0.87 a cycle at ss_hot, before the closed-loop periods are measured.
+LOOP_SETTLE = 25e-9
 
 
-def ripple_supply(vdd, start, stop):
-    """Ramp to VDD, then a sine of RIPPLE_PP peak-to-peak from start on, as PWL points."""
-    points = supply_ramp(vdd, POWER_UP / 2) + [(start, vdd)]
+def ripple_supply(vdd, start, stop, ramp=True):
+    """VDD, ramped up from 0 V or not, then a sine of RIPPLE_PP peak-to-peak from start on, as PWL points."""
+    points = (supply_ramp(vdd, POWER_UP / 2) if ramp else [(0.0, vdd)]) + [(start, vdd)]
     step = 1 / RIPPLE_FREQUENCY / POINTS_PER_RIPPLE
     time = start + step
     while time <= stop:
@@ -54,41 +67,143 @@ def peak_to_peak(values):
     return float(np.max(values) - np.min(values))
 
 
+def reference_edges(start, cycles, period=1 / FREQUENCY):
+    return start + EDGE / 2 + period * np.arange(cycles)
+
+
+def tap_chains(edges, kept):
+    """PH0 and FB edge of the chain that follows each kept reference edge."""
+    chains = []
+    for edge in kept:
+        try:
+            chain = edge_chain(edges, edge)
+        except ValueError as error:
+            raise BenchError(f"ripple run: {error}") from None
+        chains.append((chain[0], chain[-1]))
+    return np.array(chains)
+
+
+def kept_edges(reference, first, stop, periods, period=1 / FREQUENCY):
+    """Reference edges under ripple. The clock runs on to the stop, because an edge with none behind
+    it in the line leaves FB 2 to 6 ps late."""
+    kept = reference[(reference > first) & (reference < stop - 2 * period)]
+    if kept.size * period < periods / RIPPLE_FREQUENCY - period:
+        raise BenchError(f"only {kept.size} reference edges under ripple")
+    return kept
+
+
+def ip_deck(env, band, title, supply, hold, release, stop, cycles, step, table, enabled=True):
+    vdd, period = env["vdd"], 1 / FREQUENCY
+    enable = POWER_UP + ENABLE * period if enabled else stop
+    return fill(ROOT / "tb/supply_loop.cir", head=deck_head(env, title, "spice/dline.spice", "spice/hundel.spice"),
+                temp=env["temp"], supply=pwl(supply),
+                clock=pwl([(0.0, 0.0)] + clock_points([POWER_UP], period, cycles, vdd, EDGE)),
+                bit0=f"{vdd * (band & 1):g}", bit1=f"{vdd * (band >> 1):g}",
+                reset=pwl([(0.0, 0.0), (POWER_UP / 2, 0.0), (POWER_UP / 2 + EDGE, vdd)]),
+                enable=pwl([(0.0, 0.0), (enable, 0.0), (enable + EDGE, vdd)]),
+                hold=pwl(hold), release=pwl(release), threshold=f"{vdd / 2:g}", step=f"{step:.4g}",
+                stop=f"{stop:.6g}", table=table, waves=" ".join(LOOP_WAVES))
+
+
+def read_ip_table(path):
+    table = read_table(path)
+    return {("v(fb)" if name == "v(x1.fb)" else name): wave for name, wave in table.items()}
+
+
+def calibration_run(env, band, voltages):
+    """Line delay (PH0 to FB) of the IP at two held VCTRL steps, no ripple, EN low."""
+    vdd, period = env["vdd"], 1 / FREQUENCY
+    first = WARM
+    change = POWER_UP + (first + CHANGE) * period
+    second = first + SETTLE_CYCLES
+    stop = POWER_UP + (second + 1.75) * period
+    hold = [(0.0, voltages[0]), (change, voltages[0]), (change + 0.1e-9, voltages[1])]
+    deck = ip_deck(env, band, "Hundel supply bench, lock point", [(0.0, vdd)], hold, [(0.0, vdd)], stop,
+                   second + 2, period / STEPS_PER_CYCLE, env["dir"] / "calibration.txt", enabled=False)
+    _, seconds = run_ngspice(deck, env["dir"], "calibration")
+    edges = rising_edges(read_ip_table(env["dir"] / "calibration.txt"), vdd / 2)
+    delays = []
+    for cycle in (first, second):
+        try:
+            chain = edge_chain(edges, POWER_UP + cycle * period)
+        except ValueError as error:
+            raise BenchError(f"calibration run: {error}") from None
+        delays.append(float(chain[-1] - chain[0]))
+    return delays, seconds
+
+
+def ripple_run(env, band, vctrl):
+    """The IP with ripple on VDD: PH0 and FB edges with VCTRL held and then with the loop closed."""
+    vdd, period = env["vdd"], 1 / FREQUENCY
+    open_first = POWER_UP + LEAD_IN
+    release = open_first + OPEN_PERIODS / RIPPLE_FREQUENCY + 2 * period
+    first = release + LOOP_SETTLE
+    stop = first + RIPPLE_PERIODS / RIPPLE_FREQUENCY + 3 * period
+    cycles = int((stop - POWER_UP) / period) + 1
+    deck = ip_deck(env, band, "Hundel supply bench, ripple", ripple_supply(vdd, 0.0, stop, ramp=False),
+                   [(0.0, vctrl)], [(0.0, vdd), (release, vdd), (release + EDGE, 0.0)], stop, cycles,
+                   period / STEPS_PER_PERIOD, env["dir"] / "ripple.txt")
+    _, seconds = run_ngspice(deck, env["dir"], "ripple")
+    table = read_ip_table(env["dir"] / "ripple.txt")
+    reference = reference_edges(POWER_UP, cycles)
+    edges = rising_edges(table, vdd / 2)
+    open_kept = kept_edges(reference, open_first, release, OPEN_PERIODS)
+    kept = kept_edges(reference, first, stop, RIPPLE_PERIODS)
+    under = (table["time"] > first) & (table["time"] < kept[-1])
+    return ((tap_chains(edges, open_kept), open_kept), (tap_chains(edges, kept), kept),
+            peak_to_peak(table["v(x1.vctrl)"][under]), seconds)
+
+
+def period_peak_to_peak(errors, cycles_per_period):
+    """Largest peak-to-peak within one ripple period, which a slow drift of the loop does not reach."""
+    errors = np.asarray(errors, dtype=float)
+    if cycles_per_period < 2 or errors.size < cycles_per_period:
+        raise ValueError("one ripple period of edges needed")
+    return max(peak_to_peak(errors[start:start + cycles_per_period])
+               for start in range(0, errors.size - cycles_per_period + 1, cycles_per_period))
+
+
+def drift(errors, cycles_per_period):
+    """Mean of the last ripple period less that of the first: what the loop has not yet settled."""
+    errors = np.asarray(errors, dtype=float)
+    if cycles_per_period < 1 or errors.size < 2 * cycles_per_period:
+        raise ValueError("two ripple periods of edges needed")
+    return float(np.mean(errors[-cycles_per_period:]) - np.mean(errors[:cycles_per_period]))
+
+
 def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    # the band search keeps VCTRL between vwin's trips, so the band is chosen inside them
-    window, _, cpu = control_window(env, env["dir"] / "vwin")
-    band, vctrl, seconds = find_one_period(env, window)
+    # The band search keeps VCTRL between vwin's trips. The references stand in for them, moved
+    # inward by the comparator's offset, because the trip run would take a tenth of the budget.
+    window, _, cpu = control_window(env, env["dir"] / "vwin", trips=False)
+    band, vctrl, delay_table, seconds = one_period_table(env, window)
     cpu += seconds
 
-    vdd, period = env["vdd"], 1 / FREQUENCY
-    start = POWER_UP + SETTLE
-    first = start + LEAD_IN
-    stop = first + RIPPLE_PERIODS / RIPPLE_FREQUENCY + 3 * period
-    cycles = int((stop - POWER_UP) / period) - 2
-    deck = locked_deck(env, "Hundel supply bench", band, vctrl, cycles, stop, env["dir"] / "ripple.txt", TAP_WAVES,
-                       supply=ripple_supply(vdd, start, stop), step=period / STEPS_PER_PERIOD)
-    _, seconds = run_ngspice(deck, env["dir"], "ripple")
+    period = 1 / FREQUENCY
+    steps = [control_for_delay(*delay_table, period + CALIBRATION), control_for_delay(*delay_table, period - CALIBRATION)]
+    delays, seconds = calibration_run(env, band, steps)
     cpu += seconds
+    lock = control_for_delay(steps, delays, period)
 
-    table = read_table(env["dir"] / "ripple.txt")
-    level = vdd / 2
-    reference = POWER_UP + EDGE / 2 + period * np.arange(cycles)
-    edges = rising_edges(table, level)
-    kept = reference[(reference > first) & (reference < stop - 2 * period)]
-    if kept.size * period < RIPPLE_PERIODS / RIPPLE_FREQUENCY - period:
-        raise BenchError(f"only {kept.size} reference edges under ripple")
-    taps = []
-    for edge in kept:
-        chain = edge_chain(edges, edge)
-        taps.append((chain[0], chain[-1]))
-    taps = np.array(taps)
+    (open_taps, open_kept), (taps, kept), vctrl_pp, seconds = ripple_run(env, band, lock)
+    cpu += seconds
+    line = taps[:, 1] - taps[:, 0]
+    open_line = open_taps[:, 1] - open_taps[:, 0]
 
     emit("jitter_pp_ps", peak_to_peak(edge_errors(kept, taps[:, 1])) * 1e12)
-    emit("line_pp_ps", peak_to_peak(taps[:, 1] - taps[:, 0]) * 1e12)
+    emit("line_pp_ps", peak_to_peak(line) * 1e12)
+    emit("open_jitter_pp_ps", peak_to_peak(edge_errors(open_kept, open_taps[:, 1])) * 1e12)
+    emit("open_line_pp_ps", peak_to_peak(open_line) * 1e12)
+    emit("line_transfer", peak_to_peak(line) / peak_to_peak(open_line))
+    emit("lock_error_ps", (float(np.mean(line)) - period) * 1e12)
+    cycles = round(FREQUENCY / RIPPLE_FREQUENCY)
+    emit("period_pp_ps", period_peak_to_peak(taps[:, 1] - kept, cycles) * 1e12)
+    emit("drift_ps", drift(taps[:, 1] - kept, cycles) * 1e12)
+    emit("vctrl_pp_mv", vctrl_pp * 1e3)
     emit("band", band)
     emit("vctrl_v", vctrl)
+    emit("vctrl_lock_v", lock)
     emit("cpu_s", cpu)
 
 
