@@ -26,10 +26,10 @@ CALIBRATION = 50e-12
 
 # Ripple run: the ripple runs from the start, EN rises in the third cycle, and VCTRL is held until
 # one ripple period has given the open-loop figure. That period starts LEAD_IN after the clock,
-# once the line has been clocked for five cycles and the bias nodes have answered the ripple's
-# start (time constants of up to 3 ns).
+# because the line's delay still moves by 1 to 4 ps a cycle over its first five clocked cycles.
+# With 8 ns the open-loop figure at ss_hot read 15.4 ps against 16.4 ps with 14 ns.
 ENABLE = 2.75
-LEAD_IN = 8e-9
+LEAD_IN = 14e-9
 OPEN_PERIODS = 1
 
 # After the release the loop takes up its static phase error and what the calibration missed,
