@@ -105,9 +105,9 @@ legs with the upper precharge tap. Rows that are not met or not built yet are li
 | range_high (fmax_mhz) | at least 600 MHz | 1006.5 MHz | 646.5 MHz | 1464.6 MHz | tuning |
 | band_overlap (overlap_pct) | at least 10% | 29.9% | 24.5% | 28.6% | tuning |
 | divider_speed (fmax_mhz) | at least 720 MHz | 3200 MHz | 2000 MHz | 4000 MHz | div4 |
-| supply_jitter, 10 mV at 50 MHz on VDD | at most 20 ps | 8.9 ps | 18.1 ps | 8.4 ps | supply |
+| supply_jitter, 10 mV at 50 MHz on VDD, loop closed | at most 20 ps | 5.6 ps | 18.7 ps | 5.6 ps | supply |
 | static_phase_error, mean +- 3 sigma of 20 samples | within 40 ps | -40.6, +49.8 ps | -74.3, +51.5 ps | -2.9, +29.4 ps | pdcp |
-| tap_error, worst of 20 samples | at most 15 ps | 16.1 ps | 19.6 ps | 14.2 ps | taps |
+| tap_error, worst of 20 samples, line at T and T +- 40 ps | at most 15 ps | 20.8 ps | 24.2 ps | 18.4 ps | taps |
 | lock_time (model): cycles to 1% of T, worst of frequency and start phase | at most 32 | 23 | 20 | 22 | model |
 | harmonic_lock (model): runs ending at other than one period | 0 | 0 of 144 | 0 of 104 | 0 of 160 | model |
 | loop_bandwidth (model): closed-loop bandwidth over reference | at most 0.1 | 0.088 | 0.056 | 0.079 | model |
@@ -119,7 +119,9 @@ legs with the upper precharge tap. Rows that are not met or not built yet are li
 | tap_spacing_systematic (project row), nominal devices | at most 5 ps | 7.6 ps | 5.4 ps | 8.5 ps | spacing |
 | start_margin (project row): starting delay less blind time | at least 100 ps | 424 ps | 800 ps | 256 ps | startup |
 
-Power is judged at tt only, so the other corners are given in parentheses. The tuning figures
+The supply_jitter and tap_error rows come from `signoff sim` runs of their benches as they are now (runs taps_final_supply_C and
+taps_final_taps_C in /work/runs, schematic), not yet from a CI run. Power is judged at tt only,
+so the other corners are given in parentheses. The tuning figures
 are taken between vwin's trip voltages measured at the corner, each moved inward by the
 comparator's 15 mV offset budget. In the loop runs hundel_ctrl acts through d_cosim. At tt and
 ss_hot it searches from band 00; at ff_cold the bench writes the band that its own fit picks
@@ -164,7 +166,7 @@ stronger pump legs (schematic).
 | tuning | ckin, line, rbias, buffers and vwin: delay against VCTRL in every band between vwin's trips | range_low, range_high, band_overlap |
 | div4 | the divider from 600 MHz up until it miscounts | divider_speed |
 | loop | block benches and the fitted model, then the whole IP at 600 MHz with hundel_ctrl acting through d_cosim (it searches from band 00 and raises LOCK), and a 25 ps reference step against the model's step response | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power, model_agreement |
-| supply | line and buffers at one period of 600 MHz with 10 mV of 50 MHz ripple on VDD | supply_jitter |
+| supply | the whole IP at 600 MHz with 10 mV of 50 MHz ripple on VDD through 1 ohm, logic outputs from sources: one ripple period with VCTRL held, then three with the loop closed | supply_jitter |
 | spacing | line and buffers with nominal devices, every band at 300, 450 and 600 MHz | tap_spacing_systematic |
 | start | scpd through its pbufs, EN stepped over one period in 10 ps steps | start_race |
 | flags | scpd through the real tap paths, FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450 and 600 MHz | window_flags |
@@ -173,7 +175,7 @@ stronger pump legs (schematic).
 | logic | hundel_ctrl around the model at each corner's committed parameters (tests/cases/model_params_*.txt) | logic_bench |
 | reset | hundel_ctrl in Icarus with unknown inputs during reset | logic_reset |
 | pdcp | detector, pump and filter with the two phase buffers at the window's bottom, lock point and top, 20 mismatch samples a corner | static_phase_error |
-| taps | line and buffers at one period of 600 MHz, 20 mismatch samples a corner | tap_error, cell_delay_sigma, pbuf_delay_sigma |
+| taps | line and buffers at 600 MHz, VCTRL stepped once between points 100 ps either side of one period, spacings judged against T/8 with the line's total at T and T plus and minus 40 ps, 20 mismatch samples a corner | tap_error, cell_delay_sigma, pbuf_delay_sigma |
 | kick | one known charge on C1 and the next four edges (beta and correction lag), run by hand | none |
 
 Three planted faults are [[fault]] entries of signoff/hundel.toml, each a patch that signoff

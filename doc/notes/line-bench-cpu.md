@@ -91,3 +91,13 @@ The spacing figures depend on the clocked history by a few ps. At tt, with the c
 limit, four warm-up cycles instead of five moved band 11 at 300 MHz from 12.27 to 9.40 ps and
 band 10 at 300 MHz from 8.75 to 9.92 ps. The benches are not yet run to a settled state, which
 would take many more cycles at every point.
+
+## Taps and supply benches with the phase error and the closed loop
+
+The taps bench now measures two edges in its one transient, 2.3 cycles apart in VCTRL, and stops
+as soon as the second has left FB. Its measuring run holds about 1110 time points at tt against
+850 before, with the delay table's 607 unchanged. The supply bench runs the whole IP for 129 ns
+at 200 steps a period after a short calibration run, and takes vwin's references in place of its
+trips. The note Tap error against the loop's static phase error and the note Supply ripple at the
+last tap have the figures and CPU times of both, from runs with two benches at a time on the
+machine.

@@ -6,11 +6,13 @@ the other line benches do with the trips. A trip run for every sample would cost
 line itself, and the trips follow the references within 0.1 mV at nominal devices and within
 about 8 mV in the mismatch samples tried. Band 00 is measured at both window ends (one edge a
 step). If it reaches one period inside the window the bench keeps it, as the band search would,
-and otherwise it measures band 01 the same way. A second transient then holds VCTRL at the
-one-period point, clocks five cycles from power-up and measures the sixth, with the step held
-under a fiftieth of the period. The spacings are
-scaled to a line delay of one period before the worst error from T/8 is taken, and the cell
-delay is scaled the same way. The buffer delay and the tap rise time are taken as they are.
+and otherwise it measures band 01 the same way. A second transient then clocks the line at 600 MHz with VCTRL at two points around one
+period, one edge measured at each, with the step held under a fiftieth of the period. The spacings
+are judged against T/8 with the line's total at T and at T plus and minus 40 ps, interpolated
+between the two edges, and the cell delay, buffer delay and tap rise time are interpolated to one
+period. The note Tap error against the loop's static phase error has the method and its
+figures. Until then the bench measured one edge at the one-period point and scaled the spacings
+to a line delay of one period, which the section below describes.
 
 Measuring at the one-period point, rather than at the nearest of 50 mV steps, changes the
 figure a good deal. At tt with nominal devices the nearest step was the window's bottom
@@ -25,10 +27,11 @@ mismatch sections at ff_cold: VLO 0.5137, 0.5065 and 0.5094 V, VHI 0.7272, 0.731
 0.7333 V for seeds 1, 3 and 4, 26 to 30 CPU-s each). Seed 2 ran to the end with either edge. The kit buffer in front of vwin shapes the edge that
 vwin sees, so the trips do not depend on the source edge.
 
-## Figures
+## Figures with the spacings scaled to one period
 
 `signoff sim signoff/hundel.toml taps --samples 20 --corner C -j 1` (schematic, 20 samples a
-corner, three such runs at a time on the machine):
+corner, three such runs at a time on the machine), with the bench as it was before the static
+phase error was taken in:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
