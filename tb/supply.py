@@ -8,7 +8,7 @@ import numpy as np
 from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import read_table
 from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE, WARM
-from tap_edges import clock_points, edge_chain, fill, pwl, rising_edges, supply_ramp
+from tap_edges import clock_points, edge_chain, fill, pwl, rising_edges
 from taps import CHANGE, FREQUENCY, SETTLE_CYCLES, control_for_delay, one_period_table
 from vwin_trips import control_window
 
@@ -37,9 +37,9 @@ OPEN_PERIODS = 1
 LOOP_SETTLE = 25e-9
 
 
-def ripple_supply(vdd, start, stop, ramp=True):
-    """VDD, ramped up from 0 V or not, then a sine of RIPPLE_PP peak-to-peak from start on, as PWL points."""
-    points = (supply_ramp(vdd, POWER_UP / 2) if ramp else [(0.0, vdd)]) + [(start, vdd)]
+def ripple_supply(vdd, start, stop):
+    """VDD, then a sine of RIPPLE_PP peak-to-peak from start on, as PWL points."""
+    points = [(0.0, vdd), (start, vdd)]
     step = 1 / RIPPLE_FREQUENCY / POINTS_PER_RIPPLE
     time = start + step
     while time <= stop:
@@ -140,7 +140,7 @@ def ripple_run(env, band, vctrl):
     first = release + LOOP_SETTLE
     stop = first + RIPPLE_PERIODS / RIPPLE_FREQUENCY + 3 * period
     cycles = int((stop - POWER_UP) / period) + 1
-    deck = ip_deck(env, band, "Hundel supply bench, ripple", ripple_supply(vdd, 0.0, stop, ramp=False),
+    deck = ip_deck(env, band, "Hundel supply bench, ripple", ripple_supply(vdd, 0.0, stop),
                    [(0.0, vctrl)], [(0.0, vdd), (release, vdd), (release + EDGE, 0.0)], stop, cycles,
                    period / STEPS_PER_PERIOD, env["dir"] / "ripple.txt")
     _, seconds = run_ngspice(deck, env["dir"], "ripple")

@@ -50,12 +50,6 @@ def one_period_point(tables, window, period=1 / FREQUENCY):
     raise BenchError("no band reaches one period inside the window")
 
 
-def find_one_period(env, window, bands=BANDS, points=POINTS):
-    """Band and VCTRL of one period, measuring band after band until one reaches it; and CPU seconds."""
-    band, voltage, _, cpu = one_period_table(env, window, bands, points)
-    return band, voltage, cpu
-
-
 def one_period_table(env, window, bands=BANDS, points=POINTS):
     """Band, VCTRL of one period and that band's delay table; and CPU seconds."""
     tables, cpu = {}, 0.0
@@ -111,20 +105,14 @@ def rows_at_delay(delays, rows, delay, reach=REACH):
     return rows[0] + weight * (rows[1] - rows[0])
 
 
-def locked_deck(env, title, band, vctrl, cycles, stop, table, waves, supply=None, step=None):
-    """Line deck with the band held from the start and the clock running from POWER_UP on.
-
-    vctrl is a voltage, or a list of PWL points for a stepped control.
-    """
+def stepped_deck(env, title, band, control, cycles, stop, table, waves):
+    """Line deck with the band held from the start, VCTRL from PWL points and the clock running from POWER_UP on."""
     vdd, period = env["vdd"], 1 / FREQUENCY
-    control = pwl(vctrl) if isinstance(vctrl, (list, tuple)) else f"0 {vctrl:.6g}"
-    supply = supply or supply_ramp(vdd, POWER_UP / 2)
-    step = step or period / STEPS_PER_CYCLE
     return fill(ROOT / "tb/line.cir", head=deck_head(env, title, "spice/dline.spice"), temp=env["temp"],
-                supply=f"pwl({pwl(supply)})",
+                supply=f"pwl({pwl(supply_ramp(vdd, POWER_UP / 2))})",
                 clock=pwl([(0.0, 0.0)] + clock_points([POWER_UP], period, cycles, vdd, EDGE)),
-                control=control, bit0=f"0 {vdd * (band & 1):g}", bit1=f"0 {vdd * (band >> 1):g}",
-                step=f"{step:.4g}", stop=f"{stop:.6g}", table=table, waves=" ".join(waves))
+                control=pwl(control), bit0=f"0 {vdd * (band & 1):g}", bit1=f"0 {vdd * (band >> 1):g}",
+                step=f"{period / STEPS_PER_CYCLE:.4g}", stop=f"{stop:.6g}", table=table, waves=" ".join(waves))
 
 
 def last_before(edges, time):
@@ -169,12 +157,6 @@ def rise_time(time, wave, vdd, near):
     return float(high[0]) - low
 
 
-def tap_error(gaps, period=1 / FREQUENCY):
-    """Worst spacing from T/8, the spacings scaled to a line delay of one period."""
-    gaps = np.asarray(gaps, dtype=float)
-    return spacing_error(gaps * period / np.sum(gaps), period)
-
-
 def tap_errors(delays, gaps, period=1 / FREQUENCY, shift=PHASE_ERROR):
     """Worst spacing from T/8 with the line's total at T - shift, T and T + shift, each from
     the two measured steps; and the worst of the three."""
@@ -215,7 +197,7 @@ def main():
     second = first + SETTLE_CYCLES
     stop = POWER_UP + (second + 1.75) * period
     control = [(0.0, slow), (change, slow), (change + 0.1e-9, fast)]
-    deck = locked_deck(env, "Hundel taps bench", band, control, second + 2, stop, env["dir"] / "taps.txt",
+    deck = stepped_deck(env, "Hundel taps bench", band, control, second + 2, stop, env["dir"] / "taps.txt",
                        TAP_WAVES + CELL_WAVES)
     _, seconds = run_ngspice(deck, env["dir"], "taps")
     cpu += seconds

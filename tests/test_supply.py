@@ -42,8 +42,8 @@ def test_ripple_amplitude_and_frequency():
     assert np.count_nonzero(np.diff(signs[signs != 0]) != 0) in (3, 4)
 
 
-def test_ripple_without_ramp_starts_at_vdd():
-    points = np.array(ripple_supply(1.2, 2e-9, 2e-9 + 1 / RIPPLE_FREQUENCY, ramp=False))
+def test_ripple_starts_at_vdd():
+    points = np.array(ripple_supply(1.2, 2e-9, 2e-9 + 1 / RIPPLE_FREQUENCY))
     assert points[0, 0] == 0 and points[0, 1] == pytest.approx(1.2)
     assert np.ptp(points[:, 1]) == pytest.approx(RIPPLE_PP, rel=0.02)
 

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
 from taps import (CELL, PHASE_ERROR, cell_delays, control_for_delay, one_period_point, rise_time,  # noqa: E402
-                  rows_at_delay, tap_error, tap_errors)
+                  rows_at_delay, tap_errors)
 
 PERIOD = 1 / 600e6
 WINDOW = (0.5, 0.7)
@@ -40,29 +40,6 @@ def test_reach_outside_the_window_does_not_count():
               1: (VCTRL, [1.2 * PERIOD, 1.8 * PERIOD, 2.5 * PERIOD])}
     with pytest.raises(BenchError):
         one_period_point(tables, (0.5, 0.6 - 0.05))
-
-
-# tap error scaled to one period
-
-def test_tap_error_scaled_to_one_period():
-    gaps = np.full(8, 1.1 * PERIOD / 8)
-    gaps[2] += 10e-12
-    gaps[5] -= 10e-12
-    assert tap_error(gaps) == pytest.approx(10e-12 * PERIOD / np.sum(gaps), rel=1e-6)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_tap_error_worst_of_both_signs(sign):
-    gaps = np.full(8, PERIOD / 8)
-    gaps[1] += sign * 4e-12
-    gaps[2] -= sign * 9e-12
-    gaps[3] += sign * 5e-12
-    assert tap_error(gaps) == pytest.approx(9e-12, rel=1e-6)
-
-
-def test_tap_error_needs_eight_spacings():
-    with pytest.raises(ValueError):
-        tap_error(np.full(7, PERIOD / 7))
 
 
 # cell and buffer delays
@@ -139,7 +116,12 @@ def test_tap_errors_not_normalised():
     worst, errors = tap_errors(delays, gaps)
     assert worst == pytest.approx(5e-12, rel=1e-9)
     assert errors["norm"] == pytest.approx(0, abs=1e-16)
-    assert tap_error(gaps[0]) == pytest.approx(0, abs=1e-16)
+
+
+def test_tap_errors_need_eight_spacings():
+    delays = np.array([PERIOD + 100e-12, PERIOD - 100e-12])
+    with pytest.raises(ValueError):
+        tap_errors(delays, np.array([np.full(7, delay / 7) for delay in delays]))
 
 
 def test_rows_outside_the_reach_fail():
