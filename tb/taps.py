@@ -175,7 +175,7 @@ def measure_step(table, chain_start, vdd):
         raise BenchError(f"measured edge: {error}") from None
     cell, buffer = cell_delays(table["time"], [table[name] for name in CELL_WAVES], chain, vdd)
     ramp = rise_time(table["time"], table[CELL_WAVES[2]], vdd, chain[CELL] - buffer)
-    return gaps, np.array([cell, buffer, ramp]), chain
+    return gaps, np.array([cell, buffer, ramp])
 
 
 def main():
@@ -203,10 +203,7 @@ def main():
     cpu += seconds
 
     table = read_table(env["dir"] / "taps.txt")
-    measured = []
-    for cycle in (first, second):
-        gaps, others, _ = measure_step(table, POWER_UP + cycle * period, env["vdd"])
-        measured.append((gaps, others))
+    measured = [measure_step(table, POWER_UP + cycle * period, env["vdd"]) for cycle in (first, second)]
     delays = np.array([np.sum(gaps) for gaps, _ in measured])
     if not delays[0] > delays[1]:
         raise BenchError(f"line delay {delays[0] * 1e12:.1f} ps at the slow step is not above "
