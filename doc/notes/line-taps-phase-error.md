@@ -28,10 +28,9 @@ them stops the bench, because the table can miss one period by up to 4% (61 ps a
 anything further would be extrapolation.
 
 The step is small (20 to 40 mV) and the clock keeps running, so the line settles faster than after
-a stopped clock, but not completely. With nominal devices, the step taken two cycles after the slow
-edge and eight cycles clocked after it (scratch runs settle_tt and settle_ss_hot in
-/work/runs/taps_scratch, schematic), the line delay and the scaled spacing error after the step
-were:
+a stopped clock, but not completely. With nominal devices and the step taken two cycles after the
+slow edge entered ckin, the edges that followed gave (scratch runs settle_tt and settle_ss_hot in
+/work/runs/taps_scratch, schematic):
 
 | cycles after the step | tt delay (ps) | tt scaled error (ps) | ss_hot delay (ps) | ss_hot scaled error (ps) |
 |---|---|---|---|---|
@@ -75,8 +74,12 @@ which is the first two shares together: 1.2 / 3.3 / 1.1 ps at T and the rest fro
 ss_hot is over its 8 ps there. The mismatch share, the worst sample less the nominal figure, is
 13.2 / 14.6 / 11.4 ps, about twice its 7 ps. The buffer sigma is 2.25 to 2.71 ps against the
 1.3 ps it was planned at, while the cell sigma is within its 1.6 ps, so the phase buffers carry
-most of the excess. A buffer at 1.3 ps would take about half of it away, and the row then needs
-the systematic error at ss_hot down by about 1.5 ps as well.
+most of the excess. As an estimate, scaling the mismatch share by the root sum square of the two
+sigmas, a buffer at 1.3 ps would bring it to about 8.7 / 9.5 / 8.1 ps and the row to about
+16.3 / 19.0 / 15.1 ps, still over 15 ps. The single-ended tap edge also carries the skew between
+the two halves of each cell, which the cell sigma (taken at the crossing of both halves) does not
+see, so the budget's 7 ps needs the buffer below 1.3 ps or that skew smaller, and ss_hot needs
+about 1.5 ps less systematic error besides.
 
 The scaled figure alone would have passed at tt and ff_cold (worst 14.88 and 14.35 ps) and missed
 at ss_hot (19.25 ps). The clean-clone CI run of the scaled bench gave 16.09 / 19.60 / 14.17 ps,
