@@ -1,4 +1,4 @@
-* pdcp: PH0 and FB buffers, scpd, cp, lf and rbias at three bias points, FB skew stepped
+* pdcp: PH0 and FB buffers, scpd, cp, lf and rbias at one bias point, FB skew stepped
 ${head}
 .include ${stimulus}
 
@@ -25,8 +25,8 @@ vsup vdd 0 {vdd}
 ven en_source 0 {vdd}
 xen en en_source vdd 0 sg13g2_buf_1
 
-* window bottom in band 11, lock point, window top in band 00; each pump current is read
-* by a 0 V source, and each detector starts armed, its ARM flop and start latch set by .ic
+* the bias point: its band, VCP and VCTRL at the start; the pump current is read by a 0 V
+* source, and the detector starts armed, its ARM flop and start latch set by .ic
 ${points}
 
 .option method=trap
@@ -36,6 +36,6 @@ save ${vectors}
 tran ${step} ${stop} 0 ${tmax}
 set wr_singlescale
 set wr_vecnames
-wrdata pdcp.txt ${vectors}
+wrdata ${table} ${vectors}
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """pdcp bench: static phase error of detector and pump, with its split into causes."""
 
+import os
 import re
 from pathlib import Path
 from string import Template
@@ -8,24 +9,30 @@ from string import Template
 import numpy as np
 
 import bench
+import spacing
 from measure import crossings, read_table
+from tap_edges import one_period_voltage
 
 DECK = Path(__file__).with_name("pdcp.cir")
 OP_DECK = Path(__file__).with_name("pdcp_op.cir")
 
-FREQUENCY = 600e6
+# The loop can hold LOCK at the lock points that the search keeps at these frequencies, and
+# anywhere between such a point and its band's keep window edges.
+FREQUENCIES = (300e6, 450e6, 600e6)
+LOWEST, HIGHEST = FREQUENCIES[0], FREQUENCIES[-1]
+BANDS = (0, 1, 2, 3)
+LINE_POINTS = 3
+
+# The row's point, fixed before any sample: at every corner the 300 MHz lock point has the least
+# pump current of the points in range, because the band weights scale the pump with the line's
+# speed, so a fixed charge there costs the most skew.
+RULE_POINT = "lock300"
+
 # tap edges of 470 ps from rail to rail, about the 260 to 280 ps (20 to 80%) of the line's taps
 RAMP = 470e-12
 
-# VCTRL and band where the loop locks at 600 MHz (loop bench, nominal devices). Finding it here
-# would add a line transient at 600 MHz to every sample, so it is kept by hand. The crossing
-# corners of tb/crossings.toml take theirs from the tuning bench at 600 MHz, a rule that puts
-# the three table corners within 5 mV of the loop's figures.
-LOCK = {"tt": (0.543, "00"), "ss_hot": (0.621, "00"), "ff_cold": (0.567, "01"),
-        "ss_cold": (0.607, "00"), "ff_hot_low": (0.494, "00"), "ss_hot_bcs": (0.617, "00"),
-        "ss_cold_bcs": (0.607, "00"), "ff_cold_wcs": (0.579, "01"), "ff_hot_low_wcs": (0.494, "00")}
-
-# vwin's offset budget: its trips are taken this far inside the reference levels
+# vwin's offset budget: a comparator on another die can trip this far outside its reference,
+# and the loop keeps LOCK out to there
 WINDOW_MARGIN = 0.015
 
 # The detector starts armed: the operating point holds ARM and the start latch high with EN
@@ -39,7 +46,7 @@ WARM_CYCLES = 1
 LEAD = 0.5e-9
 
 # A step of one fiftieth of a period put the detector path skew 4 ps off, so a hundredth is used.
-TMAX = 1 / FREQUENCY / 100
+STEPS_PER_CYCLE = 100
 
 
 def pwl_points(pulses, ramp, high):
@@ -61,12 +68,82 @@ def pwl_source(name, node, points):
     return "\n".join(lines)
 
 
-def bias_points(corner):
-    """Band of each bias point and the lock level; the window's ends come from the operating point."""
-    if corner not in LOCK:
-        raise bench.BenchError(f"no lock point for corner {corner}")
-    lock, band = LOCK[corner]
-    return {"bottom": "11", "lock": band, "top": "00"}, lock
+def band_name(band):
+    return f"{band:02b}"
+
+
+def band_choice(tables, trips, frequency):
+    """Band and VCTRL that the search keeps at a frequency, or None while the bands measured so far
+    are all too fast.
+
+    The search steps from the fastest band to the next slower one while VCTRL settles below the
+    low trip, and keeps the first band whose one-period VCTRL lies between the trips.
+    """
+    low, high = trips
+    for band in sorted(tables):
+        vctrl, delays = tables[band]
+        voltage = one_period_voltage(vctrl, delays, 1 / frequency)
+        if voltage is None and frequency < 1 / max(delays):
+            continue
+        if voltage is None:
+            raise ValueError(f"band {band_name(band)} is too slow for {frequency / 1e6:.0f} MHz "
+                             "and no faster band holds it")
+        if voltage < low:
+            continue
+        if voltage > high:
+            raise ValueError(f"{frequency / 1e6:.0f} MHz needs {voltage:.3f} V in band {band_name(band)}, "
+                             f"above the high trip at {high:.3f} V")
+        return band, voltage
+    return None
+
+
+def edge_point(table, edge, clip_frequency):
+    """VCTRL and frequency at a keep window edge, moved in to the range's end where the edge lies
+    beyond it."""
+    vctrl, delays = (np.asarray(values, float) for values in table)
+    at_edge = np.nonzero(np.isclose(vctrl, edge, atol=1e-4))[0]
+    if at_edge.size != 1:
+        raise ValueError(f"no line delay at the window edge {edge:.4f} V")
+    frequency = 1 / delays[at_edge[0]]
+    beyond = frequency < clip_frequency if clip_frequency == LOWEST else frequency > clip_frequency
+    if not beyond:
+        return float(edge), float(frequency)
+    voltage = one_period_voltage(vctrl, delays, 1 / clip_frequency)
+    if voltage is None:
+        raise ValueError(f"the band does not reach {clip_frequency / 1e6:.0f} MHz between the window edges")
+    return voltage, clip_frequency
+
+
+def plan(tables, trips, keep):
+    """Every bias point of the bench, as name: (band, VCTRL, frequency).
+
+    lockF is where the search keeps the loop at F MHz. lowF and highF are the keep window's
+    edges in that band, each moved in to 300 or 600 MHz where the line there would lie outside
+    the range. low300 and high600 are left out, because they always fall on lock300 and lock600:
+    the band kept at 300 MHz holds it above the low trip, so its low edge is slower still.
+    """
+    points = {}
+    for frequency in FREQUENCIES:
+        chosen = band_choice(tables, trips, frequency)
+        if chosen is None:
+            raise ValueError(f"no measured band holds {frequency / 1e6:.0f} MHz")
+        band, voltage = chosen
+        mhz = round(frequency / 1e6)
+        points[f"lock{mhz}"] = (band, voltage, frequency)
+        if frequency != LOWEST:
+            points[f"low{mhz}"] = (band, *edge_point(tables[band], keep[0], LOWEST))
+        if frequency != HIGHEST:
+            points[f"high{mhz}"] = (band, *edge_point(tables[band], keep[1], HIGHEST))
+    return points
+
+
+def distinct(points):
+    """One simulated point for each different bias, and the names that read it."""
+    runs = {}
+    for name, (band, voltage, frequency) in points.items():
+        key = (band, round(voltage, 4), round(frequency / 1e3))
+        runs.setdefault(key, []).append(name)
+    return {names[0]: names for names in runs.values()}
 
 
 def schedule(period):
@@ -89,60 +166,49 @@ def band_cards(name, band, vdd):
     return [f"vb0_{name} b0_{name} 0 {b0:.4g}", f"vb1_{name} b1_{name} 0 {b1:.4g}"]
 
 
-def point_cards(bands, levels, vdd):
-    """One detector and pump at each bias point.
+def point_cards(name, band, level, vdd):
+    """One detector and pump at a bias point.
 
     The storage nodes of the kit's flop and latch behind ARM and the start latch are held high
     at the operating point, and the sampling nodes of the UP and DN halves high (both clear):
     left alone, a sample under mismatch can start with UP or DN set. The bench checks ARM, UP
     and DN, so a renamed node fails the run.
     """
-    cards = []
-    for name, band in bands.items():
-        cards += band_cards(name, band, vdd)
-        cards += [f"x{name} t0_source t8_source en b0_{name} b1_{name} pump_{name} vcp_{name} vctrl_{name} "
-                  f"t0_{name} t8_{name} ref_{name} fb_{name} up_{name} dn_{name} vdd 0 pdcp_point",
-                  f"vmeter_{name} pump_{name} vcp_{name} 0",
-                  f".ic v(vcp_{name})={levels[name]:.4f} v(vctrl_{name})={levels[name]:.4f}",
-                  f".ic v(x{name}.xpd.xarm.net5)={vdd:.4g} v(x{name}.xpd.xens.qint)={vdd:.4g}",
-                  f".ic v(x{name}.xpd.upqn)={vdd:.4g} v(x{name}.xpd.dnqn)={vdd:.4g}",
-                  ""]
-    return "\n".join(cards)
+    cards = band_cards(name, band_name(band), vdd)
+    cards += [f"x{name} t0_source t8_source en b0_{name} b1_{name} pump_{name} vcp_{name} vctrl_{name} "
+              f"t0_{name} t8_{name} ref_{name} fb_{name} up_{name} dn_{name} vdd 0 pdcp_point",
+              f"vmeter_{name} pump_{name} vcp_{name} 0",
+              f".ic v(vcp_{name})={level:.4f} v(vctrl_{name})={level:.4f}",
+              f".ic v(x{name}.xpd.xarm.net5)={vdd:.4g} v(x{name}.xpd.xens.qint)={vdd:.4g}",
+              f".ic v(x{name}.xpd.upqn)={vdd:.4g} v(x{name}.xpd.dnqn)={vdd:.4g}"]
+    return "\n".join(cards) + "\n"
 
 
-def probe_cards(bands, lock, vdd):
-    """Two pumps at each bias point, with their own rbias, and the control lines that set and read them.
-
-    Every pump starts at the lock level; the deck then moves the bottom and top ones to the
-    window's ends, which it holds in ngspice variables named after those points.
-    """
-    cards, alters, prints = [], [], []
-    for name, band in bands.items():
-        cards += band_cards(name, band, vdd)
+def probe_cards(points, vdd):
+    """Two pumps at each bias point, with their own rbias, VCTRL and VCP held at the point's level,
+    and the lines that print their currents."""
+    cards, prints = [], []
+    for name, (band, level, _) in points.items():
+        cards += band_cards(name, band_name(band), vdd)
         for probe, inputs in (("both", "up_on up_off up_on up_off"), ("sink", "up_off up_on up_on up_off")):
-            cards += [f"vctl_{probe}_{name} ctl_{probe}_{name} 0 {lock:.4f}",
+            cards += [f"vctl_{probe}_{name} ctl_{probe}_{name} 0 {level:.4f}",
                       f"xbias_{probe}_{name} ctl_{probe}_{name} vbn_{probe}_{name} vbp_{probe}_{name} "
                       f"ib_{probe}_{name} vdd 0 rbias",
                       f"x{probe}_{name} {inputs} b0_{name} b1_{name} ib_{probe}_{name} cp_{probe}_{name} vdd 0 cp",
-                      f"v{probe}_{name} cp_{probe}_{name} 0 {lock:.4f}"]
-            if name != "lock":
-                alters += [f"alter {source} dc = ${name}" for source in (f"vctl_{probe}_{name}", f"v{probe}_{name}")]
+                      f"v{probe}_{name} cp_{probe}_{name} 0 {level:.4f}"]
         cards.append("")
         prints += [f"let both_{name} = i(vboth_{name})", f"let sink_{name} = -i(vsink_{name})",
                    f'echo "pdcp_pump {name} $&both_{name} $&sink_{name}"']
-    return "\n".join(cards), "\n".join(alters), "\n".join(prints)
+    return "\n".join(cards), "\n".join(prints)
 
 
-def vectors(points):
-    names = []
-    for name in points:
-        names += [f"v(t0_{name})", f"v(t8_{name})", f"v(ref_{name})", f"v(fb_{name})", f"v(up_{name})",
-                  f"v(dn_{name})", f"v(vcp_{name})", f"i(vmeter_{name})", f"v(x{name}.xpd.arm)"]
-    return names
+def vectors(name):
+    return [f"v(t0_{name})", f"v(t8_{name})", f"v(ref_{name})", f"v(fb_{name})", f"v(up_{name})",
+            f"v(dn_{name})", f"v(vcp_{name})", f"i(vmeter_{name})", f"v(x{name}.xpd.arm)"]
 
 
 def window(log):
-    """Window bottom and top that the operating point set from vwin's references."""
+    """vwin's low and high reference levels from the operating point."""
     found = re.findall(r"^pdcp_window\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
     if len(found) != 1:
         raise ValueError(f"{len(found)} window lines in the ngspice log")
@@ -279,59 +345,145 @@ def measure_point(table, name, measured, period, vdd, currents):
     return figures
 
 
-def worst(figures):
-    """Name of the bias point whose static error is furthest from zero."""
-    if not figures:
-        raise ValueError("no bias point measured")
-    return max(figures, key=lambda name: abs(figures[name]["spe_ps"]))
+# Device groups of the mismatch breakdown, by subcircuit and instance name. Kit cells are all in
+# the detector group: scpd holds every one that switches, and the others are static logic.
+PUMP_MIRRORS = {"xmpd", "xmla", "xmlb", "xmlc", "xmld", "xmsa", "xmsb", "xmsc", "xmsd", "xmnd", "xmns",
+                "xmnc", "xmpr", "xmps", "xmrs", "xmrn"}
+PUMP_SWITCHES = {"xmup", "xmupi", "xmdn", "xmdni", "xmfup", "xmfun", "xmfuip", "xmfuin", "xmfdp", "xmfdn",
+                 "xmfdip", "xmfdin"}
+GROUPS = ("detector", "buffers", "mirrors", "switches", "rest")
+MISMATCH_MODELS = re.compile(r"\s(sg13_lv_nmos|sg13_lv_pmos|sg13_hv_nmos|sg13_hv_pmos|cap_cmim|rppd|rsil|rhigh)(\s|$)",
+                             re.IGNORECASE)
 
 
-def operating_point(env, bands, lock):
-    """Window ends and the pumps' DC currents at each bias point, from one small deck."""
-    probes, alters, prints = probe_cards(bands, lock, env["vdd"])
+def device_group(subcircuit, device):
+    subcircuit, device = subcircuit.lower(), device.lower()
+    if subcircuit == "scpd" or subcircuit.startswith("sg13g2_"):
+        return "detector"
+    if subcircuit == "pbuf" or (subcircuit == "pdcp_point" and device == "xcfb"):
+        return "buffers"
+    if subcircuit == "cp" and device in PUMP_MIRRORS:
+        return "mirrors"
+    if subcircuit == "cp" and device in PUMP_SWITCHES:
+        return "switches"
+    return "rest"
+
+
+def keep_mismatch(text, group):
+    """Netlist text with the kit's mismatch turned off (mm_ok=0) on every device outside a group."""
+    if group not in GROUPS:
+        raise ValueError(f"no device group {group!r}; the groups are {', '.join(GROUPS)}")
+    lines, subcircuit = [], ""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            subcircuit = words[1]
+        elif words and words[0].lower() == ".ends":
+            subcircuit = ""
+        elif words and words[0][0] in "xX" and MISMATCH_MODELS.search(line) and "mm_ok" not in line.lower():
+            if device_group(subcircuit, words[0]) != group:
+                line += " mm_ok=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_only(env, group):
+    """A copy of the leaf netlist with mismatch on one device group only."""
+    text = keep_mismatch(Path(env["netlist"]).read_text(), group)
+    path = Path(env["dir"]) / f"cells_{group}.spice"
+    path.write_text(text)
+    return path
+
+
+def operating_point(env, points=None):
+    """vwin's reference levels, and the pumps' DC currents at each bias point, from one small deck."""
+    probes, prints = probe_cards(points or {}, env["vdd"])
     deck = Template(OP_DECK.read_text()).substitute(
-        head=bench.deck_head(env, "pdcp operating point").split("\n", 1)[1], probes=probes,
-        margin=f"{WINDOW_MARGIN:g}", alters=alters, prints=prints)
-    log, seconds = bench.run_ngspice(deck, env["dir"], "pdcp_op")
-    low, high = window(log)
-    return (low, high), pump_currents(log, bands), seconds
+        head=deck_head(env, "pdcp operating point").split("\n", 1)[1], probes=probes, prints=prints)
+    log, seconds = bench.run_ngspice(deck, env["dir"], "pdcp_op" if points else "pdcp_window")
+    return window(log), pump_currents(log, list(points or {})), seconds
+
+
+def line_tables(env, keep, trips):
+    """Line delay at the keep window's edges and its middle, band by band from the fastest, until
+    every frequency has its band."""
+    tables, cpu = {}, 0.0
+    for band in BANDS:
+        found, seconds = spacing.delay_tables(env, keep, (band,), LINE_POINTS)
+        tables[band] = found[band]
+        cpu += seconds
+        if all(band_choice(tables, trips, frequency) for frequency in FREQUENCIES):
+            break
+    return tables, cpu
+
+
+def run_point(env, name, band, level, frequency):
+    """One transient of one detector and pump at a bias point, and its waveform table."""
+    period = 1 / frequency
+    folder = env["dir"]
+    text, measured, stop = stimulus(period, env["vdd"])
+    (folder / f"stimulus_{name}.spice").write_text(text)
+    names = vectors(name)
+    deck = Template(DECK.read_text()).substitute(
+        head=deck_head(env, "pdcp").split("\n", 1)[1], stimulus=folder / f"stimulus_{name}.spice",
+        points=point_cards(name, band, level, env["vdd"]), vectors=" ".join(names),
+        step=f"{period / 50:.4e}", tmax=f"{period / STEPS_PER_CYCLE:.4e}", stop=f"{stop:.6e}",
+        table=f"pdcp_{name}.txt")
+    if env.get("group"):
+        deck = keep_mismatch(deck, env["group"])
+    _, seconds = bench.run_ngspice(deck, folder, f"pdcp_{name}")
+    table = read_table(folder / f"pdcp_{name}.txt")
+    missing = [vector for vector in names if vector not in table]
+    if missing:
+        raise bench.BenchError(f"pdcp_{name}.txt lacks " + ", ".join(missing))
+    return table, measured, period, seconds
+
+
+def deck_head(env, title):
+    return bench.deck_head(dict(env, netlist=env.get("masked", env["netlist"])), title)
 
 
 def main():
     env = bench.environment()
-    period = 1 / FREQUENCY
-    bands, lock = bias_points(env["corner"])
     folder = env["dir"]
     folder.mkdir(parents=True, exist_ok=True)
-    (low, high), currents, cpu = operating_point(env, bands, lock)
-    levels = {"bottom": low, "lock": lock, "top": high}
+    group = os.environ.get("PDCP_MISMATCH_GROUP", "")
+    if group:
+        env["group"] = group
+        env["masked"] = mismatch_only(env, group)
 
-    text, measured, stop = stimulus(period, env["vdd"])
-    (folder / "stimulus.spice").write_text(text)
-    names = vectors(bands)
-    deck = Template(DECK.read_text()).substitute(
-        head=bench.deck_head(env, "pdcp").split("\n", 1)[1], stimulus=folder / "stimulus.spice",
-        points=point_cards(bands, levels, env["vdd"]), vectors=" ".join(names),
-        step=f"{period / 50:.4e}", tmax=f"{TMAX:.4e}", stop=f"{stop:.6e}")
-    _, seconds = bench.run_ngspice(deck, folder, "pdcp")
+    trips, _, cpu = operating_point(env)
+    keep = (trips[0] - WINDOW_MARGIN, trips[1] + WINDOW_MARGIN)
+    tables, line_cpu = line_tables(dict(env, netlist=env.get("masked", env["netlist"])), keep, trips)
+    cpu += line_cpu
+    points = plan(tables, trips, keep)
+    runs = distinct(points)
+    chosen = {name: points[name] for name in runs}
+    _, currents, seconds = operating_point(env, chosen)
     cpu += seconds
 
-    table = read_table(folder / "pdcp.txt")
-    missing = [name for name in names if name not in table]
-    if missing:
-        raise bench.BenchError("pdcp.txt lacks " + ", ".join(missing))
-    figures = {name: measure_point(table, name, measured, period, env["vdd"], currents[name]) for name in bands}
-    bench.emit("window_low_v", low)
-    bench.emit("window_high_v", high)
-    for name, values in figures.items():
-        for key, value in values.items():
+    figures, point_cpu = {}, 0.0
+    for name, (band, level, frequency) in chosen.items():
+        table, measured, period, seconds = run_point(env, name, band, level, frequency)
+        point_cpu += seconds
+        found = measure_point(table, name, measured, period, env["vdd"], currents[name])
+        for alias in runs[name]:
+            figures[alias] = found
+
+    bench.emit("trip_low_v", trips[0])
+    bench.emit("trip_high_v", trips[1])
+    for name, (band, level, frequency) in points.items():
+        bench.emit(f"band_{name}", band)
+        bench.emit(f"vctrl_{name}_v", level)
+        bench.emit(f"frequency_{name}_mhz", frequency / 1e6)
+        for key, value in figures[name].items():
             stem, unit = key.rsplit("_", 1)
             bench.emit(f"{stem}_{name}_{unit}", value)
-    kept = figures[worst(figures)]
-    bench.emit("spe_ps", kept["spe_ps"])
-    bench.emit("reset_ps", kept["reset_ps"])
-    bench.emit("mismatch_pct", kept["mismatch_pct"])
-    bench.emit("cpu_s", cpu)
+    bench.emit("spe_ps", figures[RULE_POINT]["spe_ps"])
+    bench.emit("points", len(runs))
+    bench.emit("cpu_line_s", line_cpu)
+    bench.emit("cpu_points_s", point_cpu)
+    bench.emit("cpu_s", cpu + point_cpu)
 
 
 if __name__ == "__main__":

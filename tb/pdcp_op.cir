@@ -16,15 +16,9 @@ ${probes}
 .control
 set num_threads=1
 op
-let low = v(xwin.reflo) + ${margin}
-let high = v(xwin.refhi) - ${margin}
-* a doubled dollar is ngspice's single one once tb/pdcp.py has filled in the template; the
-* levels are kept as variables, which outlive the first operating point's vectors
-set bottom = $$&low
-set top = $$&high
-${alters}
-op
-echo "pdcp_window $$bottom $$top"
+let low = v(xwin.reflo)
+let high = v(xwin.refhi)
+echo "pdcp_window $$&low $$&high"
 ${prints}
 .endc
 .end

@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
-from pdcp import (SKEWS, measure_point, cycle_charge, nearest_edges, pulse_widths, pwl_points, schedule,  # noqa: E402
-                  pump_currents, static_error, stimulus, window, worst)
+from pdcp import (SKEWS, RULE_POINT, band_choice, cycle_charge, distinct, edge_point, keep_mismatch,  # noqa: E402
+                  measure_point, nearest_edges, plan, pulse_widths, pump_currents, pwl_points, schedule,
+                  static_error, stimulus, window)
 
 PS = 1e-12
 UA = 1e-6
@@ -144,15 +145,6 @@ def test_measure_point_fails_with_dn_set_at_the_start():
         measure_point(point_table(dn_at_start=True), "lock", [1, 2], PERIOD, 1.2, (0.0, 50 * UA))
 
 
-def test_worst_point_in_either_order():
-    figures = {"lock": {"spe_ps": -12.0}, "bottom": {"spe_ps": 30.0}}
-    assert worst(figures) == "bottom"
-    assert worst(dict(reversed(list(figures.items())))) == "bottom"
-    assert worst({"lock": {"spe_ps": -31.0}, "top": {"spe_ps": 30.0}}) == "lock"
-    with pytest.raises(ValueError):
-        worst({})
-
-
 def test_cycle_charge_of_a_constant_current():
     time = np.linspace(0, 10e-9, 10001)
     current = np.full_like(time, 2 * UA)
@@ -238,3 +230,111 @@ def test_window_from_the_log():
                 "pdcp_window 0.5 0.6\npdcp_window 0.5 0.6\n"):
         with pytest.raises(ValueError):
             window(bad)
+
+
+# line delay at the keep window's top, middle and bottom: band 00 spans 650 to 400 MHz there,
+# band 01 430 to 265 MHz
+TRIPS = (0.50, 0.70)
+KEEP = (0.485, 0.715)
+STEPS = [0.715, 0.60, 0.485]
+
+
+def line(*frequencies_mhz):
+    return STEPS, [1e-6 / frequency for frequency in frequencies_mhz]
+
+
+TABLES = {0: line(650, 520, 400), 1: line(430, 350, 265)}
+
+
+def test_band_choice_keeps_the_fastest_band_inside_the_trips():
+    band, voltage = band_choice(TABLES, TRIPS, 600e6)
+    assert band == 0
+    assert voltage == pytest.approx(0.715 - 0.115 * 50 / 130, abs=1e-6)
+    # 450 MHz in band 00 lies at 0.531 V, inside the trips
+    assert band_choice(TABLES, TRIPS, 450e6)[0] == 0
+    # 300 MHz is below band 00's bottom edge, and band 01 holds it at 0.522 V
+    band, voltage = band_choice(TABLES, TRIPS, 300e6)
+    assert band == 1
+    assert voltage == pytest.approx(0.485 + 0.115 * 35 / 85, abs=1e-6)
+
+
+def test_band_choice_steps_on_below_the_low_trip():
+    # 410 MHz is reached in band 00 at 0.495 V, under the low trip, so the search moves on
+    assert band_choice(TABLES, TRIPS, 410e6)[0] == 1
+    assert band_choice({0: TABLES[0]}, TRIPS, 410e6) is None
+
+
+def test_band_choice_fails_above_the_high_trip_and_in_a_gap():
+    with pytest.raises(ValueError):
+        band_choice(TABLES, TRIPS, 645e6)
+    with pytest.raises(ValueError):
+        band_choice(TABLES, TRIPS, 700e6)
+    with pytest.raises(ValueError):
+        band_choice({0: TABLES[0], 1: line(330, 300, 250)}, TRIPS, 380e6)
+
+
+def test_edge_point_inside_the_range_and_moved_in():
+    # band 00's bottom edge runs at 400 MHz, inside the range; its top at 650 MHz is moved in
+    assert edge_point(TABLES[0], KEEP[0], 300e6) == pytest.approx((0.485, 400e6))
+    voltage, frequency = edge_point(TABLES[0], KEEP[1], 600e6)
+    assert frequency == 600e6
+    assert voltage == pytest.approx(0.715 - 0.115 * 50 / 130, abs=1e-6)
+    assert edge_point(TABLES[1], KEEP[1], 600e6) == pytest.approx((0.715, 430e6))
+    voltage, frequency = edge_point(TABLES[1], KEEP[0], 300e6)
+    assert frequency == 300e6 and voltage > KEEP[0]
+    with pytest.raises(ValueError):
+        edge_point(TABLES[0], 0.55, 300e6)
+
+
+def test_plan_names_every_point_and_merges_the_same_bias():
+    points = plan(TABLES, TRIPS, KEEP)
+    assert set(points) == {"lock300", "lock450", "lock600", "high300", "low450", "high450", "low600"}
+    assert RULE_POINT in points
+    assert points["lock300"][0] == 1 and points["lock600"][0] == 0
+    assert points["high300"] == pytest.approx((1, 0.715, 430e6))
+    assert points["low600"] == pytest.approx((0, 0.485, 400e6))
+    assert points["high450"] == pytest.approx(points["lock600"])
+    runs = distinct(points)
+    assert sorted(len(names) for names in runs.values()) == [1, 1, 1, 2, 2]
+    assert {name for names in runs.values() for name in names} == set(points)
+
+
+def test_plan_fails_when_a_frequency_has_no_band():
+    with pytest.raises(ValueError):
+        plan({0: TABLES[0]}, TRIPS, KEEP)
+
+
+NETLIST = """.subckt cp UP UPB DN DNB B0 B1 IB VCP VDD VSS
+XMNS nsnk nref VSS VSS sg13_lv_nmos w=16u l=2u ng=8 m=1
+XMDN VCP gdn nsnk VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XCI idle VSS cap_cmim w=8u l=8u m=1
+XCW3 VCP VSS cparasitic C=10f
+x1 ena B1 B0 VDD VSS sg13g2_nor2_1
+.ends
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+.ends sg13g2_inv_1
+.subckt pbuf IN OUT VDD VSS
+XMN1 n1 IN VSS VSS sg13_lv_nmos w=1.2u l=0.32u ng=1 m=1
+.ends
+"""
+
+
+def masked(group):
+    return [line.split()[0] for line in keep_mismatch(NETLIST, group).splitlines() if line.endswith("mm_ok=0")]
+
+
+def test_keep_mismatch_turns_off_every_other_group():
+    assert masked("mirrors") == ["XMDN", "XCI", "XN0", "XMN1"]
+    assert masked("switches") == ["XMNS", "XCI", "XN0", "XMN1"]
+    assert masked("detector") == ["XMNS", "XMDN", "XCI", "XMN1"]
+    assert masked("buffers") == ["XMNS", "XMDN", "XCI", "XN0"]
+    assert masked("rest") == ["XMNS", "XMDN", "XN0", "XMN1"]
+
+
+def test_keep_mismatch_leaves_subcircuit_calls_and_fails_on_an_unknown_group():
+    text = keep_mismatch(NETLIST, "mirrors")
+    assert "x1 ena B1 B0 VDD VSS sg13g2_nor2_1\n" in text
+    assert "XCW3 VCP VSS cparasitic C=10f\n" in text
+    with pytest.raises(ValueError):
+        keep_mismatch(NETLIST, "nokit")
