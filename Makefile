@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := tuning div4 loop model logic reset startup kick start flags spacing supply pdcp taps
 LOGIC := rtl/hundel_ctrl.sv rtl/hundel_sync.sv rtl/hundel_reset_sync.sv rtl/hundel_tap_code.sv
 
-.PHONY: all netlists layout layout-plot $(BENCHES) samples crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
+.PHONY: all netlists layout layout-plot $(BENCHES) samples pdcp-breakdown crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
 
 # the transistor loop at tt, with its figures
 all: loop
@@ -59,6 +59,21 @@ $(BENCHES): netlists
 # the mismatch benches with their 20 samples at every corner, as CI runs them
 samples: netlists
 	signoff sim signoff/hundel.toml pdcp taps --samples 20
+
+# sigma of the pdcp points by device group, outside CI: each run keeps the kit's mismatch on one
+# group of devices only (PDCP_MISMATCH_GROUP, read by tb/pdcp.py)
+PDCP_GROUPS := detector buffers mirrors switches rest
+PDCP_CORNER ?= ss_hot
+PDCP_SAMPLES ?= 20
+PDCP_BREAKDOWN ?= build/pdcp_breakdown
+
+pdcp-breakdown: netlists
+	@for group in $(PDCP_GROUPS); do \
+	  echo "== mismatch on $$group only"; \
+	  PDCP_MISMATCH_GROUP=$$group signoff sim signoff/hundel.toml pdcp --corner $(PDCP_CORNER) \
+	    --samples $(PDCP_SAMPLES) --out $(PDCP_BREAKDOWN)/$$group; \
+	done
+	$(PYTHON) tb/pdcp_spread.py --groups $(PDCP_GROUPS:%=$(PDCP_BREAKDOWN)/%)
 
 # block benches at the corner crossings of tb/crossings.toml, outside CI
 # Every run goes on after a miss, and the target fails at the end if any run missed a row or stopped.

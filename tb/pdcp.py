@@ -45,8 +45,10 @@ SKEWS = np.array([-50, -20, -80]) * 1e-12
 WARM_CYCLES = 1
 LEAD = 0.5e-9
 
-# A step of one fiftieth of a period put the detector path skew 4 ps off, so a hundredth is used.
-STEPS_PER_CYCLE = 100
+# Step limit of every point, a hundredth of the fastest period. The detector's edges are as fast
+# at 300 as at 600 MHz: a limit of a hundredth of each point's own period put the 300 MHz point
+# at tt 4 ps off against half that step, and at 600 MHz a fiftieth put the path skew 4 ps off.
+MAX_STEP = 1 / HIGHEST / 100
 
 
 def pwl_points(pulses, ramp, high):
@@ -427,7 +429,7 @@ def run_point(env, name, band, level, frequency):
     deck = Template(DECK.read_text()).substitute(
         head=deck_head(env, "pdcp").split("\n", 1)[1], stimulus=folder / f"stimulus_{name}.spice",
         points=point_cards(name, band, level, env["vdd"]), vectors=" ".join(names),
-        step=f"{period / 50:.4e}", tmax=f"{period / STEPS_PER_CYCLE:.4e}", stop=f"{stop:.6e}",
+        step=f"{2 * MAX_STEP:.4e}", tmax=f"{MAX_STEP:.4e}", stop=f"{stop:.6e}",
         table=f"pdcp_{name}.txt")
     if env.get("group"):
         deck = keep_mismatch(deck, env["group"])
