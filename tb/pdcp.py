@@ -45,10 +45,11 @@ SKEWS = np.array([-50, -20, -80]) * 1e-12
 WARM_CYCLES = 1
 LEAD = 0.5e-9
 
-# Step limit of every point, a hundredth of the fastest period. The detector's edges are as fast
-# at 300 as at 600 MHz: a limit of a hundredth of each point's own period put the 300 MHz point
-# at tt 4 ps off against half that step, and at 600 MHz a fiftieth put the path skew 4 ps off.
-MAX_STEP = 1 / HIGHEST / 100
+# Step limit of every point, a two-hundredth of the fastest period (8.3 ps). The detector's edges
+# are as fast at 300 as at 600 MHz, and at tt and ff_cold a limit of 16.7 ps still moved the
+# points below 600 MHz by 3 to 4 ps against 8.3 ps. The steps follow the edges, so the finer
+# limit costs about a fifth more.
+MAX_STEP = 1 / HIGHEST / 200
 
 
 def pwl_points(pulses, ramp, high):
