@@ -10,6 +10,7 @@ import numpy as np
 
 import bench
 import spacing
+import tuning
 from measure import crossings, read_table
 from tap_edges import one_period_voltage
 
@@ -407,13 +408,39 @@ def operating_point(env, points=None):
     return window(log), pump_currents(log, list(points or {})), seconds
 
 
+def step_delays(table, steps, level):
+    """Line delay of each step, from the PH0 edge after its clock edge to the FB edge that follows.
+
+    Edges before the first clock edge are left out: under mismatch a tap can still cross
+    mid-rail just after the supply ramp.
+    """
+    starts, ends = tuning.edge_delays(table["time"], table["v(ph0)"], table["v(fb)"], level, after=steps[0]["start"])
+    delays = []
+    for step in steps:
+        finish = step["start"] + tuning.CYCLES * step["period"]
+        chosen = (starts >= step["start"]) & (starts < finish) & (ends < finish)
+        if np.count_nonzero(chosen) != 1:
+            raise ValueError(f"band {band_name(step['band'])} at {step['vctrl']} V: "
+                             f"{np.count_nonzero(chosen)} line edges in the step")
+        delays.append(float(ends[chosen][0] - starts[chosen][0]))
+    return [step["vctrl"] for step in steps], delays
+
+
+def band_delays(env, keep, band):
+    """Line delay in one band at the keep window's top, middle and bottom, one clock edge a step."""
+    steps, stop = tuning.schedule(keep, env["vdd"], (band,), lambda window, vdd: spacing.sweep(window, LINE_POINTS))
+    name = f"delays_{band}"
+    deck = tuning.transient_deck(env, steps, stop, "Hundel line delay table", f"{name}.txt")
+    _, seconds = bench.run_ngspice(deck, env["dir"], name)
+    return step_delays(read_table(env["dir"] / f"{name}.txt"), steps, env["vdd"] / 2), seconds
+
+
 def line_tables(env, keep, trips):
     """Line delay at the keep window's edges and its middle, band by band from the fastest, until
     every frequency has its band."""
     tables, cpu = {}, 0.0
     for band in BANDS:
-        found, seconds = spacing.delay_tables(env, keep, (band,), LINE_POINTS)
-        tables[band] = found[band]
+        tables[band], seconds = band_delays(env, keep, band)
         cpu += seconds
         if all(band_choice(tables, trips, frequency) for frequency in FREQUENCIES):
             break

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 from pdcp import (SKEWS, RULE_POINT, band_choice, cycle_charge, distinct, edge_point, keep_mismatch,  # noqa: E402
                   measure_point, nearest_edges, plan, pulse_widths, pump_currents, pwl_points, schedule,
-                  static_error, stimulus, window)
+                  static_error, step_delays, stimulus, window)
 
 PS = 1e-12
 UA = 1e-6
@@ -338,3 +338,32 @@ def test_keep_mismatch_leaves_subcircuit_calls_and_fails_on_an_unknown_group():
     assert "XCW3 VCP VSS cparasitic C=10f\n" in text
     with pytest.raises(ValueError):
         keep_mismatch(NETLIST, "nokit")
+
+
+def line_run(spurious=True):
+    """PH0 and FB of a line delay run at two steps, 1.5 and 2.0 ns, with an FB crossing just after
+    the supply ramp."""
+    time = np.arange(0, 40e-9, 5 * PS)
+    steps = [dict(band=0, vctrl=0.7, period=6e-9, start=10e-9), dict(band=0, vctrl=0.5, period=6e-9, start=24e-9)]
+    ph0_rises = [10.5e-9, 24.5e-9]
+    fb_rises = [12.0e-9, 26.5e-9]
+    fb = waveform(time, fb_rises, [rise + 3e-9 for rise in fb_rises])
+    if spurious:
+        fb = np.maximum(fb, waveform(time, [2.02e-9], [2.5e-9]))
+    table = {"time": time, "v(ph0)": waveform(time, ph0_rises, [rise + 3e-9 for rise in ph0_rises]), "v(fb)": fb}
+    return table, steps
+
+
+def test_step_delays_skip_the_supply_ramp():
+    for spurious in (True, False):
+        table, steps = line_run(spurious)
+        vctrl, delays = step_delays(table, steps, 0.6)
+        assert vctrl == [0.7, 0.5]
+        assert delays == pytest.approx([1.5e-9, 2.0e-9], abs=1 * PS)
+
+
+def test_step_delays_fail_on_a_lost_edge():
+    table, steps = line_run()
+    table["v(fb)"] = np.where(table["time"] > 20e-9, 0.0, table["v(fb)"])
+    with pytest.raises(Exception):
+        step_delays(table, steps, 0.6)
