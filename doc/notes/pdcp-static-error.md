@@ -1,12 +1,106 @@
 # Static phase error: the pump's steering gap
 
-The pump's steering pairs now switch make before break, and its DC mismatch is about a third of
-what it was. With nominal devices the pdcp bench puts the static error at -21 to +12 ps over
-the window's bottom, the lock point and the top at the three corners, against -12 to -50 ps
-before. The rest is mostly the idle node's offset against VCP at the bottom and charge at the
-switches in band 00. A buffer without the offset brought every point within 2 ps, but it rang
-in the closed loop and was taken out again. Under mismatch the row (within 40 ps, mean +- 3
-sigma) is still missed at every corner.
+The pump's steering pairs switch make before break, and its DC mismatch is about a third of
+what it was. The pdcp bench now runs the points where the loop can hold LOCK (note "pdcp bench:
+the detector and pump at the loop's own points"), and there the row static_phase_error is met
+at ss_hot. The spread is set about equally by the steering switches and by scpd, with the pump
+mirrors third. The sections from "How the pump steers now" on describe the cell and the earlier
+bench of three points at 600 MHz and at the window's ends.
+
+## At the loop's own points
+
+### Figures under mismatch
+
+20 samples a corner (`signoff sim signoff/hundel.toml pdcp --samples 20 --corner C -j 2`,
+schematic, runs /work/runs/pdcp_mc_tt, /work/runs/pdcp_mc_ss_hot and /work/runs/pdcp_mc2_ff_cold), each point on
+its own. Every row is met at every corner; the stretch row (15 ps) is not:
+
+| corner | point | band | VCTRL | frequency | mean | sigma | mean - 3 sigma, mean + 3 sigma |
+|---|---|---|---|---|---|---|---|
+| tt | lock300 | 01 | 0.507 V | 300 MHz | +3.6 ps | 7.6 ps | -19.2, +26.4 ps |
+| tt | lock450 | 00 or 01 | 0.568 V | 450 MHz | +7.2 ps | 7.0 ps | -13.8, +28.2 ps |
+| tt | lock600 | 00 | 0.542 V | 600 MHz | +6.0 ps | 6.6 ps | -13.7, +25.8 ps |
+| tt | low450 | 00 or 01 | 0.504 V | 310 MHz | +3.6 ps | 7.6 ps | -19.1, +26.2 ps |
+| tt | high450 | 00 or 01 | 0.649 V | 600 MHz | +9.4 ps | 6.7 ps | -10.7, +29.5 ps |
+| tt | low600 | 00 | 0.483 V | 409 MHz | +3.7 ps | 6.8 ps | -16.7, +24.2 ps |
+| tt | high300 | 01 | 0.661 V | 600 MHz | +9.7 ps | 6.7 ps | -10.5, +30.0 ps |
+| ss_hot | lock300 | 00 or 01 | 0.477 V | 300 MHz | -3.1 ps | 9.9 ps | -32.9, +26.7 ps |
+| ss_hot | lock450 | 00 | 0.536 V | 450 MHz | -1.1 ps | 8.6 ps | -26.9, +24.7 ps |
+| ss_hot | lock600 | 00 | 0.623 V | 600 MHz | +0.5 ps | 9.0 ps | -26.6, +27.7 ps |
+| ss_hot | low450 | 00 | 0.462 V | 300 MHz | -3.8 ps | 8.8 ps | -30.3, +22.7 ps |
+| ss_hot | high450 | 00 | 0.623 V | 600 MHz | +0.5 ps | 9.0 ps | -26.6, +27.7 ps |
+| ss_hot | low600 | 00 | 0.462 V | 300 MHz | -3.8 ps | 8.8 ps | -30.3, +22.7 ps |
+| ss_hot | high300 | 00 or 01 | 0.631 V | 574 MHz | +0.8 ps | 9.3 ps | -27.2, +28.9 ps |
+| ff_cold | lock300 | 11 | 0.547 V | 300 MHz | +6.1 ps | 6.5 ps | -13.4, +25.6 ps |
+| ff_cold | lock450 | 01 | 0.520 V | 450 MHz | +8.6 ps | 5.5 ps | -8.0, +25.3 ps |
+| ff_cold | lock600 | 01 | 0.567 V | 600 MHz | +12.0 ps | 5.4 ps | -4.1, +28.1 ps |
+| ff_cold | low450 | 01 | 0.501 V | 389 MHz | +6.9 ps | 5.7 ps | -10.3, +24.1 ps |
+| ff_cold | high450 | 01 | 0.567 V | 600 MHz | +12.0 ps | 5.4 ps | -4.1, +28.1 ps |
+| ff_cold | low600 | 01 | 0.501 V | 389 MHz | +6.9 ps | 5.7 ps | -10.3, +24.1 ps |
+| ff_cold | high300 | 11 | 0.745 V | 591 MHz | +16.1 ps | 5.3 ps | +0.0, +32.1 ps |
+
+The points' bands and VCTRL are means over the samples. At ss_hot, band 00 reaches 300 MHz only
+2 mV above vwin's low reference at nominal devices, and in three samples (4, 6 and 11) it fell
+below it, so the search keeps band 01 there and lock300 runs at 0.558 V. Those samples read
++2.3, +11.7 and +16.9 ps at lock300, and they also take the 59 CPU-s of a second band in the
+line measurement.
+
+### Sigma by device group
+
+`make pdcp-breakdown PDCP_CORNER=ss_hot PDCP_SAMPLES=10 PDCP_BREAKDOWN=/work/runs/pdcp_breakdown_ss_hot`
+(schematic, 10 samples a group, the kit's mismatch on one group at a time):
+
+| group | lock300 | lock450 | lock600 |
+|---|---|---|---|
+| detector (scpd and the kit cells) | 5.9 ps | 6.7 ps | 7.2 ps |
+| PH0 and FB buffers | 1.1 ps | 1.2 ps | 1.2 ps |
+| pump mirrors | 3.5 ps | 2.8 ps | 2.3 ps |
+| pump switches | 6.5 ps | 6.9 ps | 7.8 ps |
+| rest (follower, trim, lf, rbias, line) | 1.5 ps | 0.5 ps | 0.8 ps |
+| root sum square | 9.6 ps | 10.1 ps | 11.0 ps |
+| every device (20 samples, /work/runs/pdcp_mc_ss_hot) | 9.9 ps | 8.6 ps | 9.0 ps |
+
+At ss_hot low450 and low600 fall on lock300, and high300 and high450 on lock600. A scratch copy
+of the bench with the switch group split (8 samples, /work/runs/pdcp_sub_ss_hot_inverters) gave
+2.7 / 2.9 / 3.1 ps for the skewed gate inverters alone, so the steering switches themselves
+(MUP, MUPI, MDN and MDNI at L = 0.13 um) carry about 6 to 7 ps. Both groups act through the
+charge at equal widths: with mismatch on the switches alone the detector path skew moved by
+0.1 ps, and its stray charge term carried the spread.
+
+The buffers add little because the static error is taken at their outputs, as in the loop bench.
+Their own delay mismatch moves FB against PH0 by about 3 ps (sigma of `dummy_NAME_ps` in the
+buffers run), and that lands in the tap error rather than here. A pbuf that reads both chains
+of the line will therefore help the taps rows (pbuf_delay_sigma, tap_error) and not this row,
+as long as its input load on the tap and its output edge stay as they are. If its edge into
+scpd got slower, the detector's share would grow, since scpd's halves set from that edge.
+
+### Sizing attempts
+
+Each attempt is a scratch copy of the leaf netlist (build/netlist) run through the bench at
+ss_hot with 10 samples. The seeds are those of samples 1 to 10 of /work/runs/pdcp_mc_ss_hot,
+which serve as the base. Figures are mean / sigma in ps; at ss_hot low450 is band 00 at
+300 MHz, and lock300 is the same point except in the samples that keep band 01.
+
+| attempt | change | lock300 | lock450 | lock600 | low450 | high300 | run |
+|---|---|---|---|---|---|---|---|
+| base | committed cells | -3.1 / 9.1 | -0.5 / 7.2 | +1.4 / 7.2 | -3.8 / 8.2 | +1.8 / 7.6 | pdcp_mc_ss_hot |
+| 1 | cp's steering switches (MUP, MUPI, MDN, MDNI) and the replica's MRU and MRD at twice W and L | +0.9 / 7.0 | +2.5 / 6.1 | +4.7 / 6.7 | -0.0 / 5.7 | +5.3 / 7.4 | pdcp_size_a3_ss_hot |
+| 2 | scpd's output inverters one kit drive up (inv_1 to inv_2, inv_2 to inv_4) | -36.7 / 9.0 | -41.3 / 7.5 | -39.9 / 7.0 | -36.6 / 9.1 | -39.3 / 7.6 | pdcp_size_a2_ss_hot |
+| 3 | scpd's UP and DN halves, NAND and reset gates at twice W and L (keepers unchanged) | -5.7 / 13.2 | -2.6 / 10.8 | -0.2 / 11.5 | -6.2 / 12.7 | -0.1 / 11.6 | pdcp_size_a4_ss_hot |
+Attempt 1 took about a quarter off the sigma at the band 00 points (8.2 to 5.7 ps at 300 MHz,
+7.2 to 6.1 ps at 450 MHz) and moved every mean by about +3 to +4 ps, which is the wrong way at
+tt and ff_cold, where the means are already positive. Attempt 2 left the sigma where it was,
+so the kit inverters of the output stage are not what spreads the detector, and its faster
+UP, UPB, DN and DNB edges moved the charge at equal widths from -0.19 to +2.07 fC at lock600.
+The make-before-break overlap of the pump is set by those edges against its skewed inverters,
+so cp and scpd's output stage have to be sized together. Attempt 3 took the detector path
+skew's sigma at lock600 from 6.6 to 5.8 ps, but the slower halves and reset gates stretched the
+reset overlap from 258 to 610 ps (over T/3 at 600 MHz), and the pump's own spread on that overlap
+raised the stray term's sigma from 8.7 to 11.9 ps, so the sigma grew.
+
+None of these was committed. scpd and cp are drawn as grids of devices with net labels, so a
+size change in either means redrawing the cell with wires, and each attempt would also have to
+keep start_race, window_flags, start_margin and the loop, none of which was run on them.
 
 ## How the pump steers now
 
