@@ -14,11 +14,13 @@ rclk clksrc ckin 50
 vb0 b0 0 ${bit0}
 vb1 b1 0 ${bit1}
 vpre pre 0 0
+* keep window, as the logic reads vwin most of the time in lock
+vacq acq 0 0
 vrstb rstb 0 pwl(${reset})
 ven en 0 pwl(${enable})
 
 * the IP with 200 fF on each lane
-x1 ckin rstb b0 b1 en pre ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 long short vlo vhi ck4 vdd 0 hundel
+x1 ckin rstb b0 b1 en pre acq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 long short vlo vhi ck4 vdd 0 hundel
 cload0 ph0 0 200f
 cload1 ph1 0 200f
 cload2 ph2 0 200f
