@@ -283,3 +283,75 @@ named, on the schematic (or the model, where it says so).
        loop-300mhz.md), locks in band 01 at tt, 00 at ss_hot and 11 at ff_cold. Every band it
        left had VLO set with LONG clear at the decision, so the VLO-and-LONG case itself did not
        arise there, and band 00 at ff_cold reaches one period at 0.43 V.
+
+Third round
+-----------
+
+The design after the logic, model and corners work was read again with its benches, its pending
+list and the notes on the drawn line. The rows below are the cases of that round that the
+current work has reached. T2, T6 and T8 belong to the drawn line and the phase buffers and are
+not built yet. Every figure is from the schematic or the model, in the run named, and none of
+these runs is a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A locked loop restarts when the die drifts, because the search and the lock watch use the
+       same VLO and VHI trips. PRE rose on the CK4 edge that lowered LOCK, and one bad cycle after
+       a band's decision time sent the search to FAILED.
+     - serious
+     - vwin has acquire taps on the same ladders as its keep taps, picked by ACQ through
+       transmission gates in front of the same comparator, 12.6 to 18.1 mV inside the keep
+       trips (20 K at each corner's measured coefficient). The search steps and accepts on the
+       acquire window. In lock the logic reads the keep window six CK4 cycles and the acquire
+       window two of every eight, and leaving the acquire window sets the sticky DRIFT bit.
+       LOCK falls one CK4 cycle before PRE rises, and a fault after the decision time must last
+       two cycles.
+     - logic bench, 103 cases at every corner's parameters with provisional acquire trips
+       (run logic_bench4, model), drift inside and past the keep window, lock points between
+       the trips and a one-cycle flicker; vwin bench (acquire_tap_error) and tuning bench
+       (acquire_overlap 15.9 / 10.4 / 16.1 %, runs vwin_final_tuning_*). The transistor loop
+       with ACQ has not run to the end yet (signoff/pending lock_near_vlo).
+   * - T3
+     - The pdcp row was judged at points the loop does not use (band 11 at the window floor at
+       ss_hot) and missed the 300 MHz lock point.
+     - serious
+     - Points at the lock points that the search keeps at 300, 450 and 600 MHz and at the keep
+       window's edges in those bands, from the corner's own line delay; the row read at the
+       300 MHz lock point by rule, one project row for every other point; step limit checked at
+       half its value; sigma by device group. Three sizing attempts are recorded and none kept.
+     - pdcp bench, 20 samples a corner (runs pdcp_mc_tt, pdcp_mc_ss_hot, pdcp_mc2_ff_cold):
+       static_phase_error -19.2 / +26.4, -32.9 / +26.7, -13.4 / +25.6 ps, every point row met;
+       ``make pdcp-breakdown`` (run pdcp_breakdown_ss_hot). The bench's CPU is listed
+       (pdcp_cpu).
+   * - T4
+     - The taps bench scaled the spacings by the period over their sum, so the line's own
+       static phase error never reached tap_error.
+     - serious
+     - Two VCTRL steps in one run, spacings interpolated to line totals of T and T plus and
+       minus 40 ps, worst kept, the figure at T printed beside it.
+     - taps bench, 20 samples a corner (runs taps_final_taps_*): 20.85 / 24.17 / 18.43 ps,
+       missed and listed (tap_error).
+   * - T5
+     - The supply bench held VCTRL with a source while the loop's bandwidth is close to the
+       50 MHz ripple. Its clock also stopped two cycles early, which made the last kept edge late.
+     - medium
+     - The whole IP with the ripple, VCTRL held for one ripple period, then three periods with
+       the loop closed; the clock runs to the end.
+     - supply bench (runs taps_final_supply_*): 5.62 / 18.71 / 5.59 ps closed, 3.45 / 16.36 /
+       2.79 ps open, met.
+   * - T7
+     - CI would take over 100 minutes on a two-core machine.
+     - serious
+     - The loop bench measures the line in bands 00 and 01 only; detector trials and the
+       precharge transient are trimmed to what the fit reads; flags and start use B sources
+       without breakpoints; CI prints its whole time and every bench run's CPU seconds.
+     - estimate from single-bench runs in doc/notes/ci-two-cores.md, still over 90 minutes;
+       no ``taskset -c 0,1`` run of .ci/run was made (signoff/pending ci_two_cores).

@@ -102,7 +102,11 @@ ngspice's d_cosim (`make cosim` builds it with vlnggen and runs tb/cosim.cir).
 Every figure below is from the schematic (or from the model, where it says so), because no
 drawn block is simulated yet. Each comes from the bench named in its row at the corner of its column, in
 the clean-clone CI run (`make test`, `signoff run signoff/hundel.toml`) of the stronger pump
-legs with the upper precharge tap. Rows that are not met or not built yet are listed in signoff/pending with their reason.
+legs with the upper precharge tap, except the supply, pdcp, taps and logic rows, which come from
+single-bench runs (`signoff sim`) on the acquire and keep windows, the closed-loop supply bench
+and the mismatch benches at the loop's own points, named in doc/notes (line-supply-ripple.md,
+pdcp-bench.md, line-taps-phase-error.md, logic-bench.md). No clean-clone CI run has been made
+on that design yet. Rows that are not met or not built yet are listed in signoff/pending with their reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -122,7 +126,7 @@ legs with the upper precharge tap. Rows that are not met or not built yet are li
 | harmonic_lock (model): runs ending at other than one period | 0 | 0 of 144 | 0 of 104 | 0 of 160 | model |
 | loop_bandwidth (model): closed-loop bandwidth over reference | at most 0.1 | 0.088 | 0.056 | 0.079 | model |
 | out_of_range (model and logic): searches out of range without FAIL | 0 | 0 | 0 | 0 | model |
-| logic_bench (model, every corner's parameters) | 0 failures | 0 of 64 cases | | | logic |
+| logic_bench (model, every corner's parameters, acquire trips provisional) | 0 failures | 0 of 103 cases (run lead_logic) | | | logic |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | reset |
 | start_race (project row): restarts whose first pump pulse is not DN | 0 | 0 of 167 | 0 of 167 | 0 of 167 | start |
 | window_flags (project row): wrong LONG or SHORT readings | 0 | 0 | 0 | 0 | flags |
