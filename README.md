@@ -126,7 +126,7 @@ on that design yet. Rows that are not met or not built yet are listed in signoff
 | harmonic_lock (model): runs ending at other than one period | 0 | 0 of 144 | 0 of 104 | 0 of 160 | model |
 | loop_bandwidth (model): closed-loop bandwidth over reference | at most 0.1 | 0.088 | 0.056 | 0.079 | model |
 | out_of_range (model and logic): searches out of range without FAIL | 0 | 0 | 0 | 0 | model |
-| logic_bench (model, every corner's parameters, acquire trips provisional) | 0 failures | 0 of 103 cases (run lead_logic) | | | logic |
+| logic_bench (model, every corner's parameters) | 0 failures | 0 of 103 cases (run lead_logic2) | | | logic |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | reset |
 | start_race (project row): restarts whose first pump pulse is not DN | 0 | 0 of 167 | 0 of 167 | 0 of 167 | start |
 | window_flags (project row): wrong LONG or SHORT readings | 0 | 0 | 0 | 0 | flags |
