@@ -314,8 +314,8 @@ these runs is a clean-clone CI run.
        window two of every eight, and leaving the acquire window sets the sticky DRIFT bit.
        LOCK falls one CK4 cycle before PRE rises, and a fault after the decision time must last
        two cycles.
-     - logic bench, 103 cases at every corner's parameters with provisional acquire trips
-       (run logic_bench4, model), drift inside and past the keep window, lock points between
+     - logic bench, 103 cases at every corner's parameters with the measured acquire trips,
+       0 failures (run lead_logic2, model), drift inside and past the keep window, lock points between
        the trips and a one-cycle flicker; vwin bench (acquire_tap_error) and tuning bench
        (acquire_overlap 15.9 / 10.4 / 16.1 %, runs vwin_final_tuning_*). The transistor loop
        with ACQ has not run to the end yet (signoff/pending lock_near_vlo).

@@ -8,8 +8,8 @@ cases come from that file. The lowest frequency of band b is the line's delay at
 bottom of the acquire window (`vlo_acq_v`) read as one period, and `fmin_mhz`, `fmax_mhz` and
 the longest of the `pre_tau_ns_bB` are used as they stand. The model's vwin reads the keep
 trips (`vlo_trip_v`, `vhi_trip_v`) with ACQ low and the acquire trips (`vlo_acq_v`,
-`vhi_acq_v`) with ACQ high. Until vwin's acquire taps are measured, the acquire trips in the
-committed files are provisional: the keep trips moved inward by 20 mV.
+`vhi_acq_v`) with ACQ high. The committed files carry vwin's measured acquire trips (model bench
+runs lead_model at each corner, schematic).
 
 ## Cases
 
@@ -102,9 +102,11 @@ waits out the whole acquisition time and judges LOCK at its end.
 ## Results
 
 Run: `signoff sim signoff/hundel.toml logic -j 1 --out /work/runs/logic_bench4`, the committed
-model parameters (fitted from the schematic at each corner, acquire trips provisional), the model
-on its 5 ps step. The bench printed cases = 103, failures = 0 and cpu_s = 35.3. The figures
-below are from the case logs of that run (model).
+model parameters of that time (fitted from the schematic at each corner, with provisional acquire
+trips, the keep trips moved inward by 20 mV), the model on its 5 ps step. The bench printed
+cases = 103, failures = 0 and cpu_s = 35.3. The figures below are from the case logs of that run
+(model). On the files regenerated with the measured acquire trips (run lead_logic2) it printed
+cases = 103, failures = 0 again; its case logs were not read for the figures below.
 
 | Parameters | Cases | Failed | Worst error with LOCK high | Relock after 300 to 600 / 600 to 300 MHz |
 |---|---|---|---|---|
