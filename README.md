@@ -122,10 +122,10 @@ on that design yet. Rows that are not met or not built yet are listed in signoff
 | supply_jitter, 10 mV at 50 MHz on VDD, loop closed | at most 20 ps | 5.6 ps | 18.7 ps | 5.6 ps | supply |
 | static_phase_error, mean +- 3 sigma of 20 samples at the 300 MHz lock point | within 40 ps | -19.2, +26.4 ps | -32.9, +26.7 ps | -13.4, +25.6 ps | pdcp |
 | tap_error, worst of 20 samples, line at T and T +- 40 ps | at most 15 ps | 20.8 ps | 24.2 ps | 18.4 ps | taps |
-| lock_time (model): cycles to 1% of T, worst of frequency and start phase | at most 32 | 23 | 20 | 22 | model |
-| harmonic_lock (model): runs ending at other than one period | 0 | 0 of 144 | 0 of 104 | 0 of 160 | model |
-| loop_bandwidth (model): closed-loop bandwidth over reference | at most 0.1 | 0.088 | 0.056 | 0.079 | model |
-| out_of_range (model and logic): searches out of range without FAIL | 0 | 0 | 0 | 0 | model |
+| lock_time (model): cycles to 1% of T, worst of frequency and start phase | at most 32 | 26 | 28 | 24 | model (run lead_model, acquire window) |
+| harmonic_lock (model): runs ending at other than one period | 0 | 0 of 144 | 0 of 104 | 0 of 160 | model (run lead_model) |
+| loop_bandwidth (model): closed-loop bandwidth over reference | at most 0.1 | 0.088 | 0.056 | 0.079 | model (run lead_model) |
+| out_of_range (model and logic): searches out of range without FAIL | 0 | 0 | 0 | 0 | model (run lead_model) |
 | logic_bench (model, every corner's parameters) | 0 failures | 0 of 103 cases (run lead_logic2) | | | logic |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | reset |
 | start_race (project row): restarts whose first pump pulse is not DN | 0 | 0 of 167 | 0 of 167 | 0 of 167 | start |
