@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := tuning vwin div4 loop model logic reset startup kick start flags spacing supply pdcp taps
 LOGIC := rtl/hundel_ctrl.sv rtl/hundel_sync.sv rtl/hundel_reset_sync.sv rtl/hundel_tap_code.sv
 
-.PHONY: all netlists layout layout-plot $(BENCHES) samples pdcp-breakdown crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
+.PHONY: all netlists layout layout-plot $(BENCHES) samples pdcp-line-table pdcp-breakdown crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
 
 # the transistor loop at tt, with its figures
 all: loop
@@ -59,6 +59,15 @@ $(BENCHES): netlists
 # the mismatch benches with their 20 samples at every corner, as CI runs them
 samples: netlists
 	signoff sim signoff/hundel.toml pdcp taps --samples 20
+
+# the pdcp samples' line delay, from nominal runs at the three corners, into tb/pdcp_line.toml
+# The line_table_drift row of those runs fails while the table is stale, so their verdict is not
+# used here; tb/pdcp.py --table fails on any corner whose run did not finish.
+PDCP_LINE_RUNS ?= build/pdcp_line_table
+
+pdcp-line-table: netlists
+	-signoff sim signoff/hundel.toml pdcp --corner tt,ss_hot,ff_cold --samples 0 --out $(PDCP_LINE_RUNS)
+	$(PYTHON) tb/pdcp.py --table $(PDCP_LINE_RUNS)
 
 # sigma of the pdcp points by device group, outside CI: each run keeps the kit's mismatch on one
 # group of devices only (PDCP_MISMATCH_GROUP, read by tb/pdcp.py)

@@ -5,9 +5,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
-from pdcp import (SKEWS, RULE_POINT, band_choice, cycle_charge, distinct, edge_point, keep_mismatch,  # noqa: E402
-                  measure_point, nearest_edges, plan, pulse_widths, pump_currents, pwl_points, schedule,
-                  static_error, step_delays, stimulus, window)
+from pdcp import (SKEWS, RULE_POINT, band_choice, collect, corner_tables, cycle_charge, distinct,  # noqa: E402
+                  edge_point, keep_mismatch, line_frequency, measure_point, nearest_edges, parse_tables, plan,
+                  pulse_widths, pump_currents, pwl_points, schedule, static_error, step_delays, stimulus,
+                  table_drift, table_text, window)
+from bench import BenchError  # noqa: E402
 
 PS = 1e-12
 UA = 1e-6
@@ -283,7 +285,71 @@ def test_edge_point_inside_the_range_and_moved_in():
     voltage, frequency = edge_point(TABLES[1], KEEP[0], 300e6)
     assert frequency == 300e6 and voltage > KEEP[0]
     with pytest.raises(ValueError):
-        edge_point(TABLES[0], 0.55, 300e6)
+        edge_point(TABLES[0], 0.47, 300e6)
+
+
+def test_line_frequency_between_and_just_past_the_steps():
+    assert line_frequency(TABLES[0], 0.60) == pytest.approx(520e6)
+    assert line_frequency(TABLES[0], 0.6575) == pytest.approx(585e6)
+    # a sample's edge 5 mV below the table's bottom step, on the line of the two lowest steps
+    assert line_frequency(TABLES[0], 0.480) == pytest.approx(400e6 - 120e6 * 5 / 115)
+    assert line_frequency(TABLES[0], 0.720) == pytest.approx(650e6 + 130e6 * 5 / 115)
+    with pytest.raises(ValueError):
+        line_frequency(TABLES[0], 0.73)
+
+
+def test_plan_with_a_sample_window_off_the_table_steps():
+    trips = (0.503, 0.698)
+    keep = (0.488, 0.713)
+    points = plan(TABLES, trips, keep)
+    assert points["lock300"] == pytest.approx(plan(TABLES, TRIPS, KEEP)["lock300"])
+    band, voltage, frequency = points["low600"]
+    assert band == 0 and voltage == pytest.approx(0.488)
+    assert frequency == pytest.approx(400e6 + 120e6 * 3 / 115)
+
+
+def test_line_table_round_trip(tmp_path):
+    text = table_text({"tt": TABLES, "ss_hot": {0: TABLES[0]}})
+    assert text.startswith("# ") and "Generated" in text
+    found = parse_tables(text)
+    assert sorted(found) == ["ss_hot", "tt"] and sorted(found["tt"]) == [0, 1]
+    for band, (vctrl, delays) in TABLES.items():
+        assert found["tt"][band][0] == vctrl
+        assert found["tt"][band][1] == pytest.approx(delays, rel=1e-12)
+    path = tmp_path / "line.toml"
+    path.write_text(text)
+    assert sorted(corner_tables("tt", path)) == [0, 1]
+    with pytest.raises(BenchError):
+        corner_tables("ff_cold", path)
+    with pytest.raises(BenchError):
+        corner_tables("tt", tmp_path / "none.toml")
+
+
+def test_line_table_rejects_a_bad_entry():
+    with pytest.raises(ValueError):
+        parse_tables("[tt.band00]\nvctrl_v = [0.7, 0.5]\ndelay_ns = [1.0]\n")
+    with pytest.raises(ValueError):
+        parse_tables("[tt.band4]\nvctrl_v = [0.7, 0.5]\ndelay_ns = [1.0, 2.0]\n")
+
+
+def test_table_drift_is_the_largest_signed_change():
+    assert table_drift(TABLES, TABLES) == 0
+    slower = {0: TABLES[0], 1: (STEPS, [delay * 1.003 for delay in TABLES[1][1]])}
+    assert table_drift(slower, TABLES) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        table_drift({0: TABLES[0]}, TABLES)
+
+
+def test_collect_writes_every_corner_and_fails_on_a_missing_run(tmp_path):
+    for corner in ("tt", "ss_hot"):
+        folder = tmp_path / "spec" / "pdcp" / corner
+        folder.mkdir(parents=True)
+        (folder / "line_table.toml").write_text(table_text({corner: TABLES}))
+    path = tmp_path / "pdcp_line.toml"
+    collect(tmp_path, ("tt", "ss_hot"), path)
+    assert sorted(parse_tables(path.read_text())) == ["ss_hot", "tt"]
+    with pytest.raises(BenchError):
+        collect(tmp_path, ("tt", "ff_cold"), path)
 
 
 def test_plan_names_every_point_and_merges_the_same_bias():
