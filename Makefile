@@ -61,7 +61,7 @@ samples: netlists
 	signoff sim signoff/hundel.toml pdcp taps --samples 20
 
 # the pdcp samples' line delay, from nominal runs at the three corners, into tb/pdcp_line.toml
-# The line_table_drift row of those runs fails while the table is stale, so their verdict is not
+# The pdcp_line_table row of those runs fails while the table is stale, so their verdict is not
 # used here; tb/pdcp.py --table fails on any corner whose run did not finish.
 PDCP_LINE_RUNS ?= build/pdcp_line_table
 

@@ -26,7 +26,7 @@ two cores with at most two ngspice processes on them (schematic, run folders und
 |---|---|---|---|---|
 | loop | 4967 | 1307 (cicost_loop_tt_before) | 1257 (cicost_loop_tt_after2) | about 200 reference cycles of the whole IP at 200 steps a cycle or more, and the block benches of the model |
 | taps | 1540 | | | 20 mismatch samples a corner of the line and buffers |
-| pdcp | 1286 | | | 20 mismatch samples a corner of detector, pump and filter |
+| pdcp | 1286 | 1136 (pdcp_mc_tt, 20 samples) | 865 (cutpdcp_after_tt, 20 samples and the nominal run) | 20 mismatch samples a corner of detector, pump and filter at five points (three at ss_hot) |
 | model | 954 | 264 (cicost_model_tt_before) | 248 (cicost_model_tt_after) | the line deck (125 CPU-s at tt) and the detector deck (59) |
 | start | 715 | 214 (cicost_start_tt_before) | 199 (cicost_start_tt_after) | 167 restarts of 2.75 periods, scpd's 338 transistors switching on every REF and FB edge |
 | startup | 497 | 155 (cicost_startup_tt_before) | not changed | the whole IP released in four bands, and 13 blind-time trials |
@@ -57,6 +57,22 @@ Nothing that a row or a printed figure reads was dropped.
 - Start: EN is a B source of time in the same way (Start bench run time, EN as a B source).
 - The block decks that the model and loop benches run two at a time now report their own CPU
   seconds (line_cpu_s, detector_cpu_s, lf_cpu_s, pump_cpu_s), from wait4 on each ngspice.
+
+## pdcp: the line table
+
+The pdcp bench's samples used to measure the line delay each, 21, 10 and 46 to 62 CPU-s a sample
+at tt, ss_hot and ff_cold, to find their points. They now read the nominal line from a generated
+table (tb/pdcp_line.toml, `make pdcp-line-table`), and the nominal run at each corner measures
+the line and holds the table to it through the row pdcp_line_table (pdcp bench note, section Line
+table). The points and their decks are unchanged, and they are now most of the bench's cost. A
+sample took 40.2 CPU-s at tt (cutpdcp_after_tt) against 56.8, 26.7 at ss_hot
+(cutpdcp_after_ss_hot) against 35.4, and 38.1 at ff_cold (cutpdcp_after_ff_cold) against 92.8. The three
+corners with 20 samples each and their nominal runs came to 2302 CPU-s (2100 for the samples)
+against 3699 for the samples alone before, with the machine busier than in those runs. That is
+still more than twice the 1,000 CPU-s wanted, and what is left is the points' own transients at
+the 8.3 ps step limit (pdcp bench note, section CPU time). Every row of the bench stayed met at
+every corner: static_phase_error read -19.2 / +26.5, -30.4 / +22.8 and -13.4 / +25.6 ps (mean less and plus
+3 sigma at tt, ss_hot and ff_cold).
 
 ## Figures before and after at tt
 

@@ -7,14 +7,16 @@ point's band, VCTRL and frequency, and each point is judged on its own row.
 
 ## Points
 
-The bench first finds the points at the corner, in the sample's own devices:
+The bench first finds the points at the corner:
 
-1. An operating point reads vwin's two reference levels, which stand for its trips (they agree
-   within 0.1 mV at nominal devices). The keep window runs from the low reference less 15 mV to
-   the high reference plus 15 mV, since a comparator at its offset limit keeps LOCK that far out.
-2. The line delay is measured in band 00 at the keep window's two edges and its middle, one
-   clock edge a step, as in the spacing bench. The next slower band is measured only while some
-   frequency has no band yet.
+1. An operating point reads vwin's two reference levels in the sample's own devices, which stand
+   for its trips (they agree within 0.1 mV at nominal devices). The keep window runs from the low
+   reference less 15 mV to the high reference plus 15 mV, since a comparator at its offset limit
+   keeps LOCK that far out.
+2. A sample reads the line delay at nominal devices from the line table (tb/pdcp_line.toml, see
+   below), which holds it in band 00 and the slower bands at the nominal keep window's two edges
+   and its middle. The nominal run measures it afresh. Between the steps, and up to 10 mV past the end steps where a sample's own window edge
+   lies, the frequency (1 / delay) is taken as linear in VCTRL.
 3. At 300, 450 and 600 MHz the bench keeps the band that the search keeps: the fastest band whose
    one-period VCTRL lies between the references. The one-period VCTRL comes from the frequency
    (1 / delay) interpolated linearly in VCTRL, as in the spacing bench.
@@ -31,6 +33,38 @@ low300 and high600 are not listed, because they always fall on lock300 and lock6
 kept at 300 MHz holds it above the low reference, so its low edge is slower still, and in the
 same way band 600's high edge is faster than 600 MHz. Points that share band, VCTRL and frequency
 are simulated once and printed under each name.
+
+## Line table
+
+The line's own mismatch moved the lock points by about 1 mV of VCTRL from sample to sample (sigma
+0.97 mV for lock300 at tt, run /work/runs/pdcp_mc_tt), and the line is not what this bench judges,
+so the samples read the nominal line from a table in place of measuring it each time. Their own
+vwin references still set the keep window and the band decisions.
+
+The nominal run at each corner still measures the line, in band 00 at the keep window's edges and
+middle, one clock edge a step as in the spacing bench, and the next slower band while some
+frequency has no band yet. It then measures one band more wherever a lock point lies within 8 mV of
+the low reference, because a sample whose low reference lies above that point keeps the frequency
+one band slower (the references' mismatch is 1.2 mV sigma at tt and 1.1 mV at ss_hot). At ss_hot
+the 300 MHz lock point lies 2.2 mV above the nominal low reference in band 00, so band 01 is in the
+table there. At ff_cold all four bands are measured anyway.
+
+The nominal run writes its line delay into its run folder, and `make pdcp-line-table` collects
+the three corners' into tb/pdcp_line.toml, which says that it is generated. The same run prints
+`line_table_drift_pct`, the largest change of a step's delay against the table, and the row
+pdcp_line_table holds it within 0.2% (about 0.5 mV of VCTRL) at every corner. A change to the line,
+the bias or the reference ladder therefore fails that row until the table is written anew. The
+run fails as well when the table holds other bands than the run needs. A sample that needs a band
+that the table does not hold fails with "no measured band holds".
+
+What the table leaves out is the line's own share in a sample's band decision. At ss_hot the
+300 MHz lock point lies in band 00 at 0.4624 V, 0.35 to 4.2 mV above the samples' low references
+(run /work/runs/cutpdcp_after_ss_hot), so every sample now keeps band 00 there. When each sample
+measured its own line, 3 of 20 ss_hot samples kept 300 MHz in band 01 (samples 4, 6 and 11 of
+/work/runs/pdcp_mc_ss_hot, with the earlier vwin), and there lock300 read 2.6 to 7.5 ps higher
+than the band 00 point of the same sample (low450). The comparator offset that the keep window
+allows for (15 mV) is not part of the band decision either, and it would move that decision far
+more than the line's mismatch does.
 
 The row static_phase_error reads `spe_ps`, which is lock300's figure. The rule was fixed before
 any sample was drawn: lock300 has the least pump current of the points in range at every corner
@@ -113,22 +147,36 @@ Starting the measured cycles without the first cycle at -50 ps (runs
 
 ## CPU time
 
-Under mismatch a sample took 56.8, 35.4 and 92.8 CPU-s on average at tt, ss_hot and ff_cold
-(runs /work/runs/pdcp_mc_tt, /work/runs/pdcp_mc_ss_hot and /work/runs/pdcp_mc2_ff_cold, two
-samples at a time on two cores with about six other ngspice runs on the machine). The 20 samples
-of the three corners took 3699 CPU-s in all, against 1286 CPU-s for the bench of three points at
-600 MHz that ran before. The parts of a tt sample:
+Each sample used to measure the line itself, in the bands that its own plan needed, three steps
+a band at about 3.5 to 4 CPU-s a step. That took 21.1, 10.2 and 46 to 62 CPU-s a sample at tt,
+ss_hot and ff_cold, and a whole sample took 56.8, 35.4 and 92.8 CPU-s on average (runs
+/work/runs/pdcp_mc_tt, /work/runs/pdcp_mc_ss_hot and /work/runs/pdcp_mc2_ff_cold, made with an
+earlier vwin). The 60 samples took 3699 CPU-s in all.
 
-| part | tt | ss_hot |
-|---|---|---|
-| line delay (bands measured) | 21.1 s (00, 01) | 10.2 s (00, and 01 in three samples) |
-| points (distinct points) | 32.9 s (5) | 23.2 s (3) |
-| two operating points | 2.8 s | 2.0 s |
+The samples now read the line table, and only the nominal run at each corner measures the line.
+A sample runs the two operating points and its points. With 20 samples at each corner, two at a
+time on two cores with other benches running on the machine (schematic):
 
-Each step of the line costs about 3.5 to 4 CPU-s, and ff_cold measures four bands, because band
-10 misses 300 MHz by a few mV there and band 11 holds it. The line measurement is the same in
-every sample to within 1 mV, but signoff's samples share no results, so it is repeated. A point
-costs 5 to 8 CPU-s at the 8.3 ps step limit.
+| corner | run | sample, mean | points of a sample | nominal run (line) | 20 samples and nominal |
+|---|---|---|---|---|---|
+| tt | /work/runs/cutpdcp_after_tt | 40.2 s | 37.1 s (5) | 61.5 s (22.7 s, 00 and 01) | 865 s |
+| ss_hot | /work/runs/cutpdcp_after_ss_hot | 26.7 s | 24.4 s (3) | 53.2 s (25.6 s, 00 and 01) | 588 s |
+| ff_cold | /work/runs/cutpdcp_after_ff_cold | 38.1 s | 34.8 s (5) | 87.6 s (49.6 s, all four) | 849 s |
+
+The three corners come to 2302 CPU-s, of which 2100 for the 60 samples and 202 for the nominal
+runs, against 3699 for the samples alone before. The point decks are the same as before, yet they
+took 13% more CPU time at tt (37.1 against 32.9 s) and 1% more at ff_cold (34.8 against 34.5 s),
+and at ss_hot 24.4 s against 21.3 s for the samples with three points, which we put down to a
+busier machine. The nominal runs are new in CI, because the row pdcp_line_table reads them.
+
+The points are now the bulk of the bench. A point costs 5 to 8 CPU-s, of which about 1.6 s is the
+operating point with the detector's initial state, and the rest is about 4.4 ms a time step at the
+8.3 ps step limit. Two ways to take fewer steps were tried at tt on scratch copies of the nominal
+decks (/work/runs/cutpdcp_scratch) and dropped: a 16.7 ps limit with trtol=1 read lock300 1.3 ps
+low, and a 33 ps limit with reltol=1e-4 read lock300 within 0.1 ps of the 4.2 ps run but lock450,
+lock600 and low600 0.9 to 1.1 ps low, and lock300 took only a fifth less CPU time. The KLU solver took the same
+time as the default one. All points in one deck would take the union of their time steps for
+every point, so it was not tried.
 
 ## Mismatch by device group
 
@@ -145,7 +193,8 @@ groups are:
 | switches | cp's steering switches and their local inverters |
 | rest | cp's idle follower, trim pair, replica switches and capacitors, lf, rbias, and the line |
 
-tb/pdcp_spread.py prints the sigma at each point by group, and their root sum square beside the
+The samples read the nominal line from the line table, so in these runs the line's mismatch no
+longer moves the points, whatever the group. tb/pdcp_spread.py prints the sigma at each point by group, and their root sum square beside the
 sigma with every device's mismatch. The results are in the note "Static phase error: the pump's
 steering gap".
 
