@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 from pdcp import (SKEWS, RULE_POINT, band_choice, collect, corner_tables, cycle_charge, distinct,  # noqa: E402
                   edge_point, keep_mismatch, line_frequency, measure_point, nearest_edges, parse_tables, plan,
                   pulse_widths, pump_currents, pwl_points, schedule, static_error, step_delays, stimulus,
-                  table_drift, table_text, window)
+                  parse_references, table_drift, table_text, window)
 from bench import BenchError  # noqa: E402
 
 PS = 1e-12
@@ -309,8 +309,9 @@ def test_plan_with_a_sample_window_off_the_table_steps():
 
 
 def test_line_table_round_trip(tmp_path):
-    text = table_text({"tt": TABLES, "ss_hot": {0: TABLES[0]}})
+    text = table_text({"tt": TABLES, "ss_hot": {0: TABLES[0]}}, {"tt": 0.4977, "ss_hot": 0.4602})
     assert text.startswith("# ") and "Generated" in text
+    assert parse_references(text) == {"tt": 0.4977, "ss_hot": 0.4602}
     found = parse_tables(text)
     assert sorted(found) == ["ss_hot", "tt"] and sorted(found["tt"]) == [0, 1]
     for band, (vctrl, delays) in TABLES.items():
@@ -318,7 +319,8 @@ def test_line_table_round_trip(tmp_path):
         assert found["tt"][band][1] == pytest.approx(delays, rel=1e-12)
     path = tmp_path / "line.toml"
     path.write_text(text)
-    assert sorted(corner_tables("tt", path)) == [0, 1]
+    tables, reference = corner_tables("tt", path)
+    assert sorted(tables) == [0, 1] and reference == 0.4977
     with pytest.raises(BenchError):
         corner_tables("ff_cold", path)
     with pytest.raises(BenchError):
@@ -330,6 +332,8 @@ def test_line_table_rejects_a_bad_entry():
         parse_tables("[tt.band00]\nvctrl_v = [0.7, 0.5]\ndelay_ns = [1.0]\n")
     with pytest.raises(ValueError):
         parse_tables("[tt.band4]\nvctrl_v = [0.7, 0.5]\ndelay_ns = [1.0, 2.0]\n")
+    with pytest.raises(ValueError):
+        parse_references("[tt.band00]\nvctrl_v = [0.7, 0.5]\ndelay_ns = [1.0, 2.0]\n")
 
 
 def test_table_drift_is_the_largest_signed_change():
@@ -344,10 +348,11 @@ def test_collect_writes_every_corner_and_fails_on_a_missing_run(tmp_path):
     for corner in ("tt", "ss_hot"):
         folder = tmp_path / "spec" / "pdcp" / corner
         folder.mkdir(parents=True)
-        (folder / "line_table.toml").write_text(table_text({corner: TABLES}))
+        (folder / "line_table.toml").write_text(table_text({corner: TABLES}, {corner: 0.5}))
     path = tmp_path / "pdcp_line.toml"
     collect(tmp_path, ("tt", "ss_hot"), path)
     assert sorted(parse_tables(path.read_text())) == ["ss_hot", "tt"]
+    assert parse_references(path.read_text()) == {"tt": 0.5, "ss_hot": 0.5}
     with pytest.raises(BenchError):
         collect(tmp_path, ("tt", "ff_cold"), path)
 
@@ -363,6 +368,39 @@ def test_plan_names_every_point_and_merges_the_same_bias():
     runs = distinct(points)
     assert sorted(len(names) for names in runs.values()) == [1, 1, 1, 2, 2]
     assert {name for names in runs.values() for name in names} == set(points)
+
+
+def test_plan_adds_the_slower_band_near_the_low_reference():
+    # 300 MHz in band 01 lies at 0.522 V, 22 mV above the low trip: no slow point
+    assert not any(name.endswith("_slow") for name in plan(TABLES, TRIPS, KEEP))
+    # 410 MHz in band 00 lies at 0.495 V; with the low trip at 0.490 V the search keeps it there,
+    # 5 mV up, and band 01 holds it at 0.692 V
+    tables = {0: line(650, 520, 400), 1: line(415, 350, 265)}
+    trips, keep = (0.490, 0.70), (0.475, 0.715)
+    points = plan(tables, trips, keep)
+    assert points["lock600"][0] == 0 and "lock600_slow" not in points
+    assert "lock300_slow" not in points
+
+
+def test_plan_slow_point_is_fixed_by_the_nominal_reference():
+    tables = {0: line(650, 400, 280), 1: line(430, 350, 265)}
+    # 300 MHz in band 00 lies at 0.504 V, 4 mV above the low reference
+    points = plan(tables, TRIPS, KEEP)
+    assert points["lock300"][:2] == pytest.approx((0, 0.485 + 0.115 * 20 / 120))
+    band, voltage, frequency = points["lock300_slow"]
+    assert band == 1 and frequency == 300e6
+    assert voltage == pytest.approx(0.485 + 0.115 * 35 / 85, abs=1e-6)
+    # a sample whose own reference lies above the point keeps band 01 and still runs both points
+    sample = plan(tables, (0.506, 0.70), (0.491, 0.715), reference=TRIPS[0])
+    assert sample["lock300"] == pytest.approx(sample["lock300_slow"])
+    assert set(sample) == set(points)
+    # a nominal reference 19 mV below the point adds none, whatever the sample's reference
+    assert "lock300_slow" not in plan(tables, (0.506, 0.70), (0.491, 0.715), reference=0.485)
+
+
+def test_plan_fails_without_the_slower_band():
+    with pytest.raises(ValueError):
+        plan({0: line(650, 400, 280)}, TRIPS, KEEP)
 
 
 def test_plan_fails_when_a_frequency_has_no_band():
