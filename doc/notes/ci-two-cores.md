@@ -74,6 +74,10 @@ the 8.3 ps step limit (pdcp bench note, section CPU time). Every row of the benc
 every corner: static_phase_error read -19.2 / +26.5, -30.4 / +22.8 and -13.4 / +25.6 ps (mean less and plus
 3 sigma at tt, ss_hot and ff_cold).
 
+A slow point at each corner (pdcp bench note, section Line table) then brought a sample to 41.6,
+30.4 and 41.7 CPU-s at tt, ss_hot and ff_cold (cutpdcp2_tt, cutpdcp2_ss_hot, cutpdcp2_ff_cold),
+and the three corners with their nominal runs to 2485 CPU-s.
+
 ## Figures before and after at tt
 
 Model bench: every figure and fitted parameter is the same, except the precharge levels and time

@@ -22,12 +22,17 @@ The bench first finds the points at the corner:
    (1 / delay) interpolated linearly in VCTRL, as in the spacing bench.
 4. In the band kept at each frequency, the keep window's edges are points as well. An edge at
    which the line would run outside 300 to 600 MHz is moved in along the band to 300 or 600 MHz.
+5. Where the lock point that the nominal low reference gives lies less than 15 mV above that
+   reference, the same frequency in the next slower band is a point as well (lock300_slow, for
+   example). A comparator that trips up to its offset budget above its reference has the search
+   step past the band that the nominal decision keeps.
 
 | point | band | VCTRL |
 |---|---|---|
 | lock300, lock450, lock600 | kept at that frequency | one period |
 | low450, low600 | kept at 450 or 600 MHz | keep window's low edge, or 300 MHz in that band |
 | high300, high450 | kept at 300 or 450 MHz | keep window's high edge, or 600 MHz in that band |
+| lock300_slow, lock450_slow, lock600_slow | one slower than the nominal decision at that frequency | one period |
 
 low300 and high600 are not listed, because they always fall on lock300 and lock600: the band
 kept at 300 MHz holds it above the low reference, so its low edge is slower still, and in the
@@ -43,11 +48,13 @@ vwin references still set the keep window and the band decisions.
 
 The nominal run at each corner still measures the line, in band 00 at the keep window's edges and
 middle, one clock edge a step as in the spacing bench, and the next slower band while some
-frequency has no band yet. It then measures one band more wherever a lock point lies within 8 mV of
-the low reference, because a sample whose low reference lies above that point keeps the frequency
-one band slower (the references' mismatch is 1.2 mV sigma at tt and 1.1 mV at ss_hot). At ss_hot
-the 300 MHz lock point lies 2.2 mV above the nominal low reference in band 00, so band 01 is in the
-table there. At ff_cold all four bands are measured anyway.
+frequency has no band yet. It then measures one band more wherever a lock point lies within 15 mV of
+the low reference, for the slow point there. That adds band 10 at tt, where 300 MHz lies 9.6 mV
+above the reference in band 01. At ss_hot band 01 was already measured for the same reason, and at
+ff_cold all four bands are measured anyway. The table also holds the nominal low reference of each
+corner, so that a sample runs the same points as every other sample whatever its own reference
+(item 5 above), and the nominal run fails when its own reference lies more than 1 mV from the
+table's.
 
 The nominal run writes its line delay into its run folder, and `make pdcp-line-table` collects
 the three corners' into tb/pdcp_line.toml, which says that it is generated. The same run prints
@@ -59,12 +66,41 @@ that the table does not hold fails with "no measured band holds".
 
 What the table leaves out is the line's own share in a sample's band decision. At ss_hot the
 300 MHz lock point lies in band 00 at 0.4624 V, 0.35 to 4.2 mV above the samples' low references
-(run /work/runs/cutpdcp_after_ss_hot), so every sample now keeps band 00 there. When each sample
+(run /work/runs/cutpdcp_after_ss_hot), so every sample there keeps band 00. When each sample
 measured its own line, 3 of 20 ss_hot samples kept 300 MHz in band 01 (samples 4, 6 and 11 of
 /work/runs/pdcp_mc_ss_hot, with the earlier vwin), and there lock300 read 2.6 to 7.5 ps higher
-than the band 00 point of the same sample (low450). The comparator offset that the keep window
-allows for (15 mV) is not part of the band decision either, and it would move that decision far
-more than the line's mismatch does.
+than the band 00 point of the same sample (low450). The slow points of item 5 cover that decision
+in every sample, and for the whole offset budget of the comparator rather than the few samples
+whose references happen to land above the point.
+
+With the nominal references the rule adds one point at each corner (runs
+/work/runs/cutpdcp2_table, schematic):
+
+| corner | lock point near the reference | above the reference | slow point |
+|---|---|---|---|
+| tt | lock300, band 01, 0.507 V | 9.6 mV | lock300_slow, band 10, 0.565 V |
+| ss_hot | lock300, band 00, 0.462 V | 2.2 mV | lock300_slow, band 01, 0.560 V |
+| ff_cold | lock450, band 01, 0.520 V | 4.2 mV | lock450_slow, band 10, 0.575 V |
+
+The rows static_phase_error_lock300_slow (tt and ss_hot) and static_phase_error_lock450_slow
+(ff_cold) judge them with the 40 ps limit of the other points. Every other lock point lies 31 mV
+or more above its reference. With 20 samples (runs /work/runs/cutpdcp2_C, schematic) the slow
+points read about 1.5 to 3.5 ps above the lock point beside them, in line with the 2.6 to 7.5 ps
+of the three band 01 samples before:
+
+| corner | lock point, mean - / + 3 sigma | slow point, mean - / + 3 sigma | slow point, nominal |
+|---|---|---|---|
+| tt | lock300 -19.2 / +26.5 ps | lock300_slow -18.6 / +29.7 ps | +9.5 ps |
+| ss_hot | lock300 -30.4 / +22.8 ps | lock300_slow -28.7 / +28.0 ps | +3.1 ps |
+| ff_cold | lock450 -7.9 / +25.2 ps | lock450_slow -7.1 / +27.4 ps | +13.2 ps |
+
+Note that `signoff sim --corner C` judges every row of the bench at C, so lock450_slow is reported
+as not measured at tt and ss_hot, and lock300_slow at ff_cold, where those points do not exist.
+
+The opposite case is not covered. A comparator that trips low keeps the faster band where that
+band's one-period VCTRL lies less than 15 mV below the reference. At tt 450 MHz in band 00 lies
+1.7 mV below it, between low600 and lock600 in the same band. At ff_cold 300 MHz in band 10 lies
+5.7 mV below it at about 0.510 V, and no point runs band 10 there.
 
 The row static_phase_error reads `spe_ps`, which is lock300's figure. The rule was fixed before
 any sample was drawn: lock300 has the least pump current of the points in range at every corner
@@ -81,8 +117,10 @@ With nominal devices the points fall as follows (schematic, runs /work/runs/pdcp
 | ss_hot | 00, 0.462 V | 00, 0.537 V | 00, 0.623 V | lock300 | lock300 | lock600 | lock600 |
 | ff_cold | 11, 0.547 V | 01, 0.520 V | 01, 0.567 V | 01, 0.501 V, 389 MHz | low450 | 11, 0.745 V, 593 MHz | lock600 |
 
-So tt and ff_cold run five points and ss_hot three. At 600 MHz the one-period VCTRL agrees with
-the loop bench within 2 mV at every corner. At 300 MHz it lies 4 to 6 mV below the VCTRL that the
+So tt and ff_cold run five points and ss_hot three, and each corner one slow point besides
+(section Line table).
+
+At 600 MHz the one-period VCTRL agrees with the loop bench within 2 mV at every corner. At 300 MHz it lies 4 to 6 mV below the VCTRL that the
 loop bench read at its band decision (note "Transistor loop at 300 MHz"), which was taken 16 CK4
 cycles after release. A parabola through the three steps put the points another 1 to 5 mV lower
 and was dropped.
@@ -168,6 +206,17 @@ runs, against 3699 for the samples alone before. The point decks are the same as
 took 13% more CPU time at tt (37.1 against 32.9 s) and 1% more at ff_cold (34.8 against 34.5 s),
 and at ss_hot 24.4 s against 21.3 s for the samples with three points, which we put down to a
 busier machine. The nominal runs are new in CI, because the row pdcp_line_table reads them.
+
+The slow points (section Line table) add one point at each corner and, at tt, band 10 to the
+nominal run's line. With them (runs /work/runs/cutpdcp2_C, schematic, same conditions):
+
+| corner | sample, mean | points of a sample | nominal run (line) | 20 samples and nominal |
+|---|---|---|---|---|
+| tt | 41.6 s | 38.6 s (6) | 79.7 s (31.2 s, 00 to 10) | 911 s |
+| ss_hot | 30.4 s | 28.1 s (4) | 45.4 s (17.4 s, 00 and 01) | 653 s |
+| ff_cold | 41.7 s | 38.0 s (6) | 88.3 s (48.9 s, all four) | 921 s |
+
+The three corners now come to 2485 CPU-s.
 
 The points are now the bulk of the bench. A point costs 5 to 8 CPU-s, of which about 1.6 s is the
 operating point with the detector's initial state, and the rest is about 4.4 ms a time step at the
