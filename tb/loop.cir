@@ -90,6 +90,9 @@ abridge_out [ d_acq d_fail d_lock d_pre d_en d_band1 d_band0 ] [ acq fail lock p
 .option method=trap
 .control
 set num_threads=1
+* XSPICE devices make ngspice drop trtol from 7 to 1, and the edges then ask for about 180
+* steps a cycle whatever the maximum step. Keep 7 and let T/100 bound the step instead.
+set xtrtol=7
 stop when v(done) > @vmid@
 save v(ckin) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(x1.fb)
 + v(x1.t0) v(x1.t1) v(x1.t2) v(x1.t3) v(x1.t4) v(x1.t5) v(x1.t6) v(x1.t7) v(x1.t8)

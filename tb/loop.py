@@ -22,6 +22,9 @@ SUPPLY_RAMP = 1e-9
 RESET_CYCLES = 4
 STEP_RESPONSE = 32
 STEP_PS = 25.0
+
+# largest time step T/100, with trtol kept at 7 by the deck
+MIN_STEPS = 100
 MODEL_SETTLE = 200
 
 # The deck's flop chains: the step comes 17 CK4 cycles after LOCK and the run ends 10 after it.
@@ -56,7 +59,7 @@ def arguments():
                         help="let the logic search from band 00 at every corner, FORCED_CORNERS included")
     parser.add_argument("--frequency", type=float, default=600e6, help="reference frequency in Hz")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="reference phase step after the held cycles")
-    parser.add_argument("--steps", type=int, default=200, help="time steps per reference cycle, 200 or more")
+    parser.add_argument("--steps", type=int, default=MIN_STEPS, help=f"time steps per reference cycle, {MIN_STEPS} or more")
     parser.add_argument("--params", help="model parameter file to use in place of the block benches")
     parser.add_argument("--line", default="spice/dline.spice", help="SPICE level that holds dline")
     parser.add_argument("--dir", help="run folder, in place of SIGNOFF_DIR or build/loop-behavioural")
@@ -281,8 +284,8 @@ def model_lock(params, folder, frequency_mhz, band, vctrl, cycles=MODEL_SETTLE):
 
 def main():
     options = arguments()
-    if options.steps < 200:
-        raise ValueError("jitter figures need 200 or more time steps a cycle")
+    if options.steps < MIN_STEPS:
+        raise ValueError(f"jitter figures need {MIN_STEPS} or more time steps a cycle")
     env = setting(options)
     folder = env["dir"]
     vdd = env["vdd"]

@@ -423,3 +423,20 @@ def test_fitted_band_among_the_measured_bands():
     # 200 MHz lies in the windows of bands 10 and 11 only
     assert loop.fitted_band(values, 200e6, (0, 1)) is None
     assert loop.fitted_band(values, 200e6, (0, 1, 2, 3)) == 2
+
+
+def test_deck_steps_at_a_hundredth_of_the_period_with_trtol_kept(tmp_path):
+    import argparse
+    import loop
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    env = {"header": tmp_path / "header.spice", "netlist": netlist, "dir": tmp_path, "vdd": 1.2, "temp": 27.0}
+    options = argparse.Namespace(line="spice/dline.spice", frequency=600e6, steps=loop.MIN_STEPS, step_ps=25.0)
+    times = loop.schedule(600e6, {"PRE_CYCLES": 8, "BAND_CYCLES": 16, "LOCK_CYCLES": 8}, 0)
+    text = loop.deck(env, options, times, tmp_path / "stimulus.spice", tmp_path / "logic.so")
+    tran = next(line.split() for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran[1]) == pytest.approx(times["period"] / 100, rel=1e-6)
+    assert float(tran[4]) == float(tran[1])
+    lines = text.splitlines()
+    assert lines.index("set xtrtol=7") < lines.index(" ".join(tran))
+    assert loop.MIN_STEPS == 100
