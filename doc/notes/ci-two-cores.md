@@ -24,7 +24,7 @@ two cores with at most two ngspice processes on them (schematic, run folders und
 
 | bench | CI, 8 cores, 3 corners | tt before | tt after | what sets the cost |
 |---|---|---|---|---|
-| loop | 4967 | 1307 (cicost_loop_tt_before) | 1257 (cicost_loop_tt_after2) | about 200 reference cycles of the whole IP at 200 steps a cycle or more, and the block benches of the model |
+| loop | 4967 | 1133 (lead_loop_tt) | 903 (cutloop_tt_after) | about 200 reference cycles of the whole IP at about 125 steps a cycle, and the block benches of the model |
 | taps | 1540 | | | 20 mismatch samples a corner of the line and buffers |
 | pdcp | 1286 | | | 20 mismatch samples a corner of detector, pump and filter |
 | model | 954 | 264 (cicost_model_tt_before) | 248 (cicost_model_tt_after) | the line deck (125 CPU-s at tt) and the detector deck (59) |
@@ -126,6 +126,27 @@ The model bench's line deck is half of it, and each of its 36 steps is read by a
 The start bench's EN steps over one period in 10 ps are its row's definition, and a restart
 needs its two periods with EN high (the first DN comes up to 1.8 periods after EN) and its
 three quarters of a period low.
+
+## Loop bench with trtol kept at 7
+
+ngspice drops trtol from 7 to 1 in a circuit with XSPICE devices, and the loop deck has the
+logic, its bridges and the flop chains, so the edges asked for about 180 steps a cycle at any
+maximum step. The deck now sets `xtrtol=7` and bounds the step at T/100, and the transistor
+run takes about 125 points a cycle in place of 243 at tt (Closed-loop bench, CPU time). Its
+cycles, stimulus and block benches are the same.
+
+| corner | before | after |
+|---|---|---|
+| tt | 1133 (lead_loop_tt) | 903 (cutloop_tt_after) |
+| ss_hot | 1091 (cicost_loop_ss_hot_after) | 862 (cutloop_ss_hot_after) |
+| ff_cold | 1653 (cicost_loop_ff_cold_after) | 975 (cutloop_ff_cold_after) |
+| sum | 3877 | 2740 |
+
+The ss_hot and ff_cold runs before were made before the acquire window. Every row stays met,
+and the Closed-loop bench note lists every figure before and after. The block benches of the
+runs after took about a quarter more CPU than the same decks before, because the machine was
+more loaded, so the transistor run alone fell by about a quarter at tt and ss_hot and by
+nearly a half at ff_cold.
 
 ## Estimate for CI on two cores
 

@@ -46,9 +46,8 @@ fitted model picks. It allows one band more when the reference lies within 10% o
 slow end, where the transistor line can still show VLO at the decision, and all four bands when
 the fit picks none.
 
-The whole run uses trap with a step of at most T/200. A coarser step before the held cycles
-gave no saving (see the CPU section), because the time step is set by the edges, not by the
-maximum.
+The whole run uses trap with a step of at most T/100 and ngspice's usual trtol of 7, which
+the deck keeps with `set xtrtol=7` (see the CPU section).
 
 ## Phase error and pairing
 
@@ -114,13 +113,77 @@ loop-model-step.md). cpu_s was taken with 8 to 11 other processes on the 8 cores
 | agree_err_pct, model_nonlinearity_pct | 4.5, 0.1 | 15.4, 15.4 | 2.0, 0.35 |
 | cpu_s | 2080 (loop only) | 2215 (blocks and loop) | 3620 (loop only) |
 
+## Results with trtol kept at 7
+
+These are `signoff sim signoff/hundel.toml loop --corner CORNER -j 2` runs of the present
+bench on the schematic, pinned to two cores. tt and ss_hot are searched from band 00 and
+ff_cold is forced to band 01. The before columns ran at T/200 with trtol at 1, the tt one with
+the acquire window (lead_loop_tt), the ss_hot and ff_cold ones before it was added
+(cicost_loop_ss_hot_after, cicost_loop_ff_cold_after). The after columns are the first loop
+runs on the acquire window at ss_hot and ff_cold (cutloop_tt_after, cutloop_ss_hot_after,
+cutloop_ff_cold_after).
+
+| figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| locked, logic_band | 1, 00 | 1, 00 | 1, 00 | 1, 00 | 1, 01 | 1, 01 |
+| logic_lock_cycles, settle_cycles | 52, 57 | 52, 57 | 44, 49 | 48, 53 | 52, 57 | 52, 57 |
+| cycles_to_lock | 19 | 19 | 11 | 11 | 23 | 22 |
+| spe_ps | 1.149 | 1.428 | -2.269 | -2.182 | 4.307 | 4.031 |
+| dj_pp_ps | 0.184 | 0.150 | 0.271 | 0.415 | 0.086 | 1.127 |
+| power_mw | 5.629 | 5.633 | 5.013 | 5.016 | 7.680 | 7.688 |
+| tap_sys_err_ps | 4.49 | 4.69 | 8.22 | 8.06 | 1.06 | 1.47 |
+| vctrl_v | 0.5405 | 0.5405 | 0.6139 | 0.6139 | 0.5644 | 0.5645 |
+| start_delay_ps | 964.0 | 965.1 | 1495.4 | 1496.5 | 899.0 | 899.8 |
+| agree_err_pct | 4.19 | 4.94 | 11.50 | 10.53 | 1.55 | 5.77 |
+| model_nonlinearity_pct | 0.340 | 0.340 | 8.381 | 8.380 | 0.035 | 0.050 |
+| cpu_s | 1133 | 903 | 1091 | 862 | 1653 | 975 |
+
+At tt, where both runs share the acquire window and the fit, every count of cycles is the
+same, and the edge figures move by 0.3 ps at most (spe_ps by 0.28 ps, tap_sys_err_ps by 0.20
+ps, start_delay_ps by 1.1 ps). agree_err_pct moved from 4.19 to 4.94 %, that is by 0.19 ps of
+the 25 ps step. At ss_hot and ff_cold the before runs predate the acquire window, so these
+pairs mix the two changes. At ss_hot LOCK came four cycles later, and dj_pp_ps rose from 0.27
+to 0.42 ps. At ff_cold dj_pp_ps rose from 0.09 to 1.13 ps and agree_err_pct from 1.55 to 5.77 %,
+against the rows' 8 ps and 20 %. The ff_cold phase error after LOCK is flat except for a burst
+of about +-0.7 ps every 32 cycles, with VCTRL moving by up to 90 uV in the same cycles, while
+PRE, EN, B1, B0, LOCK, VLO, VHI, LONG and SHORT stay put. The tt run before, at T/200 with trtol
+at 1, shows the same 32-cycle burst on VCTRL (about 60 uV), and the ff_cold run before the
+acquire window shows none, so the burst comes with the acquire window rather than with the
+step control. hundel_ctrl holds ACQ high for the last two of every eight CK4 cycles while
+locked, which matches the burst's period and its two kicks 8 cycles apart. ACQ is not saved in
+the run, so that match is read from the RTL.
+
+The block benches took 178 and 175 CPU-s in the tt and ss_hot runs after against 141 and 138
+before, with the same decks, which we put down to a more loaded machine. The transistor run at
+tt went from about 990 to about 725 CPU-s.
+
 ## CPU time
 
-Most of the transistor run's time goes into steps that the edges force, so the maximum step
-hardly matters. Two tt runs of the first version of this deck (parameters from
-tests/cases/model_params_tt.txt, schematic, T/50 and T/200 as the maximum step, run side by
-side with about eight other ngspice processes on the machine) kept the same pace: 17.7 and
-17.9 CPU-minutes after the same wall time, when both were stopped. Forcing T/200 only inside a
+ngspice lowers trtol from 7 to 1 in any circuit that holds XSPICE devices, and this deck holds
+the logic, its bridges and the flop chains. With trtol at 1 the truncation error check alone
+asks for about 180 steps a cycle, which is why the maximum step hardly mattered before: two tt
+runs of the first version of this deck (parameters from tests/cases/model_params_tt.txt,
+schematic, T/50 and T/200 as the maximum step, run side by side with about eight other ngspice
+processes on the machine) kept the same pace, 17.7 and 17.9 CPU-minutes after the same wall
+time, when both were stopped. At T/200 the whole tt run took 243 accepted points a cycle (run
+lead_loop_tt).
+
+The deck now sets `xtrtol=7`, so trtol stays at 7. The steps on the edges then grow, and the
+maximum step of T/100 sets most of them, at about 125 points a cycle (run cutloop_tt_after).
+The first 45 ns of the tt deck (reset and precharge, scratch runs side by side on two cores)
+show where the time goes:
+
+| trtol | maximum step | accepted points | rejected points | Newton iterations | CPU-s |
+|---|---|---|---|---|---|
+| 1 | T/200 | 6419 | 433 | 23912 | 120.6 |
+| 7 | T/200 | 6094 | 0 | 21445 | 111.8 |
+| 7 | T/100 | 3440 | 66 | 13314 | 78.1 |
+
+Nine tenths of the analysis time is the matrix load, that is the PSP devices, so the CPU
+follows the Newton iterations. reltol 2e-3 on top of trtol 7 at T/200 gave no saving (125
+CPU-s). The figures that this change moves are listed in the results at the end of this note.
+
+Forcing T/200 only inside a
 window with PWL breakpoints costs more than it saves, because ngspice cuts the step to a tenth
 of the gap after every breakpoint (a two-pole RC test gave 703 points a cycle for breakpoints
 T/200 apart). The first 50 ns of the tt deck took 364 CPU-s with KLU, 330 CPU-s without it
