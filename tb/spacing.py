@@ -39,9 +39,23 @@ def sweep(window, points=VCTRL_POINTS):
     return [round(float(voltage), 4) for voltage in np.linspace(high, low, points)]
 
 
-def delay_tables(env, window, bands=BANDS, points=VCTRL_POINTS):
+def table_schedule(window, vdd, bands=BANDS, points=VCTRL_POINTS, tail=None):
+    """Steps and stop of a delay table run.
+
+    With a tail the run stops that long after the last step's clock edge, once its rising edge
+    has left FB, rather than at the end of that step's clock period.
+    """
+    steps, stop = tuning.schedule(window, vdd, bands, lambda window, vdd: sweep(window, points))
+    if tail is not None:
+        if not tail > 0:
+            raise ValueError("tail must be positive")
+        stop = min(stop, steps[-1]["start"] + tail)
+    return steps, stop
+
+
+def delay_tables(env, window, bands=BANDS, points=VCTRL_POINTS, tail=None):
     """Line delay at each sweep step of every band, from one edge a step; and the CPU seconds."""
-    steps, stop = tuning.schedule(window, env["vdd"], bands, lambda window, vdd: sweep(window, points))
+    steps, stop = table_schedule(window, env["vdd"], bands, points, tail)
     name = "delays_" + "".join(str(band) for band in bands)
     _, seconds = run_ngspice(tuning.transient_deck(env, steps, stop, "Hundel line delay table", f"{name}.txt"),
                              env["dir"], name)

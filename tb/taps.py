@@ -16,6 +16,11 @@ BANDS = (0, 1)
 # Two steps a band find one period: frequency is close to linear in VCTRL over the window.
 POINTS = 2
 
+# The delay table's run stops this long after its last clock edge. Its last step is the window's
+# bottom, whose rising edge reaches FB 4.35 ns after the clock edge in band 00 at ss_hot and about
+# 6.7 ns after it in band 01 there. The falling edge that follows is not read.
+TABLE_TAIL = {0: 5e-9, 1: 8e-9}
+
 # The loop locks the line to one period plus its static phase error, so the spacings are judged
 # against T/8 with the line at T and at T plus and minus the error's limit.
 PHASE_ERROR = 40e-12
@@ -54,7 +59,7 @@ def one_period_table(env, window, bands=BANDS, points=POINTS):
     """Band, VCTRL of one period and that band's delay table; and CPU seconds."""
     tables, cpu = {}, 0.0
     for band in bands:
-        found, seconds = delay_tables(env, window, (band,), points)
+        found, seconds = delay_tables(env, window, (band,), points, TABLE_TAIL.get(band))
         tables.update(found)
         cpu += seconds
         try:
@@ -184,8 +189,8 @@ def main():
     # A trip run per sample would cost more than the line itself, so the window is set by the
     # comparator references, moved inward by the worst offset as in the other line benches.
     window, _, cpu = control_window(env, env["dir"] / "vwin", trips=False)
-    band, vctrl, delay_table, seconds = one_period_table(env, window)
-    cpu += seconds
+    band, vctrl, delay_table, table_cpu = one_period_table(env, window)
+    cpu += table_cpu
     slow = control_for_delay(*delay_table, 1 / FREQUENCY + SPAN)
     fast = control_for_delay(*delay_table, 1 / FREQUENCY - SPAN)
 
@@ -199,8 +204,8 @@ def main():
     control = [(0.0, slow), (change, slow), (change + 0.1e-9, fast)]
     deck = stepped_deck(env, "Hundel taps bench", band, control, second + 2, stop, env["dir"] / "taps.txt",
                        TAP_WAVES + CELL_WAVES)
-    _, seconds = run_ngspice(deck, env["dir"], "taps")
-    cpu += seconds
+    _, line_cpu = run_ngspice(deck, env["dir"], "taps")
+    cpu += line_cpu
 
     table = read_table(env["dir"] / "taps.txt")
     measured = [measure_step(table, POWER_UP + cycle * period, env["vdd"]) for cycle in (first, second)]
@@ -224,6 +229,8 @@ def main():
     emit("cell_delay_ps", cell * 1e12)
     emit("pbuf_delay_ps", buffer * 1e12)
     emit("tap_rise_ps", ramp * 1e12)
+    emit("table_cpu_s", table_cpu)
+    emit("line_cpu_s", line_cpu)
     emit("cpu_s", cpu)
 
 

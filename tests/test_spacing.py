@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from spacing import schedule, sources, step_errors, sweep, targets  # noqa: E402
+import tuning  # noqa: E402
+from spacing import schedule, sources, step_errors, sweep, table_schedule, targets  # noqa: E402
 
 WINDOW = (0.5, 0.7)
 VCTRL = [0.7, 0.6, 0.5]
@@ -70,3 +71,25 @@ def test_step_errors_missing_edge_fails():
     edges = chain_edges(steps[0]["start"] + steps[0]["period"] * np.arange(2), np.full(8, 0.2e-9))
     with pytest.raises(BenchError):
         step_errors(steps, edges)
+
+
+def test_table_schedule_without_tail_is_the_tuning_schedule():
+    steps, stop = table_schedule(WINDOW, 1.2, (0,), 2)
+    expected, expected_stop = tuning.schedule(WINDOW, 1.2, (0,), lambda window, vdd: sweep(window, 2))
+    assert steps == expected
+    assert stop == expected_stop
+
+
+def test_table_schedule_tail_ends_after_the_last_clock_edge():
+    steps, full = table_schedule(WINDOW, 1.2, (0,), 2)
+    cut_steps, stop = table_schedule(WINDOW, 1.2, (0,), 2, tail=5e-9)
+    assert cut_steps == steps
+    assert stop == pytest.approx(steps[-1]["start"] + 5e-9)
+    assert stop < full
+    # a tail past the step's own period leaves the stop as it was
+    assert table_schedule(WINDOW, 1.2, (0,), 2, tail=1e-6)[1] == full
+
+
+def test_table_schedule_bad_tail_fails():
+    with pytest.raises(ValueError):
+        table_schedule(WINDOW, 1.2, (0,), 2, tail=0.0)

@@ -7,8 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from taps import (CELL, PHASE_ERROR, cell_delays, control_for_delay, one_period_point, rise_time,  # noqa: E402
-                  rows_at_delay, tap_errors)
+import tuning  # noqa: E402
+from taps import (BANDS, CELL, PHASE_ERROR, TABLE_TAIL, cell_delays, control_for_delay, one_period_point,  # noqa: E402
+                  rise_time, rows_at_delay, tap_errors)
 
 PERIOD = 1 / 600e6
 WINDOW = (0.5, 0.7)
@@ -157,3 +158,9 @@ def test_control_for_delay_rising_delay_fails():
         control_for_delay([0.5, 0.7], [1e-9, 2e-9], 1.5e-9)
     with pytest.raises(ValueError):
         control_for_delay([0.5], [1e-9], 1e-9)
+
+
+def test_table_tail_cuts_every_band_after_its_slowest_edge():
+    # band 00's slowest edge reaches FB 4.35 ns after its clock edge at ss_hot
+    for band in BANDS:
+        assert 4.35e-9 < TABLE_TAIL[band] < tuning.BASE_PERIOD * (band + 1)

@@ -48,7 +48,8 @@ inside the window, with frequency interpolated linearly in VCTRL. A second run h
 these points, clocks five cycles at its frequency and measures the next one. The error is the
 largest spacing from one eighth of the line's own delay in that cycle. The supply and taps
 benches find their 600 MHz point the same way from two steps a band, band 00 first and band 01
-only where band 00 does not reach one period.
+only where band 00 does not reach one period. Their table run ends once the last step's rising
+edge has left FB (Tap error and cell sigma in CI, section Run time).
 
 ## History in the line
 

@@ -60,3 +60,29 @@ told apart in this bench.
 At ff_cold the one-period point from two steps a band lands 3.7% short of one period (line
 delay 1606 ps), where the scaling to one period takes up the rest. With three steps a band it
 would land closer at a cost of two more edges a sample.
+
+## Run time
+
+A sample costs about 1,700 time points at tt and ss_hot, 600 of them in band 00's delay table
+and 1,100 in the measuring run, which clocks 10.75 cycles after the supply ramp. At ff_cold band
+00 does not reach one period inside the window, so the table runs band 01 as well, with its 12 ns
+clock period, and the measuring run takes 1,260 points at a higher cost a point. That is why a
+sample there costs about 30 CPU-s against 19 at tt.
+
+The table run stops 5 ns after the clock edge of its last step in band 00 and 8 ns after it in
+band 01, once that step's rising edge has left FB, instead of at the end of the step's clock
+period. Up to that time the run is unchanged, so every figure of every sample is the same to the
+last printed digit (runs cutline_taps_C_before and cutline_taps_C_after). It saves 40 points a
+sample at tt and about 100 at ff_cold.
+
+Two larger cuts were tried on samples 1 to 4 at tt and dropped:
+
+- The table's steps at a 5 ns clock period in every band. The measuring run's VCTRL steps then
+  moved by up to 1.1 mV, and tap_error by -0.54 to +0.49 ps a sample (runs cutline_try_t5_tt_N).
+  The figures are interpolated between the two measured edges, so this is the integration's own
+  error, and any cut that changes the run moves the figures by as much.
+- Three warm-up cycles in place of five, with the same table. tap_error rose from 16.55, 16.52,
+  11.31 and 18.69 ps to 19.72, 19.73, 14.46 and 18.71 ps (runs cutline_try_t5w3_tt_N), and with
+  three cycles in place of four between the two measured edges to 18.98, 22.00, 15.93 and 19.20 ps
+  (runs cutline_try_t5w3s3_tt_N). The line is still settling at five cycles (CPU time of the line
+  benches, section History in the line), so the measuring run keeps its cycles.
