@@ -33,8 +33,10 @@ LEAD_IN = 14e-9
 OPEN_PERIODS = 1
 
 # After the release the loop takes up its static phase error and what the calibration missed,
-# falling by about 0.87 a cycle at ss_hot, before the closed-loop periods are measured.
-LOOP_SETTLE = 25e-9
+# falling by about 0.87 a cycle at ss_hot, before the closed-loop periods are measured. Starting
+# them anywhere from 15 to 25 ns gives the row the same figure at every corner. From 10 ns it read
+# 20.5 ps at ss_hot.
+LOOP_SETTLE = 15e-9
 
 
 def ripple_supply(vdd, start, stop):
@@ -132,13 +134,19 @@ def calibration_run(env, band, voltages):
     return delays, seconds
 
 
-def ripple_run(env, band, vctrl):
-    """The IP with ripple on VDD: PH0 and FB edges with VCTRL held and then with the loop closed."""
-    vdd, period = env["vdd"], 1 / FREQUENCY
+def ripple_times(period=1 / FREQUENCY):
+    """Start of the open-loop period, release, start of the closed-loop periods and stop of the ripple run."""
     open_first = POWER_UP + LEAD_IN
     release = open_first + OPEN_PERIODS / RIPPLE_FREQUENCY + 2 * period
     first = release + LOOP_SETTLE
     stop = first + RIPPLE_PERIODS / RIPPLE_FREQUENCY + 3 * period
+    return open_first, release, first, stop
+
+
+def ripple_run(env, band, vctrl):
+    """The IP with ripple on VDD: PH0 and FB edges with VCTRL held and then with the loop closed."""
+    vdd, period = env["vdd"], 1 / FREQUENCY
+    open_first, release, first, stop = ripple_times(period)
     cycles = int((stop - POWER_UP) / period) + 1
     deck = ip_deck(env, band, "Hundel supply bench, ripple", ripple_supply(vdd, 0.0, stop),
                    [(0.0, vctrl)], [(0.0, vdd), (release, vdd), (release + EDGE, 0.0)], stop, cycles,

@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from supply import (RIPPLE_FREQUENCY, RIPPLE_PP, drift, edge_errors, kept_edges, peak_to_peak,  # noqa: E402
-                    period_peak_to_peak, ripple_supply)
+from supply import (FREQUENCY, RIPPLE_FREQUENCY, RIPPLE_PERIODS, RIPPLE_PP, drift, edge_errors,  # noqa: E402
+                    kept_edges, peak_to_peak, period_peak_to_peak, reference_edges, ripple_supply, ripple_times)
 
 
 def test_edge_errors_known():
@@ -82,3 +82,13 @@ def test_period_peak_to_peak_leaves_the_drift_out():
     assert period_peak_to_peak(burst[::-1], 12) == pytest.approx(np.ptp(burst[24:]), rel=1e-9)
     with pytest.raises(ValueError):
         period_peak_to_peak(ripple[:8], 12)
+
+
+def test_ripple_times_in_order_with_room_for_every_period():
+    open_first, release, first, stop = ripple_times()
+    assert open_first < release < first < stop
+    assert stop == pytest.approx(119.33e-9, abs=0.01e-9)
+    period = 1 / FREQUENCY
+    reference = reference_edges(0.0, int(stop / period) + 1)
+    kept = kept_edges(reference, first, stop, RIPPLE_PERIODS)
+    assert kept.size >= RIPPLE_PERIODS * round(FREQUENCY / RIPPLE_FREQUENCY)

@@ -26,7 +26,7 @@ A run of the bench has four steps:
    and IB.
 3. The ripple run, VCTRL held at that point. One ripple period from 14 ns after the clock starts
    gives the open-loop figures.
-4. The same run, switch open. After 25 ns the next three ripple periods give the row's figure.
+4. The same run, switch open. After 15 ns the next three ripple periods give the row's figure.
 
 `jitter_pp_ps` is the peak-to-peak of FB's edge against its reference edge over the three periods,
 mean taken out. It includes ckin, the lead-in cell and the buffers, because all of them sit on the
@@ -37,25 +37,25 @@ open-loop one.
 
 ## Figures
 
-`signoff sim signoff/hundel.toml supply --corner C -j 1` (runs taps_final_supply_C in /work/runs,
-schematic, nominal devices):
+`signoff sim signoff/hundel.toml supply --corner C -j 1` (runs cutline_supply_C_after in /work/runs,
+schematic, nominal devices, ACQ tied low):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band | 00 | 00 | 01 |
-| VCTRL held (V) | 0.5405 | 0.6128 | 0.5652 |
-| jitter_pp_ps, loop closed (row) | 5.62 | 18.71 | 5.59 |
-| period_pp_ps | 5.61 | 18.71 | 5.59 |
-| drift_ps | 0.01 | -0.65 | 0.01 |
-| open_jitter_pp_ps, VCTRL held | 3.45 | 16.36 | 2.79 |
-| line_pp_ps, closed / open | 2.75 / 3.73 | 10.18 / 7.76 | 2.79 / 2.23 |
-| line_transfer | 0.74 | 1.31 | 1.25 |
-| lock_error_ps (FB - PH0 - T in the closed periods) | +1.08 | -2.00 | +4.23 |
-| cpu_s | 351 | 334 | 377 |
+| VCTRL held (V) | 0.5404 | 0.6128 | 0.5651 |
+| jitter_pp_ps, loop closed (row) | 5.61 | 18.69 | 5.58 |
+| period_pp_ps | 5.61 | 18.54 | 5.58 |
+| drift_ps | -0.08 | -1.24 | +0.02 |
+| open_jitter_pp_ps, VCTRL held | 3.44 | 16.36 | 2.74 |
+| line_pp_ps, closed / open | 2.59 / 3.73 | 10.10 / 7.77 | 2.80 / 2.24 |
+| line_transfer | 0.69 | 1.30 | 1.25 |
+| lock_error_ps (FB - PH0 - T in the closed periods) | +1.05 | -1.66 | +4.21 |
+| cpu_s | 360 | 358 | 362 |
 
 The row is met at every corner, by 1.3 ps at ss_hot. The closed loop raises FB's figure by about
 14% at ss_hot, 63% at tt and twice at ff_cold, where the open-loop figure is small. At tt the
-line's own share falls in the closed loop (line_transfer 0.74) while FB's figure rises. At ss_hot the buffers
+line's own share falls in the closed loop (line_transfer 0.69) while FB's figure rises. At ss_hot the buffers
 and ckin carry about as much as the line, as before (PH0 against the reference moves by about
 10 ps peak-to-peak in run taps_supply5_ss_hot).
 
@@ -88,12 +88,22 @@ it. At ss_hot VCTRL fell by about 27 mV and the line came out about 70 ps slow. 
 source, and the calibration run puts the held point within a few picoseconds of the lock point.
 What is left at the release is the static phase error and the ripple's own shift of the lock
 point (the line is about 3 ps slow while held at ss_hot, run taps_supply5_ss_hot), which the loop takes up slowly through
-the filter's integrating capacitor. The -0.65 ps of drift at ss_hot is that tail. It enters the
+the filter's integrating capacitor. The -1.24 ps of drift at ss_hot is that tail. It enters the
 row's figure, so the figure errs high by up to that much.
+
+The measured periods start 15 ns after the release. They started at 25 ns before, where the
+drift at ss_hot was -0.62 ps. Read from the waveforms of those runs, any start from 15 to 25 ns
+gives the row the same figure at every corner, because its worst edges lie in the first period
+at ss_hot and in the last one at tt and ff_cold (runs cutline_supply_C_before). From 10 ns it reads
+20.47 ps at ss_hot, and over two periods in place of three 5.03 ps in place of 5.61 ps at tt. The
+run up to the end of the third period is otherwise the same, so the open-loop figures do not
+move, and the run with the 15 ns start gives exactly what those waveforms predict.
 
 ## CPU time
 
-At ss_hot the bench takes 334 CPU-s and at tt 351 CPU-s, most of it in the ripple run, which is
-129 ns at 200 steps a period. At ff_cold band 00 does not reach one period inside the window, so the table measures
-band 01 as well, and the bench takes 377 CPU-s. Each CPU time here is from a run alone on its core,
-two runs on the machine at a time.
+Most of the bench's time is the ripple run, 119 ns of the whole IP at 200 steps a period (15,760
+time points, about 320 CPU-s). The calibration run takes about 1,000 points and the delay table
+about 560 in band 00. At ff_cold band 00 does not reach one period inside the window, so the table
+measures band 01 as well. The CPU times in the table above are from runs beside the runs with
+the 25 ns start, one on each of two cores (378.97 / 393.81 / 388.02 CPU-s before at tt / ss_hot /
+ff_cold).
