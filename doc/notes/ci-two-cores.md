@@ -25,15 +25,15 @@ two cores with at most two ngspice processes on them (schematic, run folders und
 | bench | CI, 8 cores, 3 corners | tt before | tt after | what sets the cost |
 |---|---|---|---|---|
 | loop | 4967 | 1307 (cicost_loop_tt_before) | 1257 (cicost_loop_tt_after2) | about 200 reference cycles of the whole IP at 200 steps a cycle or more, and the block benches of the model |
-| taps | 1540 | | | 20 mismatch samples a corner of the line and buffers |
+| taps | 1540 | 386 (cutline_taps_tt_before) | about 377 (cutline_taps_tt_after, see Line benches) | 20 mismatch samples a corner, each a delay table of band 00 and a measuring run of 10.75 cycles of the line and buffers |
 | pdcp | 1286 | | | 20 mismatch samples a corner of detector, pump and filter |
 | model | 954 | 264 (cicost_model_tt_before) | 248 (cicost_model_tt_after) | the line deck (125 CPU-s at tt) and the detector deck (59) |
 | start | 715 | 214 (cicost_start_tt_before) | 199 (cicost_start_tt_after) | 167 restarts of 2.75 periods, scpd's 338 transistors switching on every REF and FB edge |
 | startup | 497 | 155 (cicost_startup_tt_before) | not changed | the whole IP released in four bands, and 13 blind-time trials |
 | flags | 466 | 134 (cicost_flags_tt_before) | 95 (cicost_flags_tt_after2) | 42 line-delay steps at each of three frequencies |
-| spacing | 362 | | | every band at 300, 450 and 600 MHz |
-| supply | 348 | | | the line with supply ripple at 600 MHz |
-| tuning | 228 | | | five VCTRL steps a band |
+| spacing | 362 | | not changed | every band at 300, 450 and 600 MHz |
+| supply | 348 | 379 (cutline_supply_tt_before) | 360 (cutline_supply_tt_after) | the whole IP for 119 ns at T/200 with ripple on VDD, VCTRL held and then released |
+| tuning | 228 | | not changed | five VCTRL steps a band |
 | div4 | 167 | | | the divider swept up in frequency |
 
 The faults rerun their rows at every corner: cp_leg_band_bit the model bench (about 950 CPU-s in
@@ -101,6 +101,48 @@ pump, against 2215 CPU-s for blocks and loop in the CI run on eight loaded cores
 with the CI run's figures: spe_ps 4.31, dj_pp_ps 0.086, power_mw 7.68, tap_sys_err_ps 1.06,
 vctrl_v 0.564, cycles_to_lock 23, start_delay_ps 899 and agree_err_pct 1.55. It took 1653 CPU-s,
 with 50 for the line in two bands and 69 for the detector.
+
+## Line benches
+
+The taps and supply benches were cut only where a run now ends earlier and is otherwise the same,
+because any other change to these runs moves their figures by the integration's own error, about
+0.5 ps a sample in the taps bench (Tap error and cell sigma in CI, section Run time).
+
+- Taps: the delay table run stops once the edge of its last step has left FB. Every figure of
+  every sample is the same as before at every corner.
+- Supply: the closed-loop periods start 15 ns after the release in place of 25 ns, which shortens
+  the ripple run from 129 to 119 ns, and the delay table stops as in the taps bench. The row's
+  figure and the open-loop figures are the same. The figures that read where the closed periods
+  start moved, such as drift_ps at ss_hot from -0.62 to -1.24 ps (Supply ripple at the last tap).
+
+The taps runs after the change ran with a heavier load on the machine than those before, so
+their CPU seconds read higher although they hold fewer time points. The after column below is
+the before run's CPU time scaled by the time points, with the measured figure beside it. The
+supply runs before and after ran side by side, one on each of two cores.
+
+| bench, corner | CPU-s before | CPU-s after | time points a run (a sample for taps) before / after |
+|---|---|---|---|
+| taps, tt, 20 samples | 386 | 377 (479 measured) | 1715 / 1675 |
+| taps, ss_hot, 20 samples | 320 | 315 (410 measured) | 1572 / 1545 |
+| taps, ff_cold, 20 samples | 676 | 652 (752 measured) | 2686 / 2592 |
+| supply, tt | 379 | 360 | 18707 / 17346 |
+| supply, ss_hot | 394 | 358 | 18473 / 17125 |
+| supply, ff_cold | 388 | 362 | 19685 / 18271 |
+
+Runs cutline_taps_C_before and cutline_taps_C_after, cutline_supply_C_before and
+cutline_supply_C_after. Both benches stay well above the 700 and 450 CPU-s over three corners
+that would leave room for the drawn line on two cores:
+
+- Taps: the measuring run clocks five warm-up cycles, measures, steps VCTRL and measures four
+  cycles later. With three warm-up cycles tap_error rose by up to 3.2 ps a sample at tt, so the
+  cycles are needed. The table costs about a third of a sample and cannot be dropped, because the
+  sample's own band and one-period VCTRL decide where the line is measured. At ff_cold it runs
+  for band 00 and band 01, which is most of why a sample there costs about 30 CPU-s against 19.
+- Supply: the ripple run is limited by its T/200 step nearly everywhere (132 points a ns). The
+  open-loop period needs its 14 ns of lead-in, and fewer closed-loop periods, or a start before
+  15 ns, change the row's figure.
+- Spacing, tuning and vwin: no cut of this kind worth more than about 2% was found. Their runs
+  are mostly 8 ns settling gaps at their step limit and the clocked edges that the figures read.
 
 ## What was not cut, and why
 
