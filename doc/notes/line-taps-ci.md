@@ -73,7 +73,7 @@ The table run stops 5 ns after the clock edge of its last step in band 00 and 8 
 band 01, once that step's rising edge has left FB, instead of at the end of the step's clock
 period. Up to that time the run is unchanged, so every figure of every sample is the same to the
 last printed digit (runs cutline_taps_C_before and cutline_taps_C_after). It saves 40 points a
-sample at tt and about 100 at ff_cold.
+sample at tt and 94 at ff_cold.
 
 Two larger cuts were tried on samples 1 to 4 at tt and dropped:
 
