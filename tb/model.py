@@ -47,11 +47,14 @@ TAP_EDGE = 200e-12
 PULSE_WIDTH = 0.35e-9
 LOCK_PERIOD = 1 / 600e6
 LOCK_CYCLES = 8
-# The blind time is 369 / 477 / 680 ps and the ARM latency 276 / 332 / 520 ps at ff_cold / tt /
-# ss_hot, and each threshold comes from the two trials either side of it, so the trials stop
-# about 200 ps past the slowest corner. A threshold outside its trials fails the bench.
+# Each threshold comes from the two trials either side of it, so a corner runs only the trials
+# of these grids within TRIAL_REACH of its own blind time and ARM latency (369 / 477 / 680 ps
+# and 276 / 332 / 520 ps at ff_cold / tt / ss_hot). A threshold outside its trials fails the
+# bench.
 BLIND_TRIALS = np.arange(0.25e-9, 0.95e-9 + 1e-13, 50e-12)
 ARM_TRIALS = np.arange(0.15e-9, 0.70e-9 + 1e-13, 50e-12)
+DETECTOR_EXPECTED = {"tt": (477e-12, 332e-12), "ss_hot": (680e-12, 520e-12), "ff_cold": (369e-12, 276e-12)}
+TRIAL_REACH = 175e-12
 FLAG_TRIALS = np.arange(-0.10e-9, 0.42e-9 + 1e-13, 20e-12)
 
 # filter bench
@@ -246,7 +249,16 @@ def net_charge(time_axis, current, period, cycles):
 
 # detector
 
-def detector_plan(vdd):
+def corner_trials(corner):
+    """Blind-time and ARM trial gaps of a corner, the grid points near its expected thresholds."""
+    if corner not in DETECTOR_EXPECTED:
+        raise bench.BenchError(f"no expected detector thresholds at corner {corner}")
+    blind, arm = DETECTOR_EXPECTED[corner]
+    return (BLIND_TRIALS[np.abs(BLIND_TRIALS - blind) <= TRIAL_REACH],
+            ARM_TRIALS[np.abs(ARM_TRIALS - arm) <= TRIAL_REACH])
+
+
+def detector_plan(vdd, blind_trials=BLIND_TRIALS, arm_trials=ARM_TRIALS):
     """Edge times of every trial: locked pairs, blind-time trials, ARM trials and flag trials."""
     plan = dict(ref=[], fb=[], ph7=[], tap9=[], en=[(0.0, 0.0)], lock=[], blind=[], arm=[], flags=[])
 
@@ -267,7 +279,7 @@ def detector_plan(vdd):
     # scpd passes EN on while FB is high, so one FB pulse releases the flops before the trial
 
     # FB arms and sets DN, REF completes the pair, then FB again after the trial gap
-    for gap in BLIND_TRIALS:
+    for gap in blind_trials:
         enable(now, 0.0)
         enable(now + 1.5e-9, vdd)
         first = now + 3.5e-9
@@ -278,7 +290,7 @@ def detector_plan(vdd):
         now = reference + gap + 1.5e-9
 
     # FB arms and sets DN, REF after the trial gap ends the pair if the REF flop is released
-    for gap in ARM_TRIALS:
+    for gap in arm_trials:
         enable(now, 0.0)
         enable(now + 1.5e-9, vdd)
         first = now + 3.5e-9
@@ -303,7 +315,7 @@ def detector_plan(vdd):
 
 def measure_detector(env, vmid):
     vdd = env["vdd"]
-    plan = detector_plan(vdd)
+    plan = detector_plan(vdd, *corner_trials(env["corner"]))
     flag_width = LOCK_PERIOD / 2
     text = deck("detector", env, vmid=f"{vmid:.4f}",
                 ref=pwl(pulses(plan["ref"], PULSE_WIDTH, TAP_EDGE, vdd)),

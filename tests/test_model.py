@@ -329,3 +329,21 @@ def test_input_and_buffer_delays_leave_out_the_copies():
     entry = np.mean([row["entry"] - row["delay"] / 8 - row["buffer"] for row in measured])
     assert values["input_delay_ps"] == pytest.approx(1e12 * entry)
     assert values["line_delay_ps_b3_00"] == values["line_delay_ps_b1_00"]
+
+
+def test_corner_trials_bracket_the_expected_thresholds():
+    for corner, (blind, arm) in model.DETECTOR_EXPECTED.items():
+        blind_trials, arm_trials = model.corner_trials(corner)
+        assert set(blind_trials) <= set(model.BLIND_TRIALS) and set(arm_trials) <= set(model.ARM_TRIALS)
+        assert blind_trials.min() < blind - 100e-12 and blind_trials.max() > blind + 100e-12
+        assert arm_trials.min() < arm - 100e-12 and arm_trials.max() > arm + 100e-12
+    with pytest.raises(model.bench.BenchError):
+        model.corner_trials("ss_cold")
+
+
+def test_detector_plan_holds_the_chosen_trials():
+    blind_trials, arm_trials = model.corner_trials("tt")
+    plan = model.detector_plan(1.2, blind_trials, arm_trials)
+    assert [gap for gap, _ in plan["blind"]] == list(blind_trials)
+    assert [gap for gap, _ in plan["arm"]] == list(arm_trials)
+    assert len(plan["ref"]) == model.LOCK_CYCLES + len(blind_trials) + len(arm_trials) + len(model.FLAG_TRIALS)
