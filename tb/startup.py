@@ -18,11 +18,9 @@ STEP = PERIOD / 50
 # belongs to the first PH0 edge. Half a cycle after the last of PRECHARGE clock edges PRE
 # falls and EN rises, and the clock runs on for AFTER edges, long enough for the launched
 # edge of the first PH0 edge after release to reach FB (1.3 periods in band 11 at ss_hot).
-# Two edges before release make the measured edge the line's third, by which its delay has
-# settled from the operating point.
 FIRST = 1e-9
 RESET = 2e-9
-PRECHARGE = 2
+PRECHARGE = 4
 AFTER = {"00": 2, "01": 2, "10": 3, "11": 3}
 
 # Blind-time trials, each as the line gives scpd its edges at release at 300 MHz: EN rises,

@@ -27,9 +27,9 @@ two cores with at most two ngspice processes on them (schematic, run folders und
 | loop | 4967 | 1307 (cicost_loop_tt_before) | 1257 (cicost_loop_tt_after2) | about 200 reference cycles of the whole IP at 200 steps a cycle or more, and the block benches of the model |
 | taps | 1540 | | | 20 mismatch samples a corner of the line and buffers |
 | pdcp | 1286 | | | 20 mismatch samples a corner of detector, pump and filter |
-| model | 954 | 264 (cicost_model_tt_before) | 248 (cicost_model_tt_after) | the line deck (125 CPU-s at tt) and the detector deck (59) |
+| model | 954 | 264 (cicost_model_tt_before), 294 (cutmisc_model_tt_before) | 248 (cicost_model_tt_after), 283 (cutmisc_model_tt_after) | the line deck (125 CPU-s at tt) and the detector deck (59, now 45 to 54) |
 | start | 715 | 214 (cicost_start_tt_before) | 199 (cicost_start_tt_after) | 167 restarts of 2.75 periods, scpd's 338 transistors switching on every REF and FB edge |
-| startup | 497 | 155 (cicost_startup_tt_before) | not changed | the whole IP released in four bands, and 13 blind-time trials |
+| startup | 497 | 155 (cicost_startup_tt_before) | 142 (cutmisc_startup_tt_final; 147 before in cutmisc_startup_tt_before) | the whole IP released in four bands (about 100 CPU-s at tt), and five or six blind-time trials |
 | flags | 466 | 134 (cicost_flags_tt_before) | 95 (cicost_flags_tt_after2) | 42 line-delay steps at each of three frequencies |
 | spacing | 362 | | | every band at 300, 450 and 600 MHz |
 | supply | 348 | | | the line with supply ripple at 600 MHz |
@@ -102,6 +102,45 @@ with the CI run's figures: spe_ps 4.31, dj_pp_ps 0.086, power_mw 7.68, tap_sys_e
 vctrl_v 0.564, cycles_to_lock 23, start_delay_ps 899 and agree_err_pct 1.55. It took 1653 CPU-s,
 with 50 for the line in two bands and 69 for the detector.
 
+## Model detector trials and start-up bench
+
+The model bench now runs at each corner only the detector trials within 175 ps of that
+corner's own blind time and ARM latency, 13 or 14 trials in place of 27 (Real-number model and
+its bench, Run time). Pinned to one core with the other helpers' runs on the machine, the tt
+bench took 294 CPU-s before and 283 after (runs cutmisc_model_tt_before and
+cutmisc_model_tt_after), the detector deck 74.6 against 54.3 CPU-s. The unchanged line deck
+took 148.8 and 155.8 CPU-s in the same two runs, so a single run's total moves by about 5 %
+with the load. At ss_hot and ff_cold the detector deck took 44.7 and 49.0 CPU-s against 54.5 and 65.3 in run
+lead_model, and the bench 252 and 236 (cutmisc_model_ss_hot_after, cutmisc_model_ff_cold_after). Every figure is the
+same at all three corners (lock_time 26 / 28 / 24, harmonic_lock 0, loop_bandwidth 0.0884 /
+0.0561 / 0.0788, out_of_range 0). The fault cp_leg_band_bit on the changed bench at tt gave
+lock_time 49 cycles against 32, as before the change (run cutmisc_fault_cp_tt, on a copy of
+the branch with the patch applied).
+
+The start-up bench runs each blind-time trial on its own and picks them by bisection (the
+start-up note, section Blind time), five or six of the 13 trials. Pinned to one core, it took
+142.5 / 123.7 / 166.7 CPU-s at tt / ss_hot / ff_cold (runs cutmisc_startup_C_final) against
+146.8 / 118.6 / 180.2 before (cutmisc_startup_C_before). Each trial run starts from its own
+operating point, so the saving is about 5 to 10 CPU-s a corner, within the spread that the load
+gives a run. Every figure is the same as before at each corner: blind_ps 524.5 / 710.1 / 388.1
+and start_margin 418.4 / 799.9 / 255.7 ps. The four band runs are most of the bench. Two clock
+edges with PRE high in place of four (runs cutmisc_startup_C_after) took a third of their time
+points away but no clear share of their CPU time, and moved the starting delays by up to 20 ps
+at ss_hot, so the band runs are as before.
+
+The line deck was tried with its clock, VCTRL and band bits as B sources of time (scratch run
+cutmisc_scratch/b_tt, tt). It took 142 CPU-s against 123 and moved the delays by up to 31 ps and the divider delay
+by 35 ps, because the steps cross the 50 ps clock edges unresolved, so the deck keeps its PWL
+sources. A tighter period for each VCTRL step would save about 5 % of its time points. Most of
+its points are the edges in flight (2,512 on rising and 3,222 on falling edges of 8,847 at tt)
+and the 3 ns settling of each step (1,519), and the falling edges are read by no figure.
+
+The start bench is unchanged. Its first DN comes 0.64 to 1.63 periods after EN at tt (1.69 at
+ss_hot), on a sawtooth over EN's phase that jumps where EN meets FB's falling edge. A high time
+fitted to each phase from that sawtooth would save about a fifth of the run, but the jump
+moves with the corner and the detector, and a window that ends early would count a good start
+as bad, so it was left for a later change.
+
 ## What was not cut, and why
 
 The loop's transistor run is the same deck and stimulus as before. Its cycles are set by the
@@ -138,9 +177,9 @@ there are some, and 0.86 of the CI run's figure elsewhere:
 | part | CPU-s on two cores |
 |---|---|
 | loop: 1257, 1091 and 1653 measured | 4000 |
-| model, three corners of about 250, and the same again for its fault | 1500 |
+| model, three corners of about 240 with the shorter detector trials, and the same again for its fault | 1440 |
 | start: 199, 163 and 226 measured | 590 |
-| startup: 155 at tt, three corners | 470 |
+| startup: 142, 124 and 167 measured | 430 |
 | flags: 95, 89 and 112 measured | 300 |
 | div4: 44 at tt (cicost_div4_tt_check), three corners and the same again for its fault | 270 |
 | taps, pdcp, spacing, supply, tuning, logic and reset: 0.86 of 3,800 | 3270 |
