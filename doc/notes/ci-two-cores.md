@@ -287,3 +287,24 @@ ff_cold. Where a corner passes 30 minutes, the specification allows two runs
 in its place (the settling run with behavioural oscillator and dividers, and ten reference
 cycles on transistors started in lock), and that is the one cut large enough to make room. No
 scratch loop run on the extracted line was made for this note.
+
+## Room for the drawn line
+
+We ran the loop at tt and two taps samples at tt with the extracted line of signoff/dline.toml
+(`signoff extract signoff/dline.toml dline`, 872 MOS and the wiring capacitors) in place of
+spice/dline.spice, in a scratch copy of the tree at T/200 before the loop's step change (runs
+xline_loop_tt and xline_taps_tt, extracted line, the rest schematic).
+
+| run | schematic line | extracted line | ratio |
+|---|---|---|---|
+| loop, tt | 1133 CPU-s (lead_loop_tt) | 2173 CPU-s | 1.9 |
+| taps, one sample at tt | about 20 CPU-s (taps_final_taps_tt) | 53 and 55 CPU-s | 2.7 |
+
+The extracted loop at tt locked in band 00 with every loop row met (spe_ps 0.96, dj_pp_ps 0.21,
+agree_err_pct 3.39, power 6.02 mW) but its largest tap spacing error from T/8 was 18.95 ps,
+which is the even-odd offset between the two chains that the line's buffers read. With these
+ratios the drawn line adds about 2,300 CPU-s to the loop's three corners, 1,900 to the taps
+samples and more to tuning, spacing, supply, flags, start and startup, which all simulate the
+line. Two cores cannot hold that inside 90 minutes on top of today's benches, so the drawn line
+will need the loop's two-run form at the corners where it passes 30 minutes, and cheaper line
+benches.
