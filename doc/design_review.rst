@@ -318,7 +318,10 @@ these runs is a clean-clone CI run.
        0 failures (run lead_logic2, model), drift inside and past the keep window, lock points between
        the trips and a one-cycle flicker; vwin bench (acquire_tap_error) and tuning bench
        (acquire_overlap 15.9 / 10.4 / 16.1 %, runs vwin_final_tuning_*). The transistor loop
-       with ACQ has not run to the end yet (signoff/pending lock_near_vlo).
+       with ACQ locks at 600 MHz at every corner (runs cutloop_tt_after, cutloop_ss_hot_after
+       and cutloop_ff_cold_after, schematic). Its 300 and 450 MHz cases have not run
+       (signoff/pending lock_near_vlo), and a small kick every 32 cycles in lock is listed
+       (acq_lock_burst).
    * - T3
      - The pdcp row was judged at points the loop does not use (band 11 at the window floor at
        ss_hot) and missed the 300 MHz lock point.
@@ -327,8 +330,17 @@ these runs is a clean-clone CI run.
        window's edges in those bands, from the corner's own line delay; the row read at the
        300 MHz lock point by rule, one project row for every other point; step limit checked at
        half its value; sigma by device group. Three sizing attempts are recorded and none kept.
+       The samples read the corner's nominal line delay and low reference from a generated
+       table (tb/pdcp_line.toml), which each corner's nominal run holds to a fresh measurement
+       (row pdcp_line_table). Where a lock point lies within the comparator's 15 mV offset of
+       that reference, the next slower band is a point of its own with its own row.
      - pdcp bench, 20 samples a corner (runs pdcp_mc_tt, pdcp_mc_ss_hot, pdcp_mc2_ff_cold):
        static_phase_error -19.2 / +26.4, -32.9 / +26.7, -13.4 / +25.6 ps, every point row met;
+       with the table and the slower-band points (runs cutpdcp2_tt, cutpdcp2_ss_hot,
+       cutpdcp2_ff_cold) -19.2 / +26.5, -30.4 / +22.8, -13.4 / +25.6 ps, lock300_slow
+       -18.6 / +29.7 and -28.7 / +28.0 ps at tt and ss_hot, lock450_slow -7.1 / +27.4 ps at
+       ff_cold. The faster band where a comparator trips low is not a point yet
+       (pdcp_band_decision);
        ``make pdcp-breakdown`` (run pdcp_breakdown_ss_hot). The bench's CPU is listed
        (pdcp_cpu).
    * - T4

@@ -257,6 +257,7 @@ signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make test` | what CI runs: netlists, the layout, the pytest suite, `signoff run` on every configuration in signoff/ (dline.toml and hundel.toml), the CPU time of every command bench run, and signoff/pending |
 | `make tuning`, `make loop`, `make model`, `make logic` and the other benches above | one bench at tt |
 | `make samples` | the mismatch benches with their 20 samples at every corner, as CI runs them |
+| `make pdcp-line-table` | tb/pdcp_line.toml again from nominal pdcp runs at the three corners: the line delay that the pdcp samples read and vwin's low reference that fixes their points. The nominal run at each corner fails (row pdcp_line_table) while the table is stale |
 | `make pdcp-breakdown` | the pdcp bench with mismatch on one device group at a time (PDCP_CORNER, PDCP_SAMPLES), and the sigma of each point by group, outside CI |
 | `make crossings` | tuning, div4, pdcp, flags and startup at the corner crossings of tb/crossings.toml, outside CI |
 | `make cosim` | builds the logic for d_cosim and runs tb/cosim.cir |
