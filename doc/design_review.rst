@@ -290,8 +290,7 @@ Third round
 The design after the logic, model and corners work was read again with its benches, its pending
 list and the notes on the drawn line. The rows below are the cases of that round that the
 current work has reached. T2, T6 and T8 belong to the drawn line and the phase buffers and are
-not built yet. Every figure is from the schematic or the model, in the run named, and none of
-these runs is a clean-clone CI run.
+not built yet. Every figure is from the schematic or the model, in the run named.
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +363,11 @@ these runs is a clean-clone CI run.
      - serious
      - The loop bench measures the line in bands 00 and 01 only; detector trials and the
        precharge transient are trimmed to what the fit reads; flags and start use B sources
-       without breakpoints; CI prints its whole time and every bench run's CPU seconds.
-     - estimate from single-bench runs in doc/notes/ci-two-cores.md, still over 90 minutes;
-       no ``taskset -c 0,1`` run of .ci/run was made (signoff/pending ci_two_cores).
+       without breakpoints; CI prints its whole time and every bench run's CPU seconds. The
+       pdcp samples read a nominal line table held to a fresh measurement at each corner, the
+       loop keeps trtol at 7 with a T/100 step, the model's detector trials sit near each
+       corner's thresholds, startup bisects its blind time, and taps and supply end their
+       tables and ripple runs sooner.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone: green in 5,822 s (97 minutes) with
+       11,226 CPU-s of benches, still over 90 minutes, and the drawn line will add about
+       4,000 CPU-s (signoff/pending ci_two_cores, doc/notes/ci-two-cores.md).

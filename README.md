@@ -100,42 +100,44 @@ ngspice's d_cosim (`make cosim` builds it with vlnggen and runs tb/cosim.cir).
 ## Results
 
 Every figure below is from the schematic (or from the model, where it says so), because no
-drawn block is simulated yet. Each comes from the bench named in its row at the corner of its column, in
-the clean-clone CI run (`make test`, `signoff run signoff/hundel.toml`) of the stronger pump
-legs with the upper precharge tap, except the supply, pdcp, taps and logic rows, which come from
-single-bench runs (`signoff sim`) on the acquire and keep windows, the closed-loop supply bench
-and the mismatch benches at the loop's own points, named in doc/notes (line-supply-ripple.md,
-pdcp-bench.md, line-taps-phase-error.md, logic-bench.md). No clean-clone CI run has been made
-on that design yet. Rows that are not met or not built yet are listed in signoff/pending with their reason.
+drawn block is simulated yet. Each comes from the bench named in its row at the corner of its
+column, in the clean-clone CI run on two cores (`taskset -c 0,1 bash .ci/run`, which runs
+`make test` and `signoff run` on each configuration; 5,822 s in all, doc/notes/ci-two-cores.md).
+Rows that are not met or not built yet are listed in signoff/pending with their reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners: the loop starts off lock, locks and holds at 600 MHz | locked = 1 | 1 (band 00, searched) | 1 (band 00, searched) | 1 (band 01, forced) | loop |
-| static_phase_error_loop (nominal devices) | within 40 ps | +1.1 ps | -2.3 ps | +4.3 ps | loop |
-| ripple_jitter, peak-to-peak over 64 held cycles | at most 8 ps | 0.09 ps | 0.27 ps | 0.09 ps | loop |
-| model_agreement, phase-step response against the model | at most 20% | 4.2% | 11.5% | 1.5% | loop |
-| power with 200 fF on every phase | at most 8 mW | 5.63 mW | (5.01 mW) | (7.68 mW) | loop |
-| range_low (fmin_mhz) | at most 300 MHz | 164.7 MHz | 96.0 MHz | 268.4 MHz | tuning |
-| range_high (fmax_mhz) | at least 600 MHz | 1006.5 MHz | 646.5 MHz | 1464.6 MHz | tuning |
-| band_overlap (overlap_pct) | at least 10% | 29.9% | 24.5% | 28.6% | tuning |
+| static_phase_error_loop (nominal devices) | within 40 ps | +1.4 ps | -2.2 ps | +4.0 ps | loop |
+| ripple_jitter, peak-to-peak over 64 held cycles | at most 8 ps | 0.15 ps | 0.42 ps | 1.13 ps | loop |
+| model_agreement, phase-step response against the model | at most 20% | 4.9% | 10.5% | 5.8% | loop |
+| power with 200 fF on every phase | at most 8 mW | 5.63 mW | (5.02 mW) | (7.69 mW) | loop |
+| range_low (fmin_mhz) | at most 300 MHz | 164.6 MHz | 96.1 MHz | 268.4 MHz | tuning |
+| range_high (fmax_mhz) | at least 600 MHz | 1006.8 MHz | 646.4 MHz | 1467.3 MHz | tuning |
+| band_overlap (overlap_pct) | at least 10% | 29.9% | 24.1% | 28.9% | tuning |
 | divider_speed (fmax_mhz) | at least 720 MHz | 3200 MHz | 2000 MHz | 4000 MHz | div4 |
 | supply_jitter, 10 mV at 50 MHz on VDD, loop closed | at most 20 ps | 5.6 ps | 18.7 ps | 5.6 ps | supply |
-| static_phase_error, mean +- 3 sigma of 20 samples at the 300 MHz lock point | within 40 ps | -19.2, +26.4 ps | -32.9, +26.7 ps | -13.4, +25.6 ps | pdcp |
-| tap_error, worst of 20 samples, line at T and T +- 40 ps | at most 15 ps | 20.8 ps | 24.2 ps | 18.4 ps | taps |
-| lock_time (model): cycles to 1% of T, worst of frequency and start phase | at most 32 | 26 | 28 | 24 | model (run lead_model, acquire window) |
-| harmonic_lock (model): runs ending at other than one period | 0 | 0 of 144 | 0 of 104 | 0 of 160 | model (run lead_model) |
-| loop_bandwidth (model): closed-loop bandwidth over reference | at most 0.1 | 0.088 | 0.056 | 0.079 | model (run lead_model) |
-| out_of_range (model and logic): searches out of range without FAIL | 0 | 0 | 0 | 0 | model (run lead_model) |
-| logic_bench (model, every corner's parameters) | 0 failures | 0 of 103 cases (run lead_logic2) | | | logic |
+| static_phase_error, mean +- 3 sigma of 20 samples at the 300 MHz lock point | within 40 ps | -19.2, +26.5 ps | -30.4, +22.8 ps | -13.4, +25.6 ps | pdcp |
+| tap_error, worst of 20 samples, line at T and T +- 40 ps | at most 15 ps | 21.0 ps | 24.0 ps | 18.6 ps | taps |
+| lock_time (model): cycles to 1% of T, worst of frequency and start phase | at most 32 | 26 | 28 | 24 | model |
+| harmonic_lock (model): runs ending at other than one period | 0 | 0 of 144 | 0 of 104 | 0 of 160 | model |
+| loop_bandwidth (model): closed-loop bandwidth over reference | at most 0.1 | 0.088 | 0.056 | 0.079 | model |
+| out_of_range (model and logic): searches out of range without FAIL | 0 | 0 | 0 | 0 | model |
+| logic_bench (model, every corner's parameters) | 0 failures | 0 of 103 cases | | | logic |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | reset |
 | start_race (project row): restarts whose first pump pulse is not DN | 0 | 0 of 167 | 0 of 167 | 0 of 167 | start |
 | window_flags (project row): wrong LONG or SHORT readings | 0 | 0 | 0 | 0 | flags |
-| tap_spacing_systematic (project row), nominal devices | at most 5 ps | 7.6 ps | 5.4 ps | 8.5 ps | spacing |
-| start_margin (project row): starting delay less blind time | at least 100 ps | 424 ps | 800 ps | 256 ps | startup |
+| tap_spacing_systematic (project row), nominal devices | at most 5 ps | 6.9 ps | 7.3 ps | 6.8 ps | spacing |
+| start_margin (project row): starting delay less blind time | at least 100 ps | 418 ps | 800 ps | 256 ps | startup |
 
-The supply_jitter and tap_error rows come from `signoff sim` runs of their benches as they are now (runs taps_final_supply_C and
-taps_final_taps_C in /work/runs, schematic), not yet from a CI run. Power is judged at tt only,
-so the other corners are given in parentheses. The tuning figures
+Power is judged at tt only, so the other corners are given in parentheses. The loop runs at
+about 100 steps a cycle with ngspice's trtol kept at 7 (doc/notes/loop-bench.md); ripple_jitter
+at ff_cold shows a small kick every 32 cycles that follows the acquire window's two CK4 cycles
+in eight (signoff/pending acq_lock_burst). The pdcp samples read each corner's nominal line
+delay from tb/pdcp_line.toml, which the nominal run at the corner holds to a fresh measurement
+(row pdcp_line_table), and the next slower band is a point of its own where a lock point lies
+within the comparator offset of its reference (rows static_phase_error_lock300_slow and
+static_phase_error_lock450_slow, met). The tuning figures
 are taken between vwin's trip voltages measured at the corner, each moved inward by the
 comparator's 15 mV offset budget. In the loop runs hundel_ctrl acts through d_cosim. At tt and
 ss_hot it searches from band 00; at ff_cold the bench writes the band that its own fit picks
@@ -148,13 +150,12 @@ The loop runs also print the figures that the design review asked for:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cycles from release to settling within 1% of T | 19 | 11 | 23 |
-| starting delay after release (`start_delay_ps`) | 964 ps | 1495 ps | 899 ps |
-| largest tap spacing error from T/8 | 4.5 ps | 8.2 ps | 1.1 ps |
+| cycles from release to settling within 1% of T | 19 | 11 | 22 |
+| starting delay after release (`start_delay_ps`) | 965 ps | 1496 ps | 900 ps |
+| largest tap spacing error from T/8 | 4.7 ps | 8.1 ps | 1.5 ps |
 | VCTRL in lock | 0.540 V | 0.614 V | 0.564 V |
 
-Not met: static_phase_error at tt and ss_hot (the detector path skew under mismatch and the idle
-follower's offset at the window's bottom), tap_error and pbuf_delay_sigma (the phase buffers'
+Not met: tap_error and pbuf_delay_sigma (the phase buffers'
 mismatch and the line's systematic spacing) and tap_spacing_systematic. Random
 jitter and the logic's flow are not built yet. The delay line is drawn (`make layout`,
 doc/notes/dcell-layout.md) but every bench still simulates its schematic. All of these stand in

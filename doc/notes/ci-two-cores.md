@@ -308,3 +308,31 @@ samples and more to tuning, spacing, supply, flags, start and startup, which all
 line. Two cores cannot hold that inside 90 minutes on top of today's benches, so the drawn line
 will need the loop's two-run form at the corners where it passes 30 minutes, and cheaper line
 benches.
+
+## The two-core run
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of the tree with all the cuts above passed (both
+configurations SIGNOFF OPEN, only listed items open) in 5,822 s, 97.0 minutes, against the 90
+that we aim for. `make test` took 5,821 s of it, and the sign-off of hundel.toml 5,158 s for its
+rows and 578 s for its three faults. The benches printed 11,226 CPU-s:
+
+| bench | CPU-s, three corners, samples and fault reruns |
+|---|---|
+| pdcp | 2477 |
+| loop | 2062 |
+| model (with the cp_leg_band_bit rerun) | 1500 |
+| taps | 1299 |
+| supply | 1070 |
+| start | 670 |
+| startup | 566 |
+| spacing | 347 |
+| flags | 338 |
+| div4 (with the div4_feedback rerun) | 324 |
+| tuning | 233 |
+| vwin | 161 |
+| logic (with the logic_lock_count rerun) | 90 |
+| delay (dline.toml, extracted line) | 89 |
+
+So about 4,000 CPU-s must still come out before the drawn line, which adds about as much again.
+The largest items left are the pdcp points' own transients, the loop's 200 cycles, the model
+bench counted twice and the taps samples' delay tables.
