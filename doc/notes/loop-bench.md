@@ -183,6 +183,12 @@ Nine tenths of the analysis time is the matrix load, that is the PSP devices, so
 follows the Newton iterations. reltol 2e-3 on top of trtol 7 at T/200 gave no saving (125
 CPU-s). The figures that this change moves are listed in the results at the end of this note.
 
+Note that this is fewer steps than the 200 a cycle that we otherwise take for jitter. The ripple
+figure is read from edge crossings, whose steps trtol sets, and at ss_hot the same code at T/200
+and at T/100 gave dj_pp_ps 0.298 and 0.415 ps (runs cutloop_ss_hot_before and
+cutloop_ss_hot_after, schematic), against the row's 8 ps. Random jitter is not taken from this
+bench.
+
 Forcing T/200 only inside a
 window with PWL breakpoints costs more than it saves, because ngspice cuts the step to a tenth
 of the gap after every breakpoint (a two-pole RC test gave 703 points a cycle for breakpoints
