@@ -250,9 +250,12 @@ def net_charge(time_axis, current, period, cycles):
 # detector
 
 def corner_trials(corner):
-    """Blind-time and ARM trial gaps of a corner, the grid points near its expected thresholds."""
+    """Blind-time and ARM trial gaps of a corner, the grid points near its expected thresholds.
+
+    A corner with no expected thresholds, such as a crossing, runs the whole grids.
+    """
     if corner not in DETECTOR_EXPECTED:
-        raise bench.BenchError(f"no expected detector thresholds at corner {corner}")
+        return BLIND_TRIALS, ARM_TRIALS
     blind, arm = DETECTOR_EXPECTED[corner]
     return (BLIND_TRIALS[np.abs(BLIND_TRIALS - blind) <= TRIAL_REACH],
             ARM_TRIALS[np.abs(ARM_TRIALS - arm) <= TRIAL_REACH])

@@ -337,8 +337,8 @@ def test_corner_trials_bracket_the_expected_thresholds():
         assert set(blind_trials) <= set(model.BLIND_TRIALS) and set(arm_trials) <= set(model.ARM_TRIALS)
         assert blind_trials.min() < blind - 100e-12 and blind_trials.max() > blind + 100e-12
         assert arm_trials.min() < arm - 100e-12 and arm_trials.max() > arm + 100e-12
-    with pytest.raises(model.bench.BenchError):
-        model.corner_trials("ss_cold")
+    blind_trials, arm_trials = model.corner_trials("ss_cold")
+    assert list(blind_trials) == list(model.BLIND_TRIALS) and list(arm_trials) == list(model.ARM_TRIALS)
 
 
 def test_detector_plan_holds_the_chosen_trials():

@@ -147,7 +147,7 @@ are the same, so every figure of the bench is the same at every corner (runs
 cutmisc_model_C_after in /work/runs, schematic). The only fitted parameter that moved is the
 ARM latency at ff_cold, 276.248 in place of 276.245 ps, from the time steps of the trials
 before it, and tests/cases/model_params_ff_cold.txt now holds that run's parameters. A corner
-without expected thresholds stops the bench.
+without expected thresholds, such as a crossing, runs the whole grids.
 
 The line deck is now half of the bench. Its cost is the edges in flight, 200 ns of the 476 ns
 simulated at tt, and every one of its 36 steps is read by a figure: the precharge levels of
