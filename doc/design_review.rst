@@ -366,7 +366,7 @@ not built yet. Every figure is from the schematic or the model, in the run named
        without breakpoints; CI prints its whole time and every bench run's CPU seconds. The
        pdcp samples read a nominal line table held to a fresh measurement at each corner, the
        loop keeps trtol at 7 with a T/100 step, the model's detector trials sit near each
-       corner's thresholds, startup bisects its blind time, and taps and supply end their
+       corner's thresholds, and taps and supply end their
        tables and ripple runs sooner.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone: green in 5,822 s (97 minutes) with
        11,226 CPU-s of benches, still over 90 minutes, and the drawn line will add about

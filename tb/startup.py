@@ -27,8 +27,8 @@ AFTER = {"00": 2, "01": 2, "10": 3, "11": 3}
 # a priming FB edge lets EN through the latch, the next FB edge arms the detector, a REF
 # edge ends the first comparison, and the test FB edge follows it by the trial's delay.
 # The delays span 150 ps either side of the blind time that scpd's own trials gave at the
-# corner, and a bisection runs only the trials that it needs, one ngspice run each. The
-# crossing corners of tb/crossings.toml are scaled from the table corner nearest them in speed.
+# corner. The crossing corners of tb/crossings.toml are scaled from the table corner nearest
+# them in speed.
 BLIND_TIME = {"tt": 525e-12, "ss_hot": 730e-12, "ff_cold": 365e-12,
               "ss_cold": 735e-12, "ff_hot_low": 485e-12, "ss_hot_bcs": 730e-12,
               "ss_cold_bcs": 730e-12, "ff_cold_wcs": 360e-12, "ff_hot_low_wcs": 490e-12}
@@ -92,36 +92,10 @@ def band_plan(band):
     return {"band": band, "clock": clock, "release": release, "stop": clock[-1] + PERIOD}
 
 
-def trial_delays(corner):
+def trial_plan(corner):
+    """Trial delays, start times and the REF, FB and EN edges of every trial."""
     center = BLIND_TIME[corner]
-    return np.arange(center - TRIAL_SPAN, center + TRIAL_SPAN + TRIAL_STEP / 2, TRIAL_STEP)
-
-
-def search_trials(outcome, count):
-    """Outcomes of the trials that a bisection over count ordered trials runs, by index.
-
-    The two end trials run first and must be lost and caught, then the gap between the last
-    lost and the first caught trial is halved until they are neighbours.
-    """
-    if count < 2:
-        raise ValueError("a search needs two or more trials")
-    seen = {0: outcome(0), count - 1: outcome(count - 1)}
-    if seen[0] or not seen[count - 1]:
-        raise ValueError("the end trials must be lost and caught")
-    low, high = 0, count - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        seen[middle] = outcome(middle)
-        if seen[middle]:
-            high = middle
-        else:
-            low = middle
-    return seen
-
-
-def trial_plan(delays):
-    """Start times and the REF, FB and EN edges of a run of trials with the given delays."""
-    delays = np.atleast_1d(np.asarray(delays, dtype=float))
+    delays = np.arange(center - TRIAL_SPAN, center + TRIAL_SPAN + TRIAL_STEP / 2, TRIAL_STEP)
     starts, references, feedbacks, enable = [], [], [], []
     now = TRIAL_REST
     for delay in delays:
@@ -185,33 +159,19 @@ def main():
         bench.emit(f"start_delay_b{band}_ps", delay * 1e12)
         bench.emit(f"start_vctrl_b{band}_v", float(np.interp(plan["release"], time, table["v(x1.vctrl)"])))
 
-    # one run a trial, picked by bisection over the grid of trial delays
-    grid = trial_delays(env["corner"])
-    measured = {}
-
-    def outcome(index):
-        nonlocal seconds
-        folder = env["dir"] / f"blind_{index:02d}"
-        plan = trial_plan(grid[index])
-        log, used = bench.run_ngspice(blind_deck(env, plan), folder, "startup_blind")
-        check_operating_point(log, f"blind-time trial {index}")
-        seconds += used
-        table = measure.read_table(folder / "startup_blind.txt")
-        time = table["time"]
-        reference = measure.crossings(time, table["v(ref)"], mid)
-        feedback = measure.crossings(time, table["v(fb)"], mid)
-        delay, caught = figures.trial_outcomes(reference, feedback, time, table["v(dn)"], plan["starts"], mid,
-                                               after=TRIAL_READ)
-        measured[index] = (float(delay[0]), bool(caught[0]))
-        return measured[index][1]
-
-    search_trials(outcome, grid.size)
-    for index in sorted(measured):
-        delay, seen = measured[index]
+    plan = trial_plan(env["corner"])
+    log, used = bench.run_ngspice(blind_deck(env, plan), env["dir"], "startup_blind")
+    check_operating_point(log, "blind-time trials")
+    seconds += used
+    table = measure.read_table(env["dir"] / "startup_blind.txt")
+    time = table["time"]
+    reference = measure.crossings(time, table["v(ref)"], mid)
+    feedback = measure.crossings(time, table["v(fb)"], mid)
+    trial_delays, caught = figures.trial_outcomes(reference, feedback, time, table["v(dn)"], plan["starts"], mid,
+                                                  after=TRIAL_READ)
+    for delay, seen in zip(trial_delays, caught):
         print(f"trial: FB {delay * 1e12:.1f} ps after REF at the pins, {'caught' if seen else 'lost'}")
-    blind = figures.blind_time([measured[index][0] for index in sorted(measured)],
-                               [measured[index][1] for index in sorted(measured)])
-    bench.emit("blind_trials", len(measured))
+    blind = figures.blind_time(trial_delays, caught)
 
     bench.emit("blind_ps", blind * 1e12)
     bench.emit("margin_ps", figures.margin(delays, blind) * 1e12)

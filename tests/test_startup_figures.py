@@ -203,29 +203,3 @@ def test_operating_point_check():
         startup.check_operating_point("Warning: source stepping failed\n", "band 00")
     startup.check_operating_point("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
                                   "Note: Source stepping completed\n", "band 00")
-
-
-def test_search_trials_runs_the_bisection_only():
-    outcomes = [False] * 6 + [True] * 7
-    asked = []
-
-    def outcome(index):
-        asked.append(index)
-        return outcomes[index]
-
-    seen = startup.search_trials(outcome, len(outcomes))
-    assert asked[:2] == [0, 12] and len(asked) == len(set(asked)) <= 6
-    assert seen[5] is False and seen[6] is True
-    assert all(seen[index] == outcomes[index] for index in seen)
-
-
-def test_search_trials_needs_a_lost_and_a_caught_end():
-    for outcomes in ([True] * 5, [False] * 5, [True, False, False, True]):
-        with pytest.raises(ValueError):
-            startup.search_trials(lambda index: outcomes[index], len(outcomes))
-
-
-def test_trial_plan_of_one_delay():
-    plan = startup.trial_plan(0.5e-9)
-    assert plan["delays"].size == 1 and len(plan["fb"]) == 3 and len(plan["ref"]) == 2
-    assert plan["ref"][1] + 0.5e-9 == pytest.approx(plan["fb"][2])

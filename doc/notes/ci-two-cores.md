@@ -29,7 +29,7 @@ two cores with at most two ngspice processes on them (schematic, run folders und
 | pdcp | 1286 | 1136 (pdcp_mc_tt, 20 samples) | 865 (cutpdcp_after_tt, 20 samples and the nominal run) | 20 mismatch samples a corner of detector, pump and filter at five points (three at ss_hot) |
 | model | 954 | 264 (cicost_model_tt_before), 294 (cutmisc_model_tt_before) | 248 (cicost_model_tt_after), 283 (cutmisc_model_tt_after) | the line deck (125 CPU-s at tt) and the detector deck (59, now 45 to 54) |
 | start | 715 | 214 (cicost_start_tt_before) | 199 (cicost_start_tt_after) | 167 restarts of 2.75 periods, scpd's 338 transistors switching on every REF and FB edge |
-| startup | 497 | 155 (cicost_startup_tt_before) | 142 (cutmisc_startup_tt_final; 147 before in cutmisc_startup_tt_before) | the whole IP released in four bands (about 100 CPU-s at tt), and five or six blind-time trials |
+| startup | 497 | 155 (cicost_startup_tt_before) | not changed (a bisection of the trials, tried in cutmisc_startup_tt_final, saved too little) | the whole IP released in four bands (about 100 CPU-s at tt), and 13 blind-time trials in one run |
 | flags | 466 | 134 (cicost_flags_tt_before) | 95 (cicost_flags_tt_after2) | 42 line-delay steps at each of three frequencies |
 | spacing | 362 | | not changed | every band at 300, 450 and 600 MHz |
 | supply | 348 | 379 (cutline_supply_tt_before) | 360 (cutline_supply_tt_after) | the whole IP for 119 ns at T/200 with ripple on VDD, VCTRL held and then released |
@@ -179,13 +179,12 @@ same at all three corners (lock_time 26 / 28 / 24, harmonic_lock 0, loop_bandwid
 lock_time 49 cycles against 32, as before the change (run cutmisc_fault_cp_tt, on a copy of
 the branch with the patch applied).
 
-The start-up bench runs each blind-time trial on its own and picks them by bisection (the
-start-up note, section Blind time), five or six of the 13 trials. Pinned to one core, it took
-142.5 / 123.7 / 166.7 CPU-s at tt / ss_hot / ff_cold (runs cutmisc_startup_C_final) against
-146.8 / 118.6 / 180.2 before (cutmisc_startup_C_before). Each trial run starts from its own
-operating point, so the saving is about 5 to 10 CPU-s a corner, within the spread that the load
-gives a run. Every figure is the same as before at each corner: blind_ps 524.5 / 710.1 / 388.1
-and start_margin 418.4 / 799.9 / 255.7 ps. The four band runs are most of the bench. Two clock
+A bisection over the start-up bench's blind-time trials, one run a trial, was tried (runs
+cutmisc_startup_C_final, 142.5 / 123.7 / 166.7 CPU-s at tt / ss_hot / ff_cold against 146.8 /
+118.6 / 180.2 in cutmisc_startup_C_before). Each trial run starts from its own operating point,
+so it saved 5 to 10 CPU-s a corner, within the spread that the load gives a run, and it could no
+longer see a second change of outcome across the 300 ps. The bench keeps its 13 trials in one run.
+The four band runs are most of the bench. Two clock
 edges with PRE high in place of four (runs cutmisc_startup_C_after) took a third of their time
 points away but no clear share of their CPU time, and moved the starting delays by up to 20 ps
 at ss_hot, so the band runs are as before.
@@ -262,7 +261,7 @@ there are some, and 0.86 of the CI run's figure elsewhere:
 | loop: 1257, 1091 and 1653 measured | 4000 |
 | model, three corners of about 240 with the shorter detector trials, and the same again for its fault | 1440 |
 | start: 199, 163 and 226 measured | 590 |
-| startup: 142, 124 and 167 measured | 430 |
+| startup: 147, 119 and 180 measured (cutmisc_startup_C_before) | 446 |
 | flags: 95, 89 and 112 measured | 300 |
 | div4: 44 at tt (cicost_div4_tt_check), three corners and the same again for its fault | 270 |
 | taps, pdcp, spacing, supply, tuning, logic and reset: 0.86 of 3,800 | 3270 |

@@ -43,13 +43,9 @@ that the line gives it at release at 300 MHz, with pulses half a period wide:
 4. The test FB edge follows that REF edge by the trial's delay.
 5. DN is read 0.8 ns after the test edge: high means the edge was caught.
 
-EN is low for 1 ns before the trial. The delays step by 25 ps over 150 ps either side of the
-blind time expected at the corner (525, 730 and 365 ps at tt, ss_hot and ff_cold since scpd
-has detector halves of its own). Each trial is a run of its own, and a bisection picks them:
-the two end trials first, which must be lost and caught, then the middle of the gap between the
-last lost and the first caught trial until they are neighbours. That is five or six of the 13
-trials. The bisection takes the outcomes to change once over the 300 ps, as they did in every
-full sweep so far. If the trials do not hold both a lost and a caught
+EN then stays low for 1 ns before the next trial. The delays step by 25 ps over 150 ps either
+side of the blind time expected at the corner (525, 730 and 365 ps at tt, ss_hot and ff_cold
+since scpd has detector halves of its own). If the trials do not hold both a lost and a caught
 edge the bench stops. FB is low when the comparison is reset,
 as it is at 300 MHz for every delay in the trials.
 
