@@ -310,10 +310,11 @@ benches.
 
 ## The two-core run
 
-`taskset -c 0,1 bash .ci/run` on a clean clone of the tree with all the cuts above passed (both
+`taskset -c 0,1 bash .ci/run` on a clean clone of 5822226, with all the cuts above, passed (both
 configurations SIGNOFF OPEN, only listed items open) in 5,822 s, 97.0 minutes, against the 90
 that we aim for. `make test` took 5,821 s of it, and the sign-off of hundel.toml 5,158 s for its
-rows and 578 s for its three faults. The benches printed 11,226 CPU-s:
+rows and 578 s for its three faults. Every bench there simulates the schematic, except dline.toml's
+delay deck (extracted line) and the model and logic benches (model). The benches printed 11,226 CPU-s:
 
 | bench | CPU-s, three corners, samples and fault reruns |
 |---|---|
