@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := tuning vwin div4 loop model logic reset startup kick start flags spacing supply pdcp taps
 LOGIC := rtl/hundel_ctrl.sv rtl/hundel_sync.sv rtl/hundel_reset_sync.sv rtl/hundel_tap_code.sv
 
-.PHONY: all netlists layout layout-plot $(BENCHES) samples pdcp-line-table pdcp-breakdown crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
+.PHONY: all netlists layout layout-plot $(BENCHES) samples pdcp-line-table model-params pdcp-breakdown crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
 
 # the transistor loop at tt, with its figures
 all: loop
@@ -68,6 +68,17 @@ PDCP_LINE_RUNS ?= build/pdcp_line_table
 pdcp-line-table: netlists
 	-signoff sim signoff/hundel.toml pdcp --corner tt,ss_hot,ff_cold --samples 0 --out $(PDCP_LINE_RUNS)
 	$(PYTHON) tb/pdcp.py --table $(PDCP_LINE_RUNS)
+
+# the model bench's fitted parameters at the three corners into tests/cases/model_params_CORNER.txt,
+# which the logic and loop benches read
+# The model_params_case row of those runs fails while a file is stale, so their verdict is not
+# used here; tb/model.py --cases fails on any corner whose run did not finish. One corner runs at a
+# time because each model bench already runs two ngspice decks at once.
+MODEL_PARAMS_RUNS ?= build/model_params
+
+model-params: netlists
+	-signoff sim signoff/hundel.toml model --corner tt,ss_hot,ff_cold -j 1 --out $(MODEL_PARAMS_RUNS)
+	$(PYTHON) tb/model.py --cases $(MODEL_PARAMS_RUNS)
 
 # sigma of the pdcp points by device group, outside CI: each run keeps the kit's mismatch on one
 # group of devices only (PDCP_MISMATCH_GROUP, read by tb/pdcp.py)
