@@ -181,13 +181,13 @@ stronger pump legs (schematic).
 | tuning | ckin, line, rbias, buffers and vwin: delay against VCTRL in every band between vwin's keep trips, and the range and overlap on its acquire trips | range_low, range_high, band_overlap, acquire_overlap |
 | vwin | vwin alone: the four trips on slow VCTRL ramps, and both comparator inputs with ACQ alternating every CK4 cycle | acquire_tap_error |
 | div4 | the divider from 600 MHz up until it miscounts | divider_speed |
-| loop | block benches (the line in bands 00 and 01 only) and the fitted model, then the whole IP at 600 MHz with hundel_ctrl acting through d_cosim (it searches from band 00 and raises LOCK), and a 25 ps reference step against the model's step response | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power, model_agreement |
+| loop | the model bench's fitted model from tests/cases at tt, ss_hot and ff_cold (block benches with the line in bands 00 and 01 only at the crossings), then the whole IP at 600 MHz with hundel_ctrl acting through d_cosim (it searches from band 00 and raises LOCK), and a 25 ps reference step against the model's step response | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power, model_agreement |
 | supply | the whole IP at 600 MHz with 10 mV of 50 MHz ripple on VDD through 1 ohm, logic outputs from sources: one ripple period with VCTRL held, then three with the loop closed | supply_jitter |
 | spacing | line and buffers with nominal devices, every band at 300, 450 and 600 MHz | tap_spacing_systematic |
 | start | scpd through its pbufs, EN stepped over one period in 10 ps steps | start_race |
 | flags | scpd through the real tap paths, FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450 and 600 MHz | window_flags |
 | startup | the IP released from PRE in every band, and the detector's blind time | start_margin |
-| model | block benches at the corner, fitted model, lock, harmonic, bandwidth and out-of-range runs under Verilator | lock_time, harmonic_lock, loop_bandwidth, out_of_range |
+| model | block benches at the corner, fitted model checked against the committed parameter file, lock, harmonic, bandwidth and out-of-range runs under Verilator | lock_time, harmonic_lock, loop_bandwidth, out_of_range, model_params_case |
 | logic | hundel_ctrl around the model at each corner's committed parameters (tests/cases/model_params_*.txt) | logic_bench |
 | reset | hundel_ctrl in Icarus with unknown inputs during reset | logic_reset |
 | pdcp | detector, pump and filter with the two phase buffers at the lock points that the search keeps at 300, 450 and 600 MHz and at the keep window's edges in those bands, from the corner's own line delay, 20 mismatch samples a corner | static_phase_error and one row a point |

@@ -58,6 +58,22 @@ Nothing that a row or a printed figure reads was dropped.
 - The block decks that the model and loop benches run two at a time now report their own CPU
   seconds (line_cpu_s, detector_cpu_s, lf_cpu_s, pump_cpu_s), from wait4 on each ngspice.
 
+## Loop: the model from the committed files
+
+The loop bench ran the model bench's block benches at every corner, although the model bench
+measures the same blocks at the same corner in the same CI run. At tt, ss_hot and ff_cold it now
+reads the model bench's fit from tests/cases/model_params_CORNER.txt, and the model bench holds
+those files to its own fit through the row model_params_case (Closed-loop bench, step 2, and
+Real-number model and its bench, section Committed parameter files). The loop runs took 688,
+657 and 772 CPU-s at tt, ss_hot and ff_cold (lp_loop_tt, lp_loop_ss_hot, lp_loop_ff_cold,
+schematic) against 903, 862 and 975 (cutloop_C_after), 623 CPU-s in all or about 5 minutes
+of the two-core run. Every figure of the transistor runs is the same, and agree_err_pct moved by
+0.02 % at most. The comparison adds no simulation to the model bench. Its runs with the new row
+(lp_model_params) gave the figures of cutmisc_model_C_after at every corner (lock_time 26 / 28 /
+24, harmonic_lock 0, loop_bandwidth 0.0884 / 0.0561 / 0.0788, out_of_range 0) and took 334, 281
+and 306 CPU-s against 283, 252 and 236, with the same decks, so we read that difference as load
+on the machine.
+
 ## pdcp: the line table
 
 The pdcp bench's samples used to measure the line delay each, 21, 10 and 46 to 62 CPU-s a sample

@@ -6,16 +6,25 @@ file with RSTB and the register bus. The bench works in four steps, all in its o
 
 1. It builds hundel_ctrl as a d_cosim library with vlnggen from rtl/ (folder cosim). A failed
    build fails the bench.
-2. It runs the model bench's block benches through `model.measure_blocks` and fits the model
-   (model_params.txt). vwin's VLO and VHI trips from that run are the control window of the
-   lock decision, and the fitted line and trips give the band that the search should keep.
-   The line deck runs only in bands 00 and 01 (LINE_BANDS), the bands that the search can
-   keep at 600 MHz, and the parameter file gives bands 10 and 11 a copy of band 01's table,
-   which no run of the loop bench reads (its model runs stay in the logic's band). When the
-   reference lies in neither band's window, the blocks are measured again with every band, and
-   a lock in a band that was not measured fails the bench. The model's input and buffer delays
-   are means over the measured rows, so at tt they are 370 and 231 ps against 454 and 240 ps
-   over four bands. They delay PH0 and FB alike and moved agree_err_pct by 0.02 %.
+2. It takes the fitted model (model_params.txt) from the model bench. At tt, ss_hot and ff_cold
+   it reads tests/cases/model_params_CORNER.txt, which the model bench wrote at that corner, and
+   the bench prints `params_from_case = 1`. The first line of its model_params.txt names that
+   file and the model bench run it came from. The model bench measures the same blocks at the
+   same corner in every CI run, and its row model_params_case fails when its fit and the file
+   differ, so the loop bench need not measure them again. A missing or unreadable file at one
+   of these corners fails the bench. vwin's VLO and VHI trips from the file are the control
+   window of the lock decision, and the fitted line and trips give the band that the search
+   should keep.
+
+   At any other corner (the crossings) it runs the model bench's block benches through
+   `model.measure_blocks` and prints `params_from_case = 0`. The line deck then runs only in
+   bands 00 and 01 (LINE_BANDS), the bands that the search can keep at 600 MHz, and the
+   parameter file gives bands 10 and 11 a copy of band 01's table, which no run of the loop
+   bench reads (its model runs stay in the logic's band). When the reference lies in neither
+   band's window, the blocks are measured again with every band, and a lock in a band that was
+   not measured fails the bench. The model's input and buffer delays are means over the
+   measured rows, so at tt they are 370 and 231 ps against 454 and 240 ps over four bands.
+   They delay PH0 and FB alike and moved agree_err_pct by 0.02 %.
 3. It runs the transistor loop with the logic acting, then a phase step.
 4. It runs the model's step response at the held VCTRL and the logic's band and compares.
 
@@ -68,6 +77,7 @@ the mean of e[k - 9] to e[k - 2] taken off, so e[k - 1] is close to minus the st
 | locked | 1 when the loop is locked over the held cycles (next row), the logic's LOCK is high at every held REF edge, and B1 B0 do not change over them |
 | loop_locked | the loop alone: e spreads by under 1% of T, its mean is within T/8, VLO and VHI are low at every held REF edge, VCTRL stays between vwin's trips from the run's own vwin bench, and the line holds exactly one period |
 | logic_lock, logic_band | the logic's LOCK (1 when high through the held cycles) and its band code over them |
+| params_from_case | 1 when the model came from the committed parameter file of the corner, 0 when the bench measured its blocks |
 | band_forced, expected_band | 1 when the band was written into the register; the band that the search should keep by the fitted model |
 | logic_lock_cycles | reference cycles from the last release to the rise of LOCK |
 | settle_cycles | reference cycles from the last release to the first held one |
@@ -157,6 +167,37 @@ The block benches took 178 and 175 CPU-s in the tt and ss_hot runs after against
 before, with the same decks, which we put down to a more loaded machine. The transistor run at
 tt went from about 990 to about 725 CPU-s.
 
+## Results with the committed model
+
+From this version the bench takes the model at tt, ss_hot and ff_cold from the committed
+parameter files (step 2). The runs below are `signoff sim signoff/hundel.toml loop --corner
+CORNER -j 1`, two at a time on two pinned cores (lp_loop_tt, lp_loop_ss_hot and lp_loop_ff_cold,
+schematic), against the runs with the bench's own block benches in the section above
+(cutloop_tt_after, cutloop_ss_hot_after, cutloop_ff_cold_after).
+
+| figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| params_from_case | | 1 | | 1 | | 1 |
+| locked, logic_band, band_forced | 1, 00, 0 | 1, 00, 0 | 1, 00, 0 | 1, 00, 0 | 1, 01, 1 | 1, 01, 1 |
+| logic_lock_cycles, cycles_to_lock | 52, 19 | 52, 19 | 48, 11 | 48, 11 | 52, 22 | 52, 22 |
+| spe_ps | 1.428 | 1.428 | -2.182 | -2.182 | 4.031 | 4.031 |
+| dj_pp_ps | 0.150 | 0.150 | 0.415 | 0.415 | 1.127 | 1.127 |
+| power_mw | 5.633 | 5.633 | 5.016 | 5.016 | 7.688 | 7.688 |
+| tap_sys_err_ps | 4.69 | 4.69 | 8.06 | 8.06 | 1.47 | 1.47 |
+| vctrl_v | 0.5405 | 0.5405 | 0.6139 | 0.6139 | 0.5645 | 0.5645 |
+| agree_err_pct | 4.94 | 4.96 | 10.53 | 10.52 | 5.77 | 5.77 |
+| model_nonlinearity_pct | 0.340 | 0.360 | 8.380 | 8.354 | 0.050 | 0.058 |
+| cpu_s | 903 | 688 | 862 | 657 | 975 | 772 |
+
+The transistor run is unchanged, because vwin's trips in the file are the same as those the
+bench measured, and so are the band choice and the forced band at ff_cold. Only the model
+comparison moved, by 0.03 % of the step at most. The file's line delays come from all four
+bands, so the model's input and buffer delays are the four-band means (454 and 240 ps at tt)
+rather than those of bands 00 and 01 (370 and 231 ps). Both delays shift PH0 and FB alike.
+The cpu_s of the runs after fell by 203 to 215 CPU-s a corner, a little more than the 175 to
+178 CPU-s that the block benches took at tt and ss_hot in the runs before. The rest is within
+the few percent by which the load on the machine moves a run.
+
 ## CPU time
 
 ngspice lowers trtol from 7 to 1 in any circuit that holds XSPICE devices, and this deck holds
@@ -195,6 +236,9 @@ of the gap after every breakpoint (a two-pole RC test gave 703 points a cycle fo
 T/200 apart). The first 50 ns of the tt deck took 364 CPU-s with KLU, 330 CPU-s without it
 and with zero-delay input bridges, and 326 CPU-s with PH[7:0] tied off, all on the same loaded
 machine, so neither the solver nor the bridges are worth changing.
+
+At tt, ss_hot and ff_cold the bench runs no block bench, which saves about 200 CPU-s a corner
+(section Results with the committed model). The block decks still run at the crossings.
 
 The bench therefore saves time by running no cycle that it does not need. The held cycles
 start four cycles after LOCK, the step follows them at once, and the run stops 40 cycles after

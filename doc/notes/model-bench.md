@@ -44,8 +44,32 @@ tb/model.py runs five decks at the signoff corner, two at a time, and fits the p
 | tb/model_filter.cir | lf, rbias, dline | V(VCP) and V(VCTRL) for 1 A into VCP (C1, R2, C2 at 50 MHz), VBP over VCTRL from 1 MHz to 10 GHz at three points, precharge from 50 mV below VLO |
 
 Nothing is carried between runs or corners. The fitted file is written to the run folder as
-model_params.txt, and `--write-case PATH` writes the same file elsewhere. The committed
-tests/cases/model_params_CORNER.txt files come from it.
+model_params.txt, and `--write-case PATH` writes the same file elsewhere.
+
+## Committed parameter files
+
+tests/cases/model_params_CORNER.txt holds the bench's fit at tt, ss_hot and ff_cold. The logic
+bench runs its cases on them, and the loop bench takes its model from them in place of
+measuring the blocks again. At those three corners the bench reads its own model_params.txt
+back as printed and compares every parameter with the committed file. It prints the largest
+change, with its sign, as params_case_change_pct, and the row model_params_case holds it within
+0.01 %. A parameter is compared with its committed value, or with a hundredth of the largest
+value of its group (the same name over bands and points) where that is larger. This keeps a
+pump current of 0 uA at the rail, or a stray charge of 0.005 fC, from turning a tiny absolute
+change into a large share. A fit with other parameter names than the file fails the bench, and
+so does a missing file at one of the three corners. At the crossings no file is compared.
+
+ngspice gives the same result for the same netlist and corner, so an unchanged design reads
+exactly 0. The commands of `make model-params` (run lp_model_params, schematic) read 0 at all
+three corners against files written by earlier runs (tt and ss_hot by lead_model, ff_cold by
+cutmisc_model_ff_cold_after), and wrote the same files byte for byte.
+A change to a cell moves many parameters by far more than 0.01 %, and the fault cp_leg_band_bit
+fails this row as well as lock_time.
+
+`make model-params` runs the bench at the three corners, one at a time, into build/model_params
+(MODEL_PARAMS_RUNS), and `tb/model.py --cases RUNS` copies each corner's model_params.txt into
+tests/cases with the bench's own first line. It writes nothing if any corner's run did not finish.
+Run it after a change to a cell, then run the logic bench on the new files.
 
 ## Model runs and figures
 
