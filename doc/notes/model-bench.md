@@ -63,8 +63,11 @@ ngspice gives the same result for the same netlist and corner, so an unchanged d
 exactly 0. The commands of `make model-params` (run lp_model_params, schematic) read 0 at all
 three corners against files written by earlier runs (tt and ss_hot by lead_model, ff_cold by
 cutmisc_model_ff_cold_after), and wrote the same files byte for byte.
-A change to a cell moves many parameters by far more than 0.01 %, and the fault cp_leg_band_bit
-fails this row as well as lock_time.
+A change to a cell moves many parameters by far more than 0.01 %. The fault cp_leg_band_bit at
+tt, on a copy with the patch applied and the netlists rebuilt (run lp_fault_cp_tt, schematic),
+gave lock_time 49 cycles as before and moved 246 of the 419 parameters by more than 0.01 %. The
+row read 272.5 %, from stray_charge_fc_b1 (-0.0079 fC committed, 0.0136 fC with the fault), and
+the pump currents of band 11 nearly doubled.
 
 `make model-params` runs the bench at the three corners, one at a time, into build/model_params
 (MODEL_PARAMS_RUNS), and `tb/model.py --cases RUNS` copies each corner's model_params.txt into
