@@ -12,7 +12,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := tuning vwin div4 loop model logic reset startup kick start flags spacing supply pdcp taps
 LOGIC := rtl/hundel_ctrl.sv rtl/hundel_sync.sv rtl/hundel_reset_sync.sv rtl/hundel_tap_code.sv
 
-.PHONY: all netlists layout layout-plot $(BENCHES) samples pdcp-line-table pdcp-breakdown crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
+.PHONY: all netlists layout layout-plot $(BENCHES) samples pdcp-line-table taps-line-table pdcp-breakdown crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
 
 # the transistor loop at tt, with its figures
 all: loop
@@ -68,6 +68,14 @@ PDCP_LINE_RUNS ?= build/pdcp_line_table
 pdcp-line-table: netlists
 	-signoff sim signoff/hundel.toml pdcp --corner tt,ss_hot,ff_cold --samples 0 --out $(PDCP_LINE_RUNS)
 	$(PYTHON) tb/pdcp.py --table $(PDCP_LINE_RUNS)
+
+# the taps samples' and the supply bench's line delay and band, from nominal runs of the taps
+# bench, into tb/taps_line.toml; the taps_line_table row fails while the table is stale, as above
+TAPS_LINE_RUNS ?= build/taps_line_table
+
+taps-line-table: netlists
+	-signoff sim signoff/hundel.toml taps --corner tt,ss_hot,ff_cold --samples 0 --out $(TAPS_LINE_RUNS)
+	$(PYTHON) tb/taps.py --table $(TAPS_LINE_RUNS)
 
 # sigma of the pdcp points by device group, outside CI: each run keeps the kit's mismatch on one
 # group of devices only (PDCP_MISMATCH_GROUP, read by tb/pdcp.py)

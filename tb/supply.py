@@ -8,9 +8,8 @@ import numpy as np
 from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import read_table
 from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE, WARM
-from tap_edges import clock_points, edge_chain, fill, pwl, rising_edges
-from taps import CHANGE, FREQUENCY, SETTLE_CYCLES, control_for_delay, one_period_table
-from vwin_trips import control_window
+from tap_edges import clock_points, edge_chain, fill, one_period_voltage, pwl, rising_edges
+from taps import CHANGE, FREQUENCY, SETTLE_CYCLES, band_name, control_for_delay, corner_table
 
 RIPPLE_PP = 10e-3
 RIPPLE_FREQUENCY = 50e6
@@ -182,13 +181,16 @@ def drift(errors, cycles_per_period):
 def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    # The band search keeps VCTRL between vwin's trips. The references stand in for them, moved
-    # inward by the comparator's offset, because the trip run would take a tenth of the budget.
-    window, _, cpu = control_window(env, env["dir"] / "vwin", trips=False)
-    band, vctrl, delay_table, seconds = one_period_table(env, window)
-    cpu += seconds
-
+    # The band and the line's one-period point come from the taps bench's line table, which its
+    # nominal run measures with the same deck and window at every corner.
+    band, tables = corner_table(env["corner"])
+    delay_table = tables[band]
     period = 1 / FREQUENCY
+    vctrl = one_period_voltage(*delay_table, period)
+    if vctrl is None:
+        raise BenchError(f"band {band_name(band)} of the line table does not reach one period")
+    cpu = 0.0
+
     steps = [control_for_delay(*delay_table, period + CALIBRATION), control_for_delay(*delay_table, period - CALIBRATION)]
     delays, seconds = calibration_run(env, band, steps)
     cpu += seconds
