@@ -183,7 +183,7 @@ def main():
     env["dir"].mkdir(parents=True, exist_ok=True)
     # The band and the line's one-period point come from the taps bench's line table, which its
     # nominal run measures with the same deck and window at every corner.
-    band, tables = corner_table(env["corner"])
+    band, tables, _ = corner_table(env["corner"])
     delay_table = tables[band]
     period = 1 / FREQUENCY
     vctrl = one_period_voltage(*delay_table, period)
