@@ -40,9 +40,9 @@ PHASE_ERROR = 40e-12
 # VCTRL is stepped once inside the run, from a point the delay table puts SPAN above one period to
 # one SPAN below it, and the figures are interpolated in line delay between the two. The table's
 # two steps a band can miss one period by up to 4%, which the span leaves room for. A mismatch
-# sample places its steps from the nominal run's two measured steps instead, which the table
-# carries as well, because its own line lies up to 25 ps from the nominal one at ff_cold and the
-# delay table's miss there (52 ps at the slow step) would leave it outside its steps.
+# sample places its steps from the nominal run's two measured steps instead, which the line table
+# carries as well, because its own line lies up to about 25 ps from the nominal one and the delay
+# table's miss at ff_cold (52 ps at the slow step) would leave some samples outside their steps.
 SPAN = 100e-12
 
 # VCTRL steps CHANGE cycles after the first measured edge enters ckin, once that edge has left the

@@ -137,7 +137,8 @@ in eight (signoff/pending acq_lock_burst). The pdcp samples read each corner's n
 delay from tb/pdcp_line.toml, which the nominal run at the corner holds to a fresh measurement
 (row pdcp_line_table), and the next slower band is a point of its own where a lock point lies
 within the comparator offset of its reference (rows static_phase_error_lock300_slow and
-static_phase_error_lock450_slow, met). The tuning figures
+static_phase_error_lock450_slow, met). The taps samples and the supply bench read the band and
+line of the taps bench's nominal run from tb/taps_line.toml in the same way (row taps_line_table). The tuning figures
 are taken between vwin's trip voltages measured at the corner, each moved inward by the
 comparator's 15 mV offset budget. In the loop runs hundel_ctrl acts through d_cosim. At tt and
 ss_hot it searches from band 00; at ff_cold the bench writes the band that its own fit picks
@@ -191,7 +192,7 @@ stronger pump legs (schematic).
 | logic | hundel_ctrl around the model at each corner's committed parameters (tests/cases/model_params_*.txt) | logic_bench |
 | reset | hundel_ctrl in Icarus with unknown inputs during reset | logic_reset |
 | pdcp | detector, pump and filter with the two phase buffers at the lock points that the search keeps at 300, 450 and 600 MHz and at the keep window's edges in those bands, from the corner's own line delay, 20 mismatch samples a corner | static_phase_error and one row a point |
-| taps | line and buffers at 600 MHz, VCTRL stepped once between points 100 ps either side of one period, spacings judged against T/8 with the line's total at T and T plus and minus 40 ps, 20 mismatch samples a corner | tap_error, cell_delay_sigma, pbuf_delay_sigma |
+| taps | line and buffers at 600 MHz, VCTRL stepped once between points 100 ps either side of one period, spacings judged against T/8 with the line's total at T and T plus and minus 40 ps, 20 mismatch samples a corner that start from the nominal run's band and steps (tb/taps_line.toml) | tap_error, cell_delay_sigma, pbuf_delay_sigma, taps_line_table |
 | kick | one known charge on C1 and the next four edges (beta and correction lag), run by hand | none |
 
 Three planted faults are [[fault]] entries of signoff/hundel.toml, each a patch that signoff
@@ -259,6 +260,7 @@ signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make tuning`, `make loop`, `make model`, `make logic` and the other benches above | one bench at tt |
 | `make samples` | the mismatch benches with their 20 samples at every corner, as CI runs them |
 | `make pdcp-line-table` | tb/pdcp_line.toml again from nominal pdcp runs at the three corners: the line delay that the pdcp samples read and vwin's low reference that fixes their points. The nominal run at each corner fails (row pdcp_line_table) while the table is stale |
+| `make taps-line-table` | tb/taps_line.toml again from nominal taps runs at the three corners: the band, delay table and measured steps that the taps samples and the supply bench read. The nominal run at each corner fails (row taps_line_table) while the table is stale |
 | `make pdcp-breakdown` | the pdcp bench with mismatch on one device group at a time (PDCP_CORNER, PDCP_SAMPLES), and the sigma of each point by group, outside CI |
 | `make crossings` | tuning, div4, pdcp, flags and startup at the corner crossings of tb/crossings.toml, outside CI |
 | `make cosim` | builds the logic for d_cosim and runs tb/cosim.cir |

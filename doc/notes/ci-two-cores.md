@@ -25,7 +25,7 @@ two cores with at most two ngspice processes on them (schematic, run folders und
 | bench | CI, 8 cores, 3 corners | tt before | tt after | what sets the cost |
 |---|---|---|---|---|
 | loop | 4967 | 1133 (lead_loop_tt) | 903 (cutloop_tt_after) | about 200 reference cycles of the whole IP at about 125 steps a cycle, and the block benches of the model |
-| taps | 1540 | 386 (cutline_taps_tt_before) | about 377 (cutline_taps_tt_after, see Line benches) | 20 mismatch samples a corner, each a delay table of band 00 and a measuring run of 10.75 cycles of the line and buffers |
+| taps | 1540 | 386 (cutline_taps_tt_before) | about 377 (cutline_taps_tt_after, see Line benches) | 20 mismatch samples a corner, each a measuring run of 10.75 cycles of the line and buffers, and a nominal run that adds the delay table of band 00 (section Taps: the line table) |
 | pdcp | 1286 | 1136 (pdcp_mc_tt, 20 samples) | 865 (cutpdcp_after_tt, 20 samples and the nominal run) | 20 mismatch samples a corner of detector, pump and filter at five points (three at ss_hot) |
 | model | 954 | 264 (cicost_model_tt_before), 294 (cutmisc_model_tt_before) | 248 (cicost_model_tt_after), 283 (cutmisc_model_tt_after) | the line deck (125 CPU-s at tt) and the detector deck (59, now 45 to 54) |
 | start | 715 | 214 (cicost_start_tt_before) | 199 (cicost_start_tt_after) | 167 restarts of 2.75 periods, scpd's 338 transistors switching on every REF and FB edge |
@@ -77,6 +77,25 @@ every corner: static_phase_error read -19.2 / +26.5, -30.4 / +22.8 and -13.4 / +
 A slow point at each corner (pdcp bench note, section Line table) then brought a sample to 41.6,
 30.4 and 41.7 CPU-s at tt, ss_hot and ff_cold (cutpdcp2_tt, cutpdcp2_ss_hot, cutpdcp2_ff_cold),
 and the three corners with their nominal runs to 2485 CPU-s.
+
+## Taps: the line table
+
+The taps samples no longer run a delay table. They read the band and the nominal run's two
+measured steps from a generated table (tb/taps_line.toml, `make taps-line-table`), and the
+measuring run finds where the sample's own line is at T and T plus and minus 40 ps between its
+two steps, as before. The nominal run at each corner still measures its own table, and the row
+taps_line_table fails when the committed table is stale (Tap error and cell sigma in CI, section
+Line table). The three corners with 20 samples and their nominal runs took 300, 299 and 410 CPU-s
+at tt, ss_hot and ff_cold, 1,009 in all (runs tt_taps_C_after20, schematic), against 479, 410 and
+752 measured before (1,344 when scaled by time points). The new row has no samples, so signoff
+now runs the nominal run at each corner as well, and it is counted in those figures. A sample takes 1,110, 1,026 and 1,237
+time points against 1,675, 1,545 and 2,592. In the CI run's terms that is about 800 CPU-s in
+place of 1,299. tap_error read 20.31, 24.23 and 18.59 ps against 21.0, 24.0 and 18.6, and
+pbuf_delay_sigma 2.64, 2.92 and 2.10 ps against 2.69, 2.74 and 2.18, both still missed, because
+every sample is now measured at the nominal run's steps rather than at those of its own table.
+The supply bench reads the same table in place of its own delay table, with the same figures to
+the last digit at tt (runs tt_supply_tt_before and tt_supply_tt_after), which saves about 7
+CPU-s a corner.
 
 ## Figures before and after at tt
 
@@ -155,9 +174,7 @@ that would leave room for the drawn line on two cores:
 
 - Taps: the measuring run clocks five warm-up cycles, measures, steps VCTRL and measures four
   cycles later. With three warm-up cycles tap_error rose by up to 3.2 ps a sample at tt, so the
-  cycles are needed. The table costs about a third of a sample and cannot be dropped, because the
-  sample's own band and one-period VCTRL decide where the line is measured. At ff_cold it runs
-  for band 00 and band 01, which is most of why a sample there costs about 30 CPU-s against 19.
+  cycles are needed. The samples' delay tables were dropped later (section Taps: the line table).
 - Supply: the ripple run is limited by its T/200 step nearly everywhere (132 points a ns). The
   open-loop period needs its 14 ns of lead-in, and fewer closed-loop periods, or a start before
   15 ns, change the row's figure.

@@ -16,8 +16,10 @@ switch opens.
 
 A run of the bench has four steps:
 
-1. The window from vwin's references, each moved inward by the 15 mV offset, and the band and
-   one-period VCTRL from the line bench's two steps a band (band 00 first), as in the taps bench.
+1. The band and the line bench's delay table of that band, read from tb/taps_line.toml, which
+   the taps bench's nominal run measures at the same window (vwin's references, each moved inward
+   by the 15 mV offset) with two steps a band, band 00 first. The one-period VCTRL is interpolated
+   from the table.
 2. A calibration run of the IP with EN low, no ripple and VCTRL held at the table's points for
    T + 50 ps and T - 50 ps, one edge each. The IP's lock VCTRL is interpolated between them. The
    IP's line is faster than the line bench's at the same VCTRL (0.6128 V against the table's
@@ -102,8 +104,12 @@ move, and the run with the 15 ns start gives exactly what those waveforms predic
 ## CPU time
 
 Most of the bench's time is the ripple run, 119 ns of the whole IP at 200 steps a period (15,760
-time points, about 320 CPU-s). The calibration run takes about 1,000 points and the delay table
-about 560 in band 00. At ff_cold band 00 does not reach one period inside the window, so the table
-measures band 01 as well. The CPU times in the table above are from runs beside the runs with
+time points, about 320 CPU-s). The calibration run takes about 1,000 points. The bench no longer
+runs vwin's operating point or the delay table (about 560 points in band 00, and band 01 as well
+at ff_cold), because the taps bench's line table holds the same result and its row
+taps_line_table fails when it is stale. At tt every figure is the same to the last printed digit,
+and the bench took 336 CPU-s against 385 (runs tt_supply_tt_after and tt_supply_tt_before,
+schematic), of which about 7 are the table and the rest the load on the machine. ss_hot and
+ff_cold were not run after this change. The CPU times in the table above are from runs beside the runs with
 the 25 ns start, one on each of two cores (378.97 / 393.81 / 388.02 CPU-s before at tt / ss_hot /
 ff_cold).
