@@ -94,8 +94,8 @@ place of 1,299. tap_error read 20.31, 24.23 and 18.59 ps against 21.0, 24.0 and 
 pbuf_delay_sigma 2.64, 2.92 and 2.10 ps against 2.69, 2.74 and 2.18, both still missed, because
 every sample is now measured at the nominal run's steps rather than at those of its own table.
 The supply bench reads the same table in place of its own delay table, with the same figures to
-the last digit at tt (runs tt_supply_tt_before and tt_supply_tt_after), which saves about 7
-CPU-s a corner.
+the last digit at tt and ss_hot (runs tt_supply_C_before and tt_supply_C_after), which saves
+about 7 CPU-s a corner, less than the load moves a run.
 
 ## Figures before and after at tt
 

@@ -109,7 +109,9 @@ runs vwin's operating point or the delay table (about 560 points in band 00, and
 at ff_cold), because the taps bench's line table holds the same result and its row
 taps_line_table fails when it is stale. At tt every figure is the same to the last printed digit,
 and the bench took 336 CPU-s against 385 (runs tt_supply_tt_after and tt_supply_tt_before,
-schematic), of which about 7 are the table and the rest the load on the machine. ss_hot and
-ff_cold were not run after this change. The CPU times in the table above are from runs beside the runs with
+schematic), of which about 7 are the table and the rest the load on the machine. At ss_hot
+every figure is the same as well (supply_jitter 18.69 ps, runs tt_supply_ss_hot_before and
+tt_supply_ss_hot_after, side by side on two cores), and the run took 333 CPU-s against 325, so
+there the load outweighed the table. ff_cold was not run after this change. The CPU times in the table above are from runs beside the runs with
 the 25 ns start, one on each of two cores (378.97 / 393.81 / 388.02 CPU-s before at tt / ss_hot /
 ff_cold).
