@@ -227,6 +227,44 @@ lock600 and low600 0.9 to 1.1 ps low, and lock300 took only a fifth less CPU tim
 time as the default one. All points in one deck would take the union of their time steps for
 every point, so it was not tried.
 
+We then measured where a sample's time goes outside the transients. Sample 1 of run
+/work/runs/pp_tt_before (tt, schematic) was run again deck by deck, one ngspice at a time on one
+core, with `rusage all` at the end of each deck (copies in /work/runs/pp_scratch/s1q). The time
+before the analysis is the CPU time less ngspice's analysis time, and the operating point is the
+analysis time less the transient's.
+
+| deck | CPU-s | before the analysis | operating point (iterations) | transient (time points) |
+|---|---|---|---|---|
+| lock300 | 7.12 | 0.82 | 0.64 (351) | 5.66 (1339) |
+| lock300_slow | 7.24 | 0.81 | 0.58 (352) | 5.84 (1339) |
+| lock450 | 6.39 | 0.84 | 1.03 (578) | 4.52 (941) |
+| low600 | 6.15 | 0.84 | 0.61 (348) | 4.70 (1020) |
+| lock600 | 5.52 | 0.90 | 0.76 (348) | 3.86 (739) |
+| high300 | 5.27 | 0.85 | 0.60 (350) | 3.82 (739) |
+| pdcp_op | 2.77 | 1.49 | 1.28 (347) | |
+| pdcp_window | 0.37 | 0.29 | 0.08 (273) | |
+| sum | 40.8 | 6.8 (17%) | 5.6 (14%) | 28.4 (70%) |
+
+The same sample took 62.8 CPU-s in pp_tt_before, where two samples ran at once and other runs
+shared the machine. Of the 0.84 s before a point's analysis, reading the corner header takes
+0.15 s and the netlists 0.11 s, and the rest is the expansion of the point's own devices with
+their mismatch parameters. No cut was found that saves more than 10% and keeps the figures:
+
+- One ngspice for all points of a sample would share that expansion only if the points could be
+  switched in place. The band sources can be changed with `alter`, but the .ic of VCP and VCTRL
+  cannot be changed without `reset`, and `reset` sources the whole deck again (0.8 CPU-s more than
+  two transients in one process without it). Two transients of lock300 in one process, and one
+  after a `reset`, gave tables identical to the bench's own, so the mismatch draw does not change
+  there, but nothing is saved.
+- Every operating point ends in dynamic gmin stepping. At lock300 the Newton iterations from
+  zero fail after 100, and gmin stepping converges in 251 more. An itl1 of 12 to 50 left the count
+  unchanged, so 100 is the least that ngspice runs. itl1=2000 gave the same table with 1900 more
+  iterations, because gmin stepping starts afresh. With `noopiter` both kinds of gmin stepping
+  failed and source stepping took 2448 iterations. A .nodeset of every node at the converged
+  levels (with and without the .ic nodes and the resistors' thermal nodes) made the operating
+  point fail outright. The failed Newton attempts are about 3% of a
+  sample, and removing the whole operating point would save 14% at most.
+
 ## Mismatch by device group
 
 `make pdcp-breakdown` (outside CI) runs the bench with the kit's mismatch on one group of devices
