@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAVES := scpd cp lf dcell rbias vwin ckin pbuf div4
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := tuning vwin div4 loop model logic reset startup kick start flags spacing supply pdcp taps
+BENCHES := tuning vwin div4 loop model modelline logic reset startup kick start flags spacing supply pdcp taps
 LOGIC := rtl/hundel_ctrl.sv rtl/hundel_sync.sv rtl/hundel_reset_sync.sv rtl/hundel_tap_code.sv
 
 .PHONY: all netlists layout layout-plot $(BENCHES) samples pdcp-line-table model-params pdcp-breakdown crossings cosim loop-behavioural plots pytest signoff cpu-times pending test clean
@@ -73,11 +73,12 @@ pdcp-line-table: netlists
 # which the logic and loop benches read
 # The model_params_case row of those runs fails while a file is stale, so their verdict is not
 # used here; tb/model.py --cases fails on any corner whose run did not finish. One corner runs at a
-# time because each model bench already runs two ngspice decks at once.
+# time because each model bench already runs two ngspice decks at once. MODEL_MEASURE_LINE=1 makes
+# the model bench run its line deck, which it otherwise takes from these files.
 MODEL_PARAMS_RUNS ?= build/model_params
 
 model-params: netlists
-	-signoff sim signoff/hundel.toml model --corner tt,ss_hot,ff_cold -j 1 --out $(MODEL_PARAMS_RUNS)
+	-MODEL_MEASURE_LINE=1 signoff sim signoff/hundel.toml model --corner tt,ss_hot,ff_cold -j 1 --out $(MODEL_PARAMS_RUNS)
 	$(PYTHON) tb/model.py --cases $(MODEL_PARAMS_RUNS)
 
 # sigma of the pdcp points by device group, outside CI: each run keeps the kit's mismatch on one

@@ -235,8 +235,8 @@ def blocks(env, options, folder):
     """Model parameters, the bands whose line was measured, each deck's CPU seconds, and 1 for a committed file.
 
     At a corner with a committed parameter file the bench takes the model bench's fit from it,
-    because the model bench measures the same blocks at the same corner and its row
-    model_params_case holds the file to them. Elsewhere the block benches measure the line
+    because the model and modelline benches measure the same blocks at the same corner and
+    their rows model_params_case and model_line_case hold the file to them. Elsewhere the block benches measure the line
     only in the bands the search can keep at the bench's frequency, and in every band when the
     reference lies in none of their windows.
     """

@@ -237,11 +237,12 @@ def test_a_corner_without_a_case():
     assert model.read_case("ss_cold") == (None, None)
 
 
-def model_run(runs, corner, log="cpu_s = 280\n", text=None):
+def model_run(runs, corner, log="line_from_case = 0\ncpu_s = 280\n", text=None):
     folder = runs / "spec" / "model" / corner
     folder.mkdir(parents=True)
     source = f"a model bench run at corner {corner} (1.2 V, 27 C, schematic)"
     (folder / "model_params.txt").write_text(text or model.parameter_text(COMMITTED, source))
+    (folder / "model_line.txt").write_text(model.line_text(model.committed_line("tt"), source))
     (folder / "command.log").write_text(log)
 
 
@@ -254,9 +255,11 @@ def test_collect_cases_copies_each_corner(tmp_path):
     values, first = model.read_case("ss_hot", cases)
     assert values == COMMITTED
     assert "corner ss_hot" in first
+    line = model.read_parameters(cases / "model_line_ss_hot.txt")
+    assert line == model.committed_line("tt")
 
 
-@pytest.mark.parametrize("broken", ["unfinished", "missing", "other corner"])
+@pytest.mark.parametrize("broken", ["unfinished", "missing", "other corner", "line from case", "no line table"])
 def test_collect_cases_writes_nothing_when_a_run_is_short(tmp_path, broken):
     runs, cases = tmp_path / "runs", tmp_path / "cases"
     cases.mkdir()
@@ -265,6 +268,11 @@ def test_collect_cases_writes_nothing_when_a_run_is_short(tmp_path, broken):
         model_run(runs, "ss_hot", log="fmin_mhz = 86\n")
     elif broken == "other corner":
         model_run(runs, "ss_hot", text=(runs / "spec/model/tt/model_params.txt").read_text())
+    elif broken == "line from case":
+        model_run(runs, "ss_hot", log="line_from_case = 1\ncpu_s = 120\n")
+    elif broken == "no line table":
+        model_run(runs, "ss_hot")
+        (runs / "spec/model/ss_hot/model_line.txt").unlink()
     with pytest.raises((model.bench.BenchError, ValueError)):
         model.collect_cases(runs, ("tt", "ss_hot"), cases)
     assert not list(cases.iterdir())

@@ -187,7 +187,8 @@ stronger pump legs (schematic).
 | start | scpd through its pbufs, EN stepped over one period in 10 ps steps | start_race |
 | flags | scpd through the real tap paths, FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450 and 600 MHz | window_flags |
 | startup | the IP released from PRE in every band, and the detector's blind time | start_margin |
-| model | block benches at the corner, fitted model checked against the committed parameter file, lock, harmonic, bandwidth and out-of-range runs under Verilator | lock_time, harmonic_lock, loop_bandwidth, out_of_range, model_params_case |
+| model | block benches at the corner (the line table from the committed parameter file at tt, ss_hot and ff_cold), fitted model checked against that file, lock, harmonic, bandwidth and out-of-range runs under Verilator | lock_time, harmonic_lock, loop_bandwidth, out_of_range, model_params_case |
+| modelline | the model bench's line deck at tt, ss_hot and ff_cold, checked against the line table, fmin, fmax and the input, buffer and divider delays of the committed parameter file | model_line_case |
 | logic | hundel_ctrl around the model at each corner's committed parameters (tests/cases/model_params_*.txt) | logic_bench |
 | reset | hundel_ctrl in Icarus with unknown inputs during reset | logic_reset |
 | pdcp | detector, pump and filter with the two phase buffers at the lock points that the search keeps at 300, 450 and 600 MHz and at the keep window's edges in those bands, from the corner's own line delay, 20 mismatch samples a corner | static_phase_error and one row a point |
@@ -258,6 +259,7 @@ signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make test` | what CI runs: netlists, the layout, the pytest suite, `signoff run` on every configuration in signoff/ (dline.toml and hundel.toml), the CPU time of every command bench run, and signoff/pending |
 | `make tuning`, `make loop`, `make model`, `make logic` and the other benches above | one bench at tt |
 | `make samples` | the mismatch benches with their 20 samples at every corner, as CI runs them |
+| `make model-params` | tests/cases/model_params_CORNER.txt again from model bench runs at the three corners, with the line deck run. The model and modelline benches fail (rows model_params_case and model_line_case) while a file is stale |
 | `make pdcp-line-table` | tb/pdcp_line.toml again from nominal pdcp runs at the three corners: the line delay that the pdcp samples read and vwin's low reference that fixes their points. The nominal run at each corner fails (row pdcp_line_table) while the table is stale |
 | `make pdcp-breakdown` | the pdcp bench with mismatch on one device group at a time (PDCP_CORNER, PDCP_SAMPLES), and the sigma of each point by group, outside CI |
 | `make crossings` | tuning, div4, pdcp, flags and startup at the corner crossings of tb/crossings.toml, outside CI |

@@ -9,9 +9,10 @@ file with RSTB and the register bus. The bench works in four steps, all in its o
 2. It takes the fitted model (model_params.txt) from the model bench. At tt, ss_hot and ff_cold
    it reads tests/cases/model_params_CORNER.txt, which the model bench wrote at that corner, and
    the bench prints `params_from_case = 1`. The first line of its model_params.txt names that
-   file and the model bench run it came from. The model bench measures the same blocks at the
-   same corner in every CI run, and its row model_params_case fails when its fit and the file
-   differ, so the loop bench need not measure them again. A missing or unreadable file at one
+   file and the model bench run it came from. The model and modelline benches measure the same
+   blocks at the same corner in every CI run, and their rows model_params_case and
+   model_line_case fail when their results and the file differ, so the loop bench need not
+   measure them again. A missing or unreadable file at one
    of these corners fails the bench. vwin's VLO and VHI trips from the file are the control
    window of the lock decision, and the fitted line and trips give the band that the search
    should keep.

@@ -43,8 +43,10 @@ tb/model.py runs five decks at the signoff corner, two at a time, and fits the p
 | tb/model_detector.cir | scpd, four pbufs, cp as load | trials in one transient: locked pairs, FB after REF for the blind time, REF after the arming FB for the ARM latency, PH7 and tap 9 moved across REF for the flag setups |
 | tb/model_filter.cir | lf, rbias, dline | V(VCP) and V(VCTRL) for 1 A into VCP (C1, R2, C2 at 50 MHz), VBP over VCTRL from 1 MHz to 10 GHz at three points, precharge from 50 mV below VLO |
 
-Nothing is carried between runs or corners. The fitted file is written to the run folder as
-model_params.txt, and `--write-case PATH` writes the same file elsewhere.
+Nothing is carried between runs or corners, except the line deck's parameters at tt, ss_hot
+and ff_cold (next section). The fitted file is written to the run folder as model_params.txt,
+the line deck's parameters to full precision as model_line.txt, and `--write-case PATH` writes
+the fitted file elsewhere.
 
 ## Committed parameter files
 
@@ -66,10 +68,35 @@ cutmisc_model_ff_cold_after), and wrote the same files byte for byte.
 A change to a cell moves many parameters by far more than 0.01 %, and the fault cp_leg_band_bit
 fails this row as well as lock_time.
 
-`make model-params` runs the bench at the three corners, one at a time, into build/model_params
-(MODEL_PARAMS_RUNS), and `tb/model.py --cases RUNS` copies each corner's model_params.txt into
-tests/cases with the bench's own first line. It writes nothing if any corner's run did not finish.
-Run it after a change to a cell, then run the logic bench on the new files.
+## Line table from the committed files
+
+At tt, ss_hot and ff_cold the model bench does not run the line deck. It takes the line table
+(`line_points`, `line_vctrl_v_NN`, `line_delay_ps_bB_NN`) and the input, buffer and divider
+delays from tests/cases/model_line_CORNER.txt, which holds them to full precision, and prints
+line_from_case = 1. fmin and fmax are still worked out from that table and the bench's own vwin
+trips. model_params_CORNER.txt prints every value to six digits, and a line table rounded that
+far moved beta_min at tt from 0.0704436 to 0.0704431 (run ml_tt), because beta reads the
+slope between table points. With the full-precision file every figure is the one that a line
+deck of its own gives. The two files must agree to the six digits of model_params_CORNER.txt,
+and a missing, garbled or disagreeing file fails the bench. model_params_case then compares only
+the parameters that the bench derives itself, fmin and fmax among them.
+
+The modelline bench (`tb/model.py --line`) runs exactly the model bench's line deck at those
+three corners. Its lowest step is 50 mV below the committed `vlo_trip_v`, which model_params_case
+holds to the model bench's own vwin run, so it needs no vwin run of its own. It compares its
+table and delays with model_line_CORNER.txt, and again as printed with model_params_CORNER.txt,
+and prints the larger change as line_case_change_pct, which the row model_line_case holds within
+0.01 %. An unchanged line reads exactly 0. At any other corner the model bench runs the line deck
+as before, and the modelline bench fails for want of a file.
+
+`make model-params` runs the bench at the three corners, one at a time, with MODEL_MEASURE_LINE=1
+so that it runs the line deck as well, into build/model_params (MODEL_PARAMS_RUNS). `tb/model.py
+--cases RUNS` then copies each corner's model_params.txt and model_line.txt into tests/cases with
+the bench's own first line. It writes nothing if any corner's run did not finish or took its line
+from the committed file. Run it after a change to a cell, then run the logic bench on the new files.
+The model_line_CORNER.txt files now committed were written by the same code from the line deck
+output of run lp_model_params, the run whose fit the parameter files hold, and the modelline runs
+below gave them back digit for digit.
 
 ## Model runs and figures
 
