@@ -74,6 +74,21 @@ of the two-core run. Every figure of the transistor runs is the same, and agree_
 and 306 CPU-s against 283, 252 and 236, with the same decks, so we read that difference as load
 on the machine.
 
+## Model: the line table from the committed files
+
+The model bench ran its line deck at every corner, and the fault cp_leg_band_bit reruns the
+whole bench, so CI measured the line six times, three of them under a pump fault. At tt, ss_hot
+and ff_cold the model bench now takes the line table and the input, buffer and divider delays
+from tests/cases/model_line_CORNER.txt, and the new modelline bench runs the line deck once a
+corner and holds the committed files to it through the row model_line_case (Real-number model
+and its bench, section Line table from the committed files). Pinned to two cores, the model
+bench took 133.0, 131.4 and 134.0 CPU-s at tt, ss_hot and ff_cold (ml_tt2, ml_ss_hot,
+ml_ff_cold) against 334.2, 281.1 and 305.8 (lp_model_params), and the modelline bench 166.5,
+116.8 and 178.4 in the same runs. With the fault rerun counted, the model part of CI comes to
+about 1,260 CPU-s against 1,840, a saving of about 580 CPU-s or 5 minutes of the two-core run.
+Every figure of the model bench is the same at every corner, and the fault still fails
+lock_time at tt with 49 cycles (ml_fault_tt).
+
 ## pdcp: the line table
 
 The pdcp bench's samples used to measure the line delay each, 21, 10 and 46 to 62 CPU-s a sample

@@ -34,6 +34,8 @@ the detector armed.
 ## Block benches
 
 tb/model.py runs five decks at the signoff corner, two at a time, and fits the parameters.
+At tt, ss_hot and ff_cold the line deck runs in the modelline bench instead (section Line
+table from the committed files).
 
 | deck | blocks | what is measured |
 |---|---|---|
@@ -53,7 +55,8 @@ the fitted file elsewhere.
 tests/cases/model_params_CORNER.txt holds the bench's fit at tt, ss_hot and ff_cold. The logic
 bench runs its cases on them, and the loop bench takes its model from them in place of
 measuring the blocks again. At those three corners the bench reads its own model_params.txt
-back as printed and compares every parameter with the committed file. It prints the largest
+back as printed and compares every parameter that it derives itself (all but the line deck's)
+with the committed file. It prints the largest
 change, with its sign, as params_case_change_pct, and the row model_params_case holds it within
 0.01 %. A parameter is compared with its committed value, or with a hundredth of the largest
 value of its group (the same name over bands and points) where that is larger. This keeps a
@@ -96,7 +99,10 @@ the bench's own first line. It writes nothing if any corner's run did not finish
 from the committed file. Run it after a change to a cell, then run the logic bench on the new files.
 The model_line_CORNER.txt files now committed were written by the same code from the line deck
 output of run lp_model_params, the run whose fit the parameter files hold, and the modelline runs
-below gave them back digit for digit.
+below gave them back digit for digit. The model bench with MODEL_MEASURE_LINE=1 at tt (run
+ml_measure_tt, 250.9 CPU-s) read 0 against the whole file, and `collect_cases` on that run wrote
+model_params_tt.txt and model_line_tt.txt byte for byte as committed. The whole `make
+model-params` was not run at ss_hot and ff_cold with this change.
 
 ## Model runs and figures
 
@@ -207,6 +213,18 @@ under the trip at tt. A clock pulse of 0.5 ns a band in place of half the step's
 that the falling edge follows the measured one through the line, lost edges in the slow bands
 and was dropped.
 
+The line deck now runs once a corner in CI, in the modelline bench, rather than in the model
+bench and again in its fault rerun (section Line table from the committed files). Pinned to two
+cores, one bench at a time, the model bench took 133.0, 131.4 and 134.0 CPU-s at tt, ss_hot and
+ff_cold (runs ml_tt2, ml_ss_hot, ml_ff_cold, schematic) against 334.2, 281.1 and 305.8 with the
+line deck (lp_model_params, whose line deck took 187.3, 151.6 and 161.5). The modelline bench
+took 166.5, 116.8 and 178.4 CPU-s in the same runs, and 130.8 at tt in run ml_tt, so the same
+deck moves by a quarter with the load on the machine. Every printed figure of the model bench
+is the one of lp_model_params at every corner (lock_time 26 / 28 / 24, harmonic_lock 0,
+loop_bandwidth 0.0884 / 0.0561 / 0.0788, out_of_range 0), and its model_params.txt and
+model_runs.txt are the same byte for byte. model_params_case and model_line_case read 0 at all
+three corners.
+
 ## Pump fault
 
 The [[fault]] cp_leg_band_bit (tests/faults/cp_leg_band_bit.patch) wires the gate of leg B's
@@ -223,6 +241,12 @@ netlists rebuilt, against the product run of the results table.
 
 lock_time (at most 32 cycles) fails at every corner with the fault and holds without it. At
 ff_cold loop_bandwidth fails as well, from the doubled current in band 11.
+
+With the line table taken from the committed files, the fault at tt still fails lock_time with
+49 cycles (450 MHz), loop_bandwidth 0.0633 and model_params_case 272.5 %, the figures of run
+lp_fault_cp_tt, which ran the line deck on the faulted copy (run ml_fault_tt, on a copy of the
+tree with the patch applied and the netlists rebuilt, schematic, 139.2 CPU-s). The fault moves
+no printed figure through the line deck, so its rerun need not measure the line.
 
 ## Loop gain below the plan
 
