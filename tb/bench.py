@@ -156,6 +156,22 @@ def emit(name, value):
     sys.stdout.flush()
 
 
+def table_or_bench(description, collect, main, label):
+    """Write a committed table from a signoff sim folder with --table FOLDER, or run the bench."""
+    import argparse
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--table", metavar="FOLDER", help="write the line table from the nominal runs in a signoff sim folder")
+    arguments = parser.parse_args()
+    if not arguments.table:
+        main_guard(main)
+        return
+    try:
+        collect(arguments.table)
+    except (BenchError, ValueError, OSError) as error:
+        sys.exit(f"{label}: {error}")
+
+
 def main_guard(function):
     """Run a bench body; a failure prints its reason and exits non-zero."""
     try:

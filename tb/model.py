@@ -604,6 +604,13 @@ def read_case(corner, folder=None):
     return read_parameters(path), first
 
 
+def name_difference(found, expected, more, fewer):
+    """The names that one set has and the other lacks, as the tail of an error message."""
+    extra = sorted(set(found) - set(expected))
+    lost = sorted(set(expected) - set(found))
+    return (f", {more}: {' '.join(extra)}" if extra else "") + (f", {fewer}: {' '.join(lost)}" if lost else "")
+
+
 def case_change(fresh, committed):
     """Largest change of a fitted parameter against the committed file, in percent, with its sign.
 
@@ -611,11 +618,8 @@ def case_change(fresh, committed):
     committed value of the parameter's group where that is larger.
     """
     if sorted(fresh) != sorted(committed):
-        extra = sorted(set(fresh) - set(committed))
-        lost = sorted(set(committed) - set(fresh))
         raise ValueError("the fit and the committed file hold different parameters"
-                         + (f", new: {' '.join(extra)}" if extra else "")
-                         + (f", gone: {' '.join(lost)}" if lost else ""))
+                         + name_difference(fresh, committed, "new", "gone"))
     groups = {}
     for name, value in committed.items():
         group = GROUP.sub("", name)
@@ -708,11 +712,7 @@ def table_part(values):
         raise ValueError(f"line_points {count:g} is not a table of two or more points")
     names = line_names(int(count))
     if sorted(line) != sorted(names):
-        missing = sorted(set(names) - set(line))
-        extra = sorted(set(line) - set(names))
-        raise ValueError("line parameters do not make a table"
-                         + (f", missing: {' '.join(missing)}" if missing else "")
-                         + (f", extra: {' '.join(extra)}" if extra else ""))
+        raise ValueError("line parameters do not make a table" + name_difference(line, names, "extra", "missing"))
     return {name: line[name] for name in names}
 
 

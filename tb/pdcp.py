@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """pdcp bench: static phase error of detector and pump, with its split into causes."""
 
-import argparse
 import os
 import re
-import sys
 import tomllib
 from pathlib import Path
 from string import Template
@@ -674,13 +672,4 @@ def main():
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", metavar="FOLDER", help="write the line table from the nominal runs in a signoff sim folder")
-    arguments = parser.parse_args()
-    if arguments.table:
-        try:
-            collect(arguments.table)
-        except (bench.BenchError, ValueError) as error:
-            sys.exit(f"pdcp line table: {error}")
-    else:
-        bench.main_guard(main)
+    bench.table_or_bench(__doc__, collect, main, "pdcp line table")

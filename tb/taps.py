@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Taps bench: tap spacing, one cell's delay and one buffer's delay at 600 MHz, one mismatch sample a run."""
 
-import argparse
 import re
-import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
+from bench import ROOT, BenchError, deck_head, emit, environment, run_ngspice, table_or_bench
 from measure import crossings, read_table
 from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE, WARM, delay_tables
 from tap_edges import (TAP_WAVES, clock_points, edge_chain, fill, one_period_voltage, pwl, rising_edges,
@@ -404,13 +402,4 @@ def main():
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", metavar="FOLDER", help="write the line table from the nominal runs in a signoff sim folder")
-    arguments = parser.parse_args()
-    if arguments.table:
-        try:
-            collect(arguments.table)
-        except (BenchError, ValueError, OSError) as error:
-            sys.exit(f"taps line table: {error}")
-    else:
-        main_guard(main)
+    table_or_bench(__doc__, collect, main, "taps line table")
