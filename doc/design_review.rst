@@ -367,7 +367,12 @@ not built yet. Every figure is from the schematic or the model, in the run named
        pdcp samples read a nominal line table held to a fresh measurement at each corner, the
        loop keeps trtol at 7 with a T/100 step, the model's detector trials sit near each
        corner's thresholds, and taps and supply end their
-       tables and ripple runs sooner.
+       tables and ripple runs sooner. The loop reads the model bench's committed parameter
+       files, the model bench reads its line table from committed files that the modelline
+       bench holds, and the taps samples read a nominal line table, each file held to a fresh
+       run by a row.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone: green in 5,822 s (97 minutes) with
-       11,226 CPU-s of benches, still over 90 minutes, and the drawn line will add about
-       4,000 CPU-s (signoff/pending ci_two_cores, doc/notes/ci-two-cores.md).
+       11,226 CPU-s of benches, then green in 5,906 s (98.4 minutes) with 11,566 CPU-s after
+       the committed tables, with pdcp and the loop dearer than in their own runs. Still over
+       90 minutes, and the drawn line will add about 4,000 CPU-s (signoff/pending
+       ci_two_cores, doc/notes/ci-two-cores.md).

@@ -101,8 +101,9 @@ ngspice's d_cosim (`make cosim` builds it with vlnggen and runs tb/cosim.cir).
 
 Every figure below is from the schematic (or from the model, where it says so), because no
 drawn block is simulated yet. Each comes from the bench named in its row at the corner of its
-column, in the clean-clone CI run on two cores (`taskset -c 0,1 bash .ci/run`, which runs
-`make test` and `signoff run` on each configuration; 5,822 s in all, doc/notes/ci-two-cores.md).
+column, in the clean-clone CI run of d97a228 on two cores (`taskset -c 0,1 bash .ci/run`, which
+runs `make test` and `signoff run` on each configuration; 5,906 s in all,
+doc/notes/ci-two-cores.md).
 Rows that are not met or not built yet are listed in signoff/pending with their reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
@@ -118,7 +119,7 @@ Rows that are not met or not built yet are listed in signoff/pending with their 
 | divider_speed (fmax_mhz) | at least 720 MHz | 3200 MHz | 2000 MHz | 4000 MHz | div4 |
 | supply_jitter, 10 mV at 50 MHz on VDD, loop closed | at most 20 ps | 5.6 ps | 18.7 ps | 5.6 ps | supply |
 | static_phase_error, mean +- 3 sigma of 20 samples at the 300 MHz lock point | within 40 ps | -19.2, +26.5 ps | -30.4, +22.8 ps | -13.4, +25.6 ps | pdcp |
-| tap_error, worst of 20 samples, line at T and T +- 40 ps | at most 15 ps | 21.0 ps | 24.0 ps | 18.6 ps | taps |
+| tap_error, worst of 20 samples, line at T and T +- 40 ps | at most 15 ps | 20.3 ps | 24.2 ps | 18.6 ps | taps |
 | lock_time (model): cycles to 1% of T, worst of frequency and start phase | at most 32 | 26 | 28 | 24 | model |
 | harmonic_lock (model): runs ending at other than one period | 0 | 0 of 144 | 0 of 104 | 0 of 160 | model |
 | loop_bandwidth (model): closed-loop bandwidth over reference | at most 0.1 | 0.088 | 0.056 | 0.079 | model |

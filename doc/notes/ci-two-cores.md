@@ -384,3 +384,49 @@ delay deck (extracted line) and the model and logic benches (model). The benches
 So about 4,000 CPU-s must still come out before the drawn line, which adds about as much again.
 The largest items left are the pdcp points' own transients, the loop's 200 cycles, the model
 bench counted twice and the taps samples' delay tables.
+
+## The second two-core run
+
+With the loop and model benches on the committed parameter files, the modelline bench and the
+taps samples on their line table, `taskset -c 0,1 bash .ci/run` on a clean clone of d97a228 (with
+../shared beside it and an empty HOME) exited 0 in 5,906 s, 98.4 minutes. Both configurations
+ended SIGNOFF OPEN with only listed items open, and the three faults of hundel.toml were caught
+in 289 s. The sign-off of hundel.toml took 5,523 s for its rows. Every bench simulates the
+schematic, except dline.toml's delay deck (extracted line) and the model and logic benches
+(model). The benches printed 11,566 CPU-s:
+
+| bench | first run (5822226) | second run (d97a228) |
+|---|---|---|
+| pdcp | 2477 | 3418 |
+| loop | 2062 | 2532 |
+| model (with the cp_leg_band_bit rerun) | 1500 | 652 |
+| modelline | | 347 |
+| taps | 1299 | 981 |
+| supply | 1070 | 1016 |
+| start | 670 | 602 |
+| startup | 566 | 517 |
+| spacing | 347 | 289 |
+| flags | 338 | 325 |
+| div4 (with the div4_feedback rerun) | 324 | 298 |
+| tuning | 233 | 250 |
+| vwin | 161 | 157 |
+| logic (with the logic_lock_count rerun) | 90 | 86 |
+| delay (dline.toml, extracted line) | 89 | 96 |
+| sum | 11226 | 11566 |
+
+The model bench and its fault rerun fell from 1,500 to 999 CPU-s with modelline, and taps from
+1,299 to 981, as the single-bench runs said. The pdcp bench is the same code in both runs and
+took 38% more, and the loop took 859, 821 and 852 CPU-s at tt, ss_hot and ff_cold against 688,
+657 and 772 for the same decks in runs lp_loop_C. Both ran in the first hour of the run. For
+about its first quarter hour a six-job sign-off of the same tree ran on four other cores of
+the machine, so part of that rise is load on the machine, and we have no run that tells how
+much. With pdcp and the loop at the CPU seconds of their single-bench runs (2,485 in cutpdcp2_C,
+2,117 in lp_loop_C) the benches would have printed about 10,200 CPU-s, which at this run's
+0.51 s of wall time a CPU-second puts .ci/run near 87 minutes. That is an estimate, not a run,
+and it leaves no margin.
+
+So .ci/run is still over 90 minutes on two cores, and there is no room for the drawn line. The
+two largest items are the pdcp points' transients at their 8.3 ps step limit (pdcp bench note,
+section CPU time, where one process for all points, a cheaper operating point and B-source taps
+each saved under 10%) and the loop's 200 or so cycles, which the logic's sequence and the rows'
+64 held cycles set.
