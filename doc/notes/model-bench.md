@@ -251,6 +251,12 @@ lp_fault_cp_tt, which ran the line deck on the faulted copy (run ml_fault_tt, on
 tree with the patch applied and the netlists rebuilt, schematic, 139.2 CPU-s). The fault moves
 no printed figure through the line deck, so its rerun need not measure the line.
 
+The table above is from an earlier pump and detector. In the second two-core CI run (clean clone
+of d97a228, model bench on the committed line table, schematic) the fault's rerun read
+lock_cycles 49 / 59 / 45 and bw_ratio 0.063 / 0.035 / 0.154 at tt / ss_hot / ff_cold, against
+26 / 28 / 24 and 0.088 / 0.056 / 0.079 without it, so lock_time fails at every corner and
+loop_bandwidth at ff_cold.
+
 ## Loop gain below the plan
 
 beta from the model's tables runs from 0.06 to 0.22 against the 0.15 to 0.33 of the plan.
