@@ -419,8 +419,9 @@ The model bench and its fault rerun fell from 1,500 to 999 CPU-s with modelline,
 took 38% more, and the loop took 859, 821 and 852 CPU-s at tt, ss_hot and ff_cold against 688,
 657 and 772 for the same decks in runs lp_loop_C. Both ran in the first hour of the run. For
 about its first quarter hour a six-job sign-off of the same tree ran on four other cores of
-the machine, so part of that rise is load on the machine, and we have no run that tells how
-much. With pdcp and the loop at the CPU seconds of their single-bench runs (2,485 in cutpdcp2_C,
+the machine, and a few minutes later nominal taps and pdcp runs ran on two others. The pdcp
+samples that ran beside them took 50 to 87 CPU-s, and those in between 38 to 44, so part of
+that rise is load on the machine, and we have no run that tells how much. With pdcp and the loop at the CPU seconds of their single-bench runs (2,485 in cutpdcp2_C,
 2,117 in lp_loop_C) the benches would have printed about 10,200 CPU-s, which at this run's
 0.51 s of wall time a CPU-second puts .ci/run near 87 minutes. That is an estimate, not a run,
 and it leaves no margin.
