@@ -190,7 +190,7 @@ stronger pump legs (schematic).
 | flags | scpd through the real tap paths, FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450 and 600 MHz | window_flags |
 | startup | the IP released from PRE in every band, and the detector's blind time | start_margin |
 | model | block benches at the corner (the line table from the committed parameter file at tt, ss_hot and ff_cold), fitted model checked against that file, lock, harmonic, bandwidth and out-of-range runs under Verilator | lock_time, harmonic_lock, loop_bandwidth, out_of_range, model_params_case |
-| modelline | the model bench's line deck at tt, ss_hot and ff_cold, checked against the line table, fmin, fmax and the input, buffer and divider delays of the committed parameter file | model_line_case |
+| modelline | the model bench's line deck at tt, ss_hot and ff_cold, checked against the committed line table and the input, buffer and divider delays (tests/cases/model_line_CORNER.txt and model_params_CORNER.txt) | model_line_case |
 | logic | hundel_ctrl around the model at each corner's committed parameters (tests/cases/model_params_*.txt) | logic_bench |
 | reset | hundel_ctrl in Icarus with unknown inputs during reset | logic_reset |
 | pdcp | detector, pump and filter with the two phase buffers at the lock points that the search keeps at 300, 450 and 600 MHz and at the keep window's edges in those bands, from the corner's own line delay, 20 mismatch samples a corner | static_phase_error and one row a point |
