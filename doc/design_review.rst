@@ -349,7 +349,8 @@ not built yet. Every figure is from the schematic or the model, in the run named
      - Two VCTRL steps in one run, spacings interpolated to line totals of T and T plus and
        minus 40 ps, worst kept, the figure at T printed beside it.
      - taps bench, 20 samples a corner (runs taps_final_taps_*): 20.85 / 24.17 / 18.43 ps,
-       missed and listed (tap_error).
+       missed and listed (tap_error). With the samples' steps from the taps line table, second
+       two-core CI run of d97a228 (schematic): 20.31 / 24.23 / 18.59 ps.
    * - T5
      - The supply bench held VCTRL with a source while the loop's bandwidth is close to the
        50 MHz ripple. Its clock also stopped two cycles early, which made the last kept edge late.
@@ -357,7 +358,8 @@ not built yet. Every figure is from the schematic or the model, in the run named
      - The whole IP with the ripple, VCTRL held for one ripple period, then three periods with
        the loop closed; the clock runs to the end.
      - supply bench (runs taps_final_supply_*): 5.62 / 18.71 / 5.59 ps closed, 3.45 / 16.36 /
-       2.79 ps open, met.
+       2.79 ps open, met. On the taps line table the same figures at tt and ss_hot (runs
+       tt_supply_C_after, schematic).
    * - T7
      - CI would take over 100 minutes on a two-core machine.
      - serious

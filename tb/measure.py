@@ -42,3 +42,39 @@ def crossings(time, value, level, direction="rise"):
     v0, v1 = value[index], value[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def line_frequency(table, voltage, reach):
+    """Line frequency (1 / delay) of a (vctrl, delays) table at a VCTRL, linear in VCTRL between
+    the steps and up to reach beyond the end steps."""
+    vctrl, delays = (np.asarray(values, float) for values in table)
+    at_step = np.nonzero(np.isclose(vctrl, voltage, atol=1e-4))[0]
+    if at_step.size == 1:
+        return float(1 / delays[at_step[0]])
+    order = np.argsort(vctrl)
+    vctrl, frequency = vctrl[order], 1 / delays[order]
+    if not vctrl[0] - reach <= voltage <= vctrl[-1] + reach:
+        raise ValueError(f"no line delay near {voltage:.4f} V")
+    if voltage < vctrl[0]:
+        pair = slice(0, 2)
+    elif voltage > vctrl[-1]:
+        pair = slice(-2, None)
+    else:
+        return float(np.interp(voltage, vctrl, frequency))
+    slope, offset = np.polyfit(vctrl[pair], frequency[pair], 1)
+    return float(slope * voltage + offset)
+
+
+def delay_drift(pairs, reach):
+    """Largest change of measured line delays against tables, in percent, with its sign.
+
+    pairs holds ((vctrl, delays) measured, (vctrl, delays) table) for each table compared.
+    """
+    worst = 0.0
+    for (vctrl, delays), table in pairs:
+        for voltage, delay in zip(vctrl, delays):
+            change = 100 * (delay * line_frequency(table, voltage, reach) - 1)
+            if abs(change) > abs(worst):
+                worst = change
+    # the tables' text holds 16 digits, so an unchanged line reads 1e-14 % off
+    return round(worst, 6) + 0.0

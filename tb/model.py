@@ -668,13 +668,6 @@ def collect_cases(runs, corners=CASE_CORNERS, folder=None):
         line_path(corner, folder).write_text(table)
 
 
-def line_values(trips, line):
-    """fmin, fmax and the line deck's parameters, in the order of the parameter file."""
-    grid, delays = line_tables(line[0])
-    _, fmin, fmax = lock_range(grid, delays, *trips)
-    return {"fmin_mhz": fmin, "fmax_mhz": fmax, **line_table(line)}
-
-
 def line_table(line):
     """Parameters of the line deck's rows: the table, and the input, buffer and divider delays."""
     rows, divider = line
@@ -788,14 +781,11 @@ def line_bench(env):
 def model_parameters(env, trips, acquire, line, pump, detector, lf):
     """The model's parameters from the block benches; line is the deck's rows or its parameters."""
     vlo_trip, vhi_trip = trips
-    if isinstance(line, dict):
-        grid, table = table_from_parameters(table_part(line))
-        _, fmin, fmax = lock_range(grid, table, vlo_trip, vhi_trip)
-        line = {"fmin_mhz": fmin, "fmax_mhz": fmax, **table_part(line)}
-    else:
-        line = line_values(trips, line)
+    line = table_part(line) if isinstance(line, dict) else line_table(line)
+    grid, table = table_from_parameters(line)
+    _, fmin, fmax = lock_range(grid, table, vlo_trip, vhi_trip)
     delays = ("input_delay_ps", "buffer_delay_ps", "div4_delay_ps")
-    values = {"vdd_v": env["vdd"]}
+    values = {"vdd_v": env["vdd"], "fmin_mhz": fmin, "fmax_mhz": fmax}
     values.update((name, value) for name, value in line.items() if name not in delays)
     vcp = pump[BANDS[0]]["vcp"]
     values["pump_points"] = vcp.size

@@ -12,7 +12,7 @@ import numpy as np
 import bench
 import spacing
 import tuning
-from measure import crossings, read_table
+from measure import crossings, delay_drift, line_frequency, read_table
 from tap_edges import one_period_voltage
 
 DECK = Path(__file__).with_name("pdcp.cir")
@@ -112,31 +112,10 @@ def band_choice(tables, trips, frequency):
     return None
 
 
-def line_frequency(table, voltage):
-    """Line frequency (1 / delay) at a VCTRL, linear in VCTRL between the steps and up to
-    EDGE_REACH beyond the end steps."""
-    vctrl, delays = (np.asarray(values, float) for values in table)
-    at_step = np.nonzero(np.isclose(vctrl, voltage, atol=1e-4))[0]
-    if at_step.size == 1:
-        return float(1 / delays[at_step[0]])
-    order = np.argsort(vctrl)
-    vctrl, frequency = vctrl[order], 1 / delays[order]
-    if not vctrl[0] - EDGE_REACH <= voltage <= vctrl[-1] + EDGE_REACH:
-        raise ValueError(f"no line delay near {voltage:.4f} V")
-    if voltage < vctrl[0]:
-        pair = slice(0, 2)
-    elif voltage > vctrl[-1]:
-        pair = slice(-2, None)
-    else:
-        return float(np.interp(voltage, vctrl, frequency))
-    slope, offset = np.polyfit(vctrl[pair], frequency[pair], 1)
-    return float(slope * voltage + offset)
-
-
 def edge_point(table, edge, clip_frequency):
     """VCTRL and frequency at a keep window edge, moved in to the range's end where the edge lies
     beyond it."""
-    frequency = line_frequency(table, edge)
+    frequency = line_frequency(table, edge, EDGE_REACH)
     beyond = frequency < clip_frequency if clip_frequency == LOWEST else frequency > clip_frequency
     if not beyond:
         return float(edge), float(frequency)
@@ -561,14 +540,7 @@ def table_drift(fresh, table):
     if sorted(fresh) != sorted(table):
         raise ValueError(f"the line table holds bands {', '.join(map(band_name, sorted(table)))}, and the "
                          f"nominal run needs {', '.join(map(band_name, sorted(fresh)))}")
-    worst = 0.0
-    for band, (vctrl, delays) in fresh.items():
-        for voltage, delay in zip(vctrl, delays):
-            change = 100 * (delay * line_frequency(table[band], voltage) - 1)
-            if abs(change) > abs(worst):
-                worst = change
-    # the table's text holds 16 digits, so an unchanged line reads 1e-14 % off
-    return round(worst, 6) + 0.0
+    return delay_drift([(fresh[band], table[band]) for band in fresh], EDGE_REACH)
 
 
 def collect(folder, corners=TABLE_CORNERS, path=LINE_TABLE):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import ROOT, BenchError, deck_head, emit, environment, run_ngspice, table_or_bench
-from measure import crossings, read_table
+from measure import crossings, delay_drift, read_table
 from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE, WARM, delay_tables
 from tap_edges import (TAP_WAVES, clock_points, edge_chain, fill, one_period_voltage, pwl, rising_edges,
                        spacing_error, spacings, supply_ramp)
@@ -150,20 +150,6 @@ def corner_table(corner, path=LINE_TABLE):
     return found[corner]
 
 
-def line_frequency(vctrl, delays, voltage, reach=TABLE_REACH):
-    """Line frequency (1 / delay) at a VCTRL, linear in VCTRL between the nearest two steps and up
-    to reach beyond the end steps."""
-    vctrl = np.asarray(vctrl, dtype=float)
-    order = np.argsort(vctrl)
-    vctrl, frequency = vctrl[order], 1 / np.asarray(delays, dtype=float)[order]
-    if not vctrl[0] - reach <= voltage <= vctrl[-1] + reach:
-        raise ValueError(f"the line table has no step near {voltage:.4f} V")
-    index = int(np.clip(np.searchsorted(vctrl, voltage), 1, vctrl.size - 1))
-    low, high = index - 1, index
-    slope = (frequency[high] - frequency[low]) / (vctrl[high] - vctrl[low])
-    return float(frequency[low] + slope * (voltage - vctrl[low]))
-
-
 def table_drift(fresh, table):
     """Largest change of a fresh step's line delay against the table, in percent, with its sign.
 
@@ -175,15 +161,8 @@ def table_drift(fresh, table):
         raise ValueError(f"the line table holds band {band_name(known)} of "
                          f"{', '.join(map(band_name, sorted(known_tables)))}, and the nominal run found band "
                          f"{band_name(band)} of {', '.join(map(band_name, sorted(tables)))}")
-    worst = 0.0
     pairs = [(tables[measured], known_tables[measured]) for measured in tables] + [(steps, known_steps)]
-    for (vctrl, delays), known_table in pairs:
-        for voltage, delay in zip(vctrl, delays):
-            change = 100 * (delay * line_frequency(*known_table, voltage) - 1)
-            if abs(change) > abs(worst):
-                worst = change
-    # the table's text holds 16 digits, so an unchanged line reads 1e-14 % off
-    return round(worst, 6) + 0.0
+    return delay_drift(pairs, TABLE_REACH)
 
 
 def collect(folder, corners=TABLE_CORNERS, path=LINE_TABLE):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
-from pdcp import (SKEWS, RULE_POINT, band_choice, collect, corner_tables, cycle_charge, distinct,  # noqa: E402
+from pdcp import (EDGE_REACH, SKEWS, RULE_POINT, band_choice, collect, corner_tables, cycle_charge, distinct,  # noqa: E402
                   edge_point, keep_mismatch, line_frequency, measure_point, nearest_edges, parse_tables, plan,
                   pulse_widths, pump_currents, pwl_points, schedule, static_error, step_delays, stimulus,
                   parse_references, table_drift, table_text, window)
@@ -289,13 +289,13 @@ def test_edge_point_inside_the_range_and_moved_in():
 
 
 def test_line_frequency_between_and_just_past_the_steps():
-    assert line_frequency(TABLES[0], 0.60) == pytest.approx(520e6)
-    assert line_frequency(TABLES[0], 0.6575) == pytest.approx(585e6)
+    assert line_frequency(TABLES[0], 0.60, EDGE_REACH) == pytest.approx(520e6)
+    assert line_frequency(TABLES[0], 0.6575, EDGE_REACH) == pytest.approx(585e6)
     # a sample's edge 5 mV below the table's bottom step, on the line of the two lowest steps
-    assert line_frequency(TABLES[0], 0.480) == pytest.approx(400e6 - 120e6 * 5 / 115)
-    assert line_frequency(TABLES[0], 0.720) == pytest.approx(650e6 + 130e6 * 5 / 115)
+    assert line_frequency(TABLES[0], 0.480, EDGE_REACH) == pytest.approx(400e6 - 120e6 * 5 / 115)
+    assert line_frequency(TABLES[0], 0.720, EDGE_REACH) == pytest.approx(650e6 + 130e6 * 5 / 115)
     with pytest.raises(ValueError):
-        line_frequency(TABLES[0], 0.73)
+        line_frequency(TABLES[0], 0.73, EDGE_REACH)
 
 
 def test_plan_with_a_sample_window_off_the_table_steps():

@@ -7,9 +7,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
+from measure import line_frequency  # noqa: E402
 import tuning  # noqa: E402
-from taps import (BANDS, CELL, PHASE_ERROR, SPAN, TABLE_TAIL, bracket_margin, cell_delays,  # noqa: E402
-                  collect, control_for_delay, corner_table, line_frequency, one_period_point, parse_table,
+from taps import (BANDS, CELL, PHASE_ERROR, SPAN, TABLE_REACH, TABLE_TAIL, bracket_margin, cell_delays,  # noqa: E402
+                  collect, control_for_delay, corner_table, one_period_point, parse_table,
                   rise_time, rows_at_delay, sample_point, table_drift, table_text, tap_errors)
 
 PERIOD = 1 / 600e6
@@ -224,10 +225,10 @@ def test_line_table_unreadable_fails():
 def test_line_frequency_known():
     # 1 GHz at 0.5 V rising 2 GHz/V; 5 mV past the end step is extended on the same line
     vctrl, delays = [0.7, 0.5], [1 / 1.4e9, 1 / 1e9]
-    assert line_frequency(vctrl, delays, 0.6) == pytest.approx(1.2e9, rel=1e-12)
-    assert line_frequency(vctrl, delays, 0.495) == pytest.approx(0.99e9, rel=1e-12)
+    assert line_frequency((vctrl, delays), 0.6, TABLE_REACH) == pytest.approx(1.2e9, rel=1e-12)
+    assert line_frequency((vctrl, delays), 0.495, TABLE_REACH) == pytest.approx(0.99e9, rel=1e-12)
     with pytest.raises(ValueError):
-        line_frequency(vctrl, delays, 0.48)
+        line_frequency((vctrl, delays), 0.48, TABLE_REACH)
 
 
 def test_table_drift_is_the_largest_signed_change():

@@ -111,7 +111,7 @@ Rows that are not met or not built yet are listed in signoff/pending with their 
 | lock_typical, lock_corners: the loop starts off lock, locks and holds at 600 MHz | locked = 1 | 1 (band 00, searched) | 1 (band 00, searched) | 1 (band 01, forced) | loop |
 | static_phase_error_loop (nominal devices) | within 40 ps | +1.4 ps | -2.2 ps | +4.0 ps | loop |
 | ripple_jitter, peak-to-peak over 64 held cycles | at most 8 ps | 0.15 ps | 0.42 ps | 1.13 ps | loop |
-| model_agreement, phase-step response against the model | at most 20% | 4.9% | 10.5% | 5.8% | loop |
+| model_agreement, phase-step response against the model | at most 20% | 5.0% | 10.5% | 5.8% | loop |
 | power with 200 fF on every phase | at most 8 mW | 5.63 mW | (5.02 mW) | (7.69 mW) | loop |
 | range_low (fmin_mhz) | at most 300 MHz | 164.6 MHz | 96.1 MHz | 268.4 MHz | tuning |
 | range_high (fmax_mhz) | at least 600 MHz | 1006.8 MHz | 646.4 MHz | 1467.3 MHz | tuning |

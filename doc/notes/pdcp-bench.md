@@ -267,7 +267,7 @@ their mismatch parameters. No cut was found that saves more than 10% and keeps t
 - The tap sources are PWL ramps, whose corners are breakpoints. As B sources of time (the start
   and flags benches use them) the same lock300 deck took 1267 time points and 9.15 s of transient
   against 1339 and 9.49 s (scratch copies of sample 1's deck in /work/runs/me_bsrc, side by side on
-  two cores). The 8.3 ps step limit over the 10.5 ns run asks for 1260 points by itself, so the
+  two cores, schematic). The 8.3 ps step limit over the 10.5 ns run asks for 1260 points by itself, so the
   breakpoints cost only about 5% and the sources are unchanged.
 
 ## Mismatch by device group
