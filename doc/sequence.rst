@@ -94,6 +94,31 @@ Once VCTRL leaves the keep window, LOCK falls within 8 CK4 cycles. The worst cas
 just after the last keep decision of a frame: four edges to the next keep decision, one more
 for the second bad one, two synchroniser flops and the LOCK register.
 
+Timing of the window flags
+--------------------------
+
+vwin's comparators latch on the CK4 rising edge, and VLO and VHI change 0.33 to 0.71 ns after
+that edge (the model bench's fitted ``vwin_delay_ps`` on the schematic: 334 ps at ff_cold,
+458 ps at tt and 710 ps at ss_hot). The window bookkeeping above counts on the first flop of the
+flag synchroniser sampling the old flags on that same edge and the new ones on the next. If the
+flop caught a flag on the edge that latched it, every decision would be read one cycle early and
+charged to the wrong window next to an ACQ change. The layout of the logic must therefore hold
+two constraints on VLO and VHI, taken against CK4 at vwin's clock pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Constraint
+   * - hold at the first synchroniser flop
+     - input delay of at least 0.33 ns (``set_input_delay -min``), so the clock skew from vwin to
+       the flop plus the flop's hold time must stay under 0.33 ns
+   * - setup at the first synchroniser flop
+     - input delay of at most 0.71 ns (``set_input_delay -max``) against the CK4 period
+
+These inputs are timed, not declared false paths. The synchroniser is still needed, because a
+comparator held near its threshold can resolve late.
+
 Precharge level and the detector's blind time
 ---------------------------------------------
 
