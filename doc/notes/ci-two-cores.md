@@ -20,7 +20,7 @@ listed as such and left out of the sums, never counted as zero. After a failed `
 The first column is the last clean-clone CI run on eight cores, three corners together. CPU
 seconds there include the slowdown of eight to eleven processes sharing the machine. The tt
 columns are single runs of `signoff sim signoff/hundel.toml BENCH --corner tt -j 2`, pinned to
-two cores with at most two ngspice processes on them (schematic, run folders under /work/runs).
+two cores with at most two ngspice processes on them (schematic).
 
 | bench | CI, 8 cores, 3 corners | tt before | tt after | what sets the cost |
 |---|---|---|---|---|

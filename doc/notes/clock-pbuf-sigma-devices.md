@@ -2,7 +2,7 @@
 
 We took pbuf's delay sigma apart with a scratch testbench: one pbuf with 200 fF on its output,
 driven by an ideal source that replays the T4 waveform of taps sample 1 at tt (band 00, 600 MHz,
-281 ps from 20 to 80%, from the 20-sample run `/work/runs/line_taps_tt_nominal`, which gave
+281 ps from 20 to 80%, from the 20-sample run line_taps_tt_nominal, which gave
 2.33 ps as in CI). The kit's mismatch section is loaded and every device but the group
 under test has mm_ok=0. Each group ran 30 seeds, and the delay is taken from T4 rising through
 mid-rail to OUT rising through mid-rail, as in the taps bench. Only the rising tap edge counts, so the
@@ -25,7 +25,7 @@ then shifts the moment the second stage pulls n2 up on n1's slow edge, and MP4 t
 the 200 fF lane.
 
 The same split at the other corners, with sample 1's T4 waveform from the taps runs
-`/work/runs/line_taps_C_leadin2` (a trial line with a second lead-in cell, whose tap edges are
+run line_taps_C_leadin2 (a trial line with a second lead-in cell, whose tap edges are
 set by the tapped cells as before) and the corner's supply and temperature:
 
 | group with mismatch (30 seeds, ps) | tt | ss_hot | ff_cold |

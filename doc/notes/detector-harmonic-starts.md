@@ -2,7 +2,7 @@
 
 With scpd's own detector halves, the model bench at ss_hot counts 24 harmonic runs of 104
 where the kit-flop detector gave 8 (`signoff sim signoff/hundel.toml model --corner ss_hot
---out /work/runs/detector_model_ss_hot`, model fitted from the schematic blocks). The 8 of band
+--out detector_model_ss_hot`, model fitted from the schematic blocks). The 8 of band
 11 at 300 MHz are still there, and band 10 at 375 MHz and band 01 at 600 MHz now add eight
 each. Every one settles at two periods with no flag set. tt keeps 0 runs of 144.
 

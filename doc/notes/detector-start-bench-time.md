@@ -71,7 +71,7 @@ EN's PWL source put four breakpoints on every restart, 668 in the run, and ngspi
 to a tenth after each. EN now comes from a B source that follows the same points in time
 (`time_source` in tb/start.py), which sets no breakpoint. At tt, on two pinned cores beside one
 other ngspice process, the bench took 214 CPU-s before and 199 after (runs
-cicost_start_tt_before and cicost_start_tt_after in /work/runs, schematic), with 0 bad starts of
+cicost_start_tt_before and cicost_start_tt_after, schematic), with 0 bad starts of
 167 in both. The latest first DN moved from 2.710 to 2.718 ns, because the EN ramp's corners are
 no longer time points and the crossing of EN that each restart is timed from shifts by a few ps.
 The flags bench takes its four tap ramps the same way.

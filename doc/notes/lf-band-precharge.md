@@ -43,7 +43,7 @@ the slack needs. At the new tap band 11 starts at 4100 ps in the model at ss_hot
 
 ## Results
 
-`signoff sim signoff/hundel.toml model --corner C --out /work/runs/precharge_model_C_tap11`,
+`signoff sim signoff/hundel.toml model --corner C --out precharge_model_C_tap11`,
 model fitted from the schematic blocks.
 
 | figure | tt | ss_hot | ff_cold |
@@ -54,7 +54,7 @@ model fitted from the schematic blocks.
 | harmonic_locks | 0 of 144 | 0 of 104 | 0 of 160 (8 VLO steps) |
 | lock_cycles (worst frequency, band) | 26 (450 MHz, 01) | 25 (375 MHz, 00) | 30 (300 MHz, 11) |
 
-Before the change (`/work/runs/precharge_model_ss_hot_base`) ss_hot gave 8 harmonic runs and 25
+Before the change (run precharge_model_ss_hot_base) ss_hot gave 8 harmonic runs and 25
 lock cycles. The ff_cold lock count rises from 28 to 30 cycles, because 300 MHz is held in
 band 11 there and now starts from the higher tap (1594 ps against about 1750 ps). Band 10 at
 375 MHz stays at 24 cycles.
@@ -65,7 +65,7 @@ PRE time of 53 ns at the fastest CK4, and the band 11 tap drives the filter as f
 
 ## Start-up bench
 
-`signoff sim signoff/hundel.toml startup --corner C --out /work/runs/precharge_startup_C`,
+`signoff sim signoff/hundel.toml startup --corner C --out precharge_startup_C`,
 schematic, nominal devices.
 
 | figure | tt | ss_hot | ff_cold |
@@ -92,19 +92,19 @@ tap band 11 starts at 3887 ps on the transistors, 583 ps under T + blind time.
 
 The transistor loop at 600 MHz stays in band 00, so it checks that the new decode leaves band
 00 as it was. `signoff sim signoff/hundel.toml loop --corner ss_hot --out
-/work/runs/precharge_loop_ss_hot` gave locked = 1 with LOCK from the logic, cycles_to_lock 19,
+precharge_loop_ss_hot` gave locked = 1 with LOCK from the logic, cycles_to_lock 19,
 start delay 1495 ps, static phase error +0.94 ps, model_agreement 14.4 % and 5.02 mW, the
 same as the CI run of the make-before-break pump (19 cycles, +0.9 ps). At tt
-(`/work/runs/precharge_loop_tt`) it gave locked = 1, cycles_to_lock 22, start delay 964 ps,
+(run precharge_loop_tt) it gave locked = 1, cycles_to_lock 22, start delay 964 ps,
 static phase error +2.59 ps, model_agreement 4.8 % and 5.64 mW, against 22 cycles and +2.6 ps
 in that CI run. At ff_cold, where the bench forces band 01
-(`/work/runs/precharge_loop_ff_cold`), it gave locked = 1, cycles_to_lock 29, start delay
+(run precharge_loop_ff_cold), it gave locked = 1, cycles_to_lock 29, start delay
 979 ps, static phase error +2.38 ps, model_agreement 1.9 % and 7.67 mW, against 28 cycles and
 +2.4 ps in the CI run. The extra cycle there is not taken apart. The second switch adds its
 drains to VCP, and the fitted C1 rises from 0.932 to 0.945 pF at ff_cold.
 
 The logic bench on the refitted parameter sets (`signoff sim signoff/hundel.toml logic --out
-/work/runs/precharge_logic`) passed all 64 cases. It now checks VCTRL at each release against
+precharge_logic`) passed all 64 cases. It now checks VCTRL at each release against
 the level of the band being released, and PRE against four times the longest of the four time
 constants, so every case that releases band 11 is held to the new tap.
 
@@ -113,7 +113,7 @@ constants, so every case that releases band 11 is held to the new tap.
 ### VDD in bands 01 to 11
 
 The first version pulled VCP to VDD through a PMOS of 8u/0.13u while PRE was high in bands 01
-to 11, and kept vpre for band 00 (`/work/runs/precharge_model_C_vdd`). It removed the harmonic runs at every corner, with
+to 11, and kept vpre for band 00 (run precharge_model_C_vdd). It removed the harmonic runs at every corner, with
 precharge time constants of 1.8, 2.4 and 1.3 ns, but the bands that the search keeps then
 start far above the window:
 

@@ -28,7 +28,7 @@ the worst spacing at tt from 7.80 to 7.65 ps and band 11's gain at ss_hot from 3
 30.5 ns/V, so the coarse step mostly misread the slow band. The tuning bench took 85 / 82 / 80
 CPU-s against 56 / 57 / 60 (tt / ss_hot / ff_cold), and the spacing bench at tt 128 against 100
 (runs range2_tuning_*_base and range2_spacing_tt_base against range_tuning_*_base and
-range_spacing_tt_base, all in /work/runs, schematic). The spacing and taps runs, which read
+range_spacing_tt_base, schematic). The spacing and taps runs, which read
 every tap, keep a step limit of a fiftieth of the fastest period. With a fifth, the truncation error alone let the step grow on
 the slow edges of bands 01 to 11, and the spacing bench at tt read 12.3 ps against 7.8 ps with
 a fiftieth (band 10 at 300 MHz: 8.8 against 2.4 ps). Breakpoints from a PWL source were tried

@@ -29,7 +29,7 @@ The model (model/hundel_model.sv) follows the same timing. Its comparator resolv
 vwin_delay_ps after the edge against the tap of the cycle before, and a decision on an edge
 where ACQ changes comes out with both flags set, which no steady VCTRL gives. A copy of the
 logic that used such decisions set DRIFT in every steady lock case of the logic bench
-(/work/runs/logic_scratch_mut2, model).
+(run logic_scratch_mut2, model).
 
 ## Normal start
 
@@ -61,7 +61,7 @@ acquire window the band steps to the next slower one, and above it the faster ba
 accepted the reference. For example, at the tt parameters band 1's keep window reaches down to
 280 MHz and its acquire window only to 317 MHz (provisional acquire trips), so a 300 MHz
 reference, which band 1 used to keep, now steps on to band 2 and locks there (logic bench,
-start_300, /work/runs/logic_bench4, model).
+start_300, logic_bench4, model).
 
 ## Locked
 

@@ -56,13 +56,13 @@ finger each (weights 6, 4, 3 and 1), so bands 00 to 11 get 14, 8, 5 and 4 units 
 the tap of bands 01 to 11 (vpreup), 15u above vpre on the ladder in place of 12u, and a nor2
 now decodes band 00 in place of the nand2 that decoded band 11.
 
-The model bench's pump run (`/work/runs/acq_model_tt`, schematic) gives the sink current
+The model bench's pump run (run acq_model_tt, schematic) gives the sink current
 against the old cell's fitted current over the window (0.5 to 0.7 V at tt) as 1.16, 1.31, 1.23
 and 1.31 in bands 00 to 11. Band 10 sits a little under the what-if's 1.3, because leg B alone
 moved from 3 to 4 units there. Above 0.7 V band 00's source runs out of headroom, so its gain
 there falls to about 1.06.
 
-`signoff sim signoff/hundel.toml model --corner C --out /work/runs/acq_model_C`, model fitted
+`signoff sim signoff/hundel.toml model --corner C --out acq_model_C`, model fitted
 from the schematic blocks:
 
 | figure | tt | ss_hot | ff_cold |
@@ -81,7 +81,7 @@ ones of these runs.
 ## Transistor benches on the built version
 
 Start-up bench (`signoff sim signoff/hundel.toml startup --corner C --out
-/work/runs/acq_startup_C`, schematic, nominal devices):
+acq_startup_C`, schematic, nominal devices):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -96,7 +96,7 @@ Start-up bench (`signoff sim signoff/hundel.toml startup --corner C --out
 Bands 01 and 10 now start 75 to 400 ps shorter than from vpre, and the margin is still set by
 band 00.
 
-Loop bench (`signoff sim signoff/hundel.toml loop --corner C --out /work/runs/acq_loop_C`,
+Loop bench (`signoff sim signoff/hundel.toml loop --corner C --out acq_loop_C`,
 schematic, nominal devices). The figures in parentheses are those of the band 11 tap version
 in the note "Precharge level by band".
 
@@ -116,7 +116,7 @@ error at ff_cold rose by 2 ps. The locked VCTRL moved by 1 mV or less, so the lo
 the pdcp bench keeps by hand still hold.
 
 pdcp bench with nominal devices (`signoff sim signoff/hundel.toml pdcp --corner C --samples 0
---out /work/runs/acq_pdcp_C`, schematic), static phase error at the three bias points and the
+--out acq_pdcp_C`, schematic), static phase error at the three bias points and the
 pump mismatch at the top, against the detector note's run before this change:
 
 | figure | tt | ss_hot | ff_cold |
@@ -135,5 +135,5 @@ The 20 mismatch samples of the row static_phase_error were not run on this versi
 
 The planted fault (leg B's switch on band bit B1 in place of its enable) still applies to the
 new cell, and now gives 10, 4, 5 and 8 units in bands 00 to 11 against 14, 8, 5 and 4. The
-model bench on a copy with the fault in place (`/work/runs/acq_fault_model_tt`, tt) gives
+model bench on a copy with the fault in place (run acq_fault_model_tt, tt) gives
 lock_cycles 49 against the 32 of lock_time, so the row still catches it.

@@ -192,7 +192,7 @@ trials either side of it, so the dropped trials, all 200 ps or more past the slo
 threshold, changed no figure. The bench prints each deck's CPU seconds (line_cpu_s,
 detector_cpu_s, lf_cpu_s, pump_cpu_s), taken from the ngspice process alone. At tt, alone on
 two pinned cores, the bench took 264 CPU-s before and 248 after (runs cicost_model_tt_before
-and cicost_model_tt_after in /work/runs, schematic): 125 for the line,
+and cicost_model_tt_after, schematic): 125 for the line,
 59 for the detector, 23 for the filter, 9 for the pump and about 32 for vwin, Verilator and the
 model runs. Every printed figure and fitted parameter is the same except the precharge levels
 and time constants in their sixth digit and the starting delays of the lock runs by 0.002 ps.
@@ -204,7 +204,7 @@ Each corner now runs only the trials of those two grids within 175 ps of its own
 ARM latency (369 / 477 / 680 ps and 276 / 332 / 520 ps at ff_cold / tt / ss_hot), six or seven
 blind-time and seven ARM trials in place of 15 and 12. The trials either side of every threshold
 are the same, so every figure of the bench is the same at every corner (runs
-cutmisc_model_C_after in /work/runs, schematic). The only fitted parameter that moved is the
+cutmisc_model_C_after, schematic). The only fitted parameter that moved is the
 ARM latency at ff_cold, 276.248 in place of 276.245 ps, from the time steps of the trials
 before it, and tests/cases/model_params_ff_cold.txt now holds that run's parameters. A corner
 without expected thresholds, such as a crossing, runs the whole grids.
