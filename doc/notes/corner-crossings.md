@@ -33,7 +33,7 @@ would otherwise run at all six in CI. One bench at one crossing, from the projec
 `make netlists`:
 
 ```
-signoff sim tb/crossings.toml startup --corner ss_cold --samples 0 --out /work/runs/crossings_startup_ss_cold
+signoff sim tb/crossings.toml startup --corner ss_cold --samples 0 --out crossings_startup_ss_cold
 ```
 
 `--samples 0` runs pdcp with nominal devices and changes nothing for the other benches.
@@ -58,8 +58,8 @@ transistor-level halves, only the startup bench has been run again at the crossi
 is met at all six, from 405 ps at ss_cold_bcs to 765 ps at ss_hot_bcs (the start-up bench note has
 the table). The flags and pdcp benches have not been run there with the new detector.
 
-Each run is in /work/runs/crossings_BENCH_CORNER (for example
-/work/runs/crossings_pdcp_ss_cold). The table corners were run the same way with
+Each run is named crossings_BENCH_CORNER (for example
+crossings_pdcp_ss_cold). The table corners were run the same way with
 tb/crossings.toml. Their tuning, div4 and flags figures equal the last CI run's, and their pdcp
 figures equal the nominal ones already recorded for the static error target. The last CI run
 gave start margins of 125, 369 and 24 ps.
@@ -112,7 +112,7 @@ passives the line is a little faster again.
 
 The IP still came out of release the right way in scratch copies of the startup bench's band 00
 run with more cycles after release (tb/startup.py's deck, run from
-/work/runs/crossings_scratch/release). At 300 MHz the first DN pulse lasts about 2.2 ns, which
+crossings_scratch/release). At 300 MHz the first DN pulse lasts about 2.2 ns, which
 stretches the line by 35 ps (ss_cold) and 45 ps (ss_cold_bcs) before the next FB edge, so that
 edge lands 12 to 15 ps outside the blind time and VCTRL falls toward the window bottom as it
 should. At 600 MHz the first DN pulse is only about 0.55 ns. At ss_cold the loop still moved the
@@ -135,9 +135,9 @@ ns, just after the supply ramp and before the first clock edge, on node vdd. The
 stopped at the same time with the step limit at 0.6 ns, and ran through at 1 ps (first 3 ns) and
 at 0.1 ns (whole run). Nothing in the circuit moves fast there (VBP settles by under 0.1 V/ns),
 so we read it as a numerical failure of the coarse-step bench and not of the line. The 0.1 ns
-run (/work/runs/crossings_scratch/ssbcs_tuning, figures worked out with tb/tuning.py's own
+run (run crossings_scratch/ssbcs_tuning, figures worked out with tb/tuning.py's own
 functions) meets every row: fmin 169.1 MHz, fmax 876.3 MHz, overlap 29.3 %. The same 0.1 ns deck
-at ss_cold (/work/runs/crossings_scratch/sscold_tuning01) gave 146.2, 868.2 MHz and 28.3 %
+at ss_cold (run crossings_scratch/sscold_tuning01) gave 146.2, 868.2 MHz and 28.3 %
 against the bench's 141.6, 868.1 MHz and 27.3 %. The bench's 1.2 ns step therefore moves band
 11's slow end by about 3 % at ss_cold, more than the 1 % found at tt.
 

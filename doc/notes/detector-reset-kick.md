@@ -26,5 +26,5 @@ The reset gates now see each half through an inverter of its own (upset, dnset),
 output stage, and a NAND with split stacks feeds two NAND reset gates. Each reset goes through
 three stages instead of one, and the slope is 1.06 to 1.08 at the three corners.
 
-Figures are from scratch benches in /work/runs/detector_scratch (lin2.py and blind.py there,
+Figures are from scratch benches/detector_scratch (lin2.py and blind.py there,
 schematic-level SPICE of the cell, nominal devices).

@@ -21,5 +21,5 @@ pull-up of the sampling node is 2.0 um. The blind time fell to 525 ps at tt in t
 scratch trials. The pass gates went from 0.42 / 1.12 um to 0.40 / 1.04 um, which puts UPB and
 DNB within -1.9 to +3.3 ps of UP and DN at the three corners.
 
-Figures are from scratch benches in /work/runs/detector_scratch, schematic-level SPICE of the
+Figures are from scratch benches/detector_scratch, schematic-level SPICE of the
 cell, nominal devices.

@@ -95,7 +95,7 @@ loads, and the four pump lines 3 fF each.
 
 The start-up, flags, start, pdcp and model benches give the rows, and their figures are in the
 notes on those benches. The detector's own figures below come from a scratch bench
-(/work/runs/detector_scratch/lin3.py, schematic netlist of the cell, nominal devices): PH0 and
+(run detector_scratch/lin3.py, schematic netlist of the cell, nominal devices): PH0 and
 FB from 470 ps ramps through 100 ohm into their pbufs (200 fF on PH0, the MIM dummy on FB),
 the pump in band 00 (band 01 at ff_cold) with VCP held at the lock level by a source, 600 MHz,
 and FB skewed from -60 to +60 ps, one cycle a skew after five warm-up cycles. The same bench
@@ -119,21 +119,21 @@ first attempt below is the likely cause.
 
 The blind time from the start-up bench's trials (half-period pulses at 300 MHz) is 525, 710 and
 388 ps at tt, ss_hot and ff_cold, against 825, 1137 and 620 ps with the kit flops
-(/work/runs/detector_final_startup_C). The model bench's trials (0.35 ns pulses, 50 ps steps)
+(run detector_final_startup_C). The model bench's trials (0.35 ns pulses, 50 ps steps)
 give 477, 680 and 369 ps, its reset overlap is 197, 276 and 145 ps and its ARM latency 332, 520
-and 276 ps (/work/runs/detector_final_model_C). The flags bench
-(/work/runs/detector_final_flags_C) gives the same LONG and SHORT thresholds as with the kit
+and 276 ps (run detector_final_model_C). The flags bench
+(run detector_final_flags_C) gives the same LONG and SHORT thresholds as with the kit
 flops (LONG 1.144 T everywhere, SHORT 0.856, 0.856 and 0.881 T at tt, ss_hot and ff_cold), and
-the start bench at tt (/work/runs/detector_final_start_tt, 211 CPU seconds) had no bad start
+the start bench at tt (run detector_final_start_tt, 211 CPU seconds) had no bad start
 of 167.
 
-The pdcp bench with nominal devices (/work/runs/detector_final_pdcp_C) gives a static phase
+The pdcp bench with nominal devices (run detector_final_pdcp_C) gives a static phase
 error of 0.3, 9.2 and 10.5 ps at the window bottom, the lock point and the top at tt, -15.4, 2.1
 and 2.5 ps at ss_hot and 2.2, 11.0 and 4.8 ps at ff_cold, with 189, 260 and 138 ps of reset
 overlap. The kit flops gave -7.1, 8.5 and 11.8 ps, -21.0, 6.1 and 6.8 ps and -2.1, 10.3 and
 6.9 ps on the same make-before-break pump. The worst point is better by 1.3 ps at tt and
 5.6 ps at ss_hot and worse by 0.7 ps at ff_cold. With 20 mismatch samples a corner
-(/work/runs/detector_final_pdcp20_C) the row static_phase_error gives:
+(run detector_final_pdcp20_C) the row static_phase_error gives:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -147,14 +147,14 @@ The sigma falls by a third to a half at every corner, and the row is now met at 
 still missed at tt (by 5 to 13 ps) and at ss_hot, where the mean moved from -10.1 to -20.3 ps.
 The path term's sigma is taken over the three bias points of every sample.
 
-The model bench (/work/runs/detector_final_model_C) still meets lock_time (26, 25 and 28
+The model bench (run detector_final_model_C) still meets lock_time (26, 25 and 28
 cycles), loop_bandwidth and out_of_range at the three corners, and harmonic_lock at tt and
 ff_cold. At ss_hot harmonic_lock counts 24 runs where the kit flops gave 8, for the reason in the
 note "More harmonic runs at ss_hot with the faster detector". The transistor loop at tt
-(/work/runs/detector_loop_tt, 1265 CPU seconds) locks in band 00 with a static phase error of
-1.3 ps, model_agreement 4.5 %, 23 cycles to lock and 5.59 mW. At ss_hot (/work/runs/detector_loop_ss_hot,
+(run detector_loop_tt, 1265 CPU seconds) locks in band 00 with a static phase error of
+1.3 ps, model_agreement 4.5 %, 23 cycles to lock and 5.59 mW. At ss_hot (run detector_loop_ss_hot,
 1069 CPU seconds) it locks in band 00 with -2.5 ps, model_agreement 14.5 %, 18 cycles to lock
-and 4.98 mW. At ff_cold (/work/runs/detector_loop_ff_cold, 1607 CPU seconds) it
+and 4.98 mW. At ff_cold (run detector_loop_ff_cold, 1607 CPU seconds) it
 locks in band 01 with 4.4 ps, model_agreement 1.8 %, 29 cycles to lock and 7.60 mW.
 
 ## Start-up limits
@@ -176,7 +176,7 @@ has the figures.
 
 The kit flops' blind time was the reason for the start_margin miss at ff_cold (note "Start-up
 bench on the latched start control"). These detector designs were tried, with scratch figures
-from /work/runs/detector_scratch at tt unless noted.
+from detector_scratch at tt unless noted.
 
 1. Detector halves as above, with each reset from an OAI21 on upqn and dnqn directly. Blind time
    400 ps, overlap 167 ps, but UP - DN grew 1.65 ps per ps of skew near zero. Dropped, see the
@@ -189,6 +189,6 @@ from /work/runs/detector_scratch at tt unless noted.
    the output inverters also drive the reset".
 4. Separate reset inverters and the sizes in the table above, first with 0.36 / 0.96 um pass
    gates. The start-up bench gave start_margin 425, 797 and 281 ps
-   (/work/runs/detector_startup_new_C), but UPB led UP by up to 7.4 ps at ss_hot, so the pass
+   (run detector_startup_new_C), but UPB led UP by up to 7.4 ps at ss_hot, so the pass
    gates went to 0.40 / 1.04 um. start_margin is then 426, 797 and 255 ps
-   (/work/runs/detector_final_startup_C). Kept.
+   (run detector_final_startup_C). Kept.

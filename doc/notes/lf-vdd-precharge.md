@@ -3,7 +3,7 @@
 The first per-band lf pulled VCP to VDD through an 8u/0.13u PMOS while PRE was high in bands
 01 to 11. It removed the harmonic runs at every corner, but the model bench's lock_cycles rose
 to 44 at tt (450 MHz, band 01) and 38 at ff_cold (600 MHz, band 01), against the 32 that
-lock_time allows (`/work/runs/precharge_model_tt_vdd`, `/work/runs/precharge_model_ff_cold_vdd`,
+lock_time allows (run precharge_model_tt_vdd, run precharge_model_ff_cold_vdd,
 schematic blocks).
 
 The cause is the band that the search keeps. Band 01 is the normal band at 300 to 450 MHz at

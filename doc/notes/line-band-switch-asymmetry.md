@@ -78,19 +78,19 @@ level, so its edge is later than those of the other phases.
 Once the band switches were transmission gates, what remained in the spacing bench was a short
 and long alternation that is largest at tap 0 and dies out along the line, strongest in the
 slow bands. At tt in band 11 at 300 MHz the spacings ran 414.0, 399.5, 413.1, 404.9, 408.1,
-404.5, 406.7 and 407.8 ps (`/work/runs/line_spacing_tt_base`). We read the alternation as the
+404.5, 406.7 and 407.8 ps (run line_spacing_tt_base). We read the alternation as the
 skew between the two interleaved chains at tap 0, measured from the point the keepers pull it
 to. That skew changes sign from one cell to the next, and the keepers let it die out over four
 to six cells. The spacing bench gave 7.80, 6.37 and 7.01 ps at tt, ss_hot and ff_cold (band 11
 at 300 MHz, band 00 at 450 MHz and band 11 at 450 MHz), as in CI. These runs are
-`/work/runs/line_spacing_C_base`, where C is the corner, and every figure below is from the
+run line_spacing_C_base, where C is the corner, and every figure below is from the
 schematic. We tried four things on it.
 
 ### Decoupling on VBN
 
 Ten MIM plates of 14u x 14u (about 3 pF in all) from VBN to VSS inside dline, which keeps the
 VBN pole near 0.4 GHz with rbias's 100 ohm. At tt the worst error went from 7.80 to 7.20 ps
-(`/work/runs/line_spacing_tt_vbn`, schematic), with the same pattern in every band (band 11 at
+(run line_spacing_tt_vbn, schematic), with the same pattern in every band (band 11 at
 300 MHz: 413.4, 400.0, 413.1, 404.6 ps and on). VBN does not carry the alternation, so the plates
 were dropped. We did not try a plate on VBP, because it would move VBP's pole (58 to 120 MHz at
 tt) into the loop's range and the bench's 8 ns settling would no longer hold.
@@ -106,7 +106,7 @@ bands 00 and 01.
 |---|---|---|---|
 | one lead-in cell, sys_err_ps | 7.80 (11, 300 MHz) | 6.37 (00, 450 MHz) | 7.01 (11, 450 MHz) |
 | two lead-in cells, sys_err_ps | 6.12 (00, 600 MHz) | 6.61 (00, 450 MHz) | 4.52 (11, 300 MHz) |
-| two lead-in cells, run | `/work/runs/line_spacing_tt_leadin2` | `/work/runs/line_spacing_ss_hot_leadin2` | `/work/runs/line_spacing_ff_cold_leadin2` |
+| two lead-in cells, run | run line_spacing_tt_leadin2 | run line_spacing_ss_hot_leadin2 | run line_spacing_ff_cold_leadin2 |
 
 The worst figure over the corners falls from 7.80 to 6.61 ps and the row is met at ff_cold, but
 at 600 MHz every corner got worse (tt band 00 6.12 against 5.34 ps, ff_cold band 01 2.31 against
@@ -120,11 +120,11 @@ supply bench missed its row at ss_hot:
 | taps, 20 samples: tap_error_ps mean / sigma / worst | 10.38 / 3.15 / 16.99 | 12.14 / 3.55 / 17.68 | 8.58 / 3.13 / 14.65 |
 | taps, 20 samples: pbuf_delay_ps sigma | 2.81 | 3.01 | 2.11 |
 
-The runs are `/work/runs/line_supply_C_leadin2`, `/work/runs/line_tuning_C_leadin2` and
-`/work/runs/line_taps_C_leadin2`. The tuning rows stay met, and the tap error is the same as
+The runs are run line_supply_C_leadin2, run line_tuning_C_leadin2 and
+run line_taps_C_leadin2. The tuning rows stay met, and the tap error is the same as
 before within the spread of 20 samples (the extra cell shifts every later mismatch draw, so the
 samples are not the same ones as in CI). A scratch rerun of the supply deck at tt with the line
-as built gave 8.94 ps, against 12.01 ps with the second cell (`/work/runs/line_scratch_supply`).
+as built gave 8.94 ps, against 12.01 ps with the second cell (run line_scratch_supply).
 Because the supply row at ss_hot would be lost, the second lead-in cell was dropped.
 
 ### Stronger keepers on the first lead-in cell
@@ -146,7 +146,7 @@ runs' VCTRL points the worst error rose to 18.26 ps at tt (band 11 at 300 MHz, f
 edge at its input while every later cell sees an edge of its own band, so the lead-in cell must
 carry the band load. This was dropped.
 
-The scratch reruns of this section are in `/work/runs/line_scratch_spacing` (leadin2k_tt and
+The scratch reruns of this section are in run line_scratch_spacing (leadin2k_tt and
 leadin00_C), and they reuse the deck that the spacing bench wrote with only dline swapped.
 
 We think what is left comes from that settling point rather than from ckin. A fix would start

@@ -30,7 +30,7 @@ anything further would be extrapolation.
 The step is small (20 to 40 mV) and the clock keeps running, so the line settles faster than after
 a stopped clock, but not completely. With nominal devices and the step taken two cycles after the
 slow edge entered ckin, the edges that followed gave (scratch runs settle_tt and settle_ss_hot in
-/work/runs/taps_scratch, schematic):
+taps_scratch, schematic):
 
 | cycles after the step | tt delay (ps) | tt scaled error (ps) | ss_hot delay (ps) | ss_hot scaled error (ps) |
 |---|---|---|---|---|
@@ -47,8 +47,8 @@ power-up, is no more settled (the note CPU time of the line benches, section His
 
 ## Figures
 
-`signoff sim signoff/hundel.toml taps --corner C --samples 20 -j 2` (runs taps_final_taps_C in
-/work/runs, schematic) and the same bench with nominal devices (`--samples 0`, runs
+`signoff sim signoff/hundel.toml taps --corner C --samples 20 -j 2` (runs taps_final_taps_C,
+schematic) and the same bench with nominal devices (`--samples 0`, runs
 taps_final_nominal_C):
 
 | figure | tt | ss_hot | ff_cold |

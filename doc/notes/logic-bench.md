@@ -82,18 +82,18 @@ start near the acquire trip on their own side.
 The first flicker case flickered 12 and 20 cycles after the release, and LOCK had already risen
 at cycle 11, so it tested nothing. It now flickers at 6, 12 and 18 cycles and fails if LOCK
 rises before the last flicker. A copy of the logic without the persistence after the decision
-time fails this case at every corner (/work/runs/logic_scratch_nopersist).
+time fails this case at every corner (run logic_scratch_nopersist).
 
 The check that PRE does not rise on the edge that lowers LOCK first compared the CK4 edge counts
 of the two events, which are triggered in the same time step in an order the simulator picks,
 and a copy of the logic with PRE on that edge passed it. The check now reads LOCK as it stood
 before the CK4 edge. It then catches that copy in every step, sweep and drift-past case
-(/work/runs/logic_scratch_mut4).
+(run logic_scratch_mut4).
 
 The model's vwin first took a decision on an edge where ACQ changed against the new tap. A copy
 of the logic that used those decisions passed every case, because the persistence of 2 hides
 a single misread sample a frame. The model now sets both flags for such a decision, and that
-copy sets DRIFT in every steady lock case (/work/runs/logic_scratch_mut2).
+copy sets DRIFT in every steady lock case (run logic_scratch_mut2).
 
 A step case first waited for LOCK right after the step, found the old lock still standing
 and then judged its loss as a drop with a steady reference. After a step the bench now
@@ -101,7 +101,7 @@ waits out the whole acquisition time and judges LOCK at its end.
 
 ## Results
 
-Run: `signoff sim signoff/hundel.toml logic -j 1 --out /work/runs/logic_bench4`, the committed
+Run: `signoff sim signoff/hundel.toml logic -j 1 --out logic_bench4`, the committed
 model parameters of that time (fitted from the schematic at each corner, with provisional acquire
 trips, the keep trips moved inward by 20 mV), the model on its 5 ps step. The bench printed
 cases = 103, failures = 0 and cpu_s = 35.3. The figures below are from the case logs of that run
@@ -124,11 +124,11 @@ cases = 103, failures = 0 again; its case logs were not read for the figures bel
 In every drift case DRIFT was set while LOCK held, and in every past case PRE rose one CK4
 cycle after LOCK fell. The ramps run 460 to 1440 reference cycles. The largest errors come from
 the ramp itself (0.02% of the delay a cycle), which the loop tracks with a lag. A ramp of 0.05%
-a cycle gave 17.7 ps at ss_hot (/work/runs/logic_bench3).
+a cycle gave 17.7 ps at ss_hot (run logic_bench3).
 
 The logic fault (LOCK one CK4 cycle early, tests/faults/logic_lock_count.patch) was applied with
 `patch -p1` to a copy of the project and run with `signoff sim signoff/hundel.toml logic`
-(/work/runs/logic_fault3). The bench printed cases = 103 and failures = 90.
+(run logic_fault3). The bench printed cases = 103 and failures = 90.
 
 ## VCTRL outside the window while LOCK falls
 

@@ -15,7 +15,7 @@ random register writes. Each of the 15 output bits (ACQ among them) is sampled o
 | Run | RTL | unknown_outputs |
 |---|---|---|
 | `signoff sim signoff/hundel.toml reset --corner tt` | as committed | 0 (3606 samples) |
-| `signoff sim signoff/hundel.toml reset -j 1 --out /work/runs/logic_reset3` | with ACQ and DRIFT | 0 (3606 samples) |
+| `signoff sim signoff/hundel.toml reset -j 1 --out logic_reset3` | with ACQ and DRIFT | 0 (3606 samples) |
 | `reset.run()` on a copy with every assignment to `lock` removed | `lock` undriven | 2 (`lock` and its copy in `reg_rdata[0]`) |
 
 The second run shows that the count comes from the simulation. An output left undriven stays

@@ -19,9 +19,9 @@ entry (not in the sign-off configuration) with the same cells as the loop bench 
 `python3 tb/loop.py --frequency 300e6 --search`:
 
 ```
-signoff sim signoff/hundel.toml loop300 --corner tt --out /work/runs/loop300_tt
-signoff sim signoff/hundel.toml loop300 --corner ss_hot --out /work/runs/loop300_ss_hot
-signoff sim signoff/hundel.toml loop300 --corner ff_cold --out /work/runs/loop300_ff_cold
+signoff sim signoff/hundel.toml loop300 --corner tt --out loop300_tt
+signoff sim signoff/hundel.toml loop300 --corner ss_hot --out loop300_ss_hot
+signoff sim signoff/hundel.toml loop300 --corner ff_cold --out loop300_ff_cold
 ```
 
 `--search` is needed at ff_cold, where the bench otherwise writes the fitted band into the
@@ -136,7 +136,7 @@ at 300 MHz.
 
 We ran the same local bench entry again after the pump's legs B and C grew by a finger and bands
 01 to 11 moved to lf's upper precharge tap, at 300 MHz and, with `--frequency 450e6`, at 450
-MHz. The runs are /work/runs/m6_loop300_C and /work/runs/m6_loop450_C (schematic, nominal
+MHz. The runs are m6_loop300_C and m6_loop450_C (schematic, nominal
 devices, logic searching from band 00). They shared the eight cores with a clean-clone CI run
 and other benches.
 

@@ -67,9 +67,9 @@ were run at every corner (`signoff sim signoff/hundel.toml model --corner C`, sc
 
 | version, run folder | harmonic_locks (tt / ss_hot / ff_cold) | lock_cycles |
 |---|---|---|
-| as before, `/work/runs/precharge_model_ss_hot_base` (ss_hot only) | 8 of 104 at ss_hot | 25 at ss_hot |
-| VDD in bands 01 to 11, `/work/runs/precharge_model_C_vdd` | 0 / 0 / 0 | 44 / 25 / 38 |
-| band 11 from a tap about 60 mV higher, `/work/runs/precharge_model_C_tap11` | 0 / 0 / 0 | 26 / 25 / 30 |
+| as before, run precharge_model_ss_hot_base (ss_hot only) | 8 of 104 at ss_hot | 25 at ss_hot |
+| VDD in bands 01 to 11, run precharge_model_C_vdd | 0 / 0 / 0 | 44 / 25 / 38 |
+| band 11 from a tap about 60 mV higher, run precharge_model_C_tap11 | 0 / 0 / 0 | 26 / 25 / 30 |
 
 The VDD version misses lock_time at tt and ff_cold, because the bands that the search keeps
 then start far above the window. The harmonic runs only need band 11 raised: a start over one
@@ -108,6 +108,6 @@ leave the levels as they are.
 
 Bands 01 to 11 now share one tap about 80 mV above band 00's level, built together with a
 pump about 30 % stronger in those bands so that tt keeps its cycles. The model bench gives 0
-harmonic runs at every corner and lock_cycles 23 / 20 / 22 (`/work/runs/acq_model_C`, schematic
+harmonic runs at every corner and lock_cycles 23 / 20 / 22 (run acq_model_C, schematic
 blocks). The note "Acquisition and harmonic starts against pump current and precharge level
 (model)" has the figures.

@@ -28,7 +28,7 @@ The legs have weights 6, 4, 3 and 1 fingers against 48 in MPD. Leg D is always o
 | 10 | B D | 5 | 0.104 | 0.383 |
 | 11 | C D | 4 | 0.083 | 0.311 |
 
-The last column is the sink current of the model bench's pump run (`/work/runs/acq_model_tt`, schematic). Legs B and C were one finger smaller (12, 6, 4 and 3 units) until the acquisition work of the note "Acquisition and harmonic starts against pump current and precharge level (model)", which has the reason and the figures.
+The last column is the sink current of the model bench's pump run (run acq_model_tt, schematic). Legs B and C were one finger smaller (12, 6, 4 and 3 units) until the acquisition work of the note "Acquisition and harmonic starts against pump current and precharge level (model)", which has the reason and the figures.
 
 The decoder is three kit gates and an inverter: enable A = NOR(B1, B0), enable B = NAND(B1, B0), enable C = NAND(B1, not B0). The slower bands come out 4 to 9% above their unit counts (5 to 12% with the earlier legs) because MND runs deeper in weak inversion at low current, and the NMOS mirror ratio of this kit shifts by about 10% between 0.3 V and 0.6 V of drain voltage even at L = 2 um. If the loop needs the fractions closer, the leg weights can be changed (for example leg C to 1.5 units by a 3 um finger), or MND can be cascoded.
 

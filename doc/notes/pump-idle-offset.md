@@ -45,6 +45,6 @@ The two-stage buffer was later taken out again, because it rang at about 30 MHz 
 loop (note "Two-stage idle buffer rang with the loop"). The cell now has the five-transistor
 follower at L = 2 um, with the offset of the table above.
 
-The runs are /work/runs/pump_pdcp_v4_ss_hot to v9 (offset) and v11 to v15 at ff_cold
+The runs are pump_pdcp_v4_ss_hot to v9 (offset) and v11 to v15 at ff_cold
 (compensation). They ran on scratch copies of the cp schematic, and none of them is the cell
 as committed. The DC sweeps came from scratch decks that are not kept in the repository.

@@ -51,7 +51,7 @@ as it is at 300 MHz for every delay in the trials.
 
 ## Results
 
-`signoff sim signoff/hundel.toml startup --corner C --out /work/runs/detector_final_startup_C`,
+`signoff sim signoff/hundel.toml startup --corner C --out detector_final_startup_C`,
 schematic, nominal devices, scpd with its own detector halves. Delays are at the scpd pins.
 
 | figure | tt | ss_hot | ff_cold |
@@ -69,10 +69,10 @@ The row is met at every corner. The starting delays are those of the kit-flop de
 5 ps, since the line and the filter are unchanged. If band 00 becomes about 15 % faster, as
 planned for the range margin at ss_hot, its start at ff_cold moves to roughly 550 ps, which still
 leaves about 160 ps over the blind time. With 0.36 / 0.96 um pass gates in the output stage
-(/work/runs/detector_startup_new_C) the bench gave a margin of 425, 797 and 281 ps, with the
+(run detector_startup_new_C) the bench gave a margin of 425, 797 and 281 ps, with the
 ff_cold trial at 362 ps caught instead of lost.
 
-The same bench on the kit-flop detector (/work/runs/detector_startup_C, run as the baseline
+The same bench on the kit-flop detector (run detector_startup_C, run as the baseline
 for this change) gave:
 
 | figure | tt | ss_hot | ff_cold |
@@ -122,7 +122,7 @@ clock level. The half-period figure is the one that applies to the loop.
 ## Corner crossings
 
 `signoff sim tb/crossings.toml startup --corner C --samples 0 --out
-/work/runs/detector_crossings_startup_C`, schematic, nominal devices, one corner at a time. The
+detector_crossings_startup_C`, schematic, nominal devices, one corner at a time. The
 row is met at all six crossings, where the kit-flop detector missed it at three of them.
 
 | corner | start_delay_b00_ps | blind_ps (last lost, first caught) | margin_ps | kit-flop margin_ps |
