@@ -123,10 +123,28 @@ def tuning_figures(tables, window):
     return figures
 
 
-def acquire_figures(tables, window):
-    """Range and overlap on the acquire window, which decides whether some band accepts."""
-    figures = tuning_figures(tables, window)
-    return {f"acq_{name}": figures[name] for name in ("fmin_mhz", "fmax_mhz", "overlap_pct")}
+def range_figures(tables, keep, acquire):
+    """Bench figures from the keep and the acquire window, both at the comparator's offset limit.
+
+    The search accepts a band only inside the acquire window, so the lock range (fmin_mhz,
+    fmax_mhz) is read there. The keep window's range is printed as fmin_keep_mhz and
+    fmax_keep_mhz, and its overlap and gains are the band figures.
+    """
+    keep_low, keep_high = (float(value) for value in keep)
+    acquire_low, acquire_high = (float(value) for value in acquire)
+    if not keep_low < acquire_low < acquire_high < keep_high:
+        raise ValueError(f"acquire window {acquire!r} is not inside the keep window {keep!r}")
+    figures = tuning_figures(tables, keep)
+    figures["fmin_keep_mhz"] = figures.pop("fmin_mhz")
+    figures["fmax_keep_mhz"] = figures.pop("fmax_mhz")
+    accepted = tuning_figures(tables, acquire)
+    for band in sorted(tables):
+        for name in ("fmin_mhz", "fmax_mhz"):
+            figures[f"band{band}_acq_{name}"] = accepted[f"band{band}_{name}"]
+    figures["fmin_mhz"] = accepted["fmin_mhz"]
+    figures["fmax_mhz"] = accepted["fmax_mhz"]
+    figures["acq_overlap_pct"] = accepted["overlap_pct"]
+    return figures
 
 
 def threshold_deck(env, width, length):
@@ -254,13 +272,14 @@ def write_table(path, results):
     path.write_text("\n".join(rows) + "\n")
 
 
-def plot(path, tables, window):
+def plot(path, tables, window, acquire):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=100)
-    axes.axvspan(*window, color="0.9", label="window")
+    axes.axvspan(*window, color="0.9", label="keep window")
+    axes.axvspan(*acquire, color="0.8", label="acquire window")
     for band in sorted(tables):
         vctrl, delay = tables[band]
         axes.plot(vctrl, np.asarray(delay) * 1e9, marker="o", markersize=3, label=f"band {band:02b}")
@@ -293,15 +312,15 @@ def main():
     for band in BANDS:
         swept = [result for result in results if result["band"] == band and not result["precharge"]]
         tables[band] = ([result["vctrl"] for result in swept], [result["delay"] for result in swept])
-    figures = tuning_figures(tables, window)
-    figures.update(acquire_figures(tables, acquire))
+    figures = range_figures(tables, window, acquire)
     write_table(env["dir"] / "tuning_table.txt", results)
     low, high = window
 
-    # power in the fastest band that holds the period, as the band search would pick it
+    # power in the fastest band that accepts the period, as the band search would pick it
     period = 1 / POWER_FREQUENCY
     reaching = [band for band in BANDS
-                if figures[f"band{band}_fmin_mhz"] * 1e6 <= POWER_FREQUENCY <= figures[f"band{band}_fmax_mhz"] * 1e6]
+                if figures[f"band{band}_acq_fmin_mhz"] * 1e6 <= POWER_FREQUENCY
+                <= figures[f"band{band}_acq_fmax_mhz"] * 1e6]
     chosen_band = reaching[0] if reaching else BANDS[0]
     inside = sorted((result for result in results if result["band"] == chosen_band and not result["precharge"]),
                     key=lambda result: result["delay"])
@@ -312,10 +331,10 @@ def main():
     ib_middle = np.interp(0.5 * (low + high), [result["vctrl"] for result in swept],
                           [result["ib"] for result in swept])
 
-    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "acq_fmin_mhz", "acq_fmax_mhz", "acq_overlap_pct"):
+    for name in ("fmin_mhz", "fmax_mhz", "fmin_keep_mhz", "fmax_keep_mhz", "overlap_pct", "acq_overlap_pct"):
         emit(name, figures[name])
     for band in BANDS:
-        for name in ("fmin_mhz", "fmax_mhz", "kdl_ns_per_v"):
+        for name in ("fmin_mhz", "fmax_mhz", "acq_fmin_mhz", "acq_fmax_mhz", "kdl_ns_per_v"):
             emit(f"band{band}_{name}", figures[f"band{band}_{name}"])
         precharge = [result["delay"] for result in results if result["band"] == band and result["precharge"]]
         emit(f"band{band}_vdd_delay_ns", precharge[0] * 1e9)
@@ -329,7 +348,7 @@ def main():
     emit("ib_mid_ua", ib_middle * 1e6)
     emit("line_power_mw", energy * POWER_FREQUENCY * 1e3)
     emit("cpu_s", cpu)
-    plot(env["dir"] / "tuning.png", tables, window)
+    plot(env["dir"] / "tuning.png", tables, window, acquire)
 
 
 if __name__ == "__main__":

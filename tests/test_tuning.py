@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from tuning import (acquire_figures, control_points, edge_delays, schedule, starving_device,  # noqa: E402
+from tuning import (control_points, edge_delays, range_figures, schedule, starving_device,  # noqa: E402
                     tuning_figures, window_bounds)
 
 VCTRL = np.arange(0.45, 0.7501, 0.05)
@@ -57,35 +57,61 @@ def test_swapped_bands_are_seen():
 ACQUIRE = (0.52, 0.68)
 
 
-def test_acquire_known_answer():
-    figures = acquire_figures(banded(), ACQUIRE)
-    assert figures["acq_fmin_mhz"] == pytest.approx(1000 / (4 * 2.8), rel=1e-6)
-    assert figures["acq_fmax_mhz"] == pytest.approx(1000 / 1.2, rel=1e-6)
+def test_range_from_the_acquire_window():
+    figures = range_figures(banded(), WINDOW, ACQUIRE)
+    assert figures["fmin_mhz"] == pytest.approx(1000 / (4 * 2.8), rel=1e-6)
+    assert figures["fmax_mhz"] == pytest.approx(1000 / 1.2, rel=1e-6)
     assert figures["acq_overlap_pct"] == pytest.approx(100 * (2.8 / 2.4 - 1), rel=1e-6)
+    assert figures["band1_acq_fmin_mhz"] == pytest.approx(1000 / (2 * 2.8), rel=1e-6)
+    assert figures["band1_acq_fmax_mhz"] == pytest.approx(1000 / (2 * 1.2), rel=1e-6)
 
 
-def test_acquire_window_is_the_one_used():
-    keep = tuning_figures(banded(), WINDOW)
-    acquire = acquire_figures(banded(), ACQUIRE)
-    assert acquire["acq_overlap_pct"] < keep["overlap_pct"] - 30
-    assert set(acquire) == {"acq_fmin_mhz", "acq_fmax_mhz", "acq_overlap_pct"}
+def test_keep_range_under_its_own_names():
+    figures = range_figures(banded(), WINDOW, ACQUIRE)
+    assert figures["fmin_keep_mhz"] == pytest.approx(1000 / 12, rel=1e-6)
+    assert figures["fmax_keep_mhz"] == pytest.approx(1000, rel=1e-6)
+    assert figures["overlap_pct"] == pytest.approx(50, rel=1e-6)
+    assert figures["band0_fmax_mhz"] == pytest.approx(1000, rel=1e-6)
+    assert figures["band3_kdl_ns_per_v"] == pytest.approx(-40, rel=1e-6)
+    assert figures["fmin_mhz"] > 1.05 * figures["fmin_keep_mhz"]
+    assert figures["fmax_mhz"] < figures["fmax_keep_mhz"] / 1.05
 
 
 def test_acquire_worst_pair_in_either_order():
     tables = banded()
     tables[3] = (VCTRL, 8.5 * base_delay(VCTRL))
-    last = acquire_figures(tables, ACQUIRE)["acq_overlap_pct"]
+    last = range_figures(tables, WINDOW, ACQUIRE)["acq_overlap_pct"]
     assert last == pytest.approx(100 * (3 * 2.8 / (8.5 * 1.2) - 1), rel=1e-6)
     tables = banded()
     tables[1] = (VCTRL, 2.2 * base_delay(VCTRL))
-    first = acquire_figures(tables, ACQUIRE)["acq_overlap_pct"]
+    first = range_figures(tables, WINDOW, ACQUIRE)["acq_overlap_pct"]
     assert first == pytest.approx(100 * (2.8 / (2.2 * 1.2) - 1), rel=1e-6)
 
 
-@pytest.mark.parametrize("window", [(0.68, 0.52), (0.40, 0.68), (np.nan, 0.68)])
-def test_acquire_window_bad(window):
+def test_range_ends_found_in_any_band():
+    tables = banded()
+    tables[0], tables[3] = tables[3], tables[0]
+    figures = range_figures(tables, WINDOW, ACQUIRE)
+    assert figures["fmin_mhz"] == pytest.approx(1000 / (4 * 2.8), rel=1e-6)
+    assert figures["fmax_mhz"] == pytest.approx(1000 / 1.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("acquire", [(0.68, 0.52), (0.40, 0.68), (0.52, 0.75), (np.nan, 0.68)])
+def test_acquire_window_bad(acquire):
     with pytest.raises(ValueError):
-        acquire_figures(banded(), window)
+        range_figures(banded(), WINDOW, acquire)
+
+
+def test_windows_swapped():
+    with pytest.raises(ValueError):
+        range_figures(banded(), ACQUIRE, WINDOW)
+
+
+def test_range_with_a_garbled_table():
+    tables = banded()
+    tables[1] = (VCTRL, np.full(VCTRL.shape, np.nan))
+    with pytest.raises(ValueError):
+        range_figures(tables, WINDOW, ACQUIRE)
 
 
 # worst picks in both orders
