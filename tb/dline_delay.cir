@@ -1,4 +1,4 @@
-* Hundel drawn line: band 00 delay from T0 to T8 at the top of the control window
+* Hundel drawn line: band 00 delay from T0 to T8 at the top of the acquire window
 .include ../build/netlist/ckin.spice
 .include ../build/netlist/rbias.spice
 .include ../build/netlist/vwin.spice
@@ -17,9 +17,10 @@ rclk clksrc ckin 50
 xckin ckin inp inn ck vdd 0 ckin
 xck ckload ck vdd 0 sg13g2_inv_2
 
-* window top, ACQ low: vwin's upper keep tap less the 15 mV that its trip can sit inside on another die
-xwin vctrl 0 0 vlo vhi vddwin 0 vwin
-bctrl vctrl 0 v = v(xwin.refhi) - 15m
+* The search accepts band 00 only up to the acquire window's top, so VCTRL sits at vwin's upper
+* acquire tap less the 15 mV that its trip can sit inside on another die.
+xwin vctrl 0 vddwin vlo vhi vddwin 0 vwin
+bctrl vctrl 0 v = v(xwin.acqhi) - 15m
 
 * bias and band 00
 xbias vctrl vbn vbp ibsink vdd 0 rbias
