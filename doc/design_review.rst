@@ -378,3 +378,36 @@ not built yet. Every figure is from the schematic or the model, in the run named
        the committed tables, with pdcp and the loop dearer than in their own runs. Still over
        90 minutes, and the drawn line will add about 4,000 CPU-s (signoff/pending
        ci_two_cores, doc/notes/ci-two-cores.md).
+
+Fourth round
+------------
+
+The fourth reading covered the acquire and keep windows, the mismatch benches and the CI cuts.
+The rows below are the cases of that round that the current work has reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U2
+     - range_low and range_high read the keep window, though the search accepts a band only
+       inside the acquire window. At ss_hot range_high read 646.4 MHz where band 00 is accepted
+       only up to 612.1 MHz, and at ff_cold range_low read 268.4 MHz against 287.5 MHz. The
+       drawn line's line_delay row took its VCTRL at the keep window's top in the same way.
+     - serious
+     - The tuning bench prints fmin_mhz and fmax_mhz from the acquire window, both acquire
+       trips 15 mV inside their measured places, and the keep window's range as
+       fmin_keep_mhz and fmax_keep_mhz. The line power is taken in the fastest band that
+       accepts 600 MHz. line_delay holds VCTRL at vwin's upper acquire tap less 15 mV.
+     - tuning bench (run u2_tuning, schematic): range_low 176.3 / 102.6 / 287.5 MHz and
+       range_high 962.1 / 612.1 / 1412.5 MHz (tt / ss_hot / ff_cold), met; keep window 164.6
+       to 1006.8 / 96.1 to 646.4 / 268.4 to 1467.3 MHz; band_overlap 29.9 / 24.1 / 28.9 % and
+       acquire_overlap 15.9 / 10.4 / 16.1 %, unchanged. Delay bench on the extracted line (run
+       u2_delay): 1.205 / 1.959 / 0.793 ns against 1.5 ns, missed at ss_hot (signoff/pending
+       dline:spec:line_delay and range_margin). Known answers and garbled windows in
+       tests/test_tuning.py.

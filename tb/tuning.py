@@ -124,7 +124,7 @@ def tuning_figures(tables, window):
 
 
 def range_figures(tables, keep, acquire):
-    """Bench figures from the keep and the acquire window, both at the comparator's offset limit.
+    """Bench figures from the keep and the acquire window, each given at the comparator's offset limit.
 
     The search accepts a band only inside the acquire window, so the lock range (fmin_mhz,
     fmax_mhz) is read there. The keep window's range is printed as fmin_keep_mhz and

@@ -113,8 +113,8 @@ Rows that are not met or not built yet are listed in signoff/pending with their 
 | ripple_jitter, peak-to-peak over 64 held cycles | at most 8 ps | 0.15 ps | 0.42 ps | 1.13 ps | loop |
 | model_agreement, phase-step response against the model | at most 20% | 5.0% | 10.5% | 5.8% | loop |
 | power with 200 fF on every phase | at most 8 mW | 5.63 mW | (5.02 mW) | (7.69 mW) | loop |
-| range_low (fmin_mhz) | at most 300 MHz | 164.6 MHz | 96.1 MHz | 268.4 MHz | tuning |
-| range_high (fmax_mhz) | at least 600 MHz | 1006.8 MHz | 646.4 MHz | 1467.3 MHz | tuning |
+| range_low (fmin_mhz, acquire window) | at most 300 MHz | 176.3 MHz | 102.6 MHz | 287.5 MHz | tuning |
+| range_high (fmax_mhz, acquire window) | at least 600 MHz | 962.1 MHz | 612.1 MHz | 1412.5 MHz | tuning |
 | band_overlap (overlap_pct) | at least 10% | 29.9% | 24.1% | 28.9% | tuning |
 | divider_speed (fmax_mhz) | at least 720 MHz | 3200 MHz | 2000 MHz | 4000 MHz | div4 |
 | supply_jitter, 10 mV at 50 MHz on VDD, loop closed | at most 20 ps | 5.6 ps | 18.7 ps | 5.6 ps | supply |
@@ -141,7 +141,12 @@ within the comparator offset of its reference (rows static_phase_error_lock300_s
 static_phase_error_lock450_slow, met). The taps samples and the supply bench read the band and
 line of the taps bench's nominal run from tb/taps_line.toml in the same way (row taps_line_table). The tuning figures
 are taken between vwin's trip voltages measured at the corner, each moved inward by the
-comparator's 15 mV offset budget. In the loop runs hundel_ctrl acts through d_cosim. At tt and
+comparator's 15 mV offset budget. range_low and range_high read the acquire trips, because the
+search accepts a band only there, and band_overlap reads the keep trips. The keep window's range
+is printed as fmin_keep_mhz and fmax_keep_mhz (164.6 to 1006.8 / 96.1 to 646.4 / 268.4 to
+1467.3 MHz at tt / ss_hot / ff_cold). The two range rows come from run u2_tuning,
+after they moved to the acquire window, and the other tuning figures did not change there (note
+Lock range on the acquire window). In the loop runs hundel_ctrl acts through d_cosim. At tt and
 ss_hot it searches from band 00; at ff_cold the bench writes the band that its own fit picks
 into the control register, because the search through band 00 there adds about 400 CPU-s
 (doc/notes/loop-forced-band-address.md). The model rows come from the model bench, which
@@ -215,23 +220,25 @@ and on both outputs of the lead-in and end cells.
 
 signoff/dline.toml checks the two drawn blocks on their own at the three corners of the locked
 table: the kit's KLayout DRC deck, LVS and extraction on each, and one row on the extracted line,
-line_delay. Its bench, tb/dline_delay.cir, runs the line in band 00 at the top of the control
-window and measures T0 to T8 at the taps themselves, with ckin, rbias, vwin and the phase
+line_delay. Its bench, tb/dline_delay.cir, runs the line in band 00 at the top of the acquire
+window, less the comparator's 15 mV offset, and measures T0 to T8 at the taps themselves, with ckin, rbias, vwin and the phase
 buffers from the schematic. The LVS schematic is spice/dline.spice without its cparasitic wire
 loads, written into build/lvs by the Makefile. A planted fault, tests/faults/dline_tap_labels.patch,
 labels the ten tap ports on the OUTN track and is caught by LVS.
 
 | row | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| line_delay (ns) | 1.156 | 1.868 | 0.766 | at most 1.5 |
+| line_delay (ns) | 1.205 | 1.959 | 0.793 | at most 1.5 |
 
-The figures come from the extracted line in run cfg_signoff_final (`signoff run signoff/dline.toml`).
+The figures come from the extracted line in run u2_delay (`signoff sim signoff/dline.toml delay`).
+At the keep window's top, where the row read before, the same line gives 1.156 / 1.868 / 0.766 ns.
 The row is missed at ss_hot and stands in signoff/pending.
 
 signoff/hundel.toml still simulates the schematic line with its cparasitic wire loads. The drawn
-line reaches only 540.9 MHz in band 00 at ss_hot (tuning bench on a copy of the project with the
-extracted line, scratch run lay_scratch_line_ss_hot, described in the dcell layout note), so it
-would fail range_high, which the schematic meets. The tap nets' wiring sets that speed:
+line reaches only 540.9 MHz in band 00 at ss_hot at the keep window's top (tuning bench on a copy
+of the project with the extracted line, scratch run lay_scratch_line_ss_hot, described in the
+dcell layout note) and about 510 MHz at the acquire window's top (1 / 1.959 ns), so it would fail
+range_high, which the schematic meets. The tap nets' wiring sets that speed:
 
 | net | wiring (fF) | of which to VDD and VSS (fF) |
 |---|---|---|
