@@ -221,8 +221,8 @@ and on both outputs of the lead-in and end cells.
 signoff/dline.toml checks the two drawn blocks on their own at the three corners of the locked
 table: the kit's KLayout DRC deck, LVS and extraction on each, and one row on the extracted line,
 line_delay. Its bench, tb/dline_delay.cir, runs the line in band 00 at the top of the acquire
-window, less the comparator's 15 mV offset, and measures T0 to T8 at the taps themselves, with ckin, rbias, vwin and the phase
-buffers from the schematic. The LVS schematic is spice/dline.spice without its cparasitic wire
+window less the comparator's 15 mV offset, and measures T0 to T8 at the taps themselves, with
+ckin, rbias, vwin and the phase buffers from the schematic. The LVS schematic is spice/dline.spice without its cparasitic wire
 loads, written into build/lvs by the Makefile. A planted fault, tests/faults/dline_tap_labels.patch,
 labels the ten tap ports on the OUTN track and is caught by LVS.
 

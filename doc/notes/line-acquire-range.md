@@ -82,7 +82,7 @@ the search must also fail. In the committed model parameter files the keep range
 1035.8 / 85.8 to 665.7 / 240.0 to 1514.2 MHz and the range between the acquire trips 162.5 to
 1001.0 / 93.1 to 642.3 / 264.5 to 1474.6 MHz (tt / ss_hot / ff_cold, both at the measured
 trips with no offset). So at ff_cold the row's extra point at 250 MHz is left out as inside the
-range, though the search cannot accept it. tb/logic.py reads the same fmin_mhz and fmax_mhz for its below_range,
-above_range and outside cases, and for the 2% guard of its harmonic case, which can therefore
-choose a reference that the search cannot accept when it lies within about 5% of a range end.
-Neither file was changed here.
+range, though the search cannot accept it. tb/logic.py reads the same fmin_mhz and fmax_mhz for
+its below_range, above_range and outside cases, and for the 2% guard of its harmonic case, which
+can therefore choose a reference between the two ranges (3.5 to 10% apart at their ends in those
+files) that the search cannot accept. Neither file was changed here.
