@@ -39,7 +39,9 @@ has 12.1 MHz (2%) to spare at ss_hot and range_low 12.5 MHz (4%) at ff_cold. The
 same as before. At tt and ss_hot the run before the change (u2_tuning_before) printed the same
 figures under the old names (acq_fmin_mhz and acq_fmax_mhz for the acquire range). Its ff_cold
 run started after the script had changed and printed the new names. That run's cpu_s was 83.4 /
-77.1 / 80.5 s, and the higher figures of u2_tuning come from other runs sharing the machine.
+77.1 / 80.5 s. A second run of the changed script (u2_tuning_again) gave the same figures in
+89.7 / 79.8 / 92.0 s, so the higher figures of u2_tuning come from other runs sharing the
+machine.
 
 Delay bench on the extracted line, T0 to T8 in band 00 (runs u2_delay and u2_delay_keep, the
 extraction of `make layout` as committed):
