@@ -378,3 +378,37 @@ not built yet. Every figure is from the schematic or the model, in the run named
        the committed tables, with pdcp and the loop dearer than in their own runs. Still over
        90 minutes, and the drawn line will add about 4,000 CPU-s (signoff/pending
        ci_two_cores, doc/notes/ci-two-cores.md).
+
+Fourth round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U5
+     - The extracted line listed every drawn finger as a device of its own (872 MOS against the
+       schematic's 364), and the kit's model gives each such finger the gate fringe of a whole
+       device, where one device with ng carries it once (cfrw divided by ng). The junctions are
+       the same either way. With separate fingers the line read 1.868 ns at ss_hot against
+       1.579 ns for its schematic (0.85) at twice the CPU time.
+     - serious
+     - The line is signed off on Magic's extraction with each drawn device's fingers merged into
+       one device with ng and summed w, as, ad, ps and pd (layout/merge_fingers.py, run by
+       ``make layout``, through the ``extracted`` key of signoff/dline.toml), which is how the
+       kit's own standard-cell netlist writes its drawn cells. The tap-label fault's build stops
+       at the GDS so that lvs:dline still judges it.
+     - Finger test cell (layout/fingers.tcl, tb/fingers.cir, run u5_fingers, extracted): at
+       ss_hot separate fingers carry 0.21 to 1.51 fF more drain capacitance than the merged
+       device, within 0.04 fF of the fringe term, at the same current. Delay bench on the merged
+       line 1.012 / 1.629 / 0.674 ns (runs u5_delay_merged, u5_dline_signoff2), 0.99 / 0.97 /
+       1.02 of the schematic's speed, in 15 against 28 to 34 CPU-s a corner; line_delay still
+       missed at ss_hot and pending. Tuning bench with the whole merged line (scratch): 620.4 MHz
+       at ss_hot against 541.3 MHz with separate fingers (u5_tuning_merged, u5_tuning_separate).
+       The fault was caught by hand in a patched clone and by signoff (u5_dline_faults).
+       tests/test_merge_fingers.py.

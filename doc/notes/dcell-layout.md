@@ -1,13 +1,17 @@
 # dcell layout
 
-dcell is drawn by layout/dline.tcl, a Magic script run headless with the kit's magicrc. `make
-layout` writes build/layout/dcell.gds and build/layout/dline.gds, the whole line built from the
-cell, with the Magic views beside them. Every device comes from the kit's own Magic generators
+dcell is drawn by layout/dline.tcl, a Magic script run headless with the kit's magicrc, with
+the drawing helpers that it shares with the finger test cell in layout/draw.tcl. `make layout`
+writes build/layout/dcell.gds and build/layout/dline.gds, the whole line built from the cell,
+with the Magic views beside them, and the line's extraction with its fingers merged (note Drawn
+fingers in the extracted line). Every device comes from the kit's own Magic generators
 (sg13_lv_nmos, sg13_lv_pmos and cap_cmim of the IHP tech files), and the script places them and
 draws the wells, taps and wiring for this block alone. The cell is 28.0 um wide and 19.4 um tall
-(543.2 um2), and the cell and the line pass DRC and LVS. Band 00 of a line of drawn cells
-reaches 543.6 MHz at ss_hot, against 646.5 MHz in the schematic, so the drawn cell misses
-range_high (see What sets the top of band 00).
+(543.2 um2), and the cell and the line pass DRC and LVS. With each device's fingers merged into
+one device with ng, band 00 of the whole drawn line reaches 620.4 MHz at ss_hot, against 646.4
+MHz in the schematic, and meets range_high (run u5_tuning_merged, scratch). The figures in
+Tuning figures and What sets the top of band 00 were taken with every finger as a device of its
+own, which reads about 13% slower.
 
 ## Floorplan
 
@@ -92,7 +96,8 @@ line delay.
 
 ## Tuning figures
 
-The tuning bench ran with the extracted dcell in every cell of the line and ckin, rbias, pbuf
+These runs, and those of the next two sections, simulated every drawn finger as a device of its
+own. The tuning bench ran with the extracted dcell in every cell of the line and ckin, rbias, pbuf
 and vwin from the schematic, at the 0.1 ns step limit of the delay decks. The cap_cpara wire
 loads between cells stay in the line netlist until the drawn line replaces it, so these figures
 are one drawn cell with the schematic's wire loads between cells. The control window comes from
@@ -138,6 +143,8 @@ of the project, so that the tuning bench saw the whole drawn line with no cap_cp
 | fmax_mhz / fmin_mhz / overlap_pct, whole drawn line | 540.9 / 83.5 / 34.3 | 884.5 / 144.6 / 38.1 |
 | the same, drawn dcell with cap_cpara loads | 543.6 / 83.7 / 34.4 | 889.8 / 144.9 / 39.2 |
 | runs | lay_scratch_line_ss_hot, lay_tuning_ss_hot | lay_scratch_line_tt, lay_tuning_tt |
+| whole drawn line, fingers merged with ng | 620.4 / 88.0 / 29.4 | 1003.6 / 152.6 / 33.7 |
+| runs | u5_tuning_merged | u5_tuning_merged |
 
 The cells abut, so the wiring between cells is only the continuation of the cells' own tracks,
 and the one-cell figure is within 0.6% of the whole line. In the extracted line every tap T0 to
@@ -145,6 +152,11 @@ T9 carries 17.22 fF of wiring and every OUTN tap 18.27 to 18.28 fF, the extra 1 
 metal2 to its inverter.
 
 ## What sets the top of band 00
+
+Most of the gap below was the description of the fingers rather than the wiring. Separate
+fingers carry the kit model's gate fringe once a finger where one device with ng carries it once
+(note Drawn fingers in the extracted line), and the merged line reaches 620.4 MHz. The runs of
+this section all used separate fingers.
 
 Scratch runs at ss_hot take the extracted netlist apart. With every wire capacitance removed,
 the drawn devices alone reach 726.6 MHz (lay_scratch_nowire_ss_hot), 12% over the schematic.
@@ -182,16 +194,18 @@ at tt in both, runs cfg_signoff_final and lay_scratch_line_tt). ckin drives the 
 buffers, all from the schematic. The delay is read at the taps from T0 to T8, so the buffers are
 a load but not part of the figure.
 
-| corner | T0 to T8 (ns) | VCTRL (V) |
-|---|---|---|
-| tt | 1.156 | 0.6847 |
-| ss_hot | 1.868 | 0.6406 |
-| ff_cold | 0.766 | 0.7150 |
+| corner | T0 to T8, merged fingers (ns) | T0 to T8, separate fingers (ns) | VCTRL (V) |
+|---|---|---|---|
+| tt | 1.012 | 1.156 | 0.6849 |
+| ss_hot | 1.629 | 1.868 | 0.6404 |
+| ff_cold | 0.674 | 0.766 | 0.7154 |
 
-These come from run cfg_signoff_final (extracted line). The limit is 1.5 ns, one period at
-600 MHz less 10% for the comparator offset and mismatch. At ss_hot the
-line misses it by 0.37 ns for the reason given above, the wiring on the tap nets. The fix lies in
-the cell's speed or the floorplan, not in the configuration.
+The row is judged on the merged extraction (runs u5_delay_merged and u5_dline_signoff2). The
+separate-finger figures are from cfg_signoff_final and u5_delay_before. The limit is 1.5 ns, one
+period at 600 MHz less 10% for the comparator offset and mismatch. At ss_hot the line misses it
+by 0.13 ns, and the line's schematic without wire loads already takes 1.579 ns there (run
+u5_delay_schematic), so the fix lies in the cell's speed, not in the layout or the
+configuration.
 
 ## A faster drawn cell, not kept
 
@@ -255,6 +269,20 @@ cap_cmim draws 4.6 um of TopMetal1 on a 5 um unit, so a 5.6 um unit pitch left 1
 After the tracks were reordered, the inverter's gate strap started at the B0 track, which now
 lay above the NMOS gate pad, so that gate was left open. The strap now starts at the lower of
 the two.
+
+### Extraction refused while the merged netlist was missing
+
+With the `extracted` key pointing at the merged netlist, `signoff extract` stopped because that
+file did not exist yet, and the file is made from the extraction. The key now reads the
+merged_line entry of [vars], and `make layout` runs the extraction with merged_line set empty,
+which leaves the key out for that one command.
+
+### Tap-label fault stopped in its build
+
+The fault's build ran `make layout`, which now extracts the line to merge its fingers.
+`signoff extract` runs the match too, so the patched layout stopped the build before lvs:dline
+could judge it, and signoff counted no catch (run u5_dline_signoff). The build now stops at the
+GDS, and the fault is caught by lvs:dline (runs u5_dline_faults and u5_dline_signoff2).
 
 Note that Magic's own DRC count covers every generated device on its own as well. The 0.3 um
 devices' contact strips are under the metal1 minimum area there, which the wiring in the cell
