@@ -100,10 +100,16 @@ the project:
 
 The drawn line runs at 0.99 / 0.97 / 1.02 of its schematic's speed on the delay bench (tt /
 ss_hot / ff_cold) and 1.00 / 0.96 / 1.03 on the tuning bench, against 0.87 / 0.84 / 0.89 with
-separate fingers. Band 00 at ss_hot now reaches 620.4 MHz, so range_high (600 MHz) is met by
-the drawn line, and range_low, band_overlap and acquire_overlap stay met at every corner
-(u5_tuning_merged, scratch). line_delay is still missed at ss_hot, 1.629 against 1.5 ns, and
-the schematic line alone already takes 1.579 ns there, so the cell's own speed sets that row.
+separate fingers. The tuning runs above read fmax_mhz at the keep window's top, where band 00
+at ss_hot reaches 620.4 MHz, and range_low, band_overlap and acquire_overlap stay met at every
+corner (u5_tuning_merged, scratch).
+
+The lock range is now read on the acquire window at the comparator's offset limit, and the delay
+bench holds VCTRL at the upper acquire tap less 15 mV. There the merged line gives 1.055 / 1.708
+/ 0.697 ns (run main_delay, extracted), which is 585.6 MHz for band 00 at ss_hot, so the drawn
+line would miss range_high by about 2.4% and misses line_delay (1.5 ns). The line's schematic
+without wire loads takes 1.647 ns at the same point (run u2_delay_sch), so the drawn line runs
+at 0.96 of its schematic there, and the cell's own speed sets both rows.
 
 The ratio near 1 does not mean the wiring is free. Extracted devices carry pre_layout=0, which
 drops the models' own estimate of gate overlap and fringe outside the device, and Magic's
