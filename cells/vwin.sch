@@ -193,8 +193,8 @@ b=0}
 C {lab_pin.sym} -900 -590 0 0 {name=l1 sig_type=std_logic lab=VDD}
 T {sets the replica current, about 10 uA} -1120 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -900 -460 0 0 {name=Rhia
-w=0.5e-6
-l=3.0u
+w=1.0e-6
+l=6.2u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -207,13 +207,14 @@ body=VSS
 spiceprefix=X
 b=0}
 C {sg13g2_pr/rppd.sym} -900 -260 0 0 {name=Rloa
-w=0.5e-6
-l=2.3u
+w=1.0e-6
+l=4.82u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0}
-T {acquire taps 3.0u and 2.3u in from the keep taps: 20 K of line drift at ff_cold} -1240 -240 0 0 0.2 0.2 {}
+T {1u x 6.2u: 17 mV acquire step, drawn large for 0.75% sigma} -1260 -470 0 0 0.2 0.2 {}
+T {1u x 4.82u: 13 mV acquire step, drawn large for 0.85% sigma} -1260 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -900 -160 0 0 {name=Rb
 w=0.5e-6
 l=43u

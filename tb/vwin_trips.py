@@ -28,9 +28,9 @@ MISMATCH_SPAN = 0.04
 OFFSET = 0.015
 
 # With ACQ alternating, each fine ramp spans both taps of a side at half the step, so the
-# decisions of either ACQ state still step by 2 mV.
-ALTERNATE_SPAN = 0.03
-ALTERNATE_STEP = 1e-3
+# decisions of either ACQ state step by 1 mV. The drift margins read the keep trips of this run.
+ALTERNATE_SPAN = 0.015
+ALTERNATE_STEP = 0.5e-3
 
 # tap select run: cycles before the first counted ACQ change, counted changes, settling band
 SETTLE_LEAD_CYCLES = 6
@@ -289,6 +289,15 @@ def main():
     margins = acquire_margins(keep, acquire)
     settle = measure_settle(env, env["dir"])
     alternating_keep, alternating_acquire = measure_alternating(env, env["dir"])
+
+    # drift margins: static acquire trip to the keep trip under alternation
+    import window_drift
+    gaps = acquire[0] - alternating_keep[0], alternating_keep[1] - acquire[1]
+    rate_low, rate_high, _ = window_drift.measure_rates(env, env["dir"] / "drift", *acquire)
+    sigma_low, sigma_high = window_drift.ladder_sigmas(Path(env["netlist"]).read_text())
+    sigmas = sigma_low * (acquire[0] - keep[0]), sigma_high * (keep[1] - acquire[1])
+    margins_left = [window_drift.drift_margin(gap, rate, sigma)
+                    for gap, rate, sigma in zip(gaps, (rate_low, rate_high), sigmas)]
     after = os.times()
     emit("vlo_trip_v", keep[0])
     emit("vhi_trip_v", keep[1])
@@ -304,6 +313,14 @@ def main():
     emit("alternation_shift_mv", 1e3 * float(np.max(np.abs(shifts))))
     emit("tap_settle_ns", 1e9 * max(settle[side][0] for side in settle))
     emit("tap_error_mv", 1e3 * max(abs(settle[side][1]) for side in settle))
+    emit("drift_gap_lo_mv", 1e3 * gaps[0])
+    emit("drift_gap_hi_mv", 1e3 * gaps[1])
+    emit("drift_rate_lo_mv_per_k", 1e3 * rate_low)
+    emit("drift_rate_hi_mv_per_k", 1e3 * rate_high)
+    emit("ladder_sigma_lo_mv", 1e3 * sigmas[0])
+    emit("ladder_sigma_hi_mv", 1e3 * sigmas[1])
+    emit("drift_margin_lo_mv", 1e3 * margins_left[0])
+    emit("drift_margin_hi_mv", 1e3 * margins_left[1])
     emit("cpu_s", (after.children_user - before.children_user)
          + (after.children_system - before.children_system))
 
