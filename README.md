@@ -181,7 +181,7 @@ stronger pump legs (schematic).
 | bench | what it runs | rows |
 |---|---|---|
 | tuning | ckin, line, rbias, buffers and vwin: delay against VCTRL in every band between vwin's keep trips, and the range and overlap on its acquire trips | range_low, range_high, band_overlap, acquire_overlap |
-| vwin | vwin alone: the four trips on slow VCTRL ramps, and both comparator inputs with ACQ alternating every CK4 cycle | acquire_tap_error |
+| vwin | vwin alone: the four trips on slow VCTRL ramps, and both comparator inputs with ACQ alternating every CK4 cycle; ckin, line, rbias and buffers in band 00 at two temperatures for the rate at which VCTRL closes on the keep trips | acquire_tap_error, drift_margin_lo, drift_margin_hi |
 | div4 | the divider from 600 MHz up until it miscounts | divider_speed |
 | loop | the model bench's fitted model from tests/cases at tt, ss_hot and ff_cold (block benches with the line in bands 00 and 01 only at the crossings), then the whole IP at 600 MHz with hundel_ctrl acting through d_cosim (it searches from band 00 and raises LOCK), and a 25 ps reference step against the model's step response | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power, model_agreement |
 | supply | the whole IP at 600 MHz with 10 mV of 50 MHz ripple on VDD through 1 ohm, logic outputs from sources: one ripple period with VCTRL held, then three with the loop closed | supply_jitter |

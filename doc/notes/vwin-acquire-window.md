@@ -84,6 +84,54 @@ trip, which accepted the band, to the keep trip under alternation. From the fine
 (/work/runs/vwin_fine_check) that is 13.9 / 17.8 mV at ff_cold, so the spare there falls to
 0.2 mV on the low side and 0.3 mV on the high side, and 12.0 / 15.3 mV at ss_hot.
 
+## Margin rows and the larger acquire resistors
+
+The vwin bench holds each margin with a row (drift_margin_lo and drift_margin_hi, at least 0 mV
+at tt, ss_hot and ff_cold). The figure is the gap from the static acquire trip to the keep trip
+under ACQ alternation, less 20 K at the closing rate and three sigma of the ladder step. The
+benches share no results, so the bench measures the rate itself. It runs the line in band 00 at
+both acquire trips, at the corner's temperature and 20 K towards 27 C, where each point is read
+again 20 mV further in the direction VCTRL moves, and it reads the keep taps from an operating
+point at both temperatures. Band 00 alone is read, because it closed fastest on the low side at
+every corner when all four bands were run (runs u3_vwin_rate_tt and u3_vwin_rate_old, 0.5u
+ladder): 0.50 against 0.38 to 0.41 mV/K at tt, 0.36 against 0.27 to 0.31 at ss_hot and 0.58
+against 0.47 to 0.51 at ff_cold. The alternating run now steps each ACQ state by 1 mV in place
+of 2 mV, at the same CPU time, because the gap is read from it.
+
+The sigma comes from the kit's rppd mismatch coefficients (local variation of sheet resistance,
+width and length), which the bench reads from the kit's model file, with the ladder's sizes from
+the netlist. A step counts its own resistor with the share of the ladder that it does not hold,
+and every other resistor with its own share. With the 0.5u resistors that gave 2.0% of the low
+step and 1.7% of the high one (0.28 and 0.31 mV at ff_cold). Rloa and Rhia are now 1u wide and
+4.82u and 6.2u long, for 0.85% and 0.75%. Their lengths were trimmed on the tap voltages, so every
+trip stays within 0.16 mV of the old ladder's (vwin bench, runs u3_vwin_before and u3_vwin,
+schematic):
+
+| trip (V) | tt, before / after | ss_hot, before / after | ff_cold, before / after |
+|---|---|---|---|
+| vlo_trip_v | 0.49765 / 0.49766 | 0.46021 / 0.46014 | 0.51558 / 0.51566 |
+| vlo_acq_v | 0.51090 / 0.51090 | 0.47279 / 0.47284 | 0.52988 / 0.52982 |
+| vhi_acq_v | 0.68301 / 0.68301 | 0.63937 / 0.63938 | 0.71231 / 0.71231 |
+| vhi_trip_v | 0.69985 / 0.69985 | 0.65543 / 0.65556 | 0.73042 / 0.73027 |
+
+The margins on the new ladder (run u3_vwin, schematic) are these:
+
+| side, corner | gap | rate | 20 K | 3 sigma | margin |
+|---|---|---|---|---|---|
+| low, tt | 13.12 mV | 0.497 mV/K | 9.94 mV | 0.34 mV | 2.84 mV |
+| low, ss_hot | 11.85 mV | 0.354 mV/K | 7.09 mV | 0.33 mV | 4.44 mV |
+| low, ff_cold | 13.58 mV | 0.606 mV/K | 12.12 mV | 0.37 mV | 1.10 mV |
+| high, tt | 16.42 mV | 1.074 mV/K | 21.49 mV | 0.38 mV | -5.45 mV |
+| high, ss_hot | 15.59 mV | 0.689 mV/K | 13.78 mV | 0.37 mV | 1.44 mV |
+| high, ff_cold | 17.48 mV | 1.433 mV/K | 28.66 mV | 0.41 mV | -11.59 mV |
+
+The low side holds its 20 K at every corner. The high side is missed at tt and ff_cold, because
+the rates in the sections above under-read band 00's fast end (the note on high-side drift at
+band 00's fast end). Those two cases lie at 962 and 1412 MHz, above the IP's range. The bench's
+line points carry a few ps of time-step error, and the last step of a run read 3 to 4 ps apart
+from the same step followed by others, which moved the low rate at ff_cold by 0.03 mV/K
+(0.5 mV in 20 K). The drift rows cost about 15 CPU-s a corner.
+
 ## Results
 
 Tuning bench at the three corners on the committed cell (schematic, nominal devices, runs
