@@ -378,3 +378,37 @@ not built yet. Every figure is from the schematic or the model, in the run named
        the committed tables, with pdcp and the loop dearer than in their own runs. Still over
        90 minutes, and the drawn line will add about 4,000 CPU-s (signoff/pending
        ci_two_cores, doc/notes/ci-two-cores.md).
+
+Fourth round
+------------
+
+The design after the third round's CI work was read again. The rows below are the cases of that
+round that the current work has reached. Every figure is from the schematic, in the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U3
+     - The 20 K of drift that the acquire window leaves was held by no row, and at ff_cold it had
+       0.2 mV (low side) and 0.3 mV (high side) to spare under ACQ alternation, against about
+       0.25 mV sigma from the two short ladder resistors (Rloa 0.5 x 2.3 um, Rhia 0.5 x 3.0 um,
+       from the kit's rppd mismatch coefficients).
+     - serious
+     - Rloa and Rhia drawn 1u wide and 4.82u and 6.2u long, for 0.85 and 0.75% sigma against 2.0
+       and 1.7%, with every trip within 0.16 mV of the old ladder's. The vwin bench reads band
+       00's line at both acquire trips at the corner's temperature and 20 K towards 27 C, and
+       rows drift_margin_lo and drift_margin_hi hold each gap less 20 K at that rate and three
+       sigma of the step. Read this way, band 00's fast end closes about 1.5 times as fast as the
+       tuning tables gave, so the high side is missed where band 00's acquire top lies far
+       above 600 MHz.
+     - vwin bench (run u3_vwin): drift_margin_lo 2.84 / 4.44 / 1.10 mV (tt / ss_hot / ff_cold),
+       met; drift_margin_hi -5.45 / +1.44 / -11.59 mV, missed at tt and ff_cold (962 and
+       1412 MHz) and listed (drift_margin_hi, doc/notes/vwin-drift-high-side.md). Tuning (run
+       u3_tuning): acquire_overlap 15.88 / 10.62 / 16.13%. Model parameter files from make
+       model-params (runs u3_model_params), model_line_case 0% (run u3_modelline).
