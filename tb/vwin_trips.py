@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+import window_drift
 from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
 from measure import crossings, read_table
 from tap_edges import fill
@@ -291,7 +292,6 @@ def main():
     alternating_keep, alternating_acquire = measure_alternating(env, env["dir"])
 
     # drift margins: static acquire trip to the keep trip under alternation
-    import window_drift
     gaps = acquire[0] - alternating_keep[0], alternating_keep[1] - acquire[1]
     rate_low, rate_high, _ = window_drift.measure_rates(env, env["dir"] / "drift", *acquire)
     sigma_low, sigma_high = window_drift.ladder_sigmas(Path(env["netlist"]).read_text())

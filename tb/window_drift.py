@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drift of the line's control voltage against vwin's trips with temperature, from two tuning runs."""
+"""Drift of the line's control voltage against vwin's trips with temperature, and the drift margins."""
 
 import argparse
 import math
@@ -13,9 +13,8 @@ import numpy as np
 LOCK_MHZ = (300.0, 450.0, 600.0)
 DRIFT_KELVIN = 20.0
 
-# The second temperature lies this far towards 27 C from the corner's own, and the line is read
-# there at the acquire trip and one step further in the direction VCTRL moves. The rate at the
-# window's edges grew by less than 0.1 mV/K over 20 mV of VCTRL in the tuning runs.
+# At the second temperature the line is read at each acquire trip and one step further in the
+# direction VCTRL moves, and the VCTRL that holds the delay may lie one reach past that.
 CONTROL_STEP = 0.02
 LONGEST_REACH = 0.02
 
@@ -215,8 +214,8 @@ def step_sigma(geometry, coefficients, step):
 
     The step is the ladder current times the step's own resistor, so its own sigma counts with
     the share of the ladder it does not hold and every other resistor's with its own share. The
-    resistors are weighted by squares and their heads, about 5% of a short one, are taken to vary
-    with the body, which errs high.
+    resistors are weighted by squares, and their heads (about 5% of a 1u short one) are taken to
+    vary with the body, which errs high.
     """
     if step not in geometry:
         raise ValueError(f"no resistor {step} in the ladder")
