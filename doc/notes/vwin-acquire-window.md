@@ -130,7 +130,9 @@ the rates in the sections above under-read band 00's fast end (the note on high-
 band 00's fast end). Those two cases lie at 962 and 1412 MHz, above the IP's range. The bench's
 line points carry a few ps of time-step error, and the last step of a run read 3 to 4 ps apart
 from the same step followed by others, which moved the low rate at ff_cold by 0.03 mV/K
-(0.5 mV in 20 K). The drift rows cost about 15 CPU-s a corner.
+(0.5 mV in 20 K). The bench took 59.0 / 56.1 / 59.9 CPU-s before (run u3_vwin_before) and
+81.4 / 72.4 / 75.6 CPU-s with the drift rows (run u3_vwin_final, the same figures as u3_vwin), on
+a machine shared with other runs.
 
 ## Results
 
