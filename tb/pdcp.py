@@ -3,6 +3,7 @@
 
 import os
 import re
+import sys
 import tomllib
 from pathlib import Path
 from string import Template
@@ -39,8 +40,8 @@ RAMP = 470e-12
 # and the loop keeps LOCK out to there
 WINDOW_MARGIN = 0.015
 
-# The table's low reference may differ this much from the nominal run's before the run fails.
-REFERENCE_DRIFT = 0.001
+# vwin's four reference levels in the line table: keep window, then acquire window
+TRIP_KEYS = ("keep_low_v", "keep_high_v", "acquire_low_v", "acquire_high_v")
 
 # A sample's keep window edges come from its own vwin references, a few mV from the nominal
 # edges at which the line table was measured, so the table's frequency is extended linearly in
@@ -88,8 +89,8 @@ def band_name(band):
 
 
 def band_choice(tables, trips, frequency):
-    """Band and VCTRL that the search keeps at a frequency, or None while the bands measured so far
-    are all too fast.
+    """Band and VCTRL that the search keeps at a frequency on acquire trips (low, high), or None
+    while the bands measured so far are all too fast.
 
     The search steps from the fastest band to the next slower one while VCTRL settles below the
     low trip, and keeps the first band whose one-period VCTRL lies between the trips.
@@ -112,6 +113,12 @@ def band_choice(tables, trips, frequency):
     return None
 
 
+def offset_trips(acquire, shift):
+    """Acquire trips of a die whose low comparator trips shift from nominal. Its high comparator is
+    taken at the top of its budget, because a high trip pulled down only makes the search fail."""
+    return acquire[0] + shift, acquire[1] + WINDOW_MARGIN
+
+
 def edge_point(table, edge, clip_frequency):
     """VCTRL and frequency at a keep window edge, moved in to the range's end where the edge lies
     beyond it."""
@@ -125,44 +132,38 @@ def edge_point(table, edge, clip_frequency):
     return voltage, clip_frequency
 
 
-def slow_point(tables, trips, band, frequency):
-    """VCTRL at a frequency in the band after the one kept there."""
-    if band + 1 not in tables:
-        raise ValueError(f"{frequency / 1e6:.0f} MHz lies near the low reference in band {band_name(band)}, "
-                         f"and the line table has no band {band_name(band + 1)}")
-    chosen = band_choice({band + 1: tables[band + 1]}, trips, frequency)
-    if chosen is None:
-        raise ValueError(f"band {band_name(band + 1)} holds {frequency / 1e6:.0f} MHz below the low trip")
-    return chosen[1]
-
-
-def plan(tables, trips, keep, reference=None):
+def plan(tables, acquire, keep):
     """Every bias point of the bench, as name: (band, VCTRL, frequency).
 
-    lockF is where the search keeps the loop at F MHz. lowF and highF are the keep window's
-    edges in that band, each moved in to 300 or 600 MHz where the line there would lie outside
-    the range. low300 and high600 are left out, because they always fall on lock300 and lock600:
-    the band kept at 300 MHz holds it above the low trip, so its low edge is slower still.
+    acquire holds the nominal acquire trips, which pick every band, and keep the keep window
+    moved out by the comparator's offset budget. lockF is where the search keeps the loop at
+    F MHz. lowF and highF are the keep window's edges in that band, each moved in to 300 or
+    600 MHz where the line there would lie outside the range. low300 and high600 are left out,
+    because they always fall on lock300 and lock600: the band kept at 300 MHz holds it above the
+    acquire trip, so its low edge is slower still.
 
-    lockF_slow is F MHz in the band after the one kept at the nominal low reference, added wherever
-    that lock point lies within the comparator's offset budget of the reference, because a
-    comparator that trips that much high has the search keep the slower band. The nominal
-    reference (from the line table in a sample) fixes which points are run, so every sample has
-    the same ones, and where a sample keeps the slower band itself the two points merge.
+    lockF_fast and lockF_slow are F MHz in the band that a die keeps when its low comparator
+    trips the whole offset budget low or high, wherever that band is another than the nominal
+    one. The rule reads only the nominal trips and the nominal line, so every sample runs the
+    same points in the same bands.
     """
-    if reference is None:
-        reference = trips[0]
     points = {}
     for frequency in FREQUENCIES:
-        chosen = band_choice(tables, trips, frequency)
+        mhz = round(frequency / 1e6)
+        chosen = band_choice(tables, acquire, frequency)
         if chosen is None:
             raise ValueError(f"no measured band holds {frequency / 1e6:.0f} MHz")
         band, voltage = chosen
-        mhz = round(frequency / 1e6)
         points[f"lock{mhz}"] = (band, voltage, frequency)
-        nominal, level = band_choice(tables, (reference, trips[1]), frequency) or (None, None)
-        if nominal is not None and level < reference + WINDOW_MARGIN:
-            points[f"lock{mhz}_slow"] = (nominal + 1, slow_point(tables, trips, nominal, frequency), frequency)
+
+        for suffix, shift in (("fast", -WINDOW_MARGIN), ("slow", WINDOW_MARGIN)):
+            other = band_choice(tables, offset_trips(acquire, shift), frequency)
+            if other is None:
+                raise ValueError(f"{frequency / 1e6:.0f} MHz in band {band_name(band)} lies within the comparator "
+                                 f"offset of the acquire trip, and the line table has no band {band_name(band + 1)}")
+            if other[0] != band:
+                points[f"lock{mhz}_{suffix}"] = (other[0], other[1], frequency)
+
         if frequency != LOWEST:
             points[f"low{mhz}"] = (band, *edge_point(tables[band], keep[0], LOWEST))
         if frequency != HIGHEST:
@@ -240,15 +241,22 @@ def vectors(name):
             f"v(dn_{name})", f"v(vcp_{name})", f"i(vmeter_{name})", f"v(x{name}.xpd.arm)"]
 
 
+def checked_trips(levels):
+    """((keep low, keep high), (acquire low, acquire high)) from the four levels in TRIP_KEYS order,
+    which must nest the acquire window inside the keep window."""
+    keep_low, keep_high, acquire_low, acquire_high = (float(level) for level in levels)
+    if not 0 < keep_low < acquire_low < acquire_high < keep_high < 1.2:
+        raise ValueError(f"keep window {keep_low:.4f} to {keep_high:.4f} V and acquire window "
+                         f"{acquire_low:.4f} to {acquire_high:.4f} V do not nest")
+    return (keep_low, keep_high), (acquire_low, acquire_high)
+
+
 def window(log):
-    """vwin's low and high reference levels from the operating point."""
-    found = re.findall(r"^pdcp_window\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
+    """vwin's keep and acquire reference levels from the operating point."""
+    found = re.findall(r"^pdcp_window\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
     if len(found) != 1:
         raise ValueError(f"{len(found)} window lines in the ngspice log")
-    low, high = (float(value) for value in found[0])
-    if not (0 < low < high):
-        raise ValueError(f"window {low:.3f} V to {high:.3f} V is empty")
-    return low, high
+    return checked_trips(found[0])
 
 
 def pump_currents(log, names):
@@ -429,7 +437,8 @@ def mismatch_only(env, group):
 
 
 def operating_point(env, points=None):
-    """vwin's reference levels, and the pumps' DC currents at each bias point, from one small deck."""
+    """vwin's keep and acquire reference levels, and the pumps' DC currents at each bias point,
+    from one small deck."""
     probes, prints = probe_cards(points or {}, env["vdd"])
     deck = Template(OP_DECK.read_text()).substitute(
         head=deck_head(env, "pdcp operating point").split("\n", 1)[1], probes=probes, prints=prints)
@@ -464,31 +473,29 @@ def band_delays(env, keep, band):
     return step_delays(read_table(env["dir"] / f"{name}.txt"), steps, env["vdd"] / 2), seconds
 
 
-def line_tables(env, keep, trips):
+def line_tables(env, keep, acquire):
     """Line delay at the keep window's edges and its middle, band by band from the fastest, until
-    every frequency has its band.
-
-    The next band is measured as well wherever a lock point lies within the comparator's offset
-    budget of the low reference, for the plan's slow point there.
-    """
+    every frequency has its band on the acquire window of a die whose low comparator trips the
+    whole offset budget high, the slowest band that any point needs."""
     tables, cpu = {}, 0.0
+    slowest = offset_trips(acquire, WINDOW_MARGIN)
     for band in BANDS:
         tables[band], seconds = band_delays(env, keep, band)
         cpu += seconds
-        chosen = [band_choice(tables, trips, frequency) for frequency in FREQUENCIES]
-        if all(chosen) and not any(kept == band and voltage < trips[0] + WINDOW_MARGIN for kept, voltage in chosen):
+        if all(band_choice(tables, slowest, frequency) for frequency in FREQUENCIES):
             break
     return tables, cpu
 
 
-def table_text(corners, references):
-    """The line table file, from {corner: tables} and {corner: low reference} of nominal runs."""
-    lines = ["# Line delay of the pdcp bench at nominal devices, read by its mismatch samples, and the",
-             "# low reference of vwin that fixes the bench's points.",
+def table_text(corners, trips):
+    """The line table file, from {corner: tables} and {corner: (keep, acquire)} of nominal runs."""
+    lines = ["# Line delay of the pdcp bench at nominal devices, read by its mismatch samples, and vwin's",
+             "# nominal keep and acquire references, of which the acquire pair picks every point's band.",
              "# Generated by `make pdcp-line-table` (tb/pdcp.py --table) from nominal runs of the bench; do not edit.",
              ""]
     for corner, tables in corners.items():
-        lines += [f"[{corner}]", f"trip_low_v = {float(references[corner])!r}", ""]
+        levels = [*trips[corner][0], *trips[corner][1]]
+        lines += [f"[{corner}]"] + [f"{key} = {float(level)!r}" for key, level in zip(TRIP_KEYS, levels)] + [""]
         for band, (vctrl, delays) in sorted(tables.items()):
             lines += [f"[{corner}.band{band_name(band)}]",
                       "vctrl_v = [" + ", ".join(f"{float(value)!r}" for value in vctrl) + "]",
@@ -502,9 +509,10 @@ def parse_tables(text):
     for corner, bands in tomllib.loads(text).items():
         corners[corner] = {}
         for key, values in bands.items():
-            if key == "trip_low_v":
+            if key in TRIP_KEYS:
                 continue
-            if not re.fullmatch(r"band[01]{2}", key) or set(values) != {"vctrl_v", "delay_ns"}:
+            if (not re.fullmatch(r"band[01]{2}", key) or not isinstance(values, dict)
+                    or set(values) != {"vctrl_v", "delay_ns"}):
                 raise ValueError(f"line table entry {corner}.{key} is not a band of VCTRL and delay")
             vctrl, delays = values["vctrl_v"], [delay * 1e-9 for delay in values["delay_ns"]]
             if len(vctrl) != len(delays) or len(vctrl) < 2:
@@ -513,26 +521,26 @@ def parse_tables(text):
     return corners
 
 
-def parse_references(text):
-    """{corner: nominal low reference} from the line table file's text."""
-    references = {}
+def parse_trips(text):
+    """{corner: (keep, acquire)} of nominal references from the line table file's text."""
+    trips = {}
     for corner, entries in tomllib.loads(text).items():
-        value = entries.get("trip_low_v")
-        if not isinstance(value, float) or not 0 < value < 1.2:
-            raise ValueError(f"line table {corner} has no plausible trip_low_v")
-        references[corner] = value
-    return references
+        levels = [entries.get(key) for key in TRIP_KEYS]
+        if not all(isinstance(level, float) for level in levels):
+            raise ValueError(f"line table {corner} lacks one of " + ", ".join(TRIP_KEYS))
+        trips[corner] = checked_trips(levels)
+    return trips
 
 
 def corner_tables(corner, path=LINE_TABLE):
-    """Line delay and nominal low reference at a corner."""
+    """Line delay and nominal (keep, acquire) references at a corner."""
     if not path.exists():
         raise bench.BenchError(f"{path} is missing; make pdcp-line-table writes it")
     text = path.read_text()
     found = parse_tables(text)
     if corner not in found:
         raise bench.BenchError(f"{path.name} has no line delay at {corner}; make pdcp-line-table writes it")
-    return found[corner], parse_references(text)[corner]
+    return found[corner], parse_trips(text)[corner]
 
 
 def table_drift(fresh, table):
@@ -543,16 +551,22 @@ def table_drift(fresh, table):
     return delay_drift([(fresh[band], table[band]) for band in fresh], EDGE_REACH)
 
 
+def trip_drift(fresh, table):
+    """Largest change of the four references against the table, in mV, with its sign."""
+    changes = np.subtract([*fresh[0], *fresh[1]], [*table[0], *table[1]]) * 1e3
+    return float(changes[np.argmax(np.abs(changes))])
+
+
 def collect(folder, corners=TABLE_CORNERS, path=LINE_TABLE):
     """Write the line table from the fragments of nominal runs under a signoff sim folder."""
-    found, references = {}, {}
+    found, trips = {}, {}
     for corner in corners:
         fragment = Path(folder) / "spec" / "pdcp" / corner / "line_table.toml"
         if not fragment.exists():
             raise bench.BenchError(f"no {fragment}: the nominal run at {corner} did not finish")
         found[corner] = parse_tables(fragment.read_text())[corner]
-        references[corner] = parse_references(fragment.read_text())[corner]
-    path.write_text(table_text(found, references))
+        trips[corner] = parse_trips(fragment.read_text())[corner]
+    path.write_text(table_text(found, trips))
 
 
 def run_point(env, name, band, level, frequency):
@@ -591,20 +605,27 @@ def main():
         env["masked"] = mismatch_only(env, group)
 
     trips, _, cpu = operating_point(env)
-    keep = (trips[0] - WINDOW_MARGIN, trips[1] + WINDOW_MARGIN)
+    keep = (trips[0][0] - WINDOW_MARGIN, trips[0][1] + WINDOW_MARGIN)
 
     # The line delay is the same in every sample to within 1 mV of VCTRL, so the samples read
     # the nominal line from the table, and the nominal run measures it and checks the table.
+    # The bands come from the nominal acquire trips in every run, so that each point has one
+    # band in all samples, whatever a sample's own comparator references.
     line_cpu = 0.0
     if env["seed"]:
-        tables, reference = corner_tables(env["corner"])
+        tables, nominal = corner_tables(env["corner"])
     else:
-        tables, line_cpu = line_tables(dict(env, netlist=env.get("masked", env["netlist"])), keep, trips)
-        reference = trips[0]
+        tables, line_cpu = line_tables(dict(env, netlist=env.get("masked", env["netlist"])), keep, trips[1])
+        nominal = trips
+        # written before the points run, so that a stale table can be written anew from this run
+        (folder / "line_table.toml").write_text(table_text({env["corner"]: tables}, {env["corner"]: trips}))
     cpu += line_cpu
-    points = plan(tables, trips, keep, reference)
+    acquire = nominal[1]
+    points = plan(tables, acquire, keep)
     runs = distinct(points)
     chosen = {name: points[name] for name in runs}
+    for name, (band, level, frequency) in points.items():
+        print(f"point {name}: band {band_name(band)}, {level:.4f} V, {frequency / 1e6:.1f} MHz", file=sys.stderr)
     _, currents, seconds = operating_point(env, chosen)
     cpu += seconds
 
@@ -616,8 +637,12 @@ def main():
         for alias in runs[name]:
             figures[alias] = found
 
-    bench.emit("trip_low_v", trips[0])
-    bench.emit("trip_high_v", trips[1])
+    bench.emit("trip_low_v", trips[0][0])
+    bench.emit("trip_high_v", trips[0][1])
+    bench.emit("acquire_low_v", trips[1][0])
+    bench.emit("acquire_high_v", trips[1][1])
+    bench.emit("band_trip_low_v", acquire[0])
+    bench.emit("band_trip_high_v", acquire[1])
     for name, (band, level, frequency) in points.items():
         bench.emit(f"band_{name}", band)
         bench.emit(f"vctrl_{name}_v", level)
@@ -631,15 +656,11 @@ def main():
     bench.emit("cpu_points_s", point_cpu)
     bench.emit("cpu_s", cpu + point_cpu)
 
-    # line table check, after the table's fragment is written, so that a stale table can be
-    # written anew from this run
+    # line table check: the trips first, since a table with other bands stops the delay check
     if not env["seed"]:
-        (folder / "line_table.toml").write_text(table_text({env["corner"]: tables}, {env["corner"]: trips[0]}))
         known = parse_tables(LINE_TABLE.read_text()) if LINE_TABLE.exists() else {}
         if env["corner"] in known:
-            drift = parse_references(LINE_TABLE.read_text())[env["corner"]] - trips[0]
-            if abs(drift) > REFERENCE_DRIFT:
-                raise ValueError(f"the line table's low reference is {drift * 1e3:+.1f} mV off the nominal run's")
+            bench.emit("line_table_trip_drift_mv", trip_drift(trips, parse_trips(LINE_TABLE.read_text())[env["corner"]]))
             bench.emit("line_table_drift_pct", table_drift(tables, known[env["corner"]]))
 
 

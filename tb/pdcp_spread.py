@@ -15,6 +15,7 @@ import numpy as np
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 POINTS = ("lock300", "lock450", "lock600", "low450", "high450", "low600", "high300")
+ALTERNATE = re.compile(r"^spe_(lock\d+_(?:fast|slow))_ps$")
 
 
 def read_samples(run):
@@ -39,8 +40,25 @@ def read_samples(run):
     return found
 
 
+def points_of(samples):
+    """The points that every sample ran: the fixed ones, then the other bands of the lock points."""
+    found = [{match.group(1) for name in sample if (match := ALTERNATE.match(name))} for sample in samples]
+    if any(names != found[0] for names in found):
+        raise ValueError("the samples ran different points")
+    return POINTS + tuple(sorted(found[0]))
+
+
+def band_of(samples, point):
+    """The band of a point, which must be the same in every sample."""
+    bands = {int(sample[f"band_{point}"]) for sample in samples}
+    if len(bands) != 1:
+        raise ValueError(f"{point}: the samples ran bands " + ", ".join(f"{band:02b}" for band in sorted(bands)))
+    return bands.pop()
+
+
 def spread(samples, point):
     """Mean, sigma (n - 1) and mean +- 3 sigma of one point's static error over the samples."""
+    band_of(samples, point)
     values = np.array([sample[f"spe_{point}_ps"] for sample in samples], float)
     if values.size < 2:
         raise ValueError(f"{point}: {values.size} samples, the spread needs two or more")
@@ -52,9 +70,9 @@ def point_table(corner, samples):
     rows = [f"{corner}, {len(samples)} samples",
             "| point | band | VCTRL (V) | frequency (MHz) | mean (ps) | sigma (ps) | mean - 3 sigma | mean + 3 sigma |",
             "|---|---|---|---|---|---|---|---|"]
-    for point in POINTS:
+    for point in points_of(samples):
         mean, sigma, low, high = spread(samples, point)
-        band = f"{int(np.median([sample[f'band_{point}'] for sample in samples])):02b}"
+        band = f"{band_of(samples, point):02b}"
         vctrl = np.mean([sample[f"vctrl_{point}_v"] for sample in samples])
         frequency = np.mean([sample[f"frequency_{point}_mhz"] for sample in samples])
         rows.append(f"| {point} | {band} | {vctrl:.3f} | {frequency:.0f} | {mean:+.1f} | {sigma:.1f} | "
@@ -67,22 +85,26 @@ def point_table(corner, samples):
 
 def group_table(runs):
     """Sigma at each point with mismatch on one device group only, and their root sum square."""
-    sigmas, corners = {}, set()
+    sigmas, corners, points = {}, set(), None
     for run in runs:
         found = read_samples(run)
         corners |= set(found)
         if len(found) != 1:
             raise ValueError(f"{run}: a breakdown run holds one corner")
         (samples,) = found.values()
-        sigmas[Path(run).name] = {point: spread(samples, point)[1] for point in POINTS}
+        if points is None:
+            points = points_of(samples)
+        elif points_of(samples) != points:
+            raise ValueError(f"{run}: other points than the first breakdown run")
+        sigmas[Path(run).name] = {point: spread(samples, point)[1] for point in points}
     if len(corners) != 1:
         raise ValueError("the breakdown runs are at different corners")
     rows = [f"sigma (ps) by device group, {corners.pop()}",
-            "| group | " + " | ".join(POINTS) + " |", "|---|" + "---|" * len(POINTS)]
+            "| group | " + " | ".join(points) + " |", "|---|" + "---|" * len(points)]
     for group, values in sigmas.items():
-        rows.append(f"| {group} | " + " | ".join(f"{values[point]:.1f}" for point in POINTS) + " |")
-    total = {point: np.sqrt(sum(values[point] ** 2 for values in sigmas.values())) for point in POINTS}
-    rows.append("| root sum square | " + " | ".join(f"{total[point]:.1f}" for point in POINTS) + " |")
+        rows.append(f"| {group} | " + " | ".join(f"{values[point]:.1f}" for point in points) + " |")
+    total = {point: np.sqrt(sum(values[point] ** 2 for values in sigmas.values())) for point in points}
+    rows.append("| root sum square | " + " | ".join(f"{total[point]:.1f}" for point in points) + " |")
     return "\n".join(rows)
 
 

@@ -5,10 +5,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
-from pdcp import (EDGE_REACH, SKEWS, RULE_POINT, band_choice, collect, corner_tables, cycle_charge, distinct,  # noqa: E402
-                  edge_point, keep_mismatch, line_frequency, measure_point, nearest_edges, parse_tables, plan,
-                  pulse_widths, pump_currents, pwl_points, schedule, static_error, step_delays, stimulus,
-                  parse_references, table_drift, table_text, window)
+from pdcp import (EDGE_REACH, SKEWS, RULE_POINT, WINDOW_MARGIN, band_choice, collect, corner_tables,  # noqa: E402
+                  cycle_charge, distinct, edge_point, keep_mismatch, line_frequency, measure_point, nearest_edges,
+                  offset_trips, parse_tables, parse_trips, plan, pulse_widths, pump_currents, pwl_points, schedule,
+                  static_error, step_delays, stimulus, table_drift, table_text, trip_drift, window)
 from bench import BenchError  # noqa: E402
 
 PS = 1e-12
@@ -226,10 +226,14 @@ def test_pump_currents_from_the_log():
 
 
 def test_window_from_the_log():
-    log = "Circuit: pdcp\npdcp_window 0.5123 0.6841\nNo. of Data Rows : 10\n"
-    assert window(log) == pytest.approx((0.5123, 0.6841))
-    for bad in ("no window here\n", "pdcp_window 0.68 0.51\n", "pdcp_window 0.51 nan?\n",
-                "pdcp_window 0.5 0.6\npdcp_window 0.5 0.6\n"):
+    log = "Circuit: pdcp\npdcp_window 0.4977 0.6999 0.5109 0.6831\nNo. of Data Rows : 10\n"
+    keep, acquire = window(log)
+    assert keep == pytest.approx((0.4977, 0.6999))
+    assert acquire == pytest.approx((0.5109, 0.6831))
+    for bad in ("no window here\n", "pdcp_window 0.4977 0.6999\n", "pdcp_window 0.5109 0.6831 0.4977 0.6999\n",
+                "pdcp_window 0.6999 0.4977 0.5109 0.6831\n", "pdcp_window 0.4977 0.6999 0.6831 0.5109\n",
+                "pdcp_window 0.4977 0.6999 0.5109 nan?\n", "pdcp_window 0.4977 0.6999 0.4960 0.6831\n",
+                "pdcp_window 0.4977 0.6999 0.5109 0.6831\n" * 2):
         with pytest.raises(ValueError):
             window(bad)
 
@@ -252,9 +256,9 @@ def test_band_choice_keeps_the_fastest_band_inside_the_trips():
     band, voltage = band_choice(TABLES, TRIPS, 600e6)
     assert band == 0
     assert voltage == pytest.approx(0.715 - 0.115 * 50 / 130, abs=1e-6)
-    # 450 MHz in band 00 lies at 0.531 V, inside the trips
+    # 450 MHz in band 00 lies at 0.533 V, inside the trips
     assert band_choice(TABLES, TRIPS, 450e6)[0] == 0
-    # 300 MHz is below band 00's bottom edge, and band 01 holds it at 0.522 V
+    # 300 MHz is below band 00's bottom edge, and band 01 holds it at 0.532 V
     band, voltage = band_choice(TABLES, TRIPS, 300e6)
     assert band == 1
     assert voltage == pytest.approx(0.485 + 0.115 * 35 / 85, abs=1e-6)
@@ -273,6 +277,11 @@ def test_band_choice_fails_above_the_high_trip_and_in_a_gap():
         band_choice(TABLES, TRIPS, 700e6)
     with pytest.raises(ValueError):
         band_choice({0: TABLES[0], 1: line(330, 300, 250)}, TRIPS, 380e6)
+
+
+def test_offset_trips_move_the_low_trip_and_open_the_high_one():
+    assert offset_trips((0.51, 0.68), -WINDOW_MARGIN) == pytest.approx((0.495, 0.695))
+    assert offset_trips((0.51, 0.68), WINDOW_MARGIN) == pytest.approx((0.525, 0.695))
 
 
 def test_edge_point_inside_the_range_and_moved_in():
@@ -298,20 +307,90 @@ def test_line_frequency_between_and_just_past_the_steps():
         line_frequency(TABLES[0], 0.73, EDGE_REACH)
 
 
-def test_plan_with_a_sample_window_off_the_table_steps():
-    trips = (0.503, 0.698)
-    keep = (0.488, 0.713)
-    points = plan(TABLES, trips, keep)
-    assert points["lock300"] == pytest.approx(plan(TABLES, TRIPS, KEEP)["lock300"])
-    band, voltage, frequency = points["low600"]
-    assert band == 0 and voltage == pytest.approx(0.488)
-    assert frequency == pytest.approx(400e6 + 120e6 * 3 / 115)
+# acquire window inside the keep window, 35 mV and 30 mV in from the keep edges
+ACQUIRE = (0.520, 0.685)
+# 450 MHz lies in band 00 at 0.4994 V, under the acquire trip, so the search keeps band 01 there
+FAST = {0: line(650, 520, 440), 1: line(480, 350, 265)}
+# 450 MHz lies in band 00 at 0.5329 V and 300 MHz in band 01 at 0.5324 V, both within 15 mV above
+# the acquire trip
+SLOW = {0: line(650, 520, 400), 1: line(480, 350, 265), 2: line(330, 260, 200)}
+
+
+def test_plan_names_every_point_and_merges_the_same_bias():
+    points = plan(TABLES, (0.505, 0.685), KEEP)
+    assert set(points) == {"lock300", "lock450", "lock600", "high300", "low450", "high450", "low600"}
+    assert RULE_POINT in points
+    assert points["lock300"][0] == 1 and points["lock600"][0] == 0
+    assert points["high300"] == pytest.approx((1, 0.715, 430e6))
+    assert points["low600"] == pytest.approx((0, 0.485, 400e6))
+    assert points["high450"] == pytest.approx(points["lock600"])
+    runs = distinct(points)
+    assert sorted(len(names) for names in runs.values()) == [1, 1, 1, 2, 2]
+    assert {name for names in runs.values() for name in names} == set(points)
+
+
+def test_plan_picks_bands_on_the_acquire_trips():
+    # 450 MHz in band 00 lies inside the keep window but under the acquire trip
+    points = plan(FAST, (0.505, 0.690), KEEP)
+    assert points["lock450"] == pytest.approx((1, 0.60 + 0.115 * 100 / 130, 450e6))
+    assert points["lock600"] == pytest.approx((0, 0.715 - 0.115 * 50 / 130, 600e6))
+    # keep window edges in the kept bands: band 01's bottom edge runs at 265 MHz, moved in to 300 MHz
+    assert points["low450"] == pytest.approx(points["lock300"])
+    assert points["low600"] == pytest.approx((0, 0.485, 440e6))
+    assert points["high300"] == pytest.approx((1, 0.715, 480e6))
+    # on the keep window's low trip the same frequency would have stayed in band 00
+    assert band_choice(FAST, (0.485, 0.690), 450e6)[0] == 0
+
+
+def test_plan_adds_the_faster_band_within_the_offset_below_the_trip():
+    points = plan(FAST, (0.505, 0.690), KEEP)
+    # band 00 holds 450 MHz 5.6 mV under the trip, so a comparator tripping low keeps it
+    assert points["lock450_fast"] == pytest.approx((0, 0.485 + 0.115 * 10 / 80, 450e6))
+    assert not any(name.endswith("_slow") for name in points)
+    assert "lock300_fast" not in points and "lock600_fast" not in points
+    # 15.6 mV under the trip it is out of the comparator's reach
+    assert "lock450_fast" not in plan(FAST, (0.515, 0.690), KEEP)
+
+
+def test_plan_adds_the_slower_band_within_the_offset_above_the_trip():
+    points = plan(SLOW, ACQUIRE, KEEP)
+    assert points["lock300"] == pytest.approx((1, 0.485 + 0.115 * 35 / 85, 300e6))
+    assert points["lock300_slow"] == pytest.approx((2, 0.60 + 0.115 * 40 / 70, 300e6))
+    assert points["lock450"] == pytest.approx((0, 0.485 + 0.115 * 50 / 120, 450e6))
+    assert points["lock450_slow"] == pytest.approx((1, 0.60 + 0.115 * 100 / 130, 450e6))
+    assert "lock600_slow" not in points
+    assert not any(name.endswith("_fast") for name in points)
+    # with the trip 3 mV lower both lock points lie more than 15 mV above it
+    assert not any(name.endswith("_slow") for name in plan(SLOW, (0.517, 0.685), KEEP))
+
+
+def test_plan_gives_every_sample_the_same_bands():
+    nominal = plan(SLOW, ACQUIRE, KEEP)
+    for shift in (-0.004, 0.004):
+        sample = plan(SLOW, ACQUIRE, (KEEP[0] + shift, KEEP[1] + shift))
+        assert set(sample) == set(nominal)
+        assert all(sample[name][0] == nominal[name][0] for name in nominal)
+        assert sample["lock300"] == pytest.approx(nominal["lock300"])
+        assert sample["lock450_slow"] == pytest.approx(nominal["lock450_slow"])
+
+
+def test_plan_fails_without_the_slower_band():
+    with pytest.raises(ValueError):
+        plan({0: SLOW[0], 1: SLOW[1]}, ACQUIRE, KEEP)
+
+
+def test_plan_fails_when_a_frequency_has_no_band():
+    with pytest.raises(ValueError):
+        plan({0: TABLES[0]}, TRIPS, KEEP)
+
+
+NOMINAL = {"tt": ((0.4977, 0.6999), (0.5109, 0.6831)), "ss_hot": ((0.4602, 0.6554), (0.4728, 0.6393))}
 
 
 def test_line_table_round_trip(tmp_path):
-    text = table_text({"tt": TABLES, "ss_hot": {0: TABLES[0]}}, {"tt": 0.4977, "ss_hot": 0.4602})
+    text = table_text({"tt": TABLES, "ss_hot": {0: TABLES[0]}}, NOMINAL)
     assert text.startswith("# ") and "Generated" in text
-    assert parse_references(text) == {"tt": 0.4977, "ss_hot": 0.4602}
+    assert parse_trips(text) == NOMINAL
     found = parse_tables(text)
     assert sorted(found) == ["ss_hot", "tt"] and sorted(found["tt"]) == [0, 1]
     for band, (vctrl, delays) in TABLES.items():
@@ -319,8 +398,8 @@ def test_line_table_round_trip(tmp_path):
         assert found["tt"][band][1] == pytest.approx(delays, rel=1e-12)
     path = tmp_path / "line.toml"
     path.write_text(text)
-    tables, reference = corner_tables("tt", path)
-    assert sorted(tables) == [0, 1] and reference == 0.4977
+    tables, trips = corner_tables("tt", path)
+    assert sorted(tables) == [0, 1] and trips == NOMINAL["tt"]
     with pytest.raises(BenchError):
         corner_tables("ff_cold", path)
     with pytest.raises(BenchError):
@@ -333,7 +412,17 @@ def test_line_table_rejects_a_bad_entry():
     with pytest.raises(ValueError):
         parse_tables("[tt.band4]\nvctrl_v = [0.7, 0.5]\ndelay_ns = [1.0, 2.0]\n")
     with pytest.raises(ValueError):
-        parse_references("[tt.band00]\nvctrl_v = [0.7, 0.5]\ndelay_ns = [1.0, 2.0]\n")
+        parse_tables("[tt]\ntrip_low_v = 0.4977\n")
+
+
+def test_line_table_rejects_garbled_trips():
+    text = table_text({"tt": TABLES}, {"tt": NOMINAL["tt"]})
+    for old, new in (("acquire_low_v = 0.5109\n", ""), ("acquire_high_v = 0.6831", "acquire_high_v = '0.6831'"),
+                     ("acquire_low_v = 0.5109", "acquire_low_v = 0.4901"),
+                     ("keep_high_v = 0.6999", "keep_high_v = 0.6801"), ("keep_low_v", "trip_low_v")):
+        assert old in text
+        with pytest.raises(ValueError):
+            parse_trips(text.replace(old, new))
 
 
 def test_table_drift_is_the_largest_signed_change():
@@ -344,68 +433,27 @@ def test_table_drift_is_the_largest_signed_change():
         table_drift({0: TABLES[0]}, TABLES)
 
 
+def test_trip_drift_is_the_largest_signed_change_in_either_order():
+    fresh = ((0.4977, 0.6994), (0.5117, 0.6831))
+    assert trip_drift(NOMINAL["tt"], NOMINAL["tt"]) == 0
+    # the keep high reference 0.5 mV down, the acquire low one 0.8 mV up
+    assert trip_drift(fresh, NOMINAL["tt"]) == pytest.approx(0.8)
+    assert trip_drift(NOMINAL["tt"], fresh) == pytest.approx(-0.8)
+    lower = ((0.4977, 0.6987), (0.5117, 0.6831))
+    assert trip_drift(lower, NOMINAL["tt"]) == pytest.approx(-1.2)
+
+
 def test_collect_writes_every_corner_and_fails_on_a_missing_run(tmp_path):
     for corner in ("tt", "ss_hot"):
         folder = tmp_path / "spec" / "pdcp" / corner
         folder.mkdir(parents=True)
-        (folder / "line_table.toml").write_text(table_text({corner: TABLES}, {corner: 0.5}))
+        (folder / "line_table.toml").write_text(table_text({corner: TABLES}, {corner: NOMINAL[corner]}))
     path = tmp_path / "pdcp_line.toml"
     collect(tmp_path, ("tt", "ss_hot"), path)
     assert sorted(parse_tables(path.read_text())) == ["ss_hot", "tt"]
-    assert parse_references(path.read_text()) == {"tt": 0.5, "ss_hot": 0.5}
+    assert parse_trips(path.read_text()) == NOMINAL
     with pytest.raises(BenchError):
         collect(tmp_path, ("tt", "ff_cold"), path)
-
-
-def test_plan_names_every_point_and_merges_the_same_bias():
-    points = plan(TABLES, TRIPS, KEEP)
-    assert set(points) == {"lock300", "lock450", "lock600", "high300", "low450", "high450", "low600"}
-    assert RULE_POINT in points
-    assert points["lock300"][0] == 1 and points["lock600"][0] == 0
-    assert points["high300"] == pytest.approx((1, 0.715, 430e6))
-    assert points["low600"] == pytest.approx((0, 0.485, 400e6))
-    assert points["high450"] == pytest.approx(points["lock600"])
-    runs = distinct(points)
-    assert sorted(len(names) for names in runs.values()) == [1, 1, 1, 2, 2]
-    assert {name for names in runs.values() for name in names} == set(points)
-
-
-def test_plan_adds_the_slower_band_near_the_low_reference():
-    # 300 MHz in band 01 lies at 0.522 V, 22 mV above the low trip: no slow point
-    assert not any(name.endswith("_slow") for name in plan(TABLES, TRIPS, KEEP))
-    # 410 MHz in band 00 lies at 0.495 V; with the low trip at 0.490 V the search keeps it there,
-    # 5 mV up, and band 01 holds it at 0.692 V
-    tables = {0: line(650, 520, 400), 1: line(415, 350, 265)}
-    trips, keep = (0.490, 0.70), (0.475, 0.715)
-    points = plan(tables, trips, keep)
-    assert points["lock600"][0] == 0 and "lock600_slow" not in points
-    assert "lock300_slow" not in points
-
-
-def test_plan_slow_point_is_fixed_by_the_nominal_reference():
-    tables = {0: line(650, 400, 280), 1: line(430, 350, 265)}
-    # 300 MHz in band 00 lies at 0.504 V, 4 mV above the low reference
-    points = plan(tables, TRIPS, KEEP)
-    assert points["lock300"][:2] == pytest.approx((0, 0.485 + 0.115 * 20 / 120))
-    band, voltage, frequency = points["lock300_slow"]
-    assert band == 1 and frequency == 300e6
-    assert voltage == pytest.approx(0.485 + 0.115 * 35 / 85, abs=1e-6)
-    # a sample whose own reference lies above the point keeps band 01 and still runs both points
-    sample = plan(tables, (0.506, 0.70), (0.491, 0.715), reference=TRIPS[0])
-    assert sample["lock300"] == pytest.approx(sample["lock300_slow"])
-    assert set(sample) == set(points)
-    # a nominal reference 19 mV below the point adds none, whatever the sample's reference
-    assert "lock300_slow" not in plan(tables, (0.506, 0.70), (0.491, 0.715), reference=0.485)
-
-
-def test_plan_fails_without_the_slower_band():
-    with pytest.raises(ValueError):
-        plan({0: line(650, 400, 280)}, TRIPS, KEEP)
-
-
-def test_plan_fails_when_a_frequency_has_no_band():
-    with pytest.raises(ValueError):
-        plan({0: TABLES[0]}, TRIPS, KEEP)
 
 
 NETLIST = """.subckt cp UP UPB DN DNB B0 B1 IB VCP VDD VSS
