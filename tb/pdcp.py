@@ -28,9 +28,9 @@ LOWEST, HIGHEST = FREQUENCIES[0], FREQUENCIES[-1]
 BANDS = (0, 1, 2, 3)
 LINE_POINTS = 3
 
-# The row's point, fixed before any sample: at every corner the 300 MHz lock point has the least
-# pump current of the points in range, because the band weights scale the pump with the line's
-# speed, so a fixed charge there costs the most skew.
+# The row's point, fixed before any sample: the 300 MHz points draw the least pump current at
+# every corner, because the band weights scale the pump with the line's speed, so a fixed charge
+# costs the most skew there, and lock300 is the one in the band that a nominal die keeps.
 RULE_POINT = "lock300"
 
 # tap edges of 470 ps from rail to rail, about the 260 to 280 ps (20 to 80%) of the line's taps
@@ -641,8 +641,8 @@ def main():
     bench.emit("trip_high_v", trips[0][1])
     bench.emit("acquire_low_v", trips[1][0])
     bench.emit("acquire_high_v", trips[1][1])
-    bench.emit("band_trip_low_v", acquire[0])
-    bench.emit("band_trip_high_v", acquire[1])
+    bench.emit("nominal_acquire_low_v", acquire[0])
+    bench.emit("nominal_acquire_high_v", acquire[1])
     for name, (band, level, frequency) in points.items():
         bench.emit(f"band_{name}", band)
         bench.emit(f"vctrl_{name}_v", level)
