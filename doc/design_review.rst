@@ -378,3 +378,29 @@ not built yet. Every figure is from the schematic or the model, in the run named
        the committed tables, with pdcp and the loop dearer than in their own runs. Still over
        90 minutes, and the drawn line will add about 4,000 CPU-s (signoff/pending
        ci_two_cores, doc/notes/ci-two-cores.md).
+   * - U1
+     - The pdcp bench picked its bands on the keep references (ACQ low), while the search keeps
+       the first band whose VCTRL lies inside the acquire window. At tt and ss_hot the row's own
+       point lock300 ran in a band that a nominal die rejects (band 01 at 0.507 V, 3.6 mV under
+       the acquire trip, where the search keeps band 10 at 0.565 V; band 00 at 0.462 V at
+       ss_hot, where it keeps band 01 at 0.560 V), and at ff_cold lock450 ran in band 01 where
+       band 10 is kept. The kept bands showed up only as the slow points, band 10 at 300 and
+       600 MHz at ff_cold never ran, and each sample picked its bands from its own references,
+       so one statistic could mix bands (3 of 20 tt samples ran lock450 in band 00).
+     - serious
+     - vwin is read with ACQ high, and the line table holds the nominal keep and acquire
+       references (row pdcp_line_table_trips holds them to the nominal run within 0.1 mV).
+       Every sample picks every band from the table's acquire trips and keeps the keep window's
+       edges in the kept bands. Where a die whose low comparator trips 15 mV low or high keeps
+       another band, that band at the same frequency is a point of its own (lock300_fast at tt
+       and ss_hot, lock450_fast at tt and ff_cold, each with a row). The rows
+       static_phase_error_lock300_slow and static_phase_error_lock450_slow were removed,
+       because their points are now lock300 (tt, ss_hot) and lock450 (ff_cold), which the rows
+       static_phase_error and static_phase_error_lock450 judge. A test holds the rows' corners
+       to the points that the committed table gives.
+     - pdcp bench, 20 samples a corner (run u1_pdcp_C, schematic), every point's band printed:
+       static_phase_error -18.7 / +29.8, -28.8 / +28.1, -13.4 / +25.6 ps (tt / ss_hot /
+       ff_cold), every point row met, the widest high300 at ff_cold (+32.0 ps); lock300_fast
+       -19.1 / +26.4 and -30.4 / +22.8 ps, lock450_fast -15.7 / +24.6 and -8.0 / +25.2 ps. The
+       bench takes 3,729 CPU-s against 2,829 before (run u1_pdcp_before), since tt and ff_cold
+       run eight points and ss_hot five (signoff/pending pdcp_cpu).

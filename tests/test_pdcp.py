@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -519,3 +520,24 @@ def test_step_delays_fail_on_a_lost_edge():
     table["v(fb)"] = np.where(table["time"] > 20e-9, 0.0, table["v(fb)"])
     with pytest.raises(Exception):
         step_delays(table, steps, 0.6)
+
+
+def test_every_point_of_the_committed_table_has_its_row_and_no_more():
+    root = Path(__file__).resolve().parent.parent
+    text = (root / "tb" / "pdcp_line.toml").read_text()
+    rows = {row["figure"]: row for row in tomllib.loads((root / "signoff" / "hundel.toml").read_text())["spec"]
+            if row["figure"].startswith("pdcp.spe_")}
+    tables, trips = parse_tables(text), parse_trips(text)
+    named = set()
+    for corner, (keep, acquire) in trips.items():
+        points = plan(tables[corner], acquire, (keep[0] - WINDOW_MARGIN, keep[1] + WINDOW_MARGIN))
+        for name in points:
+            if name == RULE_POINT:
+                continue
+            figure = f"pdcp.spe_{name}_ps"
+            assert figure in rows, f"{name} at {corner} has no row"
+            assert corner in rows[figure]["corners"], f"the row of {name} leaves out {corner}"
+            named.add((figure, corner))
+    for figure, row in rows.items():
+        for corner in row["corners"]:
+            assert (figure, corner) in named, f"{figure} has no point at {corner}"

@@ -9,116 +9,157 @@ point's band, VCTRL and frequency, and each point is judged on its own row.
 
 The bench first finds the points at the corner:
 
-1. An operating point reads vwin's two reference levels in the sample's own devices, which stand
-   for its trips (they agree within 0.1 mV at nominal devices). The keep window runs from the low
-   reference less 15 mV to the high reference plus 15 mV, since a comparator at its offset limit
-   keeps LOCK that far out.
-2. A sample reads the line delay at nominal devices from the line table (tb/pdcp_line.toml, see
-   below), which holds it in band 00 and the slower bands at the nominal keep window's two edges
-   and its middle. The nominal run measures it afresh. Between the steps, and up to 10 mV past the end steps where a sample's own window edge
-   lies, the frequency (1 / delay) is taken as linear in VCTRL.
-3. At 300, 450 and 600 MHz the bench keeps the band that the search keeps: the fastest band whose
-   one-period VCTRL lies between the references. The one-period VCTRL comes from the frequency
-   (1 / delay) interpolated linearly in VCTRL, as in the spacing bench.
+1. An operating point reads vwin's four reference levels in the sample's own devices, with ACQ
+   high: the keep references on the ladder (reflo, refhi) and the acquire references at the
+   comparators' inputs through the tap switches (lotap, hitap). They stand for the trips, which
+   they match within 0.1 mV at nominal devices. The keep window runs from the low keep reference
+   less 15 mV to the high one plus 15 mV, since a comparator at its offset limit keeps LOCK that
+   far out.
+2. A sample reads the line delay at nominal devices and the nominal references from the line
+   table (tb/pdcp_line.toml, see below), which holds the delay in band 00 and the slower bands
+   at the nominal keep window's two edges and its middle. The nominal run measures both afresh.
+   Between the steps, and up to 10 mV past the end steps where a sample's own window edge lies,
+   the frequency (1 / delay) is taken as linear in VCTRL.
+3. At 300, 450 and 600 MHz the bench keeps the band that the search keeps on the nominal acquire
+   trips: the fastest band whose one-period VCTRL lies between them, as hundel_ctrl steps on
+   VLO with ACQ high. The one-period VCTRL comes from the frequency interpolated linearly in
+   VCTRL, as in the spacing bench.
 4. In the band kept at each frequency, the keep window's edges are points as well. An edge at
    which the line would run outside 300 to 600 MHz is moved in along the band to 300 or 600 MHz.
-5. Where the lock point that the nominal low reference gives lies less than 15 mV above that
-   reference, the same frequency in the next slower band is a point as well (lock300_slow, for
-   example). A comparator that trips up to its offset budget above its reference has the search
-   step past the band that the nominal decision keeps.
+5. A die whose low comparator trips up to 15 mV from its reference keeps another band wherever
+   a band's one-period VCTRL lies within 15 mV of the nominal acquire trip. The bench repeats
+   the band choice with the low trip 15 mV lower and 15 mV higher (and the high trip 15 mV
+   higher, since a lower one only makes the search fail), and wherever that gives another band,
+   the same frequency in that band is a point as well (lock300_fast, lock450_slow).
+
+Every band comes from the nominal trips and the nominal line, never from a sample's own
+references, so a point has the same band in all samples and no statistic mixes bands. The
+sample's own keep references still set the VCTRL of its edge points.
 
 | point | band | VCTRL |
 |---|---|---|
 | lock300, lock450, lock600 | kept at that frequency | one period |
 | low450, low600 | kept at 450 or 600 MHz | keep window's low edge, or 300 MHz in that band |
 | high300, high450 | kept at 300 or 450 MHz | keep window's high edge, or 600 MHz in that band |
-| lock300_slow, lock450_slow, lock600_slow | one slower than the nominal decision at that frequency | one period |
+| lock300_fast, lock450_fast, lock600_fast | one faster than the band kept, where a comparator tripping low keeps it | one period |
+| lock300_slow, lock450_slow, lock600_slow | one slower than the band kept, where a comparator tripping high steps past it | one period |
 
 low300 and high600 are not listed, because they always fall on lock300 and lock600: the band
-kept at 300 MHz holds it above the low reference, so its low edge is slower still, and in the
-same way band 600's high edge is faster than 600 MHz. Points that share band, VCTRL and frequency
-are simulated once and printed under each name.
+kept at 300 MHz holds it above the acquire trip, so its low edge is slower still, and in the
+same way the 600 MHz band's high edge is faster than 600 MHz. Points that share band, VCTRL and
+frequency are simulated once and printed under each name. Each run prints every point's band
+(`band_lock300 = 2` is band 10) and logs the plan as lines such as
+`point lock300: band 10, 0.5649 V, 300.0 MHz`.
+
+## Bands of the points
+
+The bench used to pick its bands on the keep references (ACQ low), while hundel_ctrl keeps the
+first band whose VCTRL lies inside the acquire window (design review, fourth round, U1). At tt
+lock300 therefore ran in band 01 at 0.507 V, 3.6 mV under the acquire trip, where a nominal die
+keeps band 10 at 0.565 V, and the same happened at ss_hot (band 00 at 0.462 V against band 01
+at 0.560 V) and at ff_cold for lock450 (band 01 at 0.520 V against band 10 at 0.575 V).
+
+With the bands picked on the acquire trips the points fall as follows at nominal devices
+(nominal runs of u1_pdcp_nom, schematic). The last column is the point's VCTRL less the nominal
+acquire low trip (0.5109, 0.4728 and 0.5299 V at tt, ss_hot and ff_cold).
+
+| corner | point | band | VCTRL | frequency | spe, nominal | to the acquire trip |
+|---|---|---|---|---|---|---|
+| tt | lock300 | 10 | 0.565 V | 300 MHz | +9.46 ps | +54.0 mV |
+| tt | lock300_fast, low450 | 01 | 0.507 V | 300 MHz | +7.39 ps | -3.6 mV |
+| tt | lock450 | 01 | 0.576 V | 450 MHz | +10.29 ps | +65.3 mV |
+| tt | lock450_fast | 00 | 0.496 V | 450 MHz | +7.01 ps | -14.9 mV |
+| tt | lock600 | 00 | 0.543 V | 600 MHz | +8.19 ps | +31.9 mV |
+| tt | low600 | 00 | 0.483 V | 407 MHz | +6.51 ps | |
+| tt | high300 | 10 | 0.715 V | 491 MHz | +13.53 ps | |
+| tt | high450 | 01 | 0.661 V | 600 MHz | +11.74 ps | |
+| ss_hot | lock300 | 01 | 0.560 V | 300 MHz | +3.12 ps | +87.3 mV |
+| ss_hot | lock300_fast, low450, low600 | 00 | 0.462 V | 300 MHz | -0.29 ps | -10.4 mV |
+| ss_hot | lock450 | 00 | 0.537 V | 450 MHz | +1.38 ps | +63.8 mV |
+| ss_hot | lock600, high450 | 00 | 0.623 V | 600 MHz | +2.59 ps | +150.5 mV |
+| ss_hot | high300 | 01 | 0.670 V | 423 MHz | +4.80 ps | |
+| ff_cold | lock300 | 11 | 0.547 V | 300 MHz | +9.82 ps | +17.3 mV |
+| ff_cold | lock450 | 10 | 0.575 V | 450 MHz | +13.16 ps | +44.8 mV |
+| ff_cold | lock450_fast | 01 | 0.520 V | 450 MHz | +11.52 ps | -10.1 mV |
+| ff_cold | lock600 | 01 | 0.567 V | 600 MHz | +14.27 ps | +37.2 mV |
+| ff_cold | low450 | 10 | 0.510 V | 300 MHz | +8.48 ps | |
+| ff_cold | low600 | 01 | 0.501 V | 389 MHz | +10.03 ps | |
+| ff_cold | high300 | 11 | 0.745 V | 593 MHz | +18.13 ps | |
+| ff_cold | high450 | 10 | 0.647 V | 600 MHz | +16.22 ps | |
+
+So tt and ff_cold run eight points and ss_hot five. The old slow points are now the lock points
+(lock300_slow at tt and ss_hot is lock300, lock450_slow at ff_cold is lock450), and the old lock
+points come back as fast points, because a comparator that trips low still keeps them. Band 10
+at 300 and 600 MHz at ff_cold is now run as low450 and high450.
+
+With 20 samples a corner (run u1_pdcp_C, schematic) every point row is met. Mean and mean - /
++ 3 sigma in ps:
+
+| point | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock300 | +5.6, -18.7 / +29.8 (10) | -0.3, -28.8 / +28.1 (01) | +6.1, -13.4 / +25.6 (11) |
+| lock450 | +7.5, -13.7 / +28.8 (01) | -1.1, -26.9 / +24.7 (00) | +10.2, -7.0 / +27.4 (10) |
+| lock600 | +6.1, -13.7 / +25.9 (00) | +0.5, -26.7 / +27.8 (00) | +12.0, -4.1 / +28.1 (01) |
+| low450 | +3.6, -19.1 / +26.4 (01) | -3.8, -30.4 / +22.8 (00) | +4.6, -15.2 / +24.4 (10) |
+| low600 | +3.7, -16.7 / +24.1 (00) | -3.8, -30.4 / +22.8 (00) | +6.9, -10.5 / +24.3 (01) |
+| high300 | +11.2, -9.3 / +31.8 (10) | +2.5, -23.5 / +28.5 (01) | +16.1, +0.1 / +32.0 (11) |
+| high450 | +9.7, -10.3 / +29.8 (01) | +0.5, -26.7 / +27.8 (00) | +14.0, -2.4 / +30.3 (10) |
+| lock300_fast | +3.6, -19.1 / +26.4 (01) | -3.8, -30.4 / +22.8 (00) | |
+| lock450_fast | +4.4, -15.7 / +24.6 (00) | | +8.6, -8.0 / +25.2 (01) |
+
+The row static_phase_error (lock300) now reads -18.7 / +29.8, -28.8 / +28.1 and -13.4 / +25.6 ps
+against -19.2 / +26.5, -30.4 / +22.8 and -13.4 / +25.6 ps in the old bands (run u1_pdcp_before,
+made from the commit before the change). The worst case moves from ss_hot's low side to tt's high
+side, and the widest point is ff_cold's high300 at +32.0 ps as before. The old bench also mixed
+bands within one statistic. In u1_pdcp_before 3 of the 20 tt samples had their own keep reference
+under 0.4960 V and ran lock450 in band 00, the other 17 in band 01.
+
+Note that tt's lock450_fast lies only 0.1 mV inside the rule. A ladder trimmed by a fraction of
+a mV can move it out, or bring another point in. The rows list their corners by hand, so
+tests/test_pdcp.py plans the points from the committed line table and fails unless every point
+has its row at that corner and every row has its point. After `make pdcp-line-table` that test
+shows which rows' corners must change. No lock point lies within 15 mV above its acquire trip, so
+no slow point exists at these trips. The closest is ff_cold's lock300 in band 11, 17.3 mV above
+it, while band 10 holds 300 MHz at 0.510 V, 20 mV under it.
 
 ## Line table
 
 The line's own mismatch moved the lock points by about 1 mV of VCTRL from sample to sample (sigma
-0.97 mV for lock300 at tt, run /work/runs/pdcp_mc_tt), and the line is not what this bench judges,
-so the samples read the nominal line from a table in place of measuring it each time. Their own
-vwin references still set the keep window and the band decisions.
+0.97 mV for lock300 at tt, run pdcp_mc_tt), and the line is not what this bench judges, so the
+samples read the nominal line from a table in place of measuring it each time.
 
 The nominal run at each corner still measures the line, in band 00 at the keep window's edges and
-middle, one clock edge a step as in the spacing bench, and the next slower band while some
-frequency has no band yet. It then measures one band more wherever a lock point lies within 15 mV of
-the low reference, for the slow point there. That adds band 10 at tt, where 300 MHz lies 9.6 mV
-above the reference in band 01. At ss_hot band 01 was already measured for the same reason, and at
-ff_cold all four bands are measured anyway. The table also holds the nominal low reference of each
-corner, so that a sample runs the same points as every other sample whatever its own reference
-(item 5 above), and the nominal run fails when its own reference lies more than 1 mV from the
-table's.
+middle, one clock edge a step as in the spacing bench, and then the next slower band until every
+frequency has a band on the acquire window of a die whose low comparator trips 15 mV high. That is
+the slowest band any point needs. It gives bands 00 to 10 at tt, 00 and 01 at ss_hot and all four
+at ff_cold, the same bands as before.
 
-The nominal run writes its line delay into its run folder, and `make pdcp-line-table` collects
-the three corners' into tb/pdcp_line.toml, which says that it is generated. The same run prints
-`line_table_drift_pct`, the largest change of a step's delay against the table, and the row
-pdcp_line_table holds it within 0.2% (about 0.5 mV of VCTRL) at every corner. A change to the line,
-the bias or the reference ladder therefore fails that row until the table is written anew. The
-run fails as well when the table holds other bands than the run needs. A sample that needs a band
-that the table does not hold fails with "no measured band holds".
+The table also holds the nominal run's four references (keep_low_v, keep_high_v, acquire_low_v
+and acquire_high_v), and every sample picks its bands from the acquire pair, so all samples run
+the same points in the same bands (section Points). The nominal run writes its line delay and
+references into its run folder before it runs the points, and `make pdcp-line-table` collects the
+three corners' into tb/pdcp_line.toml, which says that it is generated. The nominal run then
+prints two figures against the committed table:
 
-What the table leaves out is the line's own share in a sample's band decision. At ss_hot the
-300 MHz lock point lies in band 00 at 0.4624 V, 0.35 to 4.2 mV above the samples' low references
-(run /work/runs/cutpdcp_after_ss_hot), so every sample there keeps band 00. When each sample
-measured its own line, 3 of 20 ss_hot samples kept 300 MHz in band 01 (samples 4, 6 and 11 of
-/work/runs/pdcp_mc_ss_hot, with the earlier vwin), and there lock300 read 2.6 to 7.5 ps higher
-than the band 00 point of the same sample (low450). The slow points of item 5 cover that decision
-in every sample, and for the whole offset budget of the comparator rather than the few samples
-whose references happen to land above the point.
-
-With the nominal references the rule adds one point at each corner (runs
-/work/runs/cutpdcp2_table, schematic):
-
-| corner | lock point near the reference | above the reference | slow point |
+| figure | row | limit | what |
 |---|---|---|---|
-| tt | lock300, band 01, 0.507 V | 9.6 mV | lock300_slow, band 10, 0.565 V |
-| ss_hot | lock300, band 00, 0.462 V | 2.2 mV | lock300_slow, band 01, 0.560 V |
-| ff_cold | lock450, band 01, 0.520 V | 4.2 mV | lock450_slow, band 10, 0.575 V |
+| `line_table_drift_pct` | pdcp_line_table | 0.2 % | largest change of a step's delay, about 0.5 mV of VCTRL |
+| `line_table_trip_drift_mv` | pdcp_line_table_trips | 0.1 mV | largest change of the four references |
 
-The rows static_phase_error_lock300_slow (tt and ss_hot) and static_phase_error_lock450_slow
-(ff_cold) judge them with the 40 ps limit of the other points. Every other lock point lies 31 mV
-or more above its reference. With 20 samples (runs /work/runs/cutpdcp2_C, schematic) the slow
-points read about 1.5 to 3.5 ps above the lock point beside them, in line with the 2.6 to 7.5 ps
-of the three band 01 samples before:
+A change to the line, the bias or vwin's ladder therefore fails a row until the table is written
+anew. A retrimmed ladder mostly shows in the second row, because the table's steps sit at the keep
+edges and a shift of a fraction of a mV hardly changes the delays read there. The run fails
+outright when the table holds other bands than the run needs, and a sample that needs a band the
+table does not hold fails with "no measured band holds".
 
-| corner | lock point, mean - / + 3 sigma | slow point, mean - / + 3 sigma | slow point, nominal |
-|---|---|---|---|
-| tt | lock300 -19.2 / +26.5 ps | lock300_slow -18.6 / +29.7 ps | +9.5 ps |
-| ss_hot | lock300 -30.4 / +22.8 ps | lock300_slow -28.7 / +28.0 ps | +3.1 ps |
-| ff_cold | lock450 -7.9 / +25.2 ps | lock450_slow -7.1 / +27.4 ps | +13.2 ps |
-
-Note that `signoff sim --corner C` judges every row of the bench at C, so lock450_slow is reported
-as not measured at tt and ss_hot, and lock300_slow at ff_cold, where those points do not exist.
-
-The opposite case is not covered. A comparator that trips low keeps the faster band where that
-band's one-period VCTRL lies less than 15 mV below the reference. At tt 450 MHz in band 00 lies
-1.7 mV below it, between low600 and lock600 in the same band. At ff_cold 300 MHz in band 10 lies
-5.7 mV below it at about 0.510 V, and no point runs band 10 there.
-
-The row static_phase_error reads `spe_ps`, which is lock300's figure. The rule was fixed before
-any sample was drawn: lock300 has the least pump current of the points in range at every corner
-(23, 24 and 25 uA of sink current at ss_hot, tt and ff_cold against 34 uA and more at the other
-points), because the band weights scale the pump with the line's speed, so a fixed charge costs
-the most skew there. Every other point prints `spe_NAME_ps` and has its own row in
-signoff/hundel.toml with the same 40 ps limit.
-
-With nominal devices the points fall as follows (schematic, runs /work/runs/pdcp_v4_nom_C):
-
-| corner | lock300 | lock450 | lock600 | low450 | low600 | high300 | high450 |
-|---|---|---|---|---|---|---|---|
-| tt | 01, 0.507 V | 01, 0.576 V | 00, 0.543 V | lock300 | 00, 0.483 V, 407 MHz | 01, 0.661 V, 600 MHz | high300 |
-| ss_hot | 00, 0.462 V | 00, 0.537 V | 00, 0.623 V | lock300 | lock300 | lock600 | lock600 |
-| ff_cold | 11, 0.547 V | 01, 0.520 V | 01, 0.567 V | 01, 0.501 V, 389 MHz | low450 | 11, 0.745 V, 593 MHz | lock600 |
-
-So tt and ff_cold run five points and ss_hot three, and each corner one slow point besides
-(section Line table).
+The row static_phase_error reads `spe_ps`, which is lock300's figure, in the band that the search
+keeps. The rule was fixed before any sample was drawn. The 300 MHz points draw the least pump
+current (22 to 25 uA of sink current at nominal devices against 33 uA and more at the points above
+300 MHz, runs u1_pdcp_nom), because the band weights scale the pump with the line's speed, so a
+fixed charge costs the most skew there, and lock300 is the one that a nominal die keeps. Every
+other point prints `spe_NAME_ps` and has its own row in signoff/hundel.toml with the same 40 ps
+limit. Note that `signoff sim --corner C` judges every row of the bench at C, so a fast point's row
+reads as not measured at a corner where that point does not exist.
 
 At 600 MHz the one-period VCTRL agrees with the loop bench within 2 mV at every corner. At 300 MHz it lies 4 to 6 mV below the VCTRL that the
 loop bench read at its band decision (note "Transistor loop at 300 MHz"), which was taken 16 CK4
@@ -217,6 +258,25 @@ nominal run's line. With them (runs /work/runs/cutpdcp2_C, schematic, same condi
 | ff_cold | 41.7 s | 38.0 s (6) | 88.3 s (48.9 s, all four) | 921 s |
 
 The three corners now come to 2485 CPU-s.
+
+With the bands from the acquire trips (section Bands of the points) tt and ff_cold run eight
+points a sample and ss_hot five, against six and four before. Runs u1_pdcp_before (the commit
+before the change) and u1_pdcp_C, 20 samples a corner with three samples at a time while other
+benches shared the machine (schematic):
+
+| corner | before, sample mean | after, sample mean | before, 20 samples and nominal | after, 20 samples and nominal |
+|---|---|---|---|---|
+| tt | 48.3 s (6 points) | 62.4 s (8 points) | 1044 s | 1361 s |
+| ss_hot | 34.9 s (4 points) | 42.3 s (5 points) | 750 s | 910 s |
+| ff_cold | 47.2 s (6 points) | 66.7 s (8 points) | 1035 s | 1458 s |
+
+The three corners come to 3729 CPU-s against 2829. A point still costs about 8 CPU-s, so the rise
+is the points themselves. Two cuts were tried and dropped. Ending each transient just after the
+last cycle's charge window (0.8 of a period after the last REF source edge) failed, because the
+measured REF edge comes out of pbuf about 0.23 ns after the source edge, and a stop late enough
+for that would save only 1 to 5 %. A dummy PWL source with a corner every 8.3 ps near the edges,
+and a 33 ps step limit elsewhere, took 3462 time points at lock300 against 1339, because ngspice
+cuts its step after every breakpoint (scratch run u1_scratch_step, tt).
 
 The points are now the bulk of the bench. A point costs 5 to 8 CPU-s, of which about 1.6 s is the
 operating point with the detector's initial state, and the rest is about 4.4 ms a time step at the
