@@ -11,8 +11,10 @@ The bench first finds the points at the corner:
 
 1. An operating point reads vwin's four reference levels in the sample's own devices, with ACQ
    high: the keep references on the ladder (reflo, refhi) and the acquire references at the
-   comparators' inputs through the tap switches (lotap, hitap). They stand for the trips, which
-   they match within 0.1 mV at nominal devices. The keep window runs from the low keep reference
+   comparators' inputs through the tap switches (lotap, hitap). They stand for the trips. The
+   keep references match the trips within 0.1 mV at nominal devices, and the low acquire
+   reference sits 13.2 / 12.6 / 14.3 mV above the low keep one (tt / ss_hot / ff_cold), as the
+   vwin bench's trips do. The keep window runs from the low keep reference
    less 15 mV to the high one plus 15 mV, since a comparator at its offset limit keeps LOCK that
    far out.
 2. A sample reads the line delay at nominal devices and the nominal references from the line
@@ -248,8 +250,9 @@ took 13% more CPU time at tt (37.1 against 32.9 s) and 1% more at ff_cold (34.8 
 and at ss_hot 24.4 s against 21.3 s for the samples with three points, which we put down to a
 busier machine. The nominal runs are new in CI, because the row pdcp_line_table reads them.
 
-The slow points (section Line table) add one point at each corner and, at tt, band 10 to the
-nominal run's line. With them (runs /work/runs/cutpdcp2_C, schematic, same conditions):
+The slow points of the keep-window bands (since replaced, section Bands of the points) added one
+point at each corner and, at tt, band 10 to the nominal run's line. With them (runs cutpdcp2_C,
+schematic, same conditions):
 
 | corner | sample, mean | points of a sample | nominal run (line) | 20 samples and nominal |
 |---|---|---|---|---|
