@@ -226,19 +226,28 @@ ckin, rbias, vwin and the phase buffers from the schematic. The LVS schematic is
 loads, written into build/lvs by the Makefile. A planted fault, tests/faults/dline_tap_labels.patch,
 labels the ten tap ports on the OUTN track and is caught by LVS.
 
+The extraction that dline.toml simulates has each drawn device's fingers merged into one
+device with ng, with widths, areas and perimeters summed (layout/merge_fingers.py, run by
+`make layout` after `signoff extract`, through the `extracted` key of signoff/dline.toml). The
+kit's model gives every separate finger the gate fringe of a whole device, while the kit's own
+standard-cell netlists write a drawn multi-finger device as one device with ng, so the merged
+form is the one that describes the drawing (doc/notes/dcell-fingers.md).
+
 | row | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| line_delay (ns) | 1.205 | 1.959 | 0.793 | at most 1.5 |
+| line_delay (ns) | 1.055 | 1.708 | 0.697 | at most 1.5 |
 
-The figures come from the extracted line in run u2_delay (`signoff sim signoff/dline.toml delay`).
-At the keep window's top, where the row read before, the same line gives 1.156 / 1.868 / 0.766 ns.
-The row is missed at ss_hot and stands in signoff/pending.
+The figures come from the merged extraction in run main_delay (`signoff sim signoff/dline.toml
+delay`, extracted). The line's own schematic without wire loads gives 1.647 ns at ss_hot at the
+same point (run u2_delay_sch), so the drawn line runs at 0.96 of its schematic's speed there. With
+every finger a device of its own the extraction read 1.959 ns. The row is missed at ss_hot and
+stands in signoff/pending, because the cell itself is too slow there.
 
-signoff/hundel.toml still simulates the schematic line with its cparasitic wire loads. The drawn
-line reaches only 540.9 MHz in band 00 at ss_hot at the keep window's top (tuning bench on a copy
-of the project with the extracted line, scratch run lay_scratch_line_ss_hot, described in the
-dcell layout note) and about 510 MHz at the acquire window's top (1 / 1.959 ns), so it would fail
-range_high, which the schematic meets. The tap nets' wiring sets that speed:
+signoff/hundel.toml still simulates the schematic line with its cparasitic wire loads. The merged
+drawn line reaches 620.4 MHz in band 00 at ss_hot at the keep window's top (tuning bench on a
+copy of the project with the extracted line, scratch run u5_tuning_merged) and about 586 MHz at
+the acquire window's top (1 / 1.708 ns), so it would miss range_high, which the schematic meets.
+The tap nets' wiring is:
 
 | net | wiring (fF) | of which to VDD and VSS (fF) |
 |---|---|---|
@@ -276,7 +285,8 @@ signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make cosim` | builds the logic for d_cosim and runs tb/cosim.cir |
 | `make loop-behavioural` | the loop bench on behavioural stand-ins of the nine cells |
 | `make plots` | doc/lock_transient.png and doc/tuning.png from the last tt runs |
-| `make layout` | build/layout/dcell.gds and dline.gds from layout/dline.tcl (Magic), and dline's LVS schematic |
+| `make layout` | build/layout/dcell.gds and dline.gds from layout/dline.tcl (Magic), dline's LVS schematic, and the extraction with merged fingers that dline.toml simulates |
+| `make fingers` | the finger test cell drawn, extracted and compared in its four descriptions (tb/fingers.cir), outside CI |
 | `make layout-plot` | doc/layout.png from build/layout/dline.gds (KLayout's Python through `$PYTHON_EXE`) |
 
 The leaf netlists in build/netlist are made from the xschem sources by the Makefile and are
@@ -290,7 +300,7 @@ never edited. `.ci/run` installs the system and Python packages that are missing
 | spice/ | hand-written SPICE levels above the leaves |
 | rtl/ | the logic, hundel_ctrl, and its d_cosim wrapper |
 | model/ | the real-number model and its testbenches |
-| layout/ | the delay line's Magic script and the script that plots its GDS |
+| layout/ | the delay line's Magic scripts, the finger test cell, the finger merge for the extraction, and the script that plots the GDS |
 | tb/ | bench decks and scripts (signoff command benches), their measurement code, the behavioural cells |
 | tests/ | pytest tests of the measurement code; cases/ (model parameter sets), faults/ (planted bugs) |
 | signoff/ | the locked table, the configurations of the IP (hundel.toml) and of the drawn line (dline.toml), and the pending list |
