@@ -2,11 +2,13 @@
 """Supply bench: last-tap error at 600 MHz with 10 mV peak-to-peak of 50 MHz ripple on VDD, loop open and closed."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
 from bench import ROOT, BenchError, deck_head, emit, environment, main_guard, run_ngspice
-from measure import read_table
+from measure import crossings, read_table
 from spacing import EDGE, POWER_UP, STEPS_PER_CYCLE, WARM
 from tap_edges import clock_points, edge_chain, fill, one_period_voltage, pwl, rising_edges
 from taps import CHANGE, FREQUENCY, SETTLE_CYCLES, band_name, control_for_delay, corner_table
@@ -16,7 +18,17 @@ RIPPLE_FREQUENCY = 50e6
 RIPPLE_PERIODS = 3
 POINTS_PER_RIPPLE = 40
 STEPS_PER_PERIOD = 200
-LOOP_WAVES = tuple(f"v(ph{k})" for k in range(8)) + ("v(x1.fb)", "v(x1.vctrl)")
+LOOP_WAVES = tuple(f"v(ph{k})" for k in range(8)) + ("v(x1.fb)", "v(x1.vctrl)", "v(ck4)", "v(acq)")
+CK4_DIVIDE = 4
+
+# Closed-loop checks. A loop that never closed leaves VCTRL on its source, so the ripple's tone on
+# VCTRL stays near zero, and a loop that closed but ran off leaves the line away from one period.
+VCTRL_RIPPLE_FLOOR = 0.03e-3
+LOCK_ERROR_BOUND = 8e-12
+DRIFT_BOUND = 3e-12
+
+# ACQ must follow a CK4 rising edge by the kit flop's clock-to-output delay
+ACQ_DELAY_LIMIT = 1e-9
 
 # The calibration run holds VCTRL at the table's one-period point plus and minus CALIBRATION of
 # line delay and interpolates the IP's own lock point between them. At ss_hot the IP's line is
@@ -93,7 +105,127 @@ def kept_edges(reference, first, stop, periods, period=1 / FREQUENCY):
     return kept
 
 
-def ip_deck(env, band, title, supply, hold, release, stop, cycles, step, table, enabled=True):
+def window_pattern(path=ROOT / "rtl/hundel_ctrl.sv"):
+    """Frame and acquire cycles of the locked ACQ pattern as hundel_ctrl declares them."""
+    text = Path(path).read_text()
+    values = []
+    for name in ("FRAME_CYCLES", "ACQUIRE_CYCLES"):
+        found = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if not found:
+            raise BenchError(f"{name} not found in {path}")
+        values.append(int(found.group(1)))
+    frame, high = values
+    if not 0 < high < frame:
+        raise BenchError(f"ACQ high for {high} of {frame} CK4 cycles")
+    return frame, high
+
+
+def acquire_edges(count, first_high, frame, high):
+    """Whether the locked logic holds ACQ high after each of count CK4 edges.
+
+    ACQ rises on the edge first_high and on every frame-th edge from there, and stays high for
+    high edges, as the slot counter of hundel_ctrl sets it in lock.
+    """
+    if count < 1 or frame < 2 or not 0 < high < frame:
+        raise ValueError("a pattern needs edges and 0 < high < frame")
+    return np.array([(index - first_high) % frame < high for index in range(count)])
+
+
+def pattern_points(edges, levels, vdd):
+    """PWL of the ACQ flop's data: each edge's level from half a CK4 cycle before the edge on."""
+    edges = np.asarray(edges, dtype=float)
+    levels = np.asarray(levels, dtype=bool)
+    if edges.size < 2 or edges.shape != levels.shape or np.any(np.diff(edges) <= 0):
+        raise ValueError("rising CK4 edges in order, one level each")
+    half = float(np.min(np.diff(edges))) / 2
+    points = [(0.0, vdd * levels[0])]
+    for index in range(1, edges.size):
+        if levels[index] != levels[index - 1]:
+            change = edges[index] - half
+            points += [(change, vdd * levels[index - 1]), (change + EDGE, vdd * levels[index])]
+    return points
+
+
+def ck4_grid(measured, start, stop, period=CK4_DIVIDE / FREQUENCY):
+    """CK4 rising edges from start to stop on the grid of the first measured edge after start.
+
+    Every measured edge in that span must lie within a tenth of a CK4 period of the grid.
+    """
+    measured = np.asarray(measured, dtype=float)
+    measured = measured[measured > start]
+    if measured.size == 0:
+        raise ValueError("no CK4 rising edge")
+    grid = measured[0] + period * np.arange(int((stop - measured[0]) / period) + 1)
+    kept = measured[measured < stop]
+    nearest = np.abs(kept[:, None] - grid[None, :]).min(axis=1)
+    if kept.size != grid[grid < kept[-1] + period / 2].size or np.any(nearest > period / 10):
+        raise ValueError("CK4 edges off a grid of four reference cycles")
+    return grid
+
+
+def follow_delays(clock, levels, rises, falls, limit=ACQ_DELAY_LIMIT):
+    """Delay of every ACQ edge after the CK4 edge that should have made it.
+
+    ACQ starts low from the flop's reset. The pattern's rising and falling edges must each have
+    exactly one ACQ edge of that sense within limit after them, and ACQ may have no other edge.
+    """
+    clock = np.asarray(clock, dtype=float)
+    levels = np.asarray(levels, dtype=bool)
+    if clock.shape != levels.shape or clock.size < 2:
+        raise ValueError("one level for each CK4 edge")
+    changes = np.nonzero(levels != np.concatenate(([False], levels[:-1])))[0]
+    delays = []
+    for sense, edges in (("rising", np.asarray(rises, float)), ("falling", np.asarray(falls, float))):
+        wanted = clock[[index for index in changes if levels[index] == (sense == "rising")]]
+        if edges.size != wanted.size:
+            raise ValueError(f"{edges.size} {sense} ACQ edges where the pattern has {wanted.size}")
+        lags = edges - wanted
+        if np.any(lags <= 0) or np.any(lags > limit):
+            raise ValueError(f"{sense} ACQ edge {np.max(np.abs(lags)) * 1e12:.0f} ps from its CK4 edge")
+        delays.append(lags)
+    return np.concatenate(delays)
+
+
+def tone_amplitude(time, values, frequency, start, periods, points=200):
+    """Amplitude of the tone at frequency over whole periods from start, on a uniform resample."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    stop = start + periods / frequency
+    if periods < 1 or time.size < 2 or time.shape != values.shape or time[0] > start or time[-1] < stop:
+        raise ValueError("the wave must cover whole periods from start")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("non-finite sample")
+    grid = start + np.arange(periods * points) / (points * frequency)
+    samples = np.interp(grid, time, values)
+    samples = samples - np.mean(samples)
+    turn = 2 * np.pi * frequency * (grid - start)
+    return float(2 * abs(np.mean(samples * np.exp(-1j * turn))))
+
+
+def period_means(values, cycles_per_period):
+    """Mean of each whole ripple period of values."""
+    values = np.asarray(values, dtype=float)
+    count = values.size // cycles_per_period if cycles_per_period > 0 else 0
+    if count < 1:
+        raise ValueError("one ripple period of values needed")
+    return values[:count * cycles_per_period].reshape(count, cycles_per_period).mean(axis=1)
+
+
+def closed_loop_faults(vctrl_ripple, lock_error, drift_error):
+    """Reasons why the released loop was not shown to hold lock; none when it was."""
+    faults = []
+    if not vctrl_ripple > VCTRL_RIPPLE_FLOOR:
+        faults.append(f"VCTRL carries {vctrl_ripple * 1e3:.3f} mV of the ripple, not over "
+                      f"{VCTRL_RIPPLE_FLOOR * 1e3:g} mV, so the loop did not follow it")
+    if not abs(lock_error) <= LOCK_ERROR_BOUND:
+        faults.append(f"lock error {lock_error * 1e12:+.2f} ps in the last ripple period, "
+                      f"beyond {LOCK_ERROR_BOUND * 1e12:g} ps")
+    if not abs(drift_error) <= DRIFT_BOUND:
+        faults.append(f"drift {drift_error * 1e12:+.2f} ps over the closed periods, beyond {DRIFT_BOUND * 1e12:g} ps")
+    return faults
+
+
+def ip_deck(env, band, title, supply, hold, release, stop, cycles, step, table, pattern, enabled=True):
     vdd, period = env["vdd"], 1 / FREQUENCY
     enable = POWER_UP + ENABLE * period if enabled else stop
     return fill(ROOT / "tb/supply_loop.cir", head=deck_head(env, title, "spice/dline.spice", "spice/hundel.spice"),
@@ -102,7 +234,7 @@ def ip_deck(env, band, title, supply, hold, release, stop, cycles, step, table, 
                 bit0=f"{vdd * (band & 1):g}", bit1=f"{vdd * (band >> 1):g}",
                 reset=pwl([(0.0, 0.0), (POWER_UP / 2, 0.0), (POWER_UP / 2 + EDGE, vdd)]),
                 enable=pwl([(0.0, 0.0), (enable, 0.0), (enable + EDGE, vdd)]),
-                hold=pwl(hold), release=pwl(release), threshold=f"{vdd / 2:g}", step=f"{step:.4g}",
+                pattern=pwl(pattern), hold=pwl(hold), release=pwl(release), threshold=f"{vdd / 2:g}", step=f"{step:.4g}",
                 stop=f"{stop:.6g}", table=table, waves=" ".join(LOOP_WAVES))
 
 
@@ -112,7 +244,7 @@ def read_ip_table(path):
 
 
 def calibration_run(env, band, voltages):
-    """Line delay (PH0 to FB) of the IP at two held VCTRL steps, no ripple, EN low."""
+    """Line delay (PH0 to FB) of the IP at two held VCTRL steps and its CK4 edges, no ripple, EN low, ACQ low."""
     vdd, period = env["vdd"], 1 / FREQUENCY
     first = WARM
     change = POWER_UP + (first + CHANGE) * period
@@ -120,9 +252,10 @@ def calibration_run(env, band, voltages):
     stop = POWER_UP + (second + 1.75) * period
     hold = [(0.0, voltages[0]), (change, voltages[0]), (change + 0.1e-9, voltages[1])]
     deck = ip_deck(env, band, "Hundel supply bench, lock point", [(0.0, vdd)], hold, [(0.0, vdd)], stop,
-                   second + 2, period / STEPS_PER_CYCLE, env["dir"] / "calibration.txt", enabled=False)
+                   second + 2, period / STEPS_PER_CYCLE, env["dir"] / "calibration.txt", [(0.0, 0.0)], enabled=False)
     _, seconds = run_ngspice(deck, env["dir"], "calibration")
-    edges = rising_edges(read_ip_table(env["dir"] / "calibration.txt"), vdd / 2)
+    table = read_ip_table(env["dir"] / "calibration.txt")
+    edges = rising_edges(table, vdd / 2)
     delays = []
     for cycle in (first, second):
         try:
@@ -130,7 +263,8 @@ def calibration_run(env, band, voltages):
         except ValueError as error:
             raise BenchError(f"calibration run: {error}") from None
         delays.append(float(chain[-1] - chain[0]))
-    return delays, seconds
+    ck4 = crossings(table["time"], table["v(ck4)"], vdd / 2, "rise")
+    return delays, ck4, seconds
 
 
 def ripple_times(period=1 / FREQUENCY):
@@ -142,23 +276,50 @@ def ripple_times(period=1 / FREQUENCY):
     return open_first, release, first, stop
 
 
-def ripple_run(env, band, vctrl):
-    """The IP with ripple on VDD: PH0 and FB edges with VCTRL held and then with the loop closed."""
+def ripple_run(env, band, vctrl, ck4, frame, high):
+    """The IP with ripple on VDD: PH0 and FB edges with VCTRL held and then with the loop closed.
+
+    ACQ follows the locked logic's pattern from the calibration run's CK4 edges on, with a
+    rising edge on the first CK4 edge of the closed periods.
+    """
     vdd, period = env["vdd"], 1 / FREQUENCY
     open_first, release, first, stop = ripple_times(period)
     cycles = int((stop - POWER_UP) / period) + 1
+    try:
+        clock = ck4_grid(ck4, POWER_UP, stop)
+    except ValueError as error:
+        raise BenchError(f"calibration run: {error}") from None
+    levels = acquire_edges(clock.size, int(np.searchsorted(clock, first)), frame, high)
     deck = ip_deck(env, band, "Hundel supply bench, ripple", ripple_supply(vdd, 0.0, stop),
                    [(0.0, vctrl)], [(0.0, vdd), (release, vdd), (release + EDGE, 0.0)], stop, cycles,
-                   period / STEPS_PER_PERIOD, env["dir"] / "ripple.txt")
+                   period / STEPS_PER_PERIOD, env["dir"] / "ripple.txt", pattern_points(clock, levels, vdd))
     _, seconds = run_ngspice(deck, env["dir"], "ripple")
     table = read_ip_table(env["dir"] / "ripple.txt")
+    time = table["time"]
+
+    # ACQ against the CK4 of this run
+    try:
+        measured = crossings(time, table["v(ck4)"], vdd / 2, "rise")
+        ck4_grid(measured, POWER_UP, stop)
+        follows = measured[(measured > POWER_UP) & (measured < stop - ACQ_DELAY_LIMIT)]
+        cut = follows[-1] + ACQ_DELAY_LIMIT
+        rises, falls = (crossings(time, table["v(acq)"], vdd / 2, sense) for sense in ("rise", "fall"))
+        acq = follow_delays(follows, levels[:follows.size], rises[rises < cut], falls[falls < cut])
+    except (ValueError, IndexError) as error:
+        raise BenchError(f"ripple run: {error}") from None
+    changes = levels != np.concatenate(([False], levels[:-1]))
+    in_closed = int(np.count_nonzero(changes & (clock > first) & (clock < stop - ACQ_DELAY_LIMIT)))
+
     reference = reference_edges(POWER_UP, cycles)
     edges = rising_edges(table, vdd / 2)
     open_kept = kept_edges(reference, open_first, release, OPEN_PERIODS)
     kept = kept_edges(reference, first, stop, RIPPLE_PERIODS)
-    under = (table["time"] > first) & (table["time"] < kept[-1])
+    under = (time > first) & (time < kept[-1])
+    vctrl_wave = table["v(x1.vctrl)"]
+    tones = (tone_amplitude(time, vctrl_wave, RIPPLE_FREQUENCY, open_first, OPEN_PERIODS),
+             tone_amplitude(time, vctrl_wave, RIPPLE_FREQUENCY, first, RIPPLE_PERIODS))
     return ((tap_chains(edges, open_kept), open_kept), (tap_chains(edges, kept), kept),
-            peak_to_peak(table["v(x1.vctrl)"][under]), seconds)
+            peak_to_peak(vctrl_wave[under]), tones, (acq, in_closed), seconds)
 
 
 def period_peak_to_peak(errors, cycles_per_period):
@@ -192,14 +353,19 @@ def main():
     cpu = 0.0
 
     steps = [control_for_delay(*delay_table, period + CALIBRATION), control_for_delay(*delay_table, period - CALIBRATION)]
-    delays, seconds = calibration_run(env, band, steps)
+    delays, ck4, seconds = calibration_run(env, band, steps)
     cpu += seconds
     lock = control_for_delay(steps, delays, period)
 
-    (open_taps, open_kept), (taps, kept), vctrl_pp, seconds = ripple_run(env, band, lock)
+    frame, high = window_pattern()
+    (open_taps, open_kept), (taps, kept), vctrl_pp, tones, (acq, acq_closed), seconds = \
+        ripple_run(env, band, lock, ck4, frame, high)
     cpu += seconds
     line = taps[:, 1] - taps[:, 0]
     open_line = open_taps[:, 1] - open_taps[:, 0]
+    cycles = round(FREQUENCY / RIPPLE_FREQUENCY)
+    lock_last = float(period_means(line, cycles)[-1]) - period
+    drift_error = drift(taps[:, 1] - kept, cycles)
 
     emit("jitter_pp_ps", peak_to_peak(edge_errors(kept, taps[:, 1])) * 1e12)
     emit("line_pp_ps", peak_to_peak(line) * 1e12)
@@ -207,14 +373,22 @@ def main():
     emit("open_line_pp_ps", peak_to_peak(open_line) * 1e12)
     emit("line_transfer", peak_to_peak(line) / peak_to_peak(open_line))
     emit("lock_error_ps", (float(np.mean(line)) - period) * 1e12)
-    cycles = round(FREQUENCY / RIPPLE_FREQUENCY)
+    emit("lock_error_last_ps", lock_last * 1e12)
     emit("period_pp_ps", period_peak_to_peak(taps[:, 1] - kept, cycles) * 1e12)
-    emit("drift_ps", drift(taps[:, 1] - kept, cycles) * 1e12)
+    emit("drift_ps", drift_error * 1e12)
     emit("vctrl_pp_mv", vctrl_pp * 1e3)
+    emit("vctrl_ripple_mv", tones[1] * 1e3)
+    emit("open_vctrl_ripple_mv", tones[0] * 1e3)
+    emit("acq_edges_closed", acq_closed)
+    emit("acq_delay_ps", float(np.mean(acq)) * 1e12)
     emit("band", band)
     emit("vctrl_v", vctrl)
     emit("vctrl_lock_v", lock)
     emit("cpu_s", cpu)
+
+    faults = closed_loop_faults(tones[1], lock_last, drift_error)
+    if faults:
+        raise BenchError("loop not shown closed: " + "; ".join(faults))
 
 
 if __name__ == "__main__":

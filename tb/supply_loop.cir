@@ -1,4 +1,4 @@
-* Hundel supply bench: the IP at 600 MHz with ripple on VDD, VCTRL held and then released, the logic's outputs from sources
+* Hundel supply bench: the IP at 600 MHz with ripple on VDD, VCTRL held and then released, the logic's outputs from sources and a kit flop
 ${head}
 .temp ${temp}
 
@@ -14,10 +14,13 @@ rclk clksrc ckin 50
 vb0 b0 0 ${bit0}
 vb1 b1 0 ${bit1}
 vpre pre 0 0
-* keep window, as the logic reads vwin most of the time in lock
-vacq acq 0 0
 vrstb rstb 0 pwl(${reset})
 ven en 0 pwl(${enable})
+
+* ACQ as the locked logic drives it, from a kit flop on the IP's own CK4. Its data source carries
+* the window pattern of hundel_ctrl and changes half a CK4 cycle away from the flop's clock edges.
+vpattern pattern 0 pwl(${pattern})
+xacq acq acqn ck4 pattern rstb vdd 0 sg13g2_dfrbp_1
 
 * the IP with 200 fF on each lane
 x1 ckin rstb b0 b1 en pre acq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 long short vlo vhi ck4 vdd 0 hundel

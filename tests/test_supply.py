@@ -7,8 +7,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from supply import (FREQUENCY, RIPPLE_FREQUENCY, RIPPLE_PERIODS, RIPPLE_PP, drift, edge_errors,  # noqa: E402
-                    kept_edges, peak_to_peak, period_peak_to_peak, reference_edges, ripple_supply, ripple_times)
+from supply import (DRIFT_BOUND, EDGE, FREQUENCY, LOCK_ERROR_BOUND, RIPPLE_FREQUENCY, RIPPLE_PERIODS,  # noqa: E402
+                    RIPPLE_PP, VCTRL_RIPPLE_FLOOR, acquire_edges, ck4_grid, closed_loop_faults, drift, edge_errors,
+                    follow_delays, kept_edges, pattern_points, peak_to_peak, period_means, period_peak_to_peak,
+                    reference_edges, ripple_supply, ripple_times, tone_amplitude, window_pattern)
 
 
 def test_edge_errors_known():
@@ -92,3 +94,119 @@ def test_ripple_times_in_order_with_room_for_every_period():
     reference = reference_edges(0.0, int(stop / period) + 1)
     kept = kept_edges(reference, first, stop, RIPPLE_PERIODS)
     assert kept.size >= RIPPLE_PERIODS * round(FREQUENCY / RIPPLE_FREQUENCY)
+
+
+# ACQ pattern
+
+def test_window_pattern_from_the_logic(tmp_path):
+    assert window_pattern() == (8, 2)
+    garbled = tmp_path / "ctrl.sv"
+    garbled.write_text("localparam int FRAME_CYCLES = 8;\n")
+    with pytest.raises(BenchError):
+        window_pattern(garbled)
+    garbled.write_text("localparam int FRAME_CYCLES = 4;\nlocalparam int ACQUIRE_CYCLES = 4;\n")
+    with pytest.raises(BenchError):
+        window_pattern(garbled)
+
+
+def test_acquire_edges_two_of_eight():
+    levels = acquire_edges(20, 3, 8, 2)
+    assert list(np.nonzero(levels)[0]) == [3, 4, 11, 12, 19]
+    # a first edge past the start wraps back into the frame before it
+    assert list(np.nonzero(acquire_edges(8, 9, 8, 2))[0]) == [1, 2]
+    with pytest.raises(ValueError):
+        acquire_edges(8, 0, 8, 8)
+
+
+def test_pattern_points_change_half_a_cycle_ahead():
+    edges = 10e-9 + 4 / FREQUENCY * np.arange(12)
+    levels = acquire_edges(edges.size, 2, 8, 2)
+    points = np.array(pattern_points(edges, levels, 1.2))
+    rises = points[1:][np.diff(points[:, 1]) > 0, 0]
+    falls = points[1:][np.diff(points[:, 1]) < 0, 0]
+    half = 2 / FREQUENCY
+    assert rises == pytest.approx([edges[2] - half + EDGE, edges[10] - half + EDGE])
+    assert falls == pytest.approx([edges[4] - half + EDGE])
+    assert points[0, 1] == 0
+    with pytest.raises(ValueError):
+        pattern_points(edges[::-1], levels, 1.2)
+    with pytest.raises(ValueError):
+        pattern_points(edges, levels[:-1], 1.2)
+
+
+def test_ck4_grid_from_measured_edges():
+    period = 4 / FREQUENCY
+    measured = 0.5e-9 + 10e-9 + period * np.arange(3) + np.array([0, 2e-12, -1e-12])
+    grid = ck4_grid(np.concatenate(([0.5e-9], measured)), 2e-9, 60e-9)
+    assert grid[0] == pytest.approx(measured[0])
+    assert np.diff(grid) == pytest.approx(np.full(grid.size - 1, period))
+    assert grid[-1] <= 60e-9 < grid[-1] + period
+    with pytest.raises(ValueError):
+        ck4_grid(measured + np.array([0, 0, 1e-9]), 2e-9, 60e-9)
+    with pytest.raises(ValueError):
+        ck4_grid(measured[[0, 2]], 2e-9, 60e-9)
+    with pytest.raises(ValueError):
+        ck4_grid(np.array([]), 2e-9, 60e-9)
+
+
+def test_follow_delays_known_and_missing_edges():
+    clock = 10e-9 + 4 / FREQUENCY * np.arange(20)
+    levels = acquire_edges(clock.size, 3, 8, 2)
+    rises = clock[[3, 11, 19]] + 150e-12
+    falls = clock[[5, 13]] + 170e-12
+    delays = follow_delays(clock, levels, rises, falls)
+    assert np.sort(delays) == pytest.approx([150e-12] * 3 + [170e-12] * 2)
+    # ACQ already high at the first edge rises there, out of the flop's reset
+    assert follow_delays(clock, acquire_edges(clock.size, 0, 8, 2), clock[[0, 8, 16]] + 1e-10,
+                         clock[[2, 10, 18]] + 1e-10).size == 6
+    with pytest.raises(ValueError):
+        follow_delays(clock, levels, rises[:2], falls)
+    with pytest.raises(ValueError):
+        follow_delays(clock, levels, np.append(rises, clock[7] + 1e-10), falls)
+    with pytest.raises(ValueError):
+        follow_delays(clock, levels, rises - 200e-12, falls)
+    with pytest.raises(ValueError):
+        follow_delays(clock, levels, falls, rises)
+    with pytest.raises(ValueError):
+        follow_delays(clock, levels, rises + 2e-9, falls)
+
+
+# closed-loop checks
+
+def test_tone_amplitude_known_answer():
+    time = np.linspace(0, 100e-9, 20001)
+    wave = 0.55 + 1e-3 * np.sin(2 * np.pi * RIPPLE_FREQUENCY * time + 0.7) + 2e-3 * np.sin(2 * np.pi * FREQUENCY * time)
+    assert tone_amplitude(time, wave, RIPPLE_FREQUENCY, 20e-9, 3) == pytest.approx(1e-3, rel=0.01)
+    assert tone_amplitude(time, 0.55 - (wave - 0.55), RIPPLE_FREQUENCY, 20e-9, 3) == pytest.approx(1e-3, rel=0.01)
+    # a held VCTRL carries none of it
+    assert tone_amplitude(time, np.full(time.size, 0.55), RIPPLE_FREQUENCY, 20e-9, 3) == pytest.approx(0, abs=1e-12)
+
+
+def test_tone_amplitude_garbled_inputs_fail():
+    time = np.linspace(0, 100e-9, 2001)
+    wave = np.sin(2 * np.pi * RIPPLE_FREQUENCY * time)
+    with pytest.raises(ValueError):
+        tone_amplitude(time, wave, RIPPLE_FREQUENCY, 60e-9, 3)
+    with pytest.raises(ValueError):
+        tone_amplitude(time, wave[:-1], RIPPLE_FREQUENCY, 0, 3)
+    wave[100] = np.nan
+    with pytest.raises(ValueError):
+        tone_amplitude(time, wave, RIPPLE_FREQUENCY, 0, 3)
+
+
+def test_period_means():
+    values = np.repeat([1.0, 2.0, 4.0], 12)
+    assert period_means(values, 12) == pytest.approx([1.0, 2.0, 4.0])
+    with pytest.raises(ValueError):
+        period_means(values[:5], 12)
+
+
+def test_closed_loop_faults():
+    assert closed_loop_faults(2 * VCTRL_RIPPLE_FLOOR, 2e-12, -1e-12) == []
+    # a loop that never closed: VCTRL stays on its source
+    assert len(closed_loop_faults(0.0, 1e-12, 0.0)) == 1
+    assert len(closed_loop_faults(float("nan"), 1e-12, 0.0)) == 1
+    for sign in (1, -1):
+        assert len(closed_loop_faults(2 * VCTRL_RIPPLE_FLOOR, sign * 2 * LOCK_ERROR_BOUND, 0.0)) == 1
+        assert len(closed_loop_faults(2 * VCTRL_RIPPLE_FLOOR, 0.0, sign * 2 * DRIFT_BOUND)) == 1
+    assert len(closed_loop_faults(0.0, 20e-12, 5e-12)) == 3
