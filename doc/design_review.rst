@@ -378,3 +378,35 @@ not built yet. Every figure is from the schematic or the model, in the run named
        the committed tables, with pdcp and the loop dearer than in their own runs. Still over
        90 minutes, and the drawn line will add about 4,000 CPU-s (signoff/pending
        ci_two_cores, doc/notes/ci-two-cores.md).
+
+Fourth round
+------------
+
+The design after the drawn line and the acquire window was read again with its benches and its
+pending list. Every figure is from the schematic, in the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U4
+     - The supply bench could not tell a loop that never closed from one that did. With the hold
+       never released it read 16.4 ps at ss_hot, under the closed 18.7 ps, and would have met
+       supply_jitter. It also tied ACQ low, which left out vwin's window switching every eight
+       CK4 cycles in lock.
+     - medium
+     - ACQ from a kit flop clocked by the IP's CK4 with hundel_ctrl's locked pattern (high for
+       two of every eight CK4 cycles, read from the RTL), every edge checked against its CK4
+       edge. The run exits non-zero unless VCTRL's 50 MHz tone over the closed periods is above
+       0.03 mV, the lock error of the last period within 8 ps and the drift within 3 ps, all
+       printed as figures. hundel_ctrl through d_cosim locks only after 118 ns and would cost
+       about 200 CPU-s more a corner (run u4_cosim_tt), so it drives ACQ only in that scratch run.
+     - supply bench (runs u4_supply_tt2, u4_supply_ss_hot, u4_supply_ff_cold): 5.66 / 18.76 /
+       5.64 ps closed, 3.46 / 16.36 / 2.74 ps held, VCTRL tone 0.120 / 0.243 / 0.132 mV against
+       0.0002 mV held, lock error +1.07 / -2.10 / +4.24 ps, met. A scratch copy whose hold never
+       opens (run u4_open_ss_hot) reads 16.90 ps and exits 1. tests/test_supply.py.

@@ -9,10 +9,12 @@ and prints the figure with VCTRL held beside it.
 
 tb/supply_loop.cir holds the IP (spice/hundel.spice) at 600 MHz with 200 fF on every lane. The
 reference comes through 50 ohm and is clean, and VDD comes through 1 ohm from a source that
-carries 10 mV peak-to-peak at 50 MHz from the start of the run. The logic's outputs are sources:
-the band is held, PRE is low, RSTB is released before the clock starts and EN rises in the third
-cycle. A source on the IP's own VCTRL node (x1.vctrl) holds VCTRL through a switch until the
-switch opens.
+carries 10 mV peak-to-peak at 50 MHz from the start of the run. Most of the logic's outputs are
+sources: the band is held, PRE is low, RSTB is released before the clock starts and EN rises in
+the third cycle. ACQ comes from a kit flop (sg13g2_dfrbp_1) clocked by the IP's own CK4, as the
+logic's register would drive it, with the locked window pattern on its data input (section ACQ
+in lock below). A source on the IP's own VCTRL node (x1.vctrl) holds VCTRL through a switch
+until the switch opens.
 
 A run of the bench has four steps:
 
@@ -20,8 +22,9 @@ A run of the bench has four steps:
    the taps bench's nominal run measures at the same window (vwin's references, each moved inward
    by the 15 mV offset) with two steps a band, band 00 first. The one-period VCTRL is interpolated
    from the table.
-2. A calibration run of the IP with EN low, no ripple and VCTRL held at the table's points for
-   T + 50 ps and T - 50 ps, one edge each. The IP's lock VCTRL is interpolated between them. The
+2. A calibration run of the IP with EN low, ACQ low, no ripple and VCTRL held at the table's
+   points for T + 50 ps and T - 50 ps, one edge each. The IP's lock VCTRL is interpolated between
+   them, and the run's CK4 edges place the ACQ pattern of the next run. The
    IP's line is faster than the line bench's at the same VCTRL (0.6128 V against the table's
    0.6239 V at ss_hot), which this bench does not take apart. The line bench has a PMOS diode in
    place of the pump's input and a kit inverter in place of div4, and no wire loads on VBN, VBP
@@ -29,6 +32,7 @@ A run of the bench has four steps:
 3. The ripple run, VCTRL held at that point. One ripple period from 14 ns after the clock starts
    gives the open-loop figures.
 4. The same run, switch open. After 15 ns the next three ripple periods give the row's figure.
+   The run fails unless the loop is seen to close there (section Closed-loop checks).
 
 `jitter_pp_ps` is the peak-to-peak of FB's edge against its reference edge over the three periods,
 mean taken out. It includes ckin, the lead-in cell and the buffers, because all of them sit on the
@@ -37,29 +41,97 @@ mean of the last period less that of the first, which shows how far the loop had
 `line_pp_ps` is the line alone (FB - PH0), and `line_transfer` is its closed-loop figure over its
 open-loop one.
 
+## ACQ in lock
+
+Once locked, hundel_ctrl holds ACQ high for the last two of every eight CK4 cycles, so vwin
+compares VCTRL against its acquire taps for 13.3 ns in every 53.3 ns at 600 MHz. The switch kicks
+the ladder taps and the comparators, and the burst on VCTRL every 32 reference cycles in the loop
+bench most likely comes from it (acq_lock_burst in signoff/pending). The bench used to tie ACQ
+low and so left this out. In these runs the ripple's own motion of VCTRL (cycle means stepping
+by up to 76 / 154 / 79 uV at tt / ss_hot / ff_cold) hides any step at the ACQ edges.
+
+ACQ is now the Q of a kit flop whose clock is the IP's CK4 and whose reset is RSTB. A PWL source
+on its D input carries the pattern, and the script reads FRAME_CYCLES and ACQUIRE_CYCLES from
+rtl/hundel_ctrl.sv. D changes half a CK4 cycle before the flop's edge, so the flop alone sets
+when ACQ moves, with its own clock-to-output delay at the corner. The pattern is placed from
+the CK4 edges of the calibration run, which has the same reset and clock. ACQ rises on the first
+CK4 edge of the closed periods, so the three periods hold a rising, a falling and a rising
+edge, and the open period holds the fall of the pulse before. The script checks every ACQ edge
+of the ripple run against the CK4 edge of that run that should have made it (one edge each,
+within 1 ns after it, none elsewhere) and fails otherwise. It prints `acq_delay_ps` (mean delay
+from CK4 to ACQ) and `acq_edges_closed`.
+
+We did not use hundel_ctrl itself through d_cosim, as the loop bench does, because the logic
+raises LOCK only after its precharge count and eight good samples, and its locked pattern only
+starts then. A scratch copy of the tt ripple run with the logic driving ACQ from the IP's own
+flags, taps and CK4 (d_cosim, xtrtol 7, run u4_cosim_tt) raised LOCK at 118.4 ns and the first
+locked ACQ edge came at 158.4 ns. Its 220 ns took 552 CPU-s for 29,065 time points against about
+330 CPU-s for the 119 ns of the product's ripple run, at the same number of points a
+nanosecond. The closed periods would have to start after LOCK, which makes the bench about 200
+CPU-s a corner dearer, well over the CI budget. Through the flop the edges have the same
+pattern and follow the same CK4, and only the logic's clock tree in front of its own flop is
+left out.
+
+## Closed-loop checks
+
+A loop that never closed gave a lower figure than the closed one at ss_hot (16.4 against
+18.7 ps), so the row alone could pass a bench whose hold never let go. The script now prints
+the closed-loop evidence and exits non-zero, which voids the run and fails the row, unless all
+three hold:
+
+| figure | what it is | must be |
+|---|---|---|
+| `vctrl_ripple_mv` | amplitude of VCTRL's 50 MHz tone over the three closed periods | above 0.03 mV |
+| `lock_error_last_ps` | FB - PH0 - T, mean over the last closed ripple period | within 8 ps of zero |
+| `drift_ps` | FB's error, mean of the last closed period less that of the first | within 3 ps |
+
+The tone is taken on a uniform resample over whole ripple periods, so the pump's 600 MHz ripple
+on VCTRL (about 2.5 mV peak-to-peak) does not enter it. `open_vctrl_ripple_mv` is the same over
+the held period, for comparison. The floor sits a factor of four under the smallest closed
+figure (0.120 mV at tt) and more than 100 times above a held VCTRL (0.00016 to 0.00023 mV). The
+lock error's bound takes in the loop's static phase error at 600 MHz (+4.2 ps at ff_cold) with
+margin, and the drift's bound the slow tail at ss_hot (-1.3 ps).
+
 ## Figures
 
-`signoff sim signoff/hundel.toml supply --corner C -j 1` (runs cutline_supply_C_after in /work/runs,
-schematic, nominal devices, ACQ tied low):
+`signoff sim signoff/hundel.toml supply --corner C -j 1` (runs u4_supply_tt2, u4_supply_ss_hot and
+u4_supply_ff_cold, schematic, nominal devices, ACQ in its locked pattern). The tt figures of
+run u4_supply_tt are the same to the digit; that run had a floor of 0.2 mV and failed on it.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band | 00 | 00 | 01 |
-| VCTRL held (V) | 0.5404 | 0.6128 | 0.5651 |
-| jitter_pp_ps, loop closed (row) | 5.61 | 18.69 | 5.58 |
-| period_pp_ps | 5.61 | 18.54 | 5.58 |
-| drift_ps | -0.08 | -1.24 | +0.02 |
-| open_jitter_pp_ps, VCTRL held | 3.44 | 16.36 | 2.74 |
-| line_pp_ps, closed / open | 2.59 / 3.73 | 10.10 / 7.77 | 2.80 / 2.24 |
-| line_transfer | 0.69 | 1.30 | 1.25 |
-| lock_error_ps (FB - PH0 - T in the closed periods) | +1.05 | -1.66 | +4.21 |
-| cpu_s | 360 | 358 | 362 |
+| VCTRL held (V) | 0.5403 | 0.6128 | 0.5651 |
+| jitter_pp_ps, loop closed (row) | 5.66 | 18.76 | 5.64 |
+| period_pp_ps | 5.66 | 18.60 | 5.64 |
+| drift_ps | -0.11 | -1.28 | +0.01 |
+| open_jitter_pp_ps, VCTRL held | 3.46 | 16.36 | 2.74 |
+| line_pp_ps, closed / open | 2.66 / 3.76 | 10.10 / 7.77 | 2.83 / 2.27 |
+| line_transfer | 0.71 | 1.30 | 1.25 |
+| lock_error_ps (FB - PH0 - T in the closed periods) | +1.06 | -1.65 | +4.22 |
+| lock_error_last_ps | +1.07 | -2.10 | +4.24 |
+| vctrl_ripple_mv, closed / held | 0.120 / 0.00016 | 0.243 / 0.00023 | 0.132 / 0.00015 |
+| acq_delay_ps | 187 | 262 | 135 |
+| acq_edges_closed | 3 | 3 | 3 |
+| cpu_s | 353 | 333 | 385 |
 
-The row is met at every corner, by 1.3 ps at ss_hot. The closed loop raises FB's figure by about
-14% at ss_hot, 63% at tt and twice at ff_cold, where the open-loop figure is small. At tt the
-line's own share falls in the closed loop (line_transfer 0.69) while FB's figure rises. At ss_hot the buffers
-and ckin carry about as much as the line, as before (PH0 against the reference moves by about
-10 ps peak-to-peak in run taps_supply5_ss_hot).
+The row is met at every corner, by 1.2 ps at ss_hot. The ACQ pattern adds 0.05 to 0.07 ps to
+the row's figure against ACQ tied low (5.61 / 18.69 / 5.58 ps, runs u4_before_tt,
+u4_before_ss_hot and u4_before_ff_cold, the same code as the CI run below), and the open-loop
+figures move by under 0.02 ps. The closed loop raises FB's figure by about 15% at ss_hot, 64% at tt and twice at
+ff_cold, where the open-loop figure is small. At tt the line's own share falls in the closed
+loop (line_transfer 0.71) while FB's figure rises. At ss_hot the buffers and ckin carry about
+as much as the line, as before (PH0 against the reference moves by about 10 ps peak-to-peak in
+run taps_supply5_ss_hot).
+
+A scratch copy of the bench whose switch never opens (run u4_open_ss_hot) reads 16.90 ps, which
+would meet the row, with `vctrl_ripple_mv` 0.00023 and `line_transfer` 1.02. The script exits 1
+with "loop not shown closed: VCTRL carries 0.000 mV of the ripple, not over 0.03 mV", so the row
+is not measured.
+
+Before the ACQ pattern and the checks, with ACQ tied low (runs cutline_supply_C_after, schematic):
+5.61 / 18.69 / 5.58 ps closed and 3.44 / 16.36 / 2.74 ps held, lock_error_ps +1.05 / -1.66 /
++4.21, 360 / 358 / 362 CPU-s.
 
 The line bench with VCTRL from a source gave 8.9 / 18.1 / 8.4 ps in the last clean-clone CI run
 (tt / ss_hot / ff_cold). Two things changed those figures besides the closed loop:
@@ -74,7 +146,7 @@ The line bench with VCTRL from a source gave 8.9 / 18.1 / 8.4 ps in the last cle
   place of the pump's input. At ss_hot it reads 16.4 ps against 18.0 ps from the line bench over
   a single period (runs taps_final_supply_ss_hot and taps_supply2_ss_hot).
 
-Runs taps_supply2_C, taps_supply4_C and taps_supply5_C in /work/runs are earlier versions of this
+Runs taps_supply2_C, taps_supply4_C and taps_supply5_C are earlier versions of this
 bench (schematic). The first two released EN into a loop started by `.ic`, and taps_supply2_C ran
 the line bench's open-loop run with the old clock end beside it. taps_supply5_C held VCTRL as now
 but started the ripple with the clock.
@@ -90,7 +162,7 @@ it. At ss_hot VCTRL fell by about 27 mV and the line came out about 70 ps slow. 
 source, and the calibration run puts the held point within a few picoseconds of the lock point.
 What is left at the release is the static phase error and the ripple's own shift of the lock
 point (the line is about 3 ps slow while held at ss_hot, run taps_supply5_ss_hot), which the loop takes up slowly through
-the filter's integrating capacitor. The -1.24 ps of drift at ss_hot is that tail. It enters the
+the filter's integrating capacitor. The -1.28 ps of drift at ss_hot is that tail. It enters the
 row's figure, so the figure errs high by up to that much.
 
 The measured periods start 15 ns after the release. They started at 25 ns before, where the
@@ -112,6 +184,12 @@ and the bench took 336 CPU-s against 385 (runs tt_supply_tt_after and tt_supply_
 schematic), of which about 7 are the table and the rest the load on the machine. At ss_hot
 every figure is the same as well (supply_jitter 18.69 ps, runs tt_supply_ss_hot_before and
 tt_supply_ss_hot_after, side by side on two cores), and the run took 333 CPU-s against 325, so
-there the load outweighed the table. ff_cold was not run after this change. The CPU times in the table above are from runs beside the runs with
-the 25 ns start, one on each of two cores (378.97 / 393.81 / 388.02 CPU-s before at tt / ss_hot /
-ff_cold).
+there the load outweighed the table. ff_cold was not run after that change.
+
+The ACQ flop adds 34 devices to the IP's deck and barely changes the number of time points
+(15,788 against 15,764 at tt). With ACQ tied low the bench took 345.6 / 313.7 / 361.5 CPU-s
+(tt / ss_hot / ff_cold, runs u4_before_tt, u4_before_ss_hot and u4_before_ff_cold) and with the
+pattern 353.3 / 333.1 / 384.8 CPU-s (runs u4_supply_tt2, u4_supply_ss_hot and u4_supply_ff_cold),
+1,071 CPU-s against 1,021 in all. The first tt run of the same code took 370.8 CPU-s (run u4_supply_tt), so the runs
+on this shared machine scatter by about 5%. The CI run that this bench last ran in gave
+1,016 CPU-s over the three corners.
