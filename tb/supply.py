@@ -120,7 +120,7 @@ def window_pattern(path=ROOT / "rtl/hundel_ctrl.sv"):
     return frame, high
 
 
-def acquire_edges(count, first_high, frame, high):
+def acquire_levels(count, first_high, frame, high):
     """Whether the locked logic holds ACQ high after each of count CK4 edges.
 
     ACQ rises on the edge first_high and on every frame-th edge from there, and stays high for
@@ -153,7 +153,7 @@ def ck4_grid(measured, start, stop, period=CK4_DIVIDE / FREQUENCY):
     """
     measured = np.asarray(measured, dtype=float)
     measured = measured[measured > start]
-    if measured.size == 0:
+    if measured.size == 0 or measured[0] >= stop:
         raise ValueError("no CK4 rising edge")
     grid = measured[0] + period * np.arange(int((stop - measured[0]) / period) + 1)
     kept = measured[measured < stop]
@@ -289,7 +289,7 @@ def ripple_run(env, band, vctrl, ck4, frame, high):
         clock = ck4_grid(ck4, POWER_UP, stop)
     except ValueError as error:
         raise BenchError(f"calibration run: {error}") from None
-    levels = acquire_edges(clock.size, int(np.searchsorted(clock, first)), frame, high)
+    levels = acquire_levels(clock.size, int(np.searchsorted(clock, first)), frame, high)
     deck = ip_deck(env, band, "Hundel supply bench, ripple", ripple_supply(vdd, 0.0, stop),
                    [(0.0, vctrl)], [(0.0, vdd), (release, vdd), (release + EDGE, 0.0)], stop, cycles,
                    period / STEPS_PER_PERIOD, env["dir"] / "ripple.txt", pattern_points(clock, levels, vdd))

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
 from supply import (DRIFT_BOUND, EDGE, FREQUENCY, LOCK_ERROR_BOUND, RIPPLE_FREQUENCY, RIPPLE_PERIODS,  # noqa: E402
-                    RIPPLE_PP, VCTRL_RIPPLE_FLOOR, acquire_edges, ck4_grid, closed_loop_faults, drift, edge_errors,
+                    RIPPLE_PP, VCTRL_RIPPLE_FLOOR, acquire_levels, ck4_grid, closed_loop_faults, drift, edge_errors,
                     follow_delays, kept_edges, pattern_points, peak_to_peak, period_means, period_peak_to_peak,
                     reference_edges, ripple_supply, ripple_times, tone_amplitude, window_pattern)
 
@@ -109,18 +109,18 @@ def test_window_pattern_from_the_logic(tmp_path):
         window_pattern(garbled)
 
 
-def test_acquire_edges_two_of_eight():
-    levels = acquire_edges(20, 3, 8, 2)
+def test_acquire_levels_two_of_eight():
+    levels = acquire_levels(20, 3, 8, 2)
     assert list(np.nonzero(levels)[0]) == [3, 4, 11, 12, 19]
     # a first edge past the start wraps back into the frame before it
-    assert list(np.nonzero(acquire_edges(8, 9, 8, 2))[0]) == [1, 2]
+    assert list(np.nonzero(acquire_levels(8, 9, 8, 2))[0]) == [1, 2]
     with pytest.raises(ValueError):
-        acquire_edges(8, 0, 8, 8)
+        acquire_levels(8, 0, 8, 8)
 
 
 def test_pattern_points_change_half_a_cycle_ahead():
     edges = 10e-9 + 4 / FREQUENCY * np.arange(12)
-    levels = acquire_edges(edges.size, 2, 8, 2)
+    levels = acquire_levels(edges.size, 2, 8, 2)
     points = np.array(pattern_points(edges, levels, 1.2))
     rises = points[1:][np.diff(points[:, 1]) > 0, 0]
     falls = points[1:][np.diff(points[:, 1]) < 0, 0]
@@ -147,17 +147,19 @@ def test_ck4_grid_from_measured_edges():
         ck4_grid(measured[[0, 2]], 2e-9, 60e-9)
     with pytest.raises(ValueError):
         ck4_grid(np.array([]), 2e-9, 60e-9)
+    with pytest.raises(ValueError):
+        ck4_grid(measured, 2e-9, 5e-9)
 
 
 def test_follow_delays_known_and_missing_edges():
     clock = 10e-9 + 4 / FREQUENCY * np.arange(20)
-    levels = acquire_edges(clock.size, 3, 8, 2)
+    levels = acquire_levels(clock.size, 3, 8, 2)
     rises = clock[[3, 11, 19]] + 150e-12
     falls = clock[[5, 13]] + 170e-12
     delays = follow_delays(clock, levels, rises, falls)
     assert np.sort(delays) == pytest.approx([150e-12] * 3 + [170e-12] * 2)
     # ACQ already high at the first edge rises there, out of the flop's reset
-    assert follow_delays(clock, acquire_edges(clock.size, 0, 8, 2), clock[[0, 8, 16]] + 1e-10,
+    assert follow_delays(clock, acquire_levels(clock.size, 0, 8, 2), clock[[0, 8, 16]] + 1e-10,
                          clock[[2, 10, 18]] + 1e-10).size == 6
     with pytest.raises(ValueError):
         follow_delays(clock, levels, rises[:2], falls)
