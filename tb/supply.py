@@ -18,11 +18,13 @@ RIPPLE_FREQUENCY = 50e6
 RIPPLE_PERIODS = 3
 POINTS_PER_RIPPLE = 40
 STEPS_PER_PERIOD = 200
-LOOP_WAVES = tuple(f"v(ph{k})" for k in range(8)) + ("v(x1.fb)", "v(x1.vctrl)", "v(ck4)", "v(acq)")
+LOOP_WAVES = tuple(f"v(ph{k})" for k in range(8)) + ("v(x1.fb)", "v(x1.vctrl)", "v(ck4)", "v(acq)", "v(x1.up)", "v(x1.dn)")
 CK4_DIVIDE = 4
 
 # Closed-loop checks. A loop that never closed leaves VCTRL on its source, so the ripple's tone on
 # VCTRL stays near zero, and a loop that closed but ran off leaves the line away from one period.
+# A released VCTRL with the detector idle carries nearly the same tone through the supply's
+# coupling (0.111 mV at tt and ss_hot), so the detector must also pulse UP and DN every cycle.
 VCTRL_RIPPLE_FLOOR = 0.03e-3
 LOCK_ERROR_BOUND = 8e-12
 DRIFT_BOUND = 3e-12
@@ -202,6 +204,23 @@ def tone_amplitude(time, values, frequency, start, periods, points=200):
     return float(2 * abs(np.mean(samples * np.exp(-1j * turn))))
 
 
+def missing_pulses(ph0, up, dn, period=1 / FREQUENCY):
+    """Reference cycles without exactly one UP and one DN rising edge within half a period of PH0.
+
+    In lock both halves of the detector set on every cycle, UP on PH0 and DN on FB, which falls
+    within a few picoseconds of the next PH0.
+    """
+    ph0 = np.asarray(ph0, dtype=float)
+    if ph0.size == 0 or not np.all(np.isfinite(ph0)):
+        raise ValueError("PH0 edges needed")
+    missing = 0
+    for edge in ph0:
+        counts = [np.count_nonzero((np.asarray(rises) >= edge - period / 2) & (np.asarray(rises) < edge + period / 2))
+                  for rises in (up, dn)]
+        missing += counts != [1, 1]
+    return missing
+
+
 def period_means(values, cycles_per_period):
     """Mean of each whole ripple period of values."""
     values = np.asarray(values, dtype=float)
@@ -211,9 +230,11 @@ def period_means(values, cycles_per_period):
     return values[:count * cycles_per_period].reshape(count, cycles_per_period).mean(axis=1)
 
 
-def closed_loop_faults(vctrl_ripple, lock_error, drift_error):
+def closed_loop_faults(vctrl_ripple, lock_error, drift_error, idle_cycles):
     """Reasons why the released loop was not shown to hold lock; none when it was."""
     faults = []
+    if idle_cycles != 0:
+        faults.append(f"{idle_cycles} closed cycles without one UP and one DN pulse from the detector")
     if not vctrl_ripple > VCTRL_RIPPLE_FLOOR:
         faults.append(f"VCTRL carries {vctrl_ripple * 1e3:.3f} mV of the ripple, not over "
                       f"{VCTRL_RIPPLE_FLOOR * 1e3:g} mV, so the loop did not follow it")
@@ -318,8 +339,10 @@ def ripple_run(env, band, vctrl, ck4, frame, high):
     vctrl_wave = table["v(x1.vctrl)"]
     tones = (tone_amplitude(time, vctrl_wave, RIPPLE_FREQUENCY, open_first, OPEN_PERIODS),
              tone_amplitude(time, vctrl_wave, RIPPLE_FREQUENCY, first, RIPPLE_PERIODS))
-    return ((tap_chains(edges, open_kept), open_kept), (tap_chains(edges, kept), kept),
-            peak_to_peak(vctrl_wave[under]), tones, (acq, in_closed), seconds)
+    taps = tap_chains(edges, kept)
+    idle = missing_pulses(taps[:, 0], *(crossings(time, table[name], vdd / 2, "rise") for name in ("v(x1.up)", "v(x1.dn)")))
+    return ((tap_chains(edges, open_kept), open_kept), (taps, kept),
+            peak_to_peak(vctrl_wave[under]), tones, (acq, in_closed), idle, seconds)
 
 
 def period_peak_to_peak(errors, cycles_per_period):
@@ -358,7 +381,7 @@ def main():
     lock = control_for_delay(steps, delays, period)
 
     frame, high = window_pattern()
-    (open_taps, open_kept), (taps, kept), vctrl_pp, tones, (acq, acq_closed), seconds = \
+    (open_taps, open_kept), (taps, kept), vctrl_pp, tones, (acq, acq_closed), idle, seconds = \
         ripple_run(env, band, lock, ck4, frame, high)
     cpu += seconds
     line = taps[:, 1] - taps[:, 0]
@@ -379,6 +402,7 @@ def main():
     emit("vctrl_pp_mv", vctrl_pp * 1e3)
     emit("vctrl_ripple_mv", tones[1] * 1e3)
     emit("open_vctrl_ripple_mv", tones[0] * 1e3)
+    emit("idle_cycles", idle)
     emit("acq_edges_closed", acq_closed)
     emit("acq_delay_ps", float(np.mean(acq)) * 1e12)
     emit("band", band)
@@ -386,7 +410,7 @@ def main():
     emit("vctrl_lock_v", lock)
     emit("cpu_s", cpu)
 
-    faults = closed_loop_faults(tones[1], lock_last, drift_error)
+    faults = closed_loop_faults(tones[1], lock_last, drift_error, idle)
     if faults:
         raise BenchError("loop not shown closed: " + "; ".join(faults))
 

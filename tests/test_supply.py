@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 from bench import BenchError  # noqa: E402
 from supply import (DRIFT_BOUND, EDGE, FREQUENCY, LOCK_ERROR_BOUND, RIPPLE_FREQUENCY, RIPPLE_PERIODS,  # noqa: E402
                     RIPPLE_PP, VCTRL_RIPPLE_FLOOR, acquire_levels, ck4_grid, closed_loop_faults, drift, edge_errors,
-                    follow_delays, kept_edges, pattern_points, peak_to_peak, period_means, period_peak_to_peak,
+                    follow_delays, kept_edges, missing_pulses, pattern_points, peak_to_peak, period_means, period_peak_to_peak,
                     reference_edges, ripple_supply, ripple_times, tone_amplitude, window_pattern)
 
 
@@ -204,11 +204,27 @@ def test_period_means():
 
 
 def test_closed_loop_faults():
-    assert closed_loop_faults(2 * VCTRL_RIPPLE_FLOOR, 2e-12, -1e-12) == []
+    assert closed_loop_faults(2 * VCTRL_RIPPLE_FLOOR, 2e-12, -1e-12, 0) == []
     # a loop that never closed: VCTRL stays on its source
-    assert len(closed_loop_faults(0.0, 1e-12, 0.0)) == 1
-    assert len(closed_loop_faults(float("nan"), 1e-12, 0.0)) == 1
+    assert len(closed_loop_faults(0.0, 1e-12, 0.0, 0)) == 1
+    assert len(closed_loop_faults(float("nan"), 1e-12, 0.0, 0)) == 1
+    # VCTRL released with the detector idle
+    assert len(closed_loop_faults(2 * VCTRL_RIPPLE_FLOOR, 1e-12, 0.0, 36)) == 1
     for sign in (1, -1):
-        assert len(closed_loop_faults(2 * VCTRL_RIPPLE_FLOOR, sign * 2 * LOCK_ERROR_BOUND, 0.0)) == 1
-        assert len(closed_loop_faults(2 * VCTRL_RIPPLE_FLOOR, 0.0, sign * 2 * DRIFT_BOUND)) == 1
-    assert len(closed_loop_faults(0.0, 20e-12, 5e-12)) == 3
+        assert len(closed_loop_faults(2 * VCTRL_RIPPLE_FLOOR, sign * 2 * LOCK_ERROR_BOUND, 0.0, 0)) == 1
+        assert len(closed_loop_faults(2 * VCTRL_RIPPLE_FLOOR, 0.0, sign * 2 * DRIFT_BOUND, 0)) == 1
+    assert len(closed_loop_faults(0.0, 20e-12, 5e-12, 1)) == 4
+
+
+def test_missing_pulses():
+    period = 1 / FREQUENCY
+    ph0 = 10e-9 + period * np.arange(12)
+    up = ph0 + 30e-12
+    dn = ph0 + period - 3e-12
+    # DN of the cycle before lands just ahead of each PH0
+    assert missing_pulses(ph0, up, np.concatenate(([ph0[0] - 3e-12], dn))) == 0
+    assert missing_pulses(ph0, up, dn) == 1
+    assert missing_pulses(ph0, [], []) == 12
+    assert missing_pulses(ph0, np.concatenate((up, up[3:5] + 0.2e-9)), np.concatenate(([ph0[0]], dn))) == 2
+    with pytest.raises(ValueError):
+        missing_pulses([], up, dn)
