@@ -133,19 +133,65 @@ def acquire_levels(count, first_high, frame, high):
     return np.array([(index - first_high) % frame < high for index in range(count)])
 
 
-def pattern_points(edges, levels, vdd):
-    """PWL of the ACQ flop's data: each edge's level from half a CK4 cycle before the edge on."""
+def acq_points(edges, levels, vdd, delays, ramp):
+    """PWL of ACQ: low out of reset, then each change of level crossing vdd / 2 at its CK4 edge plus
+    the flop's delay for that sense, on a straight ramp of the given length."""
     edges = np.asarray(edges, dtype=float)
     levels = np.asarray(levels, dtype=bool)
     if edges.size < 2 or edges.shape != levels.shape or np.any(np.diff(edges) <= 0):
         raise ValueError("rising CK4 edges in order, one level each")
-    half = float(np.min(np.diff(edges))) / 2
-    points = [(0.0, vdd * levels[0])]
-    for index in range(1, edges.size):
-        if levels[index] != levels[index - 1]:
-            change = edges[index] - half
-            points += [(change, vdd * levels[index - 1]), (change + EDGE, vdd * levels[index])]
+    if not (0 < ramp < np.min(np.diff(edges)) and all(0 < delay < np.min(np.diff(edges)) for delay in delays)):
+        raise ValueError("flop delay and ramp must be positive and under a CK4 period")
+    points = [(0.0, 0.0)]
+    previous = False
+    for edge, level in zip(edges, levels):
+        if level != previous:
+            middle = edge + delays[0 if level else 1]
+            points += [(middle - ramp / 2, vdd * previous), (middle + ramp / 2, vdd * level)]
+            previous = level
     return points
+
+
+def flop_figures(time, clock, output, vdd):
+    """Rising and falling clock-to-output delays of a toggling flop, and the straight ramp that
+    matches its output's 20 to 80% time."""
+    time = np.asarray(time, dtype=float)
+    clock_edges = crossings(time, clock, vdd / 2, "rise")
+    if clock_edges.size < 2:
+        raise ValueError("two or more clock edges needed")
+    delays, slopes = [], []
+    for sense, low, high in (("rise", 0.2, 0.8), ("fall", 0.8, 0.2)):
+        middles = crossings(time, output, vdd / 2, sense)
+        starts = crossings(time, output, low * vdd, sense)
+        ends = crossings(time, output, high * vdd, sense)
+        if middles.size == 0 or not starts.size == ends.size == middles.size:
+            raise ValueError(f"no clean {sense} of the flop's output")
+        before = np.searchsorted(clock_edges, middles) - 1
+        if np.any(before < 0):
+            raise ValueError(f"flop output {sense}s before the first clock edge")
+        lags = middles - clock_edges[before]
+        if np.any(lags <= 0) or np.ptp(lags) > 1e-12:
+            raise ValueError(f"flop {sense} delays not one value")
+        delays.append(float(np.mean(lags)))
+        slopes.append(float(np.mean(ends - starts)))
+    return delays, float(np.mean(slopes)) / 0.6
+
+
+def flop_run(env, cycles=6):
+    """The kit flop that drives ACQ at the corner: rising and falling delays, ramp, CPU seconds."""
+    vdd, period = env["vdd"], CK4_DIVIDE / FREQUENCY
+    start = 1e-9
+    deck = fill(ROOT / "tb/supply_flop.cir", head=deck_head(env, "Hundel supply bench, ACQ flop"), temp=env["temp"],
+                vdd=f"{vdd:g}", reset=pwl([(0.0, 0.0), (start / 2, 0.0), (start / 2 + EDGE, vdd)]),
+                delay=f"{start:.4g}", edge=f"{EDGE:.4g}", high=f"{period / 2 - EDGE:.6g}", period=f"{period:.6g}",
+                step=f"{period / 400:.4g}", stop=f"{start + cycles * period:.6g}", table=env["dir"] / "flop.txt")
+    _, seconds = run_ngspice(deck, env["dir"], "flop")
+    table = read_table(env["dir"] / "flop.txt")
+    try:
+        delays, ramp = flop_figures(table["time"], table["v(ck4)"], table["v(acq)"], vdd)
+    except ValueError as error:
+        raise BenchError(f"flop run: {error}") from None
+    return delays, ramp, seconds
 
 
 def ck4_grid(measured, start, stop, period=CK4_DIVIDE / FREQUENCY):
@@ -246,7 +292,7 @@ def closed_loop_faults(vctrl_ripple, lock_error, drift_error, idle_cycles):
     return faults
 
 
-def ip_deck(env, band, title, supply, hold, release, stop, cycles, step, table, pattern, enabled=True):
+def ip_deck(env, band, title, supply, hold, release, stop, cycles, step, table, acq, enabled=True):
     vdd, period = env["vdd"], 1 / FREQUENCY
     enable = POWER_UP + ENABLE * period if enabled else stop
     return fill(ROOT / "tb/supply_loop.cir", head=deck_head(env, title, "spice/dline.spice", "spice/hundel.spice"),
@@ -255,7 +301,7 @@ def ip_deck(env, band, title, supply, hold, release, stop, cycles, step, table, 
                 bit0=f"{vdd * (band & 1):g}", bit1=f"{vdd * (band >> 1):g}",
                 reset=pwl([(0.0, 0.0), (POWER_UP / 2, 0.0), (POWER_UP / 2 + EDGE, vdd)]),
                 enable=pwl([(0.0, 0.0), (enable, 0.0), (enable + EDGE, vdd)]),
-                pattern=pwl(pattern), hold=pwl(hold), release=pwl(release), threshold=f"{vdd / 2:g}", step=f"{step:.4g}",
+                acq=pwl(acq), hold=pwl(hold), release=pwl(release), threshold=f"{vdd / 2:g}", step=f"{step:.4g}",
                 stop=f"{stop:.6g}", table=table, waves=" ".join(LOOP_WAVES))
 
 
@@ -297,11 +343,11 @@ def ripple_times(period=1 / FREQUENCY):
     return open_first, release, first, stop
 
 
-def ripple_run(env, band, vctrl, ck4, frame, high):
+def ripple_run(env, band, vctrl, ck4, frame, high, flop):
     """The IP with ripple on VDD: PH0 and FB edges with VCTRL held and then with the loop closed.
 
     ACQ follows the locked logic's pattern from the calibration run's CK4 edges on, with a
-    rising edge on the first CK4 edge of the closed periods.
+    rising edge on the first CK4 edge of the closed periods, each edge late by the flop's delay.
     """
     vdd, period = env["vdd"], 1 / FREQUENCY
     open_first, release, first, stop = ripple_times(period)
@@ -313,7 +359,7 @@ def ripple_run(env, band, vctrl, ck4, frame, high):
     levels = acquire_levels(clock.size, int(np.searchsorted(clock, first)), frame, high)
     deck = ip_deck(env, band, "Hundel supply bench, ripple", ripple_supply(vdd, 0.0, stop),
                    [(0.0, vctrl)], [(0.0, vdd), (release, vdd), (release + EDGE, 0.0)], stop, cycles,
-                   period / STEPS_PER_PERIOD, env["dir"] / "ripple.txt", pattern_points(clock, levels, vdd))
+                   period / STEPS_PER_PERIOD, env["dir"] / "ripple.txt", acq_points(clock, levels, vdd, *flop))
     _, seconds = run_ngspice(deck, env["dir"], "ripple")
     table = read_ip_table(env["dir"] / "ripple.txt")
     time = table["time"]
@@ -381,8 +427,10 @@ def main():
     lock = control_for_delay(steps, delays, period)
 
     frame, high = window_pattern()
+    flop_delays, ramp, seconds = flop_run(env)
+    cpu += seconds
     (open_taps, open_kept), (taps, kept), vctrl_pp, tones, (acq, acq_closed), idle, seconds = \
-        ripple_run(env, band, lock, ck4, frame, high)
+        ripple_run(env, band, lock, ck4, frame, high, (flop_delays, ramp))
     cpu += seconds
     line = taps[:, 1] - taps[:, 0]
     open_line = open_taps[:, 1] - open_taps[:, 0]
@@ -404,6 +452,9 @@ def main():
     emit("open_vctrl_ripple_mv", tones[0] * 1e3)
     emit("idle_cycles", idle)
     emit("acq_edges_closed", acq_closed)
+    emit("flop_rise_ps", flop_delays[0] * 1e12)
+    emit("flop_fall_ps", flop_delays[1] * 1e12)
+    emit("flop_ramp_ps", ramp * 1e12)
     emit("acq_delay_ps", float(np.mean(acq)) * 1e12)
     emit("band", band)
     emit("vctrl_v", vctrl)

@@ -1,4 +1,4 @@
-* Hundel supply bench: the IP at 600 MHz with ripple on VDD, VCTRL held and then released, the logic's outputs from sources and a kit flop
+* Hundel supply bench: the IP at 600 MHz with ripple on VDD, VCTRL held and then released, the logic's outputs from sources
 ${head}
 .temp ${temp}
 
@@ -17,10 +17,9 @@ vpre pre 0 0
 vrstb rstb 0 pwl(${reset})
 ven en 0 pwl(${enable})
 
-* ACQ as the locked logic drives it, from a kit flop on the IP's own CK4. Its data source carries
-* the window pattern of hundel_ctrl and changes half a CK4 cycle away from the flop's clock edges.
-vpattern pattern 0 pwl(${pattern})
-xacq acq acqn ck4 pattern rstb vdd 0 sg13g2_dfrbp_1
+* ACQ as the locked logic drives it: hundel_ctrl's window pattern on the IP's own CK4 edges, each
+* edge late by the kit flop's clock-to-output delay and as slow as its edge, both measured apart
+vacq acq 0 pwl(${acq})
 
 * the IP with 200 fF on each lane
 x1 ckin rstb b0 b1 en pre acq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 long short vlo vhi ck4 vdd 0 hundel

@@ -7,9 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from bench import BenchError  # noqa: E402
-from supply import (DRIFT_BOUND, EDGE, FREQUENCY, LOCK_ERROR_BOUND, RIPPLE_FREQUENCY, RIPPLE_PERIODS,  # noqa: E402
+from supply import (DRIFT_BOUND, EDGE, acq_points, flop_figures, FREQUENCY, LOCK_ERROR_BOUND, RIPPLE_FREQUENCY, RIPPLE_PERIODS,  # noqa: E402
                     RIPPLE_PP, VCTRL_RIPPLE_FLOOR, acquire_levels, ck4_grid, closed_loop_faults, drift, edge_errors,
-                    follow_delays, kept_edges, missing_pulses, pattern_points, peak_to_peak, period_means, period_peak_to_peak,
+                    follow_delays, kept_edges, missing_pulses, peak_to_peak, period_means, period_peak_to_peak,
                     reference_edges, ripple_supply, ripple_times, tone_amplitude, window_pattern)
 
 
@@ -118,20 +118,60 @@ def test_acquire_levels_two_of_eight():
         acquire_levels(8, 0, 8, 8)
 
 
-def test_pattern_points_change_half_a_cycle_ahead():
+def test_acq_points_follow_the_edges_by_the_flop_delay():
     edges = 10e-9 + 4 / FREQUENCY * np.arange(12)
     levels = acquire_levels(edges.size, 2, 8, 2)
-    points = np.array(pattern_points(edges, levels, 1.2))
-    rises = points[1:][np.diff(points[:, 1]) > 0, 0]
-    falls = points[1:][np.diff(points[:, 1]) < 0, 0]
-    half = 2 / FREQUENCY
-    assert rises == pytest.approx([edges[2] - half + EDGE, edges[10] - half + EDGE])
-    assert falls == pytest.approx([edges[4] - half + EDGE])
-    assert points[0, 1] == 0
+    points = np.array(acq_points(edges, levels, 1.2, (180e-12, 150e-12), 60e-12))
+    middles = points[1:][np.diff(points[:, 1]) != 0, 0] - 30e-12
+    assert middles == pytest.approx([edges[2] + 180e-12, edges[4] + 150e-12, edges[10] + 180e-12])
+    assert points[0, 1] == 0 and np.all(np.diff(points[:, 0]) >= 0)
+    # high from the first edge rises there, out of reset
+    first = np.array(acq_points(edges, acquire_levels(edges.size, 0, 8, 2), 1.2, (180e-12, 150e-12), 60e-12))
+    assert first[1, 0] == pytest.approx(edges[0] + 150e-12)
     with pytest.raises(ValueError):
-        pattern_points(edges[::-1], levels, 1.2)
+        acq_points(edges[::-1], levels, 1.2, (180e-12, 150e-12), 60e-12)
     with pytest.raises(ValueError):
-        pattern_points(edges, levels[:-1], 1.2)
+        acq_points(edges, levels[:-1], 1.2, (180e-12, 150e-12), 60e-12)
+    with pytest.raises(ValueError):
+        acq_points(edges, levels, 1.2, (-1e-12, 150e-12), 60e-12)
+
+
+def toggle_waves(rise_delay, fall_delay, ramp, period=4 / FREQUENCY, cycles=5, late=0.0):
+    """A clock with 50 ps edges and a flop output toggling on each of its rising edges, the third
+    one late by late."""
+    time = np.arange(0, 1e-9 + cycles * period, 1e-12)
+    clock_edges = 1e-9 + period * np.arange(cycles)
+    clock = np.zeros_like(time)
+    for edge in clock_edges:
+        clock += 1.2 * (np.clip((time - edge) / 50e-12, 0, 1) - np.clip((time - edge - period / 2) / 50e-12, 0, 1))
+    output = np.zeros_like(time)
+    level = 0.0
+    for index, edge in enumerate(clock_edges):
+        middle = edge + 25e-12 + (fall_delay if level else rise_delay) + (late if index == 2 else 0.0)
+        target = 1.2 - level
+        output = np.where(time >= middle - ramp / 2,
+                          level + (target - level) * np.clip((time - middle + ramp / 2) / ramp, 0, 1), output)
+        level = target
+    return time, clock, output
+
+
+@pytest.mark.parametrize("rise, fall", [(190e-12, 160e-12), (160e-12, 190e-12)])
+def test_flop_figures_known_answer(rise, fall):
+    time, clock, output = toggle_waves(rise, fall, 80e-12)
+    delays, ramp = flop_figures(time, clock, output, 1.2)
+    assert delays == pytest.approx([rise, fall], abs=1e-12)
+    assert ramp == pytest.approx(80e-12, rel=0.02)
+
+
+def test_flop_figures_garbled_inputs_fail():
+    time, clock, output = toggle_waves(190e-12, 160e-12, 80e-12)
+    with pytest.raises(ValueError):
+        flop_figures(time, clock, np.zeros_like(time), 1.2)
+    with pytest.raises(ValueError):
+        flop_figures(time, np.zeros_like(time), output, 1.2)
+    # one output edge 20 ps later than the others is not one delay
+    with pytest.raises(ValueError):
+        flop_figures(*toggle_waves(190e-12, 160e-12, 80e-12, late=20e-12), 1.2)
 
 
 def test_ck4_grid_from_measured_edges():

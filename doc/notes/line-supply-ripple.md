@@ -47,7 +47,7 @@ Once locked, hundel_ctrl holds ACQ high for the last two of every eight CK4 cycl
 compares VCTRL against its acquire taps for 13.3 ns in every 53.3 ns at 600 MHz. The switch kicks
 the ladder taps and the comparators, and the burst on VCTRL every 32 reference cycles in the loop
 bench most likely comes from it (acq_lock_burst in signoff/pending). The bench used to tie ACQ
-low and so left this out. In these runs the ripple's own motion of VCTRL (cycle means stepping
+low and so left this out. In the runs of section Figures the ripple's own motion of VCTRL (cycle means stepping
 by up to 76 / 154 / 79 uV at tt / ss_hot / ff_cold) hides any step at the ACQ edges.
 
 ACQ is now the Q of a kit flop whose clock is the IP's CK4 and whose reset is RSTB. A PWL source
@@ -77,26 +77,47 @@ left out.
 A loop that never closed gave a lower figure than the closed one at ss_hot (16.4 against
 18.7 ps), so the row alone could pass a bench whose hold never let go. The script now prints
 the closed-loop evidence and exits non-zero, which voids the run and fails the row, unless all
-three hold:
+four hold:
 
 | figure | what it is | must be |
 |---|---|---|
 | `vctrl_ripple_mv` | amplitude of VCTRL's 50 MHz tone over the three closed periods | above 0.03 mV |
+| `idle_cycles` | closed reference cycles without exactly one UP and one DN rising edge within half a period of PH0 | 0 |
 | `lock_error_last_ps` | FB - PH0 - T, mean over the last closed ripple period | within 8 ps of zero |
 | `drift_ps` | FB's error, mean of the last closed period less that of the first | within 3 ps |
 
-The tone is taken on a uniform resample over whole ripple periods, so the pump's 600 MHz ripple
-on VCTRL (about 2.5 mV peak-to-peak) does not enter it. `open_vctrl_ripple_mv` is the same over
-the held period, for comparison. The floor sits a factor of four under the smallest closed
-figure (0.120 mV at tt) and more than 100 times above a held VCTRL (0.00016 to 0.00023 mV). The
-lock error's bound takes in the loop's static phase error at 600 MHz (+4.2 ps at ff_cold) with
+The tone is taken on a uniform resample over whole ripple periods, so VCTRL's 600 MHz ripple
+(about 2.5 mV peak-to-peak) does not enter it. `open_vctrl_ripple_mv` is the same over the held
+period, for comparison. The floor sits a factor of four under the smallest closed figure
+(0.120 mV at tt) and more than 100 times above a held VCTRL (0.00016 to 0.00023 mV). The lock
+error's bound takes in the loop's static phase error at 600 MHz (+4.2 ps at ff_cold) with
 margin, and the drift's bound the slow tail at ss_hot (-1.3 ps).
+
+The tone shows that the switch opened, but not that the detector drives VCTRL. We released
+VCTRL with EN never raised in scratch copies of the bench (runs u4_noen_tt and u4_noen_ss_hot,
+before the pulse count existed). VCTRL then floats and still carries 0.111 mV of the tone at both
+corners, and 2.45 / 2.14 mV of 600 MHz ripple, through its coupling to the rippled supply and the
+switching line. The lock error stayed at +3.45 / +2.12 ps with 0.02 / 0.03 ps of drift, so those
+runs passed every other check. Per-cycle steps of VCTRL there follow the phase error as closely
+as in the closed loop at tt (correlation -0.93 against -0.92), because the pump's charge in one
+cycle moves VCTRL far less than the coupling does, so no cheap reading of VCTRL alone tells the
+two apart. In lock both halves of scpd set on every cycle, so the script counts the rising edges
+of UP and DN (x1.up and x1.dn) around each closed PH0 edge. The closed runs have none missing,
+and the copy with EN never raised now reports all 37 closed cycles idle and exits 1 (run
+u4_noen2_tt).
+
+These runs also show how much of the row's figure the loop itself makes. With VCTRL released and
+the detector idle, jitter_pp_ps reads 5.63 / 17.93 ps at tt / ss_hot against 5.66 / 18.76 ps
+closed and 3.46 / 16.36 ps held. Most of the rise from the held figure therefore comes from VCTRL
+leaving the ideal source and following the supply through its coupling, and the loop's own
+correction adds about 0.8 ps at ss_hot and next to nothing at tt.
 
 ## Figures
 
-`signoff sim signoff/hundel.toml supply --corner C -j 1` (runs u4_supply_tt2, u4_supply_ss_hot and
-u4_supply_ff_cold, schematic, nominal devices, ACQ in its locked pattern). The tt figures of
-run u4_supply_tt are the same to the digit; that run had a floor of 0.2 mV and failed on it.
+`signoff sim signoff/hundel.toml supply --corner C -j 1` (runs u4_final_tt, u4_final_ss_hot and
+u4_final_ff_cold, schematic, nominal devices, ACQ in its locked pattern). Runs u4_supply_tt2,
+u4_supply_ss_hot and u4_supply_ff_cold, before the pulse count, gave the same figures to the
+digit, and so did run u4_supply_tt, which had a floor of 0.2 mV and failed on it.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -112,22 +133,23 @@ run u4_supply_tt are the same to the digit; that run had a floor of 0.2 mV and f
 | lock_error_last_ps | +1.07 | -2.10 | +4.24 |
 | vctrl_ripple_mv, closed / held | 0.120 / 0.00016 | 0.243 / 0.00023 | 0.132 / 0.00015 |
 | acq_delay_ps | 187 | 262 | 135 |
+| idle_cycles | 0 | 0 | 0 |
 | acq_edges_closed | 3 | 3 | 3 |
-| cpu_s | 353 | 333 | 385 |
+| cpu_s | 379 | 357 | @FFCPU@ |
 
 The row is met at every corner, by 1.2 ps at ss_hot. The ACQ pattern adds 0.05 to 0.07 ps to
 the row's figure against ACQ tied low (5.61 / 18.69 / 5.58 ps, runs u4_before_tt,
-u4_before_ss_hot and u4_before_ff_cold, the same code as the CI run below), and the open-loop
-figures move by under 0.02 ps. The closed loop raises FB's figure by about 15% at ss_hot, 64% at tt and twice at
-ff_cold, where the open-loop figure is small. At tt the line's own share falls in the closed
+u4_before_ss_hot and u4_before_ff_cold, the same code as runs cutline_supply_C_after below),
+and the open-loop figures move by under 0.02 ps. The closed loop raises FB's figure by about 15%
+at ss_hot, 64% at tt and twice at ff_cold, where the open-loop figure is small. At tt the line's own share falls in the closed
 loop (line_transfer 0.71) while FB's figure rises. At ss_hot the buffers and ckin carry about
 as much as the line, as before (PH0 against the reference moves by about 10 ps peak-to-peak in
 run taps_supply5_ss_hot).
 
-A scratch copy of the bench whose switch never opens (run u4_open_ss_hot) reads 16.90 ps, which
-would meet the row, with `vctrl_ripple_mv` 0.00023 and `line_transfer` 1.02. The script exits 1
-with "loop not shown closed: VCTRL carries 0.000 mV of the ripple, not over 0.03 mV", so the row
-is not measured.
+A scratch copy of the bench whose switch never opens (runs u4_open_ss_hot and, with the pulse
+count, u4_open2_ss_hot) reads 16.90 ps, which would meet the row, with `vctrl_ripple_mv` 0.00023,
+`line_transfer` 1.02 and no idle cycles. The script exits 1 with "loop not shown closed: VCTRL
+carries 0.000 mV of the ripple, not over 0.03 mV", so the row is not measured.
 
 Before the ACQ pattern and the checks, with ACQ tied low (runs cutline_supply_C_after, schematic):
 5.61 / 18.69 / 5.58 ps closed and 3.44 / 16.36 / 2.74 ps held, lock_error_ps +1.05 / -1.66 /
