@@ -400,17 +400,18 @@ pending list. Every figure is from the schematic, in the run named.
        supply_jitter. It also tied ACQ low, which left out vwin's window switching every eight
        CK4 cycles in lock.
      - medium
-     - ACQ from a kit flop clocked by the IP's CK4 with hundel_ctrl's locked pattern (high for
-       two of every eight CK4 cycles, read from the RTL), every edge checked against its CK4
-       edge. The run exits non-zero unless VCTRL's 50 MHz tone over the closed periods is above
-       0.03 mV, scpd pulses UP and DN on every closed cycle, the lock error of the last period
-       is within 8 ps and the drift within 3 ps, all printed as figures. The pulse count is there
-       because a released VCTRL with EN never raised carries nearly the closed loop's tone
-       through the supply's coupling. hundel_ctrl through d_cosim locks only after 118 ns and
-       would cost about 200 CPU-s more a corner (run u4_cosim_tt), so it drives ACQ only in that
-       scratch run.
-     - supply bench (runs u4_final_tt, u4_final_ss_hot, u4_final_ff_cold): 5.66 / 18.76 / 5.64 ps
-       closed, 3.46 / 16.36 / 2.74 ps held, VCTRL tone 0.120 / 0.243 / 0.132 mV against
-       0.0002 mV held, no idle cycles, lock error +1.07 / -2.10 / +4.24 ps, met. Scratch copies
-       whose hold never opens (run u4_open2_ss_hot, 16.90 ps) and whose EN never rises (run
-       u4_noen2_tt, 5.63 ps) both exit 1. tests/test_supply.py.
+     - ACQ in hundel_ctrl's locked pattern (high for two of every eight CK4 cycles, read from the
+       RTL) on the IP's CK4 edges, each late by the kit flop's clock-to-output delay and ramp
+       from a small deck of its own, every edge checked against its CK4 edge in the run. The run
+       exits non-zero unless VCTRL's 50 MHz tone over the closed periods is above 0.03 mV, scpd
+       pulses UP and DN on every closed cycle, the lock error of the last period is within 8 ps
+       and the drift within 3 ps, all printed as figures. The pulse count is there because a
+       released VCTRL with EN never raised carries nearly the closed loop's tone through the
+       supply's coupling. hundel_ctrl through d_cosim locks only after 118 ns and would cost
+       about 200 CPU-s more a corner (run u4_cosim_tt), and the flop itself in the IP's deck
+       cost 7 to 10% more, so neither is used.
+     - supply bench (runs u4_src_tt, u4_src_ss_hot, u4_src_ff_cold): 5.67 / 18.76 / 5.65 ps
+       closed, 3.44 / 16.36 / 2.74 ps held, VCTRL tone 0.119 / 0.243 / 0.132 mV against at most
+       0.0003 mV held, no idle cycles, lock error +1.07 / -2.10 / +4.24 ps, met, at the CPU
+       cost of ACQ tied low. Scratch copies whose hold never opens (run u4_open3_ss_hot, 16.90 ps)
+       and whose EN never rises (run u4_noen3_tt, 5.62 ps) both exit 1. tests/test_supply.py.

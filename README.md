@@ -117,7 +117,7 @@ Rows that are not met or not built yet are listed in signoff/pending with their 
 | range_high (fmax_mhz) | at least 600 MHz | 1006.8 MHz | 646.4 MHz | 1467.3 MHz | tuning |
 | band_overlap (overlap_pct) | at least 10% | 29.9% | 24.1% | 28.9% | tuning |
 | divider_speed (fmax_mhz) | at least 720 MHz | 3200 MHz | 2000 MHz | 4000 MHz | div4 |
-| supply_jitter, 10 mV at 50 MHz on VDD, loop closed, ACQ in its locked pattern (runs u4_final_tt, u4_final_ss_hot, u4_final_ff_cold, not yet in CI) | at most 20 ps | 5.7 ps | 18.8 ps | 5.6 ps | supply |
+| supply_jitter, 10 mV at 50 MHz on VDD, loop closed, ACQ in its locked pattern (runs u4_src_tt, u4_src_ss_hot, u4_src_ff_cold, not yet in CI) | at most 20 ps | 5.7 ps | 18.8 ps | 5.6 ps | supply |
 | static_phase_error, mean +- 3 sigma of 20 samples at the 300 MHz lock point | within 40 ps | -19.2, +26.5 ps | -30.4, +22.8 ps | -13.4, +25.6 ps | pdcp |
 | tap_error, worst of 20 samples, line at T and T +- 40 ps | at most 15 ps | 20.3 ps | 24.2 ps | 18.6 ps | taps |
 | lock_time (model): cycles to 1% of T, worst of frequency and start phase | at most 32 | 26 | 28 | 24 | model |
@@ -184,7 +184,7 @@ stronger pump legs (schematic).
 | vwin | vwin alone: the four trips on slow VCTRL ramps, and both comparator inputs with ACQ alternating every CK4 cycle | acquire_tap_error |
 | div4 | the divider from 600 MHz up until it miscounts | divider_speed |
 | loop | the model bench's fitted model from tests/cases at tt, ss_hot and ff_cold (block benches with the line in bands 00 and 01 only at the crossings), then the whole IP at 600 MHz with hundel_ctrl acting through d_cosim (it searches from band 00 and raises LOCK), and a 25 ps reference step against the model's step response | lock_typical, lock_corners, static_phase_error_loop, ripple_jitter, power, model_agreement |
-| supply | the whole IP at 600 MHz with 10 mV of 50 MHz ripple on VDD through 1 ohm, logic outputs from sources and ACQ from a kit flop on CK4 in hundel_ctrl's locked pattern: one ripple period with VCTRL held, then three with the loop closed. The run fails unless VCTRL carries the ripple's 50 MHz tone, the detector pulses on every cycle and the lock error settles | supply_jitter |
+| supply | the whole IP at 600 MHz with 10 mV of 50 MHz ripple on VDD through 1 ohm, logic outputs from sources, ACQ in hundel_ctrl's locked pattern on the IP's CK4 edges, late by the kit flop's delay from a small deck of its own: one ripple period with VCTRL held, then three with the loop closed. The run fails unless VCTRL carries the ripple's 50 MHz tone, the detector pulses on every cycle and the lock error settles | supply_jitter |
 | spacing | line and buffers with nominal devices, every band at 300, 450 and 600 MHz | tap_spacing_systematic |
 | start | scpd through its pbufs, EN stepped over one period in 10 ps steps | start_race |
 | flags | scpd through the real tap paths, FB skewed by 0, 0.7 and 1.3 T/8 at 300, 450 and 600 MHz | window_flags |

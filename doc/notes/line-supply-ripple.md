@@ -11,10 +11,9 @@ tb/supply_loop.cir holds the IP (spice/hundel.spice) at 600 MHz with 200 fF on e
 reference comes through 50 ohm and is clean, and VDD comes through 1 ohm from a source that
 carries 10 mV peak-to-peak at 50 MHz from the start of the run. Most of the logic's outputs are
 sources: the band is held, PRE is low, RSTB is released before the clock starts and EN rises in
-the third cycle. ACQ comes from a kit flop (sg13g2_dfrbp_1) clocked by the IP's own CK4, as the
-logic's register would drive it, with the locked window pattern on its data input (section ACQ
-in lock below). A source on the IP's own VCTRL node (x1.vctrl) holds VCTRL through a switch
-until the switch opens.
+the third cycle. ACQ carries the locked window pattern on the IP's own CK4 edges, as the logic's
+kit flop would drive it (section ACQ in lock below). A source on the IP's own VCTRL node
+(x1.vctrl) holds VCTRL through a switch until the switch opens.
 
 A run of the bench has four steps:
 
@@ -47,19 +46,30 @@ Once locked, hundel_ctrl holds ACQ high for the last two of every eight CK4 cycl
 compares VCTRL against its acquire taps for 13.3 ns in every 53.3 ns at 600 MHz. The switch kicks
 the ladder taps and the comparators, and the burst on VCTRL every 32 reference cycles in the loop
 bench most likely comes from it (acq_lock_burst in signoff/pending). The bench used to tie ACQ
-low and so left this out. In the runs of section Figures the ripple's own motion of VCTRL (cycle means stepping
-by up to 76 / 154 / 79 uV at tt / ss_hot / ff_cold) hides any step at the ACQ edges.
+low and so left this out. In runs u4_supply_tt2, u4_supply_ss_hot and u4_supply_ff_cold the
+ripple's own motion of VCTRL (cycle means stepping by up to 76 / 154 / 79 uV at tt / ss_hot /
+ff_cold) hides any step at the ACQ edges.
 
-ACQ is now the Q of a kit flop whose clock is the IP's CK4 and whose reset is RSTB. A PWL source
-on its D input carries the pattern, and the script reads FRAME_CYCLES and ACQUIRE_CYCLES from
-rtl/hundel_ctrl.sv. D changes half a CK4 cycle before the flop's edge, so the flop alone sets
-when ACQ moves, with its own clock-to-output delay at the corner. The pattern is placed from
-the CK4 edges of the calibration run, which has the same reset and clock. ACQ rises on the first
-CK4 edge of the closed periods, so the three periods hold a rising, a falling and a rising
-edge, and the open period holds the fall of the pulse before. The script checks every ACQ edge
-of the ripple run against the CK4 edge of that run that should have made it (one edge each,
-within 1 ns after it, none elsewhere) and fails otherwise. It prints `acq_delay_ps` (mean delay
-from CK4 to ACQ) and `acq_edges_closed`.
+ACQ now follows the pattern that the script reads from rtl/hundel_ctrl.sv (FRAME_CYCLES and
+ACQUIRE_CYCLES). It is a PWL source placed on the CK4 edges of the calibration run, which has the
+same reset and clock as the ripple run. Each ACQ edge crosses VDD/2 one clock-to-output delay
+of the kit flop (sg13g2_dfrbp_1) after its CK4 edge, on a ramp as long as the flop's own edge.
+A small deck, tb/supply_flop.cir, measures both at the corner: the flop toggles on CK4 from a
+buf_2, as div4 drives it, into vwin's ACQ input (an inv_1). It gives `flop_rise_ps`,
+`flop_fall_ps` and `flop_ramp_ps`. ACQ rises on the first CK4 edge of the closed periods, so the
+three periods hold a rising, a falling and a rising edge, and the open period holds the fall of
+the pulse before. Other placements of the frame against the ripple were not run. The script checks every ACQ edge of the ripple run against the CK4 edge of
+that run that should have made it (one edge each, within 1 ns after it, none elsewhere) and
+fails otherwise. It prints `acq_delay_ps` (mean delay from CK4 to ACQ in the ripple run) and
+`acq_edges_closed`.
+
+The first version put the flop itself into the IP's deck with the pattern on its D input (runs
+u4_supply_C and u4_final_C). It gave nearly the same figures (section Figures), and ACQ followed
+CK4 by 187 / 262 / 135 ps at tt / ss_hot / ff_cold, but its 34 devices made the ripple run 7 to
+10% dearer in runs paired on the same load (345.6 against 370.8 CPU-s at tt, runs u4_before_tt and u4_supply_tt, and
+411.1 against 451.7 CPU-s at ff_cold, runs u4_pair_before_ff_cold and u4_pair_after_ff_cold).
+A source on the measured delay moves ACQ at the same times within the few picoseconds that the
+ripple moves CK4, at no cost beyond the flop's own deck.
 
 We did not use hundel_ctrl itself through d_cosim, as the loop bench does, because the logic
 raises LOCK only after its precharge count and eight good samples, and its locked pattern only
@@ -68,9 +78,8 @@ flags, taps and CK4 (d_cosim, xtrtol 7, run u4_cosim_tt) raised LOCK at 118.4 ns
 locked ACQ edge came at 158.4 ns. Its 220 ns took 552 CPU-s for 29,065 time points against about
 330 CPU-s for the 119 ns of the product's ripple run, at the same number of points a
 nanosecond. The closed periods would have to start after LOCK, which makes the bench about 200
-CPU-s a corner dearer, well over the CI budget. Through the flop the edges have the same
-pattern and follow the same CK4, and only the logic's clock tree in front of its own flop is
-left out.
+CPU-s a corner dearer, well over the CI budget. The source has the same pattern on the same CK4
+edges, and only the logic's clock tree in front of its own flop is left out.
 
 ## Closed-loop checks
 
@@ -89,7 +98,7 @@ four hold:
 The tone is taken on a uniform resample over whole ripple periods, so VCTRL's 600 MHz ripple
 (about 2.5 mV peak-to-peak) does not enter it. `open_vctrl_ripple_mv` is the same over the held
 period, for comparison. The floor sits a factor of four under the smallest closed figure
-(0.120 mV at tt) and more than 100 times above a held VCTRL (0.00016 to 0.00023 mV). The lock
+(0.119 mV at tt) and more than 100 times above a held VCTRL (0.00016 to 0.00026 mV). The lock
 error's bound takes in the loop's static phase error at 600 MHz (+4.2 ps at ff_cold) with
 margin, and the drift's bound the slow tail at ss_hot (-1.3 ps).
 
@@ -103,8 +112,8 @@ as in the closed loop at tt (correlation -0.93 against -0.92), because the pump'
 cycle moves VCTRL far less than the coupling does, so no cheap reading of VCTRL alone tells the
 two apart. In lock both halves of scpd set on every cycle, so the script counts the rising edges
 of UP and DN (x1.up and x1.dn) around each closed PH0 edge. The closed runs have none missing,
-and the copy with EN never raised now reports all 37 closed cycles idle and exits 1 (run
-u4_noen2_tt).
+and the copy with EN never raised now reports all 37 closed cycles idle and exits 1 (runs
+u4_noen2_tt with the flop and u4_noen3_tt with the source on ACQ, 5.62 ps).
 
 These runs also show how much of the row's figure the loop itself makes. With VCTRL released and
 the detector idle, jitter_pp_ps reads 5.63 / 17.93 ps at tt / ss_hot against 5.66 / 18.76 ps
@@ -114,30 +123,33 @@ correction adds about 0.8 ps at ss_hot and next to nothing at tt.
 
 ## Figures
 
-`signoff sim signoff/hundel.toml supply --corner C -j 1` (runs u4_final_tt, u4_final_ss_hot and
-u4_final_ff_cold, schematic, nominal devices, ACQ in its locked pattern). Runs u4_supply_tt2,
-u4_supply_ss_hot and u4_supply_ff_cold, before the pulse count, gave the same figures to the
-digit, and so did run u4_supply_tt, which had a floor of 0.2 mV and failed on it.
+`signoff sim signoff/hundel.toml supply --corner C -j 1` (runs u4_src_tt, u4_src_ss_hot and
+u4_src_ff_cold, schematic, nominal devices, ACQ in its locked pattern):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band | 00 | 00 | 01 |
-| VCTRL held (V) | 0.5403 | 0.6128 | 0.5651 |
-| jitter_pp_ps, loop closed (row) | 5.66 | 18.76 | 5.64 |
-| period_pp_ps | 5.66 | 18.60 | 5.64 |
-| drift_ps | -0.11 | -1.28 | +0.01 |
-| open_jitter_pp_ps, VCTRL held | 3.46 | 16.36 | 2.74 |
-| line_pp_ps, closed / open | 2.66 / 3.76 | 10.10 / 7.77 | 2.83 / 2.27 |
-| line_transfer | 0.71 | 1.30 | 1.25 |
-| lock_error_ps (FB - PH0 - T in the closed periods) | +1.06 | -1.65 | +4.22 |
+| VCTRL held (V) | 0.5404 | 0.6128 | 0.5651 |
+| jitter_pp_ps, loop closed (row) | 5.67 | 18.76 | 5.65 |
+| period_pp_ps | 5.67 | 18.61 | 5.65 |
+| drift_ps | -0.10 | -1.27 | +0.01 |
+| open_jitter_pp_ps, VCTRL held | 3.44 | 16.36 | 2.74 |
+| line_pp_ps, closed / open | 2.63 / 3.71 | 10.10 / 7.77 | 2.79 / 2.25 |
+| line_transfer | 0.71 | 1.30 | 1.24 |
+| lock_error_ps (FB - PH0 - T in the closed periods) | +1.05 | -1.66 | +4.22 |
 | lock_error_last_ps | +1.07 | -2.10 | +4.24 |
-| vctrl_ripple_mv, closed / held | 0.120 / 0.00016 | 0.243 / 0.00023 | 0.132 / 0.00015 |
-| acq_delay_ps | 187 | 262 | 135 |
+| vctrl_ripple_mv, closed / held | 0.119 / 0.00016 | 0.243 / 0.00026 | 0.132 / 0.00016 |
 | idle_cycles | 0 | 0 | 0 |
+| flop_rise_ps / flop_fall_ps / flop_ramp_ps | 188 / 168 / 50 | 262 / 237 / 63 | 135 / 127 / 41 |
+| acq_delay_ps | 182 | 259 | 138 |
 | acq_edges_closed | 3 | 3 | 3 |
-| cpu_s | 379 | 357 | @FFCPU@ |
+| cpu_s | 403 | 388 | 376 |
 
-The row is met at every corner, by 1.2 ps at ss_hot. The ACQ pattern adds 0.05 to 0.07 ps to
+The runs with the flop in the IP's deck (u4_final_C, and u4_supply_C before the pulse count)
+read 5.66 / 18.76 / 5.64 ps, and the other figures moved by at most 0.06 ps, 0.01 in
+line_transfer and 0.001 mV.
+
+The row is met at every corner, by 1.2 ps at ss_hot. The ACQ pattern adds 0.06 to 0.07 ps to
 the row's figure against ACQ tied low (5.61 / 18.69 / 5.58 ps, runs u4_before_tt,
 u4_before_ss_hot and u4_before_ff_cold, the same code as runs cutline_supply_C_after below),
 and the open-loop figures move by under 0.02 ps. The closed loop raises FB's figure by about 15%
@@ -146,9 +158,9 @@ loop (line_transfer 0.71) while FB's figure rises. At ss_hot the buffers and cki
 as much as the line, as before (PH0 against the reference moves by about 10 ps peak-to-peak in
 run taps_supply5_ss_hot).
 
-A scratch copy of the bench whose switch never opens (runs u4_open_ss_hot and, with the pulse
-count, u4_open2_ss_hot) reads 16.90 ps, which would meet the row, with `vctrl_ripple_mv` 0.00023,
-`line_transfer` 1.02 and no idle cycles. The script exits 1 with "loop not shown closed: VCTRL
+A scratch copy of the bench whose switch never opens (runs u4_open_ss_hot and u4_open2_ss_hot
+with the flop, u4_open3_ss_hot with the source on ACQ) reads 16.90 ps, which would meet the row,
+with `vctrl_ripple_mv` 0.00021 to 0.00023, `line_transfer` 1.02 and no idle cycles. The script exits 1 with "loop not shown closed: VCTRL
 carries 0.000 mV of the ripple, not over 0.03 mV", so the row is not measured.
 
 Before the ACQ pattern and the checks, with ACQ tied low (runs cutline_supply_C_after, schematic):
@@ -208,10 +220,12 @@ every figure is the same as well (supply_jitter 18.69 ps, runs tt_supply_ss_hot_
 tt_supply_ss_hot_after, side by side on two cores), and the run took 333 CPU-s against 325, so
 there the load outweighed the table. ff_cold was not run after that change.
 
-The ACQ flop adds 34 devices to the IP's deck and barely changes the number of time points
-(15,788 against 15,764 at tt). With ACQ tied low the bench took 345.6 / 313.7 / 361.5 CPU-s
-(tt / ss_hot / ff_cold, runs u4_before_tt, u4_before_ss_hot and u4_before_ff_cold) and with the
-pattern 353.3 / 333.1 / 384.8 CPU-s (runs u4_supply_tt2, u4_supply_ss_hot and u4_supply_ff_cold),
-1,071 CPU-s against 1,021 in all. The first tt run of the same code took 370.8 CPU-s (run u4_supply_tt), so the runs
-on this shared machine scatter by about 5%. The CI run that this bench last ran in gave
-1,016 CPU-s over the three corners.
+The ACQ source and the flop's deck leave the IP's deck as it was, and the ripple run takes
+15,795 time points at tt against 15,765 with ACQ tied low. The flop's deck takes about 2,500
+points of some 40 devices, under a second. The CPU seconds in the table above come from a
+machine that four other jobs shared, and they scatter with the load, so the cost was taken
+from a pair of runs side by side: at ff_cold the bench took 376.2 CPU-s against 378.0 with ACQ
+tied low (runs u4_src_ff_cold and u4_pair2_before_ff_cold). The same code with ACQ tied low
+took 345.6 / 313.7 / 361.5 CPU-s earlier on (runs u4_before_tt, u4_before_ss_hot and
+u4_before_ff_cold), 1,021 in all, and 1,016 CPU-s in the last CI run, so the bench should stay
+near 1,020 CPU-s over three corners.
