@@ -14,10 +14,12 @@ rclk clksrc ckin 50
 vb0 b0 0 ${bit0}
 vb1 b1 0 ${bit1}
 vpre pre 0 0
-* keep window, as the logic reads vwin most of the time in lock
-vacq acq 0 0
 vrstb rstb 0 pwl(${reset})
 ven en 0 pwl(${enable})
+
+* ACQ as the locked logic drives it: hundel_ctrl's window pattern on the IP's own CK4 edges, each
+* edge late by the kit flop's clock-to-output delay and as slow as its edge, both measured apart
+vacq acq 0 pwl(${acq})
 
 * the IP with 200 fF on each lane
 x1 ckin rstb b0 b1 en pre acq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 long short vlo vhi ck4 vdd 0 hundel
