@@ -1,6 +1,5 @@
-* pdcp: PH0 and FB buffers, scpd, cp, lf and rbias at one bias point, FB skew stepped
+* pdcp: PH0 and FB buffers, scpd, cp, lf and rbias, every bias point in turn with FB skew stepped
 ${head}
-.include ${stimulus}
 
 * one detector and pump with its own buffers, filter and bias
 .subckt pdcp_point t0_source t8_source en b0 b1 pump vcp vctrl t0 t8 ref fb up dn vdd vss
@@ -25,17 +24,32 @@ vsup vdd 0 {vdd}
 ven en_source 0 {vdd}
 xen en en_source vdd 0 sg13g2_buf_1
 
-* the bias point: its band, VCP and VCTRL at the start; the pump current is read by a 0 V
-* source, and the detector starts armed, its ARM flop and start latch set by .ic
-${points}
+* PH0 and FB tap sources, band and level of the first point; each point sets its own below
+vt0 t0_source 0 pwl(${t0})
+vt8 t8_source 0 pwl(${t8})
+vb0 b0 0 ${b0}
+vb1 b1 0 ${b1}
+vlevel level 0 ${level}
+
+* VCP and VCTRL start at the point's level. These sources hold them there through the operating
+* point exactly as .ic would, and carry no current in the transient; unlike .ic they can be
+* changed by alter, so one circuit serves every point.
+bholdvcp vcp 0 i = time > 0 ? 0 : 1e10 * (v(vcp) - v(level))
+bholdvctrl vctrl 0 i = time > 0 ? 0 : 1e10 * (v(vctrl) - v(level))
+
+* the pump current is read by a 0 V source, and the detector starts armed, its ARM flop and start
+* latch set by .ic
+xpoint t0_source t8_source en b0 b1 pump vcp vctrl t0 t8 ref fb up dn vdd 0 pdcp_point
+vmeter pump vcp 0
+.ic v(xpoint.xpd.xarm.net5)=${vdd} v(xpoint.xpd.xens.qint)=${vdd}
+.ic v(xpoint.xpd.upqn)=${vdd} v(xpoint.xpd.dnqn)=${vdd}
 
 .option method=trap
 .control
 set num_threads=1
-save ${vectors}
-tran ${step} ${stop} 0 ${tmax}
 set wr_singlescale
 set wr_vecnames
-wrdata ${table} ${vectors}
+save ${vectors}
+${runs}
 .endc
 .end

@@ -64,6 +64,9 @@ LEAD = 0.5e-9
 # limit costs about a fifth more.
 MAX_STEP = 1 / HIGHEST / 200
 
+# waveforms of the point in the deck, the same names at every point
+VECTORS = ("v(t0)", "v(t8)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vcp)", "i(vmeter)", "v(xpoint.xpd.arm)")
+
 
 def pwl_points(pulses, ramp, high):
     """PWL corners of a pulse train; pulses that overlap fail."""
@@ -187,12 +190,16 @@ def schedule(period):
 
 
 def stimulus(period, vdd):
-    """PH0 and FB tap sources, and the time at which the last cycle's charge is in."""
+    """PWL corners of the PH0 and FB tap sources, the measured comparisons, and the time at which
+    the last cycle's charge is in."""
     ref, fb, measured = schedule(period)
-    text = ["* tap sources for the pdcp bench, written by tb/pdcp.py",
-            pwl_source("vt0", "t0_source", pwl_points([(edge, edge + period / 2) for edge in ref], RAMP, vdd)),
-            pwl_source("vt8", "t8_source", pwl_points([(edge, edge + period / 2) for edge in fb], RAMP, vdd))]
-    return "\n".join(text) + "\n", measured, ref[-1] + period
+    t0 = pwl_points([(edge, edge + period / 2) for edge in ref], RAMP, vdd)
+    t8 = pwl_points([(edge, edge + period / 2) for edge in fb], RAMP, vdd)
+    return (t0, t8), measured, ref[-1] + period
+
+
+def pwl_values(points):
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
 
 
 def band_cards(name, band, vdd):
@@ -200,22 +207,19 @@ def band_cards(name, band, vdd):
     return [f"vb0_{name} b0_{name} 0 {b0:.4g}", f"vb1_{name} b1_{name} 0 {b1:.4g}"]
 
 
-def point_cards(name, band, level, vdd):
-    """One detector and pump at a bias point.
-
-    The storage nodes of the kit's flop and latch behind ARM and the start latch are held high
-    at the operating point, and the sampling nodes of the UP and DN halves high (both clear):
-    left alone, a sample under mismatch can start with UP or DN set. The bench checks ARM, UP
-    and DN, so a renamed node fails the run.
-    """
-    cards = band_cards(name, band_name(band), vdd)
-    cards += [f"x{name} t0_source t8_source en b0_{name} b1_{name} pump_{name} vcp_{name} vctrl_{name} "
-              f"t0_{name} t8_{name} ref_{name} fb_{name} up_{name} dn_{name} vdd 0 pdcp_point",
-              f"vmeter_{name} pump_{name} vcp_{name} 0",
-              f".ic v(vcp_{name})={level:.4f} v(vctrl_{name})={level:.4f}",
-              f".ic v(x{name}.xpd.xarm.net5)={vdd:.4g} v(x{name}.xpd.xens.qint)={vdd:.4g}",
-              f".ic v(x{name}.xpd.upqn)={vdd:.4g} v(x{name}.xpd.dnqn)={vdd:.4g}"]
-    return "\n".join(cards) + "\n"
+def point_commands(name, band, level, stimuli, stop, vdd):
+    """Control lines that set one bias point in the deck's circuit, run it and write its table."""
+    b1, b0 = (vdd * int(bit) for bit in band_name(band))
+    t0, t8 = stimuli
+    return "\n".join([f"* {name}",
+                      f"alter @vb0[dc] = {b0:.4g}",
+                      f"alter @vb1[dc] = {b1:.4g}",
+                      f"alter @vlevel[dc] = {level:.4f}",
+                      f"alter @vt0[pwl] = [ {pwl_values(t0)} ]",
+                      f"alter @vt8[pwl] = [ {pwl_values(t8)} ]",
+                      f"tran {2 * MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}",
+                      f"wrdata pdcp_{name}.txt {' '.join(VECTORS)}",
+                      "destroy all"]) + "\n"
 
 
 def probe_cards(points, vdd):
@@ -234,11 +238,6 @@ def probe_cards(points, vdd):
         prints += [f"let both_{name} = i(vboth_{name})", f"let sink_{name} = -i(vsink_{name})",
                    f'echo "pdcp_pump {name} $&both_{name} $&sink_{name}"']
     return "\n".join(cards), "\n".join(prints)
-
-
-def vectors(name):
-    return [f"v(t0_{name})", f"v(t8_{name})", f"v(ref_{name})", f"v(fb_{name})", f"v(up_{name})",
-            f"v(dn_{name})", f"v(vcp_{name})", f"i(vmeter_{name})", f"v(x{name}.xpd.arm)"]
 
 
 def checked_trips(levels):
@@ -360,29 +359,29 @@ def static_error(up_widths, down_widths, charges, skews, mismatch, sink_dc):
 def measure_point(table, name, measured, period, vdd, currents):
     time = table["time"]
     mid = vdd / 2
-    if np.min(table[f"v(x{name}.xpd.arm)"]) < 0.9 * vdd:
+    if np.min(table["v(xpoint.xpd.arm)"]) < 0.9 * vdd:
         raise ValueError(f"{name}: the detector was not armed throughout the run")
-    if max(table[f"v(up_{name})"][0], table[f"v(dn_{name})"][0]) > 0.1 * vdd:
+    if max(table["v(up)"][0], table["v(dn)"][0]) > 0.1 * vdd:
         raise ValueError(f"{name}: UP or DN is set at the start of the run")
-    ref = crossings(time, table[f"v(ref_{name})"], mid)
+    ref = crossings(time, table["v(ref)"], mid)
     if ref.size <= measured[-1]:
         raise ValueError(f"{name}: {ref.size} REF edges, the last comparison needs edge {measured[-1]}")
     edges = ref[measured]
-    fb = nearest_edges(crossings(time, table[f"v(fb_{name})"], mid), edges, period, f"{name} FB")
-    taps = {node: nearest_edges(crossings(time, table[f"v({node}_{name})"], mid), edges - period / 8,
+    fb = nearest_edges(crossings(time, table["v(fb)"], mid), edges, period, f"{name} FB")
+    taps = {node: nearest_edges(crossings(time, table[f"v({node})"], mid), edges - period / 8,
                                 period, f"{name} {node}")
             for node in ("t0", "t8")}
     skews = fb - edges
-    up = pulse_widths(time, table[f"v(up_{name})"], mid, edges, period)
-    down = pulse_widths(time, table[f"v(dn_{name})"], mid, edges, period)
-    charges = cycle_charge(time, table[f"i(vmeter_{name})"], edges, period)
+    up = pulse_widths(time, table["v(up)"], mid, edges, period)
+    down = pulse_widths(time, table["v(dn)"], mid, edges, period)
+    charges = cycle_charge(time, table["i(vmeter)"], edges, period)
     net, sink = currents
     figures = static_error(up, down, charges, skews, net, sink)
     figures["mismatch_pct"] = 100 * net / (sink + net / 2)
     # FB's buffer with its MIM dummy against PH0's with the lane load: a lane buffer at tap 8
     # would put its edge this much earlier than FB
     figures["dummy_ps"] = float(np.mean((fb - taps["t8"]) - (edges - taps["t0"]))) * 1e12
-    figures["vcp_v"] = float(np.mean(np.interp(edges, time, table[f"v(vcp_{name})"])))
+    figures["vcp_v"] = float(np.mean(np.interp(edges, time, table["v(vcp)"])))
     return figures
 
 
@@ -569,26 +568,42 @@ def collect(folder, corners=TABLE_CORNERS, path=LINE_TABLE):
     path.write_text(table_text(found, trips))
 
 
-def run_point(env, name, band, level, frequency):
-    """One transient of one detector and pump at a bias point, and its waveform table."""
-    period = 1 / frequency
-    folder = env["dir"]
-    text, measured, stop = stimulus(period, env["vdd"])
-    (folder / f"stimulus_{name}.spice").write_text(text)
-    names = vectors(name)
+def run_points(env, chosen):
+    """Every bias point in one ngspice run, and each point's waveform table, measured comparisons and
+    period.
+
+    The kit's models and the point's circuit with its mismatch are read once, and each point
+    changes the sources by alter before its own transient and operating point. Running the same
+    point alone in its own deck gives the same table, and the mismatch draw stays that of the
+    sample, because the circuit is expanded once."""
+    vdd = env["vdd"]
+    setups, commands = {}, []
+    for name, (band, level, frequency) in chosen.items():
+        period = 1 / frequency
+        stimuli, measured, stop = stimulus(period, vdd)
+        setups[name] = (measured, period)
+        commands.append(point_commands(name, band, level, stimuli, stop, vdd))
+    first_band, first_level, first_frequency = next(iter(chosen.values()))
+    (t0, t8), _, _ = stimulus(1 / first_frequency, vdd)
+    b1, b0 = (vdd * int(bit) for bit in band_name(first_band))
     deck = Template(DECK.read_text()).substitute(
-        head=deck_head(env, "pdcp").split("\n", 1)[1], stimulus=folder / f"stimulus_{name}.spice",
-        points=point_cards(name, band, level, env["vdd"]), vectors=" ".join(names),
-        step=f"{2 * MAX_STEP:.4e}", tmax=f"{MAX_STEP:.4e}", stop=f"{stop:.6e}",
-        table=f"pdcp_{name}.txt")
+        head=deck_head(env, "pdcp").split("\n", 1)[1], t0=pwl_values(t0), t8=pwl_values(t8),
+        b0=f"{b0:.4g}", b1=f"{b1:.4g}", level=f"{first_level:.4f}", vdd=f"{vdd:.4g}",
+        vectors=" ".join(VECTORS), runs="\n".join(commands))
     if env.get("group"):
         deck = keep_mismatch(deck, env["group"])
-    _, seconds = bench.run_ngspice(deck, folder, f"pdcp_{name}")
-    table = read_table(folder / f"pdcp_{name}.txt")
-    missing = [vector for vector in names if vector not in table]
-    if missing:
-        raise bench.BenchError(f"pdcp_{name}.txt lacks " + ", ".join(missing))
-    return table, measured, period, seconds
+    folder = env["dir"]
+    for name in setups:
+        (folder / f"pdcp_{name}.txt").unlink(missing_ok=True)
+    _, seconds = bench.run_ngspice(deck, folder, "pdcp_points")
+    tables = {}
+    for name, (measured, period) in setups.items():
+        table = read_table(folder / f"pdcp_{name}.txt")
+        missing = [vector for vector in VECTORS if vector not in table]
+        if missing:
+            raise bench.BenchError(f"pdcp_{name}.txt lacks " + ", ".join(missing))
+        tables[name] = (table, measured, period)
+    return tables, seconds
 
 
 def deck_head(env, title):
@@ -629,10 +644,9 @@ def main():
     _, currents, seconds = operating_point(env, chosen)
     cpu += seconds
 
-    figures, point_cpu = {}, 0.0
-    for name, (band, level, frequency) in chosen.items():
-        table, measured, period, seconds = run_point(env, name, band, level, frequency)
-        point_cpu += seconds
+    waveforms, point_cpu = run_points(env, chosen)
+    figures = {}
+    for name, (table, measured, period) in waveforms.items():
         found = measure_point(table, name, measured, period, env["vdd"], currents[name])
         for alias in runs[name]:
             figures[alias] = found

@@ -6,10 +6,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
-from pdcp import (EDGE_REACH, SKEWS, RULE_POINT, WINDOW_MARGIN, band_choice, collect, corner_tables,  # noqa: E402
-                  cycle_charge, distinct, edge_point, keep_mismatch, line_frequency, measure_point, nearest_edges,
-                  offset_trips, parse_tables, parse_trips, plan, pulse_widths, pump_currents, pwl_points, schedule,
-                  static_error, step_delays, stimulus, table_drift, table_text, trip_drift, window)
+from pdcp import (EDGE_REACH, MAX_STEP, RAMP, SKEWS, RULE_POINT, WINDOW_MARGIN, band_choice, collect,  # noqa: E402
+                  corner_tables, cycle_charge, distinct, edge_point, keep_mismatch, line_frequency, measure_point,
+                  nearest_edges, offset_trips, parse_tables, parse_trips, plan, point_commands, pulse_widths,
+                  pump_currents, pwl_points, schedule, static_error, step_delays, stimulus, table_drift, table_text,
+                  trip_drift, window)
 from bench import BenchError  # noqa: E402
 
 PS = 1e-12
@@ -116,14 +117,14 @@ def point_table(stray=1e-15, fb_buffer=83 * PS, armed=True, dn_at_start=False):
     current = 50 * UA * (waveform(time, up_rise, reset, high=1) - waveform(time, dn_rise, reset, high=1))
     for edge in reset:
         current += stray / (50 * PS) * ((time > edge) & (time < edge + 50 * PS))
-    table = {"time": time, "v(ref_lock)": waveform(time, ref, ref + PERIOD / 2),
-             "v(fb_lock)": waveform(time, fb, fb + PERIOD / 2),
-             "v(t0_lock)": waveform(time, ref - 80 * PS, ref + PERIOD / 2, edge=200 * PS),
-             "v(t8_lock)": waveform(time, fb - fb_buffer, fb + PERIOD / 2, edge=200 * PS),
-             "v(up_lock)": waveform(time, up_rise, reset),
-             "v(dn_lock)": waveform(time, np.append(dn_rise, -1e-9), np.append(reset, 0.2e-9 if dn_at_start else -1e-9)),
-             "v(vcp_lock)": np.full_like(time, 0.55), "i(vmeter_lock)": current,
-             "v(xlock.xpd.arm)": np.full_like(time, 1.2 if armed else 0.0)}
+    table = {"time": time, "v(ref)": waveform(time, ref, ref + PERIOD / 2),
+             "v(fb)": waveform(time, fb, fb + PERIOD / 2),
+             "v(t0)": waveform(time, ref - 80 * PS, ref + PERIOD / 2, edge=200 * PS),
+             "v(t8)": waveform(time, fb - fb_buffer, fb + PERIOD / 2, edge=200 * PS),
+             "v(up)": waveform(time, up_rise, reset),
+             "v(dn)": waveform(time, np.append(dn_rise, -1e-9), np.append(reset, 0.2e-9 if dn_at_start else -1e-9)),
+             "v(vcp)": np.full_like(time, 0.55), "i(vmeter)": current,
+             "v(xpoint.xpd.arm)": np.full_like(time, 1.2 if armed else 0.0)}
     return table
 
 
@@ -196,11 +197,26 @@ def test_schedule_places_fb_at_each_skew():
 
 
 def test_stimulus_keeps_every_pulse():
-    text, measured, stop = stimulus(PERIOD, 1.2)
+    (tap0, tap8), measured, stop = stimulus(PERIOD, 1.2)
     ref, fb, _ = schedule(PERIOD)
-    tap8 = text.split("vt8")[1]
-    assert tap8.count("+ ") == 1 + 4 * fb.size + 1
+    assert len(tap0) == len(tap8) == 1 + 4 * fb.size
+    assert np.array(tap8)[2::4, 0] == pytest.approx(fb + RAMP / 2)
+    assert np.array(tap0)[2::4, 0] == pytest.approx(ref + RAMP / 2)
     assert stop > ref[measured[-1]] + 0.75 * PERIOD
+
+
+def test_point_commands_set_the_point_and_run_it():
+    stimuli, _, stop = stimulus(PERIOD, 1.2)
+    lines = point_commands("low600", 2, 0.4321, stimuli, stop, 1.2).splitlines()
+    assert "alter @vb0[dc] = 0" in lines and "alter @vb1[dc] = 1.2" in lines
+    assert "alter @vlevel[dc] = 0.4321" in lines
+    tap8 = next(line for line in lines if line.startswith("alter @vt8[pwl]")).split("[", 2)[2].split()[:-1]
+    assert [float(word) for word in tap8[2:4]] == pytest.approx(list(stimuli[1][1]), rel=1e-5)
+    tran = next(line for line in lines if line.startswith("tran ")).split()
+    assert float(tran[2]) == pytest.approx(stop, rel=1e-6)
+    assert float(tran[4]) == pytest.approx(MAX_STEP, rel=1e-3)
+    written = next(number for number, line in enumerate(lines) if line.startswith("wrdata pdcp_low600.txt"))
+    assert lines.index("destroy all") > written
 
 
 def test_measured_skews_are_early_and_apart():
