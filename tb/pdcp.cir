@@ -31,14 +31,16 @@ vb0 b0 0 ${b0}
 vb1 b1 0 ${b1}
 vlevel level 0 ${level}
 
-* VCP and VCTRL start at the point's level. These sources hold them there through the operating
-* point exactly as .ic would, and carry no current in the transient; unlike .ic they can be
-* changed by alter, so one circuit serves every point.
+* VCP and VCTRL start at the point's level. These sources pull them there through the operating
+* point, as .ic would, and carry no current in the transient. Unlike .ic they follow alter, so one
+* circuit serves every point.
 bholdvcp vcp 0 i = time > 0 ? 0 : 1e10 * (v(vcp) - v(level))
 bholdvctrl vctrl 0 i = time > 0 ? 0 : 1e10 * (v(vctrl) - v(level))
 
-* the pump current is read by a 0 V source, and the detector starts armed, its ARM flop and start
-* latch set by .ic
+* The pump current is read by a 0 V source. The detector starts armed, its ARM flop and start
+* latch set by .ic, and with the sampling nodes of UP and DN high (both clear), because a sample
+* under mismatch can otherwise start with UP or DN set. The bench checks ARM, UP and DN, so a
+* renamed node fails the run.
 xpoint t0_source t8_source en b0 b1 pump vcp vctrl t0 t8 ref fb up dn vdd 0 pdcp_point
 vmeter pump vcp 0
 .ic v(xpoint.xpd.xarm.net5)=${vdd} v(xpoint.xpd.xens.qint)=${vdd}

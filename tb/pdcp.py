@@ -80,13 +80,6 @@ def pwl_points(pulses, ramp, high):
     return points
 
 
-def pwl_source(name, node, points):
-    lines = [f"{name} {node} 0 pwl("]
-    lines += [f"+ {time:.6e} {value:.4g}" for time, value in points]
-    lines.append("+ )")
-    return "\n".join(lines)
-
-
 def band_name(band):
     return f"{band:02b}"
 
@@ -569,13 +562,12 @@ def collect(folder, corners=TABLE_CORNERS, path=LINE_TABLE):
 
 
 def run_points(env, chosen):
-    """Every bias point in one ngspice run, and each point's waveform table, measured comparisons and
-    period.
+    """Every bias point in one ngspice run: each point's waveform table, measured comparisons and
+    period, and the run's CPU seconds.
 
-    The kit's models and the point's circuit with its mismatch are read once, and each point
-    changes the sources by alter before its own transient and operating point. Running the same
-    point alone in its own deck gives the same table, and the mismatch draw stays that of the
-    sample, because the circuit is expanded once."""
+    The kit's models are read and the circuit expanded once, so every point sees the sample's one
+    mismatch draw. Each point sets its sources by alter before its own operating point and
+    transient."""
     vdd = env["vdd"]
     setups, commands = {}, []
     for name, (band, level, frequency) in chosen.items():

@@ -170,7 +170,8 @@ and was dropped.
 
 ## One point
 
-Each point is one transient of its own. The transient starts from the operating point with
+Each point is one transient of its own, and all points of a run share one ngspice process
+(section CPU time). The transient starts from the operating point with
 VCTRL and VCP at the point's level. The detector starts armed: an .ic holds the storage nodes of
 scpd's ARM flop and start latch high with EN high, as they are in lock, and the sampling nodes
 of the UP and DN halves high, so that both start clear. The bench fails if ARM ever drops or if
@@ -311,14 +312,15 @@ analysis time less the transient's.
 The same sample took 62.8 CPU-s in pp_tt_before, where two samples ran at once and other runs
 shared the machine. Of the 0.84 s before a point's analysis, reading the corner header takes
 0.15 s and the netlists 0.11 s, and the rest is the expansion of the point's own devices with
-their mismatch parameters. No cut was found that saves more than 10% and keeps the figures:
+their mismatch parameters. Of the cuts tried then, none saved more than 10% and kept the figures:
 
 - One ngspice for all points of a sample would share that expansion only if the points could be
   switched in place. The band sources can be changed with `alter`, but the .ic of VCP and VCTRL
   cannot be changed without `reset`, and `reset` sources the whole deck again (0.8 CPU-s more than
   two transients in one process without it). Two transients of lock300 in one process, and one
   after a `reset`, gave tables identical to the bench's own, so the mismatch draw does not change
-  there, but nothing is saved.
+  there, but nothing is saved. The level is now set without .ic (section One process for all
+  points), so `reset` is no longer needed.
 - Every operating point ends in dynamic gmin stepping. At lock300 the Newton iterations from
   zero fail after 100, and gmin stepping converges in 251 more. An itl1 of 12 to 50 left the count
   unchanged, so 100 is the least that ngspice runs. itl1=2000 gave the same table with 1900 more
@@ -332,6 +334,53 @@ their mismatch parameters. No cut was found that saves more than 10% and keeps t
   against 1339 and 9.49 s (scratch copies of sample 1's deck in /work/runs/me_bsrc, side by side on
   two cores, schematic). The 8.3 ps step limit over the 10.5 ns run asks for 1260 points by itself, so the
   breakpoints cost only about 5% and the sources are unchanged.
+
+### One process for all points
+
+A run now simulates all its points in one ngspice process. tb/pdcp.cir holds a single detector
+and pump (instance xpoint), and its control block takes the points in turn. For each point it
+sets the band sources, the level source and the two tap sources with `alter`, runs the point's
+transient from its own operating point, writes the point's table and frees the plot. The kit's
+models are read and the point's devices expanded with their mismatch once a run. Every point
+therefore sees the same mismatch draw, which is what the separate decks gave with the same seed
+and the same devices.
+
+VCP and VCTRL used to start at the point's level by .ic, which `alter` cannot reach. Two B
+sources now pull both nodes to a level source with 1e10 S while time is zero, much as ngspice
+applies .ic in the operating point, and carry no current once the transient runs. The detector's own .ic nodes are the same at every point and stay as they were.
+
+On a scratch copy of sample 1 of run u1_pdcp_C at tt (run u7_scratch, schematic), lock300,
+lock450 and lock600 in one process gave the same figures to four decimals as the bench's own
+decks. The three took 17.4 and
+20.0 CPU-s against 19.7 and 21.4 one deck after another, measured in turn while other runs
+loaded the machine.
+
+The bench itself, before (a copy of the commit before the change) and after, with the same
+samples side by side, one process each, while other benches shared the machine (schematic):
+
+| corner | runs | nominal run, before | after | sample mean, before | after | points of a sample, before | after | largest move of a figure |
+|---|---|---|---|---|---|---|---|---|
+| tt | u7_base_s3, u7_loop_s3 | 107.2 s | 101.4 s | 69.0 s | 62.1 s | 63.4 s | 57.7 s | 0.0006 ps (spe_lock450_ps, sample 2) |
+| ss_hot | u7_base_nom, u7_loop_nom3 | 57.3 s | 62.8 s | | | | | 0 |
+| ff_cold | u7_base_nom, u7_loop_nom3 | 134.1 s | 122.1 s | | | | | 0.0006 ps (spe_high450_ps) |
+
+The nominal runs also measure the line, which is unchanged and moved by 10 s between runs of
+the same deck, so the samples are the better measure. A sample at tt took 10% less. The ss_hot
+and ff_cold nominal runs were not run side by side with their references.
+
+FIXME_FINAL
+
+Several smaller cuts were tried on the same scratch copy and dropped, because none saved more
+than 2%:
+
+- Newton tolerances: reltol=2e-3, vntol=1e-5 and abstol=1e-11 took 3446, 3451 and 3479
+  transient iterations at lock300 against 3495, and moved spe_ps by at most 0.002 ps.
+- Operating point: gminfactor=3 took 1193 iterations for the three points against 1278,
+  gminfactor=100 took 1434, and itl1=40 changed nothing.
+- A first REF edge 0.2 ns earlier (LEAD of 0.3 ns) took 21.4 against 21.6 CPU-s for the three
+  points, within the spread of repeated runs. Its figures were not compared.
+- A corner header without the HV MOS, HBT, diode and bond pad libraries gave the same table, and
+  saved about 0.1 s a deck in six load-only runs of each (medians 1.28 and 1.37 s).
 
 ## Mismatch by device group
 
