@@ -476,3 +476,21 @@ The rows below are the cases of that round that the current work has reached.
        -19.1 / +26.4 and -30.4 / +22.8 ps, lock450_fast -15.7 / +24.6 and -8.0 / +25.2 ps. The
        bench takes 3,729 CPU-s against 2,829 before (run u1_pdcp_before), since tt and ff_cold
        run eight points and ss_hot five (signoff/pending pdcp_cpu).
+   * - U1, CPU time
+     - With every band picked on the acquire trips, tt and ff_cold run eight points a sample
+       and ss_hot five, and the pdcp bench took 3,729 CPU-s over three corners against 2,829
+       (run u1_pdcp_C), about 600 to 900 CPU-s over the two-core CI budget. Each point ran in a
+       deck of its own, which spent about 0.85 CPU-s reading the kit and expanding the point's
+       devices before its analysis.
+     - medium
+     - All points of a run in one ngspice process: tb/pdcp.cir holds one detector and pump,
+       and each point sets its band, level and tap sources by alter before its own operating
+       point and transient. Two B sources hold VCP and VCTRL at the level through the
+       operating point in place of .ic, which alter cannot change. Every point keeps the
+       sample's own mismatch draw, because the circuit is expanded once.
+     - pdcp bench, nominal runs at three corners against the commit before (runs u7_base_nom
+       and u7_pdcp_C, schematic): no point moved by more than 0.0006 ps. 20 samples a corner
+       (run u7_pdcp_C): every row within 0.002 ps of u1_pdcp_C, 3,388 CPU-s against 3,729,
+       and side by side with the commit before a sample took 10% less at tt and 9% less at
+       ss_hot (runs u7_base_s3 and u7_loop_s3, u7_base_s3_ss and u7_loop_s3_ss). The row
+       pdcp_cpu stays open.
