@@ -31,7 +31,9 @@ xwin vctrl ck acq vlo vhi vdd 0 vwin
 clo vlo 0 5f
 chi vhi 0 5f
 
-.option method=trap
+* Gear in place of trap: with the raised VHI tap, trap stopped on a CK4 edge at tt with
+* "Timestep too small" at ckin, and gear read the old trips within 0.01 mV.
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale

@@ -30,7 +30,8 @@ OFFSET = 0.015
 
 # With ACQ alternating, each fine ramp spans both taps of a side at half the step, so the
 # decisions of either ACQ state step by 1 mV. The drift margins read the keep trips of this run.
-ALTERNATE_SPAN = 0.015
+# The span must reach past half the larger step (32 mV on the high side at ff_cold).
+ALTERNATE_SPAN = 0.022
 ALTERNATE_STEP = 0.5e-3
 
 # tap select run: cycles before the first counted ACQ change, counted changes, settling band
