@@ -185,16 +185,16 @@ C {iopin.sym} -1060 660 0 0 {name=p5 lab=VSS}
 T {threshold replica and window ladder} -1000 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -900 -560 0 0 {name=Rtop
 w=0.5e-6
-l=97u
+l=94.5u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0}
 C {lab_pin.sym} -900 -590 0 0 {name=l1 sig_type=std_logic lab=VDD}
-T {sets the replica current, about 10 uA} -1120 -570 0 0 0.2 0.2 {}
+T {sets the replica current, about 10 uA, with 2.5u given to Rhia} -1120 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -900 -460 0 0 {name=Rhia
 w=1.0e-6
-l=6.2u
+l=11.15u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -213,7 +213,7 @@ model=rppd
 body=VSS
 spiceprefix=X
 b=0}
-T {1u x 6.2u: 17 mV acquire step, drawn large for 0.75% sigma} -1260 -470 0 0 0.2 0.2 {}
+T {1u x 11.15u: 30 mV high step for 20 K of band 00's drift, 1u wide for sigma} -1260 -470 0 0 0.2 0.2 {}
 T {1u x 4.82u: 13 mV acquire step, drawn large for 0.85% sigma} -1260 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -900 -160 0 0 {name=Rb
 w=0.5e-6
