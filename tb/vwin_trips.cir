@@ -15,6 +15,9 @@ vdd vdd 0 {vdd}
 * the step size collapsed at a clock edge in a mismatch sample at ff_cold.
 vck cksrc 0 pulse(0 {vdd} {cycle/2} 100p 100p {cycle/2-100p} {cycle})
 rck cksrc ckin 50
+* 5 fF on the buffer input: without it a run stopped on "Timestep too small" at ckin on a CK4
+* edge. The old trips read the same to 0.1 uV with it.
+cckin ckin 0 5f
 xckbuf ck ckin vdd 0 sg13g2_buf_2
 cck ck 0 10f
 
@@ -31,9 +34,7 @@ xwin vctrl ck acq vlo vhi vdd 0 vwin
 clo vlo 0 5f
 chi vhi 0 5f
 
-* Gear in place of trap: with the raised VHI tap, trap stopped on a CK4 edge at tt with
-* "Timestep too small" at ckin, and gear read the old trips within 0.01 mV.
-.option method=gear
+.option method=trap
 .control
 set num_threads=1
 set wr_singlescale
