@@ -26,9 +26,9 @@ alone. The logic can alternate ACQ from one CK4 cycle to the next.
 
 The window has to follow the threshold of the starving NMOS (sg13_lv_nmos, L 0.5 um), so both edges
 come from a replica of it. A diode-connected NMOS (W 10u, L 0.5u) is fed about 10 uA through a
-string of rppd resistors. From VDD down they are 97u to refhi, 6.2u to acqhi, 33.2u to acqlo,
+string of rppd resistors. From VDD down they are 94.5u to refhi, 11.15u to acqhi, 33.2u to acqlo,
 4.82u to reflo and 43u to the diode, all 0.5u wide except the two short ones, which are 1u wide
-to keep their mismatch down. refhi and reflo are the keep taps, about 0.2 V apart,
+to keep their mismatch down. refhi and reflo are the keep taps, about 0.21 V apart,
 with reflo about 0.22 V over the diode voltage. The three middle resistors replace one of 39u, and
 the middle one is 0.5u shorter to make up for the extra resistor heads (about 140 ohm each
 resistor), so the keep trips stayed within 0.2 mV of where they were. The diode runs in saturation

@@ -18,13 +18,97 @@ the line read at the acquire trip and 20 mV above it at 47 C gives 14.5 mV (tuni
 u3_tc_tt against run u3_vwin_rate_tt). The low side is read inside both tables and was not
 affected in the same way (0.54 against 0.50 mV/K at tt).
 
-## Open
+## The keep VHI tap raised
 
-The high step cannot take 5 to 12 mV more. Band 01's gain near the top of the ss_hot tuning
-table (run u3_tuning) puts the cost of 5 mV at about 1.5% of acquire overlap (an estimate, not
-run), and that overlap is 10.6% against its 10% row. The case that fails lies far outside the IP's range, because band
-00's acquire top is at 962 MHz at tt and 1412 MHz at ff_cold, while the IP locks from 300 to
-600 MHz. Only at ss_hot (612 MHz) can a reference in the range lock at band 00's top, and there
-the row is met with 1.4 mV to spare. Judging the high side at the faster of the acquire trip and
-the VCTRL of 600 MHz in band 00 would follow the range, but it is a change of the row's case and
-is left to the design review. The row stays listed in signoff/pending.
+The acquire high trip has little room to come down, because the acquire overlap at ss_hot is
+close to its 10% row. So we raised the keep VHI tap alone. Rtop gives 2.5u of its length to Rhia,
+which is now 1u x 11.15u. The sum of the two stays the same, so the ladder current and every tap
+from acqhi down stay where they were, and refhi rises by the whole 12.5 to 13.6 mV. The keep
+window grows by that much on its top side only.
+
+| trip (vwin bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vhi_trip_v, before (run u3_vwin) | 0.69985 V | 0.65556 V | 0.73027 V |
+| vhi_trip_v, after (run u6_a1_final_vwin) | 0.71272 V | 0.66803 V | 0.74389 V |
+| vhi_acq_v, before / after | 0.68301 / 0.68300 V | 0.63938 / 0.63937 V | 0.71231 / 0.71230 V |
+| vlo_acq_v, before / after | 0.51090 / 0.51089 V | 0.47284 / 0.47284 V | 0.52982 / 0.52982 V |
+| vlo_trip_v, before / after | 0.49766 / 0.49765 V | 0.46014 / 0.46013 V | 0.51566 / 0.51565 V |
+
+drift_margin_hi is then 7.55 / 13.67 / 2.26 mV (tt / ss_hot / ff_cold), met at every corner. The
+closing rate does not change (1.065 / 0.684 / 1.425 mV/K against 1.074 / 0.689 / 1.433), since
+the acquire trip and the line are the same. drift_margin_lo reads 3.08 / 4.31 / 1.72 mV on an
+unchanged low side. That it moves at all comes from band 00's line point at the acquire low trip,
+which is the last step of its run and reads up to 8 ps apart between runs that differ by 10 uV
+of VCTRL (1996.5 against 2001.0 ps at tt, runs u3_vwin and u6_a1b_vwin). The low rate at tt has
+read 0.497, 0.444 and 0.485 mV/K on the same low side, so that row carries about 1 mV of bench
+noise.
+
+## Attempts
+
+| attempt | change | drift_margin_hi (tt / ss_hot / ff_cold) | acquire_overlap at ss_hot | other figures | runs | kept |
+|---|---|---|---|---|---|---|
+| 1 | Rtop 97u to 94.5u, Rhia 6.2u to 11.15u (keep VHI trip up 12.9 / 12.5 / 13.6 mV) | 7.55 / 13.67 / 2.26 mV | 10.05% | drift_margin_lo 3.08 / 4.31 / 1.72 mV, acquire_overlap 15.38% at tt and 16.14% at ff_cold, range_high 607.3 MHz at ss_hot | u6_a1_final_vwin, u6_a1_tuning_ss_hot, u6_a1_tuning, u6_pdcp_a1 | yes |
+| 2 | Rtop 94.96u, Rhia 11.01u, Rmid 32.81u (keep VHI trip up 10.5 / 10.2 / 11.1 mV, acquire VHI trip down 2.0 / 1.9 / 2.1 mV) | 6.34 / 13.12 / 1.44 mV | 9.50%, missed | range_high 603.8 MHz at ss_hot | u6_a2b_vwin, u6_a2_tuning_ss_hot | no, acquire_overlap missed |
+| 3 | Rhia in rsil, 0.5u x 284u (3100 against 170 ppm/K), Rtop 94.55u, sized to attempt 1's taps at ff_cold | 17.05 / 33.62 / 3.39 mV | 10.29% | range_high 588.5 MHz at ss_hot, missed, acquire VHI trip down 4.4 / 10.0 / 0.1 mV and keep VLO trip down 2.6 / 6.0 / 0.1 mV, drift_margin_lo 2.15 / 3.95 / 1.14 mV, high rate at ff_cold 1.382 mV/K | u6_a3_vwin, u6_a3_vwin_ss_hot, u6_a3_tuning_ss_hot | no, range_high missed and acquire trips moved |
+
+Attempt 2 shows what the acquire high trip costs. 2 mV lower took the overlap at ss_hot from
+10.05% to 9.50%, about 0.27% a millivolt, close to the 1.5% per 5 mV that we had estimated.
+
+Attempt 3 tried to let the high step grow with temperature, as the line's drift does. Over the
+20 K of the row the silicide step gains only 6%, which is 1.9 mV at ff_cold, and it cut the
+closing rate there from 1.425 to 1.382 mV/K. Between the corners, however, the same coefficient
+works over 67 to 98 K. Sized for ff_cold, the step is 38.5 mV at tt and 48.9 mV at ss_hot, and
+the longer ladder moves every tap below it. The acquire high trip at ss_hot falls by 10 mV, and
+range_high there drops to 588.5 MHz. The overlap held at 10.29% only because the keep window's
+new top moved the tuning table's points as well. The ss_hot run needed the alternating ramps widened to 30 mV (a scratch copy
+of the bench, whose sigma code was also taught the rsil card), because half the step no longer
+fit in 22 mV.
+
+## What the higher keep top costs
+
+Nothing else reads vwin's refhi. lf has its own copy of the ladder for the precharge, so the
+start levels stay at 0.709 / 0.663 / 0.743 V in band 00 (startup bench, note on the detector's
+blind time). They now lie 3.7 / 5.0 / 0.9 mV below the keep VHI trip, where they used to lie
+just above it, and 24 to 31 mV above the acquire high trip. VHI is therefore no longer set at
+every release in band 00, which the search never relied on, because it ignores VHI until the
+decision time.
+
+The pdcp bench places its highF points 15 mV above the keep VHI trip, moved in to 600 MHz where
+the line there is faster. At tt and ss_hot both high points sit at 600 MHz already, so they move
+by only 1 mV. At ff_cold high300 (band 11) rises by 11 mV. The nominal runs give these figures:
+
+| point (nominal pdcp runs, schematic) | tt, before / after | ss_hot, before / after | ff_cold, before / after |
+|---|---|---|---|
+| high300, VCTRL | 0.6607 / 0.6618 V | 0.6231 / 0.6238 V | 0.7453 / 0.7567 V |
+| high300, spe | +11.74 / +11.76 ps | +2.59 / +2.61 ps | +18.13 / +18.31 ps |
+| high450, VCTRL | 0.6607 / 0.6618 V | 0.6231 / 0.6238 V | 0.5672 / 0.5681 V |
+| high450, spe | +11.74 / +11.76 ps | +2.59 / +2.61 ps | +14.28 / +14.30 ps |
+
+The runs are u6_pdcp_base (the cell before) and u6_pdcp_a1. Every other point moves by less than
+0.02 ps. The high300 point at ff_cold is now held at 600 MHz in band 11, below the new keep top
+plus 15 mV, and it gains 0.18 ps. The run on the new cell stops with an error after its figures,
+because the committed line table (tb/pdcp_line.toml) does not reach the new top, and the run
+before already missed pdcp_line_table at ff_cold (-0.48%), so the table must be written again
+either way. The mismatch samples were not run.
+
+The tuning bench places its four line points a band by the keep window (its ends and two points
+near its middle), so the acquire edges are read from a table whose points moved up with the keep
+top. With the acquire trips and the line
+unchanged, acquire_overlap reads 15.38 / 10.05 / 16.14% and range_high 955.4 / 607.3 / 1408.8 MHz
+(runs u6_a1_tuning and u6_a1_tuning_ss_hot). The cell before reads 10.62% and 612.2 MHz at ss_hot
+on the same bench (run u6_base_tuning_ss_hot), and 15.88 / 16.13% at tt and ff_cold (run
+u3_tuning). Both rows are still met, but the 0.57% and 5 MHz at ss_hot are the straight-line
+reading between points 55 to 70 mV apart, not the circuit, and they leave the overlap row only
+0.05% of spare. Reading the line at the acquire trips themselves would remove this.
+
+## Trip ramps at the raised tap
+
+Two bench failures came with the 30 mV step. The alternating run spans both taps of a side
+around their midpoint, and at 15 mV either side it no longer reached the keep VHI tap at ff_cold
+("flag does not change on both the rising and the falling ramp", run u6_a1_vwin). The span is now
+22 mV. In the same run the keep trip ramp at tt stopped with "Timestep too small" at ckin, the
+CK4 buffer's input behind its 50 ohm source, on a clock edge. Gear integration ran through it but
+failed the same way on attempt 2 at ss_hot. 5 fF on ckin fixes both, and the old cell's trips read
+the same to 0.1 uV with it (tt, scratch). The vwin bench took 106.3 / 99.7 / 97.2 CPU-s (run
+u6_a1_final_vwin) against 81.4 / 72.4 / 75.6 CPU-s before (run u3_vwin_final), most of it from
+the wider alternating ramps, on a machine shared with other runs.
