@@ -444,9 +444,20 @@ The rows below are the cases of that round that the current work has reached.
        rows drift_margin_lo and drift_margin_hi hold each gap less 20 K at that rate and three
        sigma of the step. Read this way, band 00's fast end closes about 1.5 times as fast as the
        tuning tables gave, so the high side is missed where band 00's acquire top lies far
-       above 600 MHz.
+       above 600 MHz. Second part: 2.5u of Rtop moved into Rhia (now 1u x 11.15u), which
+       raises the keep VHI trip by 12.9 / 12.5 / 13.6 mV with the acquire trips and the low
+       side within 0.02 mV. Of three recorded attempts it is the one kept; lowering the acquire
+       high trip by 2 mV as well missed acquire_overlap (9.50% at ss_hot), and an rsil high step
+       missed range_high (588.5 MHz at ss_hot). The vwin bench's trip ramps gained 5 fF on the
+       CK4 buffer input and a 22 mV alternating span to read the 30 mV step.
      - vwin bench (run u3_vwin): drift_margin_lo 2.84 / 4.44 / 1.10 mV (tt / ss_hot / ff_cold),
        met; drift_margin_hi -5.45 / +1.44 / -11.59 mV, missed at tt and ff_cold (962 and
        1412 MHz) and listed (drift_margin_hi, doc/notes/vwin-drift-high-side.md). Tuning (run
        u3_tuning): acquire_overlap 15.88 / 10.62 / 16.13%. Model parameter files from make
        model-params (runs u3_model_params), model_line_case 0% (run u3_modelline).
+       Second part (schematic): drift_margin_hi 7.55 / 13.67 / 2.26 mV and drift_margin_lo
+       3.08 / 4.31 / 1.72 mV (run u6_a1_final_vwin); acquire_overlap 15.38 / 10.05 / 16.14%
+       and range_high 955.4 / 607.3 / 1408.8 MHz (runs u6_a1_tuning, u6_a1_tuning_ss_hot), the
+       drop at ss_hot from the tuning table's points, which follow the keep top (10.62% on the
+       cell before, run u6_base_tuning_ss_hot); pdcp nominal high300 and high450 within 0.2 ps
+       of the cell before (runs u6_pdcp_a1, u6_pdcp_base). MODEL_AND_LOGIC

@@ -73,6 +73,11 @@ just above it, and 24 to 31 mV above the acquire high trip. VHI is therefore no 
 every release in band 00, which the search never relied on, because it ignores VHI until the
 decision time.
 
+The larger high step also settles a little further from its tap after each ACQ change. The row
+acquire_tap_error reads 0.159 / 0.226 / 0.108 mV against 0.073 / 0.124 / 0.031 mV before (runs
+u6_a1_final_vwin and u6_base_vwin), well inside its 1 mV, and the taps settle in 3.60 / 3.76 /
+3.44 ns against 3.53 / 3.69 / 3.41 ns.
+
 The pdcp bench places its highF points 15 mV above the keep VHI trip, moved in to 600 MHz where
 the line there is faster. At tt and ss_hot both high points sit at 600 MHz already, so they move
 by only 1 mV. At ff_cold high300 (band 11) rises by 11 mV. The nominal runs give these figures:
@@ -110,5 +115,5 @@ around their midpoint, and at 15 mV either side it no longer reached the keep VH
 CK4 buffer's input behind its 50 ohm source, on a clock edge. Gear integration ran through it but
 failed the same way on attempt 2 at ss_hot. 5 fF on ckin fixes both, and the old cell's trips read
 the same to 0.1 uV with it (tt, scratch). The vwin bench took 106.3 / 99.7 / 97.2 CPU-s (run
-u6_a1_final_vwin) against 81.4 / 72.4 / 75.6 CPU-s before (run u3_vwin_final), most of it from
-the wider alternating ramps, on a machine shared with other runs.
+u6_a1_final_vwin) against 83.1 / 75.9 / 90.7 CPU-s for the cell and bench before (run
+u6_base_vwin), most of it from the wider alternating ramps, on a machine shared with other runs.
