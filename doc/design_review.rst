@@ -460,4 +460,7 @@ The rows below are the cases of that round that the current work has reached.
        and range_high 955.4 / 607.3 / 1408.8 MHz (runs u6_a1_tuning, u6_a1_tuning_ss_hot), the
        drop at ss_hot from the tuning table's points, which follow the keep top (10.62% on the
        cell before, run u6_base_tuning_ss_hot); pdcp nominal high300 and high450 within 0.2 ps
-       of the cell before (runs u6_pdcp_a1, u6_pdcp_base). MODEL_AND_LOGIC
+       of the cell before (runs u6_pdcp_a1, u6_pdcp_base). Model parameter files from make
+       model-params (runs u6_model_params, lock cycles 26 / 28 / 24 as before),
+       model_line_case 0% at tt (run u6_modelline), logic bench 103 cases and 0 failures (run
+       u6_logic). tb/pdcp_line.toml must be written again (make pdcp-line-table).

@@ -106,6 +106,11 @@ u3_tuning). Both rows are still met, but the 0.57% and 5 MHz at ss_hot are the s
 reading between points 55 to 70 mV apart, not the circuit, and they leave the overlap row only
 0.05% of spare. Reading the line at the acquire trips themselves would remove this.
 
+The model parameter files were written again with make model-params (runs u6_model_params). Their
+fmax_mhz, which tb/model.py takes from the keep trips, rises to 1057.7 / 680.0 / 1545.1 MHz, and
+the model's lock cycles stay at 26 / 28 / 24. model_line_case reads 0% at tt (run u6_modelline),
+and the logic bench runs 103 cases with 0 failures on the new files (run u6_logic).
+
 ## Trip ramps at the raised tap
 
 Two bench failures came with the 30 mV step. The alternating run spans both taps of a side
