@@ -127,7 +127,9 @@ The margins on the new ladder (run u3_vwin, schematic) are these:
 
 The low side holds its 20 K at every corner. The high side is missed at tt and ff_cold, because
 the rates in the sections above under-read band 00's fast end (the note on high-side drift at
-band 00's fast end). Those two cases lie at 962 and 1412 MHz, above the IP's range. The bench's
+band 00's fast end). Those two cases lie at 962 and 1412 MHz, above the IP's range. The keep
+VHI tap has since been raised by 12.5 to 13.6 mV, which meets the high side at every corner (same
+note, section The keep VHI tap raised). The bench's
 line points carry a few ps of time-step error, and the last step of a run read 3 to 4 ps apart
 from the same step followed by others, which moved the low rate at ff_cold by 0.03 mV/K
 (0.5 mV in 20 K). The bench took 59.0 / 56.1 / 59.9 CPU-s before (run u3_vwin_before) and

@@ -5,7 +5,8 @@ of a corner. Measured directly, band 00 at its acquire high trip closes on the k
 1.07 / 0.69 / 1.43 mV/K (tt / ss_hot / ff_cold, vwin bench run u3_vwin, schematic), against the
 0.74 / 0.47 / 0.88 mV/K that the sizing used. At tt and ff_cold 20 K then takes 21.5 and 28.7 mV,
 more than the 16.4 and 17.5 mV that the high acquire step leaves under ACQ alternation, and the
-row drift_margin_hi is missed there.
+row drift_margin_hi is missed there. Raising the keep VHI tap by 12.5 to 13.6 mV now meets it at
+every corner, as described below.
 
 ## Cause
 
@@ -51,8 +52,9 @@ noise.
 | 2 | Rtop 94.96u, Rhia 11.01u, Rmid 32.81u (keep VHI trip up 10.5 / 10.2 / 11.1 mV, acquire VHI trip down 2.0 / 1.9 / 2.1 mV) | 6.34 / 13.12 / 1.44 mV | 9.50%, missed | range_high 603.8 MHz at ss_hot | u6_a2b_vwin, u6_a2_tuning_ss_hot | no, acquire_overlap missed |
 | 3 | Rhia in rsil, 0.5u x 284u (3100 against 170 ppm/K), Rtop 94.55u, sized to attempt 1's taps at ff_cold | 17.05 / 33.62 / 3.39 mV | 10.29% | range_high 588.5 MHz at ss_hot, missed, acquire VHI trip down 4.4 / 10.0 / 0.1 mV and keep VLO trip down 2.6 / 6.0 / 0.1 mV, drift_margin_lo 2.15 / 3.95 / 1.14 mV, high rate at ff_cold 1.382 mV/K | u6_a3_vwin, u6_a3_vwin_ss_hot, u6_a3_tuning_ss_hot | no, range_high missed and acquire trips moved |
 
-Attempt 2 shows what the acquire high trip costs. 2 mV lower took the overlap at ss_hot from
-10.05% to 9.50%, about 0.27% a millivolt, close to the 1.5% per 5 mV that we had estimated.
+Attempt 2 shows what the acquire high trip costs. 2 mV lower gave 9.50% of overlap at ss_hot
+against attempt 1's 10.05%, about 0.27% a millivolt, close to the 1.5% per 5 mV that we had
+estimated.
 
 Attempt 3 tried to let the high step grow with temperature, as the line's drift does. Over the
 20 K of the row the silicide step gains only 6%, which is 1.9 mV at ff_cold, and it cut the
@@ -60,13 +62,13 @@ closing rate there from 1.425 to 1.382 mV/K. Between the corners, however, the s
 works over 67 to 98 K. Sized for ff_cold, the step is 38.5 mV at tt and 48.9 mV at ss_hot, and
 the longer ladder moves every tap below it. The acquire high trip at ss_hot falls by 10 mV, and
 range_high there drops to 588.5 MHz. The overlap held at 10.29% only because the keep window's
-new top moved the tuning table's points as well. The ss_hot run needed the alternating ramps widened to 30 mV (a scratch copy
-of the bench, whose sigma code was also taught the rsil card), because half the step no longer
-fit in 22 mV.
+new top moved the tuning table's points as well. The ss_hot run needed the alternating ramps
+widened to 30 mV, because half the step no longer fit in 22 mV. Both that and the sigma of an
+rsil step were run from a scratch copy of the bench.
 
 ## What the higher keep top costs
 
-Nothing else reads vwin's refhi. lf has its own copy of the ladder for the precharge, so the
+No other cell reads vwin's refhi. lf has its own copy of the ladder for the precharge, so the
 start levels stay at 0.709 / 0.663 / 0.743 V in band 00 (startup bench, note on the detector's
 blind time). They now lie 3.7 / 5.0 / 0.9 mV below the keep VHI trip, where they used to lie
 just above it, and 24 to 31 mV above the acquire high trip. VHI is therefore no longer set at
@@ -80,7 +82,8 @@ u6_a1_final_vwin and u6_base_vwin), well inside its 1 mV, and the taps settle in
 
 The pdcp bench places its highF points 15 mV above the keep VHI trip, moved in to 600 MHz where
 the line there is faster. At tt and ss_hot both high points sit at 600 MHz already, so they move
-by only 1 mV. At ff_cold high300 (band 11) rises by 11 mV. The nominal runs give these figures:
+by only 1 mV. At ff_cold high300 (band 11) rises by 11 mV, where the pump's net current moves
+from -0.025% to -0.028% of the sink current. The nominal runs give these figures:
 
 | point (nominal pdcp runs, schematic) | tt, before / after | ss_hot, before / after | ff_cold, before / after |
 |---|---|---|---|
@@ -98,8 +101,7 @@ either way. The mismatch samples were not run.
 
 The tuning bench places its four line points a band by the keep window (its ends and two points
 near its middle), so the acquire edges are read from a table whose points moved up with the keep
-top. With the acquire trips and the line
-unchanged, acquire_overlap reads 15.38 / 10.05 / 16.14% and range_high 955.4 / 607.3 / 1408.8 MHz
+top. With the acquire trips and the line unchanged, acquire_overlap reads 15.38 / 10.05 / 16.14% and range_high 955.4 / 607.3 / 1408.8 MHz
 (runs u6_a1_tuning and u6_a1_tuning_ss_hot). The cell before reads 10.62% and 612.2 MHz at ss_hot
 on the same bench (run u6_base_tuning_ss_hot), and 15.88 / 16.13% at tt and ff_cold (run
 u3_tuning). Both rows are still met, but the 0.57% and 5 MHz at ss_hot are the straight-line
