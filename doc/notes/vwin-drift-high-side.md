@@ -73,7 +73,8 @@ start levels stay at 0.709 / 0.663 / 0.743 V in band 00 (startup bench, note on 
 blind time). They now lie 3.7 / 5.0 / 0.9 mV below the keep VHI trip, where they used to lie
 just above it, and 24 to 31 mV above the acquire high trip. VHI is therefore no longer set at
 every release in band 00, which the search never relied on, because it ignores VHI until the
-decision time.
+decision time. The startup bench meets start_margin with 427.7 / 800.7 / 255.7 ps (run
+u6_startup), against 424 / 800 / 256 ps in the last clean-clone CI run.
 
 The larger high step also settles a little further from its tap after each ACQ change. The row
 acquire_tap_error reads 0.159 / 0.226 / 0.108 mV against 0.073 / 0.124 / 0.031 mV before (runs
