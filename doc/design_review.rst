@@ -463,5 +463,6 @@ The rows below are the cases of that round that the current work has reached.
        of the cell before (runs u6_pdcp_a1, u6_pdcp_base). Model parameter files from make
        model-params (runs u6_model_params, lock cycles 26 / 28 / 24 as before),
        model_line_case 0% at tt (run u6_modelline), logic bench 103 cases and 0 failures (run
-       u6_logic), start_margin 427.7 / 800.7 / 255.7 ps (run u6_startup). tb/pdcp_line.toml
+       u6_logic), start_margin 427.7 / 800.7 / 255.7 ps (run u6_startup), loop rows met with
+       dj_pp_ps 0.33 / 0.75 / 1.12 ps (run u6_loop). tb/pdcp_line.toml
        must be written again (make pdcp-line-table).

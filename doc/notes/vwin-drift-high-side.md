@@ -114,6 +114,14 @@ fmax_mhz, which tb/model.py takes from the keep trips, rises to 1057.7 / 680.0 /
 the model's lock cycles stay at 26 / 28 / 24. model_line_case reads 0% at tt (run u6_modelline),
 and the logic bench runs 103 cases with 0 failures on the new files (run u6_logic).
 
+The transistor loop at 600 MHz (loop bench, run u6_loop, schematic) locks at every corner,
+searched at tt and ss_hot and forced to band 01 at ff_cold, with LOCK after 52 / 48 / 52 cycles,
+VCTRL 0.541 / 0.614 / 0.564 V, spe_ps 1.43 / -2.19 / 4.05, agree_err_pct 5.00 / 10.73 / 6.59 and
+dj_pp_ps 0.33 / 0.75 / 1.12. Every loop row is met. The ripple at tt and ss_hot is about twice
+the 0.15 / 0.42 ps of runs lp_loop_C, which were taken on an earlier state of the project and
+not repeated on the cell before. A larger kick from the high comparator switching between taps
+30 mV apart would fit, since ACQ alternates while locked, but this was not taken apart.
+
 ## Trip ramps at the raised tap
 
 Two bench failures came with the 30 mV step. The alternating run spans both taps of a side
