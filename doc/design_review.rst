@@ -464,8 +464,9 @@ The rows below are the cases of that round that the current work has reached.
        model-params (runs u6_model_params, lock cycles 26 / 28 / 24 as before),
        model_line_case 0% at tt (run u6_modelline), logic bench 103 cases and 0 failures (run
        u6_logic), start_margin 427.7 / 800.7 / 255.7 ps (run u6_startup), loop rows met with
-       dj_pp_ps 0.33 / 0.75 / 1.12 ps (run u6_loop). tb/pdcp_line.toml
-       must be written again (make pdcp-line-table).
+       dj_pp_ps 0.33 / 0.75 / 1.12 ps (run u6_loop). tb/pdcp_line.toml was written again from
+       the nominal pdcp runs of the raised tap (runs main_pdcp_table, main_pdcp_nom), where
+       pdcp_line_table and pdcp_line_table_trips read 0.
    * - U1
      - The pdcp bench picked its bands on the keep references (ACQ low), while the search keeps
        the first band whose VCTRL lies inside the acquire window. At tt and ss_hot the row's own
@@ -491,7 +492,10 @@ The rows below are the cases of that round that the current work has reached.
        ff_cold), every point row met, the widest high300 at ff_cold (+32.0 ps); lock300_fast
        -19.1 / +26.4 and -30.4 / +22.8 ps, lock450_fast -15.7 / +24.6 and -8.0 / +25.2 ps. The
        bench takes 3,729 CPU-s against 2,829 before (run u1_pdcp_before), since tt and ff_cold
-       run eight points and ss_hot five (signoff/pending pdcp_cpu).
+       run eight points and ss_hot five (signoff/pending pdcp_cpu). With the keep VHI tap
+       raised (U3) the table moved band 00 at 450 MHz at tt to 15.13 mV below the acquire trip,
+       just outside the offset budget, so lock450_fast is now a point at ff_cold only (signoff/pending
+       pdcp_rule_edge).
    * - U1, CPU time
      - With every band picked on the acquire trips, tt and ff_cold run eight points a sample
        and ss_hot five, and the pdcp bench took 3,729 CPU-s over three corners against 2,829
