@@ -47,7 +47,7 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg1
 C {lab_pin.sym} -40 0 0 0 {name=l12 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 40 0 0 1 {name=l13 sig_type=std_logic lab=preb}
 T {drives the 40u ladder switch} 0 40 0 0 0.25 0.25 {}
-T {copy of vwin's ladder at 40 times its current, tapped 8 to 15 mV above its VHI reference} 0 -60 0 0 0.25 0.25 {}
+T {copy of vwin's ladder at 40 times its current, tapped 24 to 31 mV above the acquire high trip, which is 1 to 5 mV under vwin's keep VHI trip} 0 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPS
 l=0.13u
 w=40u

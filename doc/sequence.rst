@@ -9,7 +9,7 @@ drives PRE, EN, ACQ and the band and reports LOCK.
 Normal start
 ------------
 
-RSTB low resets div4 and the logic. PRE holds VCTRL at its precharge level, just above the window (minimum delay)
+RSTB low resets div4 and the logic. PRE holds VCTRL at its precharge level, just above the acquire window (near minimum delay)
 and about 60 mV higher in band 11, and EN is low. The search then starts at the fastest band (BAND = 0). For each band PRE is
 held for 8 CK4 cycles (53 ns at 600 MHz, 107 ns at 300 MHz), over eight time constants of the
 precharge path at every corner, and we then release PRE and set EN. The detector's start control waits for the first FB edge after EN,

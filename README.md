@@ -42,7 +42,7 @@ proportion, which keeps the loop gain close across bands.
 |---|---|---|
 | scpd | cells/scpd.sch | PFD of two transistor-level halves with a NAND reset, with start control (EN latched while FB is high releases ARM and the DN half together), LONG and SHORT flags sampled at REF by kit flip-flops |
 | cp | cells/cp.sch | current-steering pump, idle branch held at VCP by a buffer, current = IB times 1, 1/2, 1/3, 1/4 by band |
-| lf | cells/lf.sch | C1 (cap_cmim), R2 (rppd), C2 (cap_cmim), precharge from a copy of vwin's ladder to just above the window's top, and from a tap about 60 mV higher in band 11 |
+| lf | cells/lf.sch | C1 (cap_cmim), R2 (rppd), C2 (cap_cmim), precharge from a copy of vwin's ladder to just above the acquire window's top (0.9 to 5 mV under the keep trip since that tap was raised), and from a tap about 60 mV higher in band 11 |
 | dcell | cells/dcell.sch | pseudo-differential current-starved cell with keepers and a two-bit MIM load behind transmission gates |
 | rbias | cells/rbias.sch | replica bias: VBN follows VCTRL, VBP from a replica, IB copy for the pump |
 | vwin | cells/vwin.sch | two clocked comparators flagging VCTRL below or above the keep window (ACQ low) or the narrower acquire window (ACQ high), one ladder for both |
@@ -135,10 +135,12 @@ Power is judged at tt only, so the other corners are given in parentheses. The l
 about 100 steps a cycle with ngspice's trtol kept at 7 (doc/notes/loop-bench.md); ripple_jitter
 at ff_cold shows a small kick every 32 cycles that follows the acquire window's two CK4 cycles
 in eight (signoff/pending acq_lock_burst). The pdcp samples read each corner's nominal line
-delay from tb/pdcp_line.toml, which the nominal run at the corner holds to a fresh measurement
-(row pdcp_line_table), and the next slower band is a point of its own where a lock point lies
-within the comparator offset of its reference (rows static_phase_error_lock300_slow and
-static_phase_error_lock450_slow, met). The taps samples and the supply bench read the band and
+delay and vwin's nominal keep and acquire trips from tb/pdcp_line.toml, which the nominal run at the
+corner holds to a fresh measurement (rows pdcp_line_table and pdcp_line_table_trips). Every point's
+band is the one that the search keeps on the nominal acquire trips, the same for every sample,
+and where a die whose low comparator trips within its 15 mV offset budget would keep the next
+faster band, that band is a point of its own (rows static_phase_error_lock300_fast and
+static_phase_error_lock450_fast). The taps samples and the supply bench read the band and
 line of the taps bench's nominal run from tb/taps_line.toml in the same way (row taps_line_table). The tuning figures
 are taken between vwin's trip voltages measured at the corner, each moved inward by the
 comparator's 15 mV offset budget. range_low and range_high read the acquire trips, because the
@@ -278,7 +280,7 @@ signoff/pending the verdict is `SIGNOFF OPEN`.
 | `make tuning`, `make loop`, `make model`, `make logic` and the other benches above | one bench at tt |
 | `make samples` | the mismatch benches with their 20 samples at every corner, as CI runs them |
 | `make model-params` | tests/cases/model_params_CORNER.txt again from model bench runs at the three corners, with the line deck run. The model and modelline benches fail (rows model_params_case and model_line_case) while a file is stale |
-| `make pdcp-line-table` | tb/pdcp_line.toml again from nominal pdcp runs at the three corners: the line delay that the pdcp samples read and vwin's low reference that fixes their points. The nominal run at each corner fails (row pdcp_line_table) while the table is stale |
+| `make pdcp-line-table` | tb/pdcp_line.toml again from nominal pdcp runs at the three corners: the line delay that the pdcp samples read and vwin's nominal keep and acquire trips, which pick every point's band. The nominal run at each corner fails (row pdcp_line_table) while the table is stale |
 | `make taps-line-table` | tb/taps_line.toml again from nominal taps runs at the three corners: the band, delay table and measured steps that the taps samples and the supply bench read. The nominal run at each corner fails (row taps_line_table) while the table is stale |
 | `make pdcp-breakdown` | the pdcp bench with mismatch on one device group at a time (PDCP_CORNER, PDCP_SAMPLES), and the sigma of each point by group, outside CI |
 | `make crossings` | tuning, div4, pdcp, flags and startup at the corner crossings of tb/crossings.toml, outside CI |
