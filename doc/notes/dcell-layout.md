@@ -213,8 +213,8 @@ We drew the cell once more with the sizes of the range margin's third attempt (n
 of the fastest band), contacts over a quarter of each finger on the switches and band gates, and
 the static tracks moved away from the output track with a slot in the metal5 plate. The tap nets
 then carry 12.2 to 12.8 fF of wiring, and band 00 of the extracted cell reaches 662.9 MHz at the
-top of the window at ss_hot (tuning bench with the extracted cell, run r3_cov25_tuning_ss_hot in
-/work/runs), with every tuning row met at the three corners. The line delay row reads 0.954 /
+top of the window at ss_hot (tuning bench with the extracted cell, run r3_cov25_tuning_ss_hot),
+with every tuning row met at the three corners. The line delay row reads 0.954 /
 1.536 / 0.633 ns (tt / ss_hot / ff_cold) on that extracted line (`signoff run signoff/dline.toml`,
 run m7_dline_signoff).
 

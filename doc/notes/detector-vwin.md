@@ -49,7 +49,7 @@ settling. Two inv_1 in series make both select phases from ACQ, so ACQ sees one 
 When ACQ changes, the comparator input first follows within about 0.5 ns. The charge it takes
 from its new tap then leaves that tap up to a few millivolts off, and the ladder (about 15 kohm
 seen from a tap against 150 fF) pulls it back with a time constant of about 2 ns. The vwin bench
-(run /work/runs/vwin_trips_final2) runs ACQ alternating every cycle at 150 MHz, changing 200 ps after each CK4 edge as the logic's
+(run vwin_trips_final2) runs ACQ alternating every cycle at 150 MHz, changing 200 ps after each CK4 edge as the logic's
 register would, and compares both inputs with the static taps of the operating point.
 
 | corner | settled to 1 mV after | error at the sampling CK4 edge |
@@ -98,7 +98,7 @@ acquire trip of a side, and the tap select adds only the mismatch of the short m
 
 ## Results
 
-The trips come from tb/vwin_trips.py (schematic, run /work/runs/vwin_trips_final2). CK is 150 MHz
+The trips come from tb/vwin_trips.py (schematic, run vwin_trips_final2). CK is 150 MHz
 from a 50 ohm source with 100 ps edges through a sg13g2_buf_2, and VCTRL ramps slowly up and down
 through each selected tap behind 1 kohm and 1 pF, at 2 mV a cycle. Each trip is the mean of the
 up and down ramps, and the keep and acquire trips come from two runs with ACQ tied low and high.
@@ -113,7 +113,7 @@ In lock the logic alternates ACQ, so the bench also ramps VCTRL through both tap
 ACQ changing every cycle and sorts the decisions by ACQ. With 2 mV a decision the trips then move
 by 0.6 / 1.3 / 1.1 mV at most (tt / ss_hot / ff_cold, alternation_shift_mv of the same runs),
 about the resolution. A scratch rerun at a quarter of the step (run
-/work/runs/vwin_fine_check, the bench's own functions with finer ramps, ss_hot and ff_cold only)
+vwin_fine_check, the bench's own functions with finer ramps, ss_hot and ff_cold only)
 puts the shifts at 0.5 to 0.8 mV at ss_hot and 0.1 to 0.4 mV at ff_cold, always towards the
 other tap of the side, which is what a preamplifier that has not quite settled from the last
 cycle would do:

@@ -1,6 +1,6 @@
 # Range margin of the fastest band
 
-Band 00 of the cell as built reached 644.8 MHz at the top of the window at ss_hot, 7% over 600 MHz. A drawn and extracted line on this kit runs at 0.45 to 0.8 of its schematic speed, so the design review of the plan (second round, R8) asks for 750 MHz at ss_hot in the schematic. We tried three changes to dcell. The third reaches 786.7 MHz with every tuning row met at all three corners, but it slows acquisition to the lock_time limit at ss_hot, so the cell is unchanged and the range margin is still open. Every figure here is from the schematic. The runs named below are in /work/runs.
+Band 00 of the cell as built reached 644.8 MHz at the top of the window at ss_hot, 7% over 600 MHz. A drawn and extracted line on this kit runs at 0.45 to 0.8 of its schematic speed, so the design review of the plan (second round, R8) asks for 750 MHz at ss_hot in the schematic. We tried three changes to dcell. The third reaches 786.7 MHz with every tuning row met at all three corners, but it slows acquisition to the lock_time limit at ss_hot, so the cell is unchanged and the range margin is still open. Every figure here is from the schematic.
 
 ## What loads band 00
 
@@ -111,7 +111,7 @@ We ran the model bench once more with attempt 3 beside the stronger pump legs an
 | harmonic_locks | 0 / 0 / 0 | 0 / 0 / 0 | as above |
 | bw_ratio | 0.088 / 0.056 / 0.079 | 0.084 / 0.041 / 0.066 | as above |
 
-Every run is in /work/runs. The worst case at ss_hot is 600 MHz in band 00 (32 cycles against the 32 of lock_time), and at tt it is 300 MHz. Band 00 of attempt 3 starts shorter and has less gain (3.71 against 4.95 ns/V at mid-window at tt), so VCTRL has further to travel from its precharge level at the same pump current. Raising the pump would bring bw_ratio at tt over 0.1, so attempt 3 is not kept. The range margin is left to the drawn line, where one extracted dcell shows what the wiring costs.
+The worst case at ss_hot is 600 MHz in band 00 (32 cycles against the 32 of lock_time), and at tt it is 300 MHz. Band 00 of attempt 3 starts shorter and has less gain (3.71 against 4.95 ns/V at mid-window at tt), so VCTRL has further to travel from its precharge level at the same pump current. Raising the pump would bring bw_ratio at tt over 0.1, so attempt 3 is not kept. The range margin is left to the drawn line, where one extracted dcell shows what the wiring costs.
 
 ## Next
 

@@ -53,7 +53,7 @@ in stages 2 and 4.
 
 Twenty samples leave a sigma uncertain by about 16%. With a second lead-in cell in the line,
 which shifts every later mismatch draw and leaves pbuf as it was, the same bench gave a buffer
-sigma of 2.81 / 3.01 / 2.11 ps (tt / ss_hot / ff_cold, `/work/runs/line_taps_C_leadin2`, schematic)
+sigma of 2.81 / 3.01 / 2.11 ps (tt / ss_hot / ff_cold, run line_taps_C_leadin2, schematic)
 against 2.33 / 2.97 / 1.88 ps here. A change to pbuf that gains less than about a fifth cannot be
 told apart in this bench.
 

@@ -208,7 +208,7 @@ to scale the sink current to the source.
 Every point runs with a step limit of 8.3 ps, a two-hundredth of the 600 MHz period. The
 detector's edges are as fast at 300 as at 600 MHz, so the limit is the same at every frequency.
 Nominal runs with the limit halved to 4.2 ps (scratch copy of the bench, runs
-/work/runs/pdcp_quarter_nom_C) moved no point by more than 0.2 ps:
+pdcp_quarter_nom_C) moved no point by more than 0.2 ps:
 
 | corner | limit | lock300 | lock450 | lock600 | low600 | high300 |
 |---|---|---|---|---|---|---|
@@ -219,20 +219,20 @@ Nominal runs with the limit halved to 4.2 ps (scratch copy of the bench, runs
 | ff_cold | 8.3 ps | +9.82 | +11.52 | +14.28 | +10.04 | +18.12 |
 | ff_cold | 4.2 ps | +9.88 | +11.31 | +14.07 | +9.95 | +17.99 |
 
-A limit of 16.7 ps (runs /work/runs/pdcp_v3_nom_C) was 3 to 4 ps high at tt and ff_cold at the
+A limit of 16.7 ps (runs pdcp_v3_nom_C) was 3 to 4 ps high at tt and ff_cold at the
 points below 600 MHz (lock300 +11.15 ps at tt), and a hundredth of each point's own period was
 worse still at 300 MHz. At ss_hot it agreed within 0.3 ps. The line delay runs keep the 0.1 ns
 limit of the spacing bench; 0.05 ns moved the points' VCTRL by under 1 mV.
 
 Starting the measured cycles without the first cycle at -50 ps (runs
-/work/runs/pdcp_nowarm2_nom_C) read 2.5 to 6 ps lower at tt, so the first cycle stays.
+pdcp_nowarm2_nom_C) read 2.5 to 6 ps lower at tt, so the first cycle stays.
 
 ## CPU time
 
 Each sample used to measure the line itself, in the bands that its own plan needed, three steps
 a band at about 3.5 to 4 CPU-s a step. That took 21.1, 10.2 and 46 to 62 CPU-s a sample at tt,
 ss_hot and ff_cold, and a whole sample took 56.8, 35.4 and 92.8 CPU-s on average (runs
-/work/runs/pdcp_mc_tt, /work/runs/pdcp_mc_ss_hot and /work/runs/pdcp_mc2_ff_cold, made with an
+pdcp_mc_tt, pdcp_mc_ss_hot and pdcp_mc2_ff_cold, made with an
 earlier vwin). The 60 samples took 3699 CPU-s in all.
 
 The samples now read the line table, and only the nominal run at each corner measures the line.
@@ -241,9 +241,9 @@ time on two cores with other benches running on the machine (schematic):
 
 | corner | run | sample, mean | points of a sample | nominal run (line) | 20 samples and nominal |
 |---|---|---|---|---|---|
-| tt | /work/runs/cutpdcp_after_tt | 40.2 s | 37.1 s (5) | 61.5 s (22.7 s, 00 and 01) | 865 s |
-| ss_hot | /work/runs/cutpdcp_after_ss_hot | 26.7 s | 24.4 s (3) | 53.2 s (25.6 s, 00 and 01) | 588 s |
-| ff_cold | /work/runs/cutpdcp_after_ff_cold | 38.1 s | 34.8 s (5) | 87.6 s (49.6 s, all four) | 849 s |
+| tt | cutpdcp_after_tt | 40.2 s | 37.1 s (5) | 61.5 s (22.7 s, 00 and 01) | 865 s |
+| ss_hot | cutpdcp_after_ss_hot | 26.7 s | 24.4 s (3) | 53.2 s (25.6 s, 00 and 01) | 588 s |
+| ff_cold | cutpdcp_after_ff_cold | 38.1 s | 34.8 s (5) | 87.6 s (49.6 s, all four) | 849 s |
 
 The three corners come to 2302 CPU-s, of which 2100 for the 60 samples and 202 for the nominal
 runs, against 3699 for the samples alone before. The point decks are the same as before, yet they
@@ -285,15 +285,15 @@ cuts its step after every breakpoint (scratch run u1_scratch_step, tt).
 The points are now the bulk of the bench. A point costs 5 to 8 CPU-s, of which about 1.6 s is the
 operating point with the detector's initial state, and the rest is about 4.4 ms a time step at the
 8.3 ps step limit. Two ways to take fewer steps were tried at tt on scratch copies of the nominal
-decks (/work/runs/cutpdcp_scratch) and dropped: a 16.7 ps limit with trtol=1 read lock300 1.3 ps
+decks (run cutpdcp_scratch) and dropped: a 16.7 ps limit with trtol=1 read lock300 1.3 ps
 low, and a 33 ps limit with reltol=1e-4 read lock300 within 0.1 ps of the 4.2 ps run but lock450,
 lock600 and low600 0.9 to 1.1 ps low, and lock300 took only a fifth less CPU time. The KLU solver took the same
 time as the default one. All points in one deck would take the union of their time steps for
 every point, so it was not tried.
 
 We then measured where a sample's time goes outside the transients. Sample 1 of run
-/work/runs/pp_tt_before (tt, schematic) was run again deck by deck, one ngspice at a time on one
-core, with `rusage all` at the end of each deck (copies in /work/runs/pp_scratch/s1q). The time
+pp_tt_before (tt, schematic) was run again deck by deck, one ngspice at a time on one
+core, with `rusage all` at the end of each deck (copies/pp_scratch/s1q). The time
 before the analysis is the CPU time less ngspice's analysis time, and the operating point is the
 analysis time less the transient's.
 
@@ -331,7 +331,7 @@ their mismatch parameters. Of the cuts tried then, none saved more than 10% and 
   sample, and removing the whole operating point would save 14% at most.
 - The tap sources are PWL ramps, whose corners are breakpoints. As B sources of time (the start
   and flags benches use them) the same lock300 deck took 1267 time points and 9.15 s of transient
-  against 1339 and 9.49 s (scratch copies of sample 1's deck in /work/runs/me_bsrc, side by side on
+  against 1339 and 9.49 s (scratch copies of sample 1's deck/me_bsrc, side by side on
   two cores, schematic). The 8.3 ps step limit over the 10.5 ns run asks for 1260 points by itself, so the
   breakpoints cost only about 5% and the sources are unchanged.
 
@@ -422,8 +422,8 @@ steering gap".
 
 ## Found under mismatch
 
-In one ff_cold sample (sample 7 of /work/runs/pdcp_mc_ff_cold) FB crossed mid-rail at 2.02 ns,
+In one ff_cold sample (sample 7 of pdcp_mc_ff_cold) FB crossed mid-rail at 2.02 ns,
 just after the line's 2 ns supply ramp, and the band 11 delay run stopped with "3 PH0 edges but
 4 FB edges". The tuning bench pairs edges from the end of the ramp. The pdcp bench now pairs them
 from the first clock edge (tb/pdcp.py, step_delays), and the ff_cold samples were run again in
-/work/runs/pdcp_mc2_ff_cold.
+pdcp_mc2_ff_cold.

@@ -12,7 +12,7 @@ bench of three points at 600 MHz and at the window's ends.
 ### Figures under mismatch
 
 20 samples a corner (`signoff sim signoff/hundel.toml pdcp --samples 20 --corner C -j 2`,
-schematic, runs /work/runs/pdcp_mc_tt, /work/runs/pdcp_mc_ss_hot and /work/runs/pdcp_mc2_ff_cold), each point on
+schematic, runs pdcp_mc_tt, pdcp_mc_ss_hot and pdcp_mc2_ff_cold), each point on
 its own. Every row is met at every corner; the stretch row (15 ps) is not:
 
 | corner | point | band | VCTRL | frequency | mean | sigma | mean - 3 sigma, mean + 3 sigma |
@@ -47,7 +47,7 @@ line measurement.
 
 ### Sigma by device group
 
-`make pdcp-breakdown PDCP_CORNER=ss_hot PDCP_SAMPLES=10 PDCP_BREAKDOWN=/work/runs/pdcp_breakdown_ss_hot`
+`make pdcp-breakdown PDCP_CORNER=ss_hot PDCP_SAMPLES=10 PDCP_BREAKDOWN=pdcp_breakdown_ss_hot`
 (schematic, 10 samples a group, the kit's mismatch on one group at a time):
 
 | group | lock300 | lock450 | lock600 |
@@ -58,10 +58,10 @@ line measurement.
 | pump switches | 6.5 ps | 6.9 ps | 7.8 ps |
 | rest (follower, trim, lf, rbias, line) | 1.5 ps | 0.5 ps | 0.8 ps |
 | root sum square | 9.6 ps | 10.1 ps | 11.0 ps |
-| every device (20 samples, /work/runs/pdcp_mc_ss_hot) | 9.9 ps | 8.6 ps | 9.0 ps |
+| every device (20 samples, pdcp_mc_ss_hot) | 9.9 ps | 8.6 ps | 9.0 ps |
 
 At ss_hot low450 and low600 fall on lock300, and high300 and high450 on lock600. A scratch copy
-of the bench with the switch group split (8 samples, /work/runs/pdcp_sub_ss_hot_inverters) gave
+of the bench with the switch group split (8 samples, pdcp_sub_ss_hot_inverters) gave
 2.7 / 2.9 / 3.1 ps for the skewed gate inverters alone, so the steering switches themselves
 (MUP, MUPI, MDN and MDNI at L = 0.13 um) carry about 6 to 7 ps. Both groups act through the
 charge at equal widths: with mismatch on the switches alone the detector path skew moved by
@@ -77,7 +77,7 @@ scpd got slower, the detector's share would grow, since scpd's halves set from t
 ### Sizing attempts
 
 Each attempt is a scratch copy of the leaf netlist (build/netlist) run through the bench at
-ss_hot with 10 samples. The seeds are those of samples 1 to 10 of /work/runs/pdcp_mc_ss_hot,
+ss_hot with 10 samples. The seeds are those of samples 1 to 10 of pdcp_mc_ss_hot,
 which serve as the base. Figures are mean / sigma in ps; at ss_hot low450 is band 00 at
 300 MHz, and lock300 is the same point except in the samples that keep band 01.
 
@@ -129,7 +129,7 @@ reference" says why all of them changed together).
 
 All figures are from the schematic, with the pdcp bench at 600 MHz on the committed cells.
 Nominal runs are `signoff sim signoff/hundel.toml pdcp --corner C --samples 0` in
-/work/runs/pump_pdcp_nom_C. Negative errors mean FB early, as in the loop bench.
+pump_pdcp_nom_C. Negative errors mean FB early, as in the loop bench.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -149,7 +149,7 @@ and at ss_hot's lock point and top. It is missed at tt's top (+11.8 ps), ff_cold
 point, and it has not been taken apart.
 
 The cells before this change give -28.2 / -22.0 / -17.1 ps at tt in the same bench today
-(/work/runs/pump_pdcp_orig_tt), as in the figures further down. The detector path skew moved by
+(run pump_pdcp_orig_tt), as in the figures further down. The detector path skew moved by
 -1.4 ps at tt and -2.5 ps at ss_hot, because the inverters load scpd's outputs a little
 differently from the switch gates. A version whose weak inverter devices were 3 to 5 times
 larger in area moved it by +11 ps at ss_hot (attempt 9), so the path skew is sensitive to
@@ -164,14 +164,14 @@ against 46 / 86 / 136 uA. These come from scratch reruns of the two tt decks and
 deck of cp alone.
 
 The output range holds across the window. In the model bench's pump sweep (VCP = VCTRL, runs
-/work/runs/pump_model_C) source and sink agree within 0.5% from 0.325 to 0.675 V in band 00 and
+pump_model_C) source and sink agree within 0.5% from 0.325 to 0.675 V in band 00 and
 from 0.425 to 0.90 V in band 11 at tt, and from 0.30 to 0.675 V and 0.425 to 0.85 V at ss_hot.
 Above that the source runs short of headroom, as before.
 
 ## Under mismatch
 
 20 samples a corner (`signoff sim signoff/hundel.toml pdcp --corner C --samples 20`, runs in
-/work/runs/pump_pdcp_mc_C, schematic, the worst of the three points in each sample):
+pump_pdcp_mc_C, schematic, the worst of the three points in each sample):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -186,7 +186,7 @@ Above that the source runs short of headroom, as before.
 | DC pump mismatch sigma, bottom / lock / top | 1.25 / 1.30 / 0.71% | 1.13 / 1.02 / 0.76% | 1.29 / 1.63 / 0.66% |
 
 Before this change the same bench gave a mean of -36.2 ps and a sigma of 27.3 ps at tt
-(-118.1, +45.7 ps) with a DC mismatch sigma of 4.56 / 3.20 / 2.38% (/work/runs/pump_pdcp_base_tt,
+(-118.1, +45.7 ps) with a DC mismatch sigma of 4.56 / 3.20 / 2.38% (run pump_pdcp_base_tt,
 run on the cells as they were). The earlier run quoted further down has a similar mean at tt
 (-39.6 ps) but a sigma of 13.1 ps, and the two have not been reconciled.
 
@@ -216,12 +216,12 @@ residual dominate.
 
 ## In the loop
 
-The loop bench at tt (`signoff sim signoff/hundel.toml loop --corner tt`, /work/runs/pump_loop_tt,
+The loop bench at tt (`signoff sim signoff/hundel.toml loop --corner tt`, pump_loop_tt,
 schematic) locks on the committed cells: locked = 1, spe_ps = +2.6 ps (against -23.0 ps before),
 dj_pp_ps = 0.06 ps, model_agreement 4.8%, power_mw = 5.64 and cycles_to_lock = 22. The loop at
 ss_hot and ff_cold has not been run on these cells.
 
-The model bench (`signoff sim signoff/hundel.toml model --corner C`, /work/runs/pump_model_C)
+The model bench (`signoff sim signoff/hundel.toml model --corner C`, pump_model_C)
 fits on these cells at every corner, and the committed model parameter sets come from these
 runs. lock_time is 26 / 25 / 28 cycles (tt / ss_hot / ff_cold), loop_bandwidth 0.078 / 0.048 /
 0.059, and beta runs from 0.056 to 0.211, 0.061 to 0.145 and 0.050 to 0.183. harmonic_lock gives
@@ -230,8 +230,8 @@ runs. lock_time is 26 / 25 / 28 cycles (tt / ss_hot / ff_cold), loop_bandwidth 0
 ## Attempts 4 onward
 
 Each line is a copy of the cp schematic run through the pdcp bench with nominal devices, errors
-at the window's bottom / lock point / top in ps, in /work/runs/pump_pdcp_vN_C for the scratch
-copies vN. Attempts 12 and 14 ran in the project's own tree, into /work/runs/pump_pdcp_nom_C,
+at the window's bottom / lock point / top in ps,/pump_pdcp_vN_C for the scratch
+copies vN. Attempts 12 and 14 ran in the project's own tree, into pump_pdcp_nom_C,
 so attempt 14's runs replaced attempt 12's there. Attempts 9, 11 and 12 were also run under
 mismatch.
 
@@ -262,8 +262,8 @@ fixed with a larger CI and CC. The runs and the DC sweeps behind attempts 5 to 8
 "Idle node above VCP once the steering gap was gone".
 
 Attempt 9 made the weak inverter devices larger so that their mismatch would move the pulse
-edges less. Under mismatch at tt the sigma went from 23.4 (v15, /work/runs/pump_pdcp_v15_tt_mc)
-to 21.6 ps (/work/runs/pump_pdcp_v16_tt_mc), which is within the scatter of 20 samples. It
+edges less. Under mismatch at tt the sigma went from 23.4 (v15, pump_pdcp_v15_tt_mc)
+to 21.6 ps (run pump_pdcp_v16_tt_mc), which is within the scatter of 20 samples. It
 loaded DN with about five times its old gate area, which moved the detector path skew from -5.1
 to +6.1 ps at ss_hot, and the model bench's blind-time trials at ss_hot then failed, because DN
 rose 5 ps after the instant at which the bench samples it (a model bench run at ss_hot whose
@@ -272,7 +272,7 @@ folder was later reused). Attempt 12 returned to attempt 8's inverters.
 Attempt 10 failed because equal W/L at two lengths is not an equal current in weak inversion
 (note "Sink pair at L = 2 um against a 1 um reference"), and attempt 11 fixed that. Under
 mismatch attempt 11 gave a DC mismatch sigma of 1.12 / 0.80 / 0.70% at ss_hot against 1.78 /
-1.13 / 1.27% for attempt 9 (/work/runs/pump_pdcp_v18_mc_ss_hot against an attempt 9 run whose
+1.13 / 1.27% for attempt 9 (run pump_pdcp_v18_mc_ss_hot against an attempt 9 run whose
 folder was later reused), and a static error of +6.5 +- 28.9 ps against +10.7 +- 32.2 ps.
 
 Attempt 12 met the review's 10 ps at every point and corner, but in the loop bench at tt its

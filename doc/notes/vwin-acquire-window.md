@@ -18,9 +18,9 @@ We ran the tuning bench at each corner and 20 K inward from it (schematic, nomin
 the cell before the tap select was added, whose keep trips are the same within 0.2 mV):
 
 ```
-signoff sim signoff/hundel.toml tuning --corner tt --at temp=27,47 -j 2 --out /work/runs/vwin_tc_tt
-signoff sim signoff/hundel.toml tuning --corner ss_hot --at temp=125,105 -j 2 --out /work/runs/vwin_tc_ss_hot
-signoff sim signoff/hundel.toml tuning --corner ff_cold --at temp=-40,-20 -j 2 --out /work/runs/vwin_tc_ff_cold
+signoff sim signoff/hundel.toml tuning --corner tt --at temp=27,47 -j 2 --out vwin_tc_tt
+signoff sim signoff/hundel.toml tuning --corner ss_hot --at temp=125,105 -j 2 --out vwin_tc_ss_hot
+signoff sim signoff/hundel.toml tuning --corner ff_cold --at temp=-40,-20 -j 2 --out vwin_tc_ff_cold
 ```
 
 tb/window_drift.py takes the two runs of a corner and, for every band, finds VCTRL for a given
@@ -48,7 +48,7 @@ So the low side needs 20 K of the slow ends' drift in every band.
 
 The high side is different. Band b (b of 1 or more) is only tried when the faster band b-1 could
 not reach the reference, so the reference is slower than band b-1's slow end. Read from the
-tuning tables of the final runs (/work/runs/vwin_a2_tuning_*), that puts every lock point of
+tuning tables of the final runs (run vwin_a2_tuning_*), that puts every lock point of
 bands 01 to 11 at least 62 mV below the acquire high trip (band 01 at ss_hot), where the
 drift over 20 K is at most 14 mV. Only band 00 can lock at the top of its acquire window. So the
 high side needs 20 K of band 00's fast-end drift.
@@ -67,8 +67,8 @@ The comparator's offset needs no allowance here, because both trips of a side sh
 
 | attempt | low resistor | high resistor | margins, low / high (tt, ss_hot, ff_cold) | acquire overlap (tt / ss_hot / ff_cold) | runs |
 |---|---|---|---|---|---|
-| 1 | 2.5u | 3.6u | 14.3 / 19.9, 13.6 / 19.1, 15.4 / 21.4 mV | 14.3 / 8.7 / 14.7% | /work/runs/vwin_a1_tuning_* |
-| 2 | 2.3u | 3.0u | 13.2 / 16.8, 12.6 / 16.1, 14.3 / 18.1 mV | 15.9 / 10.4 / 16.1% | /work/runs/vwin_a2_tuning_* |
+| 1 | 2.5u | 3.6u | 14.3 / 19.9, 13.6 / 19.1, 15.4 / 21.4 mV | 14.3 / 8.7 / 14.7% | vwin_a1_tuning_* |
+| 2 | 2.3u | 3.0u | 13.2 / 16.8, 12.6 / 16.1, 14.3 / 18.1 mV | 15.9 / 10.4 / 16.1% | vwin_a2_tuning_* |
 
 The first attempt sized the high side for every band's fast end (19.6 mV at ff_cold), and we had
 left out the heads of the two new short resistors, which add about 0.27u of length each. Its
@@ -81,7 +81,7 @@ pair sets it, and a wider overlap there would have to come from the line's band 
 In lock the logic alternates ACQ, which moves every trip a little towards the other tap of its
 side (see the vwin note, section Results). The margin that counts is from the static acquire
 trip, which accepted the band, to the keep trip under alternation. From the finer scratch run
-(/work/runs/vwin_fine_check) that is 13.9 / 17.8 mV at ff_cold, so the spare there falls to
+(run vwin_fine_check) that is 13.9 / 17.8 mV at ff_cold, so the spare there falls to
 0.2 mV on the low side and 0.3 mV on the high side, and 12.0 / 15.3 mV at ss_hot.
 
 ## Margin rows and the larger acquire resistors
@@ -139,8 +139,8 @@ a machine shared with other runs.
 ## Results
 
 Tuning bench at the three corners on the committed cell (schematic, nominal devices, runs
-/work/runs/vwin_final_tuning_tt, /work/runs/vwin_final_tuning_ss_hot and
-/work/runs/vwin_final_tuning_ff_cold, the same figures as the second attempt's runs):
+vwin_final_tuning_tt, vwin_final_tuning_ss_hot and
+vwin_final_tuning_ff_cold, the same figures as the second attempt's runs):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
