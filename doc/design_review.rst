@@ -431,7 +431,9 @@ The rows below are the cases of that round that the current work has reached.
        missed at ss_hot and pending. Tuning bench with the whole merged line (scratch): 620.4 MHz
        at ss_hot against 541.3 MHz with separate fingers (u5_tuning_merged, u5_tuning_separate).
        The fault was caught by hand in a patched clone and by signoff (u5_dline_faults).
-       tests/test_merge_fingers.py.
+       tests/test_merge_fingers.py. With VCTRL at the acquire window's top less 15 mV (U2) the
+       merged line reads 1.055 / 1.708 / 0.697 ns (run main_delay, extracted), 0.96 of the
+       schematic's speed at ss_hot.
    * - U3
      - The 20 K of drift that the acquire window leaves was held by no row, and at ff_cold it had
        0.2 mV (low side) and 0.3 mV (high side) to spare under ACQ alternation, against about
