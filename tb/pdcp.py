@@ -56,7 +56,14 @@ EDGE_REACH = 0.010
 # 1 ps. The first cycle is not measured.
 SKEWS = np.array([-50, -20, -80]) * 1e-12
 WARM_CYCLES = 1
-LEAD = 0.5e-9
+
+# The first FB ramp starts 15 ps into the run, because nothing moves before it.
+LEAD = 0.3e-9
+
+# A point's run stops this long after the end of the last charge window as counted from the
+# source edge, or one period after that edge if sooner. The window is counted from REF, which
+# leaves its pbuf 0.23 ns (tt) to 0.32 ns (ss_hot) after the source edge.
+BUFFER_ALLOWANCE = 0.4e-9
 
 # Step limit of every point, a two-hundredth of the fastest period (8.3 ps). The detector's edges
 # are as fast at 300 as at 600 MHz, and at tt and ff_cold a limit of 16.7 ps still moved the
@@ -184,11 +191,11 @@ def schedule(period):
 
 def stimulus(period, vdd):
     """PWL corners of the PH0 and FB tap sources, the measured comparisons, and the time at which
-    the last cycle's charge is in."""
+    the last measured cycle's charge is in."""
     ref, fb, measured = schedule(period)
     t0 = pwl_points([(edge, edge + period / 2) for edge in ref], RAMP, vdd)
     t8 = pwl_points([(edge, edge + period / 2) for edge in fb], RAMP, vdd)
-    return (t0, t8), measured, ref[-1] + period
+    return (t0, t8), measured, ref[measured[-1]] + min(3 * period / 4 + BUFFER_ALLOWANCE, period)
 
 
 def pwl_values(points):

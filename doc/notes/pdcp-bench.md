@@ -278,7 +278,8 @@ The three corners come to 3729 CPU-s against 2829. A point still costs about 8 C
 is the points themselves. Two cuts were tried and dropped. Ending each transient just after the
 last cycle's charge window (0.8 of a period after the last REF source edge) failed, because the
 measured REF edge comes out of pbuf about 0.23 ns after the source edge, and a stop late enough
-for that would save only 1 to 5 %. A dummy PWL source with a corner every 8.3 ps near the edges,
+for that would save only 1 to 5 % (it was later taken with a first edge 0.2 ns earlier, section
+Shorter point runs). A dummy PWL source with a corner every 8.3 ps near the edges,
 and a 33 ps step limit elsewhere, took 3462 time points at lock300 against 1339, because ngspice
 cuts its step after every breakpoint (scratch run u1_scratch_step, tt).
 
@@ -396,9 +397,48 @@ than about 2%:
 - Operating point: gminfactor=3 took 1193 iterations for the three points against 1278,
   gminfactor=100 took 1434, and itl1=40 changed nothing.
 - A first REF edge 0.2 ns earlier (LEAD of 0.3 ns) took 21.4 against 21.6 CPU-s for the three
-  points, within the spread of repeated runs. Its figures were not compared.
+  points, within the spread of repeated runs. Its figures were not compared here. It is now used
+  (section Shorter point runs).
 - A corner header without the HV MOS, HBT, diode and bond pad libraries gave the same table, and
   saved about 0.1 s a deck in six load-only runs of each (medians 1.28 and 1.37 s).
+
+### Shorter point runs
+
+Each point's transient used to put its first REF edge 0.5 ns into the run and to run on for a
+whole period after the last REF edge. The circuit is at rest until the first FB ramp, and nothing
+after the last charge window is read. The first REF edge now comes at 0.3 ns (the first FB ramp
+starts 15 ps into the run), and the run stops 0.4 ns after the end of the last charge window as
+counted from the source edge, or one period after that edge if that is sooner. The window itself
+is counted from REF, which leaves its pbuf 0.23 ns after the source edge at tt and 0.31 to 0.32 ns
+at ss_hot. A stop 0.3 ns after the window failed at ss_hot for that reason, and the bench still
+fails any run whose last window is not all in it. A 300 MHz point now runs for 9.87 ns against
+10.5 ns, and a 600 MHz point for 5.28 ns against 5.5 ns.
+
+The tap sources' corners are breakpoints, so the time steps at the edges hardly change with the
+shift. Runs cpucut_c1_pdcp_C_after3 (nominal run and samples 1 to 3 at each corner) against the
+same runs in cpucut_c1_pdcp_C_base6 (schematic) gave:
+
+| corner | time points of the points, before | after | largest move of a figure in ps |
+|---|---|---|---|
+| tt | 27924 | 26593 | 0.0001 |
+| ss_hot | 21298 | 20235 | 0.0001 |
+| ff_cold | 31402 | 29922 | 0.0001 |
+
+No figure in V or MHz moved by more than 1 uV or 1 Hz, and the line table rows read the same.
+
+Quiet time steps take fewer Newton iterations than those at the edges, so the CPU time falls by
+less than the time points. Sample 2 at tt, run deck by deck on one core in the order before,
+after, after, before (run cpucut_c1_scratch), took 21969 Newton iterations against 22633 (2.9%
+fewer) and 46.8 against 51.1 CPU-s on average. The bench runs themselves took 771 CPU-s against
+989 for the three corners (cpucut_c1_pdcp_C_after3 against the same runs in
+cpucut_c1_pdcp_C_base6), but they were made at different times while other benches loaded the
+machine, and a side by side pair at tt with the earlier 0.3 ns stop (cpucut_c1_pdcp_tt_base6 and
+cpucut_c1_pdcp_tt_after6) came out 1% the other way. We therefore count on 3 to 5% less CPU time
+for the bench.
+
+Tap sources as B sources of time, on top of the shorter runs, took 6068 time points against 6573
+and 17730 transient iterations against 18887 for sample 2 at tt, but moved spe_high300_ps by
+0.21 ps and spe_lock450_ps by 0.07 ps (run cpucut_c1_scratch), so the PWL sources stay.
 
 ## Mismatch by device group
 
