@@ -63,7 +63,8 @@ def stimulus(vdd, frequency):
     """Tap sources and, for every step, the REF edge whose sample is read.
 
     A flag flop samples at a REF edge the tap pulse that the edge before it launched, so the
-    reading of a step is taken at the first REF edge after its last launched edge.
+    reading of a step is taken at the first REF edge after its last launched edge, half a
+    period after it. The run stops 1 ns after the last reading.
     """
     period = 1 / frequency
     reads = []
@@ -75,13 +76,12 @@ def stimulus(vdd, frequency):
             time += period
         reads.append({"frequency": frequency, "delay_t": delay, "purpose": purpose, "edge": time, "period": period})
     launches.append((time, period))
-    time += period
     text = ["* tap sources for the flags bench, written by tb/flags.py"]
     for name, node, fraction in (("bt0", "t0_source", 0.0), ("bt7", "t7_source", 7 / 8),
                                  ("bt8", "t8_source", 1.0), ("bt9", "t9_source", 9 / 8)):
         pulses = [(edge + fraction * delay, edge + fraction * delay + period / 2) for edge, delay in launches]
         text.append(time_source(name, node, pwl_points(pulses, RAMP, vdd)))
-    return "\n".join(text) + "\n", reads, time + 1e-9
+    return "\n".join(text) + "\n", reads, time + period / 2 + 1e-9
 
 
 def threshold(delays, flags, set_above):

@@ -121,3 +121,10 @@ def test_read_flags_needs_a_ref_edge_at_every_read():
 def test_expected_flags_at_the_checks():
     assert EXPECTED["short set"] == (0, 1) and EXPECTED["long set"] == (1, 0)
     assert EXPECTED["short clear"] == EXPECTED["long clear"] == EXPECTED["zero"] == (0, 0)
+
+
+@pytest.mark.parametrize("frequency", [300e6, 450e6, 600e6])
+def test_run_ends_after_the_last_reading(frequency):
+    _, reads, stop = stimulus(1.2, frequency)
+    last = reads[-1]
+    assert stop - (last["edge"] + last["period"] / 2) == pytest.approx(1e-9)
