@@ -16,12 +16,13 @@ STEP = PERIOD / 50
 
 # Each band runs from its own operating point with the clock stopped, so the first FB edge
 # belongs to the first PH0 edge. Half a cycle after the last of PRECHARGE clock edges PRE
-# falls and EN rises, and the clock runs on for AFTER edges, long enough for the launched
-# edge of the first PH0 edge after release to reach FB (1.3 periods in band 11 at ss_hot).
+# falls and EN rises, and the clock runs on for AFTER edges. The run stops a period after
+# the last one, when the launched edge of the first PH0 edge after release has reached FB
+# (5.2 ns after its clock edge and 1.5 ns before the stop in band 11 at ss_hot).
 FIRST = 1e-9
 RESET = 2e-9
 PRECHARGE = 4
-AFTER = {"00": 2, "01": 2, "10": 3, "11": 3}
+AFTER = 2
 
 # Blind-time trials, each as the line gives scpd its edges at release at 300 MHz: EN rises,
 # a priming FB edge lets EN through the latch, the next FB edge arms the detector, a REF
@@ -87,7 +88,7 @@ def check_operating_point(log, name):
 
 def band_plan(band):
     """Clock edges, release and stop of one band's run."""
-    clock = FIRST + np.arange(PRECHARGE + AFTER[band]) * PERIOD
+    clock = FIRST + np.arange(PRECHARGE + AFTER) * PERIOD
     release = FIRST + (PRECHARGE - 0.5) * PERIOD
     return {"band": band, "clock": clock, "release": release, "stop": clock[-1] + PERIOD}
 
@@ -107,7 +108,7 @@ def trial_plan(corner):
         enable += [(now + EDGE, 1), (finish, 0)]
         now = finish + TRIAL_REST
     return {"delays": delays, "starts": np.array(starts), "ref": references, "fb": feedbacks,
-            "en": enable, "stop": now}
+            "en": enable, "stop": finish + EDGE}
 
 
 def band_deck(env, plan):

@@ -203,3 +203,13 @@ def test_operating_point_check():
         startup.check_operating_point("Warning: source stepping failed\n", "band 00")
     startup.check_operating_point("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
                                   "Note: Source stepping completed\n", "band 00")
+
+
+# band run plan
+
+def test_band_run_ends_after_the_launched_edge():
+    plan = startup.band_plan("11")
+    released = plan["clock"][plan["clock"] > plan["release"]]
+    assert released.size == startup.AFTER
+    assert plan["stop"] - released[0] == pytest.approx(2 * startup.PERIOD)
+    assert plan["stop"] > released[-1]

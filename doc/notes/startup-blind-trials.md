@@ -14,10 +14,11 @@ Each band now has its own run of tb/startup.cir. The IP (hundel, 200 fF on every
 from its operating point with the clock stopped, PRE high and EN low, so its line holds no
 edge and the first FB edge belongs to the first PH0 edge. The 300 MHz clock from 50 ohm with
 50 ps edges then gives four edges with PRE high, PRE falls and EN rises half a cycle after the
-fourth, and two more edges follow (three in bands 10 and 11). The starting delay is FB - PH0 of
-the first PH0 edge after release, paired by count. Starting at the operating point also puts
-VCTRL at the precharge level without waiting for the filter's precharge time constant (10 to
-26 ns).
+fourth, and two more edges follow. The run stops a period after the last of them. The slowest
+start (band 11 at ss_hot) brings its FB edge 5.2 ns after the first clock edge after release,
+1.5 ns before the stop. The starting delay is FB - PH0 of the first PH0 edge after release,
+paired by count. Starting at the operating point also puts VCTRL at the precharge level
+without waiting for the filter's precharge time constant (10 to 26 ns).
 
 The band 11 run at ss_hot shows what broke before. Its first FB edge came 4.43 ns after the
 first PH0 edge and the delay settled to 4.26 to 4.27 ns by the third edge, so the 14.5 ns seen
@@ -30,6 +31,20 @@ The steps shrink by about half each cycle, so the level at release is within abo
 where it would settle. The line delay then still moves by up to 7 ps a cycle (band 01 at
 ss_hot), always upwards, so the starting delays here can be about 10 ps short of settled, which
 errs on the side of a smaller margin.
+
+Bands 10 and 11 used to get a third clock edge after release and ran a period past it. No
+figure reads that stretch, so every band now stops at the same time. The blind-time run
+likewise ends when EN falls after the last trial, 1 ns sooner. The CPU seconds below come from
+the old and the new bench run side by side on two pinned cores (runs
+cpucut_c3_startup_C_before2 and cpucut_c3_startup_C_after2, at ff_cold
+cpucut_c3_startup_ff_cold_before and cpucut_c3_startup_ff_cold_after). Every figure and
+printed line stayed the same. The runs of bands 10 and 11 hold about 14 % fewer time points.
+
+| corner | CPU s before | CPU s after |
+|---|---|---|
+| tt | 208 | 200 |
+| ss_hot | 177 | 163 |
+| ff_cold | 257 | 254 |
 
 ## Blind time
 
