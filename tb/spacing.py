@@ -26,6 +26,15 @@ STEPS_PER_CYCLE = 50
 # waits this long with the clock stopped.
 SETTLE = 8e-9
 
+# The measuring run ends this long after the last point's measured edge has had one period of
+# line delay, by which time that edge has left FB (PH0 follows the clock by 0.8 to 1.0 ns).
+MEASURE_TAIL = 2e-9
+
+# The delay table run ends this long after the clock edge of its last step, band 11 at the
+# window's bottom, whose rising edge reaches FB about 11.7 ns after the clock edge at ss_hot.
+# The falling edge that follows is not read.
+TABLE_TAIL = 14e-9
+
 # The bias nodes then take many cycles of steady clocking to settle. At tt, nominal devices and
 # 0.513 V in band 00, the worst tap error at 600 MHz fell from 11.3 to 8.2, 6.6 and 5.2 ps with
 # 0, 2, 4 and 8 clocked cycles before the measured one. Five cycles, as the benches ran before,
@@ -80,7 +89,8 @@ def targets(tables, window, frequencies_mhz=FREQUENCIES_MHZ):
 
 def schedule(points, warm=WARM):
     """Steps of the measuring run: settle with the clock stopped, warm-up cycles, the measured cycle
-    and one more, so the edges that share the line with the measured one come at its frequency."""
+    and one more, so the edges that share the line with the measured one come at its frequency.
+    The run stops once the last measured edge has left FB."""
     steps, time = [], POWER_UP
     for point in points:
         period = 1e-6 / point["frequency"]
@@ -89,7 +99,7 @@ def schedule(points, warm=WARM):
         steps.append(dict(point, period=period, change=change, start=time, cycles=warm + 2,
                           measured=time + warm * period))
         time += (warm + 2) * period
-    return steps, time + 2 * max(step["period"] for step in steps)
+    return steps, steps[-1]["measured"] + steps[-1]["period"] + MEASURE_TAIL
 
 
 def sources(steps, vdd):
@@ -129,7 +139,7 @@ def main():
     env["dir"].mkdir(parents=True, exist_ok=True)
     # the band search keeps VCTRL between vwin's trips, so only that window is judged
     window, _, cpu = control_window(env, env["dir"] / "vwin")
-    tables, seconds = delay_tables(env, window)
+    tables, seconds = delay_tables(env, window, tail=TABLE_TAIL)
     cpu += seconds
     points = targets(tables, window)
     missing = sorted(set(FREQUENCIES_MHZ) - {point["frequency"] for point in points})

@@ -40,7 +40,9 @@ def test_schedule_settles_and_warms_each_point():
     assert [step["start"] - step["change"] for step in steps] == pytest.approx([8e-9, 8e-9])
     assert steps[0]["measured"] == pytest.approx(steps[0]["start"] + 3 / 600e6)
     assert steps[1]["change"] >= steps[0]["start"] + 5 / 600e6 - 1e-15
-    assert stop > steps[1]["start"] + 5 / 300e6
+    # the run ends once the last measured edge has had a period of line delay and left FB
+    assert stop > steps[1]["measured"] + 1 / 300e6 + 1e-9
+    assert stop < steps[1]["start"] + 5 / 300e6 + 2 / 300e6
     clock, control, bit0, bit1 = sources(steps, 1.2)
     assert control.split()[1] == "0.62"
     assert bit1.split()[-1] == "1.2" and bit0.split()[-1] == "0"

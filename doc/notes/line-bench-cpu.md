@@ -102,3 +102,22 @@ at 200 steps a period after a short calibration run, and takes vwin's references
 trips. The note Tap error against the loop's static phase error and the note Supply ripple at the
 last tap have the figures and CPU times of both, from runs with two benches at a time on the
 machine.
+
+## Spacing bench run ends
+
+The spacing bench's two runs now stop once the last edge they read has left FB. The delay table
+run ends 14 ns after the clock edge of its last step, band 11 at the window's bottom, whose rising
+edge reaches FB about 11.7 ns after that edge at ss_hot. Before, it ran to the end of that step's
+24 ns period. The measuring run ends one period and 2 ns after the last point's measured clock
+edge, where it used to run two of the slowest periods past the point's last cycle. Up to the new
+end both runs are what they were, so every figure and the spacing table are the same to the last
+printed digit at all three corners. Pinned to one core each, side by side with the unchanged tree
+(runs cpucut_c4_spacing_C_base and cpucut_c4_spacing_C_after, schematic):
+
+| corner | CPU-s before / after | time points, table and measuring run, before / after | sys_err_ps |
+|---|---|---|---|
+| tt | 139.6 / 131.3 | 4144 + 6524 / 4004 + 6261 | 6.88425 |
+| ss_hot | 127.0 / 115.3 | 3846 + 3133 / 3719 + 2886 | 7.05794 |
+| ff_cold | 214.2 / 191.1 | 4374 + 5844 / 4236 + 5563 | 6.57103 |
+
+The points fell by 4 to 5%, and the CPU time by more than that with the load on the machine.
