@@ -53,6 +53,11 @@ LINE_BELOW_VLO = 0.05
 LINE_SHORT_FROM = 0.55
 LINE_SHORT_SHARE = 0.5
 
+# The modelline bench's run ends this long after the clock edge of its last step, band 11 at the
+# lowest level, whose rising edge reaches FB about 15 ns after the clock edge at ss_hot. Nothing
+# after that edge is read.
+LINE_TAIL = 18e-9
+
 # pump bench
 PUMP_START = 0.3
 PUMP_STEP = 0.025
@@ -166,9 +171,11 @@ def line_schedule(vdd, vlo_trip, bands=BANDS):
     return steps, change + LINE_QUIET * steps[-1]["period"]
 
 
-def measure_line(env, vlo_trip, bands=BANDS, name="line"):
+def measure_line(env, vlo_trip, bands=BANDS, name="line", tail=None):
     vdd = env["vdd"]
     steps, stop = line_schedule(vdd, vlo_trip, bands)
+    if tail is not None:
+        stop = min(stop, steps[-1]["start"] + tail)
     clock = [(0.0, 0.0)]
     for step in steps:
         for k in range(LINE_CYCLES):
@@ -763,7 +770,7 @@ def line_bench(env):
     vlo_trip = committed.get("vlo_trip_v")
     if vlo_trip is None:
         raise ValueError(f"{case_path(corner)}: no vlo_trip_v")
-    line, seconds = measure_line(env, vlo_trip)
+    line, seconds = measure_line(env, vlo_trip, tail=LINE_TAIL)
     fresh = line_table(line)
     source = f"a modelline bench run at corner {corner} ({env['vdd']:g} V, {env['temp']:g} C, schematic)"
     (env["dir"] / "model_line.txt").write_text(line_text(fresh, source))

@@ -36,7 +36,8 @@ def figures(text):
 def run_line_bench(tmp_path, monkeypatch, capsys, corner="tt", scale=1.0):
     seen = []
 
-    def measured(env, vlo_trip, bands=model.BANDS, name="line"):
+    def measured(env, vlo_trip, bands=model.BANDS, name="line", tail=None):
+        assert tail == model.LINE_TAIL
         seen.append(vlo_trip)
         return rows_of(model.committed_line(corner), scale), 150.0
     monkeypatch.setattr(model, "measure_line", measured)

@@ -228,6 +228,24 @@ loop_bandwidth 0.0884 / 0.0561 / 0.0788, out_of_range 0), and its model_params.t
 model_runs.txt are the same byte for byte. model_params_case and model_line_case read 0 at all
 three corners.
 
+The modelline bench's run now ends 18 ns after the clock edge of its last step, band 11 at the
+lowest level, once that step's rising edge has left FB. It used to run on to the end of the
+step's 24 ns period and 14.4 ns of quiet after it. The last rising edge reaches FB 13.0 ns after
+its clock edge at tt and 15.9 ns after it at ss_hot, and nothing after it is read. Up to the new
+end the run is what it was, so every figure is the same and line_case_change_pct reads 0 at all
+three corners. The model bench's own line deck (with MODEL_MEASURE_LINE=1, or at a corner
+without committed files) still runs to the old end. Pinned to one core each, side by side with
+the unchanged tree (runs cpucut_c4_modelline_C_base and cpucut_c4_modelline_C_after, schematic):
+
+| corner | CPU-s before / after | time points before / after |
+|---|---|---|
+| tt | 150.7 / 149.4 | 8847 / 8614 |
+| ss_hot | 251.2 / 241.4 | 7966 / 7731 |
+| ff_cold | 229.5 / 216.7 | 8289 / 8076 |
+
+The cut is 3% of the points. The CPU times, with the rest of the machine busy, moved by more
+than that.
+
 ## Pump fault
 
 The [[fault]] cp_leg_band_bit (tests/faults/cp_leg_band_bit.patch) wires the gate of leg B's
