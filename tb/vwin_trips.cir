@@ -4,10 +4,10 @@ ${head}
 * The ramps are centred on the taps that ACQ selects, which the control section reads from an
 * operating point before the transient. Between the two fine ramps VCTRL slews in a few cycles.
 .param lo=0.5 hi=0.7
-.param span=${span} step=${step} cycle=${cycle} settle=${settle} slew=${slew}
-.param fine={2*span/step*cycle}
-.param t0={settle*cycle} t1={t0+fine} t2={t1+slew*cycle} t3={t2+fine}
-.param t4={t3+fine} t5={t4+slew*cycle} t6={t5+fine}
+.param lospan=${lo_span} hispan=${hi_span} step=${step} cycle=${cycle} settle=${settle} slew=${slew}
+.param lofine={2*lospan/step*cycle} hifine={2*hispan/step*cycle}
+.param t0={settle*cycle} t1={t0+lofine} t2={t1+slew*cycle} t3={t2+hifine}
+.param t4={t3+hifine} t5={t4+slew*cycle} t6={t5+lofine}
 
 vdd vdd 0 {vdd}
 
@@ -22,8 +22,8 @@ xckbuf ck ckin vdd 0 sg13g2_buf_2
 cck ck 0 10f
 
 * VCTRL behind the filter resistance, with the filter capacitance
-vramp ramp 0 pwl(0 {lo-span} {t0} {lo-span} {t1} {lo+span} {t2} {hi-span} {t3} {hi+span}
-+ {t4} {hi-span} {t5} {lo+span} {t6} {lo-span})
+vramp ramp 0 pwl(0 {lo-lospan} {t0} {lo-lospan} {t1} {lo+lospan} {t2} {hi-hispan} {t3} {hi+hispan}
++ {t4} {hi-hispan} {t5} {lo+lospan} {t6} {lo-lospan})
 rramp ramp vctrl 1k
 cvctrl vctrl 0 1p
 

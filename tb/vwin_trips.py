@@ -34,6 +34,12 @@ OFFSET = 0.015
 ALTERNATE_SPAN = 0.022
 ALTERNATE_STEP = 0.5e-3
 
+# The alternating run knows the static trips, so each side's ramps are cut to reach this far past
+# both trips of the side, which is the least that the full span leaves on the high side at
+# ff_cold. An even number of cycles comes off each end, so every decision that is left keeps
+# its VCTRL and its ACQ state.
+ALTERNATE_MARGIN = 0.006
+
 # tap select run: cycles before the first counted ACQ change, counted changes, settling band
 SETTLE_LEAD_CYCLES = 6
 SETTLE_CHANGES = 8
@@ -70,7 +76,19 @@ def trip_voltage(vctrl, flag, level, largest_step=None):
     return 0.5 * (np.mean(trips[1.0]) + np.mean(trips[-1.0]))
 
 
-def build_deck(env, table="trips.txt", acquire=False, alternate=False):
+def alternate_spans(span, keep, acquire, step=ALTERNATE_STEP, margin=ALTERNATE_MARGIN):
+    """Low and high side spans of the alternating ramps, each the full span less an even number of steps."""
+    spans = []
+    for half in (abs(acquire[0] - keep[0]) / 2, abs(keep[1] - acquire[1]) / 2):
+        if not np.isfinite(half):
+            raise ValueError("trip voltage is not a number")
+        cut = 2 * max(int(np.floor((span - half - margin) / step / 2)), 0)
+        spans.append(round(span - cut * step, 6))
+    return tuple(spans)
+
+
+def build_deck(env, table="trips.txt", acquire=False, alternate=False, static=None):
+    """Trip deck and its stop time; static holds the keep and acquire trips that trim the alternating ramps."""
     period = 1 / CLOCK_HZ
     if alternate:
         span, step = ALTERNATE_SPAN + (MISMATCH_SPAN if env.get("seed") else 0.0), ALTERNATE_STEP
@@ -80,9 +98,10 @@ def build_deck(env, table="trips.txt", acquire=False, alternate=False):
         span, step = MISMATCH_SPAN if env.get("seed") else NOMINAL_SPAN, STEP_PER_CYCLE
         acq = "{vdd}" if acquire else "0"
         centres = ("v(xwin.lotap)", "v(xwin.hitap)")
-    fine = int(round(2 * span / step))
-    stop = (SETTLE_CYCLES + 4 * fine + 2 * SLEW_CYCLES + 2) * period
-    text = fill(ROOT / "tb/vwin_trips.cir", head=deck_head(env, "vwin trips"), span=span,
+    spans = alternate_spans(span, *static, step) if alternate and static else (span, span)
+    fine = [int(round(2 * side / step)) for side in spans]
+    stop = (SETTLE_CYCLES + 2 * sum(fine) + 2 * SLEW_CYCLES + 2) * period
+    text = fill(ROOT / "tb/vwin_trips.cir", head=deck_head(env, "vwin trips"), lo_span=spans[0], hi_span=spans[1],
                 step=f"{step:.6g}", cycle=f"{period:.6e}", settle=SETTLE_CYCLES,
                 slew=SLEW_CYCLES, tmax=f"{period / STEPS_PER_CYCLE:.4e}", stop=f"{stop:.6e}", table=table,
                 acq=acq, lo_centre=centres[0], hi_centre=centres[1])
@@ -146,10 +165,13 @@ def split_trips(vctrl, acq, vlo, vhi, level, largest_step=None):
                   trip_voltage(vctrl[chosen], vhi[chosen], level, largest_step)) for chosen in (~high, high))
 
 
-def measure_alternating(env, folder):
-    """Keep and acquire trips with ACQ changing every CK4 cycle, as the logic drives it in lock."""
+def measure_alternating(env, folder, static=None):
+    """Keep and acquire trips with ACQ changing every CK4 cycle, as the logic drives it in lock.
+
+    static, the keep and acquire trips of the static runs, trims the ramps to those trips.
+    """
     folder = Path(folder)
-    text, _ = build_deck(env, table="trips_alt.txt", alternate=True)
+    text, _ = build_deck(env, table="trips_alt.txt", alternate=True, static=static)
     run_ngspice(text, folder, "vwin_trips_alt")
     table = read_table(folder / "trips_alt.txt")
     vctrl, vlo, vhi = sample_decisions(table, env["vdd"])
@@ -290,7 +312,7 @@ def main():
     acquire = measure_trips(env, env["dir"], acquire=True)
     margins = acquire_margins(keep, acquire)
     settle = measure_settle(env, env["dir"])
-    alternating_keep, alternating_acquire = measure_alternating(env, env["dir"])
+    alternating_keep, alternating_acquire = measure_alternating(env, env["dir"], (keep, acquire))
 
     # drift margins: static acquire trip to the keep trip under alternation
     gaps = acquire[0] - alternating_keep[0], alternating_keep[1] - acquire[1]

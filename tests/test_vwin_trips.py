@@ -6,8 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 from bench import BenchError  # noqa: E402
-from vwin_trips import (acquire_margins, build_deck, comparator_window, reference_levels,  # noqa: E402
-                        split_trips, static_taps, tap_settling, trip_voltage)
+from vwin_trips import (ALTERNATE_MARGIN, ALTERNATE_SPAN, ALTERNATE_STEP, acquire_margins,  # noqa: E402
+                        alternate_spans, build_deck, comparator_window, reference_levels, split_trips,
+                        static_taps, tap_settling, trip_voltage)
 
 VDD = 1.2
 
@@ -300,3 +301,27 @@ def test_settling_bad_input():
         tap_settling(time, acq, broken, targets, edges, VDD)
     with pytest.raises(ValueError):
         tap_settling(time, acq, node, targets, edges[::2], VDD)
+
+
+def test_alternate_spans_keep_the_grid_and_the_margin():
+    keep, acquire = (0.4976, 0.7127), (0.5109, 0.6830)
+    low, high = alternate_spans(ALTERNATE_SPAN, keep, acquire)
+    for side, half in ((low, (acquire[0] - keep[0]) / 2), (high, (keep[1] - acquire[1]) / 2)):
+        cycles = (ALTERNATE_SPAN - side) / ALTERNATE_STEP
+        assert cycles == pytest.approx(round(cycles)) and round(cycles) % 2 == 0
+        assert side - half >= ALTERNATE_MARGIN
+        assert side <= ALTERNATE_SPAN
+    assert low < high < ALTERNATE_SPAN + 1e-12
+    # trips further apart than the span allows leave the span as it is
+    assert alternate_spans(ALTERNATE_SPAN, (0.45, 0.75), (0.52, 0.68)) == (ALTERNATE_SPAN, ALTERNATE_SPAN)
+
+
+def test_alternating_deck_trimmed_to_the_static_trips(tmp_path):
+    env = dict(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", seed="", dir=tmp_path)
+    (tmp_path / "cells.spice").write_text("")
+    full, full_stop = build_deck(env, table="trips_alt.txt", alternate=True)
+    trimmed, stop = build_deck(env, table="trips_alt.txt", alternate=True,
+                               static=((0.4976, 0.7127), (0.5109, 0.6830)))
+    assert f"lospan={ALTERNATE_SPAN} hispan={ALTERNATE_SPAN}" in full
+    assert "lospan=0.013 hispan=0.021" in trimmed
+    assert stop == pytest.approx(full_stop - 2 * (36 + 4) / 150e6)
