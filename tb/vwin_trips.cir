@@ -2,10 +2,11 @@
 ${head}
 
 * The ramps are centred on the taps that ACQ selects, which the control section reads from an
-* operating point before the transient. Between the two fine ramps VCTRL slews in a few cycles.
+* operating point before the transient. Between the two fine ramps VCTRL slews in a few cycles,
+* and it slews the same way across a gap that a ramp leaves in its middle.
 .param lo=0.5 hi=0.7
 .param lospan=${lo_span} hispan=${hi_span} step=${step} cycle=${cycle} settle=${settle} slew=${slew}
-.param lofine={2*lospan/step*cycle} hifine={2*hispan/step*cycle}
+.param ${fine}
 .param t0={settle*cycle} t1={t0+lofine} t2={t1+slew*cycle} t3={t2+hifine}
 .param t4={t3+hifine} t5={t4+slew*cycle} t6={t5+lofine}
 
@@ -22,8 +23,7 @@ xckbuf ck ckin vdd 0 sg13g2_buf_2
 cck ck 0 10f
 
 * VCTRL behind the filter resistance, with the filter capacitance
-vramp ramp 0 pwl(0 {lo-lospan} {t0} {lo-lospan} {t1} {lo+lospan} {t2} {hi-hispan} {t3} {hi+hispan}
-+ {t4} {hi-hispan} {t5} {lo+lospan} {t6} {lo-lospan})
+vramp ramp 0 pwl(${ramp})
 rramp ramp vctrl 1k
 cvctrl vctrl 0 1p
 

@@ -37,7 +37,8 @@ ALTERNATE_STEP = 0.5e-3
 # The alternating run knows the static trips, so each side's ramps are cut to reach this far past
 # both trips of the side, which is the least that the full span leaves on the high side at
 # ff_cold. An even number of cycles comes off each end, so every decision that is left keeps
-# its VCTRL and its ACQ state.
+# its VCTRL and its ACQ state. Where the two trips of a side lie further apart, VCTRL also slews
+# across the middle of the ramp, from this far past one trip to this far short of the other.
 ALTERNATE_MARGIN = 0.006
 
 # tap select run: cycles before the first counted ACQ change, counted changes, settling band
@@ -76,15 +77,45 @@ def trip_voltage(vctrl, flag, level, largest_step=None):
     return 0.5 * (np.mean(trips[1.0]) + np.mean(trips[-1.0]))
 
 
-def alternate_spans(span, keep, acquire, step=ALTERNATE_STEP, margin=ALTERNATE_MARGIN):
-    """Low and high side spans of the alternating ramps, each the full span less an even number of steps."""
-    spans = []
+def alternate_spans(span, keep, acquire, step=ALTERNATE_STEP, margin=ALTERNATE_MARGIN, slew=SLEW_CYCLES):
+    """Span and middle gap of the low and high side alternating ramps, each a whole number of steps.
+
+    A span is the full span less an even number of steps. A gap is left out only where it saves
+    more cycles than the slew across it takes.
+    """
+    spans, gaps = [], []
     for half in (abs(acquire[0] - keep[0]) / 2, abs(keep[1] - acquire[1]) / 2):
         if not np.isfinite(half):
             raise ValueError("trip voltage is not a number")
         cut = 2 * max(int(np.floor((span - half - margin) / step / 2)), 0)
         spans.append(round(span - cut * step, 6))
-    return tuple(spans)
+        inside = max(int(np.floor((half - margin) / step)), 0)
+        gaps.append(round(inside * step, 6) if 2 * inside > slew else 0.0)
+    return tuple(spans), tuple(gaps)
+
+
+def ramp_source(gaps):
+    """Parameters and PWL points of the VCTRL ramp, with a slew across the middle of a side's ramps where it has a gap."""
+    fine, points = [], ["0 {lo-lospan}"]
+    for side, gap in zip(("lo", "hi"), gaps):
+        if gap:
+            fine.append(f"{side}gap={gap} {side}grow={{({side}span-{side}gap)/step*cycle}} "
+                        f"{side}fine={{2*{side}grow+slew*cycle}}")
+        else:
+            fine.append(f"{side}fine={{2*{side}span/step*cycle}}")
+
+    def ramp(side, start, end, up):
+        sign = ("-", "+") if up else ("+", "-")
+        found = [f"{{{start}}} {{{side}{sign[0]}{side}span}}"]
+        if gaps[side == "hi"]:
+            found += [f"{{{start}+{side}grow}} {{{side}{sign[0]}{side}gap}}",
+                      f"{{{start}+{side}grow+slew*cycle}} {{{side}{sign[1]}{side}gap}}"]
+        return found + [f"{{{end}}} {{{side}{sign[1]}{side}span}}"]
+
+    # the top of the high side is the first point of the way down
+    points += ramp("lo", "t0", "t1", True) + ramp("hi", "t2", "t3", True)[:-1]
+    points += ramp("hi", "t3", "t4", False) + ramp("lo", "t5", "t6", False)
+    return " ".join(fine), " ".join(points)
 
 
 def build_deck(env, table="trips.txt", acquire=False, alternate=False, static=None):
@@ -98,10 +129,12 @@ def build_deck(env, table="trips.txt", acquire=False, alternate=False, static=No
         span, step = MISMATCH_SPAN if env.get("seed") else NOMINAL_SPAN, STEP_PER_CYCLE
         acq = "{vdd}" if acquire else "0"
         centres = ("v(xwin.lotap)", "v(xwin.hitap)")
-    spans = alternate_spans(span, *static, step) if alternate and static else (span, span)
-    fine = [int(round(2 * side / step)) for side in spans]
+    spans, gaps = alternate_spans(span, *static, step) if alternate and static else ((span, span), (0.0, 0.0))
+    fine = [int(round(2 * (side - gap) / step)) + (SLEW_CYCLES if gap else 0) for side, gap in zip(spans, gaps)]
     stop = (SETTLE_CYCLES + 2 * sum(fine) + 2 * SLEW_CYCLES + 2) * period
+    parameters, points = ramp_source(gaps)
     text = fill(ROOT / "tb/vwin_trips.cir", head=deck_head(env, "vwin trips"), lo_span=spans[0], hi_span=spans[1],
+                fine=parameters, ramp=points,
                 step=f"{step:.6g}", cycle=f"{period:.6e}", settle=SETTLE_CYCLES,
                 slew=SLEW_CYCLES, tmax=f"{period / STEPS_PER_CYCLE:.4e}", stop=f"{stop:.6e}", table=table,
                 acq=acq, lo_centre=centres[0], hi_centre=centres[1])

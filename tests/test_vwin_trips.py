@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 from bench import BenchError  # noqa: E402
 from vwin_trips import (ALTERNATE_MARGIN, ALTERNATE_SPAN, ALTERNATE_STEP, acquire_margins,  # noqa: E402
-                        alternate_spans, build_deck, comparator_window, reference_levels, split_trips,
-                        static_taps, tap_settling, trip_voltage)
+                        alternate_spans, build_deck, comparator_window, ramp_source, reference_levels,
+                        split_trips, static_taps, tap_settling, trip_voltage)
 
 VDD = 1.2
 
@@ -305,15 +305,22 @@ def test_settling_bad_input():
 
 def test_alternate_spans_keep_the_grid_and_the_margin():
     keep, acquire = (0.4976, 0.7127), (0.5109, 0.6830)
-    low, high = alternate_spans(ALTERNATE_SPAN, keep, acquire)
-    for side, half in ((low, (acquire[0] - keep[0]) / 2), (high, (keep[1] - acquire[1]) / 2)):
+    spans, gaps = alternate_spans(ALTERNATE_SPAN, keep, acquire)
+    for side, gap, half in zip(spans, gaps, ((acquire[0] - keep[0]) / 2, (keep[1] - acquire[1]) / 2)):
         cycles = (ALTERNATE_SPAN - side) / ALTERNATE_STEP
         assert cycles == pytest.approx(round(cycles)) and round(cycles) % 2 == 0
-        assert side - half >= ALTERNATE_MARGIN
-        assert side <= ALTERNATE_SPAN
-    assert low < high < ALTERNATE_SPAN + 1e-12
+        assert gap / ALTERNATE_STEP == pytest.approx(round(gap / ALTERNATE_STEP))
+        assert side - half >= ALTERNATE_MARGIN and half - gap >= ALTERNATE_MARGIN
+    assert spans == (0.013, 0.021) and gaps == (0.0, 0.0085)
     # trips further apart than the span allows leave the span as it is
-    assert alternate_spans(ALTERNATE_SPAN, (0.45, 0.75), (0.52, 0.68)) == (ALTERNATE_SPAN, ALTERNATE_SPAN)
+    assert alternate_spans(ALTERNATE_SPAN, (0.45, 0.75), (0.52, 0.68))[0] == (ALTERNATE_SPAN, ALTERNATE_SPAN)
+
+
+def test_ramp_without_gaps_is_the_plain_ramp():
+    parameters, points = ramp_source((0.0, 0.0))
+    assert parameters == "lofine={2*lospan/step*cycle} hifine={2*hispan/step*cycle}"
+    assert points == ("0 {lo-lospan} {t0} {lo-lospan} {t1} {lo+lospan} {t2} {hi-hispan} {t3} {hi+hispan} "
+                      "{t4} {hi-hispan} {t5} {lo+lospan} {t6} {lo-lospan}")
 
 
 def test_alternating_deck_trimmed_to_the_static_trips(tmp_path):
@@ -324,4 +331,6 @@ def test_alternating_deck_trimmed_to_the_static_trips(tmp_path):
                                static=((0.4976, 0.7127), (0.5109, 0.6830)))
     assert f"lospan={ALTERNATE_SPAN} hispan={ALTERNATE_SPAN}" in full
     assert "lospan=0.013 hispan=0.021" in trimmed
-    assert stop == pytest.approx(full_stop - 2 * (36 + 4) / 150e6)
+    assert "{t2+higrow} {hi-higap} {t2+higrow+slew*cycle} {hi+higap} {t3} {hi+hispan}" in trimmed
+    # 36 cycles off each low ramp; 4 off each high ramp, and 34 across its gap for a slew of 4
+    assert stop == pytest.approx(full_stop - 2 * (36 + 4 + 30) / 150e6)

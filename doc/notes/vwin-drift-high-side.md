@@ -133,3 +133,23 @@ failed the same way on attempt 2 at ss_hot. 5 fF on ckin fixes both, and the old
 the same to 0.1 uV with it (tt, scratch). The vwin bench took 106.3 / 99.7 / 97.2 CPU-s (run
 u6_a1_final_vwin) against 83.1 / 75.9 / 90.7 CPU-s for the cell and bench before (run
 u6_base_vwin), most of it from the wider alternating ramps, on a machine shared with other runs.
+
+The alternating run now takes its ramps from the static keep and acquire trips of the same
+bench run. Each side's ramps reach 6 mV past both trips of the side, the least that the 22 mV
+span left on the high side at ff_cold, and where the two trips lie further apart VCTRL slews
+across the middle of the ramp in four cycles, from 6 mV past one trip to 6 mV short of the other.
+Every cut is a whole number of steps, and an even number of cycles comes off before each
+decision that is left, so every remaining decision sees the same VCTRL and the same ACQ state
+as before. The ramps at each corner and the run's time points, before and after, are these
+(runs cpucut_c4_vwin_C_base and cpucut_c4_vwin_ss_hot_after, cpucut_c4_vwin_ff_cold_after and
+cpucut_c4_vwin_tt_after2 against cpucut_c4_vwin_tt_base2, schematic, pinned to one core each
+and side by side with the unchanged tree):
+
+| corner | low side span | high side span, gap | alternating run points | bench CPU-s |
+|---|---|---|---|---|
+| tt | 13 mV | 21 mV, 8.5 mV | 31134 / 19185 | 131.5 / 116.3 |
+| ss_hot | 13 mV | 21 mV, 8.0 mV | 29098 / 18311 | 126.1 / 99.2 |
+| ff_cold | 14 mV | 22 mV, 9.5 mV | 30864 / 19713 | 132.9 / 102.4 |
+
+Every trip reads the same to 1 uV, and the drift gaps and margins to 0.2 uV. The CPU times are
+from a machine with other runs on it, and the bench's drift runs take the rest of its time.
