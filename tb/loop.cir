@@ -45,7 +45,9 @@ actrl [ d_write d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_addr1 d_addr0
 .model logic d_cosim simulation="@library@"
 
 * Held cycles and step. LOCK runs down a chain of 17 flops on CK4, so the step comes 68 reference
-* cycles after LOCK and leaves 64 locked cycles in front of it. Ten more flops end the run.
+* cycles after LOCK and leaves 64 locked cycles in front of it. A chain on the early reference
+* ends the run on its 36th edge after the step, two cycles after the last edge that the step
+* response reads.
 aheld0 d_lock d_ck4 null null d_held0 d_heldb0 counter_flop
 aheld1 d_held0 d_ck4 null null d_held1 d_heldb1 counter_flop
 aheld2 d_held1 d_ck4 null null d_held2 d_heldb2 counter_flop
@@ -66,22 +68,13 @@ aheld16 d_held15 d_ck4 null null d_held16 d_heldb16 counter_flop
 aset [d_held16 d_step] d_set step_or
 ainvert d_early d_early_low step_inverter
 askeep d_set d_early_low null null d_step d_stepb step_flop
-aafter0 d_step d_ck4 null null d_after0 d_afterb0 counter_flop
-aafter1 d_after0 d_ck4 null null d_after1 d_afterb1 counter_flop
-aafter2 d_after1 d_ck4 null null d_after2 d_afterb2 counter_flop
-aafter3 d_after2 d_ck4 null null d_after3 d_afterb3 counter_flop
-aafter4 d_after3 d_ck4 null null d_after4 d_afterb4 counter_flop
-aafter5 d_after4 d_ck4 null null d_after5 d_afterb5 counter_flop
-aafter6 d_after5 d_ck4 null null d_after6 d_afterb6 counter_flop
-aafter7 d_after6 d_ck4 null null d_after7 d_afterb7 counter_flop
-aafter8 d_after7 d_ck4 null null d_after8 d_afterb8 counter_flop
-aafter9 d_after8 d_ck4 null null d_after9 d_afterb9 counter_flop
+@after_chain@
 .model counter_flop d_dff clk_delay=10p set_delay=10p reset_delay=10p
 .model step_flop d_dff clk_delay=@quarter@ set_delay=10p reset_delay=10p
 .model step_or d_or rise_delay=10p fall_delay=10p
 .model step_inverter d_inverter rise_delay=10p fall_delay=10p
 abridge_early [early] [d_early] to_digital
-abridge_step [d_step d_after9] [step done] to_analog
+abridge_step [d_step d_after@last_after@] [step done] to_analog
 
 * logic outputs with 50 ps edges
 abridge_out [ d_acq d_fail d_lock d_pre d_en d_band1 d_band0 ] [ acq fail lock pre en b1 b0 ] to_analog

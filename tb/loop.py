@@ -27,10 +27,11 @@ STEP_PS = 25.0
 MIN_STEPS = 100
 MODEL_SETTLE = 200
 
-# The deck's flop chains: the step comes 17 CK4 cycles after LOCK and the run ends 10 after it.
+# The deck's flop chains: the step comes 17 CK4 cycles after LOCK, and the run ends on the 36th
+# reference edge after it.
 HELD_CYCLES = 64
 STEP_AFTER_LOCK = 4 * 17
-STOP_AFTER_STEP = 4 * 10
+STOP_AFTER_STEP = 36
 
 # At ff_cold the search steps from band 00 to band 01 on VLO, which adds about 96 cycles and
 # takes the run well over 20 CPU-minutes, so the band that the run's own fit picks is written
@@ -218,8 +219,18 @@ def deck(env, options, times, stimulus_path, library):
               "period": f"{times['period']:.6e}", "edge": f"{EDGE:.3e}",
               "high_time": f"{times['period'] / 2 - EDGE:.6e}", "quarter": f"{times['period'] / 4:.6e}",
               "early_delay": f"{times['first_edge'] - EDGE / 2:.6e}",
-              "late_delay": f"{times['first_edge'] - EDGE / 2 + 1e-12 * options.step_ps:.6e}"}
+              "late_delay": f"{times['first_edge'] - EDGE / 2 + 1e-12 * options.step_ps:.6e}",
+              "after_chain": after_chain(STOP_AFTER_STEP), "last_after": STOP_AFTER_STEP - 1}
     return model.fill((bench.ROOT / "tb/loop.cir").read_text(), values)
+
+
+def after_chain(count):
+    """Flops on the early reference that carry the step to the end of the run."""
+    lines = []
+    for k in range(count):
+        source = "d_step" if k == 0 else f"d_after{k - 1}"
+        lines.append(f"aafter{k} {source} d_early null null d_after{k} d_afterb{k} counter_flop")
+    return "\n".join(lines)
 
 
 def column(table, name):

@@ -440,3 +440,14 @@ def test_deck_steps_at_a_hundredth_of_the_period_with_trtol_kept(tmp_path):
     lines = text.splitlines()
     assert lines.index("set xtrtol=7") < lines.index(" ".join(tran))
     assert loop.MIN_STEPS == 100
+
+
+def test_run_ends_two_reference_edges_after_the_step_response():
+    import loop
+    lines = loop.after_chain(loop.STOP_AFTER_STEP).splitlines()
+    assert len(lines) == loop.STOP_AFTER_STEP == 36
+    assert lines[0].split()[1:3] == ["d_step", "d_early"]
+    for before, line in zip(lines, lines[1:]):
+        assert line.split()[1] == before.split()[5] and line.split()[2] == "d_early"
+    # the response reads e[k - 1] to e[k + 32], so PH0 up to the edge that reference edge k + 33 launches
+    assert loop.STOP_AFTER_STEP - 1 - (loop.STEP_RESPONSE + 1) == 2

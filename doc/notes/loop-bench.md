@@ -49,7 +49,9 @@ down a chain of 17 XSPICE flops on CK4, so 68 reference cycles after LOCK rises 
 reference's falling edge (delayed by T/4, so in the low phase) switches the reference from its
 early to its late pulse source, which is 25 ps later. The next rising edge is the first late
 one. The 64 cycles just before it are the held cycles, and the last 8 of them are the base of
-the step. Ten more flops end the transient with `stop when`, 40 cycles after the step. The stop
+the step. A chain of 36 flops on the early reference ends the transient with `stop when` on
+the 36th reference edge after the step, two cycles after the last edge that the step response
+reads. The stop
 time on the tran card only bounds a run in which LOCK never comes. For a searched run it allows
 one precharge and one band time for every band that the search leaves before the one the
 fitted model picks. It allows one band more when the reference lies within 10% of that band's
@@ -242,9 +244,32 @@ At tt, ss_hot and ff_cold the bench runs no block bench, which saves about 200 C
 (section Results with the committed model). The block decks still run at the crossings.
 
 The bench therefore saves time by running no cycle that it does not need. The held cycles
-start four cycles after LOCK, the step follows them at once, and the run stops 40 cycles after
-the step. What is left is set by the logic: reset and precharge (8 CK4 cycles), acquisition,
-the 8 CK4 cycles of good flags that LOCK needs, 64 held cycles and 33 step cycles.
+start four cycles after LOCK, the step follows them at once, and the run stops on the 36th
+reference edge after the step. What is left is set by the logic: reset and precharge (8 CK4
+cycles), acquisition, the 8 CK4 cycles of good flags that LOCK needs, 64 held cycles and 33
+step cycles.
+
+The run used to end on a chain of ten flops on CK4, 36 to 40 cycles after the step, depending on
+where the step fell against CK4. At tt that left 4.4 cycles after the last PH0 edge that the
+step response reads (run cpucut_c2_loop_tt_base). The chain now runs on the early reference and
+ends the run on its 36th edge after the step, 2.1 to 2.2 cycles after that PH0 edge. Every time
+point up to the last few is the same as before, so every figure is the same to the last digit.
+The runs below were made side by side on two pinned cores, base on one and the new chain on the
+other (runs cpucut_c2_loop_C_before and cpucut_c2_loop_C_after, schematic):
+
+| corner | time points before | time points after | CPU-s before | CPU-s after |
+|---|---|---|---|---|
+| tt | 25,414 | 25,142 | 972 | 921 |
+| ss_hot | 25,612 | 25,331 | 754 | 745 |
+| ff_cold | 28,443 | 28,160 | 1152 | 1089 |
+
+Two cuts of the reference's breakpoints were tried and dropped. Starting the late train only a
+CK4 cycle before the earliest step that the logic allows (132 cycles in) removed its four
+breakpoints a cycle, 25 ps from the early train's, before the step. The tt run then took 23,813
+time points against 25,414, but spe_ps moved from 1.43 to 1.91 ps and dj_pp_ps from 0.33 to
+1.42 ps (run cpucut_c2_loop_tt_c against cpucut_c2_loop_tt_base), because the short steps after
+those breakpoints also resolved the clock's edges. Both trains as B sources of time, with no
+breakpoints at all, would resolve the edges less still, and that run was stopped (cpucut_c2_loop_tt_b).
 
 ## Behavioural loop
 
