@@ -229,3 +229,14 @@ tied low (runs u4_src_ff_cold and u4_pair2_before_ff_cold). The same code with A
 took 345.6 / 313.7 / 361.5 CPU-s earlier on (runs u4_before_tt, u4_before_ss_hot and
 u4_before_ff_cold), 1,021 in all, and 1,016 CPU-s in the last CI run, so the bench should stay
 near 1,020 CPU-s over three corners.
+
+The supply and the clock of the ripple run were tried as B sources of time on the same PWL
+points, which set no breakpoints, at tt. With the supply alone as a B source the run took
+15,224 time points against 15,794 (runs cpucut_c2_supply_tt_s1 and cpucut_c2_supply_tt_base),
+and line_pp_ps rose by 0.025 ps, jitter_pp_ps by 0.013 ps and line_transfer from 0.729 to 0.736,
+because the 0.5 ns corners of the ripple no longer place the steps. A saving of under 4% of
+the points does not pay for that, so both sources stay PWL. The run with the clock as a B source
+as well (cpucut_c2_supply_tt_s2) was stopped at 117 of its 119 ns when it seemed slower, and one
+at T/100 before its ripple run. line_transfer, a ratio of two peak-to-peak figures of about
+3 ps, had already moved by 0.9% with fewer breakpoints, so neither was taken further. The CPU
+seconds of these runs came from a machine far busier than the base run's and do not compare.
