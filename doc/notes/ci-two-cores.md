@@ -255,9 +255,10 @@ as bad, so it was left for a later change.
 The loop's transistor run is the same deck and stimulus as before. Its cycles are set by the
 logic and the figures: reset, two CK4 cycles to leave it and the 8 CK4 cycles of precharge
 (48 reference cycles), acquisition and the 8 good CK4 cycles that LOCK needs (52 at tt), the 64
-held cycles behind the 4 after LOCK, and the 33-cycle step response, which the 10-flop chain on
-CK4 ends 36 to 40 cycles after the step. A chain one flop shorter would leave about one cycle
-of margin past the last FB edge of the response.
+held cycles behind the 4 after LOCK, and the 33-cycle step response. The run ends on the 36th
+reference edge after the step, through a flop chain on the early reference, 2.1 to 2.2 cycles
+after the last PH0 edge that the response reads (the chain of ten flops on CK4 ended it 36 to
+40 cycles after the step, about 1.1 % more time points; loop bench note).
 
 The maximum step does matter before LOCK. The first 30 ns of the tt deck (reset and precharge)
 took 71 CPU-s and 4402 time points at T/200 against 55 CPU-s and 3299 points (714 rejected) at
