@@ -101,25 +101,26 @@ ngspice's d_cosim (`make cosim` builds it with vlnggen and runs tb/cosim.cir).
 
 Every figure below is from the schematic (or from the model, where it says so), because no
 drawn block is simulated yet. Each comes from the bench named in its row at the corner of its
-column, in the clean-clone CI run of d97a228 on two cores (`taskset -c 0,1 bash .ci/run`, which
-runs `make test` and `signoff run` on each configuration; 5,906 s in all,
-doc/notes/ci-two-cores.md).
+column, in the clean-clone CI run of 4fcb44a on two cores (`taskset -c 0,1 bash .ci/run`, which
+runs `make test` and `signoff run` on each configuration; 6,593 s in all, over the 90 minutes
+that CI aims at, doc/notes/ci-two-cores.md, section The third two-core run).
 Rows that are not met or not built yet are listed in signoff/pending with their reason.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners: the loop starts off lock, locks and holds at 600 MHz | locked = 1 | 1 (band 00, searched) | 1 (band 00, searched) | 1 (band 01, forced) | loop |
-| static_phase_error_loop (nominal devices) | within 40 ps | +1.4 ps | -2.2 ps | +4.0 ps | loop |
-| ripple_jitter, peak-to-peak over 64 held cycles | at most 8 ps | 0.15 ps | 0.42 ps | 1.13 ps | loop |
-| model_agreement, phase-step response against the model | at most 20% | 5.0% | 10.5% | 5.8% | loop |
+| static_phase_error_loop (nominal devices) | within 40 ps | +1.4 ps | -2.2 ps | +4.1 ps | loop |
+| ripple_jitter, peak-to-peak over 64 held cycles | at most 8 ps | 0.33 ps | 0.75 ps | 1.12 ps | loop |
+| model_agreement, phase-step response against the model | at most 20% | 5.0% | 10.7% | 6.6% | loop |
 | power with 200 fF on every phase | at most 8 mW | 5.63 mW | (5.02 mW) | (7.69 mW) | loop |
-| range_low (fmin_mhz, acquire window) | at most 300 MHz | 176.3 MHz | 102.6 MHz | 287.5 MHz | tuning |
-| range_high (fmax_mhz, acquire window) | at least 600 MHz | 962.1 MHz | 612.1 MHz | 1412.5 MHz | tuning |
-| band_overlap (overlap_pct) | at least 10% | 29.9% | 24.1% | 28.9% | tuning |
+| range_low (fmin_mhz, acquire window) | at most 300 MHz | 176.0 MHz | 102.5 MHz | 286.9 MHz | tuning |
+| range_high (fmax_mhz, acquire window) | at least 600 MHz | 955.4 MHz | 607.3 MHz | 1408.8 MHz | tuning |
+| band_overlap (overlap_pct) | at least 10% | 33.0% | 28.6% | 31.6% | tuning |
+| acquire_overlap (project row, acquire window at the offset limit) | at least 10% | 15.4% | 10.0% | 16.1% | tuning |
 | divider_speed (fmax_mhz) | at least 720 MHz | 3200 MHz | 2000 MHz | 4000 MHz | div4 |
-| supply_jitter, 10 mV at 50 MHz on VDD, loop closed, ACQ in its locked pattern (runs u4_src_tt, u4_src_ss_hot, u4_src_ff_cold, not yet in CI) | at most 20 ps | 5.7 ps | 18.8 ps | 5.6 ps | supply |
-| static_phase_error, mean +- 3 sigma of 20 samples at the 300 MHz lock point | within 40 ps | -19.2, +26.5 ps | -30.4, +22.8 ps | -13.4, +25.6 ps | pdcp |
-| tap_error, worst of 20 samples, line at T and T +- 40 ps | at most 15 ps | 20.3 ps | 24.2 ps | 18.6 ps | taps |
+| supply_jitter, 10 mV at 50 MHz on VDD, loop closed, ACQ in its locked pattern | at most 20 ps | 5.8 ps | 18.8 ps | 5.8 ps | supply |
+| static_phase_error, mean +- 3 sigma of 20 samples at the 300 MHz lock point | within 40 ps | -18.7, +29.8 ps | -28.8, +28.1 ps | -13.4, +25.6 ps | pdcp |
+| tap_error, worst of 20 samples, line at T and T +- 40 ps | at most 15 ps | 20.7 ps | 24.3 ps | 18.2 ps | taps |
 | lock_time (model): cycles to 1% of T, worst of frequency and start phase | at most 32 | 26 | 28 | 24 | model |
 | harmonic_lock (model): runs ending at other than one period | 0 | 0 of 144 | 0 of 104 | 0 of 160 | model |
 | loop_bandwidth (model): closed-loop bandwidth over reference | at most 0.1 | 0.088 | 0.056 | 0.079 | model |
@@ -128,8 +129,9 @@ Rows that are not met or not built yet are listed in signoff/pending with their 
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | reset |
 | start_race (project row): restarts whose first pump pulse is not DN | 0 | 0 of 167 | 0 of 167 | 0 of 167 | start |
 | window_flags (project row): wrong LONG or SHORT readings | 0 | 0 | 0 | 0 | flags |
-| tap_spacing_systematic (project row), nominal devices | at most 5 ps | 6.9 ps | 7.3 ps | 6.8 ps | spacing |
-| start_margin (project row): starting delay less blind time | at least 100 ps | 418 ps | 800 ps | 256 ps | startup |
+| tap_spacing_systematic (project row), nominal devices | at most 5 ps | 6.9 ps | 7.1 ps | 6.6 ps | spacing |
+| start_margin (project row): starting delay less blind time | at least 100 ps | 428 ps | 801 ps | 256 ps | startup |
+| drift_margin_lo, drift_margin_hi (project rows): acquire to keep trip less 20 K of drift and three sigma of the ladder | at least 0 mV | 3.08, 7.55 mV | 4.31, 13.67 mV | 1.72, 2.26 mV | vwin |
 
 Power is judged at tt only, so the other corners are given in parentheses. The loop runs at
 about 100 steps a cycle with ngspice's trtol kept at 7 (doc/notes/loop-bench.md); ripple_jitter
@@ -145,10 +147,9 @@ line of the taps bench's nominal run from tb/taps_line.toml in the same way (row
 are taken between vwin's trip voltages measured at the corner, each moved inward by the
 comparator's 15 mV offset budget. range_low and range_high read the acquire trips, because the
 search accepts a band only there, and band_overlap reads the keep trips. The keep window's range
-is printed as fmin_keep_mhz and fmax_keep_mhz (164.6 to 1006.8 / 96.1 to 646.4 / 268.4 to
-1467.3 MHz at tt / ss_hot / ff_cold). The two range rows come from run u2_tuning,
-after they moved to the acquire window, and the other tuning figures did not change there (note
-Lock range on the acquire window). In the loop runs hundel_ctrl acts through d_cosim. At tt and
+is printed as fmin_keep_mhz and fmax_keep_mhz (164.6 to 1030.9 / 96.1 to 662.8 / 268.5 to
+1496.6 MHz at tt / ss_hot / ff_cold, with vwin's keep VHI tap raised; note Lock range on the
+acquire window). In the loop runs hundel_ctrl acts through d_cosim. At tt and
 ss_hot it searches from band 00; at ff_cold the bench writes the band that its own fit picks
 into the control register, because the search through band 00 there adds about 400 CPU-s
 (doc/notes/loop-forced-band-address.md). The model rows come from the model bench, which

@@ -432,3 +432,59 @@ two largest items are the pdcp points' transients at their 8.3 ps step limit (pd
 section CPU time, where one process for all points, a cheaper operating point and B-source taps
 each saved under 10%) and the loop's 200 or so cycles, which the logic's sequence and the rows'
 64 held cycles set.
+
+## The third two-core run
+
+With the pdcp points picked on the acquire trips (eight, five and eight points a sample at tt,
+ss_hot and ff_cold), the closed-loop supply bench, the vwin drift rows and the small cuts of the
+last round (pdcp, loop, flags, startup, spacing, modelline and vwin runs stopped after their last
+reading, each with the same figures; the bench notes give their side-by-side runs), `taskset -c
+0,1 bash .ci/run` on a clean clone of 4fcb44a (with ../shared beside it and an empty HOME) exited
+0 in 6,593 s, 109.9 minutes. Both configurations ended SIGNOFF OPEN with only listed items open,
+and the three faults of hundel.toml were caught in 377 s. The sign-off of hundel.toml took
+6,130 s for its rows. Beside it ran one single-threaded ngspice process on another core for
+the whole run (decks of one phase buffer and a few line cells), and for a few minutes a Python
+script that wrote bench decks on two other cores; nothing else ran on the machine. Every bench
+simulates the schematic, except dline.toml's delay deck (extracted line) and the model and logic
+benches (model). The benches printed 12,880 CPU-s:
+
+| bench | second run (d97a228) | third run (4fcb44a) |
+|---|---|---|
+| pdcp | 3418 | 3818 |
+| loop | 2532 | 2411 |
+| supply | 1016 | 1172 |
+| taps | 981 | 1030 |
+| start | 602 | 776 |
+| model (with the cp_leg_band_bit rerun) | 652 | 753 |
+| startup | 517 | 562 |
+| modelline | 347 | 481 |
+| spacing | 289 | 414 |
+| flags | 325 | 397 |
+| tuning | 250 | 328 |
+| div4 (with the div4_feedback rerun) | 298 | 324 |
+| vwin | 157 | 249 |
+| logic (with the logic_lock_count rerun) | 86 | 97 |
+| delay (dline.toml, extracted line) | 96 | 67 |
+| sum | 11566 | 12880 |
+
+The pdcp samples took 66.7, 46.2 and 63.1 CPU-s on average at tt, ss_hot and ff_cold. Part of
+the rise is new work: the pdcp points of the acquire window (3,388 CPU-s in run u7_pdcp_C against
+2,829 before them), the supply bench's calibration run and locked ACQ pattern, and the vwin
+bench's drift runs. The rest is not: spacing, modelline, flags and start run the same decks as
+in the second run, or shorter ones, and took 20 to 43% more. Side-by-side runs of the same deck
+on this machine differed by up to 30% during the last round (start-up bench 194 to 259 CPU-s at
+tt, flags 117 to 195), so one clean-clone run gives the figure of that run only, and the CPU
+seconds of single benches run at other times cannot be added up into a CI estimate.
+
+At this run's 0.51 s of wall time a CPU-second, 90 minutes hold about 10,300 CPU-s of benches,
+which is the budget of 10,000 with room for pytest and the builds. The run is about 2,900 CPU-s
+over, before the drawn line (about 4,000 CPU-s more on its extraction with every finger a device
+of its own, runs xline_loop_tt and xline_taps_tt, and about half of that with the fingers merged,
+design review, fourth round, U5), the logic's flow and the noise bench. The small cuts are spent:
+each bench of the last round saved 1 to 5% of its time points at most without moving a figure.
+What is left is set by the benches' coverage: 20 samples of eight pdcp points of three cycles at
+an 8.3 ps step limit, about 200 reference cycles of the whole IP a loop corner, 167 restarts a
+start corner. The pdcp step limit guards the circuit's own solution, not only the bench's reading
+of the saved waveforms: with an in-circuit charge integrator the figures still moved by 3 to 4 ps
+at a 16.7 ps limit (run e1_scratch, pdcp bench note, section Coarser limits move the circuit, not
+the reading), so a coarser limit is no cut either.
