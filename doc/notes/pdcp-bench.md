@@ -227,6 +227,54 @@ limit of the spacing bench; 0.05 ns moved the points' VCTRL by under 1 mV.
 Starting the measured cycles without the first cycle at -50 ps (runs
 pdcp_nowarm2_nom_C) read 2.5 to 6 ps lower at tt, so the first cycle stays.
 
+### Coarser limits move the circuit, not the reading
+
+The bench reads UP, DN, REF and FB from straight lines between saved time points and the charge
+by the trapezoid rule over them, and both lose accuracy when the points are sparse. We checked
+whether that reading, rather than the simulation itself, is what moves the figures at coarser
+limits. A scratch copy of the tt nominal deck (all seven points of run cpucut_c1_pdcp_tt_after3,
+schematic) got an integrator in the circuit: vmeter's current copied by an F source into 1 fF,
+held at 0 V through the operating point like VCP and VCTRL, and read at the window ends. The
+edges were also read by a cubic through the four nearest points. Each deck was run once at each
+limit on one core (run e1_scratch), and every figure was read both ways.
+
+At 8.3 ps the integrator left the time points and the bench's own reading unchanged, and the two
+readings agree within 0.08 ps in spe. At the coarser limits they still agree within 0.5 ps, while
+the figures themselves move by up to 8 ps. The move of spe against 8.3 ps, bench reading /
+integrator and cubic edges, in ps:
+
+| limit | lock300 | lock450 | lock600 | low600 | high300 |
+|---|---|---|---|---|---|
+| 4.2 ps | -0.07 / -0.06 | -0.14 / -0.14 | -0.08 / -0.08 | -0.16 / -0.15 | -0.07 / -0.05 |
+| 16.7 ps | +4.10 / +4.15 | +3.08 / +3.01 | +0.45 / +0.41 | +3.32 / +3.28 | +1.12 / +1.14 |
+| 33 ps | +2.13 / +1.72 | +0.43 / +0.49 | -3.48 / -3.55 | +6.20 / +6.50 | -6.40 / -6.63 |
+| 33 ps, reltol=1e-4 | -0.94 / -1.13 | -0.34 / -0.45 | -0.50 / -0.53 | -0.84 / -0.81 | -0.62 / -0.69 |
+| 33 ps, trtol=1 | +2.40 / +2.20 | +2.56 / +2.30 | +0.36 / +0.41 | +2.22 / +2.25 | -1.63 / -1.54 |
+
+The detector's own timing moves with them. The reset overlap (reset_ps) grows by 1.2 ps at 16.7
+ps and by 7.4 to 7.9 ps at 33 ps whichever way it is read. So the error lies in the solution, and
+no reading of the saved waveforms can take it back. An in-circuit width integrator was not tried
+for that reason. ngspice's `meas ... trig ... targ` interpolates between the same points as the
+bench and was not tried either. Note that with both measured cycles on the DN side, as at every
+nominal point, spe depends only on the skews and the charges, and the widths drop out of it.
+
+At 8.3 ps the steps are 8.3 ps at the edges too, because the truncation error check at the default
+trtol never asks for less, so the limit sets the step everywhere. The seven points took:
+
+| limit | time points | iterations | CPU-s |
+|---|---|---|---|
+| 4.2 ps | 12738 | 34123 | 117.3 |
+| 8.3 ps | 6642 | 19020 | 66.9 |
+| 16.7 ps | 3626 | 11359 | 41.3 |
+| 33 ps | 2434 | 8580 | 32.4 |
+| 33 ps, reltol=1e-4 | 4672 | 16447 | 61.7 |
+| 33 ps, trtol=1 | 4207 | 14169 | 50.8 |
+
+The CPU seconds include every point's operating point and were taken two runs at a time on
+separate cores. The closest of the coarser settings, 33 ps with reltol=1e-4, still reads up to
+1 ps low and saves only 8% of the CPU time. The limit therefore stays at 8.3 ps and the bench's reading is unchanged. The
+samples and the ss_hot and ff_cold corners were not run this way.
+
 ## CPU time
 
 Each sample used to measure the line itself, in the bands that its own plan needed, three steps
