@@ -135,10 +135,12 @@ pdcp-breakdown: netlists
 	done
 	$(PYTHON) tb/pdcp_spread.py --groups $(PDCP_GROUPS:%=$(PDCP_BREAKDOWN)/%)
 
-# block benches at the corner crossings of tb/crossings.toml, outside CI
+# block benches and the model bench at the corner crossings of tb/crossings.toml, outside CI
 # Every run goes on after a miss, and the target fails at the end if any run missed a row or stopped.
+# The model bench holds lock_time and loop_bandwidth there, and runs its own line deck because a
+# crossing has no committed parameter file.
 CROSSINGS := ss_cold ff_hot_low ss_hot_bcs ss_cold_bcs ff_cold_wcs ff_hot_low_wcs
-CROSSING_BENCHES := tuning div4 pdcp flags startup
+CROSSING_BENCHES := tuning div4 pdcp flags startup model
 
 crossings: netlists
 	@failed=""; \
