@@ -25,8 +25,8 @@ FILTER = ROOT / "cells/lf.sch"
 BETA_LOW = 0.15
 BETA_HIGH = 0.33
 
-# Highest beta a band may reach. The model's bandwidth runs give bw_ratio of about 0.34 to 0.38
-# times the largest beta of a corner, so 0.25 keeps loop_bandwidth near 0.09 against its 0.1.
+# Highest beta a band may reach. The model's bandwidth runs give bw_ratio of about 0.33 to 0.38
+# times the largest beta of a corner, so 0.25 keeps loop_bandwidth at 0.095 or under.
 BETA_CAP = 0.25
 
 # cp's legs and the legs that each band's decoder turns on
@@ -204,7 +204,9 @@ def tap_units(values, margin, tap_length=None):
 # report
 
 def corner_name(path):
-    found = re.search(r"model_params_(\w+)\.txt$", str(path))
+    """The corner that the file's first line names, else its file name."""
+    first = Path(path).read_text().split("\n", 1)[0]
+    found = re.search(r"at corner (\w+)", first) or re.search(r"model_params_(\w+)\.txt$", str(path))
     return found.group(1) if found else Path(path).stem
 
 

@@ -29,6 +29,14 @@ def test_the_upper_tap_sits_15u_above_vpre():
     assert pump_weights.tap_length_um() == 15.0
 
 
+def test_the_corner_comes_from_the_first_line(tmp_path):
+    path = tmp_path / "model_params.txt"
+    path.write_text((CASES / "model_params_ss_hot.txt").read_text())
+    assert pump_weights.corner_name(path) == "ss_hot"
+    path.write_text("vdd_v 1.2\n")
+    assert pump_weights.corner_name(path) == "model_params"
+
+
 # units and legs
 
 @pytest.mark.parametrize("units", [{0: 14, 1: 8, 2: 5, 3: 4}, {0: 21, 1: 13, 2: 10, 3: 8}, {0: 14, 1: 8, 2: 6, 3: 5}])
