@@ -103,13 +103,21 @@ stray charge a little.
 | 14, 8, 6, 5 | tt | 23 (450, 01) | 0.088 (00, 466) | 0.074 to 0.245 | d3_whatif_14_8_6_5 |
 | | ss_hot | 28 (300, 01) | 0.056 (00, 375) | 0.073 to 0.166 | |
 | | ff_cold | 20 (600, 01) | 0.094 (11, 300) | 0.071 to 0.265 | |
+| 14, 8, 6, 4 | tt | 23 (450, 01) | 0.088 (00, 466) | 0.062 to 0.245 | d3_whatif_14_8_6_4 |
+| | ss_hot | 28 (300, 01) | 0.056 (00, 375) | 0.073 to 0.166 | |
+| | ff_cold | 22 (300, 11) | 0.085 (10, 375) | 0.057 to 0.251 | |
+| 14, 8, 5, 5 | tt | 26 (300, 10) | 0.088 (00, 466) | 0.061 to 0.245 | d3_whatif_14_8_5_5 |
+| | ss_hot | 28 (300, 01) | 0.056 (00, 375) | 0.073 to 0.166 | |
+| | ff_cold | 24 (450, 10) | 0.094 (11, 300) | 0.071 to 0.265 | |
 
 Every run gave harmonic_locks 0. Centring the spreads in the planned range meets the 24-cycle
 acquisition target at all three corners, but misses loop_bandwidth at tt and ff_cold, as the rule
-expects. One unit more in bands 10 and 11 (legs 6, 3, 2 and 3) takes 3 cycles off tt and 4 off
-ff_cold and keeps loop_bandwidth at 0.094, with band 11's highest beta at 0.265, over the cap. At
-ss_hot nothing moves, because its worst lock is in band 01. We did not change cp, and the slow and
-cold crossing below bears on whether bands 10 and 11 can take the unit.
+expects. The unit that helps is band 10's. With 6 units there (legs 6, 4, 2 and 2) tt locks in 23
+cycles in place of 26 and ff_cold in 22 in place of 24, while loop_bandwidth stays at 0.088 and
+0.085. Band 10's highest beta is then 0.251, at the cap, which is why the rule's 5.98 rounds
+down. A unit more in band 11 alone gains nothing and raises ff_cold's loop_bandwidth to 0.094.
+At ss_hot nothing moves, because its worst lock is in band 01 at 300 MHz. We did not change cp.
+The slow and cold crossing below bears on whether band 10 can take the unit.
 
 ## Precharge tap of bands 01 to 11
 
