@@ -37,8 +37,8 @@ signoff sim tb/crossings.toml startup --corner ss_cold --samples 0 --out crossin
 ```
 
 `--samples 0` runs pdcp with nominal devices and changes nothing for the other benches.
-`make crossings` runs tuning, div4, pdcp, flags and startup at all six crossings one after another
-into build/crossings/, and fails at the end if any run missed a row or stopped. The 29 runs that
+`make crossings` runs tuning, div4, pdcp, flags, startup and model at all six crossings one after
+another into build/crossings/, and fails at the end if any run missed a row or stopped. The 29 runs that
 finished took 44 CPU minutes of ngspice (tuning about 55 s, div4 45 s, pdcp 16 to 37 s, flags
 117 to 180 s, startup 148 to 204 s).
 
@@ -50,6 +50,14 @@ their loop-bench levels. startup centres its blind-time trials on a guess, which
 is 2.3 times the reset overlap of the pdcp bench there. The measured blind time was 2.24 to 2.36
 times that overlap at every corner run, so each guess fell well inside the trials' 150 ps either
 side. A new crossing needs both entries before these two benches will run there.
+
+The model bench needs nothing per corner. A crossing has no committed parameter file, so the
+bench runs its own line deck there and tries the detector's whole grid of blind-time and ARM
+gaps. Its rows lock_time, loop_bandwidth, harmonic_lock and out_of_range carry no corners list
+and are judged at the crossing, while model_params_case and model_line_case stay at the table
+corners. The run folder's model_params.txt is the crossing's fit, which tb/pump_weights.py reads
+beside the committed files (note "Pump band weights and the upper precharge tap from the line's
+gain").
 
 ## Results
 
@@ -96,6 +104,23 @@ mismatch samples, which were not run here.
 
 The flag thresholds are the ones nearest their bounds (LONG set from 1.0875 to 1.1625 T, SHORT
 from 0.8375 to 0.9125 T). Figures in parentheses come from the scratch run described below.
+
+### Model bench at ss_cold
+
+One model bench run at ss_cold (run d3_model_ss_cold, model fitted to the schematic blocks, line
+deck run by the bench, 445 CPU-s):
+
+| figure | ss_cold | row |
+|---|---|---|
+| lock_cycles (worst frequency, band) | 31 (375 MHz, 01) | lock_time, at most 32 |
+| bw_ratio (band, frequency) | 0.0989 (00, 398 MHz) | loop_bandwidth, at most 0.1 |
+| beta_min to beta_max | 0.041 to 0.269 | planned 0.15 to 0.33, no row |
+| harmonic_locks | 0 of 128 | harmonic_lock, 0 |
+| unflagged_out_of_range | 0 | out_of_range, 0 |
+| fmin to fmax (keep window) | 127.5 to 903.3 MHz | |
+
+Both loop rows are met, by one cycle and by 0.001. The other five crossings were not run with the
+model bench.
 
 ## What missed or stopped
 
@@ -156,5 +181,5 @@ Two more figures came close at the crossings without missing a row:
 ## Not run
 
 The start bench (start_race) was not run at any crossing, because startup is the shorter of the
-two. pdcp ran without mismatch samples. The taps, spacing, supply, kick, model and loop benches
-were not run at the crossings, and no other supply or temperature was tried.
+two. pdcp ran without mismatch samples. The taps, spacing, supply, kick and loop benches
+were not run at the crossings, the model bench only at ss_cold, and no other supply or temperature was tried.

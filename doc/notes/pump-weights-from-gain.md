@@ -119,6 +119,20 @@ down. A unit more in band 11 alone gains nothing and raises ff_cold's loop_bandw
 At ss_hot nothing moves, because its worst lock is in band 01 at 300 MHz. We did not change cp.
 The slow and cold crossing below bears on whether band 10 can take the unit.
 
+## At the slow and cold crossing
+
+The model bench at ss_cold (ss, 1.14 V, -40 C, run d3_model_ss_cold, one run) gave lock_time 31
+cycles (375 MHz, band 01) against 32, loop_bandwidth 0.099 (band 00, 398 MHz, beta 0.269)
+against 0.1, and beta from 0.041 to 0.269. Both rows are met by a cycle and by 0.001. With its fit
+beside the committed three, the tool puts band 00's highest gain at ss_cold (19.22 at 0.544 V)
+and the lowest gains of bands 01 to 11 at ss_cold too, at the top of the window (0.728 V). The
+spreads grow to 3.10, 5.69, 4.28 and 3.84. The rule at the 0.25 cap then gives 13, 8, 5 and 4
+units (legs 5, 4, 3 and 1), one unit less in band 00, which would take lock cycles where ss_cold
+has none to spare. Band 10's extra unit of the what-ifs above would not raise the highest beta
+at ss_cold, whose bandwidth is set in band 00, but it was not run there. So with four corners no
+set of units keeps both rows with margin, and the spread inside band 01 at ss_cold (5.7:1) is
+the first thing to cut, in the line or the window, not in the pump.
+
 ## Precharge tap of bands 01 to 11
 
 Bands 01 to 11 precharge from the ladder tap vpreup, 15 um of RT above vpre (note "Precharge level
@@ -136,7 +150,8 @@ the level into a tap position. The tool uses 100 ps of margin unless told otherw
 | ss_hot | 0.738 V | 266 / 351 / 67 | 0.728 V | 12.9 um | 0.744 V | 16.1 um |
 | ff_cold | 0.828 V | 1146 / 819 / 467 | 0.658 V | -15.4 um | 0.679 V | -11.7 um |
 
-ss_hot sets the tap, through band 11 at 300 MHz. The present 15 um leaves 67 ps there in the
+At ss_cold (run d3_model_ss_cold) the present tap leaves 809 / 427 / 501 ps, and the
+level for 100 ps lies 3.3 um below vpre. ss_hot sets the tap, through band 11 at 300 MHz. The present 15 um leaves 67 ps there in the
 model, which reads band 11's start on its 50 mV grid about 300 ps longer than the transistors do
 (pending item model_line_grid), so the real slack is larger. Band 00 precharges from vpre itself,
 whose level follows vwin's VHI ladder, and its bound is the start margin (row start_margin), which
