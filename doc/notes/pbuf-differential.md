@@ -1,11 +1,14 @@
 # pbuf reading both chains of the line
 
+This is a design study, not the IP's buffer. cells/pbuf.sch and the line are unchanged, and
+every figure below comes from scratch schematic runs of a copy with the new cell wired in.
+
 The line carries a rising tap edge down two interleaved single-ended chains, so any offset between
-the chains shows up as alternating tap spacings. The new pbuf takes the tap T(k) on INP and the
+the chains shows up as alternating tap spacings. The studied pbuf takes the tap T(k) on INP and the
 complementary tap TN(k) on INN, and its first stage switches near the point where the two cross.
 Tap k's rising edge comes from one chain and its complementary tap's falling edge from the other,
 so a buffer that switches on the crossing sees the mean of the two chains at every tap, and the
-offset no longer alternates. Both taps of a cell now drive one pbuf input each, in place of one
+offset no longer alternates. With it, both taps of a cell drive one pbuf input each, in place of one
 pbuf input and one kit inverter.
 
 ## Circuit
@@ -135,7 +138,7 @@ with the old pbuf and its dummy inverters (after three loaded cells, tt, band 00
 
 ## Tap spacing in the line
 
-The spacing bench ran on a scratch copy of this branch (dline with its TN ports, the line deck
+The spacing bench ran on a scratch copy with the new cell (dline with its TN ports, the line deck
 wired as below, the new pbuf netlisted from its schematic) and, for comparison, on a copy of the
 commit before (runs d2_spacing_new_C and d2_spacing_base_C for C = tt, ss_hot and ff_cold,
 schematic, nominal devices, every band at 300, 450 and 600 MHz that the window reaches). The table
@@ -169,7 +172,7 @@ been run with the new pbuf, and neither have the taps and tuning benches, which 
 
 ## What is wired and what is not
 
-On this branch dline has the complementary taps as ports (TN0 to TN9, with the dummy inverters
+In the studied copy dline has the complementary taps as ports (TN0 to TN9, with the dummy inverters
 gone), and the line bench's deck (tb/line.cir, used by the tuning, spacing and taps benches) drives
 each pbuf's INN from its complementary tap and puts a kit inverter on TN9. The other decks still
 use the old dline ports or the single-input pbuf, and none of them has run with the new cell:
