@@ -377,7 +377,10 @@ not built yet. Every figure is from the schematic or the model, in the run named
        11,226 CPU-s of benches, then green in 5,906 s (98.4 minutes) with 11,566 CPU-s after
        the committed tables, with pdcp and the loop dearer than in their own runs. Still over
        90 minutes, and the drawn line will add about 4,000 CPU-s (signoff/pending
-       ci_two_cores, doc/notes/ci-two-cores.md).
+       ci_two_cores, doc/notes/ci-two-cores.md). With the fourth round's repairs and the
+       runs ended after their last reading, a clean clone of 4fcb44a was green in 6,593 s
+       (109.9 minutes) with 12,880 CPU-s of benches, so the budget is still missed by about
+       2,900 CPU-s (section The third two-core run).
 
 Fourth round
 ------------
@@ -515,7 +518,9 @@ The rows below are the cases of that round that the current work has reached.
        (run u7_pdcp_C): every row within 0.002 ps of u1_pdcp_C, 3,388 CPU-s against 3,729,
        and side by side with the commit before a sample took 10% less at tt and 9% less at
        ss_hot (runs u7_base_s3 and u7_loop_s3, u7_base_s3_ss and u7_loop_s3_ss). The row
-       pdcp_cpu stays open.
+       pdcp_cpu stays open. In the clean-clone two-core CI run of 4fcb44a the bench took
+       3,818 CPU-s, and a coarser step limit moved the figures in the circuit's own solution
+       (run e1_scratch), so it is no cut.
    * - U4
      - The supply bench could not tell a loop that never closed from one that did. With the hold
        never released it read 16.4 ps at ss_hot, under the closed 18.7 ps, and would have met
