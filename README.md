@@ -88,7 +88,7 @@ details, the flag latency among them.
 
 | address | register | bits | access | reset |
 |---|---|---|---|---|
-| 0 | CONTROL | 0 ENABLE (0 holds the loop in precharge), 1 FORCE (no search, use FORCED_BAND), 3:2 FORCED_BAND, 7 RESTART (write 1, reads 0) | rw | ENABLE 1, others 0 |
+| 0 | CONTROL | 0 ENABLE (0 holds the loop in precharge), 1 FORCE (no search, use FORCED_BAND; with FORCE set, FAIL never rises, and a forced band that cannot hold the reference leaves LOCK low), 3:2 FORCED_BAND, 7 RESTART (write 1, reads 0) | rw | ENABLE 1, others 0 |
 | 1 | STATUS | 0 LOCK, 1 FAIL, 3:2 BAND, 4 PRE, 5 EN, 6 DRIFT (VCTRL has left the acquire window while locked, held until the next search starts) | r | PRE 1, others 0 |
 | 2 | ATTEMPTS | searches started since reset, held at 255 | r | 1 |
 | 3 | FLAGS | 0 VLO, 1 VHI (of whichever window vwin read two CK4 edges before), 2 LONG, 3 SHORT, 4 tap code valid, 5 tap code harmonic, all synchronised | r | 0 |
@@ -166,10 +166,11 @@ The loop runs also print the figures that the design review asked for:
 | VCTRL in lock | 0.540 V | 0.614 V | 0.564 V |
 
 Not met: tap_error and pbuf_delay_sigma (the phase buffers'
-mismatch and the line's systematic spacing) and tap_spacing_systematic. Random
-jitter and the logic's flow are not built yet. The delay line is drawn (`make layout`,
-doc/notes/dcell-layout.md) but every bench still simulates its schematic. All of these stand in
-signoff/pending with their figures and attempts.
+mismatch and the line's systematic spacing) and tap_spacing_systematic. With the drawn line in
+the loop the tap spacings alternate more than on the schematic, and tap_error is missed before
+any mismatch at tt and ss_hot. Random jitter and the logic's flow are not built yet. The delay
+line is drawn (`make layout`, doc/notes/dcell-layout.md) but every bench still simulates its
+schematic. All of these stand in signoff/pending with their figures and attempts.
 
 The corner crossings (slow and cold, fast and hot at low supply, passives against transistors)
 run outside CI as `make crossings`; doc/notes/corner-crossings.md has their figures.
@@ -249,7 +250,8 @@ stands in signoff/pending, because the cell itself is too slow there.
 signoff/hundel.toml still simulates the schematic line with its cparasitic wire loads. The merged
 drawn line reaches 620.4 MHz in band 00 at ss_hot at the keep window's top (tuning bench on a
 copy of the project with the extracted line, scratch run u5_tuning_merged) and about 586 MHz at
-the acquire window's top (1 / 1.708 ns), so it would miss range_high, which the schematic meets.
+the acquire window's top less the comparator's 15 mV offset (1 / 1.708 ns), so it would miss
+range_high, which the schematic meets.
 The tap nets' wiring is:
 
 | net | wiring (fF) | of which to VDD and VSS (fF) |
