@@ -250,8 +250,8 @@ stands in signoff/pending, because the cell itself is too slow there.
 signoff/hundel.toml still simulates the schematic line with its cparasitic wire loads. The merged
 drawn line reaches 620.4 MHz in band 00 at ss_hot at the keep window's top (tuning bench on a
 copy of the project with the extracted line, scratch run u5_tuning_merged) and about 586 MHz at
-the acquire window's top less the comparator's 15 mV offset (1 / 1.708 ns), so it would miss
-range_high, which the schematic meets.
+the acquire window's top less the comparator's 15 mV offset (1 / 1.708 ns, run main_delay,
+extracted), so it would miss range_high, which the schematic meets.
 The tap nets' wiring is:
 
 | net | wiring (fF) | of which to VDD and VSS (fF) |
